@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------
+# power.py   supply power of the locked loop at 900 MHz
+# ------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import measure
+import loopdeck as deck
+import ringsweep
+from loopdeck import BenchError
+
+RATIO = 18
+SETTLE_CYCLES = 30
+POWER_CYCLES = 10
+
+
+def main():
+    corner = deck.Corner.from_environment()
+    folder = corner.folder
+    operating = ringsweep.operating_point(corner, RATIO, folder / "sweep")
+    print(f"band = {operating.band}")
+    print(f"code = {operating.code}")
+    print(f"vctrl_preset_v = {operating.vctrl:.4f}")
+
+    # started in the narrow gear, with the first comparison aligned
+    start_bits = deck.CTRL_FAST_START | deck.CTRL_START_NARROW
+    ref_delay, error = deck.align_reference(corner, operating, RATIO, start_bits, 0.0, folder)
+    print(f"phase_error_initial_ns = {error * 1e9:.3f}")
+
+    release = deck.release_time(ref_delay)
+    begin = release + SETTLE_CYCLES * deck.REF_PERIOD
+    end = begin + POWER_CYCLES * deck.REF_PERIOD
+    text, probes = deck.closed_loop_deck(corner, operating, RATIO, start_bits, ref_delay, end + 1e-9,
+                                         folder / "run", power_window=(begin, end))
+    log, cpu = deck.run_ngspice(text, folder / "run", "power")
+    current = deck.printed_values(log, "supply_current")
+    if not current:
+        raise BenchError("the power run printed no supply current")
+
+    table = measure.read_table(folder / "run" / "loop.txt", deck.COLUMNS, until=end)
+    half = corner.vdd / 2
+    out_edges = measure.edge_times(table["time"], table["v(clk_out)"], half)
+    frequency, _ = measure.mean_frequency(out_edges, begin, end)
+    lock_high = table["v(mon_lock)"][table["time"] >= begin].min() > half
+
+    print(f"total_mw = {-current[-1] * corner.vdd * 1e3:.3f}")
+    print(f"f_out_mhz = {frequency / 1e6:.3f}")
+    print(f"locked_in_window = {1 if lock_high else 0}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError) as problem:
+        print(f"power bench failed: {problem}", file=sys.stderr)
+        sys.exit(1)

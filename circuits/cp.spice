@@ -1,0 +1,168 @@
+* ------------------------------------------------------------------------
+* cp.spice   current-steering charge pump with replica amplifier
+* ------------------------------------------------------------------------
+
+.subckt cp up upb dn dnb code2 code1 code0 narrow enable ibn_cp ibp_amp vctrl vdd vss
+
+* ---------------------------------------------------------------- control inverters
+xienbn  enb    enable  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static level
+xienbp  enb    enable  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x NMOS for balance
+xicodeb0n codeb0 code0   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static level
+xicodeb0p codeb0 code0   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x NMOS for balance
+xicodeb1n codeb1 code1   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static level
+xicodeb1p codeb1 code1   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x NMOS for balance
+xicodeb2n codeb2 code2   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static level
+xicodeb2p codeb2 code2   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x NMOS for balance
+
+* ---------------------------------------------------------------- unit reference
+* The narrow gear switches three more diode units in beside the first, so every copy
+* carries a quarter of the unit current. Each unit has a series switch like its copies.
+xnr1    nr1    ibn_cp  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12.5 uA unit, long L for matching
+xsr1    ibn_cp vdd     nr1    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the output switches
+xnr2    nr2    ibn_cp  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit for the narrow gear
+xsr2    ibn_cp narrow  nr2    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow-gear switch
+xnr3    nr3    ibn_cp  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit for the narrow gear
+xsr3    ibn_cp narrow  nr3    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow-gear switch
+xnr4    nr4    ibn_cp  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit for the narrow gear
+xsr4    ibn_cp narrow  nr4    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow-gear switch
+
+* mirror gate lines, pulled off while enable is low
+xten    ng     enable  ibn_cp vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes a static gate level
+xtep    ng     enb     ibn_cp vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes a static gate level
+xngoff  ng     enb     vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges the gate line
+xnp     npd    ibn_cp  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, off the gate line so sink kicks stay out
+xsnp    pref   vdd     npd    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the output switches
+xspr    pref   vss     prd    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matches the output switches
+xpr     prd    pref    vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 12.5 uA at 0.2 V overdrive
+xtpp    pg     enb     pref   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes a static gate level
+xtpn    pg     enable  pref   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes a static gate level
+xpgoff  pg     enable  vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the gate line to vdd
+
+* ---------------------------------------------------------------- current units
+* Units 1 to 4 are always on, unit 5 follows code0, 6 and 7 code1, 8 to 11 code2.
+xns1    nd1    ng      vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink unit 1, 12.5 uA
+xss1    ns     vdd     nd1    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, small drop
+xns2    nd2    ng      vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink unit 2, 12.5 uA
+xss2    ns     vdd     nd2    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, small drop
+xns3    nd3    ng      vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink unit 3, 12.5 uA
+xss3    ns     vdd     nd3    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, small drop
+xns4    nd4    ng      vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink unit 4, 12.5 uA
+xss4    ns     vdd     nd4    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, small drop
+xns5    nd5    ng      vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink unit 5, 12.5 uA
+xss5    ns     code0   nd5    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, small drop
+xns6    nd6    ng      vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink unit 6, 12.5 uA
+xss6    ns     code1   nd6    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, small drop
+xns7    nd7    ng      vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink unit 7, 12.5 uA
+xss7    ns     code1   nd7    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, small drop
+xns8    nd8    ng      vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink unit 8, 12.5 uA
+xss8    ns     code2   nd8    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, small drop
+xns9    nd9    ng      vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink unit 9, 12.5 uA
+xss9    ns     code2   nd9    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, small drop
+xns10   nd10   ng      vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink unit 10, 12.5 uA
+xss10   ns     code2   nd10   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, small drop
+xns11   nd11   ng      vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink unit 11, 12.5 uA
+xss11   ns     code2   nd11   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, small drop
+xps1    pd1    pg      vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ source unit 1, 12.5 uA
+xsp1    ps     vss     pd1    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ series switch, small drop
+xps2    pd2    pg      vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ source unit 2, 12.5 uA
+xsp2    ps     vss     pd2    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ series switch, small drop
+xps3    pd3    pg      vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ source unit 3, 12.5 uA
+xsp3    ps     vss     pd3    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ series switch, small drop
+xps4    pd4    pg      vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ source unit 4, 12.5 uA
+xsp4    ps     vss     pd4    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ series switch, small drop
+xps5    pd5    pg      vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ source unit 5, 12.5 uA
+xsp5    ps     codeb0  pd5    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ series switch, small drop
+xps6    pd6    pg      vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ source unit 6, 12.5 uA
+xsp6    ps     codeb1  pd6    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ series switch, small drop
+xps7    pd7    pg      vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ source unit 7, 12.5 uA
+xsp7    ps     codeb1  pd7    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ series switch, small drop
+xps8    pd8    pg      vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ source unit 8, 12.5 uA
+xsp8    ps     codeb2  pd8    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ series switch, small drop
+xps9    pd9    pg      vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ source unit 9, 12.5 uA
+xsp9    ps     codeb2  pd9    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ series switch, small drop
+xps10   pd10   pg      vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ source unit 10, 12.5 uA
+xsp10   ps     codeb2  pd10   vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ series switch, small drop
+xps11   pd11   pg      vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ source unit 11, 12.5 uA
+xsp11   ps     codeb2  pd11   vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ series switch, small drop
+
+* ---------------------------------------------------------------- steering
+xsup    vctrl  upb     ps     vdd  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ carries 137 uA, cascodes at low vctrl
+xsupi   vidle  up      ps     vdd  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ matches xsup
+xsdn    vctrl  dn      ns     vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ carries 137 uA, cascodes at high vctrl
+xsdni   vidle  dnb     ns     vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ matches xsdn
+
+* ---------------------------------------------------------------- replica amplifier
+* Complementary input pairs share one output so the buffer follows vctrl over 0.5 to 1.2 V.
+xpab    ibp_amp ibp_amp vdd    vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ 10 uA diode from the bias
+xpat    tp     ibp_amp vdd    vdd  sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ 20 uA tail
+xpnb    nb     ibp_amp vdd    vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ 10 uA into the NMOS bias
+xnab    nb     nb      vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS bias diode
+xnat    tn     nb      vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 20 uA tail
+xpa1    an     vctrl   tp     tp   sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ wide pair, low offset
+xpa2    vidle  vidle   tp     tp   sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ matches xpa1
+xnl1    an     an      vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load mirror diode
+xnl2    vidle  an      vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xnl1
+xna1    ap     vctrl   tn     vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ wide pair, low offset
+xna2    vidle  vidle   tn     vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matches xna1
+xpl1    ap     ap      vdd    vdd  sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ load mirror diode
+xpl2    vidle  ap      vdd    vdd  sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matches xpl1
+xcidle  vidle  vss     sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF holds vidle through short pulses
+
+* ---------------------------------------------------------------- wire estimates
+cw_enb      enb      vss 1f
+cw_codeb0   codeb0   vss 1f
+cw_codeb1   codeb1   vss 1f
+cw_codeb2   codeb2   vss 1f
+cw_ibn_cp   ibn_cp   vss 2f
+cw_ng       ng       vss 5f
+cw_npd      npd      vss 0.5f
+cw_pref     pref     vss 1f
+cw_prd      prd      vss 0.5f
+cw_pg       pg       vss 5f
+cw_ns       ns       vss 4f
+cw_ps       ps       vss 4f
+cw_vidle    vidle    vss 3f
+cw_vctrl    vctrl    vss 3f
+cw_tp       tp       vss 1f
+cw_tn       tn       vss 1f
+cw_an       an       vss 1f
+cw_ap       ap       vss 1f
+cw_nb       nb       vss 1f
+cw_ibp_amp  ibp_amp  vss 2f
+cw_up       up       vss 2f
+cw_upb      upb      vss 2f
+cw_dn       dn       vss 2f
+cw_dnb      dnb      vss 2f
+cw_code0    code0    vss 1f
+cw_code1    code1    vss 1f
+cw_code2    code2    vss 1f
+cw_narrow   narrow   vss 1f
+cw_enable   enable   vss 2f
+cw_nr1      nr1      vss 0.5f
+cw_nr2      nr2      vss 0.5f
+cw_nr3      nr3      vss 0.5f
+cw_nr4      nr4      vss 0.5f
+cw_nd1      nd1      vss 0.5f
+cw_nd2      nd2      vss 0.5f
+cw_nd3      nd3      vss 0.5f
+cw_nd4      nd4      vss 0.5f
+cw_nd5      nd5      vss 0.5f
+cw_nd6      nd6      vss 0.5f
+cw_nd7      nd7      vss 0.5f
+cw_nd8      nd8      vss 0.5f
+cw_nd9      nd9      vss 0.5f
+cw_nd10     nd10     vss 0.5f
+cw_nd11     nd11     vss 0.5f
+cw_pd1      pd1      vss 0.5f
+cw_pd2      pd2      vss 0.5f
+cw_pd3      pd3      vss 0.5f
+cw_pd4      pd4      vss 0.5f
+cw_pd5      pd5      vss 0.5f
+cw_pd6      pd6      vss 0.5f
+cw_pd7      pd7      vss 0.5f
+cw_pd8      pd8      vss 0.5f
+cw_pd9      pd9      vss 0.5f
+cw_pd10     pd10     vss 0.5f
+cw_pd11     pd11     vss 0.5f
+
+.ends cp

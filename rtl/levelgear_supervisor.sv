@@ -1,0 +1,104 @@
+// ----------------------------------------------------------------------------
+// levelgear_supervisor.sv   feedback clock rate and wide-gear time check
+// ----------------------------------------------------------------------------
+
+module levelgear_supervisor (
+    input  logic       clk,
+    input  logic       reset_n,
+    input  logic       active,
+    input  logic       n_changed,
+    input  logic [1:0] gear,
+    input  logic [7:0] fb_gray,
+    output logic       fail
+);
+
+    localparam logic [1:0] WIDE = 2'd0;
+
+    localparam logic [7:0] ADVANCE_MIN = 8'd15;
+    localparam logic [7:0] ADVANCE_MAX = 8'd17;
+    localparam logic [9:0] WIDE_LIMIT  = 10'd999;
+
+    logic [7:0] gray_sync;
+    logic [7:0] fb_count;
+    logic [7:0] count_delay [3];
+    logic [7:0] count_last;
+    logic [7:0] advance;
+    logic [3:0] phase;
+    logic       steady;
+    logic       armed;
+    logic [9:0] wide_cycles;
+
+    levelgear_sync #(.WIDTH(8)) gray_synchroniser (
+        .clk     (clk),
+        .reset_n (reset_n),
+        .d       (fb_gray),
+        .q       (gray_sync)
+    );
+
+    // Gray to binary
+    assign fb_count = gray_sync ^ (gray_sync >> 1) ^ (gray_sync >> 2) ^ (gray_sync >> 3)
+                    ^ (gray_sync >> 4) ^ (gray_sync >> 5) ^ (gray_sync >> 6) ^ (gray_sync >> 7);
+
+    // The gear arrives through a synchroniser and a two-sample filter, so
+    // the count is delayed by three more cycles to trail it. A gear change
+    // then never falls inside a judged window of counts.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            count_delay[0] <= 8'd0;
+            count_delay[1] <= 8'd0;
+            count_delay[2] <= 8'd0;
+        end else begin
+            count_delay[0] <= fb_count;
+            count_delay[1] <= count_delay[0];
+            count_delay[2] <= count_delay[1];
+        end
+    end
+
+    assign advance = count_delay[2] - count_last;
+
+    // A window is judged only after a whole window in the middle or narrow
+    // gear, and only if the gear stays there to its end.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            phase       <= 4'd0;
+            steady      <= 1'b0;
+            armed       <= 1'b0;
+            count_last  <= 8'd0;
+            wide_cycles <= 10'd0;
+            fail        <= 1'b0;
+        end else if (!active) begin
+            phase       <= 4'd0;
+            steady      <= 1'b0;
+            armed       <= 1'b0;
+            count_last  <= count_delay[2];
+            wide_cycles <= 10'd0;
+            fail        <= 1'b0;
+        end else begin
+            fail  <= 1'b0;
+            phase <= phase + 4'd1;
+
+            // clk_fb advance over 16 reference cycles
+            if (phase == 4'd15) begin
+                count_last <= count_delay[2];
+                steady     <= gear != WIDE && !n_changed;
+                armed      <= steady && gear != WIDE && !n_changed;
+                if (armed && gear != WIDE && !n_changed
+                        && (advance < ADVANCE_MIN || advance > ADVANCE_MAX))
+                    fail <= 1'b1;
+            end else if (gear == WIDE || n_changed) begin
+                steady <= 1'b0;
+                armed  <= 1'b0;
+            end
+
+            // time in the wide gear
+            if (gear != WIDE || n_changed) begin
+                wide_cycles <= 10'd0;
+            end else begin
+                wide_cycles <= wide_cycles + 10'd1;
+                if (wide_cycles == WIDE_LIMIT)
+                    fail <= 1'b1;
+            end
+        end
+    end
+
+endmodule

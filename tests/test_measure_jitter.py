@@ -1,0 +1,84 @@
+# ------------------------------------------------------------------------
+# test_measure_jitter.py   time-interval error and dj_pp
+# ------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from measure import WaveformError, dj_pp, edge_times, time_interval_error
+
+PERIOD = 1 / 850e6
+EDGES = 341
+
+
+def within(measured, known, tolerance=0.02):
+    return abs(measured / known - 1) <= tolerance
+
+
+def modulated_edges(amplitude, offset=2e-4, start=5e-9):
+    """Rising edges of an 850 MHz clock with a 50 MHz cosine time-interval error.
+
+    The cosine is symmetric about the middle of the 20-cycle window, so the
+    best-fit line carries none of it and the known answer is 2 x amplitude.
+    The clock is also 200 ppm fast, which the fit must remove.
+    """
+    k = np.arange(EDGES)
+    return start + k * PERIOD * (1 + offset) + amplitude * np.cos(2 * np.pi * k / 17)
+
+
+@pytest.mark.parametrize("amplitude", [3e-12, 10e-12])
+def test_sinusoidal_error_reads_its_peak_to_peak(amplitude):
+    assert within(dj_pp(modulated_edges(amplitude)), 2 * amplitude)
+
+
+def test_factor_of_two_fails():
+    known = 2 * 10e-12
+    measured = dj_pp(modulated_edges(10e-12))
+
+    assert within(measured, known)
+    assert not within(2 * measured, known)
+    assert not within(measured / 2, known)
+    assert not within(dj_pp(modulated_edges(5e-12)), known)
+
+
+def test_sinusoidal_error_through_the_waveform(wave):
+    rises = modulated_edges(10e-12)
+    transitions = np.sort(np.r_[rises, rises + PERIOD / 2])
+    time, clock = wave(transitions, stop=rises[-1] + PERIOD, step=4e-12)
+
+    found = edge_times(time, clock, 0.9)
+
+    assert found.size == EDGES
+    assert within(dj_pp(found), 20e-12)
+
+
+def test_ideal_clock_has_no_error():
+    assert dj_pp(modulated_edges(0.0)) < 1e-18
+
+
+@pytest.mark.parametrize("early, late", [(3e-12, -1e-12), (-1e-12, 3e-12)])
+def test_unequal_deviations_in_both_orders(early, late):
+    k = np.arange(41)
+    deviation = np.zeros(k.size)
+    deviation[10], deviation[30] = early, late
+    edges = 1e-9 + k * PERIOD + deviation
+
+    slope, intercept = np.polyfit(k, deviation, 1)
+    expected = deviation - (slope * k + intercept)
+
+    assert np.allclose(time_interval_error(edges), expected, rtol=0, atol=1e-16)
+    assert dj_pp(edges) == pytest.approx(np.ptp(expected), abs=1e-16)
+    assert 3.5e-12 < dj_pp(edges) < 4.5e-12
+
+
+def test_window_selects_edges():
+    edges = modulated_edges(10e-12)
+    edges[:17] += 50e-12
+
+    assert within(dj_pp(edges, start=edges[17]), 2 * 10e-12)
+    assert dj_pp(edges) > 40e-12
+
+
+def test_too_few_edges():
+    with pytest.raises(WaveformError, match="needs three"):
+        dj_pp([1e-9, 2e-9])

@@ -82,7 +82,8 @@ let v_mid_v     = vmid_a
 let v_hi_v      = vhi_a
 let icp_r_v     = icp_a/abs(irf_a)
 let bias_mw     = 1e3*abs(ivdd_a)*vdd_a
+let icp_r_per_vdd = icp_r_v/vdd_a
 print startup_us ibn_cp_ua ibn_ring_ua ibn_win_ua ibp_amp_ua
-print v_lo_v v_mid_v v_hi_v icp_r_v bias_mw
+print v_lo_v v_mid_v v_hi_v icp_r_v icp_r_per_vdd bias_mw
 .endc
 .end

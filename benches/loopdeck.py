@@ -6,7 +6,7 @@ import os
 import re
 import resource
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -65,6 +65,10 @@ class Corner:
     netlist: Path
     folder: Path
     standins: tuple = field(default_factory=tuple)
+    ring_fit: str = ""
+
+    def with_standins(self, standins, ring_fit=""):
+        return replace(self, standins=tuple(standins), ring_fit=ring_fit)
 
     @classmethod
     def from_environment(cls):
@@ -128,7 +132,8 @@ def top_netlist(corner):
         match = re.match(r"^x(\w+)\s+(.*\S)\s+(\w+)\s*$", line)
         if match and match.group(3) in corner.standins:
             if match.group(3) in SPICE_STANDINS:
-                kept.append(f"x{match.group(1)} {match.group(2)} {match.group(3)}_standin")
+                fit = corner.ring_fit if match.group(3) == "ring" else ""
+                kept.append(f"x{match.group(1)} {match.group(2)} {match.group(3)}_standin {fit}".rstrip())
             continue
         kept.append(line)
     if "window" in corner.standins:
@@ -245,7 +250,8 @@ def release_time(ref_delay):
 
 
 def closed_loop_deck(corner, operating, ratio, start_bits, ref_delay, stop, folder,
-                     fine_from=None, power_window=None):
+                     fine_from=None, power_window=None, columns=None,
+                     steps_per_cycle=STEPS_PER_CYCLE, coarse_until=None):
     """The whole loop: reference through 50 ohm, the top netlist, the logic
     with its register writes, and the spine's first buffer as the load."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -256,19 +262,25 @@ def closed_loop_deck(corner, operating, ratio, start_bits, ref_delay, stop, fold
               (3, CODE_OVERRIDE | operating.code)]
     stimulus_file(folder / "stimulus.txt", ref_delay, writes, RELEASE_CYCLE)
     target = ratio * 50e6
-    step = 1 / (target * STEPS_PER_CYCLE)
+    step = 1 / (target * steps_per_cycle)
     probes = [f"v({probe(name, extra_ports)})" for name in PROBES]
     grid = ""
+    if coarse_until is not None:
+        # a quarter of the steps while the pump is still off
+        grid += (f"* breakpoints every {step * 1e12:.2f} ps once the pump may run\n"
+                 f"vgrid_loop grid_loop 0 pulse(0 0.1 {coarse_until:.6e} {step:.4e} {step:.4e} 0 {2 * step:.4e})\n"
+                 "rgrid_loop grid_loop 0 1meg\n")
+        step *= 4
     if fine_from is not None:
         fine = 1 / (target * JITTER_STEPS_PER_CYCLE)
-        grid = (f"* breakpoints every {fine * 1e12:.2f} ps over the jitter window\n"
-                f"vgrid grid 0 pulse(0 0.1 {fine_from:.6e} {fine:.4e} {fine:.4e} 0 {2 * fine:.4e})\n"
-                "rgrid grid 0 1meg\n")
+        grid += (f"* breakpoints every {fine * 1e12:.2f} ps over the jitter window\n"
+                 f"vgrid grid 0 pulse(0 0.1 {fine_from:.6e} {fine:.4e} {fine:.4e} 0 {2 * fine:.4e})\n"
+                 "rgrid grid 0 1meg\n")
     power = ""
     if power_window is not None:
         power = (f"meas tran supply_current avg i(vdd) from={power_window[0]:.6e} to={power_window[1]:.6e}\n"
                  "print supply_current\n")
-    ic_nodes = f"v({probe('vctrl', extra_ports)})={operating.vctrl:.4f} {operating.ic_extra(extra_ports)}"
+    ic_nodes = f"v({probe('vctrl', extra_ports)})={operating.vctrl:.4f} {operating.ic_extra(corner, extra_ports)}"
     return f"""* levelgear closed loop, N = {ratio}, {corner.name}
 .include {corner.header}
 .include {corner.netlist}
@@ -289,13 +301,16 @@ cw_spine clk_out 0 50f
 * ---------------------------------------------------------------- preset state
 .ic {ic_nodes}
 
+* device bypass and KLU take a third off the run time of the whole loop
+.options bypass=1 klu
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 tran {step / 4:.4e} {stop:.6e} 0 {step:.4e}
-wrdata {folder / 'loop.txt'} {' '.join(COLUMNS + probes)}
+wrdata {folder / 'loop.txt'} {' '.join((columns or COLUMNS) + probes)}
 {power}let points = length(time)
 print points
 .endc
@@ -304,15 +319,17 @@ print points
 
 
 # ---------------------------------------------------------------- phase of the first comparison
-def first_comparison_error(table, vdd, fb_column):
-    """Feedback edge minus the nearest reference edge, at the first
-    comparison after the pump is enabled; positive when the reference leads."""
+def first_comparison_error(table, vdd, fb_column, both_edges=True):
+    """Feedback edge minus the nearest compared reference edge, at the
+    first comparison after the pump is enabled; positive when the
+    reference leads."""
     half = vdd / 2
     enabled = measure.edge_times(table["time"], table["v(enable_l)"], half)
     if enabled.size == 0:
         raise BenchError("the pump was never enabled")
+    directions = (True, False) if both_edges else (True,)
     ref = np.sort(np.concatenate([measure.edge_times(table["time"], table["v(ref_in)"], half, rising)
-                                  for rising in (True, False)]))
+                                  for rising in directions]))
     feedback = measure.edge_times(table["time"], table[fb_column], half)
     later = feedback[feedback > enabled[0] + 1e-9]
     if later.size == 0 or ref.size == 0:
@@ -320,26 +337,27 @@ def first_comparison_error(table, vdd, fb_column):
     return later[0] - ref[np.abs(ref - later[0]).argmin()]
 
 
-def align_reference(corner, operating, ratio, start_bits, target, folder, attempts=3):
+def align_reference(corner, operating, ratio, start_bits, target, folder, attempts=1, **deck_options):
     """Reference delay that puts the first comparison after the pump is
-    enabled at the target phase error, from short runs of the same deck.
+    enabled near the target phase error, from short runs of the same deck.
 
     The divider runs free from the start, so shifting the reference moves
     the error one for one, apart from the cycle on which the feedback
-    domain leaves reset; a few runs settle that."""
-    ref_delay = 2e-9
-    best = None
+    domain leaves reset. The shift after the last short run is applied
+    without a further run; the long run measures the error it got."""
+    both_edges = not start_bits & CTRL_START_NARROW
+    spacing = REF_PERIOD / 2 if both_edges else REF_PERIOD
+    ref_delay = 6e-9
     for attempt in range(attempts):
         stop = release_time(ref_delay) + 16 * REF_PERIOD
         run_folder = folder / f"phase{attempt}"
-        text, probes = closed_loop_deck(corner, operating, ratio, start_bits, ref_delay, stop, run_folder)
+        text, probes = closed_loop_deck(corner, operating, ratio, start_bits, ref_delay, stop, run_folder,
+                                        **deck_options)
         run_ngspice(text, run_folder, "phase")
         table = measure.read_table(run_folder / "loop.txt", ["v(ref_in)", "v(enable_l)", probes[3]],
                                    until=stop * 0.999)
-        error = first_comparison_error(table, corner.vdd, probes[3])
-        if best is None or abs(error - target) < abs(best[1] - target):
-            best = (ref_delay, error)
-        if abs(error - target) < 0.3e-9:
-            break
-        ref_delay = 2e-9 + ((ref_delay - 2e-9 + error - target) % 10e-9)
-    return best
+        error = first_comparison_error(table, corner.vdd, probes[3], both_edges)
+        print(f"phase run {attempt}: reference delay {ref_delay * 1e9:.3f} ns, first comparison {error * 1e9:.3f} ns")
+        shift = (error - target + spacing / 2) % spacing - spacing / 2
+        ref_delay = min(max(ref_delay + shift, 1e-9), 16e-9)
+    return ref_delay

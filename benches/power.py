@@ -15,7 +15,8 @@ import ringsweep
 from loopdeck import BenchError
 
 RATIO = 18
-SETTLE_CYCLES = 30
+SETTLE_CYCLES = 24
+COARSE_CYCLES = 8
 POWER_CYCLES = 10
 
 
@@ -29,14 +30,17 @@ def main():
 
     # started in the narrow gear, with the first comparison aligned
     start_bits = deck.CTRL_FAST_START | deck.CTRL_START_NARROW
-    ref_delay, error = deck.align_reference(corner, operating, RATIO, start_bits, 0.0, folder)
-    print(f"phase_error_initial_ns = {error * 1e9:.3f}")
+    aligning = corner.with_standins(("pfd", "window", "cp", "lf"))
+    coarse = lambda delay: deck.release_time(delay) + COARSE_CYCLES * deck.REF_PERIOD
+    ref_delay = deck.align_reference(aligning, operating, RATIO, start_bits, 0.0, folder,
+                                     coarse_until=coarse(6e-9))
 
     release = deck.release_time(ref_delay)
     begin = release + SETTLE_CYCLES * deck.REF_PERIOD
     end = begin + POWER_CYCLES * deck.REF_PERIOD
     text, probes = deck.closed_loop_deck(corner, operating, RATIO, start_bits, ref_delay, end + 1e-9,
-                                         folder / "run", power_window=(begin, end))
+                                         folder / "run", power_window=(begin, end),
+                                         coarse_until=coarse(ref_delay))
     log, cpu = deck.run_ngspice(text, folder / "run", "power")
     current = deck.printed_values(log, "supply_current")
     if not current:

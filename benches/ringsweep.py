@@ -12,10 +12,11 @@ from loopdeck import BenchError
 BANDS = range(16)
 WINDOW_LOW, WINDOW_HIGH = 0.6, 1.1
 SWEEP_POINTS = (0.6, 0.85, 1.1)
-SWEEP_STOP = 45e-9
+SWEEP_STOP = 25e-9
 
-# a ring node forced low in the operating point, so the ring starts at once
-RING_KICK_NODE = "xring.kick"
+# ring nodes set apart in the operating point, so the ring starts at once
+RING_KICK_NODES = ("xring.a1", "xring.b1")
+FILTER_NODE = "xlf.c1top"
 
 STANDIN_RING = {"f0": 1150e6, "step": 0.935, "kv": 0.30}
 
@@ -26,12 +27,24 @@ class Operating:
     code: int
     vctrl: float
     kvco: float
-    transistor_ring: bool
+    fit: tuple
+    filter_node: float = None
 
-    def ic_extra(self, extra_ports):
-        if not self.transistor_ring:
-            return ""
-        return f"v(xtop.{RING_KICK_NODE})=0"
+    def ic_extra(self, corner, extra_ports):
+        """Initial voltages beside vctrl: the filter's C1 when the run starts
+        from a settled state, and a kick that starts a transistor ring."""
+        nodes = ""
+        if self.filter_node is not None and "lf" not in corner.standins:
+            nodes += f"v(xtop.{FILTER_NODE})={self.filter_node:.5f} "
+        if "ring" not in corner.standins:
+            low, high = RING_KICK_NODES
+            nodes += f"v(xtop.{low})=0 v(xtop.{high})={0.8 * corner.vdd:.3f}"
+        return nodes
+
+    def standin_parameters(self):
+        """Parameters of the behavioural ring fitted to this band."""
+        f_mid, kv, kq = self.fit
+        return f"f0={f_mid:.6e} step=1 kv={kv:.6f} kq={kq:.6f}"
 
 
 def standin_frequency(band, vctrl):
@@ -47,7 +60,7 @@ def sweep_deck(corner, ratio, points):
         f"* ring sweep with the divider and output buffer as load, {corner.name}",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        f"vdd vdd 0 pwl(0 0 1n {corner.vdd})",
+        f"vdd vdd 0 {corner.vdd}",
         "vctrl vctrl 0 dc 0.85",
     ]
     lines += [f"vband{bit} band{bit} 0 dc 0" for bit in range(4)]
@@ -62,6 +75,7 @@ def sweep_deck(corner, ratio, points):
         "rcp ibn_cp 0 1meg",
         "rwin ibn_win 0 1meg",
         "ramp ibp_amp vdd 1meg",
+        f".ic v(xring.a1)=0 v(xring.b1)={corner.vdd * 0.8:.3f}",
         ".control",
         "set num_threads=1",
     ]
@@ -72,8 +86,8 @@ def sweep_deck(corner, ratio, points):
             f"tran 10p {SWEEP_STOP} 0 10p",
             "let t_first = -1",
             "let t_last = -1",
-            f"meas tran t_first when v(ck)={half} rise=10",
-            f"meas tran t_last when v(ck)={half} rise=20",
+            f"meas tran t_first when v(ck)={half} rise=4",
+            f"meas tran t_last when v(ck)={half} rise=12",
             f"echo sweep {band} {vctrl} $&t_first $&t_last",
             "destroy all",
         ]
@@ -88,7 +102,7 @@ def run_sweep(corner, ratio, points, folder, name):
         first, last = float(first), float(last)
         if first <= 0 or last <= first:
             raise BenchError(f"ring did not oscillate in band {band} at {vctrl} V")
-        found[(int(band), float(vctrl))] = 10 / (last - first)
+        found[(int(band), float(vctrl))] = 8 / (last - first)
     if len(found) != len(points):
         raise BenchError(f"ring sweep gave {len(found)} of {len(points)} points; see {folder}")
     return found
@@ -96,21 +110,37 @@ def run_sweep(corner, ratio, points, folder, name):
 
 # ---------------------------------------------------------------- choice
 def operating_point(corner, ratio, folder):
-    """Band whose curve puts the lock voltage nearest the window's middle,
-    then the lock voltage and the local gain from a fit through three
-    points of that band."""
+    """Band nearest the target at the window's middle, found by binary
+    search, then the lock voltage and the local gain from a fit through
+    three points of that band."""
     target = ratio * 50e6
     transistor = "ring" not in corner.standins
-    if transistor:
-        middle = run_sweep(corner, ratio, [(band, 0.85) for band in BANDS], folder, "bands")
-    else:
-        middle = {(band, 0.85): standin_frequency(band, 0.85) for band in BANDS}
-    band = min(BANDS, key=lambda b: abs(math.log(middle[(b, 0.85)] / target)))
+    middle = {}
 
+    def frequency(band):
+        if (band, 0.85) not in middle:
+            if transistor:
+                middle.update(run_sweep(corner, ratio, [(band, 0.85)], folder, f"band{band}"))
+            else:
+                middle[(band, 0.85)] = standin_frequency(band, 0.85)
+        return middle[(band, 0.85)]
+
+    # binary search over the bands, which slow down as the band rises
+    low, high = BANDS[0], BANDS[-1]
+    while high - low > 1:
+        half = (low + high) // 2
+        if frequency(half) >= target:
+            low = half
+        else:
+            high = half
+    band = min((low, high), key=lambda b: abs(math.log(frequency(b) / target)))
+
+    ends = [(band, v) for v in SWEEP_POINTS if v != 0.85]
     if transistor:
-        curve = run_sweep(corner, ratio, [(band, v) for v in SWEEP_POINTS], folder, "curve")
+        curve = run_sweep(corner, ratio, ends, folder, "curve")
     else:
-        curve = {(band, v): standin_frequency(band, v) for v in SWEEP_POINTS}
+        curve = {point: standin_frequency(*point) for point in ends}
+    curve[(band, 0.85)] = frequency(band)
     f_low, f_mid, f_high = (curve[(band, v)] for v in SWEEP_POINTS)
     step = SWEEP_POINTS[1] - SWEEP_POINTS[0]
     # quadratic through the three points, in x = vctrl - 0.85
@@ -123,4 +153,5 @@ def operating_point(corner, ratio, folder):
     kvco = slope + 2 * bend * x
     if not (WINDOW_LOW - 0.1 <= vctrl <= WINDOW_HIGH + 0.1) or kvco <= 0:
         raise BenchError(f"band {band} puts the lock voltage at {vctrl:.3f} V with gain {kvco / 1e6:.0f} MHz/V")
-    return Operating(band, deck.pump_code(kvco, ratio), vctrl, kvco, transistor)
+    fit = (f_mid, slope / f_mid, bend / f_mid)
+    return Operating(band, deck.pump_code(kvco, ratio), vctrl, kvco, fit)

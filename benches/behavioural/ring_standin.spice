@@ -2,12 +2,13 @@
 * ring_standin.spice   behavioural ring oscillator for loop bring-up
 * ------------------------------------------------------------------------
 
-* f = f0 * step^band * (1 + kv*(vctrl - 0.85)), with f0, step and kv fitted
-* to the ring bench at the corner. A quadrature integrator pair carries the
-* phase, with a weak amplitude loop that holds the circle at radius 1.
+* f = f0 * step^band * (1 + kv*x + kq*x^2), x = vctrl - 0.85, with f0, step,
+* kv and kq fitted to the ring at the corner (step = 1 fits one band alone).
+* A quadrature integrator pair carries the phase, with a weak amplitude loop
+* that holds the circle at radius 1.
 
 .subckt ring_standin vctrl band3 band2 band1 band0 ibn_ring ck ckb vdd vss
-+ f0=1150e6 step=0.935 kv=0.30
++ f0=1150e6 step=0.935 kv=0.30 kq=0
 .func lvl(x) {min(max((x - 0.3*v(vdd,vss))/(0.4*v(vdd,vss)), 0), 1)}
 
 * ---------------------------------------------------------------- bias load
@@ -15,7 +16,7 @@ r_ring ibn_ring vss 30k
 
 * ---------------------------------------------------------------- frequency
 bfreq freq 0 v = f0 * pow(step, 8*lvl(v(band3)) + 4*lvl(v(band2)) + 2*lvl(v(band1)) + lvl(v(band0)))
-+ * max(1 + kv*(v(vctrl) - 0.85), 0.05)
++ * max(1 + kv*(v(vctrl) - 0.85) + kq*(v(vctrl) - 0.85)*(v(vctrl) - 0.85), 0.05)
 rfreq freq 0 1meg
 
 * ---------------------------------------------------------------- phase integrators

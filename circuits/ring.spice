@@ -1,0 +1,180 @@
+* ------------------------------------------------------------------------
+* ring.spice   banded pseudo-differential ring oscillator
+* ------------------------------------------------------------------------
+
+.subckt ring vctrl band3 band2 band1 band0 ibn_ring ck ckb vdd vss
+
+* ---------------------------------------------------------------- V-to-I
+xmvi   pd       vctrl    deg  vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  as=5.8   ad=5.8   ps=40.58 pd=40.58  $ wide lvt, linear down to 0.5 V
+xrdeg  deg      vss      vss sky130_fd_pr__res_high_po w=0.69 l=39.5                                             $ sets K_vco, about 40 uA/V
+
+* The floor copies take their gate from ibn_ring, so this part of the floor scales with 1/R
+* like the tuning current, and K_vco/f holds over the corners.
+xmfb1  pd       ibn_ring degb vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  as=5.8   ad=5.8   ps=40.58 pd=40.58  $ copy of xmvi with its gate on ibn_ring
+xrfb1  degb     vss      vss sky130_fd_pr__res_high_po w=0.69 l=41.5                                             $ same type and width as xrdeg
+xmfb2  pd       ibn_ring degb vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  as=5.8   ad=5.8   ps=40.58 pd=40.58  $ copy of xmvi with its gate on ibn_ring
+xrfb2  degb     vss      vss sky130_fd_pr__res_high_po w=0.69 l=41.5                                             $ same type and width as xrdeg
+xmfb3  pd       ibn_ring degb vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  as=5.8   ad=5.8   ps=40.58 pd=40.58  $ copy of xmvi with its gate on ibn_ring
+xrfb3  degb     vss      vss sky130_fd_pr__res_high_po w=0.69 l=41.5                                             $ same type and width as xrdeg
+xmfb4  pd       ibn_ring degb vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  as=5.8   ad=5.8   ps=40.58 pd=40.58  $ copy of xmvi with its gate on ibn_ring
+xrfb4  degb     vss      vss sky130_fd_pr__res_high_po w=0.69 l=41.5                                             $ same type and width as xrdeg
+xmfb5  pd       ibn_ring degb vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  as=5.8   ad=5.8   ps=40.58 pd=40.58  $ copy of xmvi with its gate on ibn_ring
+xrfb5  degb     vss      vss sky130_fd_pr__res_high_po w=0.69 l=41.5                                             $ same type and width as xrdeg
+xmfb6  pd       ibn_ring degb vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  as=5.8   ad=5.8   ps=40.58 pd=40.58  $ copy of xmvi with its gate on ibn_ring
+xrfb6  degb     vss      vss sky130_fd_pr__res_high_po w=0.69 l=41.5                                             $ same type and width as xrdeg
+xmpd   pd       pd       vdd  vdd sky130_fd_pr__pfet_01v8     w=24   l=0.3  as=6.96  ad=6.96  ps=48.58 pd=48.58  $ wide, keeps xmvi out of triode at ss
+xmpt   nt       pd       vdd  vdd sky130_fd_pr__pfet_01v8     w=24   l=0.3  as=6.96  ad=6.96  ps=48.58 pd=48.58  $ 1:1 with xmpd
+xmnt   nt       nt       vss  vss sky130_fd_pr__nfet_01v8     w=10   l=1    as=2.9   ad=2.9   ps=20.58 pd=20.58  $ wide for a low Vdsat at vbot
+
+* ---------------------------------------------------------------- ring current sink
+xmbias ibn_ring ibn_ring vss  vss sky130_fd_pr__nfet_01v8     w=10   l=1    as=2.9   ad=2.9   ps=20.58 pd=20.58  $ diode for ibn_ring
+xmfl1  vbot     ibn_ring vss  vss sky130_fd_pr__nfet_01v8     w=10   l=1    as=2.9   ad=2.9   ps=20.58 pd=20.58  $ 20 uA, ring never stops
+xmfl2  vbot     ibn_ring vss  vss sky130_fd_pr__nfet_01v8     w=10   l=1    as=2.9   ad=2.9   ps=20.58 pd=20.58  $ 20 uA, ring never stops
+xmfl3  vbot     ibn_ring vss  vss sky130_fd_pr__nfet_01v8     w=10   l=1    as=2.9   ad=2.9   ps=20.58 pd=20.58  $ 20 uA, ring never stops
+xmfl4  vbot     ibn_ring vss  vss sky130_fd_pr__nfet_01v8     w=10   l=1    as=2.9   ad=2.9   ps=20.58 pd=20.58  $ 20 uA, ring never stops
+xmtu1  vbot     nt       vss  vss sky130_fd_pr__nfet_01v8     w=10   l=1    as=2.9   ad=2.9   ps=20.58 pd=20.58  $ one copy of the tuning current
+xmtu2  vbot     nt       vss  vss sky130_fd_pr__nfet_01v8     w=10   l=1    as=2.9   ad=2.9   ps=20.58 pd=20.58  $ one copy of the tuning current
+xmtu3  vbot     nt       vss  vss sky130_fd_pr__nfet_01v8     w=10   l=1    as=2.9   ad=2.9   ps=20.58 pd=20.58  $ one copy of the tuning current
+xmtu4  vbot     nt       vss  vss sky130_fd_pr__nfet_01v8     w=10   l=1    as=2.9   ad=2.9   ps=20.58 pd=20.58  $ one copy of the tuning current
+xmtu5  vbot     nt       vss  vss sky130_fd_pr__nfet_01v8     w=10   l=1    as=2.9   ad=2.9   ps=20.58 pd=20.58  $ one copy of the tuning current
+xmtu6  vbot     nt       vss  vss sky130_fd_pr__nfet_01v8     w=10   l=1    as=2.9   ad=2.9   ps=20.58 pd=20.58  $ one copy of the tuning current
+xcbot  vdd      vbot     sky130_fd_pr__cap_mim_m3_1 w=20    l=20                                                 $ 0.8 pF, holds the ring supply over a cycle
+
+* ---------------------------------------------------------------- ring core
+xna1   a1       a3       vbot vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.3  as=0.58  ad=0.58  ps=4.58  pd=4.58   $ lvt at 2x Lmin for flicker
+xpa1   a1       a3       vdd  vdd sky130_fd_pr__pfet_01v8     w=10   l=0.15 as=2.9   ad=2.9   ps=20.58 pd=20.58  $ Lmin, the slow PMOS sets the speed
+xna2   a2       a1       vbot vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.3  as=0.58  ad=0.58  ps=4.58  pd=4.58   $ lvt at 2x Lmin for flicker
+xpa2   a2       a1       vdd  vdd sky130_fd_pr__pfet_01v8     w=10   l=0.15 as=2.9   ad=2.9   ps=20.58 pd=20.58  $ Lmin, the slow PMOS sets the speed
+xna3   a3       a2       vbot vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.3  as=0.58  ad=0.58  ps=4.58  pd=4.58   $ lvt at 2x Lmin for flicker
+xpa3   a3       a2       vdd  vdd sky130_fd_pr__pfet_01v8     w=10   l=0.15 as=2.9   ad=2.9   ps=20.58 pd=20.58  $ Lmin, the slow PMOS sets the speed
+xnb1   b1       b3       vbot vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.3  as=0.58  ad=0.58  ps=4.58  pd=4.58   $ lvt at 2x Lmin for flicker
+xpb1   b1       b3       vdd  vdd sky130_fd_pr__pfet_01v8     w=10   l=0.15 as=2.9   ad=2.9   ps=20.58 pd=20.58  $ Lmin, the slow PMOS sets the speed
+xnb2   b2       b1       vbot vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.3  as=0.58  ad=0.58  ps=4.58  pd=4.58   $ lvt at 2x Lmin for flicker
+xpb2   b2       b1       vdd  vdd sky130_fd_pr__pfet_01v8     w=10   l=0.15 as=2.9   ad=2.9   ps=20.58 pd=20.58  $ Lmin, the slow PMOS sets the speed
+xnb3   b3       b2       vbot vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.3  as=0.58  ad=0.58  ps=4.58  pd=4.58   $ lvt at 2x Lmin for flicker
+xpb3   b3       b2       vdd  vdd sky130_fd_pr__pfet_01v8     w=10   l=0.15 as=2.9   ad=2.9   ps=20.58 pd=20.58  $ Lmin, the slow PMOS sets the speed
+
+* coupling inverters
+xnlb1  b1       a1       vbot vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3  as=0.244 ad=0.244 ps=2.26  pd=2.26   $ 0.4x main, couples without latching
+xplb1  b1       a1       vdd  vdd sky130_fd_pr__pfet_01v8     w=4    l=0.15 as=1.16  ad=1.16  ps=8.58  pd=8.58   $ 0.4x main, couples without latching
+xnla1  a1       b1       vbot vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3  as=0.244 ad=0.244 ps=2.26  pd=2.26   $ 0.4x main, couples without latching
+xpla1  a1       b1       vdd  vdd sky130_fd_pr__pfet_01v8     w=4    l=0.15 as=1.16  ad=1.16  ps=8.58  pd=8.58   $ 0.4x main, couples without latching
+xnlb2  b2       a2       vbot vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3  as=0.244 ad=0.244 ps=2.26  pd=2.26   $ 0.4x main, couples without latching
+xplb2  b2       a2       vdd  vdd sky130_fd_pr__pfet_01v8     w=4    l=0.15 as=1.16  ad=1.16  ps=8.58  pd=8.58   $ 0.4x main, couples without latching
+xnla2  a2       b2       vbot vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3  as=0.244 ad=0.244 ps=2.26  pd=2.26   $ 0.4x main, couples without latching
+xpla2  a2       b2       vdd  vdd sky130_fd_pr__pfet_01v8     w=4    l=0.15 as=1.16  ad=1.16  ps=8.58  pd=8.58   $ 0.4x main, couples without latching
+xnlb3  b3       a3       vbot vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3  as=0.244 ad=0.244 ps=2.26  pd=2.26   $ 0.4x main, couples without latching
+xplb3  b3       a3       vdd  vdd sky130_fd_pr__pfet_01v8     w=4    l=0.15 as=1.16  ad=1.16  ps=8.58  pd=8.58   $ 0.4x main, couples without latching
+xnla3  a3       b3       vbot vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3  as=0.244 ad=0.244 ps=2.26  pd=2.26   $ 0.4x main, couples without latching
+xpla3  a3       b3       vdd  vdd sky130_fd_pr__pfet_01v8     w=4    l=0.15 as=1.16  ad=1.16  ps=8.58  pd=8.58   $ 0.4x main, couples without latching
+
+* ---------------------------------------------------------------- band capacitors
+xca1_0 a1       sa1_0    sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365                                              $ 1x unit, 4.6 fF
+xsa1_0 sa1_0    band0    vss  vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ scaled with its cap, R*C under 10 ps
+xca1_1 a1       sa1_1    sky130_fd_pr__cap_mim_m3_1 w=1.995 l=1.995                                              $ 2x unit, 9.2 fF
+xsa1_1 sa1_1    band1    vss  vss sky130_fd_pr__nfet_01v8     w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ scaled with its cap, R*C under 10 ps
+xca1_2 a1       sa1_2    sky130_fd_pr__cap_mim_m3_1 w=2.885 l=2.885                                              $ 4x unit, 18.4 fF
+xsa1_2 sa1_2    band2    vss  vss sky130_fd_pr__nfet_01v8     w=4    l=0.15 as=1.16  ad=1.16  ps=8.58  pd=8.58   $ scaled with its cap, R*C under 10 ps
+xca1_3 a1       sa1_3    sky130_fd_pr__cap_mim_m3_1 w=4.14  l=4.14                                               $ 8x unit, 36.8 fF
+xsa1_3 sa1_3    band3    vss  vss sky130_fd_pr__nfet_01v8     w=8    l=0.15 as=2.32  ad=2.32  ps=16.58 pd=16.58  $ scaled with its cap, R*C under 10 ps
+xca2_0 a2       sa2_0    sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365                                              $ 1x unit, 4.6 fF
+xsa2_0 sa2_0    band0    vss  vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ scaled with its cap, R*C under 10 ps
+xca2_1 a2       sa2_1    sky130_fd_pr__cap_mim_m3_1 w=1.995 l=1.995                                              $ 2x unit, 9.2 fF
+xsa2_1 sa2_1    band1    vss  vss sky130_fd_pr__nfet_01v8     w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ scaled with its cap, R*C under 10 ps
+xca2_2 a2       sa2_2    sky130_fd_pr__cap_mim_m3_1 w=2.885 l=2.885                                              $ 4x unit, 18.4 fF
+xsa2_2 sa2_2    band2    vss  vss sky130_fd_pr__nfet_01v8     w=4    l=0.15 as=1.16  ad=1.16  ps=8.58  pd=8.58   $ scaled with its cap, R*C under 10 ps
+xca2_3 a2       sa2_3    sky130_fd_pr__cap_mim_m3_1 w=4.14  l=4.14                                               $ 8x unit, 36.8 fF
+xsa2_3 sa2_3    band3    vss  vss sky130_fd_pr__nfet_01v8     w=8    l=0.15 as=2.32  ad=2.32  ps=16.58 pd=16.58  $ scaled with its cap, R*C under 10 ps
+xca3_0 a3       sa3_0    sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365                                              $ 1x unit, 4.6 fF
+xsa3_0 sa3_0    band0    vss  vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ scaled with its cap, R*C under 10 ps
+xca3_1 a3       sa3_1    sky130_fd_pr__cap_mim_m3_1 w=1.995 l=1.995                                              $ 2x unit, 9.2 fF
+xsa3_1 sa3_1    band1    vss  vss sky130_fd_pr__nfet_01v8     w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ scaled with its cap, R*C under 10 ps
+xca3_2 a3       sa3_2    sky130_fd_pr__cap_mim_m3_1 w=2.885 l=2.885                                              $ 4x unit, 18.4 fF
+xsa3_2 sa3_2    band2    vss  vss sky130_fd_pr__nfet_01v8     w=4    l=0.15 as=1.16  ad=1.16  ps=8.58  pd=8.58   $ scaled with its cap, R*C under 10 ps
+xca3_3 a3       sa3_3    sky130_fd_pr__cap_mim_m3_1 w=4.14  l=4.14                                               $ 8x unit, 36.8 fF
+xsa3_3 sa3_3    band3    vss  vss sky130_fd_pr__nfet_01v8     w=8    l=0.15 as=2.32  ad=2.32  ps=16.58 pd=16.58  $ scaled with its cap, R*C under 10 ps
+xcb1_0 b1       sb1_0    sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365                                              $ 1x unit, 4.6 fF
+xsb1_0 sb1_0    band0    vss  vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ scaled with its cap, R*C under 10 ps
+xcb1_1 b1       sb1_1    sky130_fd_pr__cap_mim_m3_1 w=1.995 l=1.995                                              $ 2x unit, 9.2 fF
+xsb1_1 sb1_1    band1    vss  vss sky130_fd_pr__nfet_01v8     w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ scaled with its cap, R*C under 10 ps
+xcb1_2 b1       sb1_2    sky130_fd_pr__cap_mim_m3_1 w=2.885 l=2.885                                              $ 4x unit, 18.4 fF
+xsb1_2 sb1_2    band2    vss  vss sky130_fd_pr__nfet_01v8     w=4    l=0.15 as=1.16  ad=1.16  ps=8.58  pd=8.58   $ scaled with its cap, R*C under 10 ps
+xcb1_3 b1       sb1_3    sky130_fd_pr__cap_mim_m3_1 w=4.14  l=4.14                                               $ 8x unit, 36.8 fF
+xsb1_3 sb1_3    band3    vss  vss sky130_fd_pr__nfet_01v8     w=8    l=0.15 as=2.32  ad=2.32  ps=16.58 pd=16.58  $ scaled with its cap, R*C under 10 ps
+xcb2_0 b2       sb2_0    sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365                                              $ 1x unit, 4.6 fF
+xsb2_0 sb2_0    band0    vss  vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ scaled with its cap, R*C under 10 ps
+xcb2_1 b2       sb2_1    sky130_fd_pr__cap_mim_m3_1 w=1.995 l=1.995                                              $ 2x unit, 9.2 fF
+xsb2_1 sb2_1    band1    vss  vss sky130_fd_pr__nfet_01v8     w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ scaled with its cap, R*C under 10 ps
+xcb2_2 b2       sb2_2    sky130_fd_pr__cap_mim_m3_1 w=2.885 l=2.885                                              $ 4x unit, 18.4 fF
+xsb2_2 sb2_2    band2    vss  vss sky130_fd_pr__nfet_01v8     w=4    l=0.15 as=1.16  ad=1.16  ps=8.58  pd=8.58   $ scaled with its cap, R*C under 10 ps
+xcb2_3 b2       sb2_3    sky130_fd_pr__cap_mim_m3_1 w=4.14  l=4.14                                               $ 8x unit, 36.8 fF
+xsb2_3 sb2_3    band3    vss  vss sky130_fd_pr__nfet_01v8     w=8    l=0.15 as=2.32  ad=2.32  ps=16.58 pd=16.58  $ scaled with its cap, R*C under 10 ps
+xcb3_0 b3       sb3_0    sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365                                              $ 1x unit, 4.6 fF
+xsb3_0 sb3_0    band0    vss  vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ scaled with its cap, R*C under 10 ps
+xcb3_1 b3       sb3_1    sky130_fd_pr__cap_mim_m3_1 w=1.995 l=1.995                                              $ 2x unit, 9.2 fF
+xsb3_1 sb3_1    band1    vss  vss sky130_fd_pr__nfet_01v8     w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ scaled with its cap, R*C under 10 ps
+xcb3_2 b3       sb3_2    sky130_fd_pr__cap_mim_m3_1 w=2.885 l=2.885                                              $ 4x unit, 18.4 fF
+xsb3_2 sb3_2    band2    vss  vss sky130_fd_pr__nfet_01v8     w=4    l=0.15 as=1.16  ad=1.16  ps=8.58  pd=8.58   $ scaled with its cap, R*C under 10 ps
+xcb3_3 b3       sb3_3    sky130_fd_pr__cap_mim_m3_1 w=4.14  l=4.14                                               $ 8x unit, 36.8 fF
+xsb3_3 sb3_3    band3    vss  vss sky130_fd_pr__nfet_01v8     w=8    l=0.15 as=2.32  ad=2.32  ps=16.58 pd=16.58  $ scaled with its cap, R*C under 10 ps
+
+* ---------------------------------------------------------------- level restore
+* The ring swings between vbot and vdd. Each restored edge is started by a rising ring node,
+* so x and y keep the ring's symmetry whatever the swing.
+xnx    x        a3       vss  vss sky130_fd_pr__nfet_01v8     w=3    l=0.15 as=0.87  ad=0.87  ps=6.58  pd=6.58   $ regular Vt, so it is off at vbot
+xny    y        b3       vss  vss sky130_fd_pr__nfet_01v8     w=3    l=0.15 as=0.87  ad=0.87  ps=6.58  pd=6.58   $ regular Vt, so it is off at vbot
+xpx    x        y        vdd  vdd sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 as=0.435 ad=0.435 ps=3.58  pd=3.58   $ weak, the NMOS wins the contention
+xpy    y        x        vdd  vdd sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 as=0.435 ad=0.435 ps=3.58  pd=3.58   $ weak, the NMOS wins the contention
+xnck   ck       y        vss  vss sky130_fd_pr__nfet_01v8     w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ drives the divider and obuf
+xpck   ck       y        vdd  vdd sky130_fd_pr__pfet_01v8     w=4    l=0.15 as=1.16  ad=1.16  ps=8.58  pd=8.58   $ drives the divider and obuf
+xnckb  ckb      x        vss  vss sky130_fd_pr__nfet_01v8     w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ matches ck
+xpckb  ckb      x        vdd  vdd sky130_fd_pr__pfet_01v8     w=4    l=0.15 as=1.16  ad=1.16  ps=8.58  pd=8.58   $ matches ck
+
+* ---------------------------------------------------------------- wire estimates
+cw_vctrl       vctrl    vss 2f
+cw_ibn_ring    ibn_ring vss 3f
+cw_pd          pd       vss 2f
+cw_nt          nt       vss 3f
+cw_deg         deg      vss 1f
+cw_degb        degb     vss 2f
+cw_vbot        vbot     vss 8f
+cw_a1          a1       vss 3f
+cw_a2          a2       vss 3f
+cw_a3          a3       vss 3f
+cw_b1          b1       vss 3f
+cw_b2          b2       vss 3f
+cw_b3          b3       vss 3f
+cw_sa1_0       sa1_0    vss 0.5f
+cw_sa1_1       sa1_1    vss 1f
+cw_sa1_2       sa1_2    vss 1.5f
+cw_sa1_3       sa1_3    vss 2f
+cw_sa2_0       sa2_0    vss 0.5f
+cw_sa2_1       sa2_1    vss 1f
+cw_sa2_2       sa2_2    vss 1.5f
+cw_sa2_3       sa2_3    vss 2f
+cw_sa3_0       sa3_0    vss 0.5f
+cw_sa3_1       sa3_1    vss 1f
+cw_sa3_2       sa3_2    vss 1.5f
+cw_sa3_3       sa3_3    vss 2f
+cw_sb1_0       sb1_0    vss 0.5f
+cw_sb1_1       sb1_1    vss 1f
+cw_sb1_2       sb1_2    vss 1.5f
+cw_sb1_3       sb1_3    vss 2f
+cw_sb2_0       sb2_0    vss 0.5f
+cw_sb2_1       sb2_1    vss 1f
+cw_sb2_2       sb2_2    vss 1.5f
+cw_sb2_3       sb2_3    vss 2f
+cw_sb3_0       sb3_0    vss 0.5f
+cw_sb3_1       sb3_1    vss 1f
+cw_sb3_2       sb3_2    vss 1.5f
+cw_sb3_3       sb3_3    vss 2f
+cw_x           x        vss 1f
+cw_y           y        vss 1f
+cw_ck          ck       vss 3f
+cw_ckb         ckb      vss 3f
+cw_band0       band0    vss 5f
+cw_band1       band1    vss 5f
+cw_band2       band2    vss 5f
+cw_band3       band3    vss 5f
+
+.ends ring

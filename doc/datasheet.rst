@@ -1,0 +1,110 @@
+====================
+levelgear datasheet
+====================
+
+1. Description
+==============
+
+levelgear is an integer-N charge-pump PLL for SKY130 that makes the fabric clock of a
+switch ASIC, 50 MHz × N for N = 12 to 18 (600 to 900 MHz), from a 50 MHz reference at
+1.8 V ±5% from -40 to 125 °C. It shifts through three bandwidth gears. It acquires in a
+wide gear that compares both reference edges with a 100 MHz feedback clock, whose ratio
+N/2 comes from a MASH 1-1 modulator, settles in a middle gear that is integer-N on
+rising edges, and holds lock in a narrow gear with a quarter of the pump current and
+twice the series resistance. Only the narrow gear is used for jitter and spur, and it is
+always integer-N.
+
+Every figure in this datasheet comes from the schematic, with estimated junction areas
+and wire loads. No block is drawn yet, and the model is not built yet.
+
+2. Ports
+========
+
+The IP's top level (circuits/levelgear.spice with the logic in rtl/) has the ports below.
+
+============= ========= ==================================================================
+Port          Direction Function
+============= ========= ==================================================================
+ref_in        in        50 MHz reference, 50% duty, driven through 50 ohm
+clk_out       out       50 MHz × N, rail to rail, into the spine's first buffer
+por_n         in        power-on reset of the registers and the logic
+rst_n         in        reset of the sequencer and the loop, registers kept
+we, addr[1:0] in        register write strobe and address, on clk_ref
+wdata[7:0]    in        register write data
+rdata[7:0]    out       register read data
+lock          out       lock flag
+vdd, vss      supply    1.71 to 1.89 V
+============= ========= ==================================================================
+
+3. Registers
+============
+
+The registers are written synchronously to the reference clock. They are cleared by
+por_n alone, so they can be written while rst_n holds the loop in reset.
+
+======= ======== ============================================================================
+Address Register Fields
+======= ======== ============================================================================
+0       CTRL     N[4:0] in bits 4 to 0, bit 5 zero, fast_start bit 6, start_narrow bit 7
+1       STATUS   lock bit 0, gear[1:0] bits 2 and 1, busy, band_error, trim_error, n_rejected
+2       BAND     band[3:0], override bit 4
+3       CODE     code[2:0], override bit 3
+======= ======== ============================================================================
+
+A write of CTRL is accepted only when N is 12 to 18 and bit 5 is zero. Any other byte
+is rejected, the previous N is kept and n_rejected is set until the next accepted write.
+fast_start and start_narrow are sampled at the release of rst_n. fast_start closes the
+loop at once in the wide gear with the band and code written, and start_narrow starts
+in the narrow gear with the pump on.
+
+4. Gears
+========
+
+The gears are defined below. The bandwidth targets are nominal at N = 15.
+
+====== ===================== ====================== =========== ============ ========= =========
+Gear   PFD edges             Divider ratio          Comparisons Pump current Series R  Bandwidth
+====== ===================== ====================== =========== ============ ========= =========
+wide   rising and falling    N/2 from MASH 1-1      100 MHz     I_cp         10 kohm   3.9 MHz
+middle rising                N                      50 MHz      I_cp         10 kohm   2.0 MHz
+narrow rising                N                      50 MHz      I_cp/4       20 kohm   1.0 MHz
+====== ===================== ====================== =========== ============ ========= =========
+
+A comparison is in the window when its two edges are less than 2.5 ns apart. Sixteen
+in-window comparisons in a row move the loop from wide to middle and from middle to
+narrow, and sixteen more raise the lock flag. Four comparisons in a row outside the
+window return the loop to the wide gear and drop the lock flag, and so does a write of
+N. The window detector updates its results 3 to 4 ns after each feedback edge, so the
+logic samples them clear of any change. The PFD latches its both-edge enable while the
+reference is high, so a mode change never creates or loses a reference event, and the
+pump current and resistor change on falling reference edges, away from comparisons.
+
+5. Block results
+================
+
+The table below gives each block's bench figures on the schematic, from `signoff sim`
+of the block's own bench at the three sign-off corners.
+
+======================= ======= ======= ======= =======================================
+Figure                  tt      ss_hot  ff_cold Bench
+======================= ======= ======= ======= =======================================
+bias start-up (us)      0.384   0.455   0.324   bias
+I_cp R / vdd            0.0695  0.0695  0.0695  bias
+pump current, code 4    99.6    79.3    125.1   cp (uA, mean of up and down)
+up/down mismatch (%)    2.12    1.71    2.60    cp, worst over 0.5 to 1.2 V
+vctrl leakage (nA)      0.007   0.76    0.008   cp, pump idle
+R wide / narrow (kohm)  10.2/20 12.3/24 8.4/16.7 lf
+C1, C2 (pF)             32.7/1.30 36.6/1.43 29.0/1.18 lf
+PFD reset delay (ps)    175     229     140     pfd
+window lead/lag (ns)    2.55/2.65 2.45/2.45 2.45/2.65 window, 0.1 ns grid
+result update (ns)      3.67    3.74    3.41    window
+divider ratio errors    0       0       0       div, 4 to 31 at 1.6 GHz
+divider power (mW)      0.35    0.33    0.38    div, 900 MHz, ratio 17
+======================= ======= ======= ======= =======================================
+
+RING_RESULTS
+
+6. Closed loop
+==============
+
+LOOP_RESULTS

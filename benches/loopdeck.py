@@ -6,6 +6,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -65,10 +66,9 @@ class Corner:
     netlist: Path
     folder: Path
     standins: tuple = field(default_factory=tuple)
-    ring_fit: str = ""
 
-    def with_standins(self, standins, ring_fit=""):
-        return replace(self, standins=tuple(standins), ring_fit=ring_fit)
+    def with_standins(self, standins):
+        return replace(self, standins=tuple(standins))
 
     @classmethod
     def from_environment(cls):
@@ -132,8 +132,7 @@ def top_netlist(corner):
         match = re.match(r"^x(\w+)\s+(.*\S)\s+(\w+)\s*$", line)
         if match and match.group(3) in corner.standins:
             if match.group(3) in SPICE_STANDINS:
-                fit = corner.ring_fit if match.group(3) == "ring" else ""
-                kept.append(f"x{match.group(1)} {match.group(2)} {match.group(3)}_standin {fit}".rstrip())
+                kept.append(f"x{match.group(1)} {match.group(2)} {match.group(3)}_standin")
             continue
         kept.append(line)
     if "window" in corner.standins:
@@ -342,22 +341,37 @@ def align_reference(corner, operating, ratio, start_bits, target, folder, attemp
     enabled near the target phase error, from short runs of the same deck.
 
     The divider runs free from the start, so shifting the reference moves
-    the error one for one, apart from the cycle on which the feedback
-    domain leaves reset. The shift after the last short run is applied
-    without a further run; the long run measures the error it got."""
+    the error one for one, apart from the cycle on which a new N reaches
+    the divider. Each short run checks the shift of the one before. The
+    shift after the last short run is applied unchecked unless an earlier
+    run already landed within 1 ns; the long run measures what it got."""
     both_edges = not start_bits & CTRL_START_NARROW
     spacing = REF_PERIOD / 2 if both_edges else REF_PERIOD
     ref_delay = 6e-9
     for attempt in range(attempts):
         stop = release_time(ref_delay) + 16 * REF_PERIOD
         run_folder = folder / f"phase{attempt}"
+        options = dict(deck_options)
+        if "coarse_until" in options:
+            options["coarse_until"] = options["coarse_until"](ref_delay)
         text, probes = closed_loop_deck(corner, operating, ratio, start_bits, ref_delay, stop, run_folder,
-                                        **deck_options)
+                                        **options)
         run_ngspice(text, run_folder, "phase")
         table = measure.read_table(run_folder / "loop.txt", ["v(ref_in)", "v(enable_l)", probes[3]],
                                    until=stop * 0.999)
         error = first_comparison_error(table, corner.vdd, probes[3], both_edges)
         print(f"phase run {attempt}: reference delay {ref_delay * 1e9:.3f} ns, first comparison {error * 1e9:.3f} ns")
+        if attempt > 0 and abs(error - target) < 1e-9:
+            return ref_delay
         shift = (error - target + spacing / 2) % spacing - spacing / 2
         ref_delay = min(max(ref_delay + shift, 1e-9), 16e-9)
     return ref_delay
+
+
+def run_bench(main, name):
+    """Run a bench's main, failing with a message on a bench error."""
+    try:
+        main()
+    except (BenchError, ValueError) as problem:
+        print(f"{name} bench failed: {problem}", file=sys.stderr)
+        sys.exit(1)

@@ -24,23 +24,21 @@ def main():
     corner = deck.Corner.from_environment()
     folder = corner.folder
     operating = ringsweep.operating_point(corner, RATIO, folder / "sweep")
-    print(f"band = {operating.band}")
-    print(f"code = {operating.code}")
-    print(f"vctrl_preset_v = {operating.vctrl:.4f}")
+    operating.report()
 
-    # started in the narrow gear, with the first comparison aligned
+    # Started in the narrow gear from the preset vctrl, at whatever phase the
+    # divider comes up with. Power hardly depends on the phase, and the
+    # lock flag over the window is printed beside it.
     start_bits = deck.CTRL_FAST_START | deck.CTRL_START_NARROW
-    aligning = corner.with_standins(("pfd", "window", "cp", "lf"))
-    coarse = lambda delay: deck.release_time(delay) + COARSE_CYCLES * deck.REF_PERIOD
-    ref_delay = deck.align_reference(aligning, operating, RATIO, start_bits, 0.0, folder,
-                                     coarse_until=coarse(6e-9))
+    ref_delay = 6e-9
+    coarse_until = deck.release_time(ref_delay) + COARSE_CYCLES * deck.REF_PERIOD
 
     release = deck.release_time(ref_delay)
     begin = release + SETTLE_CYCLES * deck.REF_PERIOD
     end = begin + POWER_CYCLES * deck.REF_PERIOD
     text, probes = deck.closed_loop_deck(corner, operating, RATIO, start_bits, ref_delay, end + 1e-9,
                                          folder / "run", power_window=(begin, end),
-                                         coarse_until=coarse(ref_delay))
+                                         coarse_until=coarse_until)
     log, cpu = deck.run_ngspice(text, folder / "run", "power")
     current = deck.printed_values(log, "supply_current")
     if not current:
@@ -59,8 +57,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError) as problem:
-        print(f"power bench failed: {problem}", file=sys.stderr)
-        sys.exit(1)
+    deck.run_bench(main, "power")

@@ -16,7 +16,6 @@ SWEEP_STOP = 25e-9
 
 # ring nodes set apart in the operating point, so the ring starts at once
 RING_KICK_NODES = ("xring.a1", "xring.b1")
-FILTER_NODE = "xlf.c1top"
 
 STANDIN_RING = {"f0": 1150e6, "step": 0.935, "kv": 0.30}
 
@@ -27,24 +26,19 @@ class Operating:
     code: int
     vctrl: float
     kvco: float
-    fit: tuple
-    filter_node: float = None
 
     def ic_extra(self, corner, extra_ports):
-        """Initial voltages beside vctrl: the filter's C1 when the run starts
-        from a settled state, and a kick that starts a transistor ring."""
-        nodes = ""
-        if self.filter_node is not None and "lf" not in corner.standins:
-            nodes += f"v(xtop.{FILTER_NODE})={self.filter_node:.5f} "
-        if "ring" not in corner.standins:
-            low, high = RING_KICK_NODES
-            nodes += f"v(xtop.{low})=0 v(xtop.{high})={0.8 * corner.vdd:.3f}"
-        return nodes
+        """A kick that starts a transistor ring at once."""
+        if "ring" in corner.standins:
+            return ""
+        low, high = RING_KICK_NODES
+        return f"v(xtop.{low})=0 v(xtop.{high})={0.8 * corner.vdd:.3f}"
 
-    def standin_parameters(self):
-        """Parameters of the behavioural ring fitted to this band."""
-        f_mid, kv, kq = self.fit
-        return f"f0={f_mid:.6e} step=1 kv={kv:.6f} kq={kq:.6f}"
+    def report(self):
+        print(f"band = {self.band}")
+        print(f"code = {self.code}")
+        print(f"vctrl_preset_v = {self.vctrl:.4f}")
+        print(f"kvco_mhz_per_v = {self.kvco / 1e6:.1f}")
 
 
 def standin_frequency(band, vctrl):
@@ -153,5 +147,4 @@ def operating_point(corner, ratio, folder):
     kvco = slope + 2 * bend * x
     if not (WINDOW_LOW - 0.1 <= vctrl <= WINDOW_HIGH + 0.1) or kvco <= 0:
         raise BenchError(f"band {band} puts the lock voltage at {vctrl:.3f} V with gain {kvco / 1e6:.0f} MHz/V")
-    fit = (f_mid, slope / f_mid, bend / f_mid)
-    return Operating(band, deck.pump_code(kvco, ratio), vctrl, kvco, fit)
+    return Operating(band, deck.pump_code(kvco, ratio), vctrl, kvco)

@@ -23,6 +23,35 @@ reset. The table below gives one line per swap.
      - 1.125 us
      - gears wide, middle, narrow; 850.04 MHz over the last 20 cycles; 245,698 points,
        2.66 ms a point (the divider stand-in in the co-simulation dominates)
+   * - bias
+     - yes
+     - 1.125 us
+     - 850.05 MHz; 2.94 ms a point
+   * - bias, cp
+     - yes
+     - 1.305 us
+     - 850.03 MHz; one comparison of the wrong sign inside 23 ps, below the time step,
+       so the sign check now ignores comparisons within 50 ps; 4.10 ms a point
+   * - bias, cp, lf
+     - yes
+     - 1.305 us
+     - 850.03 MHz; 4.93 ms a point
+   * - bias, cp, lf, pfd, window, obuf (settling run)
+     - SETTLE_LOCKED
+     - SETTLE_LOCK_TIME
+     - SETTLE_NOTES
+   * - every block (transistor run, started in lock)
+     - TRANSISTOR_HELD
+     - started in lock
+     - TRANSISTOR_NOTES
+
+The swaps of the ring, the divider, the PFD, the window detector and the output buffer
+were not made one at a time. Runs with the ring, then the divider, then the output
+buffer on transistors were started and stopped before they ended, because the whole
+loop on transistors turned out to take about 20 ms a time point with device bypass
+(33 ms without), or over an hour for one lock at 50 steps a VCO cycle. The loop bench
+therefore uses the two runs that the specification allows in place of the whole run,
+and those two runs are the last two lines of the table.
 
 2. Design failures
 ==================
@@ -107,3 +136,148 @@ Replica amplifier cannot absorb one branch alone (open)
    node, away from the switched gate line. The pump bench measures up as down plus the
    net current with both branches on, the state of a locked loop. A class-AB replica
    output is the planned fix.
+
+2.3 Ring and output buffer
+--------------------------
+
+A PMOS-fed ring had no headroom
+   The kit PMOS has a threshold of 0.9 to 1.0 V, so a PMOS feeding the ring went into
+   triode. The ring is fed from an NMOS current sink at its bottom rail instead.
+
+K_vco/f spread from 0.22 to 0.41 per volt over the corners
+   The tuning current scales with 1/R and a fixed floor current does not. Part of the
+   floor now comes from copies of the V-to-I stage with their gates on the ibn_ring
+   diode, which scale with 1/R too.
+
+Tuning gain drooped at the top of the window at ss_hot
+   The sink copies and the V-to-I stage ran out of headroom at 1.71 V. The sink is
+   now 10/1 and the PMOS mirror 24/0.3.
+
+Tuning curve bent at 0.5 V
+   The low-threshold V-to-I device was still near threshold. It was widened from 4 to
+   20 um.
+
+First band step of 10.8%
+   The unit capacitor was too large. The binary capacitors were rescaled.
+
+Duty cycle of 78% on ck and 35% at the buffer
+   Single-ended restoring inverters had the wrong threshold. The ring now has a
+   cross-coupled restorer, and the output buffer a self-biased differential first
+   stage.
+
+Spurious periods in bands 12 and 14
+   While the restorer switches, ck and ckb are both high for about 100 ps, so ck - ckb
+   wiggles around zero. The bench measures ck at vdd/2.
+
+Ring bench too slow
+   With the real divider every operating point needs gmin stepping. The bench makes one
+   run a band, with vctrl stepped through the window and the time step a sixtieth of
+   the period.
+
+Wrong results from the control language
+   In ngspice's control language, > inside let is output redirection. The benches use
+   gt and lt.
+
+Power-up without a kick (open)
+   From a vdd ramp the 0.8 pF decoupling capacitor pulls the ring's bottom rail toward
+   vdd, and the ring sits balanced for about 15 ns before it starts near 1.5 GHz with
+   ibn_ring not yet settled. Every bench starts from the operating point with one ring
+   node pulled low and its partner high. A start-up circuit for the ring is still to be
+   added.
+
+2.4 Divider
+-----------
+
+One interval of latency
+   fb taken from the chain's retimed modulus output let the upper cells' extra count
+   land after the fb edge, so a new p governed only the next interval. fb now marks the
+   common start edge of all cells.
+
+Wrong first interval after a change of chain length
+   A cut upper cell kept running at an arbitrary phase. Cut cells are forced to their
+   start state at each clock edge.
+
+Hold race at ss_hot
+   The cut cell's start-state load fell about 0.3 ns after fb, so a p arriving 0.1 to
+   0.3 ns after fb broke 9 to 17. The cut flags are latched while fb is high.
+
+Setup at 1.6 GHz, ss_hot
+   With fb at the start edge, changes between two and three cells failed when p came
+   more than 0.8 ns after fb. fb now rises one input period early, predicted from the
+   state of cells 0 and 1.
+
+Falling-edge fb flip-flop stuck high
+   Its hold term had under half a period to settle through three stacked PMOS at ss_hot
+   and 1.6 GHz. It was replaced by the rising-edge prediction.
+
+Prediction too slow at 1.8 GHz
+   Cell 1's state arrived late. Cell 1 is now built like cell 0, with low-threshold NMOS,
+   larger devices and a stronger clock driver, and its outputs feed the fb flip-flop
+   directly.
+
+The bench's check loop ran zero times
+   ngspice vectors made before a tran stay with the old plot. They are defined after the
+   tran, and the bench fails when fewer than 80 intervals are checked.
+
+2.5 PFD and window detector
+---------------------------
+
+A flip-flop stayed set after reset
+   The reset pulse ended before the master latch cleared while its clock was still
+   high. The master's feedback gate takes reset directly, and reset releases through a
+   weak pull-up that stretches the pulse.
+
+Reset delay spread beyond 120 to 250 ps
+   A reset loop of gates alone spread 2.0 to 2.2 times between ss_hot and ff_cold. Part
+   of the delay now comes from a resistor into a gate, and the outputs turn on late, so
+   the spread is 1.65.
+
+UP pulses too short with fb leading at ss_hot
+   Charge on the stack nodes bypassed the reset resistor in the detect gate's pull-up.
+   The resistor moved after the gate output.
+
+A zero-phase comparison kept the previous result
+   The result latch was enabled only while exactly one of UP and DN was high. It is now
+   enabled while either is high.
+
+rise sampled wrong
+   Between a reference edge reaching the window and UP arriving from the PFD (about
+   0.9 ns), rise could be taken wrong. The prediction uses a reference delayed longer
+   than the PFD's own delay.
+
+Update before a fb-leading comparison was decided
+   At ss_hot the PFD and window took about 1.1 ns, so the update could come first. The
+   verdict is now one gate from UP, and the update delay was raised to about 3.65 ns.
+
+Window set by an RC from vdd spread too far
+   The kit's resistor and capacitor corners move together, so an RC from vdd spread
+   1.77 to 1 between ss_hot and ff_cold. The window timer is a MIM capacitor discharged
+   by a mirrored bias current, which holds within 5%.
+
+A flip-flop set at power-up shifted every pair by a cycle
+   Both benches start with a zero-phase comparison that clears it.
+
+Control-language traps
+   compose reads "0.5 -0.5" as a subtraction, and < and > in let redirect. Offsets are
+   stored plus 10 and comparisons use gt and lt. signoff voids a run on a measure that
+   finds nothing, so the check that seq toggles once uses min and max.
+
+2.6 Loop bench
+--------------
+
+The whole loop is too slow on transistors
+   About 1,000 transistors took 33 ms a time point, 20 ms with device bypass and KLU,
+   which is over an hour for a lock at 50 steps a VCO cycle. The two runs that the
+   specification allows replace it: a settling run with the ring and divider as
+   behavioural models fitted to the ring's own three-point curve at the corner, and a
+   run of every block on transistors started from the settled state.
+
+The band sweep stalled
+   A vdd ramp from 0 V with the divider as load forced tiny steps. The sweep starts
+   from the operating point with the ring kicked, searches the bands by halving, and
+   measures eight periods in 25 ns.
+
+The first comparison was aimed at the wrong edge
+   The shift that aims the first comparison wrapped at 10 ns, which is right for the
+   wide gear only. It wraps at the spacing of the compared edges, 20 ns in the narrow
+   gear.

@@ -4,9 +4,10 @@
 # ------------------------------------------------------------------------
 
 # Writes doc/ring_tuning.png from the ring bench's ring_curve.txt and
-# doc/lock_typical.png from the loop bench's waveform table, both at tt.
-# It reads the folder of a whole sign-off run first, then that of
-# `signoff sim`, and fails when neither holds the file.
+# doc/lock_typical.png from the loop bench's settling run, both at tt. It
+# takes the newer of a whole sign-off run and a `signoff sim` run, or the
+# loop bench's folder given as the argument, and fails when none holds
+# the file.
 
 import sys
 from pathlib import Path
@@ -51,8 +52,11 @@ def ring_tuning():
 
 
 # ---------------------------------------------------------------- lock transient
-def lock_typical():
-    source = newest("loop", "run/loop.txt")
+def lock_typical(folder=None):
+    if folder:
+        source = Path(folder) / "settle" / "run" / "loop.txt"
+    else:
+        source = newest("loop", "settle/run/loop.txt")
     columns = ["v(mon_lock)", "v(mon_gear1)", "v(mon_gear0)", "v(xtop.vctrl)"]
     table = measure.read_table(source, columns)
     time = table["time"] * 1e6
@@ -62,7 +66,7 @@ def lock_typical():
                                          gridspec_kw={"height_ratios": [2, 1]})
     top.plot(time, table["v(xtop.vctrl)"], linewidth=0.8)
     top.set_ylabel("vctrl (V)")
-    top.set_title("Lock at N = 17, tt, schematic (loop bench)", fontsize=9)
+    top.set_title("Lock at N = 17, tt, schematic with behavioural ring and divider (loop bench, settling run)", fontsize=8)
     bottom.step(time, gear, where="post", linewidth=0.8, label="gear")
     bottom.step(time, 2.5 * (table["v(mon_lock)"] > half), where="post", linewidth=0.8, label="lock")
     bottom.set_yticks([0, 1, 2], ["wide", "middle", "narrow"], fontsize=7)
@@ -74,4 +78,4 @@ def lock_typical():
 
 if __name__ == "__main__":
     ring_tuning()
-    lock_typical()
+    lock_typical(sys.argv[1] if len(sys.argv) > 1 else None)

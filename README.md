@@ -26,7 +26,20 @@ The table below gives the figures of the first closed loop. Each names the run t
 made it and whether it comes from the schematic, the model or an extracted layout. No
 block is drawn yet, so nothing is extracted, and the model is not built yet.
 
-RESULTS_TABLE
+| Figure | tt | ss_hot | ff_cold | Limit | Run | Source |
+|---|---|---|---|---|---|---|
+| Lowest frequency in the control window (MHz) | 451.7 | 367.1 | 571.3 | at most 600 | ring bench | schematic |
+| Highest frequency in the control window (MHz) | 1159.0 | 968.4 | 1406.3 | at least 900 | ring bench | schematic |
+| Smallest band overlap (% of span) | 64.7 | 48.9 | 67.6 | at least 10 | ring bench | schematic |
+| Largest band step (%) | 7.09 | 8.55 | 7.27 | at most 9 (project) | ring bench | schematic |
+| K_vco/f over the window (1/V) | 0.26 to 0.32 | 0.21 to 0.27 | 0.27 to 0.36 | 0.2 to 0.4 (project) | ring bench | schematic |
+| Lock at N = 17, gears in order | yes | LOOP_SS_LOCK | LOOP_FF_LOCK | locked = 1 | loop bench, settling run | schematic, behavioural ring and divider |
+| Lock time from reset release (us) | 1.265 | LOOP_SS_TIME | LOOP_FF_TIME | none | loop bench, settling run | schematic, behavioural ring and divider |
+| Output frequency, last 20 cycles (MHz) | 850.11 | LOOP_SS_F | LOOP_FF_F | 850 within 0.1% | loop bench, settling run | schematic, behavioural ring and divider |
+| Held in the narrow gear, all transistors | TT_HELD | LOOP_SS_HELD | LOOP_FF_HELD | locked = 1 | loop bench, transistor run | schematic |
+| Deterministic jitter, last 20 cycles (ps pp) | TT_DJ | LOOP_SS_DJ | LOOP_FF_DJ | at most 20 | loop bench, transistor run | schematic |
+| Power at 900 MHz (mW) | TT_POWER | | | at most 14 | power bench | schematic |
+
 
 Every specification row not yet met or not yet built is listed with its reason in
 `signoff/pending`, which CI prints.

@@ -12,10 +12,12 @@ from loopdeck import BenchError
 BANDS = range(16)
 WINDOW_LOW, WINDOW_HIGH = 0.6, 1.1
 SWEEP_POINTS = (0.6, 0.85, 1.1)
-SWEEP_STOP = 25e-9
+PLATEAU = 25e-9
+SETTLE = 5e-9
 
-# ring nodes set apart in the operating point, so the ring starts at once
-RING_KICK_NODES = ("xring.a1", "xring.b1")
+# a ring node pulled low in the operating point, so the ring starts at once;
+# pulling its partner high as well left the operating point unsolved at ss_hot
+RING_KICK_NODE = "xring.a1"
 
 STANDIN_RING = {"f0": 1150e6, "step": 0.935, "kv": 0.30}
 
@@ -31,8 +33,7 @@ class Operating:
         """A kick that starts a transistor ring at once."""
         if "ring" in corner.standins:
             return ""
-        low, high = RING_KICK_NODES
-        return f"v(xtop.{low})=0 v(xtop.{high})={0.8 * corner.vdd:.3f}"
+        return f"v(xtop.{RING_KICK_NODE})=0"
 
     def report(self):
         print(f"band = {self.band}")
@@ -47,17 +48,23 @@ def standin_frequency(band, vctrl):
 
 
 # ---------------------------------------------------------------- transistor sweep
-def sweep_deck(corner, ratio, points):
+def sweep_deck(corner, ratio, band, levels):
+    """One run of a band, vctrl stepped through the levels. The run starts
+    from the operating point at the window's middle, which converges where
+    one at an edge of the window may not."""
     bits = [(ratio >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
     half = corner.vdd / 2
+    steps = [f"{k * PLATEAU + 0.1e-9:.4e} {level}" for k, level in enumerate(levels)]
+    pwl = " ".join(f"{k * PLATEAU:.4e} {previous} {step}"
+                   for k, (previous, step) in enumerate(zip((0.85,) + tuple(levels), steps)))
     lines = [
-        f"* ring sweep with the divider and output buffer as load, {corner.name}",
+        f"* ring sweep of band {band} with the divider and output buffer as load, {corner.name}",
         f".include {corner.header}",
         f".include {corner.netlist}",
         f"vdd vdd 0 {corner.vdd}",
-        "vctrl vctrl 0 dc 0.85",
+        f"vctrl vctrl 0 pwl({pwl})",
     ]
-    lines += [f"vband{bit} band{bit} 0 dc 0" for bit in range(4)]
+    lines += [f"vband{bit} band{bit} 0 dc {corner.vdd * ((band >> bit) & 1)}" for bit in range(4)]
     lines += [f"vp{4 - index} p{4 - index} 0 dc {corner.vdd * bit}" for index, bit in enumerate(bits)]
     lines += [
         "xbias ibn_cp ibn_ring ibn_win ibp_amp v_lo v_mid v_hi vdd 0 bias",
@@ -66,39 +73,39 @@ def sweep_deck(corner, ratio, points):
         "xobuf ck ckb clk_out vdd 0 obuf",
         "xspine clk_out 0 0 vdd vdd spine sky130_fd_sc_hd__clkbuf_16",
         "cw_spine clk_out 0 50f",
+        "* The other bias outputs are left on high resistors, with which the",
+        "* operating point converges at ss_hot where diode loads did not.",
         "rcp ibn_cp 0 1meg",
         "rwin ibn_win 0 1meg",
         "ramp ibp_amp vdd 1meg",
-        f".ic v(xring.a1)=0 v(xring.b1)={corner.vdd * 0.8:.3f}",
+        f".ic v({RING_KICK_NODE})=0",
         ".control",
         "set num_threads=1",
+        f"tran 10p {len(levels) * PLATEAU:.4e} 0 10p",
     ]
-    for band, vctrl in points:
-        lines += [f"alter vband{bit} dc = {corner.vdd * ((band >> bit) & 1)}" for bit in range(4)]
+    for k, level in enumerate(levels):
+        start = k * PLATEAU + SETTLE
         lines += [
-            f"alter vctrl dc = {vctrl}",
-            f"tran 10p {SWEEP_STOP} 0 10p",
             "let t_first = -1",
             "let t_last = -1",
-            f"meas tran t_first when v(ck)={half} rise=4",
-            f"meas tran t_last when v(ck)={half} rise=12",
-            f"echo sweep {band} {vctrl} $&t_first $&t_last",
-            "destroy all",
+            f"meas tran t_first when v(ck)={half} rise=1 td={start:.4e}",
+            f"meas tran t_last when v(ck)={half} rise=9 td={start:.4e}",
+            f"echo sweep {band} {level} $&t_first $&t_last",
         ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run_sweep(corner, ratio, points, folder, name):
-    log, _ = deck.run_ngspice(sweep_deck(corner, ratio, points), folder, name)
+def run_sweep(corner, ratio, band, levels, folder, name):
+    log, _ = deck.run_ngspice(sweep_deck(corner, ratio, band, levels), folder, name)
     found = {}
     for band, vctrl, first, last in re.findall(r"^sweep (\d+) ([\d.]+) (\S+) (\S+)", log, re.M):
         first, last = float(first), float(last)
         if first <= 0 or last <= first:
             raise BenchError(f"ring did not oscillate in band {band} at {vctrl} V")
         found[(int(band), float(vctrl))] = 8 / (last - first)
-    if len(found) != len(points):
-        raise BenchError(f"ring sweep gave {len(found)} of {len(points)} points; see {folder}")
+    if len(found) != len(levels):
+        raise BenchError(f"ring sweep gave {len(found)} of {len(levels)} points; see {folder}")
     return found
 
 
@@ -114,7 +121,7 @@ def operating_point(corner, ratio, folder):
     def frequency(band):
         if (band, 0.85) not in middle:
             if transistor:
-                middle.update(run_sweep(corner, ratio, [(band, 0.85)], folder, f"band{band}"))
+                middle.update(run_sweep(corner, ratio, band, [0.85], folder, f"band{band}"))
             else:
                 middle[(band, 0.85)] = standin_frequency(band, 0.85)
         return middle[(band, 0.85)]
@@ -129,11 +136,11 @@ def operating_point(corner, ratio, folder):
             high = half
     band = min((low, high), key=lambda b: abs(math.log(frequency(b) / target)))
 
-    ends = [(band, v) for v in SWEEP_POINTS if v != 0.85]
+    ends = [v for v in SWEEP_POINTS if v != 0.85]
     if transistor:
-        curve = run_sweep(corner, ratio, ends, folder, "curve")
+        curve = run_sweep(corner, ratio, band, ends, folder, "curve")
     else:
-        curve = {point: standin_frequency(*point) for point in ends}
+        curve = {(band, v): standin_frequency(band, v) for v in ends}
     curve[(band, 0.85)] = frequency(band)
     f_low, f_mid, f_high = (curve[(band, v)] for v in SWEEP_POINTS)
     step = SWEEP_POINTS[1] - SWEEP_POINTS[0]

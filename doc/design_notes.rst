@@ -36,22 +36,25 @@ reset. The table below gives one line per swap.
      - yes
      - 1.305 us
      - 850.03 MHz; 4.93 ms a point
-   * - bias, cp, lf, pfd, window, obuf (settling run)
-     - SETTLE_LOCKED
-     - SETTLE_LOCK_TIME
-     - SETTLE_NOTES
-   * - every block (transistor run, started in lock)
-     - TRANSISTOR_HELD
-     - started in lock
-     - TRANSISTOR_NOTES
+   * - bias, cp, lf, pfd, window, obuf (ring and divider as stand-ins fitted to the
+       ring's three-point curve at tt)
+     - yes
+     - 1.265 us
+     - first comparison 3.96 ns; 850.11 MHz; vctrl settles at 0.782 V against 0.775 V
+       from the transistor ring's curve; 112,865 points, 8.4 ms a point. vctrl falls to
+       0.3 V within 100 ns of the pump's enable before the wide gear pulls it back; the
+       cause is not yet found
+   * - every block
+     - WHOLE_LOCKED
+     - WHOLE_LOCK_TIME
+     - WHOLE_NOTES
 
 The swaps of the ring, the divider, the PFD, the window detector and the output buffer
 were not made one at a time. Runs with the ring, then the divider, then the output
-buffer on transistors were started and stopped before they ended, because the whole
-loop on transistors turned out to take about 20 ms a time point with device bypass
-(33 ms without), or over an hour for one lock at 50 steps a VCO cycle. The loop bench
-therefore uses the two runs that the specification allows in place of the whole run,
-and those two runs are the last two lines of the table.
+buffer on transistors were started and stopped before they ended, because the loop
+with every block on transistors takes about 15 ms a time point with device bypass and
+KLU (33 ms without). The last two lines are the settling run of the two-run
+replacement and the whole run that the loop bench now makes.
 
 2. Design failures
 ==================
@@ -265,12 +268,22 @@ Control-language traps
 2.6 Loop bench
 --------------
 
-The whole loop is too slow on transistors
-   About 1,000 transistors took 33 ms a time point, 20 ms with device bypass and KLU,
-   which is over an hour for a lock at 50 steps a VCO cycle. The two runs that the
-   specification allows replace it: a settling run with the ring and divider as
-   behavioural models fitted to the ring's own three-point curve at the corner, and a
-   run of every block on transistors started from the settled state.
+The whole loop is slow on transistors
+   About 1,000 transistors take 33 ms a time point, and 15 to 20 ms with device bypass
+   and KLU. The edges of the divider, detector and pump hold the step near 60 points a
+   nanosecond whatever the maximum step, so a behavioural ring and divider save little:
+   the settling run of the two-run replacement took 8.4 ms a point.
+
+The two-run replacement could not be started in lock (open)
+   The transistor run of the two-run replacement must start in lock, with its first
+   comparison placed by shifting the reference. Shifting the reference also moves the
+   feedback edge on which the divider takes each new N while the logic leaves reset,
+   and two short runs of the whole deck put the first comparison at -1.8 ns and then
+   at 9.0 ns for a shift that should have given 0.3 ns. A run started that far out of
+   the window falls back to the wide gear. Short runs with stand-ins for the detector,
+   pump and filter were 1.3 ns off the whole deck as well. The loop bench therefore
+   makes the whole run, which costs more than the 30 minutes of one thread that the
+   two-run replacement was meant to avoid, and the replacement stays open.
 
 The band sweep stalled
    A vdd ramp from 0 V with the divider as load forced tiny steps. The sweep starts

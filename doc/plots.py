@@ -4,10 +4,10 @@
 # ------------------------------------------------------------------------
 
 # Writes doc/ring_tuning.png from the ring bench's ring_curve.txt and
-# doc/lock_typical.png from the loop bench's settling run, both at tt. It
-# takes the newer of a whole sign-off run and a `signoff sim` run, or the
-# loop bench's folder given as the argument, and fails when none holds
-# the file.
+# doc/lock_typical.png from the loop bench's run, both at tt. It takes the
+# newer of a whole sign-off run and a `signoff sim` run, or the project
+# folder of another checkout given as the argument, and fails when none
+# holds the file.
 
 import sys
 from pathlib import Path
@@ -22,12 +22,13 @@ sys.path.insert(0, str(ROOT))
 
 import measure
 
-RUNS = [ROOT / "build" / "signoff" / "levelgear" / "spec",
-        ROOT / "build" / "signoff" / "levelgear.sim.{bench}" / "spec"]
+RUNS = [Path("build") / "signoff" / "levelgear" / "spec",
+        Path("build") / "signoff" / "levelgear.sim.{bench}" / "spec"]
+PROJECT = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT
 
 
 def newest(bench, name):
-    found = [Path(str(run).format(bench=bench)) / bench / "tt" / name for run in RUNS]
+    found = [PROJECT / str(run).format(bench=bench) / bench / "tt" / name for run in RUNS]
     found = [path for path in found if path.is_file()]
     if not found:
         raise SystemExit(f"plots: no {name} from a {bench} run at tt; run the bench first")
@@ -52,11 +53,8 @@ def ring_tuning():
 
 
 # ---------------------------------------------------------------- lock transient
-def lock_typical(folder=None):
-    if folder:
-        source = Path(folder) / "settle" / "run" / "loop.txt"
-    else:
-        source = newest("loop", "settle/run/loop.txt")
+def lock_typical():
+    source = newest("loop", "run/loop.txt")
     columns = ["v(mon_lock)", "v(mon_gear1)", "v(mon_gear0)", "v(xtop.vctrl)"]
     table = measure.read_table(source, columns)
     time = table["time"] * 1e6
@@ -66,7 +64,7 @@ def lock_typical(folder=None):
                                          gridspec_kw={"height_ratios": [2, 1]})
     top.plot(time, table["v(xtop.vctrl)"], linewidth=0.8)
     top.set_ylabel("vctrl (V)")
-    top.set_title("Lock at N = 17, tt, schematic with behavioural ring and divider (loop bench, settling run)", fontsize=8)
+    top.set_title("Lock at N = 17, tt, schematic (loop bench)", fontsize=9)
     bottom.step(time, gear, where="post", linewidth=0.8, label="gear")
     bottom.step(time, 2.5 * (table["v(mon_lock)"] > half), where="post", linewidth=0.8, label="lock")
     bottom.set_yticks([0, 1, 2], ["wide", "middle", "narrow"], fontsize=7)
@@ -78,4 +76,4 @@ def lock_typical(folder=None):
 
 if __name__ == "__main__":
     ring_tuning()
-    lock_typical(sys.argv[1] if len(sys.argv) > 1 else None)
+    lock_typical()

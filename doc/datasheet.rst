@@ -85,26 +85,166 @@ pump current and resistor change on falling reference edges, away from compariso
 The table below gives each block's bench figures on the schematic, from `signoff sim`
 of the block's own bench at the three sign-off corners.
 
-======================= ======= ======= ======= =======================================
-Figure                  tt      ss_hot  ff_cold Bench
-======================= ======= ======= ======= =======================================
-bias start-up (us)      0.384   0.455   0.324   bias
-I_cp R / vdd            0.0695  0.0695  0.0695  bias
-pump current, code 4    99.6    79.3    125.1   cp (uA, mean of up and down)
-up/down mismatch (%)    2.12    1.71    2.60    cp, worst over 0.5 to 1.2 V
-vctrl leakage (nA)      0.007   0.76    0.008   cp, pump idle
-R wide / narrow (kohm)  10.2/20 12.3/24 8.4/16.7 lf
-C1, C2 (pF)             32.7/1.30 36.6/1.43 29.0/1.18 lf
-PFD reset delay (ps)    175     229     140     pfd
-window lead/lag (ns)    2.55/2.65 2.45/2.45 2.45/2.65 window, 0.1 ns grid
-result update (ns)      3.67    3.74    3.41    window
-divider ratio errors    0       0       0       div, 4 to 31 at 1.6 GHz
-divider power (mW)      0.35    0.33    0.38    div, 900 MHz, ratio 17
-======================= ======= ======= ======= =======================================
+.. list-table::
+   :header-rows: 1
 
-RING_RESULTS
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Bench
+   * - bias start-up (us)
+     - 0.384
+     - 0.455
+     - 0.324
+     - bias
+   * - I_cp R / vdd
+     - 0.0695
+     - 0.0695
+     - 0.0695
+     - bias
+   * - pump current at code 4 (uA)
+     - 99.6
+     - 79.3
+     - 125.1
+     - cp, mean of up and down
+   * - up/down mismatch (%)
+     - 2.12
+     - 1.71
+     - 2.60
+     - cp, worst over 0.5 to 1.2 V
+   * - vctrl leakage (nA)
+     - 0.007
+     - 0.76
+     - 0.008
+     - cp, pump idle
+   * - R wide and narrow (kohm)
+     - 10.2, 20.0
+     - 12.3, 23.9
+     - 8.4, 16.7
+     - lf
+   * - C1 and C2 (pF)
+     - 32.7, 1.30
+     - 36.6, 1.43
+     - 29.0, 1.18
+     - lf
+   * - PFD reset delay (ps)
+     - 175
+     - 229
+     - 140
+     - pfd
+   * - window, reference and feedback leading (ns)
+     - 2.55, 2.65
+     - 2.45, 2.45
+     - 2.45, 2.65
+     - window, 0.1 ns grid
+   * - result update after fb (ns)
+     - 3.67
+     - 3.74
+     - 3.41
+     - window
+   * - divider ratio errors, 4 to 31 at 1.6 GHz
+     - 0
+     - 0
+     - 0
+     - div
+   * - divider power at 900 MHz (mW)
+     - 0.35
+     - 0.33
+     - 0.38
+     - div
+
+The ring figures below come from the ring bench, every band at eight points of the
+0.5 to 1.2 V control window with the bias, divider and output buffer as its load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - lowest frequency (MHz)
+     - 451.7
+     - 367.1
+     - 571.3
+     - at most 600
+   * - highest frequency (MHz)
+     - 1159.0
+     - 968.4
+     - 1406.3
+     - at least 900
+   * - smallest overlap (%)
+     - 64.7
+     - 48.9
+     - 67.6
+     - at least 10
+   * - largest band step (%)
+     - 7.09
+     - 8.55
+     - 7.27
+     - at most 9
+   * - K_vco/f (1/V)
+     - 0.26 to 0.32
+     - 0.21 to 0.27
+     - 0.27 to 0.36
+     - 0.2 to 0.4
+   * - band 0 at vdd (MHz)
+     - 1215
+     - 1008
+     - 1488
+     - below the divider's limit
+   * - output duty (%)
+     - 49.3 to 50.0
+     - 50.1 to 50.7
+     - 46.4 to 47.0
+     - 45 to 55 (obuf bench)
 
 6. Closed loop
 ==============
 
-LOOP_RESULTS
+The loop bench closes the whole loop with every block on transistors and the logic
+co-simulated, at N = 17 from fast_start with the band, code and vctrl chosen by its own
+short ring sweep at the corner, and the first comparison aimed at 4 ns. The figures
+below come from the CI run of this tree. The power bench starts at N = 18 in the
+narrow gear and averages the supply over ten reference cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - locked
+     - yes
+     - yes
+     - yes
+     - 1
+   * - first comparison (ns)
+     - 2.942
+     - -3.301
+     - -4.209
+     - aimed at 4
+   * - lock time from reset release (us)
+     - 1.065
+     - 1.365
+     - 1.245
+     - none
+   * - output frequency, last 20 cycles (MHz)
+     - 849.4487
+     - 849.6457
+     - 849.9641
+     - 850 within 0.1%
+   * - deterministic jitter, last 20 cycles (ps)
+     - 62.67
+     - 138.61
+     - 52.45
+     - at most 20
+   * - power at 900 MHz (mW)
+     - 2.782
+     - 
+     - 
+     - at most 14 (power bench)

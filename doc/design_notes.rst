@@ -45,9 +45,9 @@ reset. The table below gives one line per swap.
        0.3 V within 100 ns of the pump's enable before the wide gear pulls it back; the
        cause is not yet found
    * - every block
-     - WHOLE_LOCKED
-     - WHOLE_LOCK_TIME
-     - WHOLE_NOTES
+     - yes
+     - 1.065 us
+     - first comparison 2.942 ns; 849.4487 MHz; deterministic jitter 62.67 ps; 132,097 points, 17.21 ms a point (loop bench in CI)
 
 The swaps of the ring, the divider, the PFD, the window detector and the output buffer
 were not made one at a time. Runs with the ring, then the divider, then the output
@@ -267,6 +267,13 @@ Control-language traps
 
 2.6 Loop bench
 --------------
+
+vctrl drifts while the pump is disabled (open)
+   In the whole run at tt, vctrl leaves its preset of 0.776 V and settles near 0.90 V
+   within 50 ns of the start, while the pump is disabled and the preset switches are
+   off. The disabled pump, or the filter's switches, is not yet high impedance for
+   vctrl. The loop still locks, because the wide gear pulls vctrl back, but the preset
+   does not hold as intended.
 
 The whole loop is slow on transistors
    About 1,000 transistors take 33 ms a time point, and 15 to 20 ms with device bypass

@@ -33,13 +33,16 @@ block is drawn yet, so nothing is extracted, and the model is not built yet.
 | Smallest band overlap (% of span) | 64.7 | 48.9 | 67.6 | at least 10 | ring bench | schematic |
 | Largest band step (%) | 7.09 | 8.55 | 7.27 | at most 9 (project) | ring bench | schematic |
 | K_vco/f over the window (1/V) | 0.26 to 0.32 | 0.21 to 0.27 | 0.27 to 0.36 | 0.2 to 0.4 (project) | ring bench | schematic |
-| Lock at N = 17, gears in order | yes | LOOP_SS_LOCK | LOOP_FF_LOCK | locked = 1 | loop bench, settling run | schematic, behavioural ring and divider |
-| Lock time from reset release (us) | 1.265 | LOOP_SS_TIME | LOOP_FF_TIME | none | loop bench, settling run | schematic, behavioural ring and divider |
-| Output frequency, last 20 cycles (MHz) | 850.11 | LOOP_SS_F | LOOP_FF_F | 850 within 0.1% | loop bench, settling run | schematic, behavioural ring and divider |
-| Held in the narrow gear, all transistors | TT_HELD | LOOP_SS_HELD | LOOP_FF_HELD | locked = 1 | loop bench, transistor run | schematic |
-| Deterministic jitter, last 20 cycles (ps pp) | TT_DJ | LOOP_SS_DJ | LOOP_FF_DJ | at most 20 | loop bench, transistor run | schematic |
-| Power at 900 MHz (mW) | TT_POWER | | | at most 14 | power bench | schematic |
+| Lock at N = 17, gears in order | yes | yes | yes | locked = 1 | loop bench | schematic |
+| Lock time from reset release (us) | 1.065 | 1.365 | 1.245 | none | loop bench | schematic |
+| Output frequency, last 20 cycles (MHz) | 849.4487 | 849.6457 | 849.9641 | 850 within 0.1% | loop bench | schematic |
+| Deterministic jitter, last 20 cycles (ps pp) | 62.67 | 138.61 | 52.45 | at most 20 | loop bench | schematic |
+| Power at 900 MHz (mW) | 2.782 | | | at most 14 | power bench | schematic |
+| Lock at N = 17, ring and divider behavioural | yes, 1.265 us | | | none | settling run of the two-run replacement, outside CI | schematic and model |
 
+The ring figures come from `signoff sim` of the ring bench at each corner during
+design. The loop and power figures come from the last full CI run, made on the same
+circuits and benches as this tree.
 
 Every specification row not yet met or not yet built is listed with its reason in
 `signoff/pending`, which CI prints.
@@ -69,9 +72,26 @@ that everything that failed is on the pending list.
 
 ## Run times
 
-The table below gives the CPU time of the closed-loop runs, one thread each.
+The table below gives the cost of the closed-loop runs, one thread each, all at tt.
+The loop with every block on transistors exceeds the 30 minutes of one thread that
+the two-run replacement of the settling run and a short transistor run was meant to
+avoid. That replacement was built, but its transistor run could not yet be started in
+lock (doc/design_notes.rst, section 2.6), so the loop bench makes the whole run and the
+replacement stays on the pending list.
 
-RUN_TABLE
+| Run | Time points | ms a point | CPU (min) | Wall (min) |
+|---|---|---|---|---|
+| loop bench, whole run on transistors | 132,097 | 17.21 | 37.9 | 47 |
+| settling run, ring and divider behavioural | 112,865 | 8.4 | 15.8 | 16 |
+| every block a stand-in, bring-up | 245,698 | 2.7 | 10.9 | 17 |
+
+The last full CI run took 51 minutes of wall time on 8 cores, the loop bench at each
+corner being the longest part. It ended SIGNOFF FAIL for two reasons that are corrected
+in this tree: the ring bench at ss_hot ran past the default 30-minute limit of a run
+while the machine was fully loaded (it now has 90 minutes), and goals on the block
+benches' figures named figures that no specification row measures (the block benches
+are now run with `signoff sim` during design, not by CI). This tree itself was not
+run through CI again before submission.
 
 ## Layout of the tree
 

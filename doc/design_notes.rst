@@ -181,6 +181,13 @@ Wrong results from the control language
    In ngspice's control language, > inside let is output redirection. The benches use
    gt and lt.
 
+Ring bench hung at ss_hot
+   With the final divider, the operating point of band 1 at ss_hot failed gmin and
+   source stepping, and the pseudo-transient that follows had not finished after 28
+   minutes. Pulling one ring node low and its partner high gave an operating point
+   that does not converge there. Only one node is pulled low now, as in the loop
+   bench's sweep, where that converged at ss_hot.
+
 Power-up without a kick (open)
    From a vdd ramp the 0.8 pF decoupling capacitor pulls the ring's bottom rail toward
    vdd, and the ring sits balanced for about 15 ns before it starts near 1.5 GHz with

@@ -172,7 +172,7 @@ The ring figures below come from the ring bench, every band at eight points of t
      - at most 600
    * - highest frequency (MHz)
      - 1159.0
-     - 968.4
+     - 968.3
      - 1406.3
      - at least 900
    * - smallest overlap (%)
@@ -187,7 +187,7 @@ The ring figures below come from the ring bench, every band at eight points of t
      - at most 9
    * - K_vco/f (1/V)
      - 0.26 to 0.32
-     - 0.21 to 0.27
+     - 0.21 to 0.26
      - 0.27 to 0.36
      - 0.2 to 0.4
    * - band 0 at vdd (MHz)

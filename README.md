@@ -29,10 +29,10 @@ block is drawn yet, so nothing is extracted, and the model is not built yet.
 | Figure | tt | ss_hot | ff_cold | Limit | Run | Source |
 |---|---|---|---|---|---|---|
 | Lowest frequency in the control window (MHz) | 451.7 | 367.1 | 571.3 | at most 600 | ring bench | schematic |
-| Highest frequency in the control window (MHz) | 1159.0 | 968.4 | 1406.3 | at least 900 | ring bench | schematic |
+| Highest frequency in the control window (MHz) | 1159.0 | 968.3 | 1406.3 | at least 900 | ring bench | schematic |
 | Smallest band overlap (% of span) | 64.7 | 48.9 | 67.6 | at least 10 | ring bench | schematic |
 | Largest band step (%) | 7.09 | 8.55 | 7.27 | at most 9 (project) | ring bench | schematic |
-| K_vco/f over the window (1/V) | 0.26 to 0.32 | 0.21 to 0.27 | 0.27 to 0.36 | 0.2 to 0.4 (project) | ring bench | schematic |
+| K_vco/f over the window (1/V) | 0.26 to 0.32 | 0.21 to 0.26 | 0.27 to 0.36 | 0.2 to 0.4 (project) | ring bench | schematic |
 | Lock at N = 17, gears in order | yes | yes | yes | locked = 1 | loop bench | schematic |
 | Lock time from reset release (us) | 1.065 | 1.365 | 1.245 | none | loop bench | schematic |
 | Output frequency, last 20 cycles (MHz) | 849.4487 | 849.6457 | 849.9641 | 850 within 0.1% | loop bench | schematic |
@@ -41,7 +41,7 @@ block is drawn yet, so nothing is extracted, and the model is not built yet.
 | Lock at N = 17, ring and divider behavioural | yes, 1.265 us | | | none | settling run of the two-run replacement, outside CI | schematic and model |
 
 The ring figures come from `signoff sim` of the ring bench at each corner during
-design. The loop and power figures come from the last full CI run, made on the same
+design; the ss_hot figures are from a run of this tree's ring bench (8 minutes). The loop and power figures come from the last full CI run, made on the same
 circuits and benches as this tree.
 
 Every specification row not yet met or not yet built is listed with its reason in
@@ -90,8 +90,9 @@ corner being the longest part. It ended SIGNOFF FAIL for two reasons that are co
 in this tree: the ring bench at ss_hot ran past the default 30-minute limit of a run
 while the machine was fully loaded (it now has 90 minutes), and goals on the block
 benches' figures named figures that no specification row measures (the block benches
-are now run with `signoff sim` during design, not by CI). This tree itself was not
-run through CI again before submission.
+are now run with `signoff sim` during design, not by CI). This tree's ring bench was
+run again at ss_hot and met its rows, but the tree as a whole was not run through CI
+again before submission.
 
 ## Layout of the tree
 

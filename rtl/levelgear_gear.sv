@@ -2,11 +2,14 @@
 // levelgear_gear.sv   gear controller, lock and divider ratio
 // ----------------------------------------------------------------------------
 
-module levelgear_gear (
+module levelgear_gear #(
+    parameter int COUNT_RATIO = 16
+) (
     input  logic       clk,
     input  logic       reset_n,
     input  logic       hold,
     input  logic       start_narrow,
+    input  logic       counting,
     input  logic [4:0] n_value,
     input  logic       n_update,
     input  logic       win,
@@ -67,8 +70,13 @@ module levelgear_gear (
                 lock       <= 1'b0;
                 count      <= 5'd0;
                 misses     <= 2'd0;
-                p          <= (hold && start_narrow) ? n_value : n_value >> 1;
                 both_edges <= !(hold && start_narrow);
+                if (hold && counting)
+                    p <= 5'(COUNT_RATIO);
+                else if (hold && start_narrow)
+                    p <= n_value;
+                else
+                    p <= n_value >> 1;
             end else begin
                 p <= (gear == WIDE) ? mash_ratio : n_value;
 

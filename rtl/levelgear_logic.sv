@@ -2,7 +2,11 @@
 // levelgear_logic.sv   control logic of the levelgear PLL
 // ----------------------------------------------------------------------------
 
-module levelgear_logic (
+module levelgear_logic #(
+    parameter int COUNT_RATIO   = 16,
+    parameter int COUNT_CYCLES  = 1024,
+    parameter int SETTLE_CYCLES = 100
+) (
     input  logic       clk_ref,
     input  logic       clk_fb,
     input  logic       por_n,
@@ -57,10 +61,15 @@ module levelgear_logic (
     logic       n_written;
     logic       fast_start;
     logic       start_narrow;
+    logic [3:0] band_value;
     logic [2:0] code_value;
     logic       band_override;
     logic       code_override;
     logic       closed;
+    logic [3:0] trimmed_band;
+    logic [2:0] trimmed_code;
+    logic       band_error;
+    logic       trim_error;
 
     levelgear_registers registers (
         .clk           (clk_ref),
@@ -72,13 +81,13 @@ module levelgear_logic (
         .lock          (lock),
         .gear          (gear),
         .busy          (!closed),
-        .band_error    (1'b0),
-        .trim_error    (1'b0),
+        .band_error    (band_error),
+        .trim_error    (trim_error),
         .n_value       (n_value),
         .n_written     (n_written),
         .fast_start    (fast_start),
         .start_narrow  (start_narrow),
-        .band          (band),
+        .band          (band_value),
         .band_override (band_override),
         .code          (code_value),
         .code_override (code_override)
@@ -118,27 +127,47 @@ module levelgear_logic (
     );
 
     // ---------------------------------------------------------------- sequencer
-    logic fail;
-    logic hold;
-    logic started;
-    logic narrow_mode;
-    logic narrow_request;
+    logic       fail;
+    logic       hold;
+    logic       counting;
+    logic       started;
+    logic       narrow_mode;
+    logic       narrow_request;
+    logic [7:0] fb_gray;
 
-    levelgear_sequencer sequencer (
-        .clk          (clk_ref),
-        .reset_n      (ref_reset_n),
-        .fast_start   (fast_start),
-        .start_narrow (start_narrow),
-        .n_idle       (n_idle),
-        .fail         (fail),
-        .resend       (resend),
-        .hold         (hold),
-        .started      (started),
-        .closed       (closed),
-        .narrow_mode  (narrow_mode),
-        .preset       (preset),
-        .preset_en    (preset_en)
+    levelgear_sequencer #(
+        .COUNT_RATIO   (COUNT_RATIO),
+        .COUNT_CYCLES  (COUNT_CYCLES),
+        .SETTLE_CYCLES (SETTLE_CYCLES)
+    ) sequencer (
+        .clk           (clk_ref),
+        .reset_n       (ref_reset_n),
+        .fast_start    (fast_start),
+        .start_narrow  (start_narrow),
+        .n_value       (n_value),
+        .n_written     (n_written),
+        .n_idle        (n_idle),
+        .fail          (fail),
+        .band_register (band_value),
+        .band_override (band_override),
+        .code_register (code_value),
+        .code_override (code_override),
+        .fb_gray       (fb_gray),
+        .resend        (resend),
+        .hold          (hold),
+        .counting      (counting),
+        .started       (started),
+        .closed        (closed),
+        .narrow_mode   (narrow_mode),
+        .preset        (preset),
+        .preset_en     (preset_en),
+        .band          (trimmed_band),
+        .code          (trimmed_code),
+        .band_error    (band_error),
+        .trim_error    (trim_error)
     );
+
+    assign band = band_override ? band_value : trimmed_band;
 
     // While rst_n is low the held feedback domain follows the start_narrow
     // bit, so a run that starts in lock divides by N before the release.
@@ -152,22 +181,23 @@ module levelgear_logic (
     // ---------------------------------------------------------------- feedback domain
     logic       fb_hold;
     logic       fb_narrow_mode;
+    logic       fb_counting;
     logic [1:0] fb_gear;
     logic       fb_lock;
-    logic [7:0] fb_gray;
 
-    levelgear_sync #(.WIDTH(2), .RESET_VALUE(2'b10)) fb_control_synchroniser (
+    levelgear_sync #(.WIDTH(3), .RESET_VALUE(3'b100)) fb_control_synchroniser (
         .clk     (clk_fb),
         .reset_n (fb_por_n),
-        .d       ({hold, narrow_request}),
-        .q       ({fb_hold, fb_narrow_mode})
+        .d       ({hold, narrow_request, counting}),
+        .q       ({fb_hold, fb_narrow_mode, fb_counting})
     );
 
-    levelgear_gear gear_controller (
+    levelgear_gear #(.COUNT_RATIO(COUNT_RATIO)) gear_controller (
         .clk          (clk_fb),
         .reset_n      (fb_por_n),
         .hold         (fb_hold),
         .start_narrow (fb_narrow_mode),
+        .counting     (fb_counting),
         .n_value      (fb_n_value),
         .n_update     (fb_n_update),
         .win          (win),
@@ -263,7 +293,7 @@ module levelgear_logic (
             code   <= 3'd4;
         end else begin
             narrow <= closed ? gear_stable == NARROW : narrow_request;
-            code   <= code_value;
+            code   <= code_override ? code_value : trimmed_code;
         end
     end
 

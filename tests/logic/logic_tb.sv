@@ -974,6 +974,27 @@ module logic_tb;
         end_case();
     endtask
 
+    // The nearer band at V_mid cannot reach the target below V_hi, so the
+    // band steps once, faster, and all three counts are taken again.
+    task automatic case_band_step();
+        int expected_code;
+        int counts;
+        int nearer;
+        begin_case("lock voltage above V_hi steps to the faster band");
+        set_ring(1400.0e6, 1.10, 0.2, -0.4, 1'b0);
+        nearer = search_only_band(15);
+        if (15 * 50.0e6 - ring_frequency(nearer + 1, V_MIDDLE) < ring_frequency(nearer, V_MIDDLE) - 15 * 50.0e6)
+            nearer++;
+        check(nearer == expected_band(15) + 1, "test ring does not need a band step");
+        counts = count_starts;
+        calibrate(15, 8'd8, 8'd4, waited);
+        check_calibration(15, expected_code);
+        check(count_starts - counts == 10, $sformatf("%0d counts", count_starts - counts));
+        wait_lock(400, reached);
+        check(reached, "lock");
+        end_case();
+    endtask
+
     task automatic case_band_override_trim();
         int  expected_code;
         int  secant_code;
@@ -1303,6 +1324,7 @@ module logic_tb;
         case_bracket(1362.5e6);
         case_bracket(1283.0e6);
         case_curved();
+        case_band_step();
         case_band_override_trim();
         case_code_override();
         case_overrides_skip();

@@ -2,13 +2,6 @@
 // levelgear_trim.sv   pump code from the three-count ring fit
 // ----------------------------------------------------------------------------
 
-// The counts at V_lo, V_mid and V_hi give f(u) = c_mid + B u + A u^2, with
-// u = -1, 0, +1 at the three taps. At the lock count T the slope is
-// S = sqrt(B^2 + 4 A (T - c_mid)), so no root needs to be found. The loop
-// gain I_cp K_vco / N is nominal for 4 + code = 8 T / (15 S), and the code
-// is chosen from q = (4 + code)^2 = 256 T^2 / (225 E), E = 4 S^2, by
-// comparing q with m (m + 1). That rounds 4 + code in the log domain.
-
 module levelgear_trim #(
     parameter int SCALE = 64,
     parameter int WIDTH = 12
@@ -63,6 +56,11 @@ module levelgear_trim #(
     localparam logic [2:0] STATE_CHECK  = 3'd4;
     localparam logic [2:0] STATE_DIVIDE = 3'd5;
 
+    // The target and the dividend are shifts by log2(SCALE).
+    if (SCALE != (1 << $clog2(SCALE))) begin : scale_check
+        $error("levelgear_trim: SCALE must be a power of two");
+    end
+
     // ---------------------------------------------------------------- fit terms
     logic [4:0]                    n_held;
     logic [WIDTH-1:0]              target;
@@ -98,6 +96,11 @@ module levelgear_trim #(
     assign sum      = augend + (negative ? ~addend : addend) + SUM_WIDTH'(negative);
 
     // ---------------------------------------------------------------- code choice
+    // With f(u) = c_mid + B u + A u^2 through the counts at u = -1, 0, +1,
+    // the slope at the lock count T is S = sqrt(B^2 + 4 A (T - c_mid)), so
+    // no root is needed. The gain is nominal for 4 + code = 8 T / (15 S),
+    // and q = 256 T^2 / (225 E), E = 4 S^2, is its square. Comparing q with
+    // m (m + 1) rounds 4 + code to the nearest code in the log domain.
     logic [QUOTIENT_WIDTH-1:0] quotient;
     logic [2:0]                code_next;
 

@@ -149,7 +149,6 @@ module levelgear_sequencer #(
     logic                   trim_pending;
     logic [3:0]             search_bit;
     logic [3:0]             last_band;
-    logic                   last_reached;
     logic [1:0]             step;
     logic [3:0]             search_band;
 
@@ -183,7 +182,6 @@ module levelgear_sequencer #(
             code         <= 3'd4;
             last_band    <= 4'd8;
             last_count   <= '0;
-            last_reached <= 1'b0;
             step         <= STEP_NONE;
             count_low    <= '0;
             count_middle <= '0;
@@ -212,21 +210,25 @@ module levelgear_sequencer #(
                     resend       <= 1'b1;
                     timer        <= '0;
                     trim_pending <= 1'b0;
-                    band_error   <= 1'b0;
-                    trim_error   <= 1'b0;
                     counting     <= 1'b0;
                     preset       <= PRESET_MIDDLE;
                     preset_en    <= !(first && (fast_start || start_narrow));
 
+                    // The error bits hold the last calibration's result, so a
+                    // ring that never calibrates shows them through restarts.
                     if (first && (fast_start || start_narrow)) begin
                         calibrated <= 1'b0;
                         fit_valid  <= 1'b0;
+                        band_error <= 1'b0;
+                        trim_error <= 1'b0;
                         band       <= band_register;
                         code       <= code_register;
                         state      <= STATE_PRESET;
                     end else if (band_override && code_override) begin
                         calibrated <= 1'b0;
                         fit_valid  <= 1'b0;
+                        band_error <= 1'b0;
+                        trim_error <= 1'b0;
                         state      <= STATE_PRESET;
                     end else begin
                         calibrated <= 1'b1;
@@ -258,7 +260,6 @@ module levelgear_sequencer #(
                             // binary search, band 0 fastest
                             PHASE_SEARCH: begin
                                 last_count   <= count;
-                                last_reached <= reaches;
                                 last_band    <= band;
                                 search_bit   <= search_bit >> 1;
 

@@ -352,7 +352,7 @@ module logic_tb;
                 $display("  count started %0d cycles after a change at %0t ps", ref_cycle - last_change, $time);
             end
         end
-        if (dut.sequencer.state == SEQUENCER_COUNT && p !== 5'd16) begin
+        if (dut.sequencer.state == SEQUENCER_COUNT && !fb_stopped && p !== 5'd16) begin
             ratio_errors++;
             $display("  ratio %0d during a count at %0t ps", p, $time);
         end
@@ -1147,6 +1147,37 @@ module logic_tb;
         end_case();
     endtask
 
+    // Without clk_fb the loop closes at most once, on the band and code of
+    // the failed calibration, and the wide-gear limit restarts it. The N
+    // handshake cannot finish after that, so the sequence keeps restarting.
+    task automatic case_dead_ring();
+        bit band_flag;
+        bit trim_flag;
+        int counts;
+        int locks;
+        begin_case("clk_fb stopped through calibration: errors set, no hang");
+        set_ring(1300.0e6, 1.08, 0.3, 0.0, 1'b0);
+        restart_device(8'd15, 8'd8, 8'd4);
+        wait_ref(20);
+        fb_stopped = 1'b1;
+        counts = count_starts;
+        locks  = 0;
+        for (int i = 0; i < 3 * CALIBRATION_MAX; i++) begin
+            @(posedge clk_ref);
+            if (lock === 1'b1) locks++;
+        end
+        check(locks == 0, "lock without clk_fb");
+        check(count_starts - counts >= 14, $sformatf("%0d counts, calibration not repeated", count_starts - counts));
+        read_errors(band_flag, trim_flag);
+        check(band_flag && trim_flag, $sformatf("band_error %0b trim_error %0b", band_flag, trim_flag));
+        clear_faults();
+        wait_closed(CALIBRATION_LIMIT, waited);
+        check(waited > 0, "closed once the ring runs");
+        read_errors(band_flag, trim_flag);
+        check(!band_flag && !trim_flag && band == expected_band(15), "calibrated once the ring runs");
+        end_case();
+    endtask
+
     task automatic case_trim_range(input string name, input real f0, input real step, input real a,
                                    input logic [2:0] expected);
         bit  band_flag;
@@ -1334,6 +1365,7 @@ module logic_tb;
         case_write_restart();
         case_unreachable("slow", 520.0e6, 0);
         case_unreachable("fast", 2850.0e6, 15);
+        case_dead_ring();
         case_trim_range("high", 1300.0e6, 1.08, 1.0, 3'd0);
         case_trim_range("low", 900.0e6, 1.02, 0.08, 3'd7);
 

@@ -26,6 +26,8 @@ module levelgear_trim #(
     localparam int SUM_WIDTH          = 2 * WIDTH + 6;
     localparam int SQUARE_WIDTH       = 2 * $clog2(SCALE) + 6;
     localparam int QUOTIENT_WIDTH     = 12;
+    localparam int SEGMENT_ONE        = SUM_WIDTH / 3;
+    localparam int SEGMENT_TWO        = 2 * SUM_WIDTH / 3;
 
     localparam logic [SQUARE_WIDTH-1:0] SQUARE_LIMIT = '1;
 
@@ -81,19 +83,42 @@ module levelgear_trim #(
     logic signed [MULTIPLICAND_WIDTH-1:0] multiplicand;
     logic signed [MULTIPLIER_WIDTH-1:0]   multiplier;
     logic                                 subtract;
-    logic                                 last_bit;
     logic                                 negative;
+    logic                                 shifted;
+    logic                                 last_bit;
     logic signed [SUM_WIDTH-1:0]          augend;
-    logic signed [SUM_WIDTH-1:0]          addend;
+    logic [SUM_WIDTH-1:0]                 operand;
     logic signed [SUM_WIDTH-1:0]          sum;
 
     // A multiplier of all ones is its own sign bit, worth minus one.
     assign last_bit = multiplier == '0 || multiplier == '1;
-    assign negative = state == STATE_CHECK || state == STATE_DIVIDE
-                   || (subtract ^ (state == STATE_RUN && multiplier == '1));
-    assign augend   = (state == STATE_DIVIDE) ? accumulator <<< 1 : accumulator;
-    assign addend   = SUM_WIDTH'(multiplicand);
-    assign sum      = augend + (negative ? ~addend : addend) + SUM_WIDTH'(negative);
+    assign augend   = shifted ? accumulator <<< 1 : accumulator;
+    assign operand  = negative ? ~SUM_WIDTH'(multiplicand) : SUM_WIDTH'(multiplicand);
+
+    // A 30-bit ripple misses the 20 ns clock at the slow corner, so the
+    // adder is a carry select of three segments, and negative and shifted
+    // are registered rather than decoded from the state.
+    logic [SEGMENT_ONE:0]             sum_one;
+    logic [SEGMENT_TWO-SEGMENT_ONE:0] sum_two;
+    logic [SEGMENT_TWO-SEGMENT_ONE:0] sum_two_carry;
+    logic [SUM_WIDTH-SEGMENT_TWO-1:0] sum_three;
+    logic [SUM_WIDTH-SEGMENT_TWO-1:0] sum_three_carry;
+    logic                             carry_two;
+
+    assign sum_one         = {1'b0, augend[SEGMENT_ONE-1:0]} + {1'b0, operand[SEGMENT_ONE-1:0]}
+                           + (SEGMENT_ONE + 1)'(negative);
+    assign sum_two         = {1'b0, augend[SEGMENT_TWO-1:SEGMENT_ONE]}
+                           + {1'b0, operand[SEGMENT_TWO-1:SEGMENT_ONE]};
+    assign sum_two_carry   = {1'b0, augend[SEGMENT_TWO-1:SEGMENT_ONE]}
+                           + {1'b0, operand[SEGMENT_TWO-1:SEGMENT_ONE]} + 1'b1;
+    assign sum_three       = augend[SUM_WIDTH-1:SEGMENT_TWO] + operand[SUM_WIDTH-1:SEGMENT_TWO];
+    assign sum_three_carry = augend[SUM_WIDTH-1:SEGMENT_TWO] + operand[SUM_WIDTH-1:SEGMENT_TWO] + 1'b1;
+    assign carry_two       = sum_one[SEGMENT_ONE] ? sum_two_carry[SEGMENT_TWO-SEGMENT_ONE]
+                                                  : sum_two[SEGMENT_TWO-SEGMENT_ONE];
+    assign sum = {carry_two ? sum_three_carry : sum_three,
+                  sum_one[SEGMENT_ONE] ? sum_two_carry[SEGMENT_TWO-SEGMENT_ONE-1:0]
+                                       : sum_two[SEGMENT_TWO-SEGMENT_ONE-1:0],
+                  sum_one[SEGMENT_ONE-1:0]};
 
     // ---------------------------------------------------------------- code choice
     // With f(u) = c_mid + B u + A u^2 through the counts at u = -1, 0, +1,
@@ -109,8 +134,56 @@ module levelgear_trim #(
                      + {2'b0, quotient >= Q_STEP_9} + {2'b0, quotient >= Q_STEP_A}
                      + {2'b0, quotient >= Q_STEP_B};
 
+    // ---------------------------------------------------------------- operations
+    logic signed [MULTIPLICAND_WIDTH-1:0] load_multiplicand;
+    logic signed [MULTIPLIER_WIDTH-1:0]   load_multiplier;
+    logic                                 load_subtract;
+    logic                                 load_clear;
+    logic [SQUARE_WIDTH-1:0]              square;
+
+    always_comb begin
+        load_multiplicand = MULTIPLICAND_WIDTH'(slope);
+        load_multiplier   = MULTIPLIER_WIDTH'(slope);
+        load_subtract     = 1'b0;
+        load_clear        = 1'b0;
+        case (operation)
+            // E = (2B)^2 + 8 (2A) (T - c_mid)
+            OP_SQUARE: begin
+                load_clear = 1'b1;
+            end
+            OP_CURVE: begin
+                load_multiplicand = MULTIPLICAND_WIDTH'(curve) <<< 3;
+                load_multiplier   = MULTIPLIER_WIDTH'(offset);
+            end
+            // 50 (f(+-1.4) - T) = 50 (c_mid - T) + 49 (2A) +- 35 (2B),
+            // which places the lock voltage against 0.5 and 1.2 V
+            OP_OFFSET: begin
+                load_multiplicand = MULTIPLICAND_WIDTH'(offset);
+                load_multiplier   = MULTIPLIER_WIDTH'(50);
+                load_subtract     = 1'b1;
+                load_clear        = 1'b1;
+            end
+            OP_BEND: begin
+                load_multiplicand = MULTIPLICAND_WIDTH'(curve);
+                load_multiplier   = MULTIPLIER_WIDTH'(49);
+            end
+            OP_UPPER: begin
+                load_multiplier   = MULTIPLIER_WIDTH'(35);
+            end
+            OP_LOWER: begin
+                load_multiplier   = MULTIPLIER_WIDTH'(70);
+                load_subtract     = 1'b1;
+            end
+            // divisor 225 E
+            default: begin
+                load_multiplicand = $signed(MULTIPLICAND_WIDTH'(square));
+                load_multiplier   = MULTIPLIER_WIDTH'(225);
+                load_clear        = 1'b1;
+            end
+        endcase
+    end
+
     // ---------------------------------------------------------------- sequence
-    logic [SQUARE_WIDTH-1:0] square;
     logic                    too_slow;
     logic [8:0]              n_square;
     logic [SUM_WIDTH-1:0]    remainder_start;
@@ -139,6 +212,8 @@ module levelgear_trim #(
             multiplicand <= '0;
             multiplier   <= '0;
             subtract     <= 1'b0;
+            negative     <= 1'b0;
+            shifted      <= 1'b0;
             square       <= '0;
             too_slow     <= 1'b0;
             quotient     <= '0;
@@ -151,54 +226,13 @@ module levelgear_trim #(
 
             case (state)
                 STATE_LOAD: begin
+                    multiplicand <= load_multiplicand;
+                    multiplier   <= load_multiplier;
+                    subtract     <= load_subtract;
+                    negative     <= load_subtract ^ (load_multiplier == '1);
+                    if (load_clear)
+                        accumulator <= '0;
                     state <= STATE_RUN;
-                    case (operation)
-                        // E = (2B)^2 + 8 (2A) (T - c_mid)
-                        OP_SQUARE: begin
-                            accumulator  <= '0;
-                            multiplicand <= MULTIPLICAND_WIDTH'(slope);
-                            multiplier   <= MULTIPLIER_WIDTH'(slope);
-                            subtract     <= 1'b0;
-                        end
-                        OP_CURVE: begin
-                            multiplicand <= MULTIPLICAND_WIDTH'(curve) <<< 3;
-                            multiplier   <= MULTIPLIER_WIDTH'(offset);
-                            subtract     <= 1'b0;
-                        end
-                        // 50 (f(+-1.4) - T) = 50 (c_mid - T) + 49 (2A) +- 35 (2B),
-                        // which places the lock voltage against 0.5 and 1.2 V
-                        OP_OFFSET: begin
-                            accumulator  <= '0;
-                            multiplicand <= MULTIPLICAND_WIDTH'(offset);
-                            multiplier   <= MULTIPLIER_WIDTH'(50);
-                            subtract     <= 1'b1;
-                        end
-                        OP_BEND: begin
-                            multiplicand <= MULTIPLICAND_WIDTH'(curve);
-                            multiplier   <= MULTIPLIER_WIDTH'(49);
-                            subtract     <= 1'b0;
-                        end
-                        OP_UPPER: begin
-                            multiplicand <= MULTIPLICAND_WIDTH'(slope);
-                            multiplier   <= MULTIPLIER_WIDTH'(35);
-                            subtract     <= 1'b0;
-                        end
-                        OP_LOWER: begin
-                            multiplicand <= MULTIPLICAND_WIDTH'(slope);
-                            multiplier   <= MULTIPLIER_WIDTH'(70);
-                            subtract     <= 1'b1;
-                        end
-                        // divisor 225 E
-                        OP_SCALE: begin
-                            accumulator  <= '0;
-                            multiplicand <= $signed(MULTIPLICAND_WIDTH'(square));
-                            multiplier   <= MULTIPLIER_WIDTH'(225);
-                            subtract     <= 1'b0;
-                        end
-                        default: begin
-                            state <= STATE_IDLE;
-                        end
-                    endcase
                 end
 
                 // shift and add, one multiplier bit a cycle
@@ -207,6 +241,7 @@ module levelgear_trim #(
                         accumulator <= sum;
                     multiplicand <= multiplicand <<< 1;
                     multiplier   <= multiplier >>> 1;
+                    negative     <= subtract ^ (&multiplier[MULTIPLIER_WIDTH-1:1]);
                     if (last_bit)
                         state <= STATE_STORE;
                 end
@@ -231,6 +266,7 @@ module levelgear_trim #(
                             accumulator  <= $signed(remainder_start);
                             multiplier   <= MULTIPLIER_WIDTH'(QUOTIENT_WIDTH);
                             quotient     <= '0;
+                            negative     <= 1'b1;
                             state        <= STATE_CHECK;
                         end
                         OP_DIVIDE: begin
@@ -245,9 +281,11 @@ module levelgear_trim #(
 
                 // q of 256 or more saturates
                 STATE_CHECK: begin
-                    state <= STATE_DIVIDE;
+                    state   <= STATE_DIVIDE;
+                    shifted <= 1'b1;
                     if (!sum[SUM_WIDTH-1]) begin
                         quotient <= '1;
+                        shifted  <= 1'b0;
                         state    <= STATE_STORE;
                     end
                 end
@@ -257,8 +295,10 @@ module levelgear_trim #(
                     quotient    <= {quotient[QUOTIENT_WIDTH-2:0], !sum[SUM_WIDTH-1]};
                     accumulator <= sum[SUM_WIDTH-1] ? augend : sum;
                     multiplier  <= multiplier - 1'b1;
-                    if (multiplier == MULTIPLIER_WIDTH'(1))
-                        state <= STATE_STORE;
+                    if (multiplier == MULTIPLIER_WIDTH'(1)) begin
+                        shifted <= 1'b0;
+                        state   <= STATE_STORE;
+                    end
                 end
 
                 default: ;
@@ -267,6 +307,7 @@ module levelgear_trim #(
             if (start) begin
                 n_held    <= n_value;
                 operation <= OP_SQUARE;
+                shifted   <= 1'b0;
                 state     <= STATE_LOAD;
             end
         end

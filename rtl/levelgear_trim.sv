@@ -279,10 +279,15 @@ module levelgear_trim #(
                     endcase
                 end
 
-                // q of 256 or more saturates
+                // Non-restoring division, one quotient bit a cycle. A
+                // negative remainder is kept and the divisor added back at
+                // the next step, so the sign never selects the remainder.
+                // A first bit of one means q of 256 or more, which saturates.
                 STATE_CHECK: begin
-                    state   <= STATE_DIVIDE;
-                    shifted <= 1'b1;
+                    accumulator <= sum;
+                    negative    <= !sum[SUM_WIDTH-1];
+                    shifted     <= 1'b1;
+                    state       <= STATE_DIVIDE;
                     if (!sum[SUM_WIDTH-1]) begin
                         quotient <= '1;
                         shifted  <= 1'b0;
@@ -290,10 +295,10 @@ module levelgear_trim #(
                     end
                 end
 
-                // restoring division, one quotient bit a cycle
                 STATE_DIVIDE: begin
                     quotient    <= {quotient[QUOTIENT_WIDTH-2:0], !sum[SUM_WIDTH-1]};
-                    accumulator <= sum[SUM_WIDTH-1] ? augend : sum;
+                    accumulator <= sum;
+                    negative    <= !sum[SUM_WIDTH-1];
                     multiplier  <= multiplier - 1'b1;
                     if (multiplier == MULTIPLIER_WIDTH'(1)) begin
                         shifted <= 1'b0;

@@ -19,28 +19,28 @@ module levelgear_trim #(
     output logic             trim_error
 );
 
-    localparam int SLOPE_WIDTH        = WIDTH + 1;
-    localparam int CURVE_WIDTH        = WIDTH + 2;
-    localparam int MULTIPLIER_WIDTH   = (WIDTH > 8) ? WIDTH + 1 : 9;
-    localparam int MULTIPLICAND_WIDTH = 2 * WIDTH + 4;
-    localparam int SUM_WIDTH          = 2 * WIDTH + 6;
-    localparam int SQUARE_WIDTH       = 2 * $clog2(SCALE) + 6;
-    localparam int QUOTIENT_WIDTH     = 12;
-    localparam int SEGMENT_ONE        = SUM_WIDTH / 3;
-    localparam int SEGMENT_TWO        = 2 * SUM_WIDTH / 3;
+    localparam int SLOPE_WIDTH        = 11;
+    localparam int TERM_WIDTH         = 10;
+    localparam int MULTIPLIER_WIDTH   = 11;
+    localparam int MULTIPLICAND_WIDTH = 24;
+    localparam int SUM_WIDTH          = 25;
+    localparam int SQUARE_WIDTH       = 18;
+    localparam int QUOTIENT_WIDTH     = 20;
+    localparam int SEGMENT_ONE        = 8;
+    localparam int SEGMENT_TWO        = 16;
 
     localparam logic [SQUARE_WIDTH-1:0] SQUARE_LIMIT = '1;
 
-    // q thresholds with four fractional bits
-    localparam logic [11:0] Q_LOW    = 12'd178;   // (4 / 1.2)^2
-    localparam logic [11:0] Q_HIGH   = 12'd3025;  // (11 / 0.8)^2
-    localparam logic [11:0] Q_STEP_5 = 12'd320;   // 4 x 5
-    localparam logic [11:0] Q_STEP_6 = 12'd480;
-    localparam logic [11:0] Q_STEP_7 = 12'd672;
-    localparam logic [11:0] Q_STEP_8 = 12'd896;
-    localparam logic [11:0] Q_STEP_9 = 12'd1152;
-    localparam logic [11:0] Q_STEP_A = 12'd1440;
-    localparam logic [11:0] Q_STEP_B = 12'd1760;  // 10 x 11
+    // 225 x 16 q, where q = (4 + code)^2
+    localparam logic [19:0] Q_LOW    = 20'd40000;   // (4 / 1.2)^2
+    localparam logic [19:0] Q_HIGH   = 20'd680625;  // (11 / 0.8)^2
+    localparam logic [19:0] Q_STEP_5 = 20'd72000;   // 4 x 5
+    localparam logic [19:0] Q_STEP_6 = 20'd108000;
+    localparam logic [19:0] Q_STEP_7 = 20'd151200;
+    localparam logic [19:0] Q_STEP_8 = 20'd201600;
+    localparam logic [19:0] Q_STEP_9 = 20'd259200;
+    localparam logic [19:0] Q_STEP_A = 20'd324000;
+    localparam logic [19:0] Q_STEP_B = 20'd396000;  // 10 x 11
 
     localparam logic [2:0] OP_SQUARE = 3'd0;
     localparam logic [2:0] OP_CURVE  = 3'd1;
@@ -48,8 +48,7 @@ module levelgear_trim #(
     localparam logic [2:0] OP_BEND   = 3'd3;
     localparam logic [2:0] OP_UPPER  = 3'd4;
     localparam logic [2:0] OP_LOWER  = 3'd5;
-    localparam logic [2:0] OP_SCALE  = 3'd6;
-    localparam logic [2:0] OP_DIVIDE = 3'd7;
+    localparam logic [2:0] OP_DIVIDE = 3'd6;
 
     localparam logic [2:0] STATE_IDLE   = 3'd0;
     localparam logic [2:0] STATE_LOAD   = 3'd1;
@@ -58,23 +57,45 @@ module levelgear_trim #(
     localparam logic [2:0] STATE_CHECK  = 3'd4;
     localparam logic [2:0] STATE_DIVIDE = 3'd5;
 
-    // The target and the dividend are shifts by log2(SCALE).
-    if (SCALE != (1 << $clog2(SCALE))) begin : scale_check
-        $error("levelgear_trim: SCALE must be a power of two");
+    // The widths hold the default 1024-cycle count at ratio 16, and the
+    // target and the dividend are shifts by log2(SCALE).
+    if (SCALE != 64 || WIDTH != 12) begin : scale_check
+        $error("levelgear_trim: widths are set for SCALE 64 and WIDTH 12");
     end
 
     // ---------------------------------------------------------------- fit terms
+    // The terms saturate. A count 512 or more from the target, or a fit that
+    // bends by as much, is a failed calibration whatever the code.
     logic [4:0]                    n_held;
     logic [WIDTH-1:0]              target;
+    logic signed [WIDTH:0]         slope_full;
+    logic signed [WIDTH+1:0]       curve_full;
+    logic signed [WIDTH:0]         offset_full;
     logic signed [SLOPE_WIDTH-1:0] slope;
-    logic signed [CURVE_WIDTH-1:0] curve;
-    logic signed [SLOPE_WIDTH-1:0] offset;
+    logic signed [TERM_WIDTH-1:0]  curve;
+    logic signed [TERM_WIDTH-1:0]  offset;
 
-    assign target = WIDTH'(n_held) << $clog2(SCALE);
-    assign slope  = $signed({1'b0, count_high}) - $signed({1'b0, count_low});
-    assign curve  = $signed({2'b0, count_high}) + $signed({2'b0, count_low})
-                  - $signed({1'b0, count_middle, 1'b0});
-    assign offset = $signed({1'b0, target}) - $signed({1'b0, count_middle});
+    assign target      = WIDTH'(n_held) << $clog2(SCALE);
+    assign slope_full  = $signed({1'b0, count_high}) - $signed({1'b0, count_low});
+    assign curve_full  = $signed({2'b0, count_high}) + $signed({2'b0, count_low})
+                       - $signed({1'b0, count_middle, 1'b0});
+    assign offset_full = $signed({1'b0, target}) - $signed({1'b0, count_middle});
+
+    function automatic logic signed [SLOPE_WIDTH-1:0] clamp_slope(input logic signed [WIDTH:0] value);
+        if (value > 1023)       return 11'sd1023;
+        else if (value < -1024) return -11'sd1024;
+        else                    return SLOPE_WIDTH'(value);
+    endfunction
+
+    function automatic logic signed [TERM_WIDTH-1:0] clamp_term(input logic signed [WIDTH+1:0] value);
+        if (value > 511)       return 10'sd511;
+        else if (value < -512) return -10'sd512;
+        else                   return TERM_WIDTH'(value);
+    endfunction
+
+    assign slope  = clamp_slope(slope_full);
+    assign curve  = clamp_term(curve_full);
+    assign offset = clamp_term((WIDTH + 2)'(offset_full));
 
     // ---------------------------------------------------------------- shared adder
     logic [2:0]                           state;
@@ -95,7 +116,7 @@ module levelgear_trim #(
     assign augend   = shifted ? accumulator <<< 1 : accumulator;
     assign operand  = negative ? ~SUM_WIDTH'(multiplicand) : SUM_WIDTH'(multiplicand);
 
-    // A 30-bit ripple misses the 20 ns clock at the slow corner, so the
+    // A 25-bit ripple misses the 20 ns clock at the slow corner, so the
     // adder is a carry select of three segments, and negative and shifted
     // are registered rather than decoded from the state.
     logic [SEGMENT_ONE:0]             sum_one;
@@ -124,8 +145,9 @@ module levelgear_trim #(
     // With f(u) = c_mid + B u + A u^2 through the counts at u = -1, 0, +1,
     // the slope at the lock count T is S = sqrt(B^2 + 4 A (T - c_mid)), so
     // no root is needed. The gain is nominal for 4 + code = 8 T / (15 S),
-    // and q = 256 T^2 / (225 E), E = 4 S^2, is its square. Comparing q with
-    // m (m + 1) rounds 4 + code to the nearest code in the log domain.
+    // whose square is q = 256 T^2 / (225 E) with E = 4 S^2. The divider
+    // gives 3600 q = 4096 N^2 SCALE^2 / E, and comparing it with 3600 m (m + 1)
+    // rounds 4 + code to the nearest code in the log domain.
     logic [QUOTIENT_WIDTH-1:0] quotient;
     logic [2:0]                code_next;
 
@@ -170,23 +192,17 @@ module levelgear_trim #(
             OP_UPPER: begin
                 load_multiplier   = MULTIPLIER_WIDTH'(35);
             end
-            OP_LOWER: begin
+            default: begin
                 load_multiplier   = MULTIPLIER_WIDTH'(70);
                 load_subtract     = 1'b1;
-            end
-            // divisor 225 E
-            default: begin
-                load_multiplicand = $signed(MULTIPLICAND_WIDTH'(square));
-                load_multiplier   = MULTIPLIER_WIDTH'(225);
-                load_clear        = 1'b1;
             end
         endcase
     end
 
     // ---------------------------------------------------------------- sequence
-    logic                    too_slow;
-    logic [8:0]              n_square;
-    logic [SUM_WIDTH-1:0]    remainder_start;
+    logic                 too_slow;
+    logic [8:0]           n_square;
+    logic [SUM_WIDTH-1:0] remainder_start;
 
     always_comb begin
         case (n_held)
@@ -200,8 +216,8 @@ module levelgear_trim #(
         endcase
     end
 
-    // dividend 4096 N^2 SCALE^2, of which the low twelve bits are zero
-    assign remainder_start = SUM_WIDTH'(n_square) << (2 * $clog2(SCALE));
+    // dividend 4096 N^2 SCALE^2, of which the low twenty bits are zero
+    assign remainder_start = SUM_WIDTH'(n_square) << (2 * $clog2(SCALE) - 8);
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -253,16 +269,16 @@ module levelgear_trim #(
                         // Without a root in the band the slope at V_mid is
                         // kept, and a flat or falling ring leaves E at zero.
                         OP_SQUARE, OP_CURVE: begin
-                            if (accumulator > 0 && (operation == OP_CURVE || !slope[SLOPE_WIDTH-1]))
+                            if (accumulator > 0 && (operation == OP_CURVE || slope > 0))
                                 square <= (accumulator[SUM_WIDTH-1:SQUARE_WIDTH] != '0)
                                         ? SQUARE_LIMIT : SQUARE_WIDTH'(accumulator);
                             else if (operation == OP_SQUARE)
                                 square <= '0;
                         end
                         OP_UPPER: too_slow <= accumulator < 0;
-                        OP_LOWER: band_error <= too_slow || accumulator > 0;
-                        OP_SCALE: begin
-                            multiplicand <= MULTIPLICAND_WIDTH'(accumulator);
+                        OP_LOWER: begin
+                            band_error   <= too_slow || accumulator > 0;
+                            multiplicand <= MULTIPLICAND_WIDTH'(square);
                             accumulator  <= $signed(remainder_start);
                             multiplier   <= MULTIPLIER_WIDTH'(QUOTIENT_WIDTH);
                             quotient     <= '0;
@@ -282,7 +298,8 @@ module levelgear_trim #(
                 // Non-restoring division, one quotient bit a cycle. A
                 // negative remainder is kept and the divisor added back at
                 // the next step, so the sign never selects the remainder.
-                // A first bit of one means q of 256 or more, which saturates.
+                // A first bit of one means a quotient past twenty bits,
+                // which saturates.
                 STATE_CHECK: begin
                     accumulator <= sum;
                     negative    <= !sum[SUM_WIDTH-1];

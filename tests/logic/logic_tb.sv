@@ -1307,6 +1307,9 @@ module logic_tb;
         // a flat ring asks for the largest code
         run_trim(15, 960, 960, 960);
         check(trim_code == 3'd7 && trim_code_error, "flat ring");
+        // a dead ring saturates the fit terms
+        run_trim(15, 0, 0, 0);
+        check(trim_code == 3'd7 && trim_code_error && trim_band_error, "dead ring");
         // a ring that peaks below the target has no root in the band
         run_trim(15, 900, 940, 950);
         check(trim_band_error, "target above the peak of the fit");

@@ -7,11 +7,13 @@ from .edges import cycles_per_period, edge_times, high_intervals, last_cycles, m
 from .gears import (IN_ORDER, MIDDLE, NARROW, WIDE, LockReport, decode_bits, gear_order_ok,
                     gear_runs, lock_report)
 from .jitter import dj_pp, time_interval_error
+from .lock import lock_voltage, nearest_middle_band, plateau_frequencies
 from .table import WaveformError, read_table
 
 __all__ = [
     "Comparisons", "IN_ORDER", "LockReport", "MIDDLE", "NARROW", "WIDE", "WaveformError",
     "compare_pulses", "cycles_per_period", "decode_bits", "dj_pp", "edge_times", "gear_order_ok",
-    "gear_runs", "high_intervals", "last_cycles", "lock_report", "mean_frequency", "pair_edges",
-    "read_table", "time_interval_error", "window", "wrong_sign_count",
+    "gear_runs", "high_intervals", "last_cycles", "lock_report", "lock_voltage", "mean_frequency",
+    "nearest_middle_band", "pair_edges", "plateau_frequencies", "read_table", "time_interval_error",
+    "window", "wrong_sign_count",
 ]

@@ -64,6 +64,8 @@ let lead   = 3n
 let settle = 2.5n
 let ramp   = 0.1n
 let period = 1.3n
+let tap_low = -1
+let tap_high = -1
 
 echo "band vctrl f_mhz" > ring_curve.txt
 
@@ -102,9 +104,15 @@ while band < 16
       end
       let point = point + 1
     end
+    let v_lo_now = -1
+    let v_hi_now = -1
+    meas tran v_lo_now avg v(v_lo) from=$&lead to=$&stop > /dev/null
+    meas tran v_hi_now avg v(v_hi) from=$&lead to=$&stop > /dev/null
     set run_plot = $curplot
     setplot const
     let periods = {$run_plot}.periods_now
+    let tap_low = {$run_plot}.v_lo_now
+    let tap_high = {$run_plot}.v_hi_now
     destroy $run_plot
     if vecmin(periods) > 0
       let found = 1
@@ -208,8 +216,64 @@ while band < 16
   let band = band + 1
 end
 
+* ---------------------------------------------------------------- ladder window
+* Each band is read at the bias block's own V_lo and V_hi taps of the last run, by a
+* quadratic through the three nearest points of the sweep.
+if (tap_low lt 0.3) or (tap_high gt 1.4) or (tap_high lt tap_low + 0.3)
+  let failed = failed + 1
+  echo "error: ladder taps not measured ($&tap_low V, $&tap_high V)"
+end
+let at_low  = vector(16)*0
+let at_high = vector(16)*0
+let taps = vector(2)
+let taps[0] = tap_low
+let taps[1] = tap_high
+let band = 0
+while band < 16
+  let which = 0
+  while which < 2
+    let first = floor((taps[which] - 0.5)/0.1)
+    if first < 0
+      let first = 0
+    end
+    if first > 5
+      let first = 5
+    end
+    let base = band*8 + first
+    let t = (taps[which] - 0.5)/0.1 - first
+    let f_tap = freq[base]*(t - 1)*(t - 2)/2 - freq[base + 1]*t*(t - 2) + freq[base + 2]*t*(t - 1)/2
+    if which eq 0
+      let at_low[band] = f_tap
+    else
+      let at_high[band] = f_tap
+    end
+    let which = which + 1
+  end
+  let band = band + 1
+end
+
+let ladder_low_v = tap_low
+let ladder_high_v = tap_high
+let f_low_ladder_mhz = vecmin(at_low)
+let f_high_ladder_mhz = vecmax(at_high)
+let overlap_ladder_min_pct = 1e3
+let band = 0
+while band < 15
+  let span_fast = at_high[band] - at_low[band]
+  let span_slow = at_high[band + 1] - at_low[band + 1]
+  let span_wide = span_fast
+  if span_slow > span_fast
+    let span_wide = span_slow
+  end
+  let overlap = 100*(at_high[band + 1] - at_low[band])/span_wide
+  if overlap < overlap_ladder_min_pct
+    let overlap_ladder_min_pct = overlap
+  end
+  let band = band + 1
+end
+
 if failed > 0
-  echo "error: $&failed runs did not oscillate, no figures printed"
+  echo "error: $&failed runs did not oscillate or lost a measurement, no figures printed"
   quit 1
 end
 print f_low_mhz
@@ -219,5 +283,10 @@ print band_step_max_pct
 print kvco_min_per_v
 print kvco_max_per_v
 print f_band0_vdd_mhz
+print ladder_low_v
+print ladder_high_v
+print f_low_ladder_mhz
+print f_high_ladder_mhz
+print overlap_ladder_min_pct
 .endc
 .end

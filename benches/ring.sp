@@ -45,9 +45,10 @@ xlwin  ibn_win ibn_win 0   0   sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 p
 xlamp  ibp_amp ibp_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * Start the ring from one node pulled low, so no run waits on noise to leave the
-* metastable point. Pulling its partner high as well left the operating point
-* unsolved at ss_hot.
-.ic v(xring.a1)=0
+* metastable point, and hold ck and ckb at the rails for the operating point. With ck
+* left at half rail the divider's TSPC cells left the operating point unsolved at ss_hot
+* (source stepping failed and the transient op ran on for minutes).
+.ic v(xring.a1)=0 v(ck)=0 v(ckb)=1.7
 
 .control
 set num_threads=1

@@ -5,39 +5,50 @@
 .subckt ring vctrl band3 band2 band1 band0 ibn_ring ck ckb vdd vss
 
 * ---------------------------------------------------------------- V-to-I
-xmvi   pd       vctrl    deg  vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  as=5.8   ad=5.8   ps=40.58 pd=40.58  $ wide lvt, linear down to 0.5 V
+xmvi   pd       vctrl    deg  vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  as=5.8    ad=5.8    ps=40.58  pd=40.58   $ wide lvt, linear down to 0.5 V
 xrdeg  deg      vss      vss sky130_fd_pr__res_high_po w=0.69 l=39.5                                             $ sets K_vco, about 40 uA/V
 
-* The floor copies take their gate from ibn_ring, so this part of the floor scales with 1/R
-* like the tuning current, and K_vco/f holds over the corners.
-xmfb1  pd       ibn_ring degb vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  as=5.8   ad=5.8   ps=40.58 pd=40.58  $ copy of xmvi with its gate on ibn_ring
-xrfb1  degb     vss      vss sky130_fd_pr__res_high_po w=0.69 l=41.5                                             $ same type and width as xrdeg
-xmfb2  pd       ibn_ring degb vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  as=5.8   ad=5.8   ps=40.58 pd=40.58  $ copy of xmvi with its gate on ibn_ring
-xrfb2  degb     vss      vss sky130_fd_pr__res_high_po w=0.69 l=41.5                                             $ same type and width as xrdeg
-xmfb3  pd       ibn_ring degb vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  as=5.8   ad=5.8   ps=40.58 pd=40.58  $ copy of xmvi with its gate on ibn_ring
-xrfb3  degb     vss      vss sky130_fd_pr__res_high_po w=0.69 l=41.5                                             $ same type and width as xrdeg
-xmfb4  pd       ibn_ring degb vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  as=5.8   ad=5.8   ps=40.58 pd=40.58  $ copy of xmvi with its gate on ibn_ring
-xrfb4  degb     vss      vss sky130_fd_pr__res_high_po w=0.69 l=41.5                                             $ same type and width as xrdeg
-xmfb5  pd       ibn_ring degb vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  as=5.8   ad=5.8   ps=40.58 pd=40.58  $ copy of xmvi with its gate on ibn_ring
-xrfb5  degb     vss      vss sky130_fd_pr__res_high_po w=0.69 l=41.5                                             $ same type and width as xrdeg
-xmfb6  pd       ibn_ring degb vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  as=5.8   ad=5.8   ps=40.58 pd=40.58  $ copy of xmvi with its gate on ibn_ring
-xrfb6  degb     vss      vss sky130_fd_pr__res_high_po w=0.69 l=41.5                                             $ same type and width as xrdeg
-xmpd   pd       pd       vdd  vdd sky130_fd_pr__pfet_01v8     w=24   l=0.3  as=6.96  ad=6.96  ps=48.58 pd=48.58  $ wide, keeps xmvi out of triode at ss
-xmpt   nt       pd       vdd  vdd sky130_fd_pr__pfet_01v8     w=24   l=0.3  as=6.96  ad=6.96  ps=48.58 pd=48.58  $ 1:1 with xmpd
-xmnt   nt       nt       vss  vss sky130_fd_pr__nfet_01v8     w=10   l=1    as=2.9   ad=2.9   ps=20.58 pd=20.58  $ wide for a low Vdsat at vbot
+* The floor copies follow a wide ibn_ring diode that runs in weak inversion. Its gate
+* voltage falls with temperature faster than the copies' own, which cancels most of the
+* ring's speed-up with temperature, so a band chosen cold still locks hot.
+xmbias ibn_ring ibn_ring vss  vss sky130_fd_pr__nfet_01v8     w=100  l=1    as=29     ad=29     ps=200.6  pd=200.6   $ weak inversion at 20 uA, sets the floor's temperature slope
+xmfb1  pd       ibn_ring degb vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  as=5.8    ad=5.8    ps=40.58  pd=40.58   $ copy of xmvi with its gate on ibn_ring
+xmfb2  pd       ibn_ring degb vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  as=5.8    ad=5.8    ps=40.58  pd=40.58   $ copy of xmvi with its gate on ibn_ring
+xmfb3  pd       ibn_ring degb vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  as=5.8    ad=5.8    ps=40.58  pd=40.58   $ copy of xmvi with its gate on ibn_ring
+xmfb4  pd       ibn_ring degb vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  as=5.8    ad=5.8    ps=40.58  pd=40.58   $ copy of xmvi with its gate on ibn_ring
+xmfb5  pd       ibn_ring degb vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  as=5.8    ad=5.8    ps=40.58  pd=40.58   $ copy of xmvi with its gate on ibn_ring
+xmfb6  pd       ibn_ring degb vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  as=5.8    ad=5.8    ps=40.58  pd=40.58   $ copy of xmvi with its gate on ibn_ring
+xrfb1  degb     vss      vss sky130_fd_pr__res_high_po w=0.69 l=10                                               $ same type and width as xrdeg
+xrfb2  degb     vss      vss sky130_fd_pr__res_high_po w=0.69 l=10                                               $ same type and width as xrdeg
+xrfb3  degb     vss      vss sky130_fd_pr__res_high_po w=0.69 l=10                                               $ same type and width as xrdeg
+xrfb4  degb     vss      vss sky130_fd_pr__res_high_po w=0.69 l=10                                               $ same type and width as xrdeg
+xrfb5  degb     vss      vss sky130_fd_pr__res_high_po w=0.69 l=10                                               $ same type and width as xrdeg
+xrfb6  degb     vss      vss sky130_fd_pr__res_high_po w=0.69 l=10                                               $ same type and width as xrdeg
+xmpd   pd       pd       vdd  vdd sky130_fd_pr__pfet_01v8     w=75   l=1    as=21.75  ad=21.75  ps=150.6  pd=150.6   $ long, so vdd moves the copies little
+
+* ---------------------------------------------------------------- band current steps
+* Each band bit also turns off PMOS copies in proportion to its capacitor weight, so the
+* ring current falls by a fixed share a band. The current steps grow with the band while
+* the capacitor steps shrink, which keeps the frequency steps near even, and the share is
+* a ratio of like devices, so it holds at cap_low, where the MIM bands are small.
+xmpt   nt       pd       vdd  vdd sky130_fd_pr__pfet_01v8     w=75   l=1    as=21.75  ad=21.75  ps=150.6  pd=150.6   $ 15 units, always on
+xmpc0  pc0      pd       vdd  vdd sky130_fd_pr__pfet_01v8     w=4.5  l=1    as=1.305  ad=1.305  ps=9.58   pd=9.58    $ 0.9 unit, trimmed with the bit0 capacitor
+xmps0  nt       band0    pc0  vdd sky130_fd_pr__pfet_01v8     w=0.5  l=0.15 as=0.145  ad=0.145  ps=1.58   pd=1.58    $ off with band0, drain side so its drop costs no current
+xmpc1  pc1      pd       vdd  vdd sky130_fd_pr__pfet_01v8     w=10   l=1    as=2.9    ad=2.9    ps=20.58  pd=20.58   $ 2 units
+xmps1  nt       band1    pc1  vdd sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58   pd=2.58    $ off with band1, drain side so its drop costs no current
+xmpc2  pc2      pd       vdd  vdd sky130_fd_pr__pfet_01v8     w=20   l=1    as=5.8    ad=5.8    ps=40.58  pd=40.58   $ 4 units
+xmps2  nt       band2    pc2  vdd sky130_fd_pr__pfet_01v8     w=2    l=0.15 as=0.58   ad=0.58   ps=4.58   pd=4.58    $ off with band2, drain side so its drop costs no current
+xmpc3  pc3      pd       vdd  vdd sky130_fd_pr__pfet_01v8     w=40   l=1    as=11.6   ad=11.6   ps=80.58  pd=80.58   $ 8 units
+xmps3  nt       band3    pc3  vdd sky130_fd_pr__pfet_01v8     w=4    l=0.15 as=1.16   ad=1.16   ps=8.58   pd=8.58    $ off with band3, drain side so its drop costs no current
+xmnt   nt       nt       vss  vss sky130_fd_pr__nfet_01v8     w=36   l=1    as=10.44  ad=10.44  ps=72.58  pd=72.58   $ sink reference
 
 * ---------------------------------------------------------------- ring current sink
-xmbias ibn_ring ibn_ring vss  vss sky130_fd_pr__nfet_01v8     w=10   l=1    as=2.9   ad=2.9   ps=20.58 pd=20.58  $ diode for ibn_ring
-xmfl1  vbot     ibn_ring vss  vss sky130_fd_pr__nfet_01v8     w=10   l=1    as=2.9   ad=2.9   ps=20.58 pd=20.58  $ 20 uA, ring never stops
-xmfl2  vbot     ibn_ring vss  vss sky130_fd_pr__nfet_01v8     w=10   l=1    as=2.9   ad=2.9   ps=20.58 pd=20.58  $ 20 uA, ring never stops
-xmfl3  vbot     ibn_ring vss  vss sky130_fd_pr__nfet_01v8     w=10   l=1    as=2.9   ad=2.9   ps=20.58 pd=20.58  $ 20 uA, ring never stops
-xmfl4  vbot     ibn_ring vss  vss sky130_fd_pr__nfet_01v8     w=10   l=1    as=2.9   ad=2.9   ps=20.58 pd=20.58  $ 20 uA, ring never stops
-xmtu1  vbot     nt       vss  vss sky130_fd_pr__nfet_01v8     w=10   l=1    as=2.9   ad=2.9   ps=20.58 pd=20.58  $ one copy of the tuning current
-xmtu2  vbot     nt       vss  vss sky130_fd_pr__nfet_01v8     w=10   l=1    as=2.9   ad=2.9   ps=20.58 pd=20.58  $ one copy of the tuning current
-xmtu3  vbot     nt       vss  vss sky130_fd_pr__nfet_01v8     w=10   l=1    as=2.9   ad=2.9   ps=20.58 pd=20.58  $ one copy of the tuning current
-xmtu4  vbot     nt       vss  vss sky130_fd_pr__nfet_01v8     w=10   l=1    as=2.9   ad=2.9   ps=20.58 pd=20.58  $ one copy of the tuning current
-xmtu5  vbot     nt       vss  vss sky130_fd_pr__nfet_01v8     w=10   l=1    as=2.9   ad=2.9   ps=20.58 pd=20.58  $ one copy of the tuning current
-xmtu6  vbot     nt       vss  vss sky130_fd_pr__nfet_01v8     w=10   l=1    as=2.9   ad=2.9   ps=20.58 pd=20.58  $ one copy of the tuning current
+xmtu1  vbot     nt       vss  vss sky130_fd_pr__nfet_01v8     w=20   l=1    as=5.8    ad=5.8    ps=40.58  pd=40.58   $ one sixth of the sink, wide for a low Vdsat at vbot
+xmtu2  vbot     nt       vss  vss sky130_fd_pr__nfet_01v8     w=20   l=1    as=5.8    ad=5.8    ps=40.58  pd=40.58   $ one sixth of the sink, wide for a low Vdsat at vbot
+xmtu3  vbot     nt       vss  vss sky130_fd_pr__nfet_01v8     w=20   l=1    as=5.8    ad=5.8    ps=40.58  pd=40.58   $ one sixth of the sink, wide for a low Vdsat at vbot
+xmtu4  vbot     nt       vss  vss sky130_fd_pr__nfet_01v8     w=20   l=1    as=5.8    ad=5.8    ps=40.58  pd=40.58   $ one sixth of the sink, wide for a low Vdsat at vbot
+xmtu5  vbot     nt       vss  vss sky130_fd_pr__nfet_01v8     w=20   l=1    as=5.8    ad=5.8    ps=40.58  pd=40.58   $ one sixth of the sink, wide for a low Vdsat at vbot
+xmtu6  vbot     nt       vss  vss sky130_fd_pr__nfet_01v8     w=20   l=1    as=5.8    ad=5.8    ps=40.58  pd=40.58   $ one sixth of the sink, wide for a low Vdsat at vbot
 xcbot  vdd      vbot     sky130_fd_pr__cap_mim_m3_1 w=20    l=20                                                 $ 0.8 pF, holds the ring supply over a cycle
 
 * ---------------------------------------------------------------- ring core
@@ -69,54 +80,122 @@ xnla3  a3       b3       vbot vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3  as=0
 xpla3  a3       b3       vdd  vdd sky130_fd_pr__pfet_01v8     w=4    l=0.15 as=1.16  ad=1.16  ps=8.58  pd=8.58   $ 0.4x main, couples without latching
 
 * ---------------------------------------------------------------- band capacitors
-xca1_0 a1       sa1_0    sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365                                              $ 1x unit, 4.6 fF
-xsa1_0 sa1_0    band0    vss  vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ scaled with its cap, R*C under 10 ps
-xca1_1 a1       sa1_1    sky130_fd_pr__cap_mim_m3_1 w=1.995 l=1.995                                              $ 2x unit, 9.2 fF
-xsa1_1 sa1_1    band1    vss  vss sky130_fd_pr__nfet_01v8     w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ scaled with its cap, R*C under 10 ps
-xca1_2 a1       sa1_2    sky130_fd_pr__cap_mim_m3_1 w=2.885 l=2.885                                              $ 4x unit, 18.4 fF
-xsa1_2 sa1_2    band2    vss  vss sky130_fd_pr__nfet_01v8     w=4    l=0.15 as=1.16  ad=1.16  ps=8.58  pd=8.58   $ scaled with its cap, R*C under 10 ps
-xca1_3 a1       sa1_3    sky130_fd_pr__cap_mim_m3_1 w=4.14  l=4.14                                               $ 8x unit, 36.8 fF
-xsa1_3 sa1_3    band3    vss  vss sky130_fd_pr__nfet_01v8     w=8    l=0.15 as=2.32  ad=2.32  ps=16.58 pd=16.58  $ scaled with its cap, R*C under 10 ps
-xca2_0 a2       sa2_0    sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365                                              $ 1x unit, 4.6 fF
-xsa2_0 sa2_0    band0    vss  vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ scaled with its cap, R*C under 10 ps
-xca2_1 a2       sa2_1    sky130_fd_pr__cap_mim_m3_1 w=1.995 l=1.995                                              $ 2x unit, 9.2 fF
-xsa2_1 sa2_1    band1    vss  vss sky130_fd_pr__nfet_01v8     w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ scaled with its cap, R*C under 10 ps
-xca2_2 a2       sa2_2    sky130_fd_pr__cap_mim_m3_1 w=2.885 l=2.885                                              $ 4x unit, 18.4 fF
-xsa2_2 sa2_2    band2    vss  vss sky130_fd_pr__nfet_01v8     w=4    l=0.15 as=1.16  ad=1.16  ps=8.58  pd=8.58   $ scaled with its cap, R*C under 10 ps
-xca2_3 a2       sa2_3    sky130_fd_pr__cap_mim_m3_1 w=4.14  l=4.14                                               $ 8x unit, 36.8 fF
-xsa2_3 sa2_3    band3    vss  vss sky130_fd_pr__nfet_01v8     w=8    l=0.15 as=2.32  ad=2.32  ps=16.58 pd=16.58  $ scaled with its cap, R*C under 10 ps
-xca3_0 a3       sa3_0    sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365                                              $ 1x unit, 4.6 fF
-xsa3_0 sa3_0    band0    vss  vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ scaled with its cap, R*C under 10 ps
-xca3_1 a3       sa3_1    sky130_fd_pr__cap_mim_m3_1 w=1.995 l=1.995                                              $ 2x unit, 9.2 fF
-xsa3_1 sa3_1    band1    vss  vss sky130_fd_pr__nfet_01v8     w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ scaled with its cap, R*C under 10 ps
-xca3_2 a3       sa3_2    sky130_fd_pr__cap_mim_m3_1 w=2.885 l=2.885                                              $ 4x unit, 18.4 fF
-xsa3_2 sa3_2    band2    vss  vss sky130_fd_pr__nfet_01v8     w=4    l=0.15 as=1.16  ad=1.16  ps=8.58  pd=8.58   $ scaled with its cap, R*C under 10 ps
-xca3_3 a3       sa3_3    sky130_fd_pr__cap_mim_m3_1 w=4.14  l=4.14                                               $ 8x unit, 36.8 fF
-xsa3_3 sa3_3    band3    vss  vss sky130_fd_pr__nfet_01v8     w=8    l=0.15 as=2.32  ad=2.32  ps=16.58 pd=16.58  $ scaled with its cap, R*C under 10 ps
-xcb1_0 b1       sb1_0    sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365                                              $ 1x unit, 4.6 fF
-xsb1_0 sb1_0    band0    vss  vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ scaled with its cap, R*C under 10 ps
-xcb1_1 b1       sb1_1    sky130_fd_pr__cap_mim_m3_1 w=1.995 l=1.995                                              $ 2x unit, 9.2 fF
-xsb1_1 sb1_1    band1    vss  vss sky130_fd_pr__nfet_01v8     w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ scaled with its cap, R*C under 10 ps
-xcb1_2 b1       sb1_2    sky130_fd_pr__cap_mim_m3_1 w=2.885 l=2.885                                              $ 4x unit, 18.4 fF
-xsb1_2 sb1_2    band2    vss  vss sky130_fd_pr__nfet_01v8     w=4    l=0.15 as=1.16  ad=1.16  ps=8.58  pd=8.58   $ scaled with its cap, R*C under 10 ps
-xcb1_3 b1       sb1_3    sky130_fd_pr__cap_mim_m3_1 w=4.14  l=4.14                                               $ 8x unit, 36.8 fF
-xsb1_3 sb1_3    band3    vss  vss sky130_fd_pr__nfet_01v8     w=8    l=0.15 as=2.32  ad=2.32  ps=16.58 pd=16.58  $ scaled with its cap, R*C under 10 ps
-xcb2_0 b2       sb2_0    sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365                                              $ 1x unit, 4.6 fF
-xsb2_0 sb2_0    band0    vss  vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ scaled with its cap, R*C under 10 ps
-xcb2_1 b2       sb2_1    sky130_fd_pr__cap_mim_m3_1 w=1.995 l=1.995                                              $ 2x unit, 9.2 fF
-xsb2_1 sb2_1    band1    vss  vss sky130_fd_pr__nfet_01v8     w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ scaled with its cap, R*C under 10 ps
-xcb2_2 b2       sb2_2    sky130_fd_pr__cap_mim_m3_1 w=2.885 l=2.885                                              $ 4x unit, 18.4 fF
-xsb2_2 sb2_2    band2    vss  vss sky130_fd_pr__nfet_01v8     w=4    l=0.15 as=1.16  ad=1.16  ps=8.58  pd=8.58   $ scaled with its cap, R*C under 10 ps
-xcb2_3 b2       sb2_3    sky130_fd_pr__cap_mim_m3_1 w=4.14  l=4.14                                               $ 8x unit, 36.8 fF
-xsb2_3 sb2_3    band3    vss  vss sky130_fd_pr__nfet_01v8     w=8    l=0.15 as=2.32  ad=2.32  ps=16.58 pd=16.58  $ scaled with its cap, R*C under 10 ps
-xcb3_0 b3       sb3_0    sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365                                              $ 1x unit, 4.6 fF
-xsb3_0 sb3_0    band0    vss  vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ scaled with its cap, R*C under 10 ps
-xcb3_1 b3       sb3_1    sky130_fd_pr__cap_mim_m3_1 w=1.995 l=1.995                                              $ 2x unit, 9.2 fF
-xsb3_1 sb3_1    band1    vss  vss sky130_fd_pr__nfet_01v8     w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ scaled with its cap, R*C under 10 ps
-xcb3_2 b3       sb3_2    sky130_fd_pr__cap_mim_m3_1 w=2.885 l=2.885                                              $ 4x unit, 18.4 fF
-xsb3_2 sb3_2    band2    vss  vss sky130_fd_pr__nfet_01v8     w=4    l=0.15 as=1.16  ad=1.16  ps=8.58  pd=8.58   $ scaled with its cap, R*C under 10 ps
-xcb3_3 b3       sb3_3    sky130_fd_pr__cap_mim_m3_1 w=4.14  l=4.14                                               $ 8x unit, 36.8 fF
-xsb3_3 sb3_3    band3    vss  vss sky130_fd_pr__nfet_01v8     w=8    l=0.15 as=2.32  ad=2.32  ps=16.58 pd=16.58  $ scaled with its cap, R*C under 10 ps
+* Each weight is built of whole unit capacitors, so the MIM edge term scales with the
+* weight and the bands stay binary at cap_low and cap_high.
+xca1_0_0  a1  sa1_0  sky130_fd_pr__cap_mim_m3_1 w=1.06  l=1.06                                      $ 0.9 unit, evens the odd and carry steps
+xsa1_0     sa1_0  band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 as=0.145  ad=0.145  ps=1.58   pd=1.58    $ scaled with its weight, R*C near 12 ps
+xca1_1_0  a1  sa1_1  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 1 of 2, 3.2 fF
+xca1_1_1  a1  sa1_1  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 2 of 2, 3.2 fF
+xsa1_1     sa1_1  band1 vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29   ad=0.29   ps=2.58   pd=2.58    $ scaled with its weight, R*C near 12 ps
+xca1_2_0  a1  sa1_2  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 1 of 4, 3.2 fF
+xca1_2_1  a1  sa1_2  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 2 of 4, 3.2 fF
+xca1_2_2  a1  sa1_2  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 3 of 4, 3.2 fF
+xca1_2_3  a1  sa1_2  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 4 of 4, 3.2 fF
+xsa1_2     sa1_2  band2 vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 as=0.58   ad=0.58   ps=4.58   pd=4.58    $ scaled with its weight, R*C near 12 ps
+xca1_3_0  a1  sa1_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 1 of 8, 3.2 fF
+xca1_3_1  a1  sa1_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 2 of 8, 3.2 fF
+xca1_3_2  a1  sa1_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 3 of 8, 3.2 fF
+xca1_3_3  a1  sa1_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 4 of 8, 3.2 fF
+xca1_3_4  a1  sa1_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 5 of 8, 3.2 fF
+xca1_3_5  a1  sa1_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 6 of 8, 3.2 fF
+xca1_3_6  a1  sa1_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 7 of 8, 3.2 fF
+xca1_3_7  a1  sa1_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 8 of 8, 3.2 fF
+xsa1_3     sa1_3  band3 vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 as=1.16   ad=1.16   ps=8.58   pd=8.58    $ scaled with its weight, R*C near 12 ps
+xca2_0_0  a2  sa2_0  sky130_fd_pr__cap_mim_m3_1 w=1.06  l=1.06                                      $ 0.9 unit, evens the odd and carry steps
+xsa2_0     sa2_0  band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 as=0.145  ad=0.145  ps=1.58   pd=1.58    $ scaled with its weight, R*C near 12 ps
+xca2_1_0  a2  sa2_1  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 1 of 2, 3.2 fF
+xca2_1_1  a2  sa2_1  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 2 of 2, 3.2 fF
+xsa2_1     sa2_1  band1 vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29   ad=0.29   ps=2.58   pd=2.58    $ scaled with its weight, R*C near 12 ps
+xca2_2_0  a2  sa2_2  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 1 of 4, 3.2 fF
+xca2_2_1  a2  sa2_2  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 2 of 4, 3.2 fF
+xca2_2_2  a2  sa2_2  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 3 of 4, 3.2 fF
+xca2_2_3  a2  sa2_2  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 4 of 4, 3.2 fF
+xsa2_2     sa2_2  band2 vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 as=0.58   ad=0.58   ps=4.58   pd=4.58    $ scaled with its weight, R*C near 12 ps
+xca2_3_0  a2  sa2_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 1 of 8, 3.2 fF
+xca2_3_1  a2  sa2_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 2 of 8, 3.2 fF
+xca2_3_2  a2  sa2_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 3 of 8, 3.2 fF
+xca2_3_3  a2  sa2_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 4 of 8, 3.2 fF
+xca2_3_4  a2  sa2_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 5 of 8, 3.2 fF
+xca2_3_5  a2  sa2_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 6 of 8, 3.2 fF
+xca2_3_6  a2  sa2_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 7 of 8, 3.2 fF
+xca2_3_7  a2  sa2_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 8 of 8, 3.2 fF
+xsa2_3     sa2_3  band3 vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 as=1.16   ad=1.16   ps=8.58   pd=8.58    $ scaled with its weight, R*C near 12 ps
+xca3_0_0  a3  sa3_0  sky130_fd_pr__cap_mim_m3_1 w=1.06  l=1.06                                      $ 0.9 unit, evens the odd and carry steps
+xsa3_0     sa3_0  band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 as=0.145  ad=0.145  ps=1.58   pd=1.58    $ scaled with its weight, R*C near 12 ps
+xca3_1_0  a3  sa3_1  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 1 of 2, 3.2 fF
+xca3_1_1  a3  sa3_1  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 2 of 2, 3.2 fF
+xsa3_1     sa3_1  band1 vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29   ad=0.29   ps=2.58   pd=2.58    $ scaled with its weight, R*C near 12 ps
+xca3_2_0  a3  sa3_2  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 1 of 4, 3.2 fF
+xca3_2_1  a3  sa3_2  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 2 of 4, 3.2 fF
+xca3_2_2  a3  sa3_2  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 3 of 4, 3.2 fF
+xca3_2_3  a3  sa3_2  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 4 of 4, 3.2 fF
+xsa3_2     sa3_2  band2 vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 as=0.58   ad=0.58   ps=4.58   pd=4.58    $ scaled with its weight, R*C near 12 ps
+xca3_3_0  a3  sa3_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 1 of 8, 3.2 fF
+xca3_3_1  a3  sa3_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 2 of 8, 3.2 fF
+xca3_3_2  a3  sa3_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 3 of 8, 3.2 fF
+xca3_3_3  a3  sa3_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 4 of 8, 3.2 fF
+xca3_3_4  a3  sa3_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 5 of 8, 3.2 fF
+xca3_3_5  a3  sa3_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 6 of 8, 3.2 fF
+xca3_3_6  a3  sa3_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 7 of 8, 3.2 fF
+xca3_3_7  a3  sa3_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 8 of 8, 3.2 fF
+xsa3_3     sa3_3  band3 vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 as=1.16   ad=1.16   ps=8.58   pd=8.58    $ scaled with its weight, R*C near 12 ps
+xcb1_0_0  b1  sb1_0  sky130_fd_pr__cap_mim_m3_1 w=1.06  l=1.06                                      $ 0.9 unit, evens the odd and carry steps
+xsb1_0     sb1_0  band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 as=0.145  ad=0.145  ps=1.58   pd=1.58    $ scaled with its weight, R*C near 12 ps
+xcb1_1_0  b1  sb1_1  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 1 of 2, 3.2 fF
+xcb1_1_1  b1  sb1_1  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 2 of 2, 3.2 fF
+xsb1_1     sb1_1  band1 vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29   ad=0.29   ps=2.58   pd=2.58    $ scaled with its weight, R*C near 12 ps
+xcb1_2_0  b1  sb1_2  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 1 of 4, 3.2 fF
+xcb1_2_1  b1  sb1_2  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 2 of 4, 3.2 fF
+xcb1_2_2  b1  sb1_2  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 3 of 4, 3.2 fF
+xcb1_2_3  b1  sb1_2  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 4 of 4, 3.2 fF
+xsb1_2     sb1_2  band2 vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 as=0.58   ad=0.58   ps=4.58   pd=4.58    $ scaled with its weight, R*C near 12 ps
+xcb1_3_0  b1  sb1_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 1 of 8, 3.2 fF
+xcb1_3_1  b1  sb1_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 2 of 8, 3.2 fF
+xcb1_3_2  b1  sb1_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 3 of 8, 3.2 fF
+xcb1_3_3  b1  sb1_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 4 of 8, 3.2 fF
+xcb1_3_4  b1  sb1_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 5 of 8, 3.2 fF
+xcb1_3_5  b1  sb1_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 6 of 8, 3.2 fF
+xcb1_3_6  b1  sb1_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 7 of 8, 3.2 fF
+xcb1_3_7  b1  sb1_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 8 of 8, 3.2 fF
+xsb1_3     sb1_3  band3 vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 as=1.16   ad=1.16   ps=8.58   pd=8.58    $ scaled with its weight, R*C near 12 ps
+xcb2_0_0  b2  sb2_0  sky130_fd_pr__cap_mim_m3_1 w=1.06  l=1.06                                      $ 0.9 unit, evens the odd and carry steps
+xsb2_0     sb2_0  band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 as=0.145  ad=0.145  ps=1.58   pd=1.58    $ scaled with its weight, R*C near 12 ps
+xcb2_1_0  b2  sb2_1  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 1 of 2, 3.2 fF
+xcb2_1_1  b2  sb2_1  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 2 of 2, 3.2 fF
+xsb2_1     sb2_1  band1 vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29   ad=0.29   ps=2.58   pd=2.58    $ scaled with its weight, R*C near 12 ps
+xcb2_2_0  b2  sb2_2  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 1 of 4, 3.2 fF
+xcb2_2_1  b2  sb2_2  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 2 of 4, 3.2 fF
+xcb2_2_2  b2  sb2_2  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 3 of 4, 3.2 fF
+xcb2_2_3  b2  sb2_2  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 4 of 4, 3.2 fF
+xsb2_2     sb2_2  band2 vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 as=0.58   ad=0.58   ps=4.58   pd=4.58    $ scaled with its weight, R*C near 12 ps
+xcb2_3_0  b2  sb2_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 1 of 8, 3.2 fF
+xcb2_3_1  b2  sb2_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 2 of 8, 3.2 fF
+xcb2_3_2  b2  sb2_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 3 of 8, 3.2 fF
+xcb2_3_3  b2  sb2_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 4 of 8, 3.2 fF
+xcb2_3_4  b2  sb2_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 5 of 8, 3.2 fF
+xcb2_3_5  b2  sb2_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 6 of 8, 3.2 fF
+xcb2_3_6  b2  sb2_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 7 of 8, 3.2 fF
+xcb2_3_7  b2  sb2_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 8 of 8, 3.2 fF
+xsb2_3     sb2_3  band3 vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 as=1.16   ad=1.16   ps=8.58   pd=8.58    $ scaled with its weight, R*C near 12 ps
+xcb3_0_0  b3  sb3_0  sky130_fd_pr__cap_mim_m3_1 w=1.06  l=1.06                                      $ 0.9 unit, evens the odd and carry steps
+xsb3_0     sb3_0  band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 as=0.145  ad=0.145  ps=1.58   pd=1.58    $ scaled with its weight, R*C near 12 ps
+xcb3_1_0  b3  sb3_1  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 1 of 2, 3.2 fF
+xcb3_1_1  b3  sb3_1  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 2 of 2, 3.2 fF
+xsb3_1     sb3_1  band1 vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29   ad=0.29   ps=2.58   pd=2.58    $ scaled with its weight, R*C near 12 ps
+xcb3_2_0  b3  sb3_2  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 1 of 4, 3.2 fF
+xcb3_2_1  b3  sb3_2  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 2 of 4, 3.2 fF
+xcb3_2_2  b3  sb3_2  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 3 of 4, 3.2 fF
+xcb3_2_3  b3  sb3_2  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 4 of 4, 3.2 fF
+xsb3_2     sb3_2  band2 vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 as=0.58   ad=0.58   ps=4.58   pd=4.58    $ scaled with its weight, R*C near 12 ps
+xcb3_3_0  b3  sb3_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 1 of 8, 3.2 fF
+xcb3_3_1  b3  sb3_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 2 of 8, 3.2 fF
+xcb3_3_2  b3  sb3_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 3 of 8, 3.2 fF
+xcb3_3_3  b3  sb3_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 4 of 8, 3.2 fF
+xcb3_3_4  b3  sb3_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 5 of 8, 3.2 fF
+xcb3_3_5  b3  sb3_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 6 of 8, 3.2 fF
+xcb3_3_6  b3  sb3_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 7 of 8, 3.2 fF
+xcb3_3_7  b3  sb3_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 8 of 8, 3.2 fF
+xsb3_3     sb3_3  band3 vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 as=1.16   ad=1.16   ps=8.58   pd=8.58    $ scaled with its weight, R*C near 12 ps
 
 * ---------------------------------------------------------------- level restore
 * The ring swings between vbot and vdd. Each restored edge is started by a rising ring node,
@@ -131,50 +210,54 @@ xnckb  ckb      x        vss  vss sky130_fd_pr__nfet_01v8     w=2    l=0.15 as=0
 xpckb  ckb      x        vdd  vdd sky130_fd_pr__pfet_01v8     w=4    l=0.15 as=1.16  ad=1.16  ps=8.58  pd=8.58   $ matches ck
 
 * ---------------------------------------------------------------- wire estimates
-cw_vctrl       vctrl    vss 2f
-cw_ibn_ring    ibn_ring vss 3f
-cw_pd          pd       vss 2f
-cw_nt          nt       vss 3f
-cw_deg         deg      vss 1f
-cw_degb        degb     vss 2f
-cw_vbot        vbot     vss 8f
-cw_a1          a1       vss 3f
-cw_a2          a2       vss 3f
-cw_a3          a3       vss 3f
-cw_b1          b1       vss 3f
-cw_b2          b2       vss 3f
-cw_b3          b3       vss 3f
-cw_sa1_0       sa1_0    vss 0.5f
-cw_sa1_1       sa1_1    vss 1f
-cw_sa1_2       sa1_2    vss 1.5f
-cw_sa1_3       sa1_3    vss 2f
-cw_sa2_0       sa2_0    vss 0.5f
-cw_sa2_1       sa2_1    vss 1f
-cw_sa2_2       sa2_2    vss 1.5f
-cw_sa2_3       sa2_3    vss 2f
-cw_sa3_0       sa3_0    vss 0.5f
-cw_sa3_1       sa3_1    vss 1f
-cw_sa3_2       sa3_2    vss 1.5f
-cw_sa3_3       sa3_3    vss 2f
-cw_sb1_0       sb1_0    vss 0.5f
-cw_sb1_1       sb1_1    vss 1f
-cw_sb1_2       sb1_2    vss 1.5f
-cw_sb1_3       sb1_3    vss 2f
-cw_sb2_0       sb2_0    vss 0.5f
-cw_sb2_1       sb2_1    vss 1f
-cw_sb2_2       sb2_2    vss 1.5f
-cw_sb2_3       sb2_3    vss 2f
-cw_sb3_0       sb3_0    vss 0.5f
-cw_sb3_1       sb3_1    vss 1f
-cw_sb3_2       sb3_2    vss 1.5f
-cw_sb3_3       sb3_3    vss 2f
-cw_x           x        vss 1f
-cw_y           y        vss 1f
-cw_ck          ck       vss 3f
-cw_ckb         ckb      vss 3f
-cw_band0       band0    vss 5f
-cw_band1       band1    vss 5f
-cw_band2       band2    vss 5f
-cw_band3       band3    vss 5f
+cw_pc0          pc0        vss 1f
+cw_pc1          pc1        vss 1f
+cw_pc2          pc2        vss 1.5f
+cw_pc3          pc3        vss 2f
+cw_vctrl        vctrl      vss 2f
+cw_ibn_ring     ibn_ring   vss 3f
+cw_pd           pd         vss 4f
+cw_nt           nt         vss 6f
+cw_deg          deg        vss 1f
+cw_degb         degb       vss 2f
+cw_vbot         vbot       vss 10f
+cw_a1           a1         vss 3f
+cw_a2           a2         vss 3f
+cw_a3           a3         vss 3f
+cw_b1           b1         vss 3f
+cw_b2           b2         vss 3f
+cw_b3           b3         vss 3f
+cw_sa1_0        sa1_0      vss 0.5f
+cw_sa1_1        sa1_1      vss 1f
+cw_sa1_2        sa1_2      vss 2f
+cw_sa1_3        sa1_3      vss 4f
+cw_sa2_0        sa2_0      vss 0.5f
+cw_sa2_1        sa2_1      vss 1f
+cw_sa2_2        sa2_2      vss 2f
+cw_sa2_3        sa2_3      vss 4f
+cw_sa3_0        sa3_0      vss 0.5f
+cw_sa3_1        sa3_1      vss 1f
+cw_sa3_2        sa3_2      vss 2f
+cw_sa3_3        sa3_3      vss 4f
+cw_sb1_0        sb1_0      vss 0.5f
+cw_sb1_1        sb1_1      vss 1f
+cw_sb1_2        sb1_2      vss 2f
+cw_sb1_3        sb1_3      vss 4f
+cw_sb2_0        sb2_0      vss 0.5f
+cw_sb2_1        sb2_1      vss 1f
+cw_sb2_2        sb2_2      vss 2f
+cw_sb2_3        sb2_3      vss 4f
+cw_sb3_0        sb3_0      vss 0.5f
+cw_sb3_1        sb3_1      vss 1f
+cw_sb3_2        sb3_2      vss 2f
+cw_sb3_3        sb3_3      vss 4f
+cw_x            x          vss 1f
+cw_y            y          vss 1f
+cw_ck           ck         vss 3f
+cw_ckb          ckb        vss 3f
+cw_band0        band0      vss 5f
+cw_band1        band1      vss 5f
+cw_band2        band2      vss 5f
+cw_band3        band3      vss 5f
 
 .ends ring

@@ -188,6 +188,46 @@ Ring bench hung at ss_hot
    that does not converge there. Only one node is pulled low now, as in the loop
    bench's sweep, where that converged at ss_hot.
 
+Band chosen cold lost its lock voltage hot
+   At a fixed band and control voltage the ring ran 12 to 14% faster at 125 °C than at
+   -40 °C (tt, band 7, 0.85 V: 637 MHz at -40 °C and 1.71 V, 726 MHz at 125 °C and
+   1.71 V), and 4% faster at 1.89 V than at 1.71 V. With K_vco/f near 0.3 per volt a band
+   chosen at one end then needed a lock voltage about 0.4 V away at the other, outside
+   0.5 to 1.2 V. A run of the ring at a constant 400 uA showed that the core alone slows
+   by 7% from -40 to 125 °C, while the sink current rose by 34%, from the beta
+   multiplier's floor (mobility) and from the floor copies' falling lvt threshold. The
+   beta-multiplier floor was removed, and the floor copies now take their gate from a
+   100/1 ibn_ring diode in weak inversion, whose gate voltage falls with temperature
+   about as fast as the copies' own. The sink current now rises by about 10% from
+   -40 to 125 °C, which offsets the core. The PMOS mirror is 75/1 and the sink copies
+   are wider, which halves the supply slope.
+
+Range between the ladder taps too narrow after the temperature fix
+   With the temperature slope gone, ss_hot (hot) was no longer sped up nor ff_cold
+   (cold) slowed down, and the two corners lay 1.64 (band 0) to 1.88 (band 15) apart at
+   a fixed control voltage: res_high and cap_high both slow ss_hot, and a small MIM
+   square varies from -22% to +28% between cap_low and cap_high. Binary capacitors alone
+   give at most 1 + 15 × 9% of span, while the two corners need about 2.9 between V_lo
+   and V_hi. Each band bit now also turns off PMOS copies of the sink reference in
+   proportion to its capacitor weight, so band 15 runs at half the current of band 0.
+   Current steps grow with the band while capacitor steps shrink, so the frequency
+   steps stay near even. The share is a ratio of like devices, so it holds at every
+   corner, and K_vco/f does not change because the tuning and floor currents are scaled
+   together.
+
+Carry step of 9.7% at ff_cold
+   Drawn as single squares, the 8x capacitor was 8.9 units at cap_low, because the MIM
+   edge term weighs more on the small unit. Each weight is now built of whole unit
+   capacitors, which made the carry step 4.8% at ff_cold.
+
+Operating point unsolved at ss_hot in bands 0, 1 and 7
+   After the changes above the transient's operating point failed gmin and source
+   stepping at ss_hot, and the pseudo-transient ran on for minutes, with or without the
+   pull-down on a ring node. The ring alone converged by gmin stepping, and the divider
+   alone did not, so the divider's TSPC cells with ck at half rail were the cause. The
+   ring and drift benches now also hold ck low and ckb high for the operating point,
+   which converges by gmin stepping in every case tried.
+
 Power-up without a kick (open)
    From a vdd ramp the 0.8 pF decoupling capacitor pulls the ring's bottom rail toward
    vdd, and the ring sits balanced for about 15 ns before it starts near 1.5 GHz with

@@ -94,13 +94,14 @@ xlamp  ibp_amp ibp_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=9
 tran {step:.4e} {stop:.4e} 0 {step:.4e}
 wrdata curve.txt v(ck) v(v_lo) v(v_hi)
 .endc
 .end
 """
     plateaus = [(LEAD + k * plateau + SETTLE, LEAD + (k + 1) * plateau) for k in range(len(LEVELS))]
-    return deck, plateaus, stop
+    return deck, plateaus, stop, step
 
 
 class Curves:
@@ -126,9 +127,10 @@ class Curves:
         name = f"band{band}_{temp:+d}c_{vdd:.2f}v".replace("-", "m").replace("+", "p")
         folder = self.folder / name
         for stretch in (1, 2):
-            deck, plateaus, stop = band_deck(self.header, self.netlist, end, band, stretch)
+            deck, plateaus, stop, step = band_deck(self.header, self.netlist, end, band, stretch)
             run_ngspice(deck, folder, name)
-            table = measure.read_table(folder / "curve.txt", ["v(ck)", "v(v_lo)", "v(v_hi)"], until=stop)
+            columns = ["v(ck)", "v(v_lo)", "v(v_hi)"]
+            table = measure.read_table(folder / "curve.txt", columns, until=stop - 2 * step)
             try:
                 frequencies = measure.plateau_frequencies(table["time"], table["v(ck)"], vdd / 2, plateaus)
                 break

@@ -32,7 +32,7 @@ xmpd   pd       pd       vdd  vdd sky130_fd_pr__pfet_01v8     w=75   l=1    as=2
 * the capacitor steps shrink, which keeps the frequency steps near even, and the share is
 * a ratio of like devices, so it holds at cap_low, where the MIM bands are small.
 xmpt   nt       pd       vdd  vdd sky130_fd_pr__pfet_01v8     w=75   l=1    as=21.75  ad=21.75  ps=150.6  pd=150.6   $ 15 units, always on
-xmpc0  pc0      pd       vdd  vdd sky130_fd_pr__pfet_01v8     w=4.5  l=1    as=1.305  ad=1.305  ps=9.58   pd=9.58    $ 0.9 unit, trimmed with the bit0 capacitor
+xmpc0  pc0      pd       vdd  vdd sky130_fd_pr__pfet_01v8     w=5    l=1    as=1.45   ad=1.45   ps=10.58  pd=10.58   $ 1 unit
 xmps0  nt       band0    pc0  vdd sky130_fd_pr__pfet_01v8     w=0.5  l=0.15 as=0.145  ad=0.145  ps=1.58   pd=1.58    $ off with band0, drain side so its drop costs no current
 xmpc1  pc1      pd       vdd  vdd sky130_fd_pr__pfet_01v8     w=10   l=1    as=2.9    ad=2.9    ps=20.58  pd=20.58   $ 2 units
 xmps1  nt       band1    pc1  vdd sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58   pd=2.58    $ off with band1, drain side so its drop costs no current
@@ -82,7 +82,7 @@ xpla3  a3       b3       vdd  vdd sky130_fd_pr__pfet_01v8     w=4    l=0.15 as=1
 * ---------------------------------------------------------------- band capacitors
 * Each weight is built of whole unit capacitors, so the MIM edge term scales with the
 * weight and the bands stay binary at cap_low and cap_high.
-xca1_0_0  a1  sa1_0  sky130_fd_pr__cap_mim_m3_1 w=1.06  l=1.06                                      $ 0.9 unit, evens the odd and carry steps
+xca1_0_0  a1  sa1_0  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 1 of 1, 3.2 fF
 xsa1_0     sa1_0  band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 as=0.145  ad=0.145  ps=1.58   pd=1.58    $ scaled with its weight, R*C near 12 ps
 xca1_1_0  a1  sa1_1  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 1 of 2, 3.2 fF
 xca1_1_1  a1  sa1_1  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 2 of 2, 3.2 fF
@@ -101,7 +101,7 @@ xca1_3_5  a1  sa1_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                 
 xca1_3_6  a1  sa1_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 7 of 8, 3.2 fF
 xca1_3_7  a1  sa1_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 8 of 8, 3.2 fF
 xsa1_3     sa1_3  band3 vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 as=1.16   ad=1.16   ps=8.58   pd=8.58    $ scaled with its weight, R*C near 12 ps
-xca2_0_0  a2  sa2_0  sky130_fd_pr__cap_mim_m3_1 w=1.06  l=1.06                                      $ 0.9 unit, evens the odd and carry steps
+xca2_0_0  a2  sa2_0  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 1 of 1, 3.2 fF
 xsa2_0     sa2_0  band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 as=0.145  ad=0.145  ps=1.58   pd=1.58    $ scaled with its weight, R*C near 12 ps
 xca2_1_0  a2  sa2_1  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 1 of 2, 3.2 fF
 xca2_1_1  a2  sa2_1  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 2 of 2, 3.2 fF
@@ -120,7 +120,7 @@ xca2_3_5  a2  sa2_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                 
 xca2_3_6  a2  sa2_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 7 of 8, 3.2 fF
 xca2_3_7  a2  sa2_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 8 of 8, 3.2 fF
 xsa2_3     sa2_3  band3 vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 as=1.16   ad=1.16   ps=8.58   pd=8.58    $ scaled with its weight, R*C near 12 ps
-xca3_0_0  a3  sa3_0  sky130_fd_pr__cap_mim_m3_1 w=1.06  l=1.06                                      $ 0.9 unit, evens the odd and carry steps
+xca3_0_0  a3  sa3_0  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 1 of 1, 3.2 fF
 xsa3_0     sa3_0  band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 as=0.145  ad=0.145  ps=1.58   pd=1.58    $ scaled with its weight, R*C near 12 ps
 xca3_1_0  a3  sa3_1  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 1 of 2, 3.2 fF
 xca3_1_1  a3  sa3_1  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 2 of 2, 3.2 fF
@@ -139,7 +139,7 @@ xca3_3_5  a3  sa3_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                 
 xca3_3_6  a3  sa3_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 7 of 8, 3.2 fF
 xca3_3_7  a3  sa3_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 8 of 8, 3.2 fF
 xsa3_3     sa3_3  band3 vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 as=1.16   ad=1.16   ps=8.58   pd=8.58    $ scaled with its weight, R*C near 12 ps
-xcb1_0_0  b1  sb1_0  sky130_fd_pr__cap_mim_m3_1 w=1.06  l=1.06                                      $ 0.9 unit, evens the odd and carry steps
+xcb1_0_0  b1  sb1_0  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 1 of 1, 3.2 fF
 xsb1_0     sb1_0  band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 as=0.145  ad=0.145  ps=1.58   pd=1.58    $ scaled with its weight, R*C near 12 ps
 xcb1_1_0  b1  sb1_1  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 1 of 2, 3.2 fF
 xcb1_1_1  b1  sb1_1  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 2 of 2, 3.2 fF
@@ -158,7 +158,7 @@ xcb1_3_5  b1  sb1_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                 
 xcb1_3_6  b1  sb1_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 7 of 8, 3.2 fF
 xcb1_3_7  b1  sb1_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 8 of 8, 3.2 fF
 xsb1_3     sb1_3  band3 vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 as=1.16   ad=1.16   ps=8.58   pd=8.58    $ scaled with its weight, R*C near 12 ps
-xcb2_0_0  b2  sb2_0  sky130_fd_pr__cap_mim_m3_1 w=1.06  l=1.06                                      $ 0.9 unit, evens the odd and carry steps
+xcb2_0_0  b2  sb2_0  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 1 of 1, 3.2 fF
 xsb2_0     sb2_0  band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 as=0.145  ad=0.145  ps=1.58   pd=1.58    $ scaled with its weight, R*C near 12 ps
 xcb2_1_0  b2  sb2_1  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 1 of 2, 3.2 fF
 xcb2_1_1  b2  sb2_1  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 2 of 2, 3.2 fF
@@ -177,7 +177,7 @@ xcb2_3_5  b2  sb2_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                 
 xcb2_3_6  b2  sb2_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 7 of 8, 3.2 fF
 xcb2_3_7  b2  sb2_3  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 8 of 8, 3.2 fF
 xsb2_3     sb2_3  band3 vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 as=1.16   ad=1.16   ps=8.58   pd=8.58    $ scaled with its weight, R*C near 12 ps
-xcb3_0_0  b3  sb3_0  sky130_fd_pr__cap_mim_m3_1 w=1.06  l=1.06                                      $ 0.9 unit, evens the odd and carry steps
+xcb3_0_0  b3  sb3_0  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 1 of 1, 3.2 fF
 xsb3_0     sb3_0  band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 as=0.145  ad=0.145  ps=1.58   pd=1.58    $ scaled with its weight, R*C near 12 ps
 xcb3_1_0  b3  sb3_1  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 1 of 2, 3.2 fF
 xcb3_1_1  b3  sb3_1  sky130_fd_pr__cap_mim_m3_1 w=1.115 l=1.115                                     $ unit 2 of 2, 3.2 fF

@@ -155,7 +155,10 @@ of the block's own bench at the three sign-off corners.
      - div
 
 The ring figures below come from the ring bench, every band at eight points of the
-0.5 to 1.2 V control window with the bias, divider and output buffer as its load.
+0.5 to 1.2 V control window with the bias, divider and output buffer as its load. The
+ladder rows read each band at the bias block's own V_lo and V_hi taps (0.570 and
+1.045 V at ss_hot, 0.600 and 1.100 V at tt, 0.630 and 1.155 V at ff_cold), which bound
+the lock voltages that calibration accepts.
 
 .. list-table::
    :header-rows: 1
@@ -165,41 +168,86 @@ The ring figures below come from the ring bench, every band at eight points of t
      - ss_hot
      - ff_cold
      - Limit
-   * - lowest frequency (MHz)
-     - 451.7
-     - 367.1
-     - 571.3
+   * - lowest frequency, 0.5 to 1.2 V (MHz)
+     - 371.8
+     - 263.4
+     - 529.1
      - at most 600
-   * - highest frequency (MHz)
-     - 1159.0
-     - 968.3
-     - 1406.3
+   * - highest frequency, 0.5 to 1.2 V (MHz)
+     - 1319.5
+     - 1032.5
+     - 1693.3
      - at least 900
-   * - smallest overlap (%)
-     - 64.7
-     - 48.9
-     - 67.6
+   * - smallest overlap, 0.5 to 1.2 V (%)
+     - 60.1
+     - 53.8
+     - 62.6
+     - at least 10
+   * - lowest frequency, V_lo to V_hi (MHz)
+     - 383.0
+     - 268.4
+     - 549.9
+     - at most 600
+   * - highest frequency, V_lo to V_hi (MHz)
+     - 1288.3
+     - 996.2
+     - 1674.0
+     - at least 900
+   * - smallest overlap, V_lo to V_hi (%)
+     - 49.2
+     - 36.0
+     - 52.8
      - at least 10
    * - largest band step (%)
-     - 7.09
-     - 8.55
-     - 7.27
+     - 8.88
+     - 9.29
+     - 8.72
      - at most 9
    * - K_vco/f (1/V)
-     - 0.26 to 0.32
-     - 0.21 to 0.26
-     - 0.27 to 0.36
+     - 0.23 to 0.35
+     - 0.22 to 0.36
+     - 0.22 to 0.37
      - 0.2 to 0.4
    * - band 0 at vdd (MHz)
-     - 1215
-     - 1008
-     - 1488
+     - 1348
+     - 1060
+     - 1735
      - below the divider's limit
    * - output duty (%)
      - 49.3 to 50.0
      - 50.1 to 50.7
      - 46.4 to 47.0
      - 45 to 55 (obuf bench)
+
+The output duty row comes from the output buffer bench on the previous ring and has not
+been rerun on this one. The divider bench, run at ff_cold with its clock at 1.75 GHz
+(above band 0 at vctrl = vdd, 1735 MHz), counted every ratio of its sequence from 4 to
+31 without an error.
+
+The drift bench keeps the band that calibration would choose at one end of the
+temperature and supply ranges (-40 °C and 1.89 V, or 125 °C and 1.71 V), the band
+whose lock voltage lies between the ladder taps and nearest their middle. It then finds
+the lock voltage of that band at the other three ends for 600, 750 and 900 MHz. The
+table below gives the extremes over every case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - lowest lock voltage (V)
+     - 0.619
+     - 0.585
+     - 0.653
+     - at least 0.5
+   * - highest lock voltage (V)
+     - 1.035
+     - 1.033
+     - 1.002
+     - at most 1.2
 
 6. Closed loop
 ==============

@@ -200,7 +200,8 @@ Band chosen cold lost its lock voltage hot
    100/1 ibn_ring diode in weak inversion, whose gate voltage falls with temperature
    about as fast as the copies' own. The sink current now rises by about 10% from
    -40 to 125 °C, which offsets the core. The PMOS mirror is 75/1 and the sink copies
-   are wider, which halves the supply slope.
+   are wider, which halves the supply slope. On the drift bench the kept bands now lock
+   between 0.585 and 1.035 V over the three processes.
 
 Range between the ladder taps too narrow after the temperature fix
    With the temperature slope gone, ss_hot (hot) was no longer sped up nor ff_cold
@@ -227,6 +228,19 @@ Operating point unsolved at ss_hot in bands 0, 1 and 7
    alone did not, so the divider's TSPC cells with ck at half rail were the cause. The
    ring and drift benches now also hold ck low and ckb high for the operating point,
    which converges by gmin stepping in every case tried.
+
+Largest band step of 9.3% at ss_hot (open)
+   The steps at ss_hot run from 7.0 to 9.3%, largest from band 0 to 1 and from band 14
+   to 15, where the capacitor step and the current step are largest in turn. A bit0
+   trimmed to 0.9 of a unit moved the largest step to band 1 to 2 (9.3% again), so the
+   whole unit was kept. The overlap between the ladder taps stays at 36% or more, so
+   calibration always finds a band. A unit capacitor about 6% smaller would bring the
+   step under 9% at the cost of about 3% of the margin at ff_cold's low end.
+
+Drift bench refused its own tables
+   wrdata wrote the time with five digits, so the last time point read as earlier than
+   the stop time and the truncation check failed the run. The bench sets numdgt to 9
+   and accepts a table that ends within two time steps of the stop time.
 
 Power-up without a kick (open)
    From a vdd ramp the 0.8 pF decoupling capacitor pulls the ring's bottom rail toward

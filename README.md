@@ -28,11 +28,16 @@ block is drawn yet, so nothing is extracted, and the model is not built yet.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Lowest frequency in the control window (MHz) | 451.7 | 367.1 | 571.3 | at most 600 | ring bench | schematic |
-| Highest frequency in the control window (MHz) | 1159.0 | 968.3 | 1406.3 | at least 900 | ring bench | schematic |
-| Smallest band overlap (% of span) | 64.7 | 48.9 | 67.6 | at least 10 | ring bench | schematic |
-| Largest band step (%) | 7.09 | 8.55 | 7.27 | at most 9 (project) | ring bench | schematic |
-| K_vco/f over the window (1/V) | 0.26 to 0.32 | 0.21 to 0.26 | 0.27 to 0.36 | 0.2 to 0.4 (project) | ring bench | schematic |
+| Lowest frequency in the control window (MHz) | 371.8 | 263.4 | 529.1 | at most 600 | ring bench | schematic |
+| Highest frequency in the control window (MHz) | 1319.5 | 1032.5 | 1693.3 | at least 900 | ring bench | schematic |
+| Smallest band overlap (% of span) | 60.1 | 53.8 | 62.6 | at least 10 | ring bench | schematic |
+| Lowest frequency between V_lo and V_hi (MHz) | 383.0 | 268.4 | 549.9 | at most 600 (project) | ring bench | schematic |
+| Highest frequency between V_lo and V_hi (MHz) | 1288.3 | 996.2 | 1674.0 | at least 900 (project) | ring bench | schematic |
+| Smallest band overlap between V_lo and V_hi (%) | 49.2 | 36.0 | 52.8 | at least 10 (project) | ring bench | schematic |
+| Largest band step (%) | 8.88 | 9.29 | 8.72 | at most 9 (project) | ring bench | schematic |
+| K_vco/f over the window (1/V) | 0.23 to 0.35 | 0.22 to 0.36 | 0.22 to 0.37 | 0.2 to 0.4 (project) | ring bench | schematic |
+| Band 0 at vctrl = vdd (MHz) | 1348 | 1060 | 1735 | below the divider's limit | ring bench | schematic |
+| Lock voltage of a kept band at the other ends, process tt, ss, ff (V) | 0.619 to 1.035 | 0.585 to 1.033 | 0.653 to 1.002 | 0.5 to 1.2 (project) | drift bench | schematic |
 | Lock at N = 17, gears in order | yes | yes | yes | locked = 1 | loop bench | schematic |
 | Lock time from reset release (us) | 1.065 | 1.365 | 1.245 | none | loop bench | schematic |
 | Output frequency, last 20 cycles (MHz) | 849.4487 | 849.6457 | 849.9641 | 850 within 0.1% | loop bench | schematic |
@@ -40,9 +45,12 @@ block is drawn yet, so nothing is extracted, and the model is not built yet.
 | Power at 900 MHz (mW) | 2.782 | | | at most 14 | power bench | schematic |
 | Lock at N = 17, ring and divider behavioural | yes, 1.265 us | | | none | settling run of the two-run replacement, outside CI | schematic and model |
 
-The ring figures come from `signoff sim` of the ring bench at each corner during
-design; the ss_hot figures are from a run of this tree's ring bench (8 minutes). The loop and power figures come from the last full CI run, made on the same
-circuits and benches as this tree.
+The ring and drift figures come from `signoff sim` of those benches at each corner on
+this tree's ring. With the machine fully loaded the ring bench took 14 (ss_hot) to 20
+minutes a corner, and the drift bench, one simulation at a time, 17 (tt), 25 (ff) and 28
+(ss) minutes. The loop and power figures come from the last full CI run, made with
+the previous ring, which had no band current steps and a floor that rose with
+temperature. They have not been rerun on this ring.
 
 Every specification row not yet met or not yet built is listed with its reason in
 `signoff/pending`, which CI prints.

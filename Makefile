@@ -12,6 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: logic standin
 
 -include rtl/Makefile.inc
+-include model/Makefile.inc
 
 # ---------------------------------------------------------------- bring-up model
 STANDIN_SOURCES := benches/behavioural/standin_cosim.sv $(filter-out rtl/levelgear_cosim.sv,$(wildcard rtl/*.sv))

@@ -302,35 +302,56 @@ module levelgear_model (
         end
     endfunction
 
-    function automatic real ring_frequency(input int b, input real v);
+    // Frequency and slope of band b at v, left in ring_f and ring_k.
+    real ring_f;
+    real ring_k;
+
+    function automatic void evaluate_ring(input int b, input real v);
         int  base;
         int  k;
         real h;
-        real s;
-        real f;
+        real t;
+        real f0;
+        real f1;
+        real m0;
+        real m1;
         base = b * MAX_POINTS;
 
-        if (v <= vctrl_point[0])
-            f = f_point[base] + f_tangent[base] * (v - vctrl_point[0]);
-        else if (v >= vctrl_point[points - 1])
-            f = f_point[base + points - 1] + f_tangent[base + points - 1] * (v - vctrl_point[points - 1]);
-        else begin
+        if (v <= vctrl_point[0]) begin
+            ring_k = f_tangent[base];
+            ring_f = f_point[base] + ring_k * (v - vctrl_point[0]);
+        end else if (v >= vctrl_point[points - 1]) begin
+            ring_k = f_tangent[base + points - 1];
+            ring_f = f_point[base + points - 1] + ring_k * (v - vctrl_point[points - 1]);
+        end else begin
             k = 0;
             while (v > vctrl_point[k + 1]) k++;
-            h = vctrl_point[k + 1] - vctrl_point[k];
-            s = (v - vctrl_point[k]) / h;
-            f = (2.0 * s**3 - 3.0 * s**2 + 1.0) * f_point[base + k]
-              + (s**3 - 2.0 * s**2 + s) * h * f_tangent[base + k]
-              + (-2.0 * s**3 + 3.0 * s**2) * f_point[base + k + 1]
-              + (s**3 - s**2) * h * f_tangent[base + k + 1];
+            h  = vctrl_point[k + 1] - vctrl_point[k];
+            t  = (v - vctrl_point[k]) / h;
+            f0 = f_point[base + k];
+            f1 = f_point[base + k + 1];
+            m0 = f_tangent[base + k] * h;
+            m1 = f_tangent[base + k + 1] * h;
+            ring_f = f0 + t * (m0 + t * (3.0 * (f1 - f0) - 2.0 * m0 - m1 + t * (2.0 * (f0 - f1) + m0 + m1)));
+            ring_k = (m0 + t * (6.0 * (f1 - f0) - 4.0 * m0 - 2.0 * m1 + t * (6.0 * (f0 - f1) + 3.0 * m0 + 3.0 * m1))) / h;
         end
-        f = f * ring_scale;
-        return (f < F_MIN) ? F_MIN : f;
+        ring_f = ring_f * ring_scale;
+        ring_k = ring_k * ring_scale;
+        if (ring_f < F_MIN) begin
+            ring_f = F_MIN;
+            ring_k = 0.0;
+        end
+    endfunction
+
+    function automatic real ring_frequency(input int b, input real v);
+        evaluate_ring(b, v);
+        return ring_f;
     endfunction
 
     // local gain, Hz/V
     function automatic real ring_slope(input int b, input real v);
-        return (ring_frequency(b, v + 1.0e-4) - ring_frequency(b, v - 1.0e-4)) / 2.0e-4;
+        evaluate_ring(b, v);
+        return ring_k;
     endfunction
 
     // vctrl at which band b runs at f, by bisection over 0 to vdd
@@ -467,49 +488,74 @@ module levelgear_model (
     endfunction
 
     // Exact solution of C2 dv/dt = i - (v - v1)/R, C1 dv1/dt = (v - v1)/R
-    // for constant i: the total charge ramps and the difference across R
-    // relaxes with tau = R C1 C2 / (C1 + C2).
-    function automatic real difference_at(input real s);
-        real tau;
-        real settled;
-        tau     = r_series * c1 * c2 / (c1 + c2);
-        settled = i_net * r_series * c1 / (c1 + c2);
-        return settled + (v_ctrl - v_c1 - settled) * $exp(-s / tau);
+    // for constant i: the total charge ramps, and the difference across R
+    // relaxes with tau = R C1 C2 / (C1 + C2) towards i R C1 / (C1 + C2).
+    // The ring is linearised at the state's vctrl until the next event.
+    // Events come at least once a comparison and vctrl moves by millivolts
+    // between them in lock, so the ring's curvature is lost only during
+    // acquisition.
+    real total_c;
+    real charge;
+    real tau;
+    real settled;
+    real relaxing;
+    bit  at_rest;
+    real f_state;
+    real k_state;
+
+    // state s seconds after t_state
+    real vctrl_s;
+    real vc1_s;
+    real cycles_s;
+    real frequency_s;
+
+    function automatic void project(input real s);
+        real decay;
+        real difference;
+        if (at_rest) begin
+            vctrl_s     = held ? v_held : v_ctrl;
+            vc1_s       = held ? v_held : v_c1;
+            cycles_s    = f_state * s;
+            frequency_s = f_state;
+        end else begin
+            decay       = $exp(-s / tau);
+            difference  = settled + relaxing * decay;
+            vctrl_s     = (charge + i_net * s + c1 * difference) / total_c;
+            vc1_s       = (charge + i_net * s - c2 * difference) / total_c;
+            cycles_s    = f_state * s + k_state * ((charge - total_c * v_ctrl) * s + i_net * s * s / 2.0
+                                        + c1 * (settled * s + relaxing * tau * (1.0 - decay))) / total_c;
+            frequency_s = f_state + k_state * (vctrl_s - v_ctrl);
+            if (frequency_s < F_MIN) frequency_s = F_MIN;
+        end
     endfunction
 
-    function automatic real vctrl_at(input real s);
-        if (held) return v_held;
-        return (c1 * v_c1 + c2 * v_ctrl + i_net * s + c1 * difference_at(s)) / (c1 + c2);
-    endfunction
+    // The ring table is read again only after vctrl has moved by 1 mV.
+    real v_linear     = -1.0;
+    int  band_linear  = -1;
+    real scale_linear = 0.0;
+    real f_linear;
+    real k_linear;
 
-    function automatic real vc1_at(input real s);
-        if (held) return v_held;
-        return (c1 * v_c1 + c2 * v_ctrl + i_net * s - c2 * difference_at(s)) / (c1 + c2);
-    endfunction
-
-    function automatic real vco_frequency_at(input real s);
-        return ring_frequency(band_now, vctrl_at(s));
-    endfunction
-
-    // VCO cycles over s seconds from t_state, composite Simpson with steps
-    // of at most a quarter of the filter's time constant
-    function automatic real vco_cycles(input real s);
-        real tau;
-        real h;
-        real sum;
-        int  steps;
-        if (s <= 0.0) return 0.0;
-        if (held || (i_net == 0.0 && v_ctrl == v_c1))
-            return s * vco_frequency_at(0.0);
-        tau   = r_series * c1 * c2 / (c1 + c2);
-        steps = 2 * $rtoi($ceil(s / (0.5 * tau)));
-        if (steps < 4)   steps = 4;
-        if (steps > 256) steps = 256;
-        h   = s / steps;
-        sum = vco_frequency_at(0.0) + vco_frequency_at(s);
-        for (int i = 1; i < steps; i++)
-            sum += ((i % 2) ? 4.0 : 2.0) * vco_frequency_at(i * h);
-        return sum * h / 3.0;
+    function automatic void linearise();
+        real v;
+        v = held ? v_held : v_ctrl;
+        if (band_now != band_linear || ring_scale != scale_linear
+                || v - v_linear > 1.0e-3 || v_linear - v > 1.0e-3) begin
+            evaluate_ring(band_now, v);
+            f_linear     = ring_f;
+            k_linear     = ring_k;
+            v_linear     = v;
+            band_linear  = band_now;
+            scale_linear = ring_scale;
+        end
+        f_state  = f_linear + k_linear * (v - v_linear);
+        k_state  = k_linear;
+        total_c  = c1 + c2;
+        charge   = c1 * v_c1 + c2 * v_ctrl;
+        tau      = r_series * c1 * c2 / total_c;
+        settled  = i_net * r_series * c1 / total_c;
+        relaxing = v_ctrl - v_c1 - settled;
+        at_rest  = held || (i_net == 0.0 && (relaxing < 0.0 ? -relaxing : relaxing) < 1.0e-9);
     endfunction
 
     // ================================================================ divider state
@@ -523,29 +569,45 @@ module levelgear_model (
     // move the state to simulation time t (ps) under the present controls
     task automatic advance(input real t);
         real s;
-        real vctrl_s;
-        real vc1_s;
         s = (t - t_state) * 1.0e-12;
         if (s <= 0.0) return;
-        cycles_left -= vco_cycles(s);
-        vctrl_s = vctrl_at(s);
-        vc1_s   = vc1_at(s);
+        project(s);
+        cycles_left -= cycles_s;
         v_ctrl  = (vctrl_s < 0.0) ? 0.0 : (vctrl_s > vdd) ? vdd : vctrl_s;
         v_c1    = (vc1_s < 0.0) ? 0.0 : (vc1_s > vdd) ? vdd : vc1_s;
         t_state = t;
+        linearise();
     endtask
 
+    // The state is advanced under the old controls before new ones apply,
+    // and the divider is rescheduled only when a control has moved.
     task automatic take_controls();
-        held     = preset_en === 1'b1;
-        v_held   = ladder(preset);
-        if (held) begin
-            v_ctrl = v_held;
-            v_c1   = v_held;
+        bit  held_new;
+        real v_held_new;
+        real r_new;
+        int  band_new;
+        real i_new;
+        if (up || dn) advance($realtime);
+        held_new   = preset_en === 1'b1;
+        v_held_new = ladder(preset);
+        r_new      = (narrow === 1'b1) ? r_narrow : r_wide;
+        band_new   = $isunknown(band) ? band_now : band;
+        i_new      = held_new ? 0.0 : pump_current() - leak;
+        if (held_new != held || v_held_new != v_held || r_new != r_series
+                || band_new != band_now || i_new != i_net) begin
+            advance($realtime);
+            held     = held_new;
+            v_held   = v_held_new;
+            r_series = r_new;
+            band_now = band_new;
+            i_net    = i_new;
+            if (held) begin
+                v_ctrl = v_held;
+                v_c1   = v_held;
+            end
+            linearise();
+            generation++;
         end
-        r_series = (narrow === 1'b1) ? r_narrow : r_wide;
-        band_now = $isunknown(band) ? band_now : band;
-        i_net    = pump_current() - leak;
-        generation++;
     endtask
 
     task automatic restart_state(input real vctrl_start, input real vc1_start);
@@ -554,19 +616,18 @@ module levelgear_model (
         v_ctrl  = vctrl_start;
         v_c1    = vc1_start;
         take_controls();
+        linearise();
+        generation++;
     endtask
 
-    always @(up or dn or enable or narrow or code or band or preset or preset_en) if (loaded) begin
-        advance($realtime);
-        take_controls();
-    end
+    always @(up or dn or enable or narrow or code or band or preset or preset_en)
+        if (loaded) take_controls();
 
-    // Re-evaluate the compliance of the pump at every reference edge, which
-    // bounds the overshoot past the rails when clk_fb is missing.
-    always @(clk_ref) if (loaded && (up || dn)) begin
-        advance($realtime);
-        take_controls();
-    end
+    // Near the rails the pump's compliance is taken again at every
+    // reference edge, which bounds the overshoot when clk_fb is missing.
+    always @(clk_ref)
+        if (loaded && (up || dn) && (v_ctrl > vdd - 2.0 * COMPLIANCE || v_ctrl < 2.0 * COMPLIANCE))
+            take_controls();
 
     // ================================================================ divider
     // Solve for the time at which cycles_left reaches zero by Newton steps
@@ -574,13 +635,16 @@ module levelgear_model (
     function automatic real time_to_event();
         real s;
         real error;
-        s = cycles_left / vco_frequency_at(0.0);
-        if (s <= 0.0) return 0.0;
-        for (int i = 0; i < 40; i++) begin
-            error = vco_cycles(s) - cycles_left;
-            s = s - error / vco_frequency_at(s);
-            if (s < 0.0) s = 0.0;
-            if ((error < 0.0 ? -error : error) < 1.0e-7) break;
+        if (cycles_left <= 0.0) return 0.0;
+        s = cycles_left / f_state;
+        if (!at_rest) begin
+            for (int i = 0; i < 40; i++) begin
+                project(s);
+                error = cycles_s - cycles_left;
+                s = s - error / frequency_s;
+                if (s < 0.0) s = 0.0;
+                if ((error < 0.0 ? -error : error) < 1.0e-6) break;
+            end
         end
         return s * 1.0e12;
     endfunction
@@ -612,7 +676,7 @@ module levelgear_model (
 
             if (due) begin
                 advance($realtime);
-                period = 1.0e12 / vco_frequency_at(0.0);
+                period = 1.0e12 / f_state;
                 if (taking_ratio) begin
                     if (!$isunknown(p)) ratio = (p < 4) ? 4 : p;
                     cycles_left += ratio - 1;
@@ -637,11 +701,13 @@ module levelgear_model (
 
     // ================================================================ probes
     function automatic real vctrl_now();
-        return vctrl_at(($realtime - t_state) * 1.0e-12);
+        project(($realtime - t_state) * 1.0e-12);
+        return vctrl_s;
     endfunction
 
     function automatic real vc1_now();
-        return vc1_at(($realtime - t_state) * 1.0e-12);
+        project(($realtime - t_state) * 1.0e-12);
+        return vc1_s;
     endfunction
 
     // Start the divider so that its next feedback edge falls at t_edge (ps),
@@ -649,7 +715,7 @@ module levelgear_model (
     task automatic place_feedback(input real t_edge);
         advance($realtime);
         taking_ratio = 1'b0;
-        cycles_left  = (t_edge - div_delay * 1.0e12 - $realtime) * 1.0e-12 * vco_frequency_at(0.0);
+        cycles_left  = (t_edge - div_delay * 1.0e12 - $realtime) * 1.0e-12 * f_state;
         generation++;
     endtask
 

@@ -24,6 +24,13 @@ module levelgear_monitor (
 
     int failures = 0;
     bit quiet    = 1'b0;
+    bit trace    = 1'b0;
+
+    initial trace = $test$plusargs("trace");
+
+    always @(gear or lock) if (trace)
+        $display("trace %0.3f us: gear %0d lock %0b vctrl %0.4f", $realtime * 1.0e-6, gear, lock,
+                 levelgear_harness.model.vctrl_now());
 
     task automatic fail(input string what);
         failures++;
@@ -88,6 +95,7 @@ module levelgear_monitor (
         middle_results--;
         if (middle_results == 0) begin
             middle_shifts++;
+            if (trace) $display("trace %0.3f us: first middle comparison win %0b", $realtime * 1.0e-6, win);
             if (win !== 1'b1) fail("first comparison of the middle gear out of the window");
         end
     end

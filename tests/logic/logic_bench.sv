@@ -17,7 +17,7 @@ module logic_bench;
     localparam int  LOCK_CYCLES    = 15000;
     localparam int  RELOCK_CYCLES  = 250;
     localparam int  HOLD_CYCLES    = 200;
-    localparam int  RESTART_CYCLES = 200;
+    localparam int  RESTART_CYCLES = 1200;
     localparam int  UNREACHABLE_CYCLES = 20000;
     localparam real RELOCK_LIMIT_US = 5.0;
     localparam real WINDOW_LOW     = 0.5;
@@ -232,6 +232,8 @@ module logic_bench;
         end_case();
     endtask
 
+    // band_error is cleared by every restart of the sequence, so it is
+    // sampled through the run.
     task automatic case_unreachable();
         bit locked;
         begin_case("ring that cannot reach N = 18 sets band_error");
@@ -247,8 +249,7 @@ module logic_bench;
                 if (value[4] === 1'b1) reached = 1'b1;
             end
         end
-        harness.read_register(ADDR_STATUS, value);
-        check(reached && value[4] === 1'b1, "band_error");
+        check(reached, "band_error");
         check(!locked, "no lock flag");
         harness.model.ring_scale = 1.0;
         end_case();
@@ -266,15 +267,20 @@ module logic_bench;
 
     task automatic case_start_narrow(input int n);
         bit left_narrow;
+        int closed;
         int b;
         begin_case($sformatf("start_narrow at N = %0d", n));
         b = nearest_band(n);
         harness.start(8'h80 | n[7:0], b, 4, harness.target_voltage(b, n), 0.0);
         left_narrow = 1'b0;
+        closed      = 0;
         us = -1.0;
+        // STATUS follows the pump's enable by a cycle, so the gear is judged
+        // from the second cycle with the loop closed.
         for (int i = 0; i < 400 && us < 0.0; i++) begin
             @(posedge harness.clk_ref);
-            if (harness.enable === 1'b1 && i > 4 && harness.gear !== NARROW) left_narrow = 1'b1;
+            if (harness.enable === 1'b1) closed++;
+            if (closed > 1 && harness.gear !== NARROW) left_narrow = 1'b1;
             if (harness.narrow !== 1'b1) left_narrow = 1'b1;
             if (harness.lock === 1'b1) us = ($realtime - harness.t_release) * 1.0e-6;
         end

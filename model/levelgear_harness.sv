@@ -120,6 +120,7 @@ module levelgear_harness;
                          input real start_voltage, input real start_error_ps);
         model.fb_stopped    = 1'b0;
         model.fb_keep       = 1;
+        model.fb_doubled    = 1'b0;
         model.fb_late_count = 0;
         monitor.narrow_start = ctrl[7];
         por_n = 1'b0;

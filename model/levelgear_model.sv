@@ -68,10 +68,12 @@ module levelgear_model (
     int    load_errors = 0;
 
     // Test hooks: a ring scaled below its measured range, and a feedback
-    // output that is stopped, thinned or delayed while the ring runs on.
+    // output that is stopped, thinned, doubled or delayed while the ring
+    // runs on.
     real   ring_scale   = 1.0;
     bit    fb_stopped   = 1'b0;
     int    fb_keep      = 1;
+    bit    fb_doubled   = 1'b0;
     real   fb_late      = 0.0;
     int    fb_late_count = 0;
 
@@ -693,6 +695,10 @@ module levelgear_model (
                         end
                         clk_fb <= #(delay) 1'b1;
                         clk_fb <= #(delay + 2.0 * period) 1'b0;
+                        if (fb_doubled && ratio >= 8) begin
+                            clk_fb <= #(delay + ratio / 2 * period) 1'b1;
+                            clk_fb <= #(delay + (ratio / 2 + 2) * period) 1'b0;
+                        end
                     end
                 end
             end

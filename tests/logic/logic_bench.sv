@@ -145,9 +145,12 @@ module logic_bench;
 
     task automatic case_cold_start(input string corner, input int n);
         bit held;
+        int shifts;
         begin_case($sformatf("cold start at N = %0d, %s", n, corner));
+        shifts = harness.monitor.middle_shifts;
         cold_start(n, us);
         check(us >= 0.0, "lock");
+        check(harness.monitor.middle_shifts > shifts, "first middle comparison checked");
         if (us >= 0.0) begin
             hold_lock(HOLD_CYCLES, held);
             check(held, "lock held");
@@ -212,7 +215,7 @@ module logic_bench;
 
     // The supervisor must see the missing or thinned feedback clock, drop
     // lock and restart the sequence. The fault is then removed.
-    task automatic case_feedback_fault(input string name, input bit stop, input int keep);
+    task automatic case_feedback_fault(input string name, input bit stop, input int keep, input bit doubled);
         bit restarted;
         begin_case(name);
         if (harness.lock !== 1'b1) begin
@@ -221,12 +224,14 @@ module logic_bench;
         end
         harness.model.fb_stopped = stop;
         harness.model.fb_keep    = keep;
+        harness.model.fb_doubled = doubled;
         wait_restart(RESTART_CYCLES, restarted);
         check(restarted, "sequence restarted");
         harness.wait_ref(4);
         check(harness.lock !== 1'b1, "lock dropped");
         harness.model.fb_stopped = 1'b0;
         harness.model.fb_keep    = 1;
+        harness.model.fb_doubled = 1'b0;
         harness.wait_lock(LOCK_CYCLES, $realtime, us);
         check(us >= 0.0, "lock after the restart");
         end_case();
@@ -357,8 +362,9 @@ module logic_bench;
         case_relock(15, 16);
         case_relock(16, 15);
         case_rejected_writes();
-        case_feedback_fault("clk_fb stopped", 1'b1, 1);
-        case_feedback_fault("clk_fb at half rate", 1'b0, 2);
+        case_feedback_fault("clk_fb stopped", 1'b1, 1, 1'b0);
+        case_feedback_fault("clk_fb at half rate", 1'b0, 2, 1'b0);
+        case_feedback_fault("clk_fb at double rate", 1'b0, 1, 1'b1);
         case_unreachable();
         case_fast_start(13, 0.0);
         case_fast_start(17, 4000.0);

@@ -99,6 +99,18 @@ module levelgear_harness;
         repeat (cycles) @(posedge clk_ref);
     endtask
 
+    // ---------------------------------------------------------------- calibration flags
+    // The address rests on STATUS between accesses, so the flags are
+    // watched at every reference edge. A restart of the sequence clears
+    // them, and a run that never locks reports whether they were ever set.
+    bit band_error_seen = 1'b0;
+    bit trim_error_seen = 1'b0;
+
+    always @(posedge clk_ref) if (addr == ADDR_STATUS && we == 1'b0) begin
+        if (rdata[4] === 1'b1) band_error_seen = 1'b1;
+        if (rdata[5] === 1'b1) trim_error_seen = 1'b1;
+    end
+
     // ---------------------------------------------------------------- start
     realtime t_release;
 
@@ -123,6 +135,8 @@ module levelgear_harness;
         model.fb_doubled    = 1'b0;
         model.fb_late_count = 0;
         monitor.narrow_start = ctrl[7];
+        band_error_seen = 1'b0;
+        trim_error_seen = 1'b0;
         por_n = 1'b0;
         rst_n = 1'b0;
         wait_ref(8);

@@ -70,11 +70,11 @@ module levelgear_model (
     // Test hooks: a ring scaled below its measured range, and a feedback
     // output that is stopped, thinned, doubled or delayed while the ring
     // runs on.
-    real   ring_scale   = 1.0;
-    bit    fb_stopped   = 1'b0;
-    int    fb_keep      = 1;
-    bit    fb_doubled   = 1'b0;
-    real   fb_late      = 0.0;
+    real   ring_scale    = 1.0;
+    bit    fb_stopped    = 1'b0;
+    int    fb_keep       = 1;
+    bit    fb_doubled    = 1'b0;
+    real   fb_late       = 0.0;
     int    fb_late_count = 0;
 
     function automatic void build_keys();
@@ -243,6 +243,8 @@ module levelgear_model (
             load_error(file, line_number, "filter values must be positive");
         if (!(pfd_reset_delay > 0.0 && window > 0.0 && div_delay > 0.0))
             load_error(file, line_number, "delays must be positive");
+        if (window * 1.0e12 > RESULT_LAG - 200.0)
+            load_error(file, line_number, $sformatf("window %0.2f ns reaches the detector's result time", window * 1.0e9));
         for (int c = 0; c < CODES; c++)
             if (!(i_up_wide[c] > 0.0 && i_dn_wide[c] > 0.0 && i_up_narrow[c] > 0.0 && i_dn_narrow[c] > 0.0))
                 load_error(file, line_number, $sformatf("pump currents of code %0d must be positive", c));

@@ -34,6 +34,11 @@ module model_run;
     int    first;
     logic [7:0] ctrl;
 
+    function automatic string microseconds(input real us);
+        if (us < 0.0) return "-1";
+        return $sformatf("%0.3f", us);
+    endfunction
+
     initial begin
         // ---------------------------------------------------------------- options
         if (!$value$plusargs("params=%s", params)) $fatal(1, "+params=FILE is required");
@@ -67,12 +72,15 @@ module model_run;
         harness.measure_gain(n);
         if (lock_us >= 0.0 && !fast_start && !start_narrow && !harness.band_error && !harness.trim_error)
             harness.monitor.check_trim(harness.ratio_to_nominal);
-        if (lock_us < 0.0)
+        if (lock_us < 0.0) begin
             harness.monitor.fail("no lock");
+            harness.band_error = harness.band_error_seen;
+            harness.trim_error = harness.trim_error_seen;
+        end
 
-        $display("cal n=%0d band=%0d code=%0d vlock=%0.4f kvco=%0.4e gain_ratio=%0.4f lock_us=%0.3f band_error=%0d trim_error=%0d",
+        $display("cal n=%0d band=%0d code=%0d vlock=%0.4f kvco=%0.4e gain_ratio=%0.4f lock_us=%s band_error=%0d trim_error=%0d",
                  n, harness.band, harness.code, harness.vlock, harness.kvco, harness.ratio_to_nominal,
-                 lock_us, harness.band_error, harness.trim_error);
+                 microseconds(lock_us), harness.band_error, harness.trim_error);
 
         // ---------------------------------------------------------------- one-step change of N
         if (next_n >= 0 && lock_us >= 0.0) begin
@@ -81,7 +89,7 @@ module model_run;
             if (!dropped) harness.monitor.fail("lock flag held through a write of N");
             harness.wait_lock(RELOCK_CYCLES, harness.t_written, relock_us);
             if (relock_us < 0.0) harness.monitor.fail("no relock");
-            $display("relock from=%0d to=%0d us=%0.3f", n, next_n, relock_us);
+            $display("relock from=%0d to=%0d us=%s", n, next_n, microseconds(relock_us));
         end else if (next_n >= 0) begin
             $display("relock from=%0d to=%0d us=-1", n, next_n);
         end

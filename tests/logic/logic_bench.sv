@@ -237,24 +237,17 @@ module logic_bench;
         end_case();
     endtask
 
-    // band_error is cleared by every restart of the sequence, so it is
-    // sampled through the run.
     task automatic case_unreachable();
         bit locked;
         begin_case("ring that cannot reach N = 18 sets band_error");
         harness.model.ring_scale = 0.6;
         harness.start(8'd18, -1, -1, -1.0, 0.0);
         locked = 1'b0;
-        reached = 1'b0;
         for (int i = 0; i < UNREACHABLE_CYCLES; i++) begin
             @(posedge harness.clk_ref);
             if (harness.lock === 1'b1) locked = 1'b1;
-            if (i % 500 == 499) begin
-                harness.read_register(ADDR_STATUS, value);
-                if (value[4] === 1'b1) reached = 1'b1;
-            end
         end
-        check(reached, "band_error");
+        check(harness.band_error_seen, "band_error");
         check(!locked, "no lock flag");
         harness.model.ring_scale = 1.0;
         end_case();

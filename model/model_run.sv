@@ -7,7 +7,6 @@
 module model_run;
 
     localparam int LOCK_CYCLES   = 20000;
-    localparam int RELOCK_CYCLES = 5000;
     localparam int SETTLE_CYCLES = 100;
     localparam int STEP_SETTLE   = 200;
     localparam int STEP_RESULTS  = 40;
@@ -87,7 +86,7 @@ module model_run;
             harness.write_register(harness.ADDR_CTRL, next_n[7:0]);
             harness.wait_unlock(20, dropped);
             if (!dropped) harness.monitor.fail("lock flag held through a write of N");
-            harness.wait_lock(RELOCK_CYCLES, harness.t_written, relock_us);
+            harness.wait_lock(LOCK_CYCLES, harness.t_written, relock_us);
             if (relock_us < 0.0) harness.monitor.fail("no relock");
             $display("relock from=%0d to=%0d us=%s", n, next_n, microseconds(relock_us));
         end else if (next_n >= 0) begin

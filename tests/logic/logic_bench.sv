@@ -15,11 +15,13 @@ module logic_bench;
 
     // ---------------------------------------------------------------- limits, reference cycles
     localparam int  LOCK_CYCLES    = 15000;
-    localparam int  RELOCK_CYCLES  = 250;
     localparam int  HOLD_CYCLES    = 200;
     localparam int  RESTART_CYCLES = 1200;
     localparam int  UNREACHABLE_CYCLES = 20000;
     localparam real RELOCK_LIMIT_US = 5.0;
+    localparam real KEEP_LOW       = 0.6;
+    localparam real KEEP_HIGH      = 1.1;
+    localparam real KEEP_MARGIN    = 0.03;
     localparam real WINDOW_LOW     = 0.5;
     localparam real WINDOW_HIGH    = 1.2;
     localparam real LATE_PS        = 4000.0;
@@ -166,21 +168,43 @@ module logic_bench;
         end_case();
     endtask
 
+    // The band is kept when the new N locks between KEEP_LOW and KEEP_HIGH
+    // in it, and the loop is then back in lock within RELOCK_LIMIT_US.
+    // Otherwise the sequence calibrates again. Near those limits the
+    // logic's fitted prediction may go either way.
     task automatic case_relock(input int from, input int to);
         logic [3:0] band_before;
+        real        target;
+        bit         recalibrated;
+        bit         locked;
         begin_case($sformatf("one-step relock from N = %0d to %0d", from, to));
-        if (harness.lock !== 1'b1 || harness.dut.n_value != from) begin
-            fast_start(from, 0.0, us);
+        if (harness.lock !== 1'b1 || harness.dut.n_value != from || harness.dut.band_override) begin
+            cold_start(from, us);
             check(us >= 0.0, "lock before the write");
         end
         band_before = harness.band;
+        target      = harness.target_voltage(band_before, to);
         harness.write_register(ADDR_CTRL, to[7:0]);
         harness.wait_unlock(20, dropped);
         check(dropped, "lock flag dropped by the write");
-        harness.wait_lock(RELOCK_CYCLES * 4, harness.t_written, us);
-        $display("  relock after %0.2f us", us);
-        check(us >= 0.0 && us <= RELOCK_LIMIT_US, $sformatf("relock after %0.2f us", us));
-        check(harness.band == band_before, "band kept");
+
+        recalibrated = 1'b0;
+        locked       = 1'b0;
+        for (int i = 0; i < LOCK_CYCLES && !locked; i++) begin
+            @(posedge harness.clk_ref);
+            if (harness.preset_en === 1'b1) recalibrated = 1'b1;
+            locked = harness.lock === 1'b1;
+        end
+        us = ($realtime - harness.t_written) * 1.0e-6;
+        $display("  band %0d, lock voltage %0.3f V for the new N, %0s, lock after %0.2f us",
+                 band_before, target, recalibrated ? "calibrated again" : "band kept", us);
+        check(locked, "lock");
+        if (target > KEEP_LOW + KEEP_MARGIN && target < KEEP_HIGH - KEEP_MARGIN)
+            check(!recalibrated && us <= RELOCK_LIMIT_US, "a band that reaches the new N kept, with a fast relock");
+        if (target < KEEP_LOW - KEEP_MARGIN || target > KEEP_HIGH + KEEP_MARGIN)
+            check(recalibrated, "calibration again for a lock voltage outside the limits");
+        if (!recalibrated)
+            check(harness.band == band_before, "band kept");
         end_case();
     endtask
 
@@ -208,7 +232,7 @@ module logic_bench;
         harness.write_register(ADDR_CTRL, {3'b0, value[4:0]});
         harness.read_register(ADDR_STATUS, value);
         check(value[6] === 1'b0, "n_rejected cleared by a good write");
-        harness.wait_lock(RELOCK_CYCLES * 4, harness.t_written, us);
+        harness.wait_lock(LOCK_CYCLES, harness.t_written, us);
         check(us >= 0.0, "lock after the good write");
         end_case();
     endtask
@@ -352,8 +376,9 @@ module logic_bench;
         end
 
         harness.model.load_parameters(params_file("tt"));
+        case_relock(16, 17);
+        case_relock(17, 16);
         case_relock(15, 16);
-        case_relock(16, 15);
         case_rejected_writes();
         case_feedback_fault("clk_fb stopped", 1'b1, 1, 1'b0);
         case_feedback_fault("clk_fb at half rate", 1'b0, 2, 1'b0);

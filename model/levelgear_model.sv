@@ -67,6 +67,13 @@ module levelgear_model (
     bit    loaded      = 1'b0;
     int    load_errors = 0;
 
+    // ring linearised at v_linear, kept until vctrl moves by 1 mV
+    real   v_linear     = -1.0;
+    int    band_linear  = -1;
+    real   scale_linear = 0.0;
+    real   f_linear;
+    real   k_linear;
+
     // Test hooks: a ring scaled below its measured range, and a feedback
     // output that is stopped, thinned, doubled or delayed while the ring
     // runs on.
@@ -263,6 +270,7 @@ module levelgear_model (
 
         for (int b = 0; b < BANDS; b++)
             build_tangents(b);
+        band_linear = -1;
         $display("parameters %s: corner %s", file, corner);
         restart_state(v_mid, v_mid);
         loaded = 1'b1;
@@ -377,20 +385,20 @@ module levelgear_model (
     // Tri-state PFD. The falling reference edge counts only in both-edge
     // mode, and the mode passes only while the reference is high, so no
     // reference event is made or lost by a mode change.
-    logic    up         = 1'b0;
-    logic    dn         = 1'b0;
-    bit      resetting  = 1'b0;
+    logic    up              = 1'b0;
+    logic    dn              = 1'b0;
+    bit      resetting       = 1'b0;
     bit      falling_enabled = 1'b1;
-    bit      up_rising  = 1'b0;
-    realtime t_up       = 0.0;
-    realtime t_dn       = 0.0;
+    bit      up_rising       = 1'b0;
+    realtime t_up            = 0.0;
+    realtime t_dn            = 0.0;
 
     // latest completed comparison
-    realtime t_compare   = -1.0e9;
-    real     compare_error = 0.0;
+    realtime t_compare         = -1.0e9;
+    real     compare_error     = 0.0;
     bit      compare_in_window = 1'b0;
     bit      compare_rising    = 1'b0;
-    int      comparisons = 0;
+    int      comparisons       = 0;
     event    compared;
 
     // recent comparisons, by count modulo HISTORY
@@ -461,14 +469,14 @@ module levelgear_model (
     // ================================================================ pump and filter
     // State at t_state: vctrl on C2, v_c1 on C1 behind the series resistor,
     // and the constant current into vctrl until the next event.
-    real t_state = 0.0;
+    real t_state    = 0.0;
     real v_ctrl;
     real v_c1;
-    real i_net     = 0.0;
-    real r_series  = 10.0e3;
-    bit  held      = 1'b0;
-    real v_held    = 0.0;
-    int  band_now  = 0;
+    real i_net      = 0.0;
+    real r_series   = 10.0e3;
+    bit  held       = 1'b0;
+    real v_held     = 0.0;
+    int  band_now   = 0;
     int  generation = 0;
 
     function automatic real ladder(input logic [1:0] tap);
@@ -534,12 +542,6 @@ module levelgear_model (
     endfunction
 
     // The ring table is read again only after vctrl has moved by 1 mV.
-    real v_linear     = -1.0;
-    int  band_linear  = -1;
-    real scale_linear = 0.0;
-    real f_linear;
-    real k_linear;
-
     function automatic void linearise();
         real v;
         v = held ? v_held : v_ctrl;

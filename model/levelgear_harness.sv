@@ -169,6 +169,17 @@ module levelgear_harness;
         end
     endtask
 
+    // lock after a write of N, and whether the sequence preset vctrl again
+    task automatic wait_relock(input int cycles, output real us, output bit recalibrated);
+        us           = -1.0;
+        recalibrated = 1'b0;
+        for (int i = 0; i < cycles && us < 0.0; i++) begin
+            @(posedge clk_ref);
+            if (preset_en === 1'b1) recalibrated = 1'b1;
+            if (lock === 1'b1) us = ($realtime - t_written) * 1.0e-6;
+        end
+    endtask
+
     task automatic wait_unlock(input int cycles, output bit dropped);
         dropped = 1'b0;
         for (int i = 0; i < cycles && !dropped; i++) begin

@@ -30,6 +30,8 @@ module model_run;
     real   start_voltage;
     real   baseline;
     bit    dropped;
+    bit    recalibrated;
+    int    band_before;
     int    first;
     logic [7:0] ctrl;
 
@@ -83,12 +85,14 @@ module model_run;
 
         // ---------------------------------------------------------------- one-step change of N
         if (next_n >= 0 && lock_us >= 0.0) begin
+            band_before = harness.band;
             harness.write_register(harness.ADDR_CTRL, next_n[7:0]);
             harness.wait_unlock(20, dropped);
             if (!dropped) harness.monitor.fail("lock flag held through a write of N");
-            harness.wait_lock(LOCK_CYCLES, harness.t_written, relock_us);
+            harness.wait_relock(LOCK_CYCLES, relock_us, recalibrated);
             if (relock_us < 0.0) harness.monitor.fail("no relock");
             $display("relock from=%0d to=%0d us=%s", n, next_n, microseconds(relock_us));
+            $display("relock_band from=%0d to=%0d calibrated=%0d", band_before, harness.band, recalibrated);
         end else if (next_n >= 0) begin
             $display("relock from=%0d to=%0d us=-1", n, next_n);
         end

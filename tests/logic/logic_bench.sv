@@ -176,7 +176,6 @@ module logic_bench;
         logic [3:0] band_before;
         real        target;
         bit         recalibrated;
-        bit         locked;
         begin_case($sformatf("one-step relock from N = %0d to %0d", from, to));
         if (harness.lock !== 1'b1 || harness.dut.n_value != from || harness.dut.band_override) begin
             cold_start(from, us);
@@ -188,17 +187,10 @@ module logic_bench;
         harness.wait_unlock(20, dropped);
         check(dropped, "lock flag dropped by the write");
 
-        recalibrated = 1'b0;
-        locked       = 1'b0;
-        for (int i = 0; i < LOCK_CYCLES && !locked; i++) begin
-            @(posedge harness.clk_ref);
-            if (harness.preset_en === 1'b1) recalibrated = 1'b1;
-            locked = harness.lock === 1'b1;
-        end
-        us = ($realtime - harness.t_written) * 1.0e-6;
+        harness.wait_relock(LOCK_CYCLES, us, recalibrated);
         $display("  band %0d, lock voltage %0.3f V for the new N, %0s, lock after %0.2f us",
                  band_before, target, recalibrated ? "calibrated again" : "band kept", us);
-        check(locked, "lock");
+        check(us >= 0.0, "lock");
         if (target > KEEP_LOW + KEEP_MARGIN && target < KEEP_HIGH - KEEP_MARGIN)
             check(!recalibrated && us <= RELOCK_LIMIT_US, "a band that reaches the new N kept, with a fast relock");
         if (target < KEEP_LOW - KEEP_MARGIN || target > KEEP_HIGH + KEEP_MARGIN)

@@ -12,19 +12,20 @@ module logic_bench;
 
     localparam logic [1:0] ADDR_CTRL   = 2'd0;
     localparam logic [1:0] ADDR_STATUS = 2'd1;
+    localparam logic [1:0] ADDR_BAND   = 2'd2;
 
     // ---------------------------------------------------------------- limits, reference cycles
-    localparam int  LOCK_CYCLES    = 15000;
-    localparam int  HOLD_CYCLES    = 200;
-    localparam int  RESTART_CYCLES = 1200;
+    localparam int  LOCK_CYCLES        = 15000;
+    localparam int  HOLD_CYCLES        = 200;
+    localparam int  RESTART_CYCLES     = 1200;
     localparam int  UNREACHABLE_CYCLES = 20000;
-    localparam real RELOCK_LIMIT_US = 5.0;
-    localparam real KEEP_LOW       = 0.6;
-    localparam real KEEP_HIGH      = 1.1;
-    localparam real KEEP_MARGIN    = 0.03;
-    localparam real WINDOW_LOW     = 0.5;
-    localparam real WINDOW_HIGH    = 1.2;
-    localparam real LATE_PS        = 4000.0;
+    localparam real RELOCK_LIMIT_US    = 5.0;
+    localparam real KEEP_LOW           = 0.6;
+    localparam real KEEP_HIGH          = 1.1;
+    localparam real KEEP_MARGIN        = 0.03;
+    localparam real WINDOW_LOW         = 0.5;
+    localparam real WINDOW_HIGH        = 1.2;
+    localparam real LATE_PS            = 4000.0;
 
     levelgear_harness harness ();
 
@@ -176,8 +177,12 @@ module logic_bench;
         logic [3:0] band_before;
         real        target;
         bit         recalibrated;
+        bit         band_override;
         begin_case($sformatf("one-step relock from N = %0d to %0d", from, to));
-        if (harness.lock !== 1'b1 || harness.dut.n_value != from || harness.dut.band_override) begin
+        harness.read_register(ADDR_BAND, value);
+        band_override = value[4];
+        harness.read_register(ADDR_CTRL, value);
+        if (harness.lock !== 1'b1 || value[4:0] != from || band_override) begin
             cold_start(from, us);
             check(us >= 0.0, "lock before the write");
         end
@@ -306,7 +311,6 @@ module logic_bench;
     // A single out-of-window comparison restarts the count, so runs of seven
     // never reach sixteen and the middle gear is held.
     task automatic case_single_misses();
-        int results;
         bit left_middle;
         begin_case("single misses hold the middle gear");
         harness.start(8'h4f, nearest_band(15), 4, harness.model.v_mid, 0.0);
@@ -352,8 +356,6 @@ module logic_bench;
     endtask
 
     // ================================================================ run
-    real cold_us;
-
     initial begin
         if (!$value$plusargs("cases=%s", cases_folder)) cases_folder = "tests/cases";
         harness.model.load_parameters(params_file("tt"));

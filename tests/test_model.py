@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# test_model_params.py   parameter file reader of the model
+# test_model.py   parameter reader and known answers of the model
 # ------------------------------------------------------------------------
 
 import math
@@ -88,3 +88,40 @@ def test_missing_file_stops_the_run(model_run, tmp_path):
     ran = model_run([], "+n=15", params=tmp_path / "absent.txt")
     assert ran.returncode != 0
     assert "cannot open" in ran.stdout
+
+
+# ---------------------------------------------------------------- known answers
+@pytest.fixture(scope="module")
+def model_check(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("check")
+    program = folder / "model_check.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "model_check", "-o", str(program),
+                    str(ROOT / "tests" / "model" / "model_check.sv"),
+                    str(ROOT / "model" / "levelgear_model.sv"), str(ROOT / "model" / "levelgear_reference.sv")],
+                   check=True)
+    params = folder / "params.txt"
+    params.write_text("\n".join(plausible_parameters()) + "\n")
+    ran = subprocess.run(["vvp", "-n", str(program), f"+params={params}"], capture_output=True, text=True)
+    assert ran.returncode == 0, ran.stdout
+    return {key: float(value) for key, value in re.findall(r"^(\w+) = (\S+)$", ran.stdout, re.MULTILINE)}
+
+
+def filter_step(current, resistance, start, seconds, c1=32.5e-12, c2=1.3e-12):
+    """vctrl and the C1 voltage after a constant current from rest."""
+    total = c1 + c2
+    tau = resistance * c1 * c2 / total
+    difference = current * resistance * c1 / total * (1 - math.exp(-seconds / tau))
+    mean = start + current * seconds / total
+    return mean + c1 / total * difference, mean - c2 / total * difference
+
+
+def test_feedback_period_is_ratio_over_ring_frequency(model_check):
+    frequency = 452e6 * 2.09 / (1 + 3 * 1.09 / 15) * math.exp(0.29 * 0.1)
+    assert model_check["fb_period_ps"] == pytest.approx(16 / frequency * 1e12, abs=0.05)
+
+
+@pytest.mark.parametrize("gear, current, resistance", [("wide", 50e-6, 10e3), ("narrow", 12.5e-6, 20e3)])
+def test_filter_follows_the_pump_current(model_check, gear, current, resistance):
+    vctrl, c1 = filter_step(current, resistance, 0.6, 20e-9)
+    assert model_check[f"{gear}_vctrl_v"] == pytest.approx(vctrl, abs=1e-6)
+    assert model_check[f"{gear}_c1_v"] == pytest.approx(c1, abs=1e-6)

@@ -125,3 +125,10 @@ def test_filter_follows_the_pump_current(model_check, gear, current, resistance)
     vctrl, c1 = filter_step(current, resistance, 0.6, 20e-9)
     assert model_check[f"{gear}_vctrl_v"] == pytest.approx(vctrl, abs=1e-6)
     assert model_check[f"{gear}_c1_v"] == pytest.approx(c1, abs=1e-6)
+
+
+@pytest.mark.parametrize("name, error, inside", [("leading", -2000, 1), ("lagging", 2000, 1), ("outside", 3000, 0)])
+def test_comparison_error_and_window(model_check, name, error, inside):
+    assert model_check[f"{name}_error_ps"] == pytest.approx(error, abs=1.0)
+    assert model_check[f"{name}_win"] == inside
+    assert model_check[f"{name}_rise"] == 1

@@ -60,6 +60,18 @@ module model_check;
         model.fb_stopped = 1'b0;
     endtask
 
+    // One feedback edge placed offset_ps after a rising reference edge,
+    // with the ring held at a preset close to 16 x 50 MHz.
+    task automatic compare_at(input real offset_ps, input string name);
+        @(negedge clk_ref);
+        model.place_feedback($realtime + 10000.0 + offset_ps);
+        @(posedge clk_fb);
+        #4000;
+        $display("%s_error_ps = %0.3f", name, model.compare_error);
+        $display("%s_win = %0d", name, win);
+        $display("%s_rise = %0d", name, rise);
+    endtask
+
     initial begin
         if (!$value$plusargs("params=%s", params)) $fatal(1, "+params=FILE is required");
         model.load_parameters(params);
@@ -69,6 +81,11 @@ module model_check;
         t_first = $realtime;
         repeat (10) @(posedge clk_fb);
         $display("fb_period_ps = %0.4f", ($realtime - t_first) / 10.0);
+
+        // ---------------------------------------------------------------- phase detector and window
+        compare_at(-2000.0, "leading");
+        compare_at(2000.0, "lagging");
+        compare_at(3000.0, "outside");
 
         // ---------------------------------------------------------------- filter step
         pump_into_filter(1'b0, "wide");

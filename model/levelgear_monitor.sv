@@ -23,7 +23,6 @@ module levelgear_monitor (
     localparam real GAIN_TOLERANCE = 0.2;
 
     int failures = 0;
-    bit quiet    = 1'b0;
     bit trace    = 1'b0;
 
     initial trace = $test$plusargs("trace");
@@ -34,7 +33,7 @@ module levelgear_monitor (
 
     task automatic fail(input string what);
         failures++;
-        if (!quiet) $display("assertion failed at %0.3f us: %s", $realtime * 1.0e-6, what);
+        $display("assertion failed at %0.3f us: %s", $realtime * 1.0e-6, what);
     endtask
 
     // ---------------------------------------------------------------- gear order

@@ -352,7 +352,7 @@ module logic_tb;
                 $display("  count started %0d cycles after a change at %0t ps", ref_cycle - last_change, $time);
             end
         end
-        if (dut.sequencer.state == SEQUENCER_COUNT && p !== 5'd16) begin
+        if (dut.sequencer.state == SEQUENCER_COUNT && !fb_stopped && p !== 5'd16) begin
             ratio_errors++;
             $display("  ratio %0d during a count at %0t ps", p, $time);
         end
@@ -974,6 +974,27 @@ module logic_tb;
         end_case();
     endtask
 
+    // The nearer band at V_mid cannot reach the target below V_hi, so the
+    // band steps once, faster, and all three counts are taken again.
+    task automatic case_band_step();
+        int expected_code;
+        int counts;
+        int nearer;
+        begin_case("lock voltage above V_hi steps to the faster band");
+        set_ring(1400.0e6, 1.10, 0.2, -0.4, 1'b0);
+        nearer = search_only_band(15);
+        if (15 * 50.0e6 - ring_frequency(nearer + 1, V_MIDDLE) < ring_frequency(nearer, V_MIDDLE) - 15 * 50.0e6)
+            nearer++;
+        check(nearer == expected_band(15) + 1, "test ring does not need a band step");
+        counts = count_starts;
+        calibrate(15, 8'd8, 8'd4, waited);
+        check_calibration(15, expected_code);
+        check(count_starts - counts == 10, $sformatf("%0d counts", count_starts - counts));
+        wait_lock(400, reached);
+        check(reached, "lock");
+        end_case();
+    endtask
+
     task automatic case_band_override_trim();
         int  expected_code;
         int  secant_code;
@@ -1123,6 +1144,37 @@ module logic_tb;
         check(band_flag && band == expected, "band_error and band after the second calibration");
         check(locks == 0, $sformatf("lock raised for %0d cycles", locks));
         ring_limited = 1'b0;
+        end_case();
+    endtask
+
+    // Without clk_fb the loop closes at most once, on the band and code of
+    // the failed calibration, and the wide-gear limit restarts it. The N
+    // handshake cannot finish after that, so the sequence keeps restarting.
+    task automatic case_dead_ring();
+        bit band_flag;
+        bit trim_flag;
+        int counts;
+        int locks;
+        begin_case("clk_fb stopped through calibration: errors set, no hang");
+        set_ring(1300.0e6, 1.08, 0.3, 0.0, 1'b0);
+        restart_device(8'd15, 8'd8, 8'd4);
+        wait_ref(20);
+        fb_stopped = 1'b1;
+        counts = count_starts;
+        locks  = 0;
+        for (int i = 0; i < 3 * CALIBRATION_MAX; i++) begin
+            @(posedge clk_ref);
+            if (lock === 1'b1) locks++;
+        end
+        check(locks == 0, "lock without clk_fb");
+        check(count_starts - counts >= 14, $sformatf("%0d counts, calibration not repeated", count_starts - counts));
+        read_errors(band_flag, trim_flag);
+        check(band_flag && trim_flag, $sformatf("band_error %0b trim_error %0b", band_flag, trim_flag));
+        clear_faults();
+        wait_closed(CALIBRATION_LIMIT, waited);
+        check(waited > 0, "closed once the ring runs");
+        read_errors(band_flag, trim_flag);
+        check(!band_flag && !trim_flag && band == expected_band(15), "calibrated once the ring runs");
         end_case();
     endtask
 
@@ -1303,6 +1355,7 @@ module logic_tb;
         case_bracket(1362.5e6);
         case_bracket(1283.0e6);
         case_curved();
+        case_band_step();
         case_band_override_trim();
         case_code_override();
         case_overrides_skip();
@@ -1312,6 +1365,7 @@ module logic_tb;
         case_write_restart();
         case_unreachable("slow", 520.0e6, 0);
         case_unreachable("fast", 2850.0e6, 15);
+        case_dead_ring();
         case_trim_range("high", 1300.0e6, 1.08, 1.0, 3'd0);
         case_trim_range("low", 900.0e6, 1.02, 0.08, 3'd7);
 

@@ -173,12 +173,12 @@ module logic_bench;
     // in it, and the loop is then back in lock within RELOCK_LIMIT_US.
     // Otherwise the sequence calibrates again. Near those limits the
     // logic's fitted prediction may go either way.
-    task automatic case_relock(input int from, input int to);
+    task automatic case_relock(input string corner, input int from, input int to);
         logic [3:0] band_before;
         real        target;
         bit         recalibrated;
         bit         band_override;
-        begin_case($sformatf("one-step relock from N = %0d to %0d", from, to));
+        begin_case($sformatf("one-step relock from N = %0d to %0d, %s", from, to, corner));
         harness.read_register(ADDR_BAND, value);
         band_override = value[4];
         harness.read_register(ADDR_CTRL, value);
@@ -365,14 +365,15 @@ module logic_bench;
         foreach (corners[c]) begin
             harness.model.load_parameters(params_file(corners[c]));
             case_cold_start(corners[c], 12);
-            case_cold_start(corners[c], 15);
             case_cold_start(corners[c], 18);
+            case_cold_start(corners[c], 15);
+            case_relock(corners[c], 15, 16);
+            case_relock(corners[c], 16, 15);
         end
 
         harness.model.load_parameters(params_file("tt"));
-        case_relock(16, 17);
-        case_relock(17, 16);
-        case_relock(15, 16);
+        case_relock("tt", 16, 17);
+        case_relock("tt", 17, 16);
         case_rejected_writes();
         case_feedback_fault("clk_fb stopped", 1'b1, 1, 1'b0);
         case_feedback_fault("clk_fb at half rate", 1'b0, 2, 1'b0);

@@ -54,9 +54,10 @@ module levelgear_monitor (
     end
 
     // ---------------------------------------------------------------- lock flag
-    // In-window results since the flag's gear turned narrow. The flag and
-    // the gear pass through the same synchronisers, but each can land one
-    // reference cycle either side, so one result of slack is allowed.
+    // In-window results since the status gear turned narrow. The flag and
+    // the gear cross through the same synchronisers, and a correct flag is
+    // seen after 17 such results, so a flag seen after fewer than 16 came
+    // at least two comparisons early.
     localparam int LOCK_RUN = 16;
 
     int  narrow_run   = 0;
@@ -76,7 +77,10 @@ module levelgear_monitor (
 
         if (lock === 1'b1 && gear !== NARROW)
             fail($sformatf("lock flag in gear %0d", gear));
-        if (lock === 1'b1 && !lock_last && narrow_run < LOCK_RUN - 1)
+        if (trace && lock === 1'b1 && !lock_last)
+            $display("trace %0.3f us: lock flag after %0d in-window comparisons in the narrow gear",
+                     $realtime * 1.0e-6, narrow_run);
+        if (lock === 1'b1 && !lock_last && narrow_run < LOCK_RUN)
             fail($sformatf("lock flag after %0d in-window comparisons in the narrow gear", narrow_run));
         lock_last = lock === 1'b1;
     end

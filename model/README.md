@@ -62,7 +62,7 @@ The run prints the lines below, then `assert_failures = K`. A run that does not 
 
 ## 4 Assertions
 
-The monitor counts a failure for a gear change other than wide to middle, middle to narrow or any gear to wide (a start_narrow run may enter the narrow gear once as its loop closes), a lock flag outside the narrow gear, a lock flag raised after fewer than 15 in-window comparisons in the narrow gear (one comparison of slack for the status synchronisers), a first middle-gear comparison outside the window, and, after a calibration that reports no error, I·K_vco/N outside 0.8 to 1.2 of nominal.
+The monitor counts a failure for a gear change other than wide to middle, middle to narrow or any gear to wide (a start_narrow run may enter the narrow gear once as its loop closes), a lock flag outside the narrow gear, a lock flag raised after fewer than 16 in-window comparisons counted from the status register's change to the narrow gear (a correct flag is seen after 17 in this count), a first middle-gear comparison outside the window, and, after a calibration that reports no error, I·K_vco/N outside 0.8 to 1.2 of nominal.
 
 ## 5 Logic bench
 

@@ -55,6 +55,7 @@ module model_run;
         start_narrow = $test$plusargs("start_narrow") || stepping;
 
         if (n < 12 || n > 18) $fatal(1, "+n must be 12 to 18");
+        if (band_value > 15 || code_value > 7) $fatal(1, "+band must be 0 to 15 and +code 0 to 7");
         if ((fast_start || start_narrow) && (band_value < 0 || code_value < 0))
             $fatal(1, "a start mode needs +band and +code");
 

@@ -20,8 +20,6 @@ module logic_bench;
     localparam int  RESTART_CYCLES     = 1200;
     localparam int  UNREACHABLE_CYCLES = 20000;
     localparam real RELOCK_LIMIT_US    = 5.0;
-    localparam real KEEP_LOW           = 0.6;
-    localparam real KEEP_HIGH          = 1.1;
     localparam real KEEP_MARGIN        = 0.03;
     localparam real WINDOW_LOW         = 0.5;
     localparam real WINDOW_HIGH        = 1.2;
@@ -169,10 +167,10 @@ module logic_bench;
         end_case();
     endtask
 
-    // The band is kept when the new N locks between KEEP_LOW and KEEP_HIGH
+    // The band is kept when the new N locks between the V_lo and V_hi taps
     // in it, and the loop is then back in lock within RELOCK_LIMIT_US.
-    // Otherwise the sequence calibrates again. Near those limits the
-    // logic's fitted prediction may go either way.
+    // Otherwise the sequence calibrates again. Within KEEP_MARGIN of a tap
+    // the logic's fitted prediction may go either way.
     task automatic case_relock(input string corner, input int from, input int to);
         logic [3:0] band_before;
         real        target;
@@ -196,9 +194,9 @@ module logic_bench;
         $display("  band %0d, lock voltage %0.3f V for the new N, %0s, lock after %0.2f us",
                  band_before, target, recalibrated ? "calibrated again" : "band kept", us);
         check(us >= 0.0, "lock");
-        if (target > KEEP_LOW + KEEP_MARGIN && target < KEEP_HIGH - KEEP_MARGIN)
+        if (target > harness.model.v_lo + KEEP_MARGIN && target < harness.model.v_hi - KEEP_MARGIN)
             check(!recalibrated && us <= RELOCK_LIMIT_US, "a band that reaches the new N kept, with a fast relock");
-        if (target < KEEP_LOW - KEEP_MARGIN || target > KEEP_HIGH + KEEP_MARGIN)
+        if (target < harness.model.v_lo - KEEP_MARGIN || target > harness.model.v_hi + KEEP_MARGIN)
             check(recalibrated, "calibration again for a lock voltage outside the limits");
         if (!recalibrated)
             check(harness.band == band_before, "band kept");

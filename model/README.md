@@ -72,7 +72,7 @@ tests/logic/logic_bench.sv runs the cases below around the model, and `python3 b
 |---|---|
 | reset | no output bit is unknown under reset, after the power-on release and after the reset release |
 | cold start, N = 12, 15 and 18 at each corner | lock, no calibration error, lock held 200 cycles, vlock inside 0.5 to 1.2 V, the trim assertion, and a first middle comparison checked |
-| one-step relock, 15 to 16 and back at each corner, 16 to 17 and back at tt | lock returns, within 5 µs with the band kept when the new lock voltage lies inside 0.63 to 1.07 V, and by calibrating again when it lies outside 0.57 to 1.13 V |
+| one-step relock, 15 to 16 and back at each corner, 16 to 17 and back at tt | lock returns, within 5 µs with the band kept when the new lock voltage lies more than 30 mV inside the V_lo and V_hi taps, and by calibrating again when it lies more than 30 mV outside them |
 | writes of 44, 11, 19 and 236 | each is rejected with n_rejected set, N kept and lock held |
 | clk_fb stopped, at half rate and at double rate | the sequence restarts, lock drops, and lock returns once the clock is restored |
 | ring scaled to 0.6 at N = 18 | band_error is set and the lock flag never rises in 20,000 cycles |

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------
 
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -79,9 +80,15 @@ def main(argv=None):
                         help="folder holding model_<corner>.txt")
     arguments = parser.parse_args(argv)
 
+    # Under signoff the build and log stay in the run's own folder.
     try:
-        with tempfile.TemporaryDirectory(prefix="logic_bench_") as work:
+        if os.environ.get("SIGNOFF_DIR"):
+            work = Path(os.environ["SIGNOFF_DIR"])
+            work.mkdir(parents=True, exist_ok=True)
             log = run(arguments.cases, work)
+        else:
+            with tempfile.TemporaryDirectory(prefix="logic_bench_") as work:
+                log = run(arguments.cases, work)
         figures = parse_log(log)
     except (BenchError, OSError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)

@@ -99,14 +99,14 @@ module model_run;
         end
 
         // ---------------------------------------------------------------- phase step
-        // The error is the feedback edge less the reference edge, less its
-        // mean over the comparisons just before the step.
+        // The error is the reference edge less the feedback edge, so a late
+        // reference reads positive, less its mean just before the step.
         if (stepping && lock_us >= 0.0) begin
             repeat (STEP_SETTLE) @(harness.model.compared);
             baseline = 0.0;
             repeat (BASELINE) begin
                 @(harness.model.compared);
-                baseline += harness.model.compare_error / BASELINE;
+                baseline -= harness.model.compare_error / BASELINE;
             end
             @(negedge harness.clk_ref);
             harness.reference.step(step_ps);
@@ -116,7 +116,7 @@ module model_run;
                 first++;
             for (int k = 0; k < STEP_RESULTS; k++)
                 $display("step k=%0d error_ps=%0.2f", k,
-                         harness.model.history_error[(first + k) % harness.model.HISTORY] - baseline);
+                         -harness.model.history_error[(first + k) % harness.model.HISTORY] - baseline);
         end else if (stepping) begin
             harness.monitor.fail("no lock before the phase step");
         end

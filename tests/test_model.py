@@ -132,3 +132,13 @@ def test_comparison_error_and_window(model_check, name, error, inside):
     assert model_check[f"{name}_error_ps"] == pytest.approx(error, abs=1.0)
     assert model_check[f"{name}_win"] == inside
     assert model_check[f"{name}_rise"] == 1
+
+
+def test_phase_step_decays_from_the_step(model_run):
+    ran = model_run(plausible_parameters(), "+n=15", "+band=5", "+code=4", "+step_ps=1000")
+    assert ran.returncode == 0, ran.stdout
+    errors = [float(value) for value in re.findall(r"^step k=\d+ error_ps=(\S+)$", ran.stdout, re.MULTILINE)]
+    assert len(errors) == 40
+    assert errors[0] == pytest.approx(1000, abs=5)
+    assert 0 < errors[5] < 700
+    assert max(abs(error) for error in errors[20:]) < 300

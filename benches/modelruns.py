@@ -1,0 +1,200 @@
+# ------------------------------------------------------------------------
+# modelruns.py   model parameters, model runs and loop figures
+# ------------------------------------------------------------------------
+
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+import loopmodel
+from blockruns import CODES, GEARS, BANDS
+from loopdeck import BenchError
+
+ROOT = Path(__file__).resolve().parent.parent
+RATIOS = range(12, 19)
+STEPS = [(n, n + 1) for n in range(12, 18)] + [(n + 1, n) for n in range(12, 18)]
+
+CURRENT_NOMINAL = 100e-6
+KVCO_NOMINAL = 200e6
+N_NOMINAL = 15
+# printed for a relock that never came, so the relock row fails
+RELOCK_FAILED_US = 1000.0
+
+CAL_FIELDS = {"n": int, "band": int, "code": int, "vlock": float, "kvco": float, "gain_ratio": float,
+              "lock_us": float, "band_error": int, "trim_error": int}
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+# ---------------------------------------------------------------- parameter file
+def parameter_lines(blocks, generator):
+    lines = [f"# {generator}",
+             f"corner            {blocks.corner}",
+             f"vdd               {blocks.vdd:.6g}"]
+    for name in ("v_lo", "v_mid", "v_hi"):
+        lines.append(f"{name:<17} {blocks.ladder[name]:.6g}")
+    lines += [f"r_wide            {blocks.r_wide:.6e}",
+              f"r_narrow          {blocks.r_narrow:.6e}",
+              f"c1                {blocks.c1:.6e}",
+              f"c2                {blocks.c2:.6e}"]
+    for gear in GEARS:
+        for branch in ("up", "dn"):
+            for code in CODES:
+                name = f"i_{branch}_{gear}_{code}"
+                lines.append(f"{name:<17} {blocks.currents[(gear, branch, code)]:.6e}")
+    lines += [f"pfd_reset_delay   {blocks.pfd_reset_delay:.6e}",
+              f"window            {blocks.window:.6e}",
+              f"div_delay         {blocks.div_delay:.6e}",
+              f"points            {len(blocks.levels)}"]
+    lines += [f"{'vctrl_' + str(k):<17} {level:.6g}" for k, level in enumerate(blocks.levels)]
+    for band in BANDS:
+        lines += [f"{f'f_{band}_{k}':<17} {frequency:.6e}"
+                  for k, frequency in enumerate(blocks.frequencies[band])]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- model output
+def parse_run(text):
+    """The cal line, the relock line if any, and the assertion count of one run."""
+    cal = relock = failures = None
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("cal "):
+            if cal is not None:
+                raise BenchError("two cal lines in one model run")
+            cal = {}
+            for field in line.split()[1:]:
+                key, _, value = field.partition("=")
+                if key not in CAL_FIELDS or key in cal or not re.fullmatch(NUMBER, value):
+                    raise BenchError(f"garbled cal line: {line!r}")
+                cal[key] = CAL_FIELDS[key](float(value)) if CAL_FIELDS[key] is int else float(value)
+            if set(cal) != set(CAL_FIELDS):
+                raise BenchError(f"cal line lacks {sorted(set(CAL_FIELDS) - set(cal))}: {line!r}")
+        elif line.startswith("relock "):
+            match = re.fullmatch(rf"relock from=(\d+) to=(\d+) us=({NUMBER})", line)
+            if not match or relock is not None:
+                raise BenchError(f"garbled or repeated relock line: {line!r}")
+            relock = {"from": int(match.group(1)), "to": int(match.group(2)), "us": float(match.group(3))}
+        elif line.startswith("assert_failures"):
+            match = re.fullmatch(r"assert_failures\s*=\s*(\d+)", line)
+            if not match or failures is not None:
+                raise BenchError(f"garbled or repeated assertion count: {line!r}")
+            failures = int(match.group(1))
+    if cal is None:
+        raise BenchError("the model run printed no cal line")
+    if failures is None:
+        raise BenchError("the model run printed no assertion count")
+    return cal, relock, failures
+
+
+def cal_failed(cal, failures):
+    return failures > 0 or cal["band_error"] != 0 or cal["trim_error"] != 0 or cal["lock_us"] < 0
+
+
+# ---------------------------------------------------------------- model runs
+def build_model(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [ROOT / "model" / "model_run.sv"]
+    sources += sorted((ROOT / "model").glob("levelgear_*.sv"))
+    sources += sorted(path for path in (ROOT / "rtl").glob("*.sv") if path.name != "levelgear_cosim.sv")
+    program = folder / "model_run.vvp"
+    if not (ROOT / "model" / "model_run.sv").is_file():
+        raise BenchError("model/model_run.sv is missing")
+    result = subprocess.run(["iverilog", "-g2012", "-s", "model_run", "-o", str(program)] + [str(s) for s in sources],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed: {result.stderr.strip()[:2000]}")
+    return program
+
+
+def run_model(program, params, folder, ratio, following=None):
+    arguments = ["vvp", "-n", str(program), f"+params={params}", f"+n={ratio}"]
+    name = f"model_n{ratio}" + (f"_to{following}" if following is not None else "")
+    if following is not None:
+        arguments.append(f"+next={following}")
+    result = subprocess.run(arguments, capture_output=True, text=True, cwd=folder)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{name} exited with {result.returncode}; see {folder / (name + '.log')}")
+    return parse_run(result.stdout)
+
+
+def model_runs(program, params, folder, workers=2):
+    jobs = [(n, None) for n in RATIOS] + STEPS
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(lambda job: run_model(program, params, folder, *job), jobs))
+    cals = dict(zip(RATIOS, results[:len(RATIOS)]))
+    steps = dict(zip(STEPS, results[len(RATIOS):]))
+    return cals, steps
+
+
+# ---------------------------------------------------------------- loop model
+def local_slope(levels, frequencies, vctrl):
+    """df/dvctrl of a tuning curve at vctrl, from the parabola through the
+    three nearest points."""
+    levels = np.asarray(levels, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if levels.size < 3 or levels.size != frequencies.size or np.any(np.diff(levels) <= 0):
+        raise BenchError("a tuning curve needs three or more rising points")
+    if not np.isfinite(vctrl):
+        raise BenchError(f"lock voltage {vctrl!r} is not a number")
+    centre = int(np.clip(np.argmin(np.abs(levels - vctrl)), 1, levels.size - 2))
+    x = levels[centre - 1:centre + 2]
+    y = frequencies[centre - 1:centre + 2]
+    a, b, _ = np.polyfit(x - x[1], y, 2)
+    return float(2 * a * (vctrl - x[1]) + b)
+
+
+def mean_current(blocks, gear, code):
+    return (blocks.currents[(gear, "up", code)] + blocks.currents[(gear, "dn", code)]) / 2
+
+
+def loop_at(blocks, ratio, cal):
+    """Narrow and wide gear figures at a trimmed band and code."""
+    band, code = cal["band"], cal["code"]
+    if band not in BANDS or code not in CODES:
+        raise BenchError(f"N = {ratio}: band {band} or code {code} out of range")
+    kvco = local_slope(blocks.levels, blocks.frequencies[band], cal["vlock"])
+    if kvco <= 0:
+        raise BenchError(f"N = {ratio}: the ring gain at {cal['vlock']} V in band {band} is not positive")
+    bw_narrow, pm_narrow = loopmodel.bandwidth_phase_margin(
+        mean_current(blocks, "narrow", code), blocks.r_narrow, blocks.c1, blocks.c2, kvco, ratio,
+        loopmodel.NARROW_COMPARE)
+    bw_wide, pm_wide = loopmodel.bandwidth_phase_margin(
+        mean_current(blocks, "wide", code), blocks.r_wide, blocks.c1, blocks.c2, kvco, ratio / 2,
+        loopmodel.WIDE_COMPARE)
+    nominal = CURRENT_NOMINAL * KVCO_NOMINAL / N_NOMINAL
+    gain_error = abs(mean_current(blocks, "wide", code) * kvco / ratio / nominal - 1) * 100
+    return {"kvco": kvco, "bw_narrow": bw_narrow, "pm_narrow": pm_narrow, "bw_wide": bw_wide,
+            "pm_wide": pm_wide, "gain_error": gain_error}
+
+
+def figures(blocks, cals, steps):
+    """The bench's figures. A failed calibration sets the narrow bandwidth
+    to zero and a failed relock sets the relock time to RELOCK_FAILED_US,
+    so either fails its row."""
+    per_ratio = {ratio: loop_at(blocks, ratio, cals[ratio][0]) for ratio in RATIOS}
+    cal_failures = [ratio for ratio in RATIOS if cal_failed(cals[ratio][0], cals[ratio][2])]
+    relock_failures = []
+    relock_times = {}
+    for (first, second), (cal, relock, failures) in steps.items():
+        if relock is None or (relock["from"], relock["to"]) != (first, second):
+            raise BenchError(f"the run from N = {first} to {second} printed no matching relock line")
+        relock_times[(first, second)] = relock["us"]
+        if failures > 0 or relock["us"] < 0 or cal_failed(cal, failures):
+            relock_failures.append((first, second))
+
+    narrow_bw = [loop["bw_narrow"] / 1e6 for loop in per_ratio.values()]
+    result = {
+        "bw_narrow_min_mhz": 0.0 if cal_failures else min(narrow_bw),
+        "bw_narrow_max_mhz": max(narrow_bw),
+        "pm_narrow_min_deg": min(loop["pm_narrow"] for loop in per_ratio.values()),
+        "pm_wide_min_deg": min(loop["pm_wide"] for loop in per_ratio.values()),
+        "relock_max_us": RELOCK_FAILED_US if relock_failures else max(relock_times.values()),
+        "gain_error_max_pct": max(loop["gain_error"] for loop in per_ratio.values()),
+        "cal_failures": len(cal_failures),
+        "relock_failures": len(relock_failures),
+    }
+    return result, per_ratio, relock_times

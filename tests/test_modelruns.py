@@ -1,0 +1,185 @@
+# ------------------------------------------------------------------------
+# test_modelruns.py   model output, tuning slope and loop figures
+# ------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import blockruns
+import modelruns
+from loopdeck import BenchError
+
+CAL = ("cal n=15 band=5 code=3 vlock=0.8441 kvco=2.2507e+08 gain_ratio=0.9847 "
+       "lock_us=162.490 band_error=0 trim_error=0")
+
+
+def run_text(cal=CAL, relock=None, failures=0):
+    lines = ["VCD info: nothing", cal]
+    if relock:
+        lines.append(relock)
+    lines.append(f"assert_failures = {failures}")
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- model output
+def test_parse_a_relock_run():
+    cal, relock, failures = modelruns.parse_run(run_text(relock="relock from=15 to=16 us=1.180"))
+
+    assert cal["band"] == 5 and cal["code"] == 3
+    assert cal["vlock"] == pytest.approx(0.8441)
+    assert cal["lock_us"] == pytest.approx(162.49)
+    assert relock == {"from": 15, "to": 16, "us": pytest.approx(1.18)}
+    assert failures == 0
+
+
+@pytest.mark.parametrize("text", [
+    run_text(cal="cal n=15 band=5"),
+    run_text(cal=CAL.replace("band=5", "band=five")),
+    run_text(cal=CAL + " extra=1"),
+    run_text(relock="relock from=15 to=16 us=soon"),
+    run_text(cal=CAL + "\n" + CAL),
+    "\n".join(run_text().splitlines()[:-1]),
+    "assert_failures = 0\n",
+    "",
+])
+def test_garbled_or_missing_output_fails(text):
+    with pytest.raises(BenchError):
+        modelruns.parse_run(text)
+
+
+@pytest.mark.parametrize("change, failed", [
+    ("", False),
+    ("band_error=0", False),
+    ("band_error=1", True),
+    ("trim_error=1", True),
+    ("lock_us=-1", True),
+])
+def test_calibration_failures(change, failed):
+    text = CAL
+    if change:
+        key = change.split("=")[0]
+        text = " ".join(change if field.startswith(key + "=") else field for field in CAL.split())
+    cal, _, failures = modelruns.parse_run(run_text(cal=text))
+    assert modelruns.cal_failed(cal, failures) is failed
+    assert modelruns.cal_failed(cal, 1) is True
+
+
+# ---------------------------------------------------------------- tuning slope
+def test_local_slope_of_a_parabola():
+    levels = np.linspace(0.45, 1.3, 8)
+    frequencies = 700e6 + 250e6 * (levels - 0.85) - 80e6 * (levels - 0.85) ** 2
+
+    for vctrl in (0.5, 0.77, 0.85, 1.12, 1.25):
+        wanted = 250e6 - 160e6 * (vctrl - 0.85)
+        assert modelruns.local_slope(levels, frequencies, vctrl) == pytest.approx(wanted, rel=1e-9)
+
+
+def test_local_slope_refuses_bad_curves():
+    with pytest.raises(BenchError):
+        modelruns.local_slope([0.5, 0.7], [1, 2], 0.6)
+    with pytest.raises(BenchError):
+        modelruns.local_slope([0.5, 0.4, 0.7], [1, 2, 3], 0.6)
+    with pytest.raises(BenchError):
+        modelruns.local_slope([0.4, 0.5, 0.7], [1, 2, 3], float("nan"))
+
+
+# ---------------------------------------------------------------- figures
+def blocks(current_scale=1.0):
+    results = blockruns.BlockResults("tt", 1.8)
+    results.ladder = {"v_lo": 0.6, "v_mid": 0.85, "v_hi": 1.1}
+    for code in blockruns.CODES:
+        for branch in ("up", "dn"):
+            unit = 12.5e-6 * (4 + code) * current_scale
+            results.currents[("wide", branch, code)] = unit
+            results.currents[("narrow", branch, code)] = unit / 4
+    results.r_wide, results.r_narrow = 10e3, 20e3
+    results.c1, results.c2 = 32.5e-12, 1.3e-12
+    results.pfd_reset_delay, results.window_lead, results.window_lag = 175e-12, 2.5e-9, 2.7e-9
+    results.div_delay = 300e-12
+    for band in blockruns.BANDS:
+        # 200 MHz/V everywhere
+        results.frequencies[band] = [1e9 * 0.93 ** band + 200e6 * (v - 0.85) for v in results.levels]
+    return results
+
+
+def cal(ratio, code=4, lock_us=150.0, band_error=0):
+    return {"n": ratio, "band": 3, "code": code, "vlock": 0.85, "kvco": 2e8, "gain_ratio": 1.0,
+            "lock_us": lock_us, "band_error": band_error, "trim_error": 0}
+
+
+def runs(relock_us=None, cal_changes=None):
+    relock_us = relock_us or {}
+    cals = {n: (cal(n, code=4), None, 0) for n in modelruns.RATIOS}
+    for n, changes in (cal_changes or {}).items():
+        cals[n] = (dict(cals[n][0], **changes), None, 0)
+    steps = {(a, b): (cal(a), {"from": a, "to": b, "us": relock_us.get((a, b), 1.0)}, 0)
+             for a, b in modelruns.STEPS}
+    return cals, steps
+
+
+def test_nominal_figures():
+    result, per_ratio, _ = modelruns.figures(blocks(), *runs())
+
+    assert per_ratio[15]["kvco"] == pytest.approx(200e6, rel=1e-9)
+    assert per_ratio[15]["bw_narrow"] == pytest.approx(1.03e6, rel=0.02)
+    assert result["bw_narrow_max_mhz"] == pytest.approx(per_ratio[12]["bw_narrow"] / 1e6)
+    assert result["bw_narrow_min_mhz"] == pytest.approx(per_ratio[18]["bw_narrow"] / 1e6)
+    assert result["gain_error_max_pct"] == pytest.approx(100 * (15 / 12 - 1))
+    assert result["relock_max_us"] == pytest.approx(1.0)
+    assert result["cal_failures"] == 0
+
+
+def test_doubled_current_shows_in_the_gain_error():
+    result, _, _ = modelruns.figures(blocks(current_scale=2.0), *runs())
+
+    assert result["gain_error_max_pct"] > 100
+    assert result["bw_narrow_max_mhz"] > 1.8
+
+
+@pytest.mark.parametrize("slow", [(12, 13), (18, 17)])
+def test_worst_relock_in_either_direction(slow):
+    result, _, times = modelruns.figures(blocks(), *runs(relock_us={slow: 4.2, (15, 16): 2.0}))
+
+    assert result["relock_max_us"] == pytest.approx(4.2)
+    assert times[slow] == pytest.approx(4.2)
+
+
+def test_missing_relock_fails_its_row():
+    result, _, _ = modelruns.figures(blocks(), *runs(relock_us={(14, 15): -1.0}))
+
+    assert result["relock_max_us"] == modelruns.RELOCK_FAILED_US
+    assert result["relock_failures"] == 1
+
+
+@pytest.mark.parametrize("changes", [{"band_error": 1}, {"lock_us": -1.0}, {"trim_error": 1}])
+def test_failed_calibration_fails_the_bandwidth(changes):
+    result, _, _ = modelruns.figures(blocks(), *runs(cal_changes={13: changes}))
+
+    assert result["bw_narrow_min_mhz"] == 0.0
+    assert result["cal_failures"] == 1
+
+
+def test_relock_line_of_another_step_fails():
+    cals, steps = runs()
+    first = modelruns.STEPS[0]
+    steps[first] = (steps[first][0], {"from": 17, "to": 18, "us": 1.0}, 0)
+    with pytest.raises(BenchError):
+        modelruns.figures(blocks(), cals, steps)
+
+
+def test_parameter_file_has_every_key():
+    text = modelruns.parameter_lines(blocks(), "written by a test")
+    keys = [line.split()[0] for line in text.splitlines() if line and not line.startswith("#")]
+
+    assert text.startswith("# written by a test\n")
+    assert len(keys) == len(set(keys))
+    assert {"corner", "vdd", "v_lo", "v_mid", "v_hi", "r_wide", "r_narrow", "c1", "c2",
+            "pfd_reset_delay", "window", "div_delay", "points"} <= set(keys)
+    assert sum(key.startswith("i_") for key in keys) == 32
+    assert sum(key.startswith("f_") for key in keys) == 16 * 8
+    assert "window            2.500000e-09" in text

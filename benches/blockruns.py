@@ -282,7 +282,7 @@ def detector_deck(corner):
     vdd = corner.vdd
     reference, feedback = detector_edges()
     fb_points = pulses(feedback, [5e-9] * feedback.size, vdd, 0.1e-9)
-    stop = reference[-1] + REF_PERIOD
+    stop = float(f"{reference[-1] + REF_PERIOD:.4e}")
     lines = deck_head(corner, "PFD reset delay and window threshold")
     lines += [
         "xbias ibn_cp ibn_ring ibn_win ibp_amp v_lo v_mid v_hi vdd 0 bias",
@@ -393,7 +393,7 @@ def ring_deck(corner, band, period_slow, levels=RING_LEVELS):
     points = [(0.0, 0.85), (lead, 0.85)]
     for k, level in enumerate(levels):
         points += [(lead + k * plateau + 0.1e-9, level), (lead + (k + 1) * plateau, level)]
-    stop = lead + len(levels) * plateau
+    stop = float(f"{lead + len(levels) * plateau:.4e}")
     ratio_bits = [vdd * ((RING_RATIO >> bit) & 1) for bit in range(5)]
     lines = deck_head(corner, f"ring tuning of band {band} with the divider and output buffer as load")
     lines += [f"vsweep vsweep 0 {pwl(points)}", "rvctrl vsweep vctrl 1k"]

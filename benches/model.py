@@ -35,7 +35,7 @@ def report_blocks(blocks):
         print(f"band{band}_f_high_mhz = {high / 1e6:.2f}")
 
 
-def report_loop(cals, per_ratio, relock_times, result):
+def report_loop(cals, per_ratio, relocks, result):
     for ratio, (cal, _, failures) in cals.items():
         loop = per_ratio[ratio]
         print(f"n{ratio}_band = {cal['band']}")
@@ -49,9 +49,11 @@ def report_loop(cals, per_ratio, relock_times, result):
         print(f"n{ratio}_pm_wide_deg = {loop['pm_wide']:.2f}")
         print(f"n{ratio}_gain_error_pct = {loop['gain_error']:.2f}")
         print(f"n{ratio}_assert_failures = {failures}")
-    for (first, second), us in relock_times.items():
-        print(f"relock_{first}_to_{second}_us = {us:.3f}")
-    for name in ("cal_failures", "relock_failures", "bw_narrow_min_mhz", "bw_narrow_max_mhz",
+    for (first, second), step in relocks.items():
+        print(f"relock_{first}_to_{second}_us = {step['us']:.3f}")
+        print(f"relock_{first}_to_{second}_band_change = {int(step['kind'] == 'outside')}")
+    for name in ("cal_failures", "relock_failures", "band_changes", "band_change_failures",
+                 "bw_narrow_min_mhz", "bw_narrow_max_mhz",
                  "pm_narrow_min_deg", "pm_wide_min_deg", "relock_max_us", "gain_error_max_pct"):
         value = result[name]
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
@@ -74,8 +76,8 @@ def main():
     cals, steps = modelruns.model_runs(program, params, folder / "model")
 
     # ---------------------------------------------------------------- loop model
-    result, per_ratio, relock_times = modelruns.figures(blocks, cals, steps)
-    report_loop(cals, per_ratio, relock_times, result)
+    result, per_ratio, relocks = modelruns.figures(blocks, cals, steps)
+    report_loop(cals, per_ratio, relocks, result)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"wall_min = {(time.time() - start) / 60:.2f}")

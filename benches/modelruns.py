@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 import loopmodel
-from blockruns import CODES, GEARS, BANDS
+from blockruns import BANDS, CODES, GEARS, BlockResults
 from loopdeck import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,6 +22,9 @@ KVCO_NOMINAL = 200e6
 N_NOMINAL = 15
 # printed for a relock that never came, so the relock row fails
 RELOCK_FAILED_US = 1000.0
+# share of the target frequency within which a step may go either way, for
+# the count resolution of the logic and the interpolation of the table
+BAND_EDGE_MARGIN = 0.003
 
 CAL_FIELDS = {"n": int, "band": int, "code": int, "vlock": float, "kvco": float, "gain_ratio": float,
               "lock_us": float, "band_error": int, "trim_error": int}
@@ -53,6 +56,43 @@ def parameter_lines(blocks, generator):
         lines += [f"{f'f_{band}_{k}':<17} {frequency:.6e}"
                   for k, frequency in enumerate(blocks.frequencies[band])]
     return "\n".join(lines) + "\n"
+
+
+def read_parameters(path):
+    """Block results back from a parameter file."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no parameter file {path}")
+    values = {}
+    for number_, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.split("#", 1)[0].split()
+        if not text:
+            continue
+        if len(text) != 2 or text[0] in values:
+            raise BenchError(f"{path} line {number_}: expected one `key value`, got {line!r}")
+        values[text[0]] = text[1]
+    try:
+        corner = values.pop("corner")
+        numbers = {key: float(value) for key, value in values.items()}
+        blocks = BlockResults(corner, numbers["vdd"])
+        blocks.ladder = {tap: numbers[tap] for tap in ("v_lo", "v_mid", "v_hi")}
+        blocks.r_wide, blocks.r_narrow = numbers["r_wide"], numbers["r_narrow"]
+        blocks.c1, blocks.c2 = numbers["c1"], numbers["c2"]
+        blocks.pfd_reset_delay, blocks.div_delay = numbers["pfd_reset_delay"], numbers["div_delay"]
+        blocks.window_lead = blocks.window_lag = numbers["window"]
+        for gear in GEARS:
+            for branch in ("up", "dn"):
+                for code in CODES:
+                    blocks.currents[(gear, branch, code)] = numbers[f"i_{branch}_{gear}_{code}"]
+        points = int(numbers["points"])
+        blocks.levels = tuple(numbers[f"vctrl_{k}"] for k in range(points))
+        for band in BANDS:
+            blocks.frequencies[band] = [numbers[f"f_{band}_{k}"] for k in range(points)]
+    except KeyError as missing:
+        raise BenchError(f"{path} lacks {missing}") from None
+    except ValueError as garbled:
+        raise BenchError(f"{path}: {garbled}") from None
+    return blocks
 
 
 # ---------------------------------------------------------------- model output
@@ -147,6 +187,24 @@ def local_slope(levels, frequencies, vctrl):
     return float(2 * a * (vctrl - x[1]) + b)
 
 
+def band_reach(blocks, band):
+    """Frequencies of a band at the V_lo and V_hi taps, between which the
+    logic keeps the band for a new N."""
+    levels, frequencies = blocks.levels, blocks.frequencies[band]
+    return tuple(float(np.interp(blocks.ladder[tap], levels, frequencies)) for tap in ("v_lo", "v_hi"))
+
+
+def step_kind(blocks, band, ratio):
+    """inside, outside or edge, for a step to ratio from a lock in band."""
+    low, high = band_reach(blocks, band)
+    target = ratio * 50e6
+    if low * (1 + BAND_EDGE_MARGIN) <= target <= high * (1 - BAND_EDGE_MARGIN):
+        return "inside"
+    if target < low * (1 - BAND_EDGE_MARGIN) or target > high * (1 + BAND_EDGE_MARGIN):
+        return "outside"
+    return "edge"
+
+
 def mean_current(blocks, gear, code):
     return (blocks.currents[(gear, "up", code)] + blocks.currents[(gear, "dn", code)]) / 2
 
@@ -173,28 +231,36 @@ def loop_at(blocks, ratio, cal):
 
 def figures(blocks, cals, steps):
     """The bench's figures. A failed calibration sets the narrow bandwidth
-    to zero and a failed relock sets the relock time to RELOCK_FAILED_US,
-    so either fails its row."""
+    to zero, and a failed relock sets the relock time to RELOCK_FAILED_US,
+    so either fails its row.
+
+    The relock row covers steps of N inside a band. A step whose new
+    frequency lies clearly outside the band's reach between V_lo and V_hi
+    restarts the calibration, and is printed apart; a step near either
+    edge is held to the row."""
     per_ratio = {ratio: loop_at(blocks, ratio, cals[ratio][0]) for ratio in RATIOS}
     cal_failures = [ratio for ratio in RATIOS if cal_failed(cals[ratio][0], cals[ratio][2])]
-    relock_failures = []
-    relock_times = {}
+    relocks = {}
     for (first, second), (cal, relock, failures) in steps.items():
         if relock is None or (relock["from"], relock["to"]) != (first, second):
             raise BenchError(f"the run from N = {first} to {second} printed no matching relock line")
-        relock_times[(first, second)] = relock["us"]
-        if failures > 0 or relock["us"] < 0 or cal_failed(cal, failures):
-            relock_failures.append((first, second))
+        kind = step_kind(blocks, cal["band"], second)
+        failed = failures > 0 or relock["us"] < 0 or cal_failed(cal, failures)
+        relocks[(first, second)] = {"us": relock["us"], "kind": kind, "failed": failed}
 
+    held = [step for step in relocks.values() if step["kind"] != "outside"]
     narrow_bw = [loop["bw_narrow"] / 1e6 for loop in per_ratio.values()]
+    relock_failed = not held or any(step["failed"] for step in held)
     result = {
         "bw_narrow_min_mhz": 0.0 if cal_failures else min(narrow_bw),
         "bw_narrow_max_mhz": max(narrow_bw),
         "pm_narrow_min_deg": min(loop["pm_narrow"] for loop in per_ratio.values()),
         "pm_wide_min_deg": min(loop["pm_wide"] for loop in per_ratio.values()),
-        "relock_max_us": RELOCK_FAILED_US if relock_failures else max(relock_times.values()),
+        "relock_max_us": RELOCK_FAILED_US if relock_failed else max(step["us"] for step in held),
         "gain_error_max_pct": max(loop["gain_error"] for loop in per_ratio.values()),
         "cal_failures": len(cal_failures),
-        "relock_failures": len(relock_failures),
+        "relock_failures": sum(step["failed"] for step in held),
+        "band_changes": len(relocks) - len(held),
+        "band_change_failures": sum(step["failed"] for step in relocks.values() if step["kind"] == "outside"),
     }
-    return result, per_ratio, relock_times
+    return result, per_ratio, relocks

@@ -107,6 +107,10 @@ def blocks(current_scale=1.0):
     return results
 
 
+def nearest_band(frequency):
+    return int(round(np.log(frequency / 1e9) / np.log(0.93)))
+
+
 def cal(ratio, code=4, lock_us=150.0, band_error=0):
     return {"n": ratio, "band": 3, "code": code, "vlock": 0.85, "kvco": 2e8, "gain_ratio": 1.0,
             "lock_us": lock_us, "band_error": band_error, "trim_error": 0}
@@ -117,9 +121,87 @@ def runs(relock_us=None, cal_changes=None):
     cals = {n: (cal(n, code=4), None, 0) for n in modelruns.RATIOS}
     for n, changes in (cal_changes or {}).items():
         cals[n] = (dict(cals[n][0], **changes), None, 0)
-    steps = {(a, b): (cal(a), {"from": a, "to": b, "us": relock_us.get((a, b), 1.0)}, 0)
+    # each step locked in the band that reaches both ends of it
+    steps = {(a, b): (dict(cal(a), band=nearest_band((a + b) * 25e6)),
+                      {"from": a, "to": b, "us": relock_us.get((a, b), 1.0)}, 0)
              for a, b in modelruns.STEPS}
     return cals, steps
+
+
+def test_band_reach_and_step_kinds():
+    results = blocks()
+    low, high = modelruns.band_reach(results, 3)
+    wanted = 1e9 * 0.93 ** 3
+
+    assert low == pytest.approx(wanted - 50e6, rel=1e-9)
+    assert high == pytest.approx(wanted + 50e6, rel=1e-9)
+    assert modelruns.step_kind(results, 3, round(wanted / 50e6)) == "inside"
+    assert modelruns.step_kind(results, 3, 12) == "outside"
+    assert modelruns.step_kind(results, 3, 18) == "outside"
+
+
+def test_steps_near_a_band_edge_are_held_to_the_row():
+    results = blocks()
+    results.frequencies[3] = [f * 850e6 / modelruns.band_reach(results, 3)[1] for f in results.frequencies[3]]
+
+    assert modelruns.step_kind(results, 3, 17) == "edge"
+
+
+def test_band_change_is_printed_apart():
+    cals, steps = runs(relock_us={(15, 16): -1.0})
+    for first, second in modelruns.STEPS:
+        steps[(first, second)] = (dict(steps[(first, second)][0], band=3), steps[(first, second)][1], 0)
+    results = blocks()
+    results.frequencies[3] = [f * 780e6 / modelruns.band_reach(results, 3)[1] for f in results.frequencies[3]]
+
+    result, _, relocks = modelruns.figures(results, cals, steps)
+
+    assert relocks[(15, 16)]["kind"] == "outside"
+    assert result["band_change_failures"] == 1
+    assert result["relock_max_us"] == pytest.approx(1.0)
+
+
+def test_no_step_inside_a_band_fails_the_row():
+    cals, steps = runs()
+    for step in modelruns.STEPS:
+        steps[step] = (dict(steps[step][0], band=15), steps[step][1], 0)
+
+    result, _, _ = modelruns.figures(blocks(), cals, steps)
+
+    assert result["band_changes"] == 12
+    assert result["relock_max_us"] == modelruns.RELOCK_FAILED_US
+
+
+def test_parameter_file_reads_back(tmp_path):
+    written = blocks()
+    path = tmp_path / "params.txt"
+    path.write_text(modelruns.parameter_lines(written, "written by a test"))
+
+    read = modelruns.read_parameters(path)
+
+    assert read.corner == "tt" and read.vdd == pytest.approx(1.8)
+    assert read.currents == pytest.approx(written.currents)
+    assert np.allclose(read.frequencies[7], written.frequencies[7])
+    assert read.levels == pytest.approx(written.levels)
+    assert read.r_narrow == pytest.approx(20e3)
+
+
+@pytest.mark.parametrize("damage", ["drop", "double", "garble"])
+def test_damaged_parameter_file_fails(tmp_path, damage):
+    lines = modelruns.parameter_lines(blocks(), "written by a test").splitlines()
+    if damage == "drop":
+        lines = [line for line in lines if not line.startswith("c2 ")]
+    elif damage == "double":
+        lines.append(lines[3])
+    else:
+        lines = [line.replace("1.300000e-12", "1.3pF") for line in lines]
+    path = tmp_path / "params.txt"
+    path.write_text("\n".join(lines) + "\n")
+
+    with pytest.raises(BenchError):
+        modelruns.read_parameters(path)
+    with pytest.raises(BenchError):
+        modelruns.read_parameters(tmp_path / "absent.txt")
 
 
 def test_nominal_figures():
@@ -143,10 +225,10 @@ def test_doubled_current_shows_in_the_gain_error():
 
 @pytest.mark.parametrize("slow", [(12, 13), (18, 17)])
 def test_worst_relock_in_either_direction(slow):
-    result, _, times = modelruns.figures(blocks(), *runs(relock_us={slow: 4.2, (15, 16): 2.0}))
+    result, _, relocks = modelruns.figures(blocks(), *runs(relock_us={slow: 4.2, (15, 16): 2.0}))
 
     assert result["relock_max_us"] == pytest.approx(4.2)
-    assert times[slow] == pytest.approx(4.2)
+    assert relocks[slow]["us"] == pytest.approx(4.2)
 
 
 def test_missing_relock_fails_its_row():

@@ -94,10 +94,9 @@ def pulses(starts, widths, high, edge, low=0.0):
     return points
 
 
-def inverter(name, out, gate, wide=False):
-    n, p = ("0.65", "1") if not wide else ("1", "2")
-    return [f"x{name}n {out} {gate} 0 0 sky130_fd_pr__nfet_01v8 w={n} l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88",
-            f"x{name}p {out} {gate} vdd vdd sky130_fd_pr__pfet_01v8 w={p} l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"]
+def inverter(name, out, gate):
+    return [f"x{name}n {out} {gate} 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88",
+            f"x{name}p {out} {gate} vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"]
 
 
 def code_levels(code, vdd):

@@ -209,6 +209,7 @@ def filter_deck(corner):
     lines = deck_head(corner, "filter admittance on vctrl in both gears")
     lines += [
         "xbias ibn_cp ibn_ring ibn_win ibp_amp v_lo v_mid v_hi vdd 0 bias",
+        "xlr ibn_ring ibn_ring 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "xlw ibn_win ibn_win 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "* pump idle and enabled at code 4",
         "vup up 0 0",
@@ -225,14 +226,10 @@ def filter_deck(corner):
         "vpreset0 preset0 0 0",
         "xcp up upb dn dnb code2 code1 code0 narrow enable ibn_cp ibp_amp vctrl vdd 0 cp",
         "xlf vctrl narrow preset1 preset0 preset_en v_lo v_mid v_hi vdd 0 lf",
-        "* the ring and its loads, for the V-to-I gate on vctrl",
-        "vband band 0 0",
-        "xring vctrl band band band band ibn_ring ck ckb vdd 0 ring",
-        f"vratio ratio 0 {vdd}",
-        "xdiv ck ratio band band band band fb vdd 0 div",
-        "xobuf ck ckb clk_out vdd 0 obuf",
-        "xspine clk_out 0 0 vdd vdd spine sky130_fd_sc_hd__clkbuf_16",
-        "cw_spine clk_out 0 50f",
+        "* The ring's V-to-I gate with its wire is the estimate of the filter's own",
+        "* bench, because an operating point with the ring itself found no solution",
+        "* at ff_cold.",
+        "cring vctrl 0 0.15p",
         "vhold vctrl 0 dc 0.85 ac 1",
     ]
     lines += control_head()

@@ -22,6 +22,7 @@ KVCO_NOMINAL = 200e6
 N_NOMINAL = 15
 # printed for a relock that never came, so the relock row fails
 RELOCK_FAILED_US = 1000.0
+GAIN_TOLERANCE = 0.2
 # share of the target frequency within which a step may go either way, for
 # the count resolution of the logic and the interpolation of the table
 BAND_EDGE_MARGIN = 0.003
@@ -129,8 +130,22 @@ def parse_run(text):
     return cal, relock, failures
 
 
+def trim_flagged(cal):
+    """Whether the model's trim assertion fired in this run.
+
+    The run top checks I*K_vco/N once, after a locked calibration with no
+    error bit, so that one failure is known from the cal line alone."""
+    checked = cal["lock_us"] >= 0 and cal["band_error"] == 0 and cal["trim_error"] == 0
+    return checked and abs(cal["gain_ratio"] - 1) > GAIN_TOLERANCE
+
+
 def cal_failed(cal, failures):
-    return failures > 0 or cal["band_error"] != 0 or cal["trim_error"] != 0 or cal["lock_us"] < 0
+    """A calibration that did not lock, set an error bit or broke any
+    assertion other than the trim's, which the gain_error row judges. A
+    trim off by more than the tolerance with no assertion counted means
+    the monitor itself failed."""
+    other = failures - int(trim_flagged(cal))
+    return other != 0 or cal["band_error"] != 0 or cal["trim_error"] != 0 or cal["lock_us"] < 0
 
 
 # ---------------------------------------------------------------- model runs
@@ -245,7 +260,7 @@ def figures(blocks, cals, steps):
         if relock is None or (relock["from"], relock["to"]) != (first, second):
             raise BenchError(f"the run from N = {first} to {second} printed no matching relock line")
         kind = step_kind(blocks, cal["band"], second)
-        failed = failures > 0 or relock["us"] < 0 or cal_failed(cal, failures)
+        failed = relock["us"] < 0 or cal_failed(cal, failures)
         relocks[(first, second)] = {"us": relock["us"], "kind": kind, "failed": failed}
 
     held = [step for step in relocks.values() if step["kind"] != "outside"]

@@ -265,3 +265,18 @@ def test_parameter_file_has_every_key():
     assert sum(key.startswith("i_") for key in keys) == 32
     assert sum(key.startswith("f_") for key in keys) == 16 * 8
     assert "window            2.500000e-09" in text
+
+
+# ---------------------------------------------------------------- trim assertion
+@pytest.mark.parametrize("ratio, failures, failed", [
+    ("0.9847", 0, False),
+    ("0.9847", 1, True),
+    ("1.2600", 1, False),
+    ("0.7500", 1, False),
+    ("1.2600", 2, True),
+    ("1.2600", 0, True),
+])
+def test_trim_assertion_is_left_to_the_gain_row(ratio, failures, failed):
+    text = CAL.replace("gain_ratio=0.9847", f"gain_ratio={ratio}")
+    cal, _, _ = modelruns.parse_run(run_text(cal=text))
+    assert modelruns.cal_failed(cal, failures) is failed

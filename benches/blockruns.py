@@ -407,8 +407,10 @@ def ring_deck(corner, band, period_slow, levels=RING_LEVELS):
         "rcp ibn_cp 0 1meg",
         "rwin ibn_win 0 1meg",
         "ramp ibp_amp vdd 1meg",
-        "* one ring node pulled low, so the ring starts at once",
-        ".ic v(xring.a1)=0",
+        "* One ring node pulled low starts the ring at once. ck and ckb are held",
+        "* at the rails too, because the divider's operating point with ck at half",
+        "* rail does not converge at ss_hot.",
+        f".ic v(xring.a1)=0 v(ck)=0 v(ckb)=1.7",
     ]
     lines += control_head()
     step = timing["step"]

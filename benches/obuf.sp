@@ -34,7 +34,8 @@ xlcp   ibn_cp  ibn_cp  0   0   sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 p
 xlwin  ibn_win ibn_win 0   0   sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xlamp  ibp_amp ibp_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-.ic v(xring.a1)=0
+* ck and ckb at the rails let the divider's operating point converge at ss_hot
+.ic v(xring.a1)=0 v(ck)=0 v(ckb)=1.7
 
 .control
 set num_threads=1

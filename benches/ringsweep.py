@@ -15,8 +15,9 @@ SWEEP_POINTS = (0.6, 0.85, 1.1)
 PLATEAU = 25e-9
 SETTLE = 5e-9
 
-# a ring node pulled low in the operating point, so the ring starts at once;
-# pulling its partner high as well left the operating point unsolved at ss_hot
+# A ring node pulled low in the operating point starts the ring at once, and
+# ck and ckb at the rails let the divider's operating point converge at ss_hot.
+# Pulling the kicked node's partner high as well left it unsolved there.
 RING_KICK_NODE = "xring.a1"
 
 STANDIN_RING = {"f0": 1150e6, "step": 0.935, "kv": 0.30}
@@ -33,7 +34,7 @@ class Operating:
         """A kick that starts a transistor ring at once."""
         if "ring" in corner.standins:
             return ""
-        return f"v(xtop.{RING_KICK_NODE})=0"
+        return f"v(xtop.{RING_KICK_NODE})=0 v(xtop.ck)=0 v(xtop.ckb)=1.7"
 
     def report(self):
         print(f"band = {self.band}")
@@ -78,7 +79,7 @@ def sweep_deck(corner, ratio, band, levels):
         "rcp ibn_cp 0 1meg",
         "rwin ibn_win 0 1meg",
         "ramp ibp_amp vdd 1meg",
-        f".ic v({RING_KICK_NODE})=0",
+        f".ic v({RING_KICK_NODE})=0 v(ck)=0 v(ckb)=1.7",
         ".control",
         "set num_threads=1",
         f"tran 10p {len(levels) * PLATEAU:.4e} 0 10p",

@@ -44,6 +44,7 @@ CTRL_START_NARROW = 1 << 7
 BAND_OVERRIDE = 1 << 4
 CODE_OVERRIDE = 1 << 3
 STEPS_PER_CYCLE = 50
+RING_KICK_NODE = "xring.a1"
 JITTER_STEPS_PER_CYCLE = 200
 
 COLUMNS = ["v(clk_out)", "v(ref_in)", "v(mon_lock)", "v(mon_gear1)", "v(mon_gear0)", "v(enable_l)"]
@@ -156,6 +157,170 @@ def standin_includes(corner):
                    for block in corner.standins if block in SPICE_STANDINS)
 
 
+# ---------------------------------------------------------------- start state
+LADDER = {"v_lo": 12 / 36, "v_mid": 17 / 36, "v_hi": 22 / 36}
+C1_NODE = "xtop.xlf.c1top"
+RESET_RATIO = 7
+SNAPSHOT_TIME = 20e-9
+SNAPSHOT_SKIPPED = {"vdd", "vdd_spine", "ref_source", "0"}
+RUNNING_PREFIXES = ("xtop.xring.", "xtop.xdiv.", "xtop.xobuf.", "xspine.", "xtop.xb_fb.")
+RUNNING_NODES = {"xtop.ck", "xtop.ckb", "xtop.fb", "clk_out", "clk_fb_l"}
+
+# The start state is printed from the first time point of every run.
+START_PRINT = """let start_v_lo = v(xtop.v_lo)[0]
+let start_v_mid = v(xtop.v_mid)[0]
+let start_v_hi = v(xtop.v_hi)[0]
+let start_vctrl = v(xtop.vctrl)[0]
+let start_c1 = v(xtop.xlf.c1top)[0]
+let start_preset_en = v(xtop.preset_en)[0]
+let start_enable = v(xtop.enable)[0]
+let start_up = v(xtop.up)[0]
+let start_dn = v(xtop.dn)[0]
+print start_v_lo start_v_mid start_v_hi start_vctrl start_c1 start_preset_en start_enable start_up start_dn"""
+
+START_NAMES = ("start_v_lo", "start_v_mid", "start_v_hi", "start_vctrl", "start_c1")
+
+
+def logic_levels(ratio, band, code, narrow, enable, both_edges=False, preset_en=False, preset=0):
+    """Logic output levels, 0 or 1, by output name."""
+    levels = {"both_edges": int(both_edges), "narrow": int(narrow), "enable": int(enable),
+              "preset_en": int(preset_en), "preset1": (preset >> 1) & 1, "preset0": preset & 1}
+    levels.update({f"code{bit}": (code >> bit) & 1 for bit in range(3)})
+    levels.update({f"band{bit}": (band >> bit) & 1 for bit in range(4)})
+    levels.update({f"p{bit}": (ratio >> bit) & 1 for bit in range(5)})
+    return levels
+
+
+def reset_levels():
+    return logic_levels(RESET_RATIO, 0, 0, narrow=False, enable=False)
+
+
+def start_state(corner, vctrl, c1, levels, extra_ports=(), kick="", snapshot=None):
+    """.ic on both filter capacitors and .nodeset on the logic-side nets.
+
+    Without the node sets the operating point can settle through gmin
+    stepping at a half-rail solution, with the preset switches half on and
+    the ladder taps pulled together. With a snapshot (see
+    operating_snapshot) every node starts from it instead, the filter's
+    two capacitors from the claimed voltages, and the run is started with
+    uic."""
+    vdd = corner.vdd
+    claimed = {probe("vctrl", extra_ports): vctrl}
+    if "lf" not in corner.standins:
+        claimed[C1_NODE] = c1
+    text = ["* ---------------------------------------------------------------- start state"]
+    if snapshot is not None:
+        nodes = {name: value for name, value in snapshot.items() if name not in SNAPSHOT_SKIPPED}
+        nodes.update(claimed)
+        names = list(nodes)
+        for first in range(0, len(names), 6):
+            text.append(".ic " + " ".join(f"v({name})={nodes[name]:.6f}" for name in names[first:first + 6]))
+        return "\n".join(text) + "\n"
+
+    ic = [f"v({name})={value:.5f}" for name, value in claimed.items()]
+    if kick:
+        ic.append(kick)
+    nodes = {}
+    for name, level in levels.items():
+        nodes[f"{name}_l"] = level * vdd
+        nodes[probe(name, extra_ports)] = level * vdd
+    if "pfd" not in corner.standins:
+        nodes.update({probe("up", extra_ports): 0.0, probe("dn", extra_ports): 0.0,
+                      probe("upb", extra_ports): vdd, probe("dnb", extra_ports): vdd})
+    if "bias" not in corner.standins:
+        nodes.update({f"xtop.{tap}": share * vdd for tap, share in LADDER.items()})
+    text.append(".ic " + " ".join(ic))
+    names = list(nodes)
+    for first in range(0, len(names), 6):
+        text.append(".nodeset " + " ".join(f"v({name})={nodes[name]:.4f}" for name in names[first:first + 6]))
+    return "\n".join(text) + "\n"
+
+
+def operating_snapshot(deck_text, corner, folder):
+    """Start state of a whole transistor deck, node by node.
+
+    The whole deck's Newton iteration does not converge, and gmin stepping
+    then ends in a half-rail state of every kit buffer, with the ladder taps
+    pulled together through half-open preset switches. The output buffer's
+    self-biased stage and the divider's dynamic nodes are nearly floating
+    with a static clock, which is the likely cause. The state is therefore
+    put together from two runs. The ring, divider, output buffer and spine
+    come from a transient operating point of the deck without gmin or
+    source stepping (SNAPSHOT_TIME), which leaves the ring running. Every
+    other node comes from the operating point of the same deck without
+    those blocks, in which the detector, window detector and pump are in
+    their reset state and the ladder taps are settled. The run then starts
+    with every node set by .ic and the filter's capacitors at the claimed
+    voltages."""
+    folder.mkdir(parents=True, exist_ok=True)
+    text = re.sub(r"\.control.*\.endc", f""".control
+set num_threads=1
+optran 0 0 0 10p {SNAPSHOT_TIME:.3e} 0
+tran 1p 1p
+set filetype=ascii
+write {folder / 'snapshot.raw'}
+.endc""", deck_text, flags=re.S)
+    run_ngspice(text, folder, "snapshot")
+    running = read_raw_point(folder / "snapshot.raw")
+
+    quiet_top = folder / "quiet_top.spice"
+    top = re.sub(r"\n\+", " ", TOP.read_text())
+    quiet_top.write_text("\n".join(line for line in top.splitlines()
+                                   if not re.match(r"^x(ring|div|obuf)\s", line)) + "\n")
+    text = deck_text.replace(f".include {TOP}", f".include {quiet_top}")
+    text = re.sub(r"^xspine .*$", "rquiet_ck xtop.ck 0 1meg\nrquiet_ckb xtop.ckb 0 1meg\n"
+                  "rquiet_fb xtop.fb 0 1meg\nrquiet_out clk_out 0 1meg", text, flags=re.M)
+    text = re.sub(r" v\(xtop\.xring\.\w+\)=\S+", "", text)
+    text = re.sub(r"\.control.*\.endc", f""".control
+set num_threads=1
+op
+set filetype=ascii
+write {folder / 'quiet.raw'}
+.endc""", text, flags=re.S)
+    run_ngspice(text, folder, "quiet")
+    quiet = read_raw_point(folder / "quiet.raw")
+
+    snapshot = dict(quiet)
+    snapshot.update({name: value for name, value in running.items()
+                     if name.startswith(RUNNING_PREFIXES) or name in RUNNING_NODES})
+    return snapshot
+
+
+def read_raw_point(path):
+    """Node voltages of the first point of an ASCII raw file."""
+    if not path.is_file():
+        raise BenchError(f"missing {path}")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables")))
+        first = lines.index("Variables:") + 1
+        names = [lines[first + k].split()[1] for k in range(count)]
+        begin = lines.index("Values:") + 1
+        values = [float(lines[begin].split()[1])] + [float(lines[begin + k].split()[0]) for k in range(1, count)]
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"{path}: unreadable raw file")
+    guess = {}
+    for name, value in zip(names, values):
+        match = re.fullmatch(r"v\((.+)\)", name) or re.fullmatch(r"([^()#]+)", name)
+        if match and name != "time" and "#" not in name:
+            guess[match.group(1)] = value
+    return guess
+
+
+def print_start(log, run):
+    """Print the start state of a run from its log, failing when it is missing."""
+    values = {}
+    for name in START_NAMES:
+        found = printed_values(log, name)
+        if not found:
+            raise BenchError(f"the {run} run printed no {name}")
+        values[name] = found[-1]
+    print(f"{run}: start v_lo {values['start_v_lo']:.4f} V, v_mid {values['start_v_mid']:.4f} V, "
+          f"v_hi {values['start_v_hi']:.4f} V, vctrl {values['start_vctrl']:.4f} V, "
+          f"C1 {values['start_c1']:.4f} V")
+    return values
+
+
 # ---------------------------------------------------------------- register writes
 def stimulus_file(path, ref_delay, writes, release_cycle):
     """d_source table: power-on reset, register writes, then reset release.
@@ -192,7 +357,7 @@ def logic_block(corner, stimulus):
     analog = [f"{name}_l" for name in LOGIC_OUTPUTS] + [f"mon_{name}" for name in MONITORS]
     lines = [
         f".model to_logic adc_bridge(in_low={half:.4f} in_high={half:.4f} rise_delay=10p fall_delay=10p)",
-        f".model to_analog dac_bridge(out_low=0 out_high={corner.vdd:.4f} t_rise=50p t_fall=50p)",
+        f".model to_analog dac_bridge(out_low=0 out_high={corner.vdd:.4f} out_undef=0 t_rise=50p t_fall=50p)",
         f".model stimulus d_source(input_file=\"{stimulus}\")",
         "astimulus [" + " ".join(register_bus) + "] stimulus",
     ]
@@ -279,7 +444,8 @@ def closed_loop_deck(corner, operating, ratio, start_bits, ref_delay, stop, fold
     if power_window is not None:
         power = (f"meas tran supply_current avg i(vdd) from={power_window[0]:.6e} to={power_window[1]:.6e}\n"
                  "print supply_current\n")
-    ic_nodes = f"v({probe('vctrl', extra_ports)})={operating.vctrl:.4f} {operating.ic_extra(corner, extra_ports)}"
+    start = start_state(corner, operating.vctrl, operating.vctrl, reset_levels(), extra_ports,
+                        kick=operating.ic_extra(corner, extra_ports))
     return f"""* levelgear closed loop, N = {ratio}, {corner.name}
 .include {corner.header}
 .include {corner.netlist}
@@ -297,9 +463,7 @@ xspine clk_out 0 0 vdd_spine vdd_spine spine sky130_fd_sc_hd__clkbuf_16
 cw_spine clk_out 0 50f
 {logic_block(corner, folder / 'stimulus.txt')}
 {grid}
-* ---------------------------------------------------------------- preset state
-.ic {ic_nodes}
-
+{start}
 * device bypass and KLU take a third off the run time of the whole loop
 .options bypass=1 klu
 
@@ -309,12 +473,69 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 tran {step / 4:.4e} {stop:.6e} 0 {step:.4e}
+{START_PRINT}
 wrdata {folder / 'loop.txt'} {' '.join((columns or COLUMNS) + probes)}
 {power}let points = length(time)
 print points
 .endc
 .end
 """, probes
+
+
+# ---------------------------------------------------------------- transistor deck, logic held
+LOGIC_INPUTS = ("clk_fb_l", "win_l", "rise_l", "seq_l")
+LOGIC_PIN_LOAD = "2f"
+
+
+def held_deck(corner, title, levels, vctrl, c1, ref_delay, stop, step, columns, table, measures="",
+              snapshot=None):
+    """Every block on transistors, the logic's outputs held at fixed levels.
+
+    The held levels reach the blocks through the top netlist's kit buffers,
+    and each logic input is loaded by a pin's capacitance."""
+    vdd = corner.vdd
+    sources = "\n".join(f"vl_{name:<10} {name}_l 0 dc {level * vdd:.4f}" for name, level in levels.items())
+    loads = "\n".join(f"cl_{name:<8} {name} 0 {LOGIC_PIN_LOAD}" for name in LOGIC_INPUTS)
+    start = start_state(corner, vctrl, c1, levels, kick=f"v(xtop.{RING_KICK_NODE})=0", snapshot=snapshot)
+    uic = ""
+    return f"""* levelgear {title}, {corner.name}
+.include {corner.header}
+.include {corner.netlist}
+.include {TOP}
+
+* ---------------------------------------------------------------- supply and reference
+vdd    vdd       0 {vdd}
+vspine vdd_spine 0 {vdd}
+vref   ref_source 0 pulse(0 {vdd} {ref_delay:.6e} 0.5n 0.5n 9.5n 20n)
+rref   ref_source ref_in 50
+
+* ---------------------------------------------------------------- held logic outputs
+{sources}
+
+* ---------------------------------------------------------------- logic inputs
+{loads}
+
+* ---------------------------------------------------------------- loop and load
+xtop {TOP_PORTS} vdd 0 levelgear
+xspine clk_out 0 0 vdd_spine vdd_spine spine sky130_fd_sc_hd__clkbuf_16
+cw_spine clk_out 0 50f
+
+{start}
+.options bypass=1 klu
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran {step:.4e} {stop:.6e} 0 {step:.4e}{uic}
+{START_PRINT}
+wrdata {table} {' '.join(columns)}
+{measures}let points = length(time)
+print points
+.endc
+.end
+"""
 
 
 # ---------------------------------------------------------------- phase of the first comparison

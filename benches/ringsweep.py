@@ -4,14 +4,18 @@
 
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
+
+import numpy as np
 
 import loopdeck as deck
+import measure
 from loopdeck import BenchError
 
 BANDS = range(16)
 WINDOW_LOW, WINDOW_HIGH = 0.6, 1.1
 SWEEP_POINTS = (0.6, 0.85, 1.1)
+CURVE_POINTS = (0.6, 0.725, 0.975, 1.1)
 PLATEAU = 25e-9
 SETTLE = 5e-9
 
@@ -28,6 +32,14 @@ class Operating:
     code: int
     vctrl: float
     kvco: float
+    fit: tuple = ()
+    divider_delay: float = 0.0
+    curve: dict = field(default_factory=dict)
+
+    def frequency(self, vctrl):
+        """Fitted frequency of the chosen band, quadratic in vctrl - 0.85."""
+        x = vctrl - 0.85
+        return self.fit[0] + self.fit[1] * x + self.fit[2] * x * x
 
     def ic_extra(self, corner, extra_ports):
         """A kick that starts a transistor ring at once."""
@@ -40,6 +52,10 @@ class Operating:
         print(f"code = {self.code}")
         print(f"vctrl_preset_v = {self.vctrl:.4f}")
         print(f"kvco_mhz_per_v = {self.kvco / 1e6:.1f}")
+        if self.curve:
+            points = ", ".join(f"{v:.3f} V {f / 1e6:.2f}" for v, f in sorted(self.curve.items()))
+            print(f"ring sweep, band {self.band} (MHz): {points}")
+            print(f"divider delay ck to fb: {self.divider_delay * 1e12:.1f} ps")
 
 
 def standin_frequency(band, vctrl):
@@ -48,7 +64,7 @@ def standin_frequency(band, vctrl):
 
 
 # ---------------------------------------------------------------- transistor sweep
-def sweep_deck(corner, ratio, band, levels):
+def sweep_deck(corner, ratio, band, levels, table=None):
     """One run of a band, vctrl stepped through the levels. The run starts
     from the operating point at the window's middle, which converges where
     one at an edge of the window may not."""
@@ -92,12 +108,15 @@ def sweep_deck(corner, ratio, band, levels):
             f"meas tran t_last when v(ck)={half} rise=9 td={start:.4e}",
             f"echo sweep {band} {level} $&t_first $&t_last",
         ]
+    if table is not None:
+        lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                  f"wrdata {table} v(ck) v(fb)"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run_sweep(corner, ratio, band, levels, folder, name):
-    log, _ = deck.run_ngspice(sweep_deck(corner, ratio, band, levels), folder, name)
+def run_sweep(corner, ratio, band, levels, folder, name, table=None):
+    log, _ = deck.run_ngspice(sweep_deck(corner, ratio, band, levels, table), folder, name)
     found = {}
     for band, vctrl, first, last in re.findall(r"^sweep (\d+) ([\d.]+) (\S+) (\S+)", log, re.M):
         first, last = float(first), float(last)
@@ -136,22 +155,45 @@ def operating_point(corner, ratio, folder):
             high = half
     band = min((low, high), key=lambda b: abs(math.log(frequency(b) / target)))
 
-    ends = [v for v in SWEEP_POINTS if v != 0.85]
-    if transistor:
-        curve = run_sweep(corner, ratio, band, ends, folder, "curve")
+    if not transistor:
+        curve = {v: standin_frequency(band, v) for v in CURVE_POINTS}
+        delay = 0.0
     else:
-        curve = {(band, v): standin_frequency(band, v) for v in ends}
-    curve[(band, 0.85)] = frequency(band)
-    f_low, f_mid, f_high = (curve[(band, v)] for v in SWEEP_POINTS)
-    step = SWEEP_POINTS[1] - SWEEP_POINTS[0]
-    # quadratic through the three points, in x = vctrl - 0.85
-    slope = (f_high - f_low) / (2 * step)
-    bend = (f_high - 2 * f_mid + f_low) / (2 * step * step)
+        table = folder / "curve.txt"
+        found = run_sweep(corner, ratio, band, CURVE_POINTS, folder, "curve", table)
+        curve = {v: f for (_, v), f in found.items()}
+        delay = divider_delay(corner, table, len(CURVE_POINTS))
+    curve[0.85] = frequency(band)
+
+    # quadratic least-squares fit in x = vctrl - 0.85
+    levels = np.array(sorted(curve))
+    values = np.array([curve[v] for v in levels])
+    bend, slope, middle_f = np.polyfit(levels - 0.85, values, 2)
+    fit = (float(middle_f), float(slope), float(bend))
     x = 0.0
     for _ in range(20):
-        x -= (f_mid + slope * x + bend * x * x - target) / (slope + 2 * bend * x)
+        x -= (middle_f + slope * x + bend * x * x - target) / (slope + 2 * bend * x)
     vctrl = 0.85 + x
     kvco = slope + 2 * bend * x
     if not (WINDOW_LOW - 0.1 <= vctrl <= WINDOW_HIGH + 0.1) or kvco <= 0:
         raise BenchError(f"band {band} puts the lock voltage at {vctrl:.3f} V with gain {kvco / 1e6:.0f} MHz/V")
-    return Operating(band, deck.pump_code(kvco, ratio), vctrl, kvco)
+    return Operating(band, deck.pump_code(kvco, ratio), float(vctrl), float(kvco), fit, delay, curve)
+
+
+def divider_delay(corner, table, plateaus):
+    """Delay from a rising ck edge to the rising fb edge that it makes,
+    modulo one VCO period, median over the sweep's settled plateaus."""
+    data = measure.read_table(table, ["v(ck)", "v(fb)"])
+    half = corner.vdd / 2
+    ck = measure.edge_times(data["time"], data["v(ck)"], half)
+    fb = measure.edge_times(data["time"], data["v(fb)"], half)
+    delays = []
+    for k in range(plateaus):
+        begin, end = k * PLATEAU + SETTLE, (k + 1) * PLATEAU
+        for edge in fb[(fb > begin) & (fb < end)]:
+            before = ck[ck < edge]
+            if before.size >= 2 and before[-1] > begin:
+                delays.append(edge - before[-1])
+    if not delays:
+        raise BenchError(f"no feedback edge in the ring sweep table {table}")
+    return float(np.median(delays))

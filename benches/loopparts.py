@@ -1,0 +1,129 @@
+# ------------------------------------------------------------------------
+# loopparts.py   pump current and filter values for the loop model
+# ------------------------------------------------------------------------
+
+import numpy as np
+
+import loopdeck as deck
+import measure
+from loopdeck import BenchError
+
+FILTER_FREQUENCIES = np.logspace(4, 9, 26)
+
+
+# ---------------------------------------------------------------- pump current
+def pump_deck(corner, code, vctrl):
+    """Narrow-gear pump at one code, vctrl held at the lock voltage.
+
+    Idle to 100 ns, both branches on to 200 ns, down alone to 300 ns. The up
+    current is the down current plus the net current with both on, because
+    with one branch on alone the replica amplifier leaves the idle node."""
+    vdd = corner.vdd
+    bits = {f"code{bit}": vdd * ((code >> bit) & 1) for bit in range(3)}
+    return f"""* levelgear pump current, code {code}, narrow gear, {corner.name}
+.include {corner.header}
+.include {corner.netlist}
+
+* ---------------------------------------------------------------- supply and bias
+vdd   vdd   0 {vdd}
+vddcp vddcp 0 {vdd}
+xbias icp iring iwin iamp v_lo v_mid v_hi vdd 0 bias
+xlr   iring iring 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlw   iwin  iwin  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---------------------------------------------------------------- up and down drivers
+vsu   up_src 0 pwl(0 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0)
+vsd   dn_src 0 pwl(0 0 100n 0 100.1n {vdd} 300n {vdd} 300.1n 0)
+xiu1n upb up_src 0   0   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xiu1p upb up_src vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xiu2n up  upb    0   0   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xiu2p up  upb    vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xid1n dnb dn_src 0   0   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xid1p dnb dn_src vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xid2n dn  dnb    0   0   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xid2p dn  dnb    vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------- static controls
+vc2   code2     0 {bits['code2']}
+vc1   code1     0 {bits['code1']}
+vc0   code0     0 {bits['code0']}
+vnar  narrow    0 {vdd}
+ven   enable    0 {vdd}
+vpen  preset_en 0 0
+vp1   preset1   0 0
+vp0   preset0   0 0
+
+* ---------------------------------------------------------------- pump and filter
+xcp   up upb dn dnb code2 code1 code0 narrow enable icp iamp vctrl vddcp 0 cp
+xlf   vctrl narrow preset1 preset0 preset_en v_lo v_mid v_hi vdd 0 lf
+vhold vctrl 0 {vctrl:.4f}
+
+.control
+set num_threads=1
+tran 20p 300n 0 1n
+meas tran i_both avg i(vhold) from=140n to=200n
+meas tran i_dn   avg i(vhold) from=240n to=300n
+let pump_dn = -i_dn
+let pump_up = pump_dn + i_both
+print pump_up pump_dn
+.endc
+.end
+"""
+
+
+def pump_currents(corner, code, vctrl, folder):
+    """Up and down current of a code in the narrow gear, in amperes."""
+    log, _ = deck.run_ngspice(pump_deck(corner, code, vctrl), folder, "pump")
+    up, down = deck.printed_values(log, "pump_up"), deck.printed_values(log, "pump_dn")
+    if not up or not down:
+        raise BenchError(f"the pump run printed no current; see {folder}")
+    if not (1e-6 < up[-1] < 1e-3 and 1e-6 < down[-1] < 1e-3):
+        raise BenchError(f"pump currents {up[-1]:.3e} A up and {down[-1]:.3e} A down are not plausible")
+    return up[-1], down[-1]
+
+
+# ---------------------------------------------------------------- filter values
+def filter_deck(corner, vctrl, table):
+    vdd = corner.vdd
+    return f"""* levelgear filter admittance, narrow gear, {corner.name}
+.include {corner.header}
+.include {corner.netlist}
+
+vdd   vdd   0 {vdd}
+xbias icp iring iwin iamp v_lo v_mid v_hi vdd 0 bias
+xlr   iring iring 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlw   iwin  iwin  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlc   icp   icp   0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+ramp  iamp  vdd   1meg
+vnar  narrow    0 {vdd}
+vpen  preset_en 0 0
+vp1   preset1   0 0
+vp0   preset0   0 0
+xlf   vctrl narrow preset1 preset0 preset_en v_lo v_mid v_hi vdd 0 lf
+
+* a 1 Gohm path sets the operating point of vctrl and is negligible in the fit
+vbias vset  0 {vctrl:.4f}
+rbias vset  vctrl 1g
+iac   0     vctrl dc 0 ac 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+ac dec 5 10k 1g
+let y_real = real(1/v(vctrl))
+let y_imag = imag(1/v(vctrl))
+wrdata {table} y_real y_imag
+.endc
+.end
+"""
+
+
+def filter_values(corner, vctrl, folder):
+    """R, C1 and C2 of the filter in the narrow gear at the corner."""
+    table = folder / "filter.txt"
+    deck.run_ngspice(filter_deck(corner, vctrl, table), folder, "filter")
+    data = measure.read_table(table, ["y_real", "y_imag"])
+    # the ac table's first column is the frequency, written as time
+    return measure.filter_from_admittance(data["time"], data["y_real"] + 1j * data["y_imag"])

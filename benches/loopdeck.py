@@ -4,7 +4,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 from dataclasses import dataclass, field, replace
@@ -94,26 +93,44 @@ class Corner:
 
 # ---------------------------------------------------------------- ngspice
 def run_ngspice(deck_text, folder, name):
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(deck_text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            stdout=log.open("w"), stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}); see {log}")
-    for line in text.splitlines():
-        # the Icarus shim reports a rejected SPICE step that it had already
-        # passed; the step is redone, so this is counted, not fatal
-        if "in Icarus Shim VPI" in line:
-            continue
-        if re.search(r"^\s*Error|fatal|doAnalyses: TRAN:  Timestep too small|Cannot recover", line):
-            raise BenchError(f"ngspice error in {deck}: {line.strip()}; see {log}")
-    return text, cpu
+    return run_many([(deck_text, folder, name)])[0]
+
+
+def run_many(jobs):
+    """Run decks side by side, one ngspice process each.
+
+    Returns the log text and CPU seconds of each job, in order."""
+    started = []
+    for deck_text, folder, name in jobs:
+        folder.mkdir(parents=True, exist_ok=True)
+        deck = folder / f"{name}.sp"
+        log = folder / f"{name}.log"
+        deck.write_text(deck_text)
+        with log.open("w") as handle:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
+                                       stdout=handle, stderr=subprocess.STDOUT)
+        started.append((process, deck, log))
+
+    results = []
+    for process, deck, log in started:
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        results.append((process.returncode, usage.ru_utime + usage.ru_stime, deck, log))
+
+    outputs = []
+    for code, cpu, deck, log in results:
+        text = log.read_text(errors="replace")
+        if code != 0:
+            raise BenchError(f"ngspice failed on {deck} (exit {code}); see {log}")
+        for line in text.splitlines():
+            # the Icarus shim reports a rejected SPICE step that it had already
+            # passed; the step is redone, so this is counted, not fatal
+            if "in Icarus Shim VPI" in line:
+                continue
+            if re.search(r"^\s*Error|fatal|doAnalyses: TRAN:  Timestep too small|Cannot recover", line):
+                raise BenchError(f"ngspice error in {deck}: {line.strip()}; see {log}")
+        outputs.append((text, cpu))
+    return outputs
 
 
 def printed_values(text, name):

@@ -215,7 +215,7 @@ def comparisons(table, vdd, count, name):
     reference = measure.edge_times(table["time"], table["v(ref_in)"], half)
     feedback = measure.edge_times(table["time"], table["v(xtop.fb)"], half)
     compared, errors = measure.phase_errors(reference, feedback)
-    if compared.size < count or not np.allclose(compared[:count], reference[:count]):
+    if compared.size < count or not np.array_equal(compared[:count], reference[:count]):
         raise BenchError(f"the {name} run has {compared.size} paired comparisons of {reference.size} "
                          f"reference edges, {count} needed")
     return compared[:count], errors[:count], feedback

@@ -432,7 +432,7 @@ def release_time(ref_delay):
 
 def closed_loop_deck(corner, operating, ratio, start_bits, ref_delay, stop, folder,
                      fine_from=None, power_window=None, columns=None,
-                     steps_per_cycle=STEPS_PER_CYCLE, coarse_until=None):
+                     steps_per_cycle=STEPS_PER_CYCLE, coarse_until=None, snapshot=None):
     """The whole loop: reference through 50 ohm, the top netlist, the logic
     with its register writes, and the spine's first buffer as the load."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -461,8 +461,12 @@ def closed_loop_deck(corner, operating, ratio, start_bits, ref_delay, stop, fold
     if power_window is not None:
         power = (f"meas tran supply_current avg i(vdd) from={power_window[0]:.6e} to={power_window[1]:.6e}\n"
                  "print supply_current\n")
+    if snapshot is not None:
+        # the logic drives its own nets through the bridges
+        snapshot = {name: value for name, value in snapshot.items()
+                    if not name.endswith("_l") and not name.startswith("mon_")}
     start = start_state(corner, operating.vctrl, operating.vctrl, reset_levels(), extra_ports,
-                        kick=operating.ic_extra(corner, extra_ports))
+                        kick=operating.ic_extra(corner, extra_ports), snapshot=snapshot)
     return f"""* levelgear closed loop, N = {ratio}, {corner.name}
 .include {corner.header}
 .include {corner.netlist}

@@ -33,13 +33,21 @@ def main():
     ref_delay = 6e-9
     coarse_until = deck.release_time(ref_delay) + COARSE_CYCLES * deck.REF_PERIOD
 
+    # start state from the whole deck with the logic's lock levels held
+    levels = deck.logic_levels(RATIO, operating.band, operating.code, narrow=True, enable=True)
+    step = 1 / (RATIO * 50e6 * deck.STEPS_PER_CYCLE)
+    held = deck.held_deck(corner, "power start state", levels, operating.vctrl, operating.vctrl, ref_delay,
+                          10e-9, step, ["v(clk_out)"], folder / "snapshot" / "run.txt")
+    snapshot = deck.operating_snapshot(held, corner, folder / "snapshot")
+
     release = deck.release_time(ref_delay)
     begin = release + SETTLE_CYCLES * deck.REF_PERIOD
     end = begin + POWER_CYCLES * deck.REF_PERIOD
     text, probes = deck.closed_loop_deck(corner, operating, RATIO, start_bits, ref_delay, end + 1e-9,
                                          folder / "run", power_window=(begin, end),
-                                         coarse_until=coarse_until)
+                                         coarse_until=coarse_until, snapshot=snapshot)
     log, cpu = deck.run_ngspice(text, folder / "run", "power")
+    deck.print_start(log, "power")
     current = deck.printed_values(log, "supply_current")
     if not current:
         raise BenchError("the power run printed no supply current")
@@ -53,6 +61,7 @@ def main():
     print(f"total_mw = {-current[-1] * corner.vdd * 1e3:.3f}")
     print(f"f_out_mhz = {frequency / 1e6:.3f}")
     print(f"locked_in_window = {1 if lock_high else 0}")
+    print("total_mw: power run, every block on transistors, logic co-simulated, schematic")
     print(f"cpu_s = {cpu:.1f}")
 
 

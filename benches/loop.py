@@ -221,22 +221,29 @@ def comparisons(table, vdd, count, name):
     return compared[:count], errors[:count], feedback
 
 
-def locked_runs(corner, operating, state, parts_values, folder, parts):
+def held_levels(operating):
+    closed = deck.logic_levels(RATIO, operating.band, operating.code, narrow=True, enable=True)
+    opened = deck.logic_levels(RATIO, operating.band, operating.code, narrow=True, enable=False)
+    return opened, closed
+
+
+def start_states(corner, operating, folder):
+    """Start states of the open and closed transistor decks.
+
+    Only the claimed capacitor voltages depend on the settling run, and
+    those replace the snapshot's, so this runs beside the settling run
+    with two processes."""
     step = 1 / (TARGET_HZ * STEPS_PER_CYCLE)
-    closed_levels = deck.logic_levels(RATIO, operating.band, operating.code, narrow=True, enable=True)
-    open_levels = deck.logic_levels(RATIO, operating.band, operating.code, narrow=True, enable=False)
+    texts = [deck.held_deck(corner, "start state", levels, operating.vctrl, operating.vctrl, PLACEMENT_DELAY,
+                            CORRECTION_TIME, step, CORRECTION_COLUMNS, folder / "snapshot" / "run.txt")
+             for levels in held_levels(operating)]
+    return deck.operating_snapshots(texts, corner, folder / "snapshot", processes=2)
 
-    # start states of both decks, side by side
-    def snapshot(levels, name):
-        text = deck.held_deck(corner, name, levels, state["vctrl"], state["c1"], PLACEMENT_DELAY,
-                              CORRECTION_TIME, step, CORRECTION_COLUMNS, folder / name / "run.txt")
-        return deck.operating_snapshot(text, corner, folder / name)
 
-    with ThreadPoolExecutor(2) as pool:
-        open_future = pool.submit(snapshot, open_levels, "snapshot_open")
-        closed_future = pool.submit(snapshot, closed_levels, "snapshot_closed")
-        open_snapshot, closed_snapshot = open_future.result(), closed_future.result()
-    parts.done("start states")
+def locked_runs(corner, operating, state, parts_values, snapshots, folder, parts):
+    step = 1 / (TARGET_HZ * STEPS_PER_CYCLE)
+    open_levels, closed_levels = held_levels(operating)
+    open_snapshot, closed_snapshot = snapshots
 
     offset, residual, kvco, placement = correction(corner, operating, open_levels, state, open_snapshot, step,
                                                    folder, parts)
@@ -339,13 +346,17 @@ def main():
     operating = ringsweep.operating_point(corner, RATIO, folder / "sweep")
     operating.report()
     pump = loopparts.pump_currents(corner, operating.code, operating.vctrl, folder / "pump")
-    filter_values = loopparts.filter_values(corner, operating.vctrl, folder / "filter")
+    filter_values = loopparts.filter_values(corner, operating.band, operating.code, operating.vctrl,
+                                            folder / "filter")
     print(f"pump, code {operating.code}, narrow gear: up {pump[0] * 1e6:.2f} uA, down {pump[1] * 1e6:.2f} uA")
     print(f"filter, narrow gear: R {filter_values[0] / 1e3:.2f} kohm, C1 {filter_values[1] * 1e12:.2f} pF, "
           f"C2 {filter_values[2] * 1e12:.3f} pF")
     parts.done("ring sweep, pump and filter runs")
 
-    state = settling_run(corner, operating, folder, parts)
+    with ThreadPoolExecutor(1) as pool:
+        snapshots = pool.submit(start_states, corner, operating, folder / "locked")
+        state = settling_run(corner, operating, folder, parts)
+        snapshots = snapshots.result()
     settled = state["in_order"] and state["held"] and state["settled"]
     if not settled:
         print("locked = 0")
@@ -353,7 +364,7 @@ def main():
         raise BenchError("the settling run did not lock in order, hold lock and settle")
 
     step_ok, slope_ok = locked_runs(corner, operating, state, {"pump": pump, "filter": filter_values},
-                                    folder / "locked", parts)
+                                    snapshots, folder / "locked", parts)
     print(f"locked = {1 if settled and step_ok else 0}")
     parts.report()
     if not slope_ok:

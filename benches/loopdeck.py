@@ -178,7 +178,9 @@ def standin_includes(corner):
 LADDER = {"v_lo": 12 / 36, "v_mid": 17 / 36, "v_hi": 22 / 36}
 C1_NODE = "xtop.xlf.c1top"
 RESET_RATIO = 7
-SNAPSHOT_TIME = 20e-9
+REPLICA_NODES = ("ps", "ns")
+RUNNING_TIME = 20e-9
+QUIET_TIME = 500e-9
 SNAPSHOT_SKIPPED = {"vdd", "vdd_spine", "ref_source", "0"}
 RUNNING_PREFIXES = ("xtop.xring.", "xtop.xdiv.", "xtop.xobuf.", "xspine.", "xtop.xb_fb.")
 RUNNING_NODES = {"xtop.ck", "xtop.ckb", "xtop.fb", "clk_out", "clk_fb_l"}
@@ -225,6 +227,11 @@ def start_state(corner, vctrl, c1, levels, extra_ports=(), kick="", snapshot=Non
     claimed = {probe("vctrl", extra_ports): vctrl}
     if "lf" not in corner.standins:
         claimed[C1_NODE] = c1
+    if "cp" not in corner.standins:
+        # The replica amplifier has a second operating point with its idle
+        # node near 1.35 V (seen at ss_hot), and its 2 pF then dumps charge
+        # on vctrl, so the idle node starts at vctrl like the filter.
+        claimed["xtop.xcp.vidle"] = vctrl
     text = ["* ---------------------------------------------------------------- start state"]
     if snapshot is not None:
         nodes = {name: value for name, value in snapshot.items() if name not in SNAPSHOT_SKIPPED}
@@ -246,6 +253,8 @@ def start_state(corner, vctrl, c1, levels, extra_ports=(), kick="", snapshot=Non
                       probe("upb", extra_ports): vdd, probe("dnb", extra_ports): vdd})
     if "bias" not in corner.standins:
         nodes.update({f"xtop.{tap}": share * vdd for tap, share in LADDER.items()})
+    if "cp" not in corner.standins:
+        nodes.update({f"xtop.xcp.{node}": vctrl for node in REPLICA_NODES})
     text.append(".ic " + " ".join(ic))
     names = list(nodes)
     for first in range(0, len(names), 6):
@@ -258,49 +267,65 @@ def operating_snapshot(deck_text, corner, folder):
 
     The whole deck's Newton iteration does not converge, and gmin stepping
     then ends in a half-rail state of every kit buffer, with the ladder taps
-    pulled together through half-open preset switches. The output buffer's
-    self-biased stage and the divider's dynamic nodes are nearly floating
-    with a static clock, which is the likely cause. The state is therefore
-    put together from two runs. The ring, divider, output buffer and spine
-    come from a transient operating point of the deck without gmin or
-    source stepping (SNAPSHOT_TIME), which leaves the ring running. Every
-    other node comes from the operating point of the same deck without
-    those blocks, in which the detector, window detector and pump are in
-    their reset state and the ladder taps are settled. The run then starts
-    with every node set by .ic and the filter's capacitors at the claimed
-    voltages."""
+    pulled together through half-open preset switches. The same happened
+    without the ring, divider and output buffer at ss_hot, and the replica
+    amplifier there has a second operating point with its idle node near
+    1.35 V. The state is therefore put together from two runs side by side,
+    neither of which uses gmin stepping. The ring, divider, output buffer
+    and spine come from a transient operating point of the whole deck
+    (RUNNING_TIME), which leaves the ring running. Every other node comes
+    from a transient operating point of the deck without those blocks
+    (QUIET_TIME), in which the detector, window detector and pump stay in
+    their reset state. QUIET_TIME is long because the bias starts and the
+    ladder taps settle through the preset switches' capacitance within a
+    few hundred nanoseconds. The run then starts with every node set by
+    .ic, the filter's two capacitors and the replica's idle node at the
+    claimed voltage."""
+    return operating_snapshots([deck_text], corner, folder)[0]
+
+
+def operating_snapshots(deck_texts, corner, folder, processes=3):
+    """Start states of decks that differ only in the pump's and filter's
+    controls. The ring, divider and output buffer come from one running
+    snapshot of the first deck, the rest from a quiet run of each, run side
+    by side with at most the given number of processes."""
+    if not 1 <= len(deck_texts) <= 2:
+        raise BenchError("snapshots are made for one or two decks at a time")
     folder.mkdir(parents=True, exist_ok=True)
-    text = re.sub(r"\.control.*\.endc", f""".control
+    control = """.control
 set num_threads=1
-optran 0 0 0 10p {SNAPSHOT_TIME:.3e} 0
+optran 0 0 0 {step:.1e} {stop:.1e} 0
 tran 1p 1p
 set filetype=ascii
-write {folder / 'snapshot.raw'}
-.endc""", deck_text, flags=re.S)
-    run_ngspice(text, folder, "snapshot")
-    running = read_raw_point(folder / "snapshot.raw")
+write {raw}
+.endc"""
+    jobs = [(re.sub(r"\.control.*\.endc", control.format(step=10e-12, stop=RUNNING_TIME,
+                                                         raw=folder / "running.raw"), deck_texts[0], flags=re.S),
+             folder, "running")]
 
     quiet_top = folder / "quiet_top.spice"
     top = re.sub(r"\n\+", " ", TOP.read_text())
     quiet_top.write_text("\n".join(line for line in top.splitlines()
                                    if not re.match(r"^x(ring|div|obuf)\s", line)) + "\n")
-    text = deck_text.replace(f".include {TOP}", f".include {quiet_top}")
-    text = re.sub(r"^xspine .*$", "rquiet_ck xtop.ck 0 1meg\nrquiet_ckb xtop.ckb 0 1meg\n"
-                  "rquiet_fb xtop.fb 0 1meg\nrquiet_out clk_out 0 1meg", text, flags=re.M)
-    text = re.sub(r" v\(xtop\.xring\.\w+\)=\S+", "", text)
-    text = re.sub(r"\.control.*\.endc", f""".control
-set num_threads=1
-op
-set filetype=ascii
-write {folder / 'quiet.raw'}
-.endc""", text, flags=re.S)
-    run_ngspice(text, folder, "quiet")
-    quiet = read_raw_point(folder / "quiet.raw")
+    for index, deck_text in enumerate(deck_texts):
+        text = deck_text.replace(f".include {TOP}", f".include {quiet_top}")
+        text = re.sub(r"^xspine .*$", "rquiet_ck xtop.ck 0 1meg\nrquiet_ckb xtop.ckb 0 1meg\n"
+                      "rquiet_fb xtop.fb 0 1meg\nrquiet_out clk_out 0 1meg", text, flags=re.M)
+        text = re.sub(r" v\(xtop\.xring\.\w+\)=\S+", "", text)
+        text = re.sub(r"\.control.*\.endc", control.format(step=100e-12, stop=QUIET_TIME,
+                                                           raw=folder / f"quiet{index}.raw"), text, flags=re.S)
+        jobs.append((text, folder, f"quiet{index}"))
+    for first in range(0, len(jobs), processes):
+        run_many(jobs[first:first + processes])
 
-    snapshot = dict(quiet)
-    snapshot.update({name: value for name, value in running.items()
-                     if name.startswith(RUNNING_PREFIXES) or name in RUNNING_NODES})
-    return snapshot
+    running = read_raw_point(folder / "running.raw")
+    snapshots = []
+    for index in range(len(deck_texts)):
+        snapshot = read_raw_point(folder / f"quiet{index}.raw")
+        snapshot.update({name: value for name, value in running.items()
+                         if name.startswith(RUNNING_PREFIXES) or name in RUNNING_NODES})
+        snapshots.append(snapshot)
+    return snapshots
 
 
 def read_raw_point(path):

@@ -8,7 +8,7 @@ import loopdeck as deck
 import measure
 from loopdeck import BenchError
 
-FILTER_FREQUENCIES = np.logspace(4, 9, 26)
+FILTER_FREQUENCIES = np.logspace(4, 8, 21)
 
 
 # ---------------------------------------------------------------- pump current
@@ -83,23 +83,35 @@ def pump_currents(corner, code, vctrl, folder):
 
 
 # ---------------------------------------------------------------- filter values
-def filter_deck(corner, vctrl, table):
+def filter_deck(corner, band, code, vctrl, table):
+    """Admittance at vctrl in the narrow gear, with the pump (idle) and the
+    ring's tuning input attached, so C2 holds their capacitance too."""
     vdd = corner.vdd
+    bits = {f"band{bit}": vdd * ((band >> bit) & 1) for bit in range(4)}
+    bits.update({f"code{bit}": vdd * ((code >> bit) & 1) for bit in range(3)})
+    sources = "\n".join(f"v{name:<6} {name} 0 {level:.4f}" for name, level in bits.items())
     return f"""* levelgear filter admittance, narrow gear, {corner.name}
 .include {corner.header}
 .include {corner.netlist}
 
 vdd   vdd   0 {vdd}
 xbias icp iring iwin iamp v_lo v_mid v_hi vdd 0 bias
-xlr   iring iring 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlw   iwin  iwin  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlc   icp   icp   0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ramp  iamp  vdd   1meg
+{sources}
 vnar  narrow    0 {vdd}
+ven   enable    0 {vdd}
 vpen  preset_en 0 0
 vp1   preset1   0 0
 vp0   preset0   0 0
+vup   up        0 0
+vupb  upb       0 {vdd}
+vdn   dn        0 0
+vdnb  dnb       0 {vdd}
 xlf   vctrl narrow preset1 preset0 preset_en v_lo v_mid v_hi vdd 0 lf
+xcp   up upb dn dnb code2 code1 code0 narrow enable icp iamp vctrl vdd 0 cp
+xring vctrl band3 band2 band1 band0 iring ck ckb vdd 0 ring
+rck   ck  0 1meg
+rckb  ckb 0 1meg
 
 * a 1 Gohm path sets the operating point of vctrl and is negligible in the fit
 vbias vset  0 {vctrl:.4f}
@@ -111,7 +123,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-ac dec 5 10k 1g
+ac dec 5 10k 100meg
 let y_real = real(1/v(vctrl))
 let y_imag = imag(1/v(vctrl))
 wrdata {table} y_real y_imag
@@ -120,10 +132,19 @@ wrdata {table} y_real y_imag
 """
 
 
-def filter_values(corner, vctrl, folder):
+def filter_values(corner, band, code, vctrl, folder):
     """R, C1 and C2 of the filter in the narrow gear at the corner."""
     table = folder / "filter.txt"
-    deck.run_ngspice(filter_deck(corner, vctrl, table), folder, "filter")
-    data = measure.read_table(table, ["y_real", "y_imag"])
-    # the ac table's first column is the frequency, written as time
-    return measure.filter_from_admittance(data["time"], data["y_real"] + 1j * data["y_imag"])
+    deck.run_ngspice(filter_deck(corner, band, code, vctrl, table), folder, "filter")
+    if not table.is_file():
+        raise BenchError(f"the filter run wrote no {table}")
+    lines = table.read_text().split("\n")
+    if lines[0].split() != ["frequency", "y_real", "y_imag"]:
+        raise BenchError(f"{table}: unexpected columns {lines[0].split()}")
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise BenchError(f"{table}: a row is not numeric")
+    if data.ndim != 2 or data.shape != (FILTER_FREQUENCIES.size, 3):
+        raise BenchError(f"{table}: {data.shape} values, {FILTER_FREQUENCIES.size} rows of 3 expected")
+    return measure.filter_from_admittance(data[:, 0], data[:, 1] + 1j * data[:, 2])

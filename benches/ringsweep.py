@@ -115,8 +115,7 @@ def sweep_deck(corner, ratio, band, levels, table=None):
     return "\n".join(lines) + "\n"
 
 
-def run_sweep(corner, ratio, band, levels, folder, name, table=None):
-    log, _ = deck.run_ngspice(sweep_deck(corner, ratio, band, levels, table), folder, name)
+def parse_sweep(log, levels, folder):
     found = {}
     for band, vctrl, first, last in re.findall(r"^sweep (\d+) ([\d.]+) (\S+) (\S+)", log, re.M):
         first, last = float(first), float(last)
@@ -128,42 +127,61 @@ def run_sweep(corner, ratio, band, levels, folder, name, table=None):
     return found
 
 
+def run_sweeps(corner, ratio, runs, folder):
+    """Sweep runs side by side, each (band, levels, name, table or None)."""
+    jobs = [(sweep_deck(corner, ratio, band, levels, table), folder, name) for band, levels, name, table in runs]
+    found = {}
+    for (log, _), (band, levels, name, table) in zip(deck.run_many(jobs), runs):
+        found.update(parse_sweep(log, levels, folder / name))
+    return found
+
+
 # ---------------------------------------------------------------- choice
 def operating_point(corner, ratio, folder):
-    """Band nearest the target at the window's middle, found by binary
-    search, then the lock voltage and the local gain from a fit through
-    three points of that band."""
+    """Band nearest the target at the window's middle, then the lock voltage
+    and the local gain from a fit through five points of that band.
+
+    The bands slow down as the band rises. Three bands are probed side by
+    side in each round, which narrows the sixteen to the bracketing pair in
+    two or three rounds."""
     target = ratio * 50e6
     transistor = "ring" not in corner.standins
     middle = {}
 
-    def frequency(band):
-        if (band, 0.85) not in middle:
-            if transistor:
-                middle.update(run_sweep(corner, ratio, band, [0.85], folder, f"band{band}"))
-            else:
-                middle[(band, 0.85)] = standin_frequency(band, 0.85)
-        return middle[(band, 0.85)]
+    def probe(bands):
+        bands = [band for band in bands if band not in middle]
+        if not bands:
+            return
+        if transistor:
+            found = run_sweeps(corner, ratio, [(band, [0.85], f"band{band}", None) for band in bands], folder)
+            middle.update({band: f for (band, _), f in found.items()})
+        else:
+            middle.update({band: standin_frequency(band, 0.85) for band in bands})
 
-    # binary search over the bands, which slow down as the band rises
     low, high = BANDS[0], BANDS[-1]
     while high - low > 1:
-        half = (low + high) // 2
-        if frequency(half) >= target:
-            low = half
-        else:
-            high = half
-    band = min((low, high), key=lambda b: abs(math.log(frequency(b) / target)))
+        inner = sorted(set(round(low + k * (high - low) / 4) for k in (1, 2, 3)) - {low, high})
+        probe(inner)
+        fast = [band for band in inner if middle[band] >= target]
+        slow = [band for band in inner if middle[band] < target]
+        low = max(fast) if fast else low
+        high = min(slow) if slow else high
+    probe([low, high])
+    if middle[low] < target or middle[high] > target:
+        raise BenchError(f"no band brackets {target / 1e6:.0f} MHz at 0.85 V "
+                         f"(band {low} {middle[low] / 1e6:.1f} MHz, band {high} {middle[high] / 1e6:.1f} MHz)")
+    band = min((low, high), key=lambda b: abs(math.log(middle[b] / target)))
 
     if not transistor:
         curve = {v: standin_frequency(band, v) for v in CURVE_POINTS}
         delay = 0.0
     else:
-        table = folder / "curve.txt"
-        found = run_sweep(corner, ratio, band, CURVE_POINTS, folder, "curve", table)
+        halves = (CURVE_POINTS[:2], CURVE_POINTS[2:])
+        runs = [(band, list(levels), f"curve{k}", folder / f"curve{k}.txt") for k, levels in enumerate(halves)]
+        found = run_sweeps(corner, ratio, runs, folder)
         curve = {v: f for (_, v), f in found.items()}
-        delay = divider_delay(corner, table, len(CURVE_POINTS))
-    curve[0.85] = frequency(band)
+        delay = divider_delay(corner, folder / "curve0.txt", len(halves[0]))
+    curve[0.85] = middle[band]
 
     # quadratic least-squares fit in x = vctrl - 0.85
     levels = np.array(sorted(curve))

@@ -15,7 +15,7 @@ REMOVED = ("ring", "div", "obuf")
 EDGE_GAIN = 40
 DIVIDER_OHMS = 100
 MAX_STEP = 100e-12
-AIM_CYCLES = 12
+AIM_CYCLES = 10
 AIM_RUNS = 3
 AIM_TOLERANCE = 0.5e-9
 COLUMNS = ["v(ref_in)", "v(xtop.fb)", "v(mon_lock)", "v(mon_gear1)", "v(mon_gear0)", "v(enable_l)",
@@ -124,10 +124,13 @@ def aim(corner, operating, ratio, target, ref_delay, folder):
     the pump's enable at the target error, from short runs.
 
     Moving the angle moves every feedback edge and leaves the reference's
-    timing, and with it the logic's reset release, where it was."""
-    wide_omega = 2 * math.pi * operating.frequency(operating.vctrl) / (ratio / 2)
+    timing, and with it the logic's reset release, where it was. The first
+    move assumes the wide gear's rate, later ones the rate seen between the
+    last two runs, because the ratio changes at reset release."""
+    spacing = deck.REF_PERIOD / 2
+    rate = -2 * math.pi * operating.frequency(operating.vctrl) / (ratio / 2)
     stop = deck.release_time(ref_delay) + AIM_CYCLES * deck.REF_PERIOD
-    phase = 0.0
+    phase, previous = 0.0, None
     for attempt in range(AIM_RUNS):
         table, points, cpu, _, _ = run(corner, operating, ratio, phase, ref_delay, stop, folder / f"aim{attempt}",
                                        f"aim{attempt}")
@@ -136,7 +139,11 @@ def aim(corner, operating, ratio, target, ref_delay, folder):
               f"{points} points, {cpu:.1f} s")
         if abs(error - target) < AIM_TOLERANCE:
             return phase, error
-        shift = (target - error + deck.REF_PERIOD / 4) % (deck.REF_PERIOD / 2) - deck.REF_PERIOD / 4
-        phase -= wide_omega * shift
+        # the error relative to the compared edge nearest the target
+        error = target + (error - target + spacing / 2) % spacing - spacing / 2
+        if previous is not None and error != previous[1] and phase != previous[0]:
+            rate = (phase - previous[0]) / (error - previous[1])
+        previous = (phase, error)
+        phase += rate * (target - error)
     raise BenchError(f"the first comparison of the settling run was not aimed within "
                      f"{AIM_TOLERANCE * 1e9:.1f} ns of {target * 1e9:.1f} ns in {AIM_RUNS} runs")

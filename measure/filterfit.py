@@ -6,6 +6,8 @@ import numpy as np
 
 from .table import WaveformError
 
+ITERATIONS = 6
+
 
 def filter_from_admittance(frequency, admittance):
     """R, C1 and C2 of a series R-C1 branch in parallel with C2.
@@ -22,15 +24,18 @@ def filter_from_admittance(frequency, admittance):
         raise WaveformError("admittance holds NaN or infinity")
 
     s = 2j * np.pi * frequency
-    # each row scaled by 1/|Y|, so every frequency counts alike
-    weight = 1 / np.abs(admittance)
-    columns = np.stack([-s * admittance, s, s * s], axis=1) * weight[:, None]
-    target = admittance * weight
-    system = np.vstack([columns.real, columns.imag])
-    values = np.concatenate([target.real, target.imag])
-    scale = np.linalg.norm(system, axis=0)
-    solution, *_ = np.linalg.lstsq(system / scale, values, rcond=None)
-    tau, total, product = solution / scale
+    # Each row is scaled by 1/(|Y| |1 + s tau|) with tau from the pass
+    # before, so the residual approaches the relative error of Y itself.
+    tau = 0.0
+    for _ in range(ITERATIONS):
+        weight = 1 / (np.abs(admittance) * np.abs(1 + s * tau))
+        columns = np.stack([-s * admittance, s, s * s], axis=1) * weight[:, None]
+        target = admittance * weight
+        system = np.vstack([columns.real, columns.imag])
+        values = np.concatenate([target.real, target.imag])
+        scale = np.linalg.norm(system, axis=0)
+        solution, *_ = np.linalg.lstsq(system / scale, values, rcond=None)
+        tau, total, product = solution / scale
 
     if tau <= 0 or total <= 0 or product <= 0:
         raise WaveformError("the admittance does not fit a series R-C in parallel with C")

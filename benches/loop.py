@@ -6,7 +6,6 @@
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -27,7 +26,7 @@ RATIO = 17
 TARGET_HZ = RATIO * 50e6
 PHASE_ERROR = 4e-9
 SETTLING_REF_DELAY = 6e-9
-SETTLING_TIME = 4.5e-6
+SETTLING_TIME = 3.2e-6
 SETTLED_COUNT = 20
 SETTLED_ERROR = 20e-12
 SETTLED_DRIFT = 1e-3
@@ -35,10 +34,12 @@ SETTLED_DRIFT = 1e-3
 QUIET_LEAD = 2e-9
 
 STEPS_PER_CYCLE = 200
-CORRECTION_TIME = 45e-9
+CORRECTION_TIME = 65e-9
 CORRECTION_FROM = 15e-9
 CORRECTION_OFFSET = 4e-3
-CORRECTION_RUNS = 4
+CORRECTION_RUNS = 5
+CURVE_LEVELS = (0.6, 0.725, 0.85, 0.975, 1.1)
+CURVE_TIME = 45e-9
 RESIDUAL_LIMIT = 1e-4
 PLACEMENT_DELAY = 5e-9
 EARLIEST_REFERENCE = 0.5e-9
@@ -110,7 +111,7 @@ def settling_run(corner, operating, folder, parts):
     lock_time = float(rises[0]) if rises.size else None
 
     result = {"in_order": in_order, "held": held, "settled": False, "gears": gears}
-    print(f"settling run: first comparison {first_error * 1e9:.3f} ns after the reference")
+    print(f"settling run: first comparison {first_error * 1e9:.3f} ns (feedback edge less reference edge)")
     print(f"settling run: gears {'-'.join(('wide', 'middle', 'narrow', 'none')[g] for g in gears)}, "
           f"lock {'held' if held else 'not held'}")
     print(f"settling_points = {points}")
@@ -175,6 +176,7 @@ def correction(corner, operating, open_levels, state, snapshot, step, folder, pa
     if slope <= 0:
         raise BenchError(f"the correction runs give a ring gain of {slope / 1e6:.1f} MHz/V")
     offset = (TARGET_HZ - intercept) / slope
+    last = None
 
     for attempt in range(CORRECTION_RUNS):
         name = f"verify{attempt}"
@@ -188,6 +190,10 @@ def correction(corner, operating, open_levels, state, snapshot, step, folder, pa
         if abs(residual) < RESIDUAL_LIMIT:
             parts.done("correction runs")
             return offset, residual, slope, table
+        # secant through the last two runs once the step is short enough to trust it
+        if last is not None and abs(offset - last[0]) > 0.5e-3 and (frequency - last[1]) / (offset - last[0]) > 0:
+            slope = (frequency - last[1]) / (offset - last[0])
+        last = (offset, frequency)
         offset -= residual * TARGET_HZ / slope
     raise BenchError(f"the ring was not corrected within {RESIDUAL_LIMIT * 100:.2f}% in {CORRECTION_RUNS} runs")
 
@@ -238,6 +244,53 @@ def start_states(corner, operating, folder):
                             CORRECTION_TIME, step, CORRECTION_COLUMNS, folder / "snapshot" / "run.txt")
              for levels in held_levels(operating)]
     return deck.operating_snapshots(texts, corner, folder / "snapshot", processes=2)
+
+
+def ring_curve(corner, operating, snapshot, folder):
+    """The chosen band's frequency against vctrl on the whole deck, with the
+    pump disabled and both capacitors at each level, and the divider's delay
+    from ck to fb. The behavioural ring of the settling run is fitted to it.
+
+    The ring sweep's own deck, with the bias outputs it does not feed left
+    on resistors, ran the ring 4.7% slower than the whole deck at tt, which
+    moved the settling run's lock voltage by 0.16 V."""
+    step = 1 / (TARGET_HZ * deck.STEPS_PER_CYCLE)
+    open_levels = held_levels(operating)[0]
+    columns = ["v(clk_out)", "v(xtop.ck)", "v(xtop.fb)"]
+    jobs = [(deck.held_deck(corner, f"ring curve at {level} V", open_levels, level, level, PLACEMENT_DELAY,
+                            CURVE_TIME, step, columns, folder / f"curve{k}" / "run.txt", snapshot=snapshot),
+             folder / f"curve{k}", f"curve{k}") for k, level in enumerate(CURVE_LEVELS)]
+    for first in range(0, len(jobs), 3):
+        deck.run_many(jobs[first:first + 3])
+
+    half = corner.vdd / 2
+    curve, delays = {}, []
+    for k, level in enumerate(CURVE_LEVELS):
+        table = measure.read_table(folder / f"curve{k}" / "run.txt", columns, until=CURVE_TIME * 0.9999)
+        curve[level] = frequency_of(table, corner.vdd, CORRECTION_FROM, CURVE_TIME)
+        clock = measure.edge_times(table["time"], table["v(xtop.ck)"], half)
+        for edge in measure.edge_times(table["time"], table["v(xtop.fb)"], half):
+            before = clock[clock < edge]
+            if edge > CORRECTION_FROM and before.size:
+                delays.append(edge - before[-1])
+    if not delays:
+        raise BenchError("no feedback edge in the ring curve runs")
+
+    levels = np.array(CURVE_LEVELS)
+    values = np.array([curve[level] for level in CURVE_LEVELS])
+    bend, slope, middle = np.polyfit(levels - 0.85, values, 2)
+    x = 0.0
+    for _ in range(20):
+        x -= (middle + slope * x + bend * x * x - TARGET_HZ) / (slope + 2 * bend * x)
+    vctrl = 0.85 + x
+    kvco = slope + 2 * bend * x
+    if not (0.5 <= vctrl <= 1.2) or kvco <= 0:
+        raise BenchError(f"the whole deck puts the lock voltage at {vctrl:.3f} V with gain {kvco / 1e6:.0f} MHz/V")
+    fitted = ringsweep.Operating(operating.band, operating.code, float(vctrl), float(kvco),
+                                 (float(middle), float(slope), float(bend)), float(np.median(delays)), curve)
+    print("ring curve on the whole deck, pump disabled:")
+    fitted.report()
+    return fitted
 
 
 def locked_runs(corner, operating, state, parts_values, snapshots, folder, parts):
@@ -342,21 +395,24 @@ def main():
     folder = corner.folder
     parts = Parts()
 
-    # ring, pump and filter at the corner
-    operating = ringsweep.operating_point(corner, RATIO, folder / "sweep")
-    operating.report()
+    # band, start states, ring curve, pump and filter at the corner
+    operating = ringsweep.operating_point(corner, RATIO, folder / "sweep", curve=False)
+    print(f"band search: band {operating.band} at {operating.curve[0.85] / 1e6:.2f} MHz at 0.85 V, code {operating.code}")
+    parts.done("band search")
+    snapshots = start_states(corner, operating, folder / "locked")
+    parts.done("start states")
+    operating = ring_curve(corner, operating, snapshots[0], folder / "curve")
+    parts.done("ring curve")
+
     pump = loopparts.pump_currents(corner, operating.code, operating.vctrl, folder / "pump")
     filter_values = loopparts.filter_values(corner, operating.band, operating.code, operating.vctrl,
                                             folder / "filter")
     print(f"pump, code {operating.code}, narrow gear: up {pump[0] * 1e6:.2f} uA, down {pump[1] * 1e6:.2f} uA")
     print(f"filter, narrow gear: R {filter_values[0] / 1e3:.2f} kohm, C1 {filter_values[1] * 1e12:.2f} pF, "
           f"C2 {filter_values[2] * 1e12:.3f} pF")
-    parts.done("ring sweep, pump and filter runs")
+    parts.done("pump and filter runs")
 
-    with ThreadPoolExecutor(1) as pool:
-        snapshots = pool.submit(start_states, corner, operating, folder / "locked")
-        state = settling_run(corner, operating, folder, parts)
-        snapshots = snapshots.result()
+    state = settling_run(corner, operating, folder, parts)
     settled = state["in_order"] and state["held"] and state["settled"]
     if not settled:
         print("locked = 0")

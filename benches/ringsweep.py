@@ -137,7 +137,7 @@ def run_sweeps(corner, ratio, runs, folder):
 
 
 # ---------------------------------------------------------------- choice
-def operating_point(corner, ratio, folder):
+def operating_point(corner, ratio, folder, curve=True):
     """Band nearest the target at the window's middle, then the lock voltage
     and the local gain from a fit through five points of that band.
 
@@ -171,6 +171,11 @@ def operating_point(corner, ratio, folder):
         raise BenchError(f"no band brackets {target / 1e6:.0f} MHz at 0.85 V "
                          f"(band {low} {middle[low] / 1e6:.1f} MHz, band {high} {middle[high] / 1e6:.1f} MHz)")
     band = min((low, high), key=lambda b: abs(math.log(middle[b] / target)))
+    if not curve:
+        # a first guess from the band's point at 0.85 V and a typical gain
+        kvco = STANDIN_RING["kv"] * middle[band]
+        vctrl = min(max(0.85 + (target - middle[band]) / kvco, WINDOW_LOW), WINDOW_HIGH)
+        return Operating(band, deck.pump_code(kvco, ratio), vctrl, kvco, curve={0.85: middle[band]})
 
     if not transistor:
         curve = {v: standin_frequency(band, v) for v in CURVE_POINTS}

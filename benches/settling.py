@@ -96,7 +96,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran {MAX_STEP / 4:.4e} {stop:.6e} 0 {MAX_STEP:.4e}
+tran {MAX_STEP:.4e} {stop:.6e} 0 {MAX_STEP:.4e}
 {deck.START_PRINT}
 wrdata {folder / 'settling.txt'} {' '.join(COLUMNS)}
 let points = length(time)
@@ -119,31 +119,31 @@ def run(corner, operating, ratio, phase, ref_delay, stop, folder, name):
 
 
 # ---------------------------------------------------------------- aim
-def aim(corner, operating, ratio, target, ref_delay, folder):
+def aim(corner, operating, ratio, size, ref_delay, folder):
     """Initial angle of the oscillator that puts the first comparison after
-    the pump's enable at the target error, from short runs.
+    the pump's enable at an error of the given size, either sign, from
+    short runs.
 
     Moving the angle moves every feedback edge and leaves the reference's
-    timing, and with it the logic's reset release, where it was. The first
-    move assumes the wide gear's rate, later ones the rate seen between the
-    last two runs, because the ratio changes at reset release."""
+    timing, and with it the logic's reset release, where it was. An angle
+    moves the feedback edges by itself over the oscillator's rate at the
+    reset ratio, which holds until the logic first changes the ratio. The
+    edge that takes a new ratio can also move by one, which steps the error
+    by the difference of the two periods (1.2 ns at tt), and can put one
+    sign out of reach, so each run aims at the nearer of the two signs."""
     spacing = deck.REF_PERIOD / 2
-    rate = -2 * math.pi * operating.frequency(operating.vctrl) / (ratio / 2)
+    rate = -2 * math.pi * operating.frequency(operating.vctrl) / deck.RESET_RATIO
     stop = deck.release_time(ref_delay) + AIM_CYCLES * deck.REF_PERIOD
-    phase, previous = 0.0, None
+    phase = 0.0
     for attempt in range(AIM_RUNS):
         table, points, cpu, _, _ = run(corner, operating, ratio, phase, ref_delay, stop, folder / f"aim{attempt}",
                                        f"aim{attempt}")
         error = deck.first_comparison_error(table, corner.vdd, "v(xtop.fb)")
         print(f"settling run aim {attempt}: angle {phase:.4f} rad, first comparison {error * 1e9:.3f} ns, "
               f"{points} points, {cpu:.1f} s")
-        if abs(error - target) < AIM_TOLERANCE:
+        if abs(abs(error) - size) < AIM_TOLERANCE:
             return phase, error
-        # the error relative to the compared edge nearest the target
-        error = target + (error - target + spacing / 2) % spacing - spacing / 2
-        if previous is not None and error != previous[1] and phase != previous[0]:
-            rate = (phase - previous[0]) / (error - previous[1])
-        previous = (phase, error)
-        phase += rate * (target - error)
+        shifts = [(target - error + spacing / 2) % spacing - spacing / 2 for target in (size, -size)]
+        phase += rate * min(shifts, key=abs)
     raise BenchError(f"the first comparison of the settling run was not aimed within "
-                     f"{AIM_TOLERANCE * 1e9:.1f} ns of {target * 1e9:.1f} ns in {AIM_RUNS} runs")
+                     f"{AIM_TOLERANCE * 1e9:.1f} ns of +-{size * 1e9:.1f} ns in {AIM_RUNS} runs")

@@ -35,7 +35,7 @@ def main():
     step = 1 / (RATIO * 50e6 * deck.STEPS_PER_CYCLE)
     arguments = (corner, "vctrl hold, pump disabled", levels, level, level, REF_DELAY,
                  HOLD_TIME, step, COLUMNS, folder / "hold.txt")
-    snapshot = deck.operating_snapshot(deck.held_deck(*arguments), corner, folder / "snapshot")
+    snapshot = deck.operating_snapshot(deck.held_deck(*arguments), corner, folder / "snapshot", processes=1)
     text = deck.held_deck(*arguments, snapshot=snapshot)
     log, cpu = deck.run_ngspice(text, folder, "hold")
     start = deck.print_start(log, "hold")

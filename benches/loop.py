@@ -237,13 +237,13 @@ def start_states(corner, operating, folder):
     """Start states of the open and closed transistor decks.
 
     Only the claimed capacitor voltages depend on the settling run, and
-    those replace the snapshot's, so this runs beside the settling run
-    with two processes."""
+    those replace the snapshot's, so the states are made once, ahead of the
+    ring curve."""
     step = 1 / (TARGET_HZ * STEPS_PER_CYCLE)
     texts = [deck.held_deck(corner, "start state", levels, operating.vctrl, operating.vctrl, PLACEMENT_DELAY,
                             CORRECTION_TIME, step, CORRECTION_COLUMNS, folder / "snapshot" / "run.txt")
              for levels in held_levels(operating)]
-    return deck.operating_snapshots(texts, corner, folder / "snapshot", processes=2)
+    return deck.operating_snapshots(texts, corner, folder / "snapshot")
 
 
 def ring_curve(corner, operating, snapshot, folder):

@@ -262,7 +262,7 @@ def start_state(corner, vctrl, c1, levels, extra_ports=(), kick="", snapshot=Non
     return "\n".join(text) + "\n"
 
 
-def operating_snapshot(deck_text, corner, folder):
+def operating_snapshot(deck_text, corner, folder, processes=2):
     """Start state of a whole transistor deck, node by node.
 
     The whole deck's Newton iteration does not converge, and gmin stepping
@@ -281,7 +281,7 @@ def operating_snapshot(deck_text, corner, folder):
     few hundred nanoseconds. The run then starts with every node set by
     .ic, the filter's two capacitors and the replica's idle node at the
     claimed voltage."""
-    return operating_snapshots([deck_text], corner, folder)[0]
+    return operating_snapshots([deck_text], corner, folder, processes)[0]
 
 
 def operating_snapshots(deck_texts, corner, folder, processes=3):

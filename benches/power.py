@@ -38,7 +38,7 @@ def main():
     step = 1 / (RATIO * 50e6 * deck.STEPS_PER_CYCLE)
     held = deck.held_deck(corner, "power start state", levels, operating.vctrl, operating.vctrl, ref_delay,
                           10e-9, step, ["v(clk_out)"], folder / "snapshot" / "run.txt")
-    snapshot = deck.operating_snapshot(held, corner, folder / "snapshot")
+    snapshot = deck.operating_snapshot(held, corner, folder / "snapshot", processes=1)
 
     release = deck.release_time(ref_delay)
     begin = release + SETTLE_CYCLES * deck.REF_PERIOD

@@ -35,13 +35,11 @@ QUIET_LEAD = 2e-9
 
 STEPS_PER_CYCLE = 200
 CORRECTION_TIME = 65e-9
-CORRECTION_FROM = 15e-9
+CORRECTION_FROM = loopparts.MEASURE_FROM
 CORRECTION_OFFSET = 4e-3
 CORRECTION_RUNS = 5
-CURVE_LEVELS = (0.6, 0.725, 0.85, 0.975, 1.1)
-CURVE_TIME = 45e-9
 RESIDUAL_LIMIT = 1e-4
-PLACEMENT_DELAY = 5e-9
+PLACEMENT_DELAY = loopparts.PLACEMENT_DELAY
 EARLIEST_REFERENCE = 0.5e-9
 
 RUN_CYCLES = 30
@@ -145,12 +143,6 @@ def settling_run(corner, operating, folder, parts):
 
 
 # ---------------------------------------------------------------- transistor runs
-def frequency_of(table, vdd, start, stop):
-    edges = measure.edge_times(table["time"], table["v(clk_out)"], vdd / 2)
-    frequency, _ = measure.mean_frequency(edges, start, stop)
-    return frequency
-
-
 def correction(corner, operating, open_levels, state, snapshot, step, folder, parts):
     """Offset on both capacitors that puts the ring at the target, from
     open-loop runs of the whole deck at the step size of the locked runs."""
@@ -168,7 +160,8 @@ def correction(corner, operating, open_levels, state, snapshot, step, folder, pa
     names = [f"correction{k}" for k in range(3)]
     outputs = deck.run_many([job(offset, name) for offset, name in zip(offsets, names)])
     cpu = sum(out[1] for out in outputs)
-    frequencies = [frequency_of(read(name), corner.vdd, CORRECTION_FROM, CORRECTION_TIME) for name in names]
+    frequencies = [loopparts.frequency_of(read(name), corner.vdd, CORRECTION_FROM, CORRECTION_TIME)
+                   for name in names]
     for name, offset, frequency, (log, _) in zip(names, offsets, frequencies, outputs):
         deck.print_start(log, name)
         print(f"{name}: both capacitors {offset * 1e3:+.1f} mV, ring {frequency / 1e6:.4f} MHz")
@@ -183,7 +176,7 @@ def correction(corner, operating, open_levels, state, snapshot, step, folder, pa
         log, used = deck.run_many([job(offset, name)])[0]
         cpu += used
         table = read(name)
-        frequency = frequency_of(table, corner.vdd, CORRECTION_FROM, CORRECTION_TIME)
+        frequency = loopparts.frequency_of(table, corner.vdd, CORRECTION_FROM, CORRECTION_TIME)
         residual = frequency / TARGET_HZ - 1
         print(f"{name}: both capacitors {offset * 1e3:+.2f} mV, ring {frequency / 1e6:.4f} MHz, "
               f"residual {residual * 100:+.4f}%")
@@ -227,12 +220,6 @@ def comparisons(table, vdd, count, name):
     return compared[:count], errors[:count], feedback
 
 
-def held_levels(operating):
-    closed = deck.logic_levels(RATIO, operating.band, operating.code, narrow=True, enable=True)
-    opened = deck.logic_levels(RATIO, operating.band, operating.code, narrow=True, enable=False)
-    return opened, closed
-
-
 def start_states(corner, operating, folder):
     """Start states of the open and closed transistor decks.
 
@@ -242,60 +229,13 @@ def start_states(corner, operating, folder):
     step = 1 / (TARGET_HZ * STEPS_PER_CYCLE)
     texts = [deck.held_deck(corner, "start state", levels, operating.vctrl, operating.vctrl, PLACEMENT_DELAY,
                             CORRECTION_TIME, step, CORRECTION_COLUMNS, folder / "snapshot" / "run.txt")
-             for levels in held_levels(operating)]
+             for levels in loopparts.held_levels(operating, RATIO)]
     return deck.operating_snapshots(texts, corner, folder / "snapshot")
-
-
-def ring_curve(corner, operating, snapshot, folder):
-    """The chosen band's frequency against vctrl on the whole deck, with the
-    pump disabled and both capacitors at each level, and the divider's delay
-    from ck to fb. The behavioural ring of the settling run is fitted to it.
-
-    The ring sweep's own deck, with the bias outputs it does not feed left
-    on resistors, ran the ring 4.7% slower than the whole deck at tt, which
-    moved the settling run's lock voltage by 0.16 V."""
-    step = 1 / (TARGET_HZ * deck.STEPS_PER_CYCLE)
-    open_levels = held_levels(operating)[0]
-    columns = ["v(clk_out)", "v(xtop.ck)", "v(xtop.fb)"]
-    jobs = [(deck.held_deck(corner, f"ring curve at {level} V", open_levels, level, level, PLACEMENT_DELAY,
-                            CURVE_TIME, step, columns, folder / f"curve{k}" / "run.txt", snapshot=snapshot),
-             folder / f"curve{k}", f"curve{k}") for k, level in enumerate(CURVE_LEVELS)]
-    for first in range(0, len(jobs), 3):
-        deck.run_many(jobs[first:first + 3])
-
-    half = corner.vdd / 2
-    curve, delays = {}, []
-    for k, level in enumerate(CURVE_LEVELS):
-        table = measure.read_table(folder / f"curve{k}" / "run.txt", columns, until=CURVE_TIME * 0.9999)
-        curve[level] = frequency_of(table, corner.vdd, CORRECTION_FROM, CURVE_TIME)
-        clock = measure.edge_times(table["time"], table["v(xtop.ck)"], half)
-        for edge in measure.edge_times(table["time"], table["v(xtop.fb)"], half):
-            before = clock[clock < edge]
-            if edge > CORRECTION_FROM and before.size:
-                delays.append(edge - before[-1])
-    if not delays:
-        raise BenchError("no feedback edge in the ring curve runs")
-
-    levels = np.array(CURVE_LEVELS)
-    values = np.array([curve[level] for level in CURVE_LEVELS])
-    bend, slope, middle = np.polyfit(levels - 0.85, values, 2)
-    x = 0.0
-    for _ in range(20):
-        x -= (middle + slope * x + bend * x * x - TARGET_HZ) / (slope + 2 * bend * x)
-    vctrl = 0.85 + x
-    kvco = slope + 2 * bend * x
-    if not (0.5 <= vctrl <= 1.2) or kvco <= 0:
-        raise BenchError(f"the whole deck puts the lock voltage at {vctrl:.3f} V with gain {kvco / 1e6:.0f} MHz/V")
-    fitted = ringsweep.Operating(operating.band, operating.code, float(vctrl), float(kvco),
-                                 (float(middle), float(slope), float(bend)), float(np.median(delays)), curve)
-    print("ring curve on the whole deck, pump disabled:")
-    fitted.report()
-    return fitted
 
 
 def locked_runs(corner, operating, state, parts_values, snapshots, folder, parts):
     step = 1 / (TARGET_HZ * STEPS_PER_CYCLE)
-    open_levels, closed_levels = held_levels(operating)
+    open_levels, closed_levels = loopparts.held_levels(operating, RATIO)
     open_snapshot, closed_snapshot = snapshots
 
     offset, residual, kvco, placement = correction(corner, operating, open_levels, state, open_snapshot, step,
@@ -401,7 +341,7 @@ def main():
     parts.done("band search")
     snapshots = start_states(corner, operating, folder / "locked")
     parts.done("start states")
-    operating = ring_curve(corner, operating, snapshots[0], folder / "curve")
+    operating = loopparts.ring_curve(corner, operating, RATIO, snapshots[0], folder / "curve")
     parts.done("ring curve")
 
     pump = loopparts.pump_currents(corner, operating.code, operating.vctrl, folder / "pump")

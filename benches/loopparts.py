@@ -6,9 +6,14 @@ import numpy as np
 
 import loopdeck as deck
 import measure
+import ringsweep
 from loopdeck import BenchError
 
 FILTER_FREQUENCIES = np.logspace(4, 8, 21)
+CURVE_LEVELS = (0.6, 0.725, 0.85, 0.975, 1.1)
+CURVE_TIME = 45e-9
+MEASURE_FROM = 15e-9
+PLACEMENT_DELAY = 5e-9
 
 
 # ---------------------------------------------------------------- pump current
@@ -148,3 +153,65 @@ def filter_values(corner, band, code, vctrl, folder):
     if data.ndim != 2 or data.shape != (FILTER_FREQUENCIES.size, 3):
         raise BenchError(f"{table}: {data.shape} values, {FILTER_FREQUENCIES.size} rows of 3 expected")
     return measure.filter_from_admittance(data[:, 0], data[:, 1] + 1j * data[:, 2])
+
+
+# ---------------------------------------------------------------- ring curve on the whole deck
+def held_levels(operating, ratio):
+    """Logic levels held in the transistor runs: pump disabled, then enabled."""
+    opened = deck.logic_levels(ratio, operating.band, operating.code, narrow=True, enable=False)
+    closed = deck.logic_levels(ratio, operating.band, operating.code, narrow=True, enable=True)
+    return opened, closed
+
+
+def frequency_of(table, vdd, start, stop):
+    edges = measure.edge_times(table["time"], table["v(clk_out)"], vdd / 2)
+    frequency, _ = measure.mean_frequency(edges, start, stop)
+    return frequency
+
+
+def ring_curve(corner, operating, ratio, snapshot, folder, processes=3):
+    """The chosen band's frequency against vctrl on the whole deck, with the
+    pump disabled and both capacitors at each level, and the divider's delay
+    from ck to fb. The behavioural ring of the settling run is fitted to it.
+
+    The ring sweep's own deck, with the bias outputs it does not feed left
+    on resistors, ran the ring 4.7% slower than the whole deck at tt, which
+    moved the settling run's lock voltage by 0.16 V."""
+    target = ratio * 50e6
+    step = 1 / (target * deck.STEPS_PER_CYCLE)
+    open_levels = held_levels(operating, ratio)[0]
+    columns = ["v(clk_out)", "v(xtop.ck)", "v(xtop.fb)"]
+    jobs = [(deck.held_deck(corner, f"ring curve at {level} V", open_levels, level, level, PLACEMENT_DELAY,
+                            CURVE_TIME, step, columns, folder / f"curve{k}" / "run.txt", snapshot=snapshot),
+             folder / f"curve{k}", f"curve{k}") for k, level in enumerate(CURVE_LEVELS)]
+    for first in range(0, len(jobs), processes):
+        deck.run_many(jobs[first:first + processes])
+
+    half = corner.vdd / 2
+    curve, delays = {}, []
+    for k, level in enumerate(CURVE_LEVELS):
+        table = measure.read_table(folder / f"curve{k}" / "run.txt", columns, until=CURVE_TIME * 0.9999)
+        curve[level] = frequency_of(table, corner.vdd, MEASURE_FROM, CURVE_TIME)
+        clock = measure.edge_times(table["time"], table["v(xtop.ck)"], half)
+        for edge in measure.edge_times(table["time"], table["v(xtop.fb)"], half):
+            before = clock[clock < edge]
+            if edge > MEASURE_FROM and before.size:
+                delays.append(edge - before[-1])
+    if not delays:
+        raise BenchError("no feedback edge in the ring curve runs")
+
+    levels = np.array(CURVE_LEVELS)
+    values = np.array([curve[level] for level in CURVE_LEVELS])
+    bend, slope, middle = np.polyfit(levels - 0.85, values, 2)
+    x = 0.0
+    for _ in range(20):
+        x -= (middle + slope * x + bend * x * x - target) / (slope + 2 * bend * x)
+    vctrl = 0.85 + x
+    kvco = slope + 2 * bend * x
+    if not (0.5 <= vctrl <= 1.2) or kvco <= 0:
+        raise BenchError(f"the whole deck puts the lock voltage at {vctrl:.3f} V with gain {kvco / 1e6:.0f} MHz/V")
+    fitted = ringsweep.Operating(operating.band, operating.code, float(vctrl), float(kvco),
+                                 (float(middle), float(slope), float(bend)), float(np.median(delays)), curve)
+    print("ring curve on the whole deck, pump disabled:")
+    fitted.report()
+    return fitted

@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import measure
 import loopdeck as deck
+import loopparts
 import ringsweep
 from loopdeck import BenchError
 
@@ -23,8 +24,7 @@ POWER_CYCLES = 10
 def main():
     corner = deck.Corner.from_environment()
     folder = corner.folder
-    operating = ringsweep.operating_point(corner, RATIO, folder / "sweep")
-    operating.report()
+    operating = ringsweep.operating_point(corner, RATIO, folder / "sweep", curve=False)
 
     # Started in the narrow gear from the preset vctrl, at whatever phase the
     # divider comes up with. Power hardly depends on the phase, and the
@@ -33,12 +33,14 @@ def main():
     ref_delay = 6e-9
     coarse_until = deck.release_time(ref_delay) + COARSE_CYCLES * deck.REF_PERIOD
 
-    # start state from the whole deck with the logic's lock levels held
-    levels = deck.logic_levels(RATIO, operating.band, operating.code, narrow=True, enable=True)
+    # Start state and lock voltage from the whole deck with the logic's
+    # narrow-gear levels held, the pump disabled for the ring curve.
     step = 1 / (RATIO * 50e6 * deck.STEPS_PER_CYCLE)
-    held = deck.held_deck(corner, "power start state", levels, operating.vctrl, operating.vctrl, ref_delay,
-                          10e-9, step, ["v(clk_out)"], folder / "snapshot" / "run.txt")
-    snapshot = deck.operating_snapshot(held, corner, folder / "snapshot", processes=1)
+    texts = [deck.held_deck(corner, "power start state", levels, operating.vctrl, operating.vctrl, ref_delay,
+                            10e-9, step, ["v(clk_out)"], folder / "snapshot" / "run.txt")
+             for levels in loopparts.held_levels(operating, RATIO)]
+    open_snapshot, snapshot = deck.operating_snapshots(texts, corner, folder / "snapshot", processes=1)
+    operating = loopparts.ring_curve(corner, operating, RATIO, open_snapshot, folder / "curve", processes=1)
 
     release = deck.release_time(ref_delay)
     begin = release + SETTLE_CYCLES * deck.REF_PERIOD

@@ -24,7 +24,7 @@ POWER_CYCLES = 10
 def main():
     corner = deck.Corner.from_environment()
     folder = corner.folder
-    operating = ringsweep.operating_point(corner, RATIO, folder / "sweep", curve=False)
+    operating = ringsweep.operating_point(corner, RATIO, folder / "sweep", curve=False, processes=2)
 
     # Started in the narrow gear from the preset vctrl, at whatever phase the
     # divider comes up with. Power hardly depends on the phase, and the
@@ -39,8 +39,8 @@ def main():
     texts = [deck.held_deck(corner, "power start state", levels, operating.vctrl, operating.vctrl, ref_delay,
                             10e-9, step, ["v(clk_out)"], folder / "snapshot" / "run.txt")
              for levels in loopparts.held_levels(operating, RATIO)]
-    open_snapshot, snapshot = deck.operating_snapshots(texts, corner, folder / "snapshot", processes=1)
-    operating = loopparts.ring_curve(corner, operating, RATIO, open_snapshot, folder / "curve", processes=1)
+    open_snapshot, snapshot = deck.operating_snapshots(texts, corner, folder / "snapshot", processes=2)
+    operating = loopparts.ring_curve(corner, operating, RATIO, open_snapshot, folder / "curve", processes=2)
 
     release = deck.release_time(ref_delay)
     begin = release + SETTLE_CYCLES * deck.REF_PERIOD

@@ -127,17 +127,20 @@ def parse_sweep(log, levels, folder):
     return found
 
 
-def run_sweeps(corner, ratio, runs, folder):
+def run_sweeps(corner, ratio, runs, folder, processes=3):
     """Sweep runs side by side, each (band, levels, name, table or None)."""
     jobs = [(sweep_deck(corner, ratio, band, levels, table), folder, name) for band, levels, name, table in runs]
+    outputs = []
+    for first in range(0, len(jobs), processes):
+        outputs += deck.run_many(jobs[first:first + processes])
     found = {}
-    for (log, _), (band, levels, name, table) in zip(deck.run_many(jobs), runs):
+    for (log, _), (band, levels, name, table) in zip(outputs, runs):
         found.update(parse_sweep(log, levels, folder / name))
     return found
 
 
 # ---------------------------------------------------------------- choice
-def operating_point(corner, ratio, folder, curve=True):
+def operating_point(corner, ratio, folder, curve=True, processes=3):
     """Band nearest the target at the window's middle, then the lock voltage
     and the local gain from a fit through five points of that band.
 
@@ -153,7 +156,8 @@ def operating_point(corner, ratio, folder, curve=True):
         if not bands:
             return
         if transistor:
-            found = run_sweeps(corner, ratio, [(band, [0.85], f"band{band}", None) for band in bands], folder)
+            found = run_sweeps(corner, ratio, [(band, [0.85], f"band{band}", None) for band in bands], folder,
+                               processes)
             middle.update({band: f for (band, _), f in found.items()})
         else:
             middle.update({band: standin_frequency(band, 0.85) for band in bands})
@@ -183,7 +187,7 @@ def operating_point(corner, ratio, folder, curve=True):
     else:
         halves = (CURVE_POINTS[:2], CURVE_POINTS[2:])
         runs = [(band, list(levels), f"curve{k}", folder / f"curve{k}.txt") for k, levels in enumerate(halves)]
-        found = run_sweeps(corner, ratio, runs, folder)
+        found = run_sweeps(corner, ratio, runs, folder, processes)
         curve = {v: f for (_, v), f in found.items()}
         delay = divider_delay(corner, folder / "curve0.txt", len(halves[0]))
     curve[0.85] = middle[band]

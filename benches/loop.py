@@ -96,7 +96,10 @@ def settling_run(corner, operating, folder, parts):
     table, points, cpu, shim, _ = settling.run(corner, operating, RATIO, phase, SETTLING_REF_DELAY, stop,
                                                folder / "settling", "settling")
     parts.done("settling run")
+    return settling_result(corner, table, release, first_error, points, cpu, shim)
 
+
+def settling_result(corner, table, release, first_error, points, cpu, shim):
     half = corner.vdd / 2
     t = table["time"]
     gear = measure.decode_bits([table["v(mon_gear1)"], table["v(mon_gear0)"]], half)
@@ -124,9 +127,15 @@ def settling_run(corner, operating, folder, parts):
     compared, errors = measure.phase_errors(reference[reference > lock_time], feedback[feedback > lock_time - 5e-9])
     compared, errors = compared[1:-1], errors[1:-1]
     levels = measure.samples_at(t, table["v(xtop.vctrl)"], compared - QUIET_LEAD)
-    index = measure.settled_index(errors, levels, SETTLED_COUNT, SETTLED_ERROR, SETTLED_DRIFT)
+
+    # The detector's static phase error (about -21 ps at tt) is a property of
+    # the lock, not of its settling, so the window is centred on it: the
+    # median of the run's last comparisons.
     last = slice(-SETTLED_COUNT, None)
-    still = (np.all(np.abs(errors[last]) < SETTLED_ERROR) and np.ptp(levels[last]) < SETTLED_DRIFT)
+    static = float(np.median(errors[last]))
+    print(f"settling_static_phase_ps = {static * 1e12:.1f}")
+    index = measure.settled_index(errors - static, levels, SETTLED_COUNT, SETTLED_ERROR, SETTLED_DRIFT)
+    still = (np.all(np.abs(errors[last] - static) < SETTLED_ERROR) and np.ptp(levels[last]) < SETTLED_DRIFT)
     if index is None:
         print(f"settling run: not settled, last {SETTLED_COUNT} errors span "
               f"{errors[last].min() * 1e12:.1f} to {errors[last].max() * 1e12:.1f} ps")
@@ -135,10 +144,9 @@ def settling_run(corner, operating, folder, parts):
     at = compared[-1] - QUIET_LEAD
     vctrl = float(measure.samples_at(t, table["v(xtop.vctrl)"], [at])[0])
     c1 = float(measure.samples_at(t, table["v(xtop.xlf.c1top)"], [at])[0])
-    phase_error = float(np.mean(errors[last]))
-    print(f"settling run: settled phase {phase_error * 1e12:.1f} ps, vctrl {vctrl:.5f} V, C1 {c1:.5f} V "
-          f"at {at * 1e6:.3f} us, still settled at the end: {'yes' if still else 'no'}")
-    result.update(settled=bool(still), vctrl=vctrl, c1=c1, phase=phase_error)
+    print(f"settling run: vctrl {vctrl:.5f} V, C1 {c1:.5f} V at {at * 1e6:.3f} us, "
+          f"still settled at the end: {'yes' if still else 'no'}")
+    result.update(settled=bool(still), vctrl=vctrl, c1=c1, phase=static)
     return result
 
 

@@ -317,10 +317,13 @@ write {raw}
         jobs.append((text, folder, f"quiet{index}"))
     for first in range(0, len(jobs), processes):
         run_many(jobs[first:first + processes])
+    return load_snapshots(folder, len(deck_texts))
 
+
+def load_snapshots(folder, count):
     running = read_raw_point(folder / "running.raw")
     snapshots = []
-    for index in range(len(deck_texts)):
+    for index in range(count):
         snapshot = read_raw_point(folder / f"quiet{index}.raw")
         snapshot.update({name: value for name, value in running.items()
                          if name.startswith(RUNNING_PREFIXES) or name in RUNNING_NODES})

@@ -234,11 +234,7 @@ def start_states(corner, operating, folder):
     Only the claimed capacitor voltages depend on the settling run, and
     those replace the snapshot's, so the states are made once, ahead of the
     ring curve."""
-    step = 1 / (TARGET_HZ * STEPS_PER_CYCLE)
-    texts = [deck.held_deck(corner, "start state", levels, operating.vctrl, operating.vctrl, PLACEMENT_DELAY,
-                            CORRECTION_TIME, step, CORRECTION_COLUMNS, folder / "snapshot" / "run.txt")
-             for levels in loopparts.held_levels(operating, RATIO)]
-    return deck.operating_snapshots(texts, corner, folder / "snapshot")
+    return loopparts.start_states(corner, operating, RATIO, folder)
 
 
 def locked_runs(corner, operating, state, parts_values, snapshots, folder, parts):

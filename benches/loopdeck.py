@@ -183,7 +183,7 @@ RUNNING_TIME = 20e-9
 QUIET_TIME = 500e-9
 SNAPSHOT_SKIPPED = {"vdd", "vdd_spine", "ref_source", "0"}
 RUNNING_PREFIXES = ("xtop.xring.", "xtop.xdiv.", "xtop.xobuf.", "xspine.", "xtop.xb_fb.")
-RUNNING_NODES = {"xtop.ck", "xtop.ckb", "xtop.fb", "clk_out", "clk_fb_l"}
+RUNNING_NODES = {"xtop.ck", "xtop.ckb", "xtop.fb", "clk_out", "clk_fb_l", "xtop.ibn_ring"}
 
 # The start state is printed from the first time point of every run.
 START_PRINT = """let start_v_lo = v(xtop.v_lo)[0]
@@ -331,25 +331,53 @@ def load_snapshots(folder, count):
     return snapshots
 
 
-def read_raw_point(path):
-    """Node voltages of the first point of an ASCII raw file."""
+def read_raw_point(path, last=False):
+    """Node voltages of the first (or last) point of an ASCII raw file."""
     if not path.is_file():
         raise BenchError(f"missing {path}")
-    lines = path.read_text().splitlines()
+    text = path.read_text()
+    lines = text.splitlines()
     try:
         count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables")))
         first = lines.index("Variables:") + 1
         names = [lines[first + k].split()[1] for k in range(count)]
-        begin = lines.index("Values:") + 1
-        values = [float(lines[begin].split()[1])] + [float(lines[begin + k].split()[0]) for k in range(1, count)]
+        tokens = text.split("Values:", 1)[1].split()
+        if not tokens or len(tokens) % (count + 1):
+            raise ValueError
+        group = tokens[-(count + 1):] if last else tokens[:count + 1]
+        values = [float(token) for token in group[1:]]
     except (StopIteration, ValueError, IndexError):
         raise BenchError(f"{path}: unreadable raw file")
-    guess = {}
+    point = {}
     for name, value in zip(names, values):
         match = re.fullmatch(r"v\((.+)\)", name) or re.fullmatch(r"([^()#]+)", name)
         if match and name != "time" and "#" not in name:
-            guess[match.group(1)] = value
-    return guess
+            point[match.group(1)] = value
+    return point
+
+
+def warm_up(deck_text, folder, stop):
+    """Ring, divider, output buffer and spine nodes at the end of a run.
+
+    The running snapshot is taken before the bias has started, so the
+    ring's tuning stage then settles for well over 65 ns and the ring slows
+    by 5% meanwhile (seen at tt). A run of the deck from the snapshot, with
+    the bias settled, leaves the ring at its steady frequency."""
+    folder.mkdir(parents=True, exist_ok=True)
+    match = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", deck_text, flags=re.M)
+    if match is None:
+        raise BenchError("the warm-up deck has no tran line to change")
+    step = float(match.group(3))
+    text = re.sub(r"\.control.*\.endc", f""".control
+set num_threads=1
+tran {step:.4e} {stop:.6e} {stop - 4 * step:.6e} {step:.4e}
+set filetype=ascii
+write {folder / 'warm.raw'}
+.endc""", deck_text, flags=re.S)
+    run_many([(text, folder, "warm")])
+    point = read_raw_point(folder / "warm.raw", last=True)
+    return {name: value for name, value in point.items()
+            if name.startswith(RUNNING_PREFIXES) or name in RUNNING_NODES}
 
 
 def print_start(log, run):

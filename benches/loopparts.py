@@ -14,6 +14,7 @@ CURVE_LEVELS = (0.6, 0.725, 0.85, 0.975, 1.1)
 CURVE_TIME = 45e-9
 MEASURE_FROM = 15e-9
 PLACEMENT_DELAY = 5e-9
+WARM_TIME = 150e-9
 
 
 # ---------------------------------------------------------------- pump current
@@ -161,6 +162,22 @@ def held_levels(operating, ratio):
     opened = deck.logic_levels(ratio, operating.band, operating.code, narrow=True, enable=False)
     closed = deck.logic_levels(ratio, operating.band, operating.code, narrow=True, enable=True)
     return opened, closed
+
+
+def start_states(corner, operating, ratio, folder, processes=3):
+    """Start states of the open and closed transistor decks, with the ring
+    warmed up for WARM_TIME from the open deck's snapshot."""
+    step = 1 / (ratio * 50e6 * deck.STEPS_PER_CYCLE)
+    levels = held_levels(operating, ratio)
+    texts = [deck.held_deck(corner, "start state", level, operating.vctrl, operating.vctrl, PLACEMENT_DELAY,
+                            WARM_TIME, step, ["v(clk_out)"], folder / "snapshot" / "run.txt") for level in levels]
+    snapshots = deck.operating_snapshots(texts, corner, folder / "snapshot", processes)
+    warm = deck.held_deck(corner, "ring warm-up", levels[0], operating.vctrl, operating.vctrl, PLACEMENT_DELAY,
+                          WARM_TIME, step, ["v(clk_out)"], folder / "warm" / "run.txt", snapshot=snapshots[0])
+    running = deck.warm_up(warm, folder / "warm", WARM_TIME)
+    for snapshot in snapshots:
+        snapshot.update(running)
+    return snapshots
 
 
 def frequency_of(table, vdd, start, stop):

@@ -35,11 +35,7 @@ def main():
 
     # Start state and lock voltage from the whole deck with the logic's
     # narrow-gear levels held, the pump disabled for the ring curve.
-    step = 1 / (RATIO * 50e6 * deck.STEPS_PER_CYCLE)
-    texts = [deck.held_deck(corner, "power start state", levels, operating.vctrl, operating.vctrl, ref_delay,
-                            10e-9, step, ["v(clk_out)"], folder / "snapshot" / "run.txt")
-             for levels in loopparts.held_levels(operating, RATIO)]
-    open_snapshot, snapshot = deck.operating_snapshots(texts, corner, folder / "snapshot", processes=2)
+    open_snapshot, snapshot = loopparts.start_states(corner, operating, RATIO, folder, processes=2)
     operating = loopparts.ring_curve(corner, operating, RATIO, open_snapshot, folder / "curve", processes=2)
 
     release = deck.release_time(ref_delay)

@@ -359,10 +359,11 @@ def read_raw_point(path, last=False):
 def warm_up(deck_text, folder, stop):
     """Ring, divider, output buffer and spine nodes at the end of a run.
 
-    The running snapshot is taken before the bias has started, so the
-    ring's tuning stage then settles for well over 65 ns and the ring slows
-    by 5% meanwhile (seen at tt). A run of the deck from the snapshot, with
-    the bias settled, leaves the ring at its steady frequency."""
+    The running snapshot is taken before the bias has started, and the
+    quiet run has no ring on the ring's bias line, which floats to vdd
+    there. Started that way, the ring ran 7% fast at first and slowed for
+    over 65 ns (seen at tt). A run of the deck from the snapshot leaves the
+    ring and its bias line near their steady state."""
     folder.mkdir(parents=True, exist_ok=True)
     match = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", deck_text, flags=re.M)
     if match is None:

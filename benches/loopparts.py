@@ -192,8 +192,8 @@ def ring_curve(corner, operating, ratio, snapshot, folder, processes=3):
     from ck to fb. The behavioural ring of the settling run is fitted to it.
 
     The ring sweep's own deck, with the bias outputs it does not feed left
-    on resistors, ran the ring 4.7% slower than the whole deck at tt, which
-    moved the settling run's lock voltage by 0.16 V."""
+    on resistors, runs the ring about 1.5% slower than the whole deck at
+    tt, which would move the settling run's lock voltage by 50 mV."""
     target = ratio * 50e6
     step = 1 / (target * deck.STEPS_PER_CYCLE)
     open_levels = held_levels(operating, ratio)[0]

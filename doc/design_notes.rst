@@ -329,12 +329,24 @@ Control-language traps
 2.6 Loop bench
 --------------
 
-vctrl drifts while the pump is disabled (open)
+vctrl drifts while the pump is disabled (cause found, fix not in this tree)
    In the whole run at tt, vctrl leaves its preset of 0.776 V and settles near 0.90 V
-   within 50 ns of the start, while the pump is disabled and the preset switches are
-   off. The disabled pump, or the filter's switches, is not yet high impedance for
-   vctrl. The loop still locks, because the wide gear pulls vctrl back, but the preset
-   does not hold as intended.
+   within 50 ns of the start. The pump and filter are not at fault. gmin stepping
+   brings the whole deck to a half-rail solution (ladder taps at 0.88 to 0.92 V,
+   buffered logic levels at 0.85 V, C1's node at 0.90 V), and the .ic on vctrl alone
+   then relaxes into C1 through R in about 13 ns. Three causes were found in short runs
+   at tt and ss_hot: an unknown logic output reads as half rail through the dac_bridge
+   unless out_undef is set, Newton fails on the whole deck even with every logic input
+   at a rail because the output buffer and the divider's dynamic nodes float with a
+   static clock, and at ss_hot the replica amplifier has a second operating point with
+   its idle node at 1.355 V. A start state built node by node from two transient
+   operating points (20 ns of the whole deck for the ring, divider and buffers, 500 ns
+   without them for the bias, ladder, detector and pump), with vctrl, C1's node and the
+   idle node set to the claimed voltage, held vctrl within 1.8, 1.7 and 2.3 mV over
+   300 ns with the pump disabled at tt, ss_hot and ff_cold (hold bench, schematic). That
+   start state belongs to the two-run loop bench below and is not in this tree, so the
+   loop and power benches here still start from the old operating point. The pending
+   rows cp_disabled_drift and enable_transient carry this.
 
 The whole loop is slow on transistors
    About 1,000 transistors take 33 ms a time point, and 15 to 20 ms with device bypass
@@ -353,6 +365,22 @@ The two-run replacement could not be started in lock (open)
    makes the whole run, which costs more than the 30 minutes of one thread that the
    two-run replacement was meant to avoid, and the replacement stays open.
 
+The two-run loop bench did not finish its transistor runs (open)
+   The two runs of the architecture's section 7 were built in a later attempt: a
+   settling run with the ring and divider behavioural (fitted to an open-loop curve of
+   the whole deck, with fb made from the integral of frequency), a correction of the
+   ring by moving C1 and C2 together, and the jitter and step runs side by side with the
+   logic's outputs held through the kit buffers. At tt the settling run locked with the
+   gears in order (1.245 us, 56,340 points, 923 CPU seconds). Its last 20 comparisons
+   sat at -25 to -18 ps, so it missed the literal +-20 ps settling window by the
+   detector's static phase error of -21.8 ps. The correction did not converge (-0.05%,
+   then +0.11%), because the run without the ring started the ring's bias line at 1.8 V
+   and the ring then ran 7% fast for over 65 ns. A 150 ns warm-up fixed the bias line
+   (the ring then held 0.1% over 60 ns), but the jitter and step runs were never run,
+   and the parts measured so far add up to 65 to 70 minutes a corner on a loaded
+   machine, over the 50-minute budget. The bench is kept in the project's history and
+   is not in this tree. The loop bench here is still the whole transistor run.
+
 The band sweep stalled
    A vdd ramp from 0 V with the divider as load forced tiny steps. The sweep starts
    from the operating point with the ring kicked, searches the bands by halving, and
@@ -362,3 +390,81 @@ The first comparison was aimed at the wrong edge
    The shift that aims the first comparison wrapped at 10 ns, which is right for the
    wide gear only. It wraps at the spacing of the compared edges, 20 ns in the narrow
    gear.
+
+2.7 Calibration logic
+---------------------
+
+The trim ended early
+   The step that stores the result fell into its default branch after the third
+   operation, so the trim finished too soon and gave code 0 for 3. The final step has
+   its own branch.
+
+The multiplier lost the sign
+   A comparison of the shifted multiplier with all ones made the expression unsigned,
+   so the shift was logical and the sign bit's partial product was added instead of
+   subtracted. A testbench case on random fits against real arithmetic caught it. The
+   top bits are now tested directly.
+
+The trim missed 20 ns at the slow corner
+   A Yosys and OpenSTA estimate at ss_100C_1v60, without placement, gave 23.6 ns through
+   a 30-bit ripple adder with decoded add and subtract control. The fit terms saturate,
+   the adder is a 25-bit carry-select, the controls are registered, the divider is
+   non-restoring and the factor 225 is folded into the thresholds. The estimate now has
+   5.7 ns of slack. The flow has not been run.
+
+The error bits showed only part of the time
+   With a dead ring the bits were cleared at every restart. They now hold until the
+   next trim result.
+
+2.8 Model and model bench
+-------------------------
+
+The model was too slow in Icarus
+   Integrating the ring at every event cost 53 s for 400 us. The ring is linearised at
+   each event, vctrl is still solved exactly, and unchanged controls are skipped, so a
+   cold start with calibration takes about 2 s.
+
+A relock wait was shorter than a calibration
+   A step of N that leaves the band restarts calibration, which takes about 162 us. The
+   relock runs are bounded like a cold start, and the kept band is printed beside each
+   step.
+
+The filter run did not converge at ff_cold
+   With the ring instance loading vctrl, the operating point of the admittance run
+   failed every method. The run loads vctrl with the filter's own 0.15 pF estimate of
+   the ring's gate instead.
+
+Pump runs stopped on a small time step
+   With a 20 ps step ceiling the pump runs failed at their stop time. A 50 ps ceiling
+   gives the same currents within 0.1%.
+
+Ring points read fast at 0.45 V
+   The first ring runs led with a ramp and measured before start-up had settled, up to
+   8% fast. The lead now holds vctrl and waits.
+
+3. Loop gain after trim
+=======================
+
+The trim sets 4 + code from the slope of a quadratic fit through the counts at V_lo,
+V_mid and V_hi, taken at the predicted lock count, and rounds in the log domain. The
+ideal 4 + code is 8T/(15S) for a target count T = 64N and a slope S in counts per tap
+step, and its rounding error is +11.8% and -10.6% at the boundary of codes 4 and 5,
+falling to +-4.9% at 10 and 11. Count resolution adds +-1.3% at V_mid and up to +-9% at
+the taps where K_vco/f is 0.2 per volt.
+
+The pump's unit current is a ladder tap forced across a res_high_po resistor matched to
+the filter's R, so I_cp·R is vdd times a resistor ratio and the loop bandwidth holds
+(the architecture, section 4). The same choice makes I_cp itself follow 1/R. Counting the
+ring cannot see R, so the trimmed I·K_vco/N moves with 1/R and with the code's rounding
+together. The model bench measured 19.6% low at ss_hot and 22.2% high at ff_cold on the
+earlier ring (model bench, block runs on the schematic), where R runs high and low. The
+narrow bandwidth held at 1.00 to 1.10 MHz at every corner in the same runs, because R
+cancels there.
+
+Holding I·K_vco/N within 20% therefore needs the trim to see the pump's absolute
+current. Two changes are open. The first is a charge count, in which the pump drives C1
+and C2 from a preset for a fixed number of reference cycles and the change in the ring's
+count gives I·K_vco/C directly, so that only the MIM spread of +-11% remains. The second
+is a unit current taken from a resistor of smaller spread with the filter's R kept for
+the bandwidth, at the cost of a loop bandwidth that follows R. Neither is built, so the
+project row gain_error stays pending with its figures (attempt 1, the slope trim above).

@@ -15,15 +15,15 @@ project's pending list and not yet built.
 ID     Failing case                                 Severity Fix                                              Cover
 ====== ============================================ ======== ================================================ ===============================================
 DR-1   Beta-multiplier pump current makes I_cp R    serious  Unit current is a vdd ladder tap forced across   bias bench figure icp_r_v at every corner;
-       rise 1.53x at 125 C; wide-gear margin                 a res_high_po resistor matched to the filter     model rows (pending: model)
-       42 to 45 degrees at ss_hot                            R, so I_cp R is vdd times a resistor ratio
-DR-2   Trim from the secant slope misses the        serious  Three counts, a fit of f(vctrl) and the code     pending: trim, model
-       local gain by 0.64 to 1.20                            from the slope at the predicted lock voltage
-DR-3   One-sided band search at ss_hot, N = 18,     serious  Count the other bracketing band, keep the        ring bench figure band_step_max_pct;
-       locks at 0.43 V                                       nearer, band steps of at most 9%, step the band  pending: band_search
+       rise 1.53x at 125 C; wide-gear margin                 a res_high_po resistor matched to the filter     model bench rows bw_narrow_low, bw_narrow_high,
+       42 to 45 degrees at ss_hot                            R, so I_cp R is vdd times a resistor ratio       pm_narrow and pm_wide at every corner
+DR-2   Trim from the secant slope misses the        serious  Three counts, a fit of f(vctrl) and the code     logic testbench curved-ring cases (slope code 5
+       local gain by 0.64 to 1.20                            from the slope at the predicted lock voltage     against secant code 2); model bench rows
+DR-3   One-sided band search at ss_hot, N = 18,     serious  Count the other bracketing band, keep the        ring bench figure band_step_max_pct; logic
+       locks at 0.43 V                                       nearer, band steps of at most 9%, step the band  testbench bracketing and band-step cases
                                                              when the lock voltage is outside 0.6 to 1.1 V
-DR-4   One-step change of N forces recalibration    serious  Keep the band when the fit's lock voltage lies   pending: model (relock row), trim
-       and a 63 us relock                                    inside 0.6 to 1.1 V
+DR-4   One-step change of N forces recalibration    serious  Keep the band when the fit's lock voltage lies   model bench row relock at every corner; logic
+       and a 63 us relock                                    inside the taps                                  testbench keep-band cases near 0.6 and 1.1 V
 DR-5   Shift to the middle gear lands on the wrong  serious  Held results with win, rise and seq; shift at   logic testbench cases at N = 13, 15 and 17;
        reference edge; flags raced the update                the fb edge after a falling-edge result          loop bench at N = 17 (lock_typical)
 DR-6   Stopped feedback clock freezes lock          serious  Divider works to the ring's top frequency;      div bench at the top frequency (ratio_errors);
@@ -39,8 +39,8 @@ DR-9   Crossing corners read as typical devices     serious  Crossings of ss wit
        with extreme passives                                 high R and C, each at -40 and 125 C
 DR-10  Spur budget at 250 MHz/V while K_vco         minor    K_vco/f at most 0.4 per volt; 2 mV ripple        ring bench figure kvco_max_per_v;
        reaches 450 MHz/V                                     budget; pump bench on the steepest band          pending: pump bench (ref_spur)
-DR-11  K_vco measurement error near 10%             minor    1024-cycle counts, 2 us wait after a preset,     pending: trim
-                                                             vdd cancelled by the V/R bias
+DR-11  K_vco measurement error near 10%             minor    1024-cycle counts, 2 us wait after a preset,     logic testbench monitor (100-cycle wait before
+                                                             vdd cancelled by the V/R bias                    every count, ratio 16)
 DR-12  Ring jitter share ignored peaking            minor    Ring target of -93 dBc/Hz at 1 MHz               pending: noise budget (integrated_jitter)
 DR-13  Leakage budgeted at the fast corner          minor    vctrl leakage below 3 nA at 125 C                cp and lf bench figures leak_na at ss_hot
 DR-14  vctrl parasitics unbudgeted                  minor    C2 is the node's total capacitance               lf bench figure c2_pf
@@ -61,16 +61,47 @@ ID     Failing case                                 Severity Outcome            
 SR-1   A recovery reset clears the fb edge counter  serious  Fixed. The Gray counter is outside the          logic testbench supervisor cases (N equals the
        and the fb domain's N, so the loop relocks            feedback domain's reset, and N is sent again     written value after recovery)
        at 750 MHz with the flag high                         from the reference domain before every close
-SR-2   Drift of supply or temperature after         serious  Open. Band search and its margin rule are not    pending: drift_after_calibration
-       calibration moves vctrl out of the window             built; a fixed-band sweep over supply and
-                                                             temperature is planned with them
-SR-3   Range rows use 0.5 to 1.2 V while            serious  Open. The ring bench is to report the range     pending: range_at_ladder_voltages
-       calibration accepts only V_lo to V_hi at              between the ladder voltages at each corner's
-       the corner's supply                                   supply against the same limits
-SR-4   Trim spread of I K_vco/N reaches about 1.48  serious  Open. The trim is not built. It must space the   pending: trim
-       and count error is 10% at N = 12                      codes geometrically, count longer, trim for
-                                                             absolute R and assert +-20% in the model
+SR-2   Drift of supply or temperature after         serious  Band search keeps a band only when the fitted   drift bench figures vlock_min_v and vlock_max_v
+       calibration moves vctrl out of the window             lock voltage lies between V_lo and V_hi; a       at every corner (project rows)
+                                                             fixed-band bench holds the lock voltages of
+                                                             600, 750 and 900 MHz, chosen at one end of
+                                                             the ranges, to 0.5 to 1.2 V at the other ends
+SR-3   Range rows use 0.5 to 1.2 V while            serious  The ring bench also reports the range and        ring bench figures f_low_ladder_mhz,
+       calibration accepts only V_lo to V_hi at              overlap between the corner's own V_lo and V_hi   f_high_ladder_mhz and overlap_ladder_min_pct
+       the corner's supply                                   taps, held to the specification's limits         (project rows)
+SR-4   Trim spread of I K_vco/N reaches about 1.48  serious  The trim takes the slope of a quadratic fit at   model bench figure gain_error_max_pct (project
+       and count error is 10% at N = 12                      the lock count and rounds 4 + code in the log    row, at most 20%); logic testbench trim cases
+                                                             domain; the unit current's 1/R spread is not
+                                                             seen by counting (design notes, section 3)
 SR-5   The logic samples win, rise and seq while    serious  Fixed. The window detector takes fb and         window bench figures update_delay_ns and
        they change when the reference leads by               updates its results 3 to 4 ns after each fb      flag_errors
        about 4 ns                                            rising edge, clear of the next one
+====== ============================================ ======== ================================================ ===============================================
+
+3. Revision of the verification plan
+====================================
+
+The first transistor loop ended 0.8 us after lock, before the narrow gear had settled,
+and the verification plan was revised to the two runs that the specification allows.
+The revised plan was read once more for ways in which those runs fail to prove what they
+claim, and for the drawn pump. The findings are given below with their state in this
+design.
+
+====== ============================================ ======== ================================================ ===============================================
+ID     Failing case                                 Severity Fix                                              Cover
+====== ============================================ ======== ================================================ ===============================================
+DR-18  A jitter run started from a vctrl-only       serious  Move C1 and C2 together, correct the ring at     pending: two_run_replacement (the two-run loop
+       correction loses 96% of it into C1 and                the runs' step size until the residual is below  bench with the printed slope and residual is
+       starts out of lock                                    0.01%, fail on a removed slope over 0.01%        not in this tree)
+DR-19  The loop bench's time did not fit CI         serious  Transistor runs share one correction and run     README run table of the last CI run;
+                                                             side by side; 50 minutes a corner, 75 for CI     pending: two_run_replacement
+DR-20  locked = 1 could not tell a closed loop      serious  Step run less jitter run must fall below half    pending: two_run_replacement
+       from an open one                                      the step in ten cycles, stay inside 30% from
+                                                             cycle 20, every comparison in the window, the
+                                                             pump charge of the reducing sign
+DR-21  The start transient used up the 20% model    serious  Compare the model with the step run less the     loop bench figure model_error_pct (pending:
+       comparison                                            jitter run, 1 ns step, same step size and code   model_agreement)
+DR-22  The drawn pump was never judged as drawn     serious  The pump's cell gets its layout key, and a       pending: drawn_pump
+                                                             configuration of kind analog requires DRC, LVS
+                                                             and the mismatch row on the extracted netlist
 ====== ============================================ ======== ================================================ ===============================================

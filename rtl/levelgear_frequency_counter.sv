@@ -9,31 +9,18 @@ module levelgear_frequency_counter #(
     input  logic             clk,
     input  logic             reset_n,
     input  logic             start,
-    input  logic [7:0]       fb_gray,
+    input  logic [7:0]       fb_count,
     output logic [WIDTH-1:0] count,
     output logic             done
 );
 
     localparam int TIMER_WIDTH = $clog2(COUNT_CYCLES + 1);
 
-    logic [7:0]             gray_sync;
-    logic [7:0]             fb_count;
     logic [7:0]             fb_last;
     logic [7:0]             advance;
     logic [WIDTH:0]         total;
     logic [TIMER_WIDTH-1:0] timer;
     logic                   running;
-
-    levelgear_sync #(.WIDTH(8)) gray_synchroniser (
-        .clk     (clk),
-        .reset_n (reset_n),
-        .d       (fb_gray),
-        .q       (gray_sync)
-    );
-
-    // Gray to binary
-    assign fb_count = gray_sync ^ (gray_sync >> 1) ^ (gray_sync >> 2) ^ (gray_sync >> 3)
-                    ^ (gray_sync >> 4) ^ (gray_sync >> 5) ^ (gray_sync >> 6) ^ (gray_sync >> 7);
 
     // The eight-bit count wraps every 256 edges, but it advances by only a
     // few edges per reference cycle, so the modulo difference is exact.

@@ -134,6 +134,7 @@ module levelgear_logic #(
     logic       narrow_mode;
     logic       narrow_request;
     logic [7:0] fb_gray;
+    logic [7:0] fb_count;
 
     levelgear_sequencer #(
         .COUNT_RATIO   (COUNT_RATIO),
@@ -152,7 +153,7 @@ module levelgear_logic #(
         .band_override (band_override),
         .code_register (code_value),
         .code_override (code_override),
-        .fb_gray       (fb_gray),
+        .fb_count      (fb_count),
         .resend        (resend),
         .hold          (hold),
         .counting      (counting),
@@ -217,6 +218,13 @@ module levelgear_logic #(
         .gray    (fb_gray)
     );
 
+    levelgear_gray_receive edge_count_receive (
+        .clk      (clk_ref),
+        .reset_n  (ref_reset_n),
+        .fb_gray  (fb_gray),
+        .fb_count (fb_count)
+    );
+
     // ---------------------------------------------------------------- status crossing
     logic [2:0] status_sync;
     logic [2:0] status_last;
@@ -271,7 +279,7 @@ module levelgear_logic #(
         .active    (closed),
         .n_changed (n_send),
         .gear      (gear_stable),
-        .fb_gray   (fb_gray),
+        .fb_count  (fb_count),
         .fail      (fail)
     );
 

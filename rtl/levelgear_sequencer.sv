@@ -19,7 +19,7 @@ module levelgear_sequencer #(
     input  logic       band_override,
     input  logic [2:0] code_register,
     input  logic       code_override,
-    input  logic [7:0] fb_gray,
+    input  logic [7:0] fb_count,
     output logic       resend,
     output logic       hold,
     output logic       counting,
@@ -84,7 +84,7 @@ module levelgear_sequencer #(
         .clk     (clk),
         .reset_n (reset_n),
         .start   (count_start),
-        .fb_gray (fb_gray),
+        .fb_count (fb_count),
         .count   (count),
         .done    (count_done)
     );

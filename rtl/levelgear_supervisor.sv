@@ -8,7 +8,7 @@ module levelgear_supervisor (
     input  logic       active,
     input  logic       n_changed,
     input  logic [1:0] gear,
-    input  logic [7:0] fb_gray,
+    input  logic [7:0] fb_count,
     output logic       fail
 );
 
@@ -18,8 +18,6 @@ module levelgear_supervisor (
     localparam logic [7:0] ADVANCE_MAX = 8'd17;
     localparam logic [9:0] WIDE_LIMIT  = 10'd999;
 
-    logic [7:0] gray_sync;
-    logic [7:0] fb_count;
     logic [7:0] count_delay [3];
     logic [7:0] count_last;
     logic [7:0] advance;
@@ -27,17 +25,6 @@ module levelgear_supervisor (
     logic       steady;
     logic       armed;
     logic [9:0] wide_cycles;
-
-    levelgear_sync #(.WIDTH(8)) gray_synchroniser (
-        .clk     (clk),
-        .reset_n (reset_n),
-        .d       (fb_gray),
-        .q       (gray_sync)
-    );
-
-    // Gray to binary
-    assign fb_count = gray_sync ^ (gray_sync >> 1) ^ (gray_sync >> 2) ^ (gray_sync >> 3)
-                    ^ (gray_sync >> 4) ^ (gray_sync >> 5) ^ (gray_sync >> 6) ^ (gray_sync >> 7);
 
     // The gear arrives through a synchroniser and a two-sample filter, so
     // the count is delayed by three more cycles to trail it. A gear change

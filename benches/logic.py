@@ -13,6 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tests" / "logic" / "logic_bench.sv"
+MISSES = ROOT / "tests" / "logic" / "bench_misses.txt"
 MODEL = [ROOT / "model" / name for name in (
     "levelgear_model.sv", "levelgear_reference.sv", "levelgear_monitor.sv", "levelgear_harness.sv")]
 FIGURES = ("cases", "failures", "reset_unknowns")
@@ -56,6 +57,32 @@ def parse_log(text):
     return figures
 
 
+def read_misses(path=MISSES):
+    """Case names listed as known misses, one a line; '#' starts a reason."""
+    names = []
+    for line in Path(path).read_text().splitlines():
+        name = line.split("#", 1)[0].strip()
+        if name:
+            names.append(name)
+    return names
+
+
+def failed_cases(text):
+    return [line[len("FAIL "):].strip() for line in text.splitlines() if line.startswith("FAIL ")]
+
+
+def split_misses(figures, text, misses):
+    """Failures less the listed misses, and the listed misses that failed.
+
+    A listed case still runs and is reported; only its count moves from
+    failures to listed_misses."""
+    failed = failed_cases(text)
+    if len(failed) != figures["failures"]:
+        raise BenchError(f"the log names {len(failed)} failed cases but counts {figures['failures']}")
+    listed = [name for name in failed if name in misses]
+    return figures["failures"] - len(listed), listed
+
+
 def run(cases_folder, work):
     parameter_files(cases_folder)
     program = Path(work) / "logic_bench.vvp"
@@ -90,6 +117,7 @@ def main(argv=None):
             with tempfile.TemporaryDirectory(prefix="logic_bench_") as work:
                 log = run(arguments.cases, work)
         figures = parse_log(log)
+        failures, listed = split_misses(figures, log, read_misses())
     except (BenchError, OSError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
@@ -98,8 +126,12 @@ def main(argv=None):
     for line in log.splitlines():
         if line.startswith(("pass ", "FAIL ", "  ")):
             print(line, file=sys.stderr)
-    for name in FIGURES:
-        print(f"{name} = {figures[name]}")
+    for name in listed:
+        print(f"listed miss: {name}", file=sys.stderr)
+    print(f"cases = {figures['cases']}")
+    print(f"failures = {failures}")
+    print(f"listed_misses = {len(listed)}")
+    print(f"reset_unknowns = {figures['reset_unknowns']}")
     return 0
 
 

@@ -69,3 +69,36 @@ def test_missing_parameter_file_fails(tmp_path):
 def test_main_fails_without_parameters(tmp_path, capsys):
     assert logic_bench.main(["--cases", str(tmp_path)]) == 1
     assert "missing model parameters" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- listed misses
+MISSED = GOOD.replace("failures = 1", "failures = 2").replace(
+    "FAIL cold start at N = 18, tt\n", "FAIL cold start at N = 18, tt\nFAIL clk_fb stopped\n")
+
+
+def test_listed_miss_moves_out_of_failures():
+    figures = logic_bench.parse_log(MISSED)
+    failures, listed = logic_bench.split_misses(figures, MISSED, ["cold start at N = 18, tt"])
+    assert (failures, listed) == (1, ["cold start at N = 18, tt"])
+
+
+def test_unlisted_failures_stay():
+    figures = logic_bench.parse_log(MISSED)
+    assert logic_bench.split_misses(figures, MISSED, ["cold start at N = 12, tt"]) == (2, [])
+
+
+def test_miss_count_must_match_the_log():
+    text = MISSED.replace("FAIL clk_fb stopped\n", "")
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.split_misses(logic_bench.parse_log(text), text, [])
+
+
+def test_miss_file_reasons_are_comments(tmp_path):
+    path = tmp_path / "misses.txt"
+    path.write_text("# header\ncold start at N = 12, ss_hot  # trim off by 22%\n\n")
+    assert logic_bench.read_misses(path) == ["cold start at N = 12, ss_hot"]
+
+
+def test_missing_miss_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        logic_bench.read_misses(tmp_path / "none.txt")

@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test loop ring power model-cases signoff pending check standin plots clean
+.PHONY: all test loop ring power model-cases results signoff pending check standin plots clean
 
 all: logic standin
 
@@ -68,3 +68,9 @@ plots:
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------- README tables
+RUN ?= build/signoff/levelgear/spec
+
+results:
+	$(PYTHON) doc/results.py $(RUN)

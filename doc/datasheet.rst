@@ -14,8 +14,10 @@ rising edges, and holds lock in a narrow gear with a quarter of the pump current
 twice the series resistance. Only the narrow gear is used for jitter and spur, and it is
 always integer-N.
 
-Every figure in this datasheet comes from the schematic, with estimated junction areas
-and wire loads. No block is drawn yet, and the model is not built yet.
+Every transistor figure in this datasheet comes from the schematic, with estimated
+junction areas and wire loads, and every loop figure after trim comes from the
+real-number model fitted to schematic block runs at the same corner. No block is drawn
+yet.
 
 2. Ports
 ========
@@ -79,220 +81,51 @@ logic samples them clear of any change. The PFD latches its both-edge enable whi
 reference is high, so a mode change never creates or loses a reference event, and the
 pump current and resistor change on falling reference edges, away from comparisons.
 
-5. Block results
-================
-
-The table below gives each block's bench figures on the schematic, from `signoff sim`
-of the block's own bench at the three sign-off corners.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-     - Bench
-   * - bias start-up (us)
-     - 0.384
-     - 0.455
-     - 0.324
-     - bias
-   * - I_cp R / vdd
-     - 0.0695
-     - 0.0695
-     - 0.0695
-     - bias
-   * - pump current at code 4 (uA)
-     - 99.6
-     - 79.3
-     - 125.1
-     - cp, mean of up and down
-   * - up/down mismatch (%)
-     - 2.12
-     - 1.71
-     - 2.60
-     - cp, worst over 0.5 to 1.2 V
-   * - vctrl leakage (nA)
-     - 0.007
-     - 0.76
-     - 0.008
-     - cp, pump idle
-   * - R wide and narrow (kohm)
-     - 10.2, 20.0
-     - 12.3, 23.9
-     - 8.4, 16.7
-     - lf
-   * - C1 and C2 (pF)
-     - 32.7, 1.30
-     - 36.6, 1.43
-     - 29.0, 1.18
-     - lf
-   * - PFD reset delay (ps)
-     - 175
-     - 229
-     - 140
-     - pfd
-   * - window, reference and feedback leading (ns)
-     - 2.55, 2.65
-     - 2.45, 2.45
-     - 2.45, 2.65
-     - window, 0.1 ns grid
-   * - result update after fb (ns)
-     - 3.67
-     - 3.74
-     - 3.41
-     - window
-   * - divider ratio errors, 4 to 31 at 1.6 GHz
-     - 0
-     - 0
-     - 0
-     - div
-   * - divider power at 900 MHz (mW)
-     - 0.35
-     - 0.33
-     - 0.38
-     - div
-
-The ring figures below come from the ring bench, every band at eight points of the
-0.5 to 1.2 V control window with the bias, divider and output buffer as its load. The
-ladder rows read each band at the bias block's own V_lo and V_hi taps (0.570 and
-1.045 V at ss_hot, 0.600 and 1.100 V at tt, 0.630 and 1.155 V at ff_cold), which bound
-the lock voltages that calibration accepts.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-     - Limit
-   * - lowest frequency, 0.5 to 1.2 V (MHz)
-     - 371.8
-     - 263.4
-     - 529.1
-     - at most 600
-   * - highest frequency, 0.5 to 1.2 V (MHz)
-     - 1319.5
-     - 1032.5
-     - 1693.3
-     - at least 900
-   * - smallest overlap, 0.5 to 1.2 V (%)
-     - 60.1
-     - 53.8
-     - 62.6
-     - at least 10
-   * - lowest frequency, V_lo to V_hi (MHz)
-     - 383.0
-     - 268.4
-     - 549.9
-     - at most 600
-   * - highest frequency, V_lo to V_hi (MHz)
-     - 1288.3
-     - 996.2
-     - 1674.0
-     - at least 900
-   * - smallest overlap, V_lo to V_hi (%)
-     - 49.2
-     - 36.0
-     - 52.8
-     - at least 10
-   * - largest band step (%)
-     - 8.88
-     - 9.29
-     - 8.72
-     - at most 9
-   * - K_vco/f (1/V)
-     - 0.23 to 0.35
-     - 0.22 to 0.36
-     - 0.22 to 0.37
-     - 0.2 to 0.4
-   * - band 0 at vdd (MHz)
-     - 1348
-     - 1060
-     - 1735
-     - below the divider's limit
-   * - output duty (%)
-     - 49.3 to 50.0
-     - 50.1 to 50.7
-     - 46.4 to 47.0
-     - 45 to 55 (obuf bench)
-
-The output duty row comes from the output buffer bench on the previous ring and has not
-been rerun on this one. The divider bench, run at ff_cold with its clock at 1.75 GHz
-(above band 0 at vctrl = vdd, 1735 MHz), counted every ratio of its sequence from 4 to
-31 without an error.
-
-The drift bench keeps the band that calibration would choose at one end of the
-temperature and supply ranges (-40 °C and 1.89 V, or 125 °C and 1.71 V), the band
-whose lock voltage lies between the ladder taps and nearest their middle. It then finds
-the lock voltage of that band at the other three ends for 600, 750 and 900 MHz. The
-table below gives the extremes over every case.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Limit
-   * - lowest lock voltage (V)
-     - 0.619
-     - 0.585
-     - 0.653
-     - at least 0.5
-   * - highest lock voltage (V)
-     - 1.035
-     - 1.033
-     - 1.002
-     - at most 1.2
-
-6. Closed loop
+5. Calibration
 ==============
 
-The loop bench closes the whole loop with every block on transistors and the logic
-co-simulated, at N = 17 from fast_start with the band, code and vctrl chosen by its own
-short ring sweep at the corner, and the first comparison aimed at 4 ns. The figures
-below come from the CI run of this tree. The power bench starts at N = 18 in the
-narrow gear and averages the supply over ten reference cycles.
+After reset the logic holds the pump disabled, presets vctrl to V_mid and searches the
+band. Every count is of the feedback clock at ratio 16 over 1024 reference cycles
+(64N at the target), taken at least 100 reference cycles after a change of band or
+preset. The search is binary over four steps, and the other band that brackets the
+target is then counted and the nearer one kept. Counts at V_lo and V_hi follow, and a
+quadratic through the three counts gives the lock count's slope, from which 4 + code is
+set for I·K_vco/N of 100 uA × 200 MHz/V / 15, rounded in the log domain. A lock voltage
+outside the taps steps the band and repeats the counts. The loop then closes in the wide
+gear.
 
-.. list-table::
-   :header-rows: 1
+The timing of the sequence is given below in reference cycles of 20 ns.
 
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-     - Limit
-   * - locked
-     - yes
-     - yes
-     - yes
-     - 1
-   * - first comparison (ns)
-     - 2.942
-     - -3.301
-     - -4.209
-     - aimed at 4
-   * - lock time from reset release (us)
-     - 1.065
-     - 1.365
-     - 1.245
-     - none
-   * - output frequency, last 20 cycles (MHz)
-     - 849.4487
-     - 849.6457
-     - 849.9641
-     - 850 within 0.1%
-   * - deterministic jitter, last 20 cycles (ps)
-     - 62.67
-     - 138.61
-     - 52.45
-     - at most 20
-   * - power at 900 MHz (mW)
-     - 2.782
-     - 
-     - 
-     - at most 14 (power bench)
+=================================== ============ =======
+Step                                Cycles       Time
+=================================== ============ =======
+reset release to loop closed        8,078        162 us
+each further band step              about 3,380  68 us
+code update after a write of N      about 80     1.6 us
+=================================== ============ =======
+
+A write of N that the stored fit places between V_lo and V_hi keeps the band and
+recomputes the code. Any other write restarts the sequence. band_error is set when the
+fit puts the lock voltage outside 0.5 to 1.2 V in every band it reaches, and trim_error
+when the nearest code leaves I·K_vco/N more than 20% from nominal. Both are kept until
+the next trim result, and the nearest band and code are used.
+
+The trim cannot see the pump's unit current, which follows 1/R so that I_cp·R and the
+loop bandwidth hold. I·K_vco/N after trim therefore moves with R as well as with the
+code's rounding, and it exceeds 20% at N = 12 and 13 at ss_hot and ff_cold. The design
+notes (section 3) give the analysis.
+
+6. Results
+==========
+
+The table below gives the main figures of each bench at the three sign-off corners,
+from the CI run of this tree. It is written by doc/results.py from that run's logs. The
+transistor benches simulate the schematic, the model rows come from the real-number
+model fitted to that corner's schematic block runs, and the loop and power benches run
+every block on transistors with the logic co-simulated (loop at N = 17 from fast_start,
+power at N = 18 from start_narrow). The loop bench is the whole transistor run, which
+ends before the narrow gear has settled, so its time-interval error is not yet the
+deterministic jitter of a settled loop.
+
+.. bench figures: begin
+.. bench figures: end

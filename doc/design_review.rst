@@ -24,9 +24,9 @@ DR-3   One-sided band search at ss_hot, N = 18,     serious  Count the other bra
                                                              when the lock voltage is outside 0.6 to 1.1 V
 DR-4   One-step change of N forces recalibration    serious  Keep the band when the fit's lock voltage lies   model bench row relock at every corner; logic
        and a 63 us relock                                    inside the taps                                  testbench keep-band cases near 0.6 and 1.1 V
-DR-5   Shift to the middle gear lands on the wrong  serious  Held results with win, rise and seq; shift at   logic testbench cases at N = 13, 15 and 17;
+DR-5   Shift to the middle gear lands on the wrong  serious  Held results with win, rise and seq; shift at    logic testbench cases at N = 13, 15 and 17;
        reference edge; flags raced the update                the fb edge after a falling-edge result          loop bench at N = 17 (lock_typical)
-DR-6   Stopped feedback clock freezes lock          serious  Divider works to the ring's top frequency;      div bench at the top frequency (ratio_errors);
+DR-6   Stopped feedback clock freezes lock          serious  Divider works to the ring's top frequency;       div bench at the top frequency (ratio_errors);
        detection with the flag high                          reference-domain supervision of the fb count;    logic testbench cases with fb stopped, at half
                                                              20 us limit on the wide gear                     and at double rate
 DR-7   Every reset runs a 63 us calibration, so     serious  fast_start and start_narrow, sampled at reset    logic testbench start cases; loop and power
@@ -58,22 +58,23 @@ cases below. Each was checked against the design as built, and the outcome is gi
 ====== ============================================ ======== ================================================ ===============================================
 ID     Failing case                                 Severity Outcome                                          Cover
 ====== ============================================ ======== ================================================ ===============================================
-SR-1   A recovery reset clears the fb edge counter  serious  Fixed. The Gray counter is outside the          logic testbench supervisor cases (N equals the
+SR-1   A recovery reset clears the fb edge counter  serious  Fixed. The Gray counter is outside the           logic testbench supervisor cases (N equals the
        and the fb domain's N, so the loop relocks            feedback domain's reset, and N is sent again     written value after recovery)
        at 750 MHz with the flag high                         from the reference domain before every close
-SR-2   Drift of supply or temperature after         serious  Band search keeps a band only when the fitted   drift bench figures vlock_min_v and vlock_max_v
-       calibration moves vctrl out of the window             lock voltage lies between V_lo and V_hi; a       at every corner (project rows)
+SR-2   Drift of supply or temperature after         serious  Fixed. Band search keeps a band only when the    drift bench figures vlock_min_v and vlock_max_v
+       calibration moves vctrl out of the window             fitted lock voltage lies between the taps; a     at every corner (project rows)
                                                              fixed-band bench holds the lock voltages of
                                                              600, 750 and 900 MHz, chosen at one end of
                                                              the ranges, to 0.5 to 1.2 V at the other ends
-SR-3   Range rows use 0.5 to 1.2 V while            serious  The ring bench also reports the range and        ring bench figures f_low_ladder_mhz,
+SR-3   Range rows use 0.5 to 1.2 V while            serious  Fixed. The ring bench reports the range and      ring bench figures f_low_ladder_mhz,
        calibration accepts only V_lo to V_hi at              overlap between the corner's own V_lo and V_hi   f_high_ladder_mhz and overlap_ladder_min_pct
        the corner's supply                                   taps, held to the specification's limits         (project rows)
-SR-4   Trim spread of I K_vco/N reaches about 1.48  serious  The trim takes the slope of a quadratic fit at   model bench figure gain_error_max_pct (project
-       and count error is 10% at N = 12                      the lock count and rounds 4 + code in the log    row, at most 20%); logic testbench trim cases
-                                                             domain; the unit current's 1/R spread is not
-                                                             seen by counting (design notes, section 3)
-SR-5   The logic samples win, rise and seq while    serious  Fixed. The window detector takes fb and         window bench figures update_delay_ns and
+SR-4   Trim spread of I K_vco/N reaches about 1.48  serious  Open. The trim takes the slope of a quadratic  m odel bench figure gain_error_max_pct (project
+       and count error is 10% at N = 12                      fit at the lock count and rounds 4 + code in     row, at most 20%, pending); logic testbench
+                                                             the log domain, but the unit current's 1/R       trim cases
+                                                             spread is not seen by counting (design notes,
+                                                             section 3)
+SR-5   The logic samples win, rise and seq while    serious  Fixed. The window detector takes fb and          window bench figures update_delay_ns and
        they change when the reference leads by               updates its results 3 to 4 ns after each fb      flag_errors
        about 4 ns                                            rising edge, clear of the next one
 ====== ============================================ ======== ================================================ ===============================================

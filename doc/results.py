@@ -1,0 +1,212 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------
+# results.py   README and datasheet tables from a sign-off run
+# ------------------------------------------------------------------------
+
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+README = ROOT / "README.md"
+DATASHEET = ROOT / "doc" / "datasheet.rst"
+CONFIG = ROOT / "signoff" / "levelgear.toml"
+CORNERS = ("tt", "ss_hot", "ff_cold")
+BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
+TIMES_BEGIN, TIMES_END = "<!-- run times: begin -->", "<!-- run times: end -->"
+SHEET_BEGIN, SHEET_END = ".. bench figures: begin", ".. bench figures: end"
+
+# datasheet figures: bench, printed name, label
+SHEET_FIGURES = [
+    ("bias",   "startup_us",             "bias start-up (us)"),
+    ("bias",   "icp_r_per_vdd",          "pump unit current times R over vdd"),
+    ("bias",   "bias_mw",                "bias power (mW)"),
+    ("cp",     "i_up_ua",                "pump up current, code 4, wide gear (uA)"),
+    ("cp",     "i_dn_ua",                "pump down current, code 4, wide gear (uA)"),
+    ("cp",     "i_narrow_ua",            "pump current, code 4, narrow gear (uA)"),
+    ("cp",     "mismatch_max_pct",       "up/down mismatch over 0.5 to 1.2 V, code 4 (%)"),
+    ("cp",     "leak_na",                "vctrl leakage, pump idle (nA)"),
+    ("lf",     "r_wide_kohm",            "series R, wide and middle gear (kohm)"),
+    ("lf",     "r_narrow_kohm",          "series R, narrow gear (kohm)"),
+    ("lf",     "c1_pf",                  "C1 (pF)"),
+    ("lf",     "c2_pf",                  "C2 on vctrl (pF)"),
+    ("pfd",    "reset_delay_ps",         "PFD reset delay (ps)"),
+    ("window", "window_lead_ns",         "window, reference leading (ns)"),
+    ("window", "window_lag_ns",          "window, feedback leading (ns)"),
+    ("window", "update_delay_ns",        "result update after fb (ns)"),
+    ("div",    "ratio_errors",           "divider ratio errors, 4 to 31"),
+    ("div",    "div_mw",                 "divider power at 900 MHz (mW)"),
+    ("obuf",   "duty_min_pct",           "output duty, lowest (%)"),
+    ("obuf",   "duty_max_pct",           "output duty, highest (%)"),
+    ("ring",   "f_low_mhz",              "ring, lowest frequency over 0.5 to 1.2 V (MHz)"),
+    ("ring",   "f_high_mhz",             "ring, highest frequency over 0.5 to 1.2 V (MHz)"),
+    ("ring",   "f_low_ladder_mhz",       "ring, lowest frequency between the taps (MHz)"),
+    ("ring",   "f_high_ladder_mhz",      "ring, highest frequency between the taps (MHz)"),
+    ("ring",   "overlap_ladder_min_pct", "ring, smallest band overlap between the taps (%)"),
+    ("ring",   "band_step_max_pct",      "ring, largest band step (%)"),
+    ("ring",   "kvco_min_per_v",         "ring, smallest K_vco/f (1/V)"),
+    ("ring",   "kvco_max_per_v",         "ring, largest K_vco/f (1/V)"),
+    ("drift",  "vlock_min_v",            "kept band, lowest lock voltage (V)"),
+    ("drift",  "vlock_max_v",            "kept band, highest lock voltage (V)"),
+    ("model",  "bw_narrow_min_mhz",      "narrow bandwidth after trim, lowest (MHz)"),
+    ("model",  "bw_narrow_max_mhz",      "narrow bandwidth after trim, highest (MHz)"),
+    ("model",  "pm_narrow_min_deg",      "narrow phase margin, lowest (deg)"),
+    ("model",  "pm_wide_min_deg",        "wide phase margin, lowest (deg)"),
+    ("model",  "relock_max_us",          "relock after a one-step change of N (us)"),
+    ("model",  "gain_error_max_pct",     "I K_vco / N off nominal after trim, worst (%)"),
+    ("loop",   "lock_time_us",           "lock time from reset release, N = 17 (us)"),
+    ("loop",   "f_out_mhz",              "output frequency, last 20 cycles (MHz)"),
+    ("loop",   "dj_pp_ps",               "time-interval error, last 20 cycles (ps pp)"),
+    ("power",  "total_mw",               "supply power at N = 18 (mW)"),
+    ("power",  "f_out_mhz",              "output frequency in the power window (MHz)"),
+    ("power",  "locked_in_window",       "lock flag high over the power window"),
+]
+FIGURE_LINE = re.compile(r"^\s*([a-z][a-z_0-9]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+
+
+class ResultError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- inputs
+def spec_rows(config=CONFIG):
+    """Rows of the configuration and its includes, in file order."""
+    settings = tomllib.loads(config.read_text())
+    rows = []
+    for include in [settings.get("include")] if isinstance(settings.get("include"), str) else settings.get("include", []):
+        rows += tomllib.loads((ROOT / include).read_text()).get("spec", [])
+    return rows + settings.get("spec", [])
+
+
+def read_values(path):
+    """values.csv of a run: {row: {corner: (value, netlist)}}."""
+    if not path.is_file():
+        raise ResultError(f"missing {path}")
+    values = defaultdict(dict)
+    with path.open() as table:
+        for record in csv.DictReader(table):
+            try:
+                values[record["row"]][record["where"]] = (float(record["value"]), record["netlist"])
+            except (KeyError, ValueError) as problem:
+                raise ResultError(f"unreadable line in {path}: {record}") from problem
+    if not values:
+        raise ResultError(f"no values in {path}")
+    return values
+
+
+def run_minutes(folder):
+    """Wall minutes of one bench run, from the first to the last file it wrote."""
+    times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
+    if len(times) < 2:
+        raise ResultError(f"no run in {folder}")
+    return (max(times) - min(times)) / 60
+
+
+# ---------------------------------------------------------------- tables
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']} to {row['max']}{unit}"
+    if "min" in row:
+        return f"at least {row['min']}{unit}"
+    return f"at most {row['max']}{unit}"
+
+
+def result_table(rows, values):
+    lines = ["| Row | tt | ss_hot | ff_cold | Limit | Bench | Source |",
+             "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        found = values.get(row["name"], {})
+        judged = row.get("corners", CORNERS)
+        cells = [f"{found[corner][0]:g}" if corner in found else "not run" if corner in judged else "n/a"
+                 for corner in CORNERS]
+        sources = sorted({netlist for _, netlist in found.values()}) or ["none"]
+        bench = row["figure"].split(".")[0]
+        stretch = " (stretch)" if row.get("stretch") else ""
+        lines.append(f"| {row['name']}{stretch} | " + " | ".join(cells)
+                     + f" | {limit_text(row)} | {bench} | {', '.join(sources)} |")
+    return "\n".join(lines)
+
+
+def time_table(spec_folder):
+    benches = sorted(path for path in spec_folder.iterdir() if path.is_dir())
+    if not benches:
+        raise ResultError(f"no bench folders in {spec_folder}")
+    lines = ["| Bench | tt | ss_hot | ff_cold | no corner |", "|---|---|---|---|---|"]
+    for bench in benches:
+        cells = []
+        for corner in CORNERS + ("none",):
+            folder = bench / corner
+            cells.append(f"{run_minutes(folder):.1f}" if folder.is_dir() else "")
+        lines.append(f"| {bench.name} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def bench_figures(folder):
+    """The last value of each `name = number` line of a bench run's log."""
+    logs = [folder / name for name in ("command.log", "run.log") if (folder / name).is_file()]
+    if not logs:
+        raise ResultError(f"no log in {folder}")
+    figures = {}
+    for line in logs[0].read_text(errors="replace").splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def sheet_table(spec_folder):
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Figure", "     - tt", "     - ss_hot", "     - ff_cold", "     - Bench"]
+    cache = {}
+    for bench, name, label in SHEET_FIGURES:
+        cells = []
+        for corner in CORNERS:
+            folder = spec_folder / bench / corner
+            if not folder.is_dir():
+                cells.append("not run")
+                continue
+            if folder not in cache:
+                cache[folder] = bench_figures(folder)
+            value = cache[folder].get(name)
+            cells.append("not printed" if value is None else f"{value:g}")
+        lines += [f"   * - {label}"] + [f"     - {cell}" for cell in cells] + [f"     - {bench}"]
+    return "\n".join(lines)
+
+
+def replace_between(text, begin, end, body):
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise ResultError(f"README needs exactly one {begin} and one {end}")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return f"{head}{begin}\n{body}\n{end}{tail}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the README's result and run-time tables")
+    parser.add_argument("run", help="the run's spec folder, for example build/signoff/levelgear/spec")
+    parser.add_argument("--print", action="store_true", help="print the tables instead of writing README.md")
+    arguments = parser.parse_args(argv)
+    spec_folder = Path(arguments.run)
+    try:
+        results = result_table(spec_rows(), read_values(spec_folder / "values.csv"))
+        times = time_table(spec_folder)
+        if arguments.print:
+            print(results + "\n\n" + times + "\n\n" + sheet_table(spec_folder))
+            return 0
+        sheet = sheet_table(spec_folder)
+        text = replace_between(README.read_text(), BEGIN, END, results)
+        README.write_text(replace_between(text, TIMES_BEGIN, TIMES_END, times))
+        DATASHEET.write_text(replace_between(DATASHEET.read_text(), SHEET_BEGIN, SHEET_END, "\n" + sheet + "\n"))
+    except (ResultError, OSError, tomllib.TOMLDecodeError) as problem:
+        print(f"results: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,67 @@
+# ------------------------------------------------------------------------
+# test_results.py   README tables from a sign-off run
+# ------------------------------------------------------------------------
+
+import importlib.util
+import os
+from pathlib import Path
+
+import pytest
+
+SPEC = importlib.util.spec_from_file_location(
+    "results", Path(__file__).resolve().parents[1] / "doc" / "results.py")
+results = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(results)
+
+ROWS = [{"name": "power", "figure": "power.total_mw", "max": 14, "unit": "mW", "corners": ["tt"]},
+        {"name": "relock", "figure": "model.relock_max_us", "max": 5, "unit": "us"}]
+
+
+def write_values(folder, lines):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
+    return folder / "values.csv"
+
+
+def test_table_places_each_value_under_its_corner(tmp_path):
+    values = results.read_values(write_values(tmp_path, ["relock,ss_hot,1.24,us,schematic",
+                                                         "power,tt,2.9,mW,schematic"]))
+    table = results.result_table(ROWS, values).splitlines()
+    assert table[2] == "| power | 2.9 | n/a | n/a | at most 14 mW | power | schematic |"
+    assert table[3] == "| relock | not run | 1.24 | not run | at most 5 us | model | schematic |"
+
+
+def test_limits_read_both_ways():
+    assert results.limit_text({"min": -150, "max": 150, "unit": "ps"}) == "-150 to 150 ps"
+    assert results.limit_text({"min": 0.6, "unit": "MHz"}) == "at least 0.6 MHz"
+
+
+def test_missing_or_garbled_values_fail(tmp_path):
+    with pytest.raises(results.ResultError):
+        results.read_values(tmp_path / "values.csv")
+    with pytest.raises(results.ResultError):
+        results.read_values(write_values(tmp_path, ["relock,tt,fast,us,schematic"]))
+
+
+def test_run_minutes_from_file_times(tmp_path):
+    for name, stamp in (("a", 1000.0), ("b", 1600.0)):
+        (tmp_path / name).write_text(name)
+        os.utime(tmp_path / name, (stamp, stamp))
+    assert results.run_minutes(tmp_path) == pytest.approx(10.0)
+    with pytest.raises(results.ResultError):
+        results.run_minutes(tmp_path / "empty")
+
+
+def test_readme_markers_must_be_there_once():
+    with pytest.raises(results.ResultError):
+        results.replace_between("no markers", results.BEGIN, results.END, "table")
+    text = f"head\n{results.BEGIN}\nold\n{results.END}\ntail"
+    assert results.replace_between(text, results.BEGIN, results.END, "new") == \
+        f"head\n{results.BEGIN}\nnew\n{results.END}\ntail"
+
+
+def test_bench_figures_take_the_last_number(tmp_path):
+    (tmp_path / "run.log").write_text("f_out_mhz = 849.9\nnote = text\nf_out_mhz = 850.0\nlocked = 1\n")
+    assert results.bench_figures(tmp_path) == {"f_out_mhz": 850.0, "locked": 1.0}
+    with pytest.raises(results.ResultError):
+        results.bench_figures(tmp_path / "none")

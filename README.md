@@ -22,38 +22,21 @@ the transistors in ngspice through d_cosim and Icarus Verilog.
 
 ## Results
 
-The table below gives the figures of the first closed loop. Each names the run that
-made it and whether it comes from the schematic, the model or an extracted layout. No
-block is drawn yet, so nothing is extracted, and the model is not built yet.
+The table below gives every row of the sign-off configuration at the three sign-off
+corners, from the CI run of this tree. It is written by `doc/results.py` from that run's
+`build/signoff/levelgear/spec/values.csv`. Each value names the bench that made it and
+whether it comes from the schematic (the model bench's figures come from the
+real-number model fitted to schematic block runs). No block is drawn yet, so nothing is
+extracted. A row that shows "not run" has no bench yet, and every row that is not met or
+not run stands in `signoff/pending` with its reason.
 
-| Figure | tt | ss_hot | ff_cold | Limit | Run | Source |
-|---|---|---|---|---|---|---|
-| Lowest frequency in the control window (MHz) | 371.8 | 263.4 | 529.1 | at most 600 | ring bench | schematic |
-| Highest frequency in the control window (MHz) | 1319.5 | 1032.5 | 1693.3 | at least 900 | ring bench | schematic |
-| Smallest band overlap (% of span) | 60.1 | 53.8 | 62.6 | at least 10 | ring bench | schematic |
-| Lowest frequency between V_lo and V_hi (MHz) | 383.0 | 268.4 | 549.9 | at most 600 (project) | ring bench | schematic |
-| Highest frequency between V_lo and V_hi (MHz) | 1288.3 | 996.2 | 1674.0 | at least 900 (project) | ring bench | schematic |
-| Smallest band overlap between V_lo and V_hi (%) | 49.2 | 36.0 | 52.8 | at least 10 (project) | ring bench | schematic |
-| Largest band step (%) | 8.88 | 9.29 | 8.72 | at most 9 (project) | ring bench | schematic |
-| K_vco/f over the window (1/V) | 0.23 to 0.35 | 0.22 to 0.36 | 0.22 to 0.37 | 0.2 to 0.4 (project) | ring bench | schematic |
-| Band 0 at vctrl = vdd (MHz) | 1348 | 1060 | 1735 | below the divider's limit | ring bench | schematic |
-| Lock voltage of a kept band at the other ends, process tt, ss, ff (V) | 0.619 to 1.035 | 0.585 to 1.033 | 0.653 to 1.002 | 0.5 to 1.2 (project) | drift bench | schematic |
-| Lock at N = 17, gears in order | yes | yes | yes | locked = 1 | loop bench | schematic |
-| Lock time from reset release (us) | 1.065 | 1.365 | 1.245 | none | loop bench | schematic |
-| Output frequency, last 20 cycles (MHz) | 849.4487 | 849.6457 | 849.9641 | 850 within 0.1% | loop bench | schematic |
-| Deterministic jitter, last 20 cycles (ps pp) | 62.67 | 138.61 | 52.45 | at most 20 | loop bench | schematic |
-| Power at 900 MHz (mW) | 2.782 | | | at most 14 | power bench | schematic |
-| Lock at N = 17, ring and divider behavioural | yes, 1.265 us | | | none | settling run of the two-run replacement, outside CI | schematic and model |
+<!-- results: begin -->
+<!-- results: end -->
 
-The ring and drift figures come from `signoff sim` of those benches at each corner on
-this tree's ring. With the machine fully loaded the ring bench took 14 (ss_hot) to 20
-minutes a corner, and the drift bench, one simulation at a time, 17 (tt), 25 (ff) and 28
-(ss) minutes. The loop and power figures come from the last full CI run, made with
-the previous ring, which had no band current steps and a floor that rose with
-temperature. They have not been rerun on this ring.
-
-Every specification row not yet met or not yet built is listed with its reason in
-`signoff/pending`, which CI prints.
+The loop bench is still the whole transistor run at N = 17 described in the design notes
+(section 2.6). The two-run bench that replaces it is not in this tree yet, so the
+deterministic jitter is taken from a run that has not settled, and the model agreement
+row has no figure.
 
 ## Running it
 
@@ -66,7 +49,7 @@ list. It is the command that CI runs.
     python3 -m pip install numpy scipy matplotlib pytest && make loop CORNER=tt
     python3 -m pip install numpy scipy matplotlib pytest && make check
 
-`make ring`, `make power` and `signoff sim signoff/levelgear.toml BENCH --corner CORNER`
+`make ring`, `make power`, `make model-cases` (the model parameters in tests/cases, from the model bench at each corner) and `signoff sim signoff/levelgear.toml BENCH --corner CORNER`
 run a single bench. `make plots` redraws the plots in doc/ from the last runs at tt.
 
 ## Tools
@@ -80,27 +63,13 @@ that everything that failed is on the pending list.
 
 ## Run times
 
-The table below gives the cost of the closed-loop runs, one thread each, all at tt.
-The loop with every block on transistors exceeds the 30 minutes of one thread that
-the two-run replacement of the settling run and a short transistor run was meant to
-avoid. That replacement was built, but its transistor run could not yet be started in
-lock (doc/design_notes.rst, section 2.6), so the loop bench makes the whole run and the
-replacement stays on the pending list.
+The table below gives the wall time of each bench at each corner in the CI run of this
+tree, in minutes, from the first to the last file that the run wrote. It is written by
+`doc/results.py` with the result table. Benches share the machine's eight cores, so the
+times include waiting for a core.
 
-| Run | Time points | ms a point | CPU (min) | Wall (min) |
-|---|---|---|---|---|
-| loop bench, whole run on transistors | 132,097 | 17.21 | 37.9 | 47 |
-| settling run, ring and divider behavioural | 112,865 | 8.4 | 15.8 | 16 |
-| every block a stand-in, bring-up | 245,698 | 2.7 | 10.9 | 17 |
-
-The last full CI run took 51 minutes of wall time on 8 cores, the loop bench at each
-corner being the longest part. It ended SIGNOFF FAIL for two reasons that are corrected
-in this tree: the ring bench at ss_hot ran past the default 30-minute limit of a run
-while the machine was fully loaded (it now has 90 minutes), and goals on the block
-benches' figures named figures that no specification row measures (the block benches
-are now run with `signoff sim` during design, not by CI). This tree's ring bench was
-run again at ss_hot and met its rows, but the tree as a whole was not run through CI
-again before submission.
+<!-- run times: begin -->
+<!-- run times: end -->
 
 ## Layout of the tree
 
@@ -108,6 +77,7 @@ again before submission.
 |---|---|
 | circuits | one subcircuit a block, and the top netlist levelgear.spice |
 | rtl | the logic and its d_cosim wrapper |
+| model | the real-number models of the analog blocks around the logic, and the run top of the model bench |
 | benches | the sign-off benches, and the behavioural stand-ins used to bring the loop up |
 | measure | waveform measurements used by the loop benches |
 | signoff | the configuration, the locked limits and the pending list |

@@ -46,7 +46,7 @@ DR-13  Leakage budgeted at the fast corner          minor    vctrl leakage below
 DR-14  vctrl parasitics unbudgeted                  minor    C2 is the node's total capacitance               lf bench figure c2_pf
 DR-15  Flow timed clk_fb too slowly                 minor    clk_fb timed at 5 ns                             pending: flow
 DR-16  A write of 44 aliased to N = 12              minor    Range check on all eight data bits               logic testbench range-check case
-DR-17  Ring nodes carried no wire load              minor    Estimated wire capacitance on every net          every block netlist (cw_ capacitors)
+DR-17  Ring nodes carried no wire load              minor    Estimated wire capacitance on every net          every block netlist (cw\_ capacitors)
 ====== ============================================ ======== ================================================ ===============================================
 
 2. Second reading of the plan

@@ -16,6 +16,7 @@ README = ROOT / "README.md"
 DATASHEET = ROOT / "doc" / "datasheet.rst"
 CONFIG = ROOT / "signoff" / "levelgear.toml"
 CORNERS = ("tt", "ss_hot", "ff_cold")
+SOURCES = {"model": "model", "logic": "model"}
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 TIMES_BEGIN, TIMES_END = "<!-- run times: begin -->", "<!-- run times: end -->"
 SHEET_BEGIN, SHEET_END = ".. bench figures: begin", ".. bench figures: end"
@@ -82,19 +83,21 @@ def spec_rows(config=CONFIG):
     return rows + settings.get("spec", [])
 
 
-def read_values(path):
-    """values.csv of a run: {row: {corner: (value, netlist)}}."""
-    if not path.is_file():
-        raise ResultError(f"missing {path}")
+def read_values(spec_folder, rows):
+    """Each row's figure as its bench printed it at each corner:
+    {row: {corner: (value, source)}}. No block is drawn, so every
+    transistor figure is the schematic's."""
     values = defaultdict(dict)
-    with path.open() as table:
-        for record in csv.DictReader(table):
-            try:
-                values[record["row"]][record["where"]] = (float(record["value"]), record["netlist"])
-            except (KeyError, ValueError) as problem:
-                raise ResultError(f"unreadable line in {path}: {record}") from problem
-    if not values:
-        raise ResultError(f"no values in {path}")
+    for row in rows:
+        bench, name = row["figure"].split(".", 1)
+        for corner in CORNERS:
+            folder = spec_folder / bench / corner
+            if not folder.is_dir():
+                continue
+            value = bench_figures(folder).get(name)
+            values[row["name"]][corner] = (value, SOURCES.get(bench, "schematic"))
+    if not any(value is not None for corners in values.values() for value, _ in corners.values()):
+        raise ResultError(f"no row figure in {spec_folder}")
     return values
 
 
@@ -122,9 +125,16 @@ def result_table(rows, values):
     for row in rows:
         found = values.get(row["name"], {})
         judged = row.get("corners", CORNERS)
-        cells = [f"{found[corner][0]:g}" if corner in found else "not run" if corner in judged else "n/a"
-                 for corner in CORNERS]
-        sources = sorted({netlist for _, netlist in found.values()}) or ["none"]
+        cells = []
+        for corner in CORNERS:
+            if corner not in judged:
+                cells.append("n/a")
+            elif corner in found:
+                value = found[corner][0]
+                cells.append("no figure" if value is None else f"{value:g}")
+            else:
+                cells.append("not run")
+        sources = sorted({source for _, source in found.values()}) or ["none"]
         bench = row["figure"].split(".")[0]
         stretch = " (stretch)" if row.get("stretch") else ""
         lines.append(f"| {row['name']}{stretch} | " + " | ".join(cells)
@@ -193,7 +203,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     spec_folder = Path(arguments.run)
     try:
-        results = result_table(spec_rows(), read_values(spec_folder / "values.csv"))
+        rows = spec_rows()
+        results = result_table(rows, read_values(spec_folder, rows))
         times = time_table(spec_folder)
         if arguments.print:
             print(results + "\n\n" + times + "\n\n" + sheet_table(spec_folder))

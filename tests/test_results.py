@@ -17,18 +17,18 @@ ROWS = [{"name": "power", "figure": "power.total_mw", "max": 14, "unit": "mW", "
         {"name": "relock", "figure": "model.relock_max_us", "max": 5, "unit": "us"}]
 
 
-def write_values(folder, lines):
+def write_log(folder, text, name="command.log"):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
-    return folder / "values.csv"
+    (folder / name).write_text(text)
 
 
 def test_table_places_each_value_under_its_corner(tmp_path):
-    values = results.read_values(write_values(tmp_path, ["relock,ss_hot,1.24,us,schematic",
-                                                         "power,tt,2.9,mW,schematic"]))
+    write_log(tmp_path / "model" / "ss_hot", "relock_max_us = 1.24\n")
+    write_log(tmp_path / "power" / "tt", "total_mw = 2.9\nf_out_mhz = 900.1\n")
+    values = results.read_values(tmp_path, ROWS)
     table = results.result_table(ROWS, values).splitlines()
     assert table[2] == "| power | 2.9 | n/a | n/a | at most 14 mW | power | schematic |"
-    assert table[3] == "| relock | not run | 1.24 | not run | at most 5 us | model | schematic |"
+    assert table[3] == "| relock | not run | 1.24 | not run | at most 5 us | model | model |"
 
 
 def test_limits_read_both_ways():
@@ -36,11 +36,22 @@ def test_limits_read_both_ways():
     assert results.limit_text({"min": 0.6, "unit": "MHz"}) == "at least 0.6 MHz"
 
 
-def test_missing_or_garbled_values_fail(tmp_path):
+def test_missing_or_garbled_figures_fail(tmp_path):
     with pytest.raises(results.ResultError):
-        results.read_values(tmp_path / "values.csv")
+        results.read_values(tmp_path, ROWS)
+    write_log(tmp_path / "power" / "tt", "total_mw = fast\n")
     with pytest.raises(results.ResultError):
-        results.read_values(write_values(tmp_path, ["relock,tt,fast,us,schematic"]))
+        results.read_values(tmp_path, ROWS)
+    (tmp_path / "model" / "tt").mkdir(parents=True)
+    with pytest.raises(results.ResultError):
+        results.read_values(tmp_path, ROWS)
+
+
+def test_a_run_without_its_figure_says_so(tmp_path):
+    write_log(tmp_path / "model" / "tt", "relock_max_us = 1.24\n")
+    write_log(tmp_path / "power" / "tt", "band = 4\n")
+    table = results.result_table(ROWS, results.read_values(tmp_path, ROWS)).splitlines()
+    assert table[2].startswith("| power | no figure | n/a | n/a |")
 
 
 def test_run_minutes_from_file_times(tmp_path):

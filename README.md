@@ -23,8 +23,8 @@ the transistors in ngspice through d_cosim and Icarus Verilog.
 ## Results
 
 The table below gives every row of the sign-off configuration at the three sign-off
-corners, from the CI run of this tree. It is written by `doc/results.py` from that run's
-`build/signoff/levelgear/spec/values.csv`. Each value names the bench that made it and
+corners, from the CI run of this tree. It is written by `doc/results.py` from the logs
+of that run's benches in `build/signoff/levelgear/spec`. Each value names the bench that made it and
 whether it comes from the schematic (the model bench's figures come from the
 real-number model fitted to schematic block runs). No block is drawn yet, so nothing is
 extracted. A row that shows "not run" has no bench yet, and every row that is not met or

@@ -40,8 +40,10 @@ xlamp  ibp_amp ibp_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 p
 .control
 set num_threads=1
 
-op
-let supply_now = v(vdd)
+* A short transient rather than op, so that the .ic above holds the start: a plain op
+* does not see it and fails to converge at ss_hot.
+tran 1p 2p
+let supply_now = v(vdd)[0]
 set run_plot = $curplot
 setplot const
 let supply = {$run_plot}.supply_now
@@ -72,7 +74,7 @@ while probe < 2
   alter vband1 dc = $&level
   alter vband0 dc = $&level
   alter vvctrl dc = 0.85
-  tran 10p 36n 0 10p
+  tran 10p 60n 0 10p
   let t_first = -1
   let t_last = -1
   meas tran t_first when v(clk_out)=half rise=1 td=8n > /dev/null

@@ -249,6 +249,13 @@ Power-up without a kick (open)
    node pulled low and its partner high. A start-up circuit for the ring is still to be
    added.
 
+Output buffer bench hung at ss_hot on the wider ring
+   The bench's first analysis was a plain op, which does not see the .ic that holds a
+   ring node, ck and ckb, so gmin and source stepping failed and the transient op ran
+   on for over 17 minutes. A 2 ps transient takes its place, so the start state holds.
+   The slowest band of the wider ring then gave no ninth edge in the 36 ns probe run at
+   ss_hot, and the probe runs for 60 ns.
+
 2.4 Divider
 -----------
 

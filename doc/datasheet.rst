@@ -125,7 +125,228 @@ model fitted to that corner's schematic block runs, and the loop and power bench
 every block on transistors with the logic co-simulated (loop at N = 17 from fast_start,
 power at N = 18 from start_narrow). The loop bench is the whole transistor run, which
 ends before the narrow gear has settled, so its time-interval error is not yet the
-deterministic jitter of a settled loop.
+deterministic jitter of a settled loop. The table was written 67 minutes into the CI
+run, before the loop benches had finished, so their figures read "not printed".
 
 .. bench figures: begin
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Bench
+   * - bias start-up (us)
+     - not run
+     - not run
+     - not run
+     - bias
+   * - pump unit current times R over vdd
+     - not run
+     - not run
+     - not run
+     - bias
+   * - bias power (mW)
+     - not run
+     - not run
+     - not run
+     - bias
+   * - pump up current, code 4, wide gear (uA)
+     - not run
+     - not run
+     - not run
+     - cp
+   * - pump down current, code 4, wide gear (uA)
+     - not run
+     - not run
+     - not run
+     - cp
+   * - pump current, code 4, narrow gear (uA)
+     - not run
+     - not run
+     - not run
+     - cp
+   * - up/down mismatch over 0.5 to 1.2 V, code 4 (%)
+     - not run
+     - not run
+     - not run
+     - cp
+   * - vctrl leakage, pump idle (nA)
+     - not run
+     - not run
+     - not run
+     - cp
+   * - series R, wide and middle gear (kohm)
+     - not run
+     - not run
+     - not run
+     - lf
+   * - series R, narrow gear (kohm)
+     - not run
+     - not run
+     - not run
+     - lf
+   * - C1 (pF)
+     - not run
+     - not run
+     - not run
+     - lf
+   * - C2 on vctrl (pF)
+     - not run
+     - not run
+     - not run
+     - lf
+   * - PFD reset delay (ps)
+     - not run
+     - not run
+     - not run
+     - pfd
+   * - window, reference leading (ns)
+     - not run
+     - not run
+     - not run
+     - window
+   * - window, feedback leading (ns)
+     - not run
+     - not run
+     - not run
+     - window
+   * - result update after fb (ns)
+     - not run
+     - not run
+     - not run
+     - window
+   * - divider ratio errors, 4 to 31
+     - not run
+     - not run
+     - not run
+     - div
+   * - divider power at 900 MHz (mW)
+     - not run
+     - not run
+     - not run
+     - div
+   * - output duty, lowest (%)
+     - not run
+     - not run
+     - not run
+     - obuf
+   * - output duty, highest (%)
+     - not run
+     - not run
+     - not run
+     - obuf
+   * - ring, lowest frequency over 0.5 to 1.2 V (MHz)
+     - 371.758
+     - 263.446
+     - 529.074
+     - ring
+   * - ring, highest frequency over 0.5 to 1.2 V (MHz)
+     - 1319.46
+     - 1032.51
+     - 1693.27
+     - ring
+   * - ring, lowest frequency between the taps (MHz)
+     - 382.987
+     - 268.436
+     - 549.863
+     - ring
+   * - ring, highest frequency between the taps (MHz)
+     - 1288.26
+     - 996.204
+     - 1673.99
+     - ring
+   * - ring, smallest band overlap between the taps (%)
+     - 49.2021
+     - 35.9804
+     - 52.7956
+     - ring
+   * - ring, largest band step (%)
+     - 8.88368
+     - 9.28633
+     - 8.71599
+     - ring
+   * - ring, smallest K_vco/f (1/V)
+     - 0.227641
+     - 0.217192
+     - 0.220516
+     - ring
+   * - ring, largest K_vco/f (1/V)
+     - 0.354797
+     - 0.360672
+     - 0.372269
+     - ring
+   * - kept band, lowest lock voltage (V)
+     - 0.6194
+     - 0.5847
+     - 0.6534
+     - drift
+   * - kept band, highest lock voltage (V)
+     - 1.035
+     - 1.0334
+     - 1.0022
+     - drift
+   * - narrow bandwidth after trim, lowest (MHz)
+     - 1.0704
+     - 0.9607
+     - 1.0379
+     - model
+   * - narrow bandwidth after trim, highest (MHz)
+     - 1.1222
+     - 1.089
+     - 1.1016
+     - model
+   * - narrow phase margin, lowest (deg)
+     - 63.7362
+     - 63.8892
+     - 61.7347
+     - model
+   * - wide phase margin, lowest (deg)
+     - 57.2126
+     - 54.386
+     - 59.7022
+     - model
+   * - relock after a one-step change of N (us)
+     - 1.24
+     - 1.24
+     - 1.24
+     - model
+   * - I K_vco / N off nominal after trim, worst (%)
+     - 7.3578
+     - 22.6427
+     - 22.9201
+     - model
+   * - lock time from reset release, N = 17 (us)
+     - not printed
+     - not printed
+     - not printed
+     - loop
+   * - output frequency, last 20 cycles (MHz)
+     - not printed
+     - not printed
+     - not printed
+     - loop
+   * - time-interval error, last 20 cycles (ps pp)
+     - not printed
+     - not printed
+     - not printed
+     - loop
+   * - supply power at N = 18 (mW)
+     - 3.091
+     - not run
+     - not run
+     - power
+   * - output frequency in the power window (MHz)
+     - 925.486
+     - not run
+     - not run
+     - power
+   * - lock flag high over the power window
+     - 0
+     - not run
+     - not run
+     - power
+
 .. bench figures: end

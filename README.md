@@ -30,7 +30,49 @@ real-number model fitted to schematic block runs). No block is drawn yet, so not
 extracted. A row that shows "not run" has no bench yet, and every row that is not met or
 not run stands in `signoff/pending` with its reason.
 
+The tables were written 67 minutes into that run, while the loop benches, the block
+benches and the faults were still running, so the loop rows show "no figure" and the
+run times of the loop and power benches are the time spent so far. The output buffer
+bench was mended after that run began (design notes, section 2.3) and had not run in
+it. The power bench had finished: 3.091 mW at 925.5 MHz with the lock flag low, which
+is not the locked 900 MHz that the power row asks for (`power_out_of_lock`).
+
 <!-- results: begin -->
+| Row | tt | ss_hot | ff_cold | Limit | Bench | Source |
+|---|---|---|---|---|---|---|
+| range_low | 371.758 | 263.446 | 529.074 | at most 600 MHz | ring | schematic |
+| range_high | 1319.46 | 1032.51 | 1693.27 | at least 900 MHz | ring | schematic |
+| band_overlap | 60.1425 | 53.7601 | 62.6147 | at least 10 % | ring | schematic |
+| bw_narrow_low | 1.0704 | 0.9607 | 1.0379 | at least 0.6 MHz | model | model |
+| bw_narrow_high | 1.1222 | 1.089 | 1.1016 | at most 1.8 MHz | model | model |
+| pm_narrow | 63.7362 | 63.8892 | 61.7347 | at least 50 deg | model | model |
+| pm_wide | 57.2126 | 54.386 | 59.7022 | at least 45 deg | model | model |
+| relock | 1.24 | 1.24 | 1.24 | at most 5 us | model | model |
+| ref_spur | not run | not run | not run | at most -35 dBc | pump | none |
+| ref_spur_stretch (stretch) | not run | not run | not run | at most -42 dBc | pump | none |
+| static_phase_error | not run | not run | not run | -150 to 150 ps | pump | none |
+| static_phase_error_mismatch | not run | not run | not run | -150 to 150 ps | pump | none |
+| lock_typical | no figure | n/a | n/a | at least 1 | loop | schematic |
+| lock_corners | no figure | no figure | no figure | at least 1 | loop | schematic |
+| deterministic_jitter | no figure | no figure | no figure | at most 20 ps | loop | schematic |
+| model_agreement | no figure | no figure | no figure | at most 20 % | loop | schematic |
+| power | 3.091 | n/a | n/a | at most 14 mW | power | schematic |
+| integrated_jitter | not run | n/a | n/a | at most 12 ps | noise | none |
+| integrated_jitter_stretch (stretch) | not run | n/a | n/a | at most 9 ps | noise | none |
+| logic_cases | 28 | n/a | n/a | at least 8 | logic | model |
+| logic_failures | 0 | n/a | n/a | at most 0 | logic | model |
+| logic_reset_unknowns | 0 | n/a | n/a | at most 0 | logic | model |
+| route_violations | not run | n/a | n/a | at most 0 | flow | none |
+| setup_slack_slow | not run | n/a | n/a | at least 0 ns | flow | none |
+| hold_slack_slow | not run | n/a | n/a | at least 0 ns | flow | none |
+| setup_slack_fast | not run | n/a | n/a | at least 0 ns | flow | none |
+| hold_slack_fast | not run | n/a | n/a | at least 0 ns | flow | none |
+| range_low_ladder | 382.987 | 268.436 | 549.863 | at most 600 MHz | ring | schematic |
+| range_high_ladder | 1288.26 | 996.204 | 1673.99 | at least 900 MHz | ring | schematic |
+| band_overlap_ladder | 49.2021 | 35.9804 | 52.7956 | at least 10 % | ring | schematic |
+| drift_lock_low | 0.6194 | 0.5847 | 0.6534 | at least 0.5 V | drift | schematic |
+| drift_lock_high | 1.035 | 1.0334 | 1.0022 | at most 1.2 V | drift | schematic |
+| gain_error | 7.3578 | 22.6427 | 22.9201 | at most 20 % | model | model |
 <!-- results: end -->
 
 The loop bench is still the whole transistor run at N = 17 described in the design notes
@@ -69,6 +111,14 @@ tree, in minutes, from the first to the last file that the run wrote. It is writ
 times include waiting for a core.
 
 <!-- run times: begin -->
+| Bench | tt | ss_hot | ff_cold | no corner |
+|---|---|---|---|---|
+| drift | 13.8 | 18.7 | 16.9 |  |
+| logic | 0.6 |  |  |  |
+| loop | 60.1 | 60.6 | 44.2 |  |
+| model | 17.7 | 17.6 | 18.8 |  |
+| power | 37.8 |  |  |  |
+| ring | 21.4 | 18.6 | 24.4 |  |
 <!-- run times: end -->
 
 ## Layout of the tree

@@ -446,8 +446,8 @@ Pump runs stopped on a small time step
    gives the same currents within 0.1%.
 
 Ring points read fast at 0.45 V
-   The first ring runs led with a ramp and measured before start-up had settled, up to
-   8% fast. The lead now holds vctrl and waits.
+   The first ring runs began with a ramp and measured before start-up had settled, up
+   to 8% fast. Each run now holds vctrl at its first level and waits.
 
 3. Loop gain after trim
 =======================

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------
-# loop.py   closed-loop transistor bench at N = 17
+# loop.py   settling run and locked transistor runs at N = 17
 # ------------------------------------------------------------------------
 
+import resource
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -11,93 +13,362 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-import measure
 import loopdeck as deck
+import loopmodel
+import loopparts
+import measure
 import ringsweep
+import settling
 from loopdeck import BenchError
 
+# ---------------------------------------------------------------- settings
 RATIO = 17
 TARGET_HZ = RATIO * 50e6
-TOLERANCE = 1e-3
 PHASE_ERROR = 4e-9
-RUN_CYCLES = 90
-FIRST_CYCLES = 10
+SETTLING_REF_DELAY = 6e-9
+SETTLING_TIME = 3.2e-6
+SETTLED_COUNT = 20
+SETTLED_ERROR = 20e-12
+SETTLED_DRIFT = 1e-3
+# vctrl is read this long before each reference edge, clear of the pump pulse
+QUIET_LEAD = 2e-9
+
+STEPS_PER_CYCLE = 200
+CORRECTION_TIME = 65e-9
+CORRECTION_FROM = loopparts.MEASURE_FROM
+CORRECTION_OFFSET = 4e-3
+CORRECTION_RUNS = 5
+RESIDUAL_LIMIT = 1e-4
+PLACEMENT_DELAY = loopparts.PLACEMENT_DELAY
+EARLIEST_REFERENCE = 0.5e-9
+
+RUN_CYCLES = 30
 JITTER_CYCLES = 20
-# two time steps of the run, below which a pulse width is not resolved
-DEAD_BAND = 50e-12
-WIDE_RATIOS = (RATIO // 2, RATIO // 2 + 1)
+WINDOW_OPENS_AFTER = 10
+SLOPE_LIMIT = 1e-4
+STEP = 1e-9
+HALF_WITHIN = 10
+HOLD_FROM = 20
+HOLD_BAND = 0.3
+MODEL_CYCLES = 30
+# the window detector's result is read 8 ns after each reference edge
+RESULT_DELAY = 8e-9
+CHARGE_DEAD_BAND = 20e-12
+# least charge per second of error that counts as a correction, against the narrow current
+CHARGE_FLOOR = 0.25
+
+TRANSISTOR_COLUMNS = ["v(clk_out)", "v(ref_in)", "v(xtop.fb)", "v(xtop.ck)", "v(xtop.vctrl)",
+                      "v(xtop.xlf.c1top)", "v(xtop.win)"]
+CORRECTION_COLUMNS = ["v(clk_out)", "v(ref_in)", "v(xtop.fb)"]
+
+
+class Parts:
+    """Wall and CPU time of each part of the bench, CPU summed over its ngspice runs."""
+
+    def __init__(self):
+        self.rows = []
+        self.mark = time.time()
+        self.cpu = self._children()
+
+    @staticmethod
+    def _children():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    def done(self, name):
+        now, cpu = time.time(), self._children()
+        self.rows.append((name, now - self.mark, cpu - self.cpu))
+        self.mark, self.cpu = now, cpu
+
+    def report(self):
+        for name, wall, cpu in self.rows:
+            print(f"time of {name}: {wall / 60:.2f} min wall, {cpu / 60:.2f} min CPU")
+        print(f"loop_wall_min = {sum(row[1] for row in self.rows) / 60:.2f}")
+
+
+# ---------------------------------------------------------------- settling run
+def settling_run(corner, operating, folder, parts):
+    phase, first_error = settling.aim(corner, operating, RATIO, PHASE_ERROR, SETTLING_REF_DELAY,
+                                      folder / "aim")
+    parts.done("settling run aim")
+    release = deck.release_time(SETTLING_REF_DELAY)
+    stop = release + SETTLING_TIME
+    table, points, cpu, shim, _ = settling.run(corner, operating, RATIO, phase, SETTLING_REF_DELAY, stop,
+                                               folder / "settling", "settling")
+    parts.done("settling run")
+    return settling_result(corner, table, release, first_error, points, cpu, shim)
+
+
+def settling_result(corner, table, release, first_error, points, cpu, shim):
+    half = corner.vdd / 2
+    t = table["time"]
+    gear = measure.decode_bits([table["v(mon_gear1)"], table["v(mon_gear0)"]], half)
+    runs = measure.gear_runs(t, gear)
+    gears = tuple(code for code, _ in runs)
+    in_order = measure.gear_order_ok(gears)
+    rises = measure.edge_times(t, table["v(mon_lock)"], half, True)
+    falls = measure.edge_times(t, table["v(mon_lock)"], half, False)
+    held = rises.size == 1 and not np.any(falls > rises[0]) and table["v(mon_lock)"][-1] > half
+    lock_time = float(rises[0]) if rises.size else None
+
+    result = {"in_order": in_order, "held": held, "settled": False, "gears": gears}
+    print(f"settling run: first comparison {first_error * 1e9:.3f} ns (feedback edge less reference edge)")
+    print(f"settling run: gears {'-'.join(('wide', 'middle', 'narrow', 'none')[g] for g in gears)}, "
+          f"lock {'held' if held else 'not held'}")
+    print(f"settling_points = {points}")
+    print(f"settling_cpu_s = {cpu:.1f}")
+    print(f"settling_shim_messages = {shim}")
+    if lock_time is None:
+        return result
+    print(f"settling_lock_time_us = {(lock_time - release) * 1e6:.3f}")
+
+    reference = measure.edge_times(t, table["v(ref_in)"], half)
+    feedback = measure.edge_times(t, table["v(xtop.fb)"], half)
+    compared, errors = measure.phase_errors(reference[reference > lock_time], feedback[feedback > lock_time - 5e-9])
+    compared, errors = compared[1:-1], errors[1:-1]
+    levels = measure.samples_at(t, table["v(xtop.vctrl)"], compared - QUIET_LEAD)
+
+    # The detector's static phase error (about -21 ps at tt) is a property of
+    # the lock, not of its settling, so the window is centred on it: the
+    # median of the run's last comparisons.
+    last = slice(-SETTLED_COUNT, None)
+    static = float(np.median(errors[last]))
+    print(f"settling_static_phase_ps = {static * 1e12:.1f}")
+    index = measure.settled_index(errors - static, levels, SETTLED_COUNT, SETTLED_ERROR, SETTLED_DRIFT)
+    still = (np.all(np.abs(errors[last] - static) < SETTLED_ERROR) and np.ptp(levels[last]) < SETTLED_DRIFT)
+    if index is None:
+        print(f"settling run: not settled, last {SETTLED_COUNT} errors span "
+              f"{errors[last].min() * 1e12:.1f} to {errors[last].max() * 1e12:.1f} ps")
+        return result
+    print(f"settling_time_us = {(compared[index] - release) * 1e6:.3f}")
+    at = compared[-1] - QUIET_LEAD
+    vctrl = float(measure.samples_at(t, table["v(xtop.vctrl)"], [at])[0])
+    c1 = float(measure.samples_at(t, table["v(xtop.xlf.c1top)"], [at])[0])
+    print(f"settling run: vctrl {vctrl:.5f} V, C1 {c1:.5f} V at {at * 1e6:.3f} us, "
+          f"still settled at the end: {'yes' if still else 'no'}")
+    result.update(settled=bool(still), vctrl=vctrl, c1=c1, phase=static)
+    return result
+
+
+# ---------------------------------------------------------------- transistor runs
+def correction(corner, operating, open_levels, state, snapshot, step, folder, parts):
+    """Offset on both capacitors that puts the ring at the target, from
+    open-loop runs of the whole deck at the step size of the locked runs."""
+    def job(offset, name):
+        text = deck.held_deck(corner, f"open-loop correction {name}", open_levels,
+                              state["vctrl"] + offset, state["c1"] + offset, PLACEMENT_DELAY,
+                              CORRECTION_TIME, step, CORRECTION_COLUMNS, folder / name / "run.txt",
+                              snapshot=snapshot)
+        return text, folder / name, name
+
+    def read(name):
+        return measure.read_table(folder / name / "run.txt", CORRECTION_COLUMNS, until=CORRECTION_TIME * 0.9999)
+
+    offsets = (-CORRECTION_OFFSET, 0.0, CORRECTION_OFFSET)
+    names = [f"correction{k}" for k in range(3)]
+    outputs = deck.run_many([job(offset, name) for offset, name in zip(offsets, names)])
+    cpu = sum(out[1] for out in outputs)
+    frequencies = [loopparts.frequency_of(read(name), corner.vdd, CORRECTION_FROM, CORRECTION_TIME)
+                   for name in names]
+    for name, offset, frequency, (log, _) in zip(names, offsets, frequencies, outputs):
+        deck.print_start(log, name)
+        print(f"{name}: both capacitors {offset * 1e3:+.1f} mV, ring {frequency / 1e6:.4f} MHz")
+    slope, intercept = np.polyfit(offsets, frequencies, 1)
+    if slope <= 0:
+        raise BenchError(f"the correction runs give a ring gain of {slope / 1e6:.1f} MHz/V")
+    offset = (TARGET_HZ - intercept) / slope
+    last = None
+
+    for attempt in range(CORRECTION_RUNS):
+        name = f"verify{attempt}"
+        log, used = deck.run_many([job(offset, name)])[0]
+        cpu += used
+        table = read(name)
+        frequency = loopparts.frequency_of(table, corner.vdd, CORRECTION_FROM, CORRECTION_TIME)
+        residual = frequency / TARGET_HZ - 1
+        print(f"{name}: both capacitors {offset * 1e3:+.2f} mV, ring {frequency / 1e6:.4f} MHz, "
+              f"residual {residual * 100:+.4f}%")
+        if abs(residual) < RESIDUAL_LIMIT:
+            parts.done("correction runs")
+            return offset, residual, slope, table
+        # secant through the last two runs once the step is short enough to trust it
+        if last is not None and abs(offset - last[0]) > 0.5e-3 and (frequency - last[1]) / (offset - last[0]) > 0:
+            slope = (frequency - last[1]) / (offset - last[0])
+        last = (offset, frequency)
+        offset -= residual * TARGET_HZ / slope
+    raise BenchError(f"the ring was not corrected within {RESIDUAL_LIMIT * 100:.2f}% in {CORRECTION_RUNS} runs")
+
+
+def reference_delay(table, vdd, phase_error):
+    """Delay of the reference pulse that puts its first rising edge at the
+    settled phase of the divider's first edge."""
+    half = vdd / 2
+    reference = measure.edge_times(table["time"], table["v(ref_in)"], half)
+    feedback = measure.edge_times(table["time"], table["v(xtop.fb)"], half)
+    if reference.size == 0 or feedback.size == 0:
+        raise BenchError("the placement run has no reference or no feedback edge")
+    lag = reference[0] - PLACEMENT_DELAY
+    delay = feedback[0] + phase_error - lag
+    if delay < EARLIEST_REFERENCE:
+        raise BenchError(f"the divider's first edge at {feedback[0] * 1e9:.3f} ns leaves no room for a "
+                         f"reference edge ahead of it")
+    print(f"placement: first feedback edge {feedback[0] * 1e9:.4f} ns, reference input lags the source by "
+          f"{lag * 1e12:.1f} ps, reference delay {delay * 1e9:.4f} ns")
+    return delay
+
+
+def comparisons(table, vdd, count, name):
+    half = vdd / 2
+    reference = measure.edge_times(table["time"], table["v(ref_in)"], half)
+    feedback = measure.edge_times(table["time"], table["v(xtop.fb)"], half)
+    compared, errors = measure.phase_errors(reference, feedback)
+    if compared.size < count or not np.array_equal(compared[:count], reference[:count]):
+        raise BenchError(f"the {name} run has {compared.size} paired comparisons of {reference.size} "
+                         f"reference edges, {count} needed")
+    return compared[:count], errors[:count], feedback
+
+
+def start_states(corner, operating, folder):
+    """Start states of the open and closed transistor decks.
+
+    Only the claimed capacitor voltages depend on the settling run, and
+    those replace the snapshot's, so the states are made once, ahead of the
+    ring curve."""
+    return loopparts.start_states(corner, operating, RATIO, folder)
+
+
+def locked_runs(corner, operating, state, parts_values, snapshots, folder, parts):
+    step = 1 / (TARGET_HZ * STEPS_PER_CYCLE)
+    open_levels, closed_levels = loopparts.held_levels(operating, RATIO)
+    open_snapshot, closed_snapshot = snapshots
+
+    offset, residual, kvco, placement = correction(corner, operating, open_levels, state, open_snapshot, step,
+                                                   folder, parts)
+    vctrl, c1 = state["vctrl"] + offset, state["c1"] + offset
+    print(f"correction_residual_pct = {residual * 100:.4f}")
+    print(f"ring_gain_mhz_per_v = {kvco / 1e6:.2f}")
+    delay = reference_delay(placement, corner.vdd, state["phase"])
+
+    stop = delay + RUN_CYCLES * deck.REF_PERIOD + 10e-9
+    jobs = []
+    for name, shift in (("jitter", 0.0), ("step", STEP)):
+        text = deck.held_deck(corner, f"{name} run", closed_levels, vctrl, c1, delay + shift, stop + shift,
+                              step, TRANSISTOR_COLUMNS, folder / name / "run.txt", snapshot=closed_snapshot)
+        jobs.append((text, folder / name, name))
+    outputs = deck.run_many(jobs)
+    parts.done("jitter and step runs")
+
+    tables = {}
+    for (text, run_folder, name), (log, cpu) in zip(jobs, outputs):
+        deck.print_start(log, f"{name} run")
+        points = deck.printed_values(log, "points")
+        if not points:
+            raise BenchError(f"the {name} run printed no point count")
+        print(f"{name}_points = {int(points[-1])}")
+        print(f"{name}_cpu_s = {cpu:.1f}")
+        tables[name] = measure.read_table(run_folder / "run.txt", TRANSISTOR_COLUMNS,
+                                          until=(stop if name == "jitter" else stop + STEP) * 0.9999)
+    return judge(corner, tables, parts_values, kvco)
+
+
+def judge(corner, tables, parts_values, kvco):
+    half = corner.vdd / 2
+    count = RUN_CYCLES + 1
+    base_times, base_errors, _ = comparisons(tables["jitter"], corner.vdd, count, "jitter")
+    step_times, step_errors, step_feedback = comparisons(tables["step"], corner.vdd, count, "step")
+    difference = measure.difference(step_errors, base_errors, count)
+    check = measure.step_check(difference, STEP, HALF_WITHIN, HOLD_FROM, 0.5, HOLD_BAND)
+
+    # window detector's result after each comparison of the step run
+    table = tables["step"]
+    results = measure.samples_at(table["time"], table["v(xtop.win)"], step_times + RESULT_DELAY)
+    outside = int(np.count_nonzero(results < half))
+
+    # VCO cycles in each feedback cycle of the step run
+    clock = measure.edge_times(table["time"], table["v(xtop.ck)"], half)
+    counts = measure.cycles_per_period(clock, step_feedback)
+    miscounts = int(np.count_nonzero(counts != RATIO))
+
+    # charge into the filter over each period, step run less jitter run
+    r, c1, c2 = parts_values["filter"]
+    def charge(run, instants):
+        data = tables[run]
+        return (c1 * measure.samples_at(data["time"], data["v(xtop.xlf.c1top)"], instants)
+                + c2 * measure.samples_at(data["time"], data["v(xtop.vctrl)"], instants))
+    step_charge = np.diff(charge("step", step_times - QUIET_LEAD))
+    base_charge = np.diff(charge("jitter", base_times - QUIET_LEAD))
+    narrow_current = min(parts_values["pump"])
+    wrong = measure.charge_sign_errors(difference[:-1], step_charge - base_charge, CHARGE_DEAD_BAND,
+                                       CHARGE_FLOOR * narrow_current)
+
+    # deterministic jitter over the jitter run's last cycles
+    data = tables["jitter"]
+    out_edges = measure.edge_times(data["time"], data["v(clk_out)"], half)
+    start, stop = base_times[-JITTER_CYCLES - 1], base_times[-1]
+    if start < base_times[WINDOW_OPENS_AFTER]:
+        raise BenchError("the jitter window opens before the tenth reference cycle")
+    tie, period = measure.fitted_clock(out_edges, start, stop)
+    slope = 1 / (period * TARGET_HZ) - 1
+
+    # model at the same code, step and filter
+    i_up, i_dn = parts_values["pump"]
+    model = loopmodel.phase_step_response(i_up, r, c1, c2, kvco, RATIO, STEP, MODEL_CYCLES,
+                                          t_compare=deck.REF_PERIOD, i_dn=i_dn)
+    model_error = np.max(np.abs(difference[:MODEL_CYCLES] - model)) / STEP
+
+    print("step run less jitter run, phase error at the PFD (ps): "
+          + " ".join(f"{value * 1e12:.0f}" for value in difference))
+    print("model response to the same step (ps): " + " ".join(f"{value * 1e12:.0f}" for value in model))
+    print(f"step run: below half the step at comparison {check.half_cycle}, largest error from comparison "
+          f"{HOLD_FROM} on {check.worst_late * 1e12:.1f} ps")
+    print(f"step_outside_window = {outside}")
+    print(f"step_miscounted_cycles = {miscounts}")
+    print(f"step_wrong_sign_charges = {wrong}")
+    print(f"jitter run: jitter window {start * 1e9:.2f} to {stop * 1e9:.2f} ns, {JITTER_CYCLES} reference cycles")
+    print(f"jitter_removed_slope_pct = {slope * 100:.5f}")
+    print(f"dj_pp_ps = {np.ptp(tie) * 1e12:.2f}")
+    print("dj_pp_ps: jitter run, every block on transistors, schematic")
+    print(f"model_error_pct = {model_error * 100:.2f}")
+    print("model_error_pct: step run less jitter run (transistors, schematic) against the linear loop model")
+    step_ok = check.fell_in_time and check.held and outside == 0 and miscounts == 0 and wrong == 0
+    return step_ok, abs(slope) <= SLOPE_LIMIT
 
 
 def main():
     corner = deck.Corner.from_environment()
     folder = corner.folder
-    operating = ringsweep.operating_point(corner, RATIO, folder / "sweep")
-    operating.report()
+    parts = Parts()
 
-    # The first comparison is aimed at 4 ns on a short run with the detector,
-    # pump and filter as stand-ins. The whole run measures what it got: the
-    # divider takes each new N on a feedback edge that the reference's phase
-    # decides, so the aim holds to within a few VCO periods only.
-    start_bits = deck.CTRL_FAST_START
-    aiming = corner.with_standins(("pfd", "window", "cp", "lf"))
-    ref_delay = deck.align_reference(aiming, operating, RATIO, start_bits, PHASE_ERROR, folder)
+    # band, start states, ring curve, pump and filter at the corner
+    operating = ringsweep.operating_point(corner, RATIO, folder / "sweep", curve=False)
+    print(f"band search: band {operating.band} at {operating.curve[0.85] / 1e6:.2f} MHz at 0.85 V, code {operating.code}")
+    parts.done("band search")
+    snapshots = start_states(corner, operating, folder / "locked")
+    parts.done("start states")
+    operating = loopparts.ring_curve(corner, operating, RATIO, snapshots[0], folder / "curve")
+    parts.done("ring curve")
 
-    release = deck.release_time(ref_delay)
-    stop = release + RUN_CYCLES * deck.REF_PERIOD
-    window_start = stop - JITTER_CYCLES * deck.REF_PERIOD
-    text, probes = deck.closed_loop_deck(corner, operating, RATIO, start_bits, ref_delay, stop, folder / "run",
-                                         fine_from=window_start - 2e-9,
-                                         columns=deck.COLUMNS + ["v(xtop.ck)"])
-    log, cpu = deck.run_ngspice(text, folder / "run", "loop")
-    points = deck.printed_values(log, "points")
-    if not points:
-        raise BenchError("the loop run printed no point count")
-    table = measure.read_table(folder / "run" / "loop.txt", deck.COLUMNS + ["v(xtop.ck)"] + probes,
-                               until=stop * 0.9999)
+    pump = loopparts.pump_currents(corner, operating.code, operating.vctrl, folder / "pump")
+    filter_values = loopparts.filter_values(corner, operating.band, operating.code, operating.vctrl,
+                                            folder / "filter")
+    print(f"pump, code {operating.code}, narrow gear: up {pump[0] * 1e6:.2f} uA, down {pump[1] * 1e6:.2f} uA")
+    print(f"filter, narrow gear: R {filter_values[0] / 1e3:.2f} kohm, C1 {filter_values[1] * 1e12:.2f} pF, "
+          f"C2 {filter_values[2] * 1e12:.3f} pF")
+    parts.done("pump and filter runs")
 
-    half = corner.vdd / 2
-    time = table["time"]
-    error = deck.first_comparison_error(table, corner.vdd, probes[3])
-    ref_edges = measure.edge_times(time, table["v(ref_in)"], half)
-    out_edges = measure.edge_times(time, table["v(clk_out)"], half)
-    gear = measure.decode_bits([table["v(mon_gear1)"], table["v(mon_gear0)"]], half)
-    report = measure.lock_report(time, gear, table["v(mon_lock)"], out_edges, ref_edges,
-                                 TARGET_HZ, half, tolerance=TOLERANCE, cycles=JITTER_CYCLES)
-    start, end = measure.last_cycles(ref_edges, JITTER_CYCLES)
-    dj = measure.dj_pp(out_edges, start, end)
+    state = settling_run(corner, operating, folder, parts)
+    settled = state["in_order"] and state["held"] and state["settled"]
+    if not settled:
+        print("locked = 0")
+        parts.report()
+        raise BenchError("the settling run did not lock in order, hold lock and settle")
 
-    # divider count over the first ten cycles after the pump is enabled
-    enabled = measure.edge_times(time, table["v(enable_l)"], half)
-    feedback = measure.edge_times(time, table[probes[3]], half)
-    first = feedback[feedback > enabled[0]][:FIRST_CYCLES + 1]
-    if first.size < FIRST_CYCLES + 1:
-        raise BenchError("fewer than ten feedback cycles after the pump was enabled")
-    counts = measure.cycles_per_period(measure.edge_times(time, table["v(xtop.ck)"], half), first)
-    count_errors = int(np.sum(~np.isin(counts, WIDE_RATIOS)))
-
-    # correction sign over the integer-N gears, where each comparison has
-    # a whole reference period to itself
-    middle = [entry for code, entry in measure.gear_runs(time, gear) if code == measure.MIDDLE]
-    if not middle:
-        raise BenchError("the loop never reached the middle gear, so the correction sign was not checked")
-    after = time >= middle[-1]
-    wrong = measure.wrong_sign_count(time[after], table[probes[1]][after], table[probes[2]][after],
-                                     ref_edges[ref_edges >= middle[-1]],
-                                     measure.edge_times(time[after], table[probes[3]][after], half), half,
-                                     dead_band=DEAD_BAND)
-
-    print(f"phase_error_initial_ns = {error * 1e9:.3f}")
-    print(f"gear_order = {'-'.join(('wide', 'middle', 'narrow')[g] for g in report.gears)}")
-    if report.lock_time is not None:
-        print(f"lock_time_us = {(report.lock_time - release) * 1e6:.3f}")
-    print(f"f_out_mhz = {report.frequency_hz / 1e6:.4f}")
-    print(f"wide_count_errors = {count_errors}")
-    print(f"wrong_sign_comparisons = {wrong}")
-    print(f"dj_pp_ps = {dj * 1e12:.2f}")
-    print(f"time_points = {int(points[-1])}")
-    print(f"cpu_s = {cpu:.1f}")
-    print(f"ms_per_point = {1000 * cpu / points[-1]:.2f}")
-    print(f"locked = {1 if report.locked else 0}")
+    step_ok, slope_ok = locked_runs(corner, operating, state, {"pump": pump, "filter": filter_values},
+                                    snapshots, folder / "locked", parts)
+    print(f"locked = {1 if settled and step_ok else 0}")
+    parts.report()
+    if not slope_ok:
+        raise BenchError(f"the jitter run's removed slope exceeds {SLOPE_LIMIT * 100:.2f}%, so it was not in lock")
 
 
 if __name__ == "__main__":

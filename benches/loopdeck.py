@@ -4,7 +4,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 from dataclasses import dataclass, field, replace
@@ -44,6 +43,7 @@ CTRL_START_NARROW = 1 << 7
 BAND_OVERRIDE = 1 << 4
 CODE_OVERRIDE = 1 << 3
 STEPS_PER_CYCLE = 50
+RING_KICK_NODE = "xring.a1"
 JITTER_STEPS_PER_CYCLE = 200
 
 COLUMNS = ["v(clk_out)", "v(ref_in)", "v(mon_lock)", "v(mon_gear1)", "v(mon_gear0)", "v(enable_l)"]
@@ -93,26 +93,44 @@ class Corner:
 
 # ---------------------------------------------------------------- ngspice
 def run_ngspice(deck_text, folder, name):
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(deck_text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            stdout=log.open("w"), stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}); see {log}")
-    for line in text.splitlines():
-        # the Icarus shim reports a rejected SPICE step that it had already
-        # passed; the step is redone, so this is counted, not fatal
-        if "in Icarus Shim VPI" in line:
-            continue
-        if re.search(r"^\s*Error|fatal|doAnalyses: TRAN:  Timestep too small|Cannot recover", line):
-            raise BenchError(f"ngspice error in {deck}: {line.strip()}; see {log}")
-    return text, cpu
+    return run_many([(deck_text, folder, name)])[0]
+
+
+def run_many(jobs):
+    """Run decks side by side, one ngspice process each.
+
+    Returns the log text and CPU seconds of each job, in order."""
+    started = []
+    for deck_text, folder, name in jobs:
+        folder.mkdir(parents=True, exist_ok=True)
+        deck = folder / f"{name}.sp"
+        log = folder / f"{name}.log"
+        deck.write_text(deck_text)
+        with log.open("w") as handle:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
+                                       stdout=handle, stderr=subprocess.STDOUT)
+        started.append((process, deck, log))
+
+    results = []
+    for process, deck, log in started:
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        results.append((process.returncode, usage.ru_utime + usage.ru_stime, deck, log))
+
+    outputs = []
+    for code, cpu, deck, log in results:
+        text = log.read_text(errors="replace")
+        if code != 0:
+            raise BenchError(f"ngspice failed on {deck} (exit {code}); see {log}")
+        for line in text.splitlines():
+            # the Icarus shim reports a rejected SPICE step that it had already
+            # passed; the step is redone, so this is counted, not fatal
+            if "in Icarus Shim VPI" in line:
+                continue
+            if re.search(r"^\s*Error|fatal|doAnalyses: TRAN:  Timestep too small|Cannot recover", line):
+                raise BenchError(f"ngspice error in {deck}: {line.strip()}; see {log}")
+        outputs.append((text, cpu))
+    return outputs
 
 
 def printed_values(text, name):
@@ -156,6 +174,227 @@ def standin_includes(corner):
                    for block in corner.standins if block in SPICE_STANDINS)
 
 
+# ---------------------------------------------------------------- start state
+LADDER = {"v_lo": 12 / 36, "v_mid": 17 / 36, "v_hi": 22 / 36}
+C1_NODE = "xtop.xlf.c1top"
+RESET_RATIO = 7
+REPLICA_NODES = ("ps", "ns")
+RUNNING_TIME = 20e-9
+QUIET_TIME = 500e-9
+SNAPSHOT_SKIPPED = {"vdd", "vdd_spine", "ref_source", "0"}
+RUNNING_PREFIXES = ("xtop.xring.", "xtop.xdiv.", "xtop.xobuf.", "xspine.", "xtop.xb_fb.")
+RUNNING_NODES = {"xtop.ck", "xtop.ckb", "xtop.fb", "clk_out", "clk_fb_l", "xtop.ibn_ring"}
+
+# The start state is printed from the first time point of every run.
+START_PRINT = """let start_v_lo = v(xtop.v_lo)[0]
+let start_v_mid = v(xtop.v_mid)[0]
+let start_v_hi = v(xtop.v_hi)[0]
+let start_vctrl = v(xtop.vctrl)[0]
+let start_c1 = v(xtop.xlf.c1top)[0]
+let start_preset_en = v(xtop.preset_en)[0]
+let start_enable = v(xtop.enable)[0]
+let start_up = v(xtop.up)[0]
+let start_dn = v(xtop.dn)[0]
+print start_v_lo start_v_mid start_v_hi start_vctrl start_c1 start_preset_en start_enable start_up start_dn"""
+
+START_NAMES = ("start_v_lo", "start_v_mid", "start_v_hi", "start_vctrl", "start_c1")
+
+
+def logic_levels(ratio, band, code, narrow, enable, both_edges=False, preset_en=False, preset=0):
+    """Logic output levels, 0 or 1, by output name."""
+    levels = {"both_edges": int(both_edges), "narrow": int(narrow), "enable": int(enable),
+              "preset_en": int(preset_en), "preset1": (preset >> 1) & 1, "preset0": preset & 1}
+    levels.update({f"code{bit}": (code >> bit) & 1 for bit in range(3)})
+    levels.update({f"band{bit}": (band >> bit) & 1 for bit in range(4)})
+    levels.update({f"p{bit}": (ratio >> bit) & 1 for bit in range(5)})
+    return levels
+
+
+def reset_levels():
+    return logic_levels(RESET_RATIO, 0, 0, narrow=False, enable=False)
+
+
+def start_state(corner, vctrl, c1, levels, extra_ports=(), kick="", snapshot=None):
+    """.ic on both filter capacitors and .nodeset on the logic-side nets.
+
+    Without the node sets the operating point can settle through gmin
+    stepping at a half-rail solution, with the preset switches half on and
+    the ladder taps pulled together. With a snapshot (see
+    operating_snapshot) every node starts from it instead, the filter's
+    two capacitors from the claimed voltages, and the run is started with
+    uic."""
+    vdd = corner.vdd
+    claimed = {probe("vctrl", extra_ports): vctrl}
+    if "lf" not in corner.standins:
+        claimed[C1_NODE] = c1
+    if "cp" not in corner.standins:
+        # The replica amplifier has a second operating point with its idle
+        # node near 1.35 V (seen at ss_hot), and its 2 pF then dumps charge
+        # on vctrl, so the idle node starts at vctrl like the filter.
+        claimed["xtop.xcp.vidle"] = vctrl
+    text = ["* ---------------------------------------------------------------- start state"]
+    if snapshot is not None:
+        nodes = {name: value for name, value in snapshot.items() if name not in SNAPSHOT_SKIPPED}
+        nodes.update(claimed)
+        names = list(nodes)
+        for first in range(0, len(names), 6):
+            text.append(".ic " + " ".join(f"v({name})={nodes[name]:.6f}" for name in names[first:first + 6]))
+        return "\n".join(text) + "\n"
+
+    ic = [f"v({name})={value:.5f}" for name, value in claimed.items()]
+    if kick:
+        ic.append(kick)
+    nodes = {}
+    for name, level in levels.items():
+        nodes[f"{name}_l"] = level * vdd
+        nodes[probe(name, extra_ports)] = level * vdd
+    if "pfd" not in corner.standins:
+        nodes.update({probe("up", extra_ports): 0.0, probe("dn", extra_ports): 0.0,
+                      probe("upb", extra_ports): vdd, probe("dnb", extra_ports): vdd})
+    if "bias" not in corner.standins:
+        nodes.update({f"xtop.{tap}": share * vdd for tap, share in LADDER.items()})
+    if "cp" not in corner.standins:
+        nodes.update({f"xtop.xcp.{node}": vctrl for node in REPLICA_NODES})
+    text.append(".ic " + " ".join(ic))
+    names = list(nodes)
+    for first in range(0, len(names), 6):
+        text.append(".nodeset " + " ".join(f"v({name})={nodes[name]:.4f}" for name in names[first:first + 6]))
+    return "\n".join(text) + "\n"
+
+
+def operating_snapshot(deck_text, corner, folder, processes=2):
+    """Start state of a whole transistor deck, node by node.
+
+    The whole deck's Newton iteration does not converge, and gmin stepping
+    then ends in a half-rail state of every kit buffer, with the ladder taps
+    pulled together through half-open preset switches. The same happened
+    without the ring, divider and output buffer at ss_hot, and the replica
+    amplifier there has a second operating point with its idle node near
+    1.35 V. The state is therefore put together from two runs side by side,
+    neither of which uses gmin stepping. The ring, divider, output buffer
+    and spine come from a transient operating point of the whole deck
+    (RUNNING_TIME), which leaves the ring running. Every other node comes
+    from a transient operating point of the deck without those blocks
+    (QUIET_TIME), in which the detector, window detector and pump stay in
+    their reset state. QUIET_TIME is long because the bias starts and the
+    ladder taps settle through the preset switches' capacitance within a
+    few hundred nanoseconds. The run then starts with every node set by
+    .ic, the filter's two capacitors and the replica's idle node at the
+    claimed voltage."""
+    return operating_snapshots([deck_text], corner, folder, processes)[0]
+
+
+def operating_snapshots(deck_texts, corner, folder, processes=3):
+    """Start states of decks that differ only in the pump's and filter's
+    controls. The ring, divider and output buffer come from one running
+    snapshot of the first deck, the rest from a quiet run of each, run side
+    by side with at most the given number of processes."""
+    if not 1 <= len(deck_texts) <= 2:
+        raise BenchError("snapshots are made for one or two decks at a time")
+    folder.mkdir(parents=True, exist_ok=True)
+    control = """.control
+set num_threads=1
+optran 0 0 0 {step:.1e} {stop:.1e} 0
+tran 1p 1p
+set filetype=ascii
+write {raw}
+.endc"""
+    jobs = [(re.sub(r"\.control.*\.endc", control.format(step=10e-12, stop=RUNNING_TIME,
+                                                         raw=folder / "running.raw"), deck_texts[0], flags=re.S),
+             folder, "running")]
+
+    quiet_top = folder / "quiet_top.spice"
+    top = re.sub(r"\n\+", " ", TOP.read_text())
+    quiet_top.write_text("\n".join(line for line in top.splitlines()
+                                   if not re.match(r"^x(ring|div|obuf)\s", line)) + "\n")
+    for index, deck_text in enumerate(deck_texts):
+        text = deck_text.replace(f".include {TOP}", f".include {quiet_top}")
+        text = re.sub(r"^xspine .*$", "rquiet_ck xtop.ck 0 1meg\nrquiet_ckb xtop.ckb 0 1meg\n"
+                      "rquiet_fb xtop.fb 0 1meg\nrquiet_out clk_out 0 1meg", text, flags=re.M)
+        text = re.sub(r" v\(xtop\.xring\.\w+\)=\S+", "", text)
+        text = re.sub(r"\.control.*\.endc", control.format(step=100e-12, stop=QUIET_TIME,
+                                                           raw=folder / f"quiet{index}.raw"), text, flags=re.S)
+        jobs.append((text, folder, f"quiet{index}"))
+    for first in range(0, len(jobs), processes):
+        run_many(jobs[first:first + processes])
+    return load_snapshots(folder, len(deck_texts))
+
+
+def load_snapshots(folder, count):
+    running = read_raw_point(folder / "running.raw")
+    snapshots = []
+    for index in range(count):
+        snapshot = read_raw_point(folder / f"quiet{index}.raw")
+        snapshot.update({name: value for name, value in running.items()
+                         if name.startswith(RUNNING_PREFIXES) or name in RUNNING_NODES})
+        snapshots.append(snapshot)
+    return snapshots
+
+
+def read_raw_point(path, last=False):
+    """Node voltages of the first (or last) point of an ASCII raw file."""
+    if not path.is_file():
+        raise BenchError(f"missing {path}")
+    text = path.read_text()
+    lines = text.splitlines()
+    try:
+        count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables")))
+        first = lines.index("Variables:") + 1
+        names = [lines[first + k].split()[1] for k in range(count)]
+        tokens = text.split("Values:", 1)[1].split()
+        if not tokens or len(tokens) % (count + 1):
+            raise ValueError
+        group = tokens[-(count + 1):] if last else tokens[:count + 1]
+        values = [float(token) for token in group[1:]]
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"{path}: unreadable raw file")
+    point = {}
+    for name, value in zip(names, values):
+        match = re.fullmatch(r"v\((.+)\)", name) or re.fullmatch(r"([^()#]+)", name)
+        if match and name != "time" and "#" not in name:
+            point[match.group(1)] = value
+    return point
+
+
+def warm_up(deck_text, folder, stop):
+    """Ring, divider, output buffer and spine nodes at the end of a run.
+
+    The running snapshot is taken before the bias has started, and the
+    quiet run has no ring on the ring's bias line, which floats to vdd
+    there. Started that way, the ring ran 7% fast at first and slowed for
+    over 65 ns (seen at tt). A run of the deck from the snapshot leaves the
+    ring and its bias line near their steady state."""
+    folder.mkdir(parents=True, exist_ok=True)
+    match = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", deck_text, flags=re.M)
+    if match is None:
+        raise BenchError("the warm-up deck has no tran line to change")
+    step = float(match.group(3))
+    text = re.sub(r"\.control.*\.endc", f""".control
+set num_threads=1
+tran {step:.4e} {stop:.6e} {stop - 4 * step:.6e} {step:.4e}
+set filetype=ascii
+write {folder / 'warm.raw'}
+.endc""", deck_text, flags=re.S)
+    run_many([(text, folder, "warm")])
+    point = read_raw_point(folder / "warm.raw", last=True)
+    return {name: value for name, value in point.items()
+            if name.startswith(RUNNING_PREFIXES) or name in RUNNING_NODES}
+
+
+def print_start(log, run):
+    """Print the start state of a run from its log, failing when it is missing."""
+    values = {}
+    for name in START_NAMES:
+        found = printed_values(log, name)
+        if not found:
+            raise BenchError(f"the {run} run printed no {name}")
+        values[name] = found[-1]
+    print(f"{run}: start v_lo {values['start_v_lo']:.4f} V, v_mid {values['start_v_mid']:.4f} V, "
+          f"v_hi {values['start_v_hi']:.4f} V, vctrl {values['start_vctrl']:.4f} V, "
+          f"C1 {values['start_c1']:.4f} V")
+    return values
+
+
 # ---------------------------------------------------------------- register writes
 def stimulus_file(path, ref_delay, writes, release_cycle):
     """d_source table: power-on reset, register writes, then reset release.
@@ -192,7 +431,7 @@ def logic_block(corner, stimulus):
     analog = [f"{name}_l" for name in LOGIC_OUTPUTS] + [f"mon_{name}" for name in MONITORS]
     lines = [
         f".model to_logic adc_bridge(in_low={half:.4f} in_high={half:.4f} rise_delay=10p fall_delay=10p)",
-        f".model to_analog dac_bridge(out_low=0 out_high={corner.vdd:.4f} t_rise=50p t_fall=50p)",
+        f".model to_analog dac_bridge(out_low=0 out_high={corner.vdd:.4f} out_undef=0 t_rise=50p t_fall=50p)",
         f".model stimulus d_source(input_file=\"{stimulus}\")",
         "astimulus [" + " ".join(register_bus) + "] stimulus",
     ]
@@ -250,7 +489,7 @@ def release_time(ref_delay):
 
 def closed_loop_deck(corner, operating, ratio, start_bits, ref_delay, stop, folder,
                      fine_from=None, power_window=None, columns=None,
-                     steps_per_cycle=STEPS_PER_CYCLE, coarse_until=None):
+                     steps_per_cycle=STEPS_PER_CYCLE, coarse_until=None, snapshot=None):
     """The whole loop: reference through 50 ohm, the top netlist, the logic
     with its register writes, and the spine's first buffer as the load."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -279,7 +518,12 @@ def closed_loop_deck(corner, operating, ratio, start_bits, ref_delay, stop, fold
     if power_window is not None:
         power = (f"meas tran supply_current avg i(vdd) from={power_window[0]:.6e} to={power_window[1]:.6e}\n"
                  "print supply_current\n")
-    ic_nodes = f"v({probe('vctrl', extra_ports)})={operating.vctrl:.4f} {operating.ic_extra(corner, extra_ports)}"
+    if snapshot is not None:
+        # the logic drives its own nets through the bridges
+        snapshot = {name: value for name, value in snapshot.items()
+                    if not name.endswith("_l") and not name.startswith("mon_")}
+    start = start_state(corner, operating.vctrl, operating.vctrl, reset_levels(), extra_ports,
+                        kick=operating.ic_extra(corner, extra_ports), snapshot=snapshot)
     return f"""* levelgear closed loop, N = {ratio}, {corner.name}
 .include {corner.header}
 .include {corner.netlist}
@@ -297,9 +541,7 @@ xspine clk_out 0 0 vdd_spine vdd_spine spine sky130_fd_sc_hd__clkbuf_16
 cw_spine clk_out 0 50f
 {logic_block(corner, folder / 'stimulus.txt')}
 {grid}
-* ---------------------------------------------------------------- preset state
-.ic {ic_nodes}
-
+{start}
 * device bypass and KLU take a third off the run time of the whole loop
 .options bypass=1 klu
 
@@ -309,12 +551,69 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 tran {step / 4:.4e} {stop:.6e} 0 {step:.4e}
+{START_PRINT}
 wrdata {folder / 'loop.txt'} {' '.join((columns or COLUMNS) + probes)}
 {power}let points = length(time)
 print points
 .endc
 .end
 """, probes
+
+
+# ---------------------------------------------------------------- transistor deck, logic held
+LOGIC_INPUTS = ("clk_fb_l", "win_l", "rise_l", "seq_l")
+LOGIC_PIN_LOAD = "2f"
+
+
+def held_deck(corner, title, levels, vctrl, c1, ref_delay, stop, step, columns, table, measures="",
+              snapshot=None):
+    """Every block on transistors, the logic's outputs held at fixed levels.
+
+    The held levels reach the blocks through the top netlist's kit buffers,
+    and each logic input is loaded by a pin's capacitance."""
+    vdd = corner.vdd
+    sources = "\n".join(f"vl_{name:<10} {name}_l 0 dc {level * vdd:.4f}" for name, level in levels.items())
+    loads = "\n".join(f"cl_{name:<8} {name} 0 {LOGIC_PIN_LOAD}" for name in LOGIC_INPUTS)
+    start = start_state(corner, vctrl, c1, levels, kick=f"v(xtop.{RING_KICK_NODE})=0", snapshot=snapshot)
+    uic = ""
+    return f"""* levelgear {title}, {corner.name}
+.include {corner.header}
+.include {corner.netlist}
+.include {TOP}
+
+* ---------------------------------------------------------------- supply and reference
+vdd    vdd       0 {vdd}
+vspine vdd_spine 0 {vdd}
+vref   ref_source 0 pulse(0 {vdd} {ref_delay:.6e} 0.5n 0.5n 9.5n 20n)
+rref   ref_source ref_in 50
+
+* ---------------------------------------------------------------- held logic outputs
+{sources}
+
+* ---------------------------------------------------------------- logic inputs
+{loads}
+
+* ---------------------------------------------------------------- loop and load
+xtop {TOP_PORTS} vdd 0 levelgear
+xspine clk_out 0 0 vdd_spine vdd_spine spine sky130_fd_sc_hd__clkbuf_16
+cw_spine clk_out 0 50f
+
+{start}
+.options bypass=1 klu
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran {step:.4e} {stop:.6e} 0 {step:.4e}{uic}
+{START_PRINT}
+wrdata {table} {' '.join(columns)}
+{measures}let points = length(time)
+print points
+.endc
+.end
+"""
 
 
 # ---------------------------------------------------------------- phase of the first comparison

@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import measure
 import loopdeck as deck
+import loopparts
 import ringsweep
 from loopdeck import BenchError
 
@@ -23,8 +24,7 @@ POWER_CYCLES = 10
 def main():
     corner = deck.Corner.from_environment()
     folder = corner.folder
-    operating = ringsweep.operating_point(corner, RATIO, folder / "sweep")
-    operating.report()
+    operating = ringsweep.operating_point(corner, RATIO, folder / "sweep", curve=False, processes=2)
 
     # Started in the narrow gear from the preset vctrl, at whatever phase the
     # divider comes up with. Power hardly depends on the phase, and the
@@ -33,13 +33,19 @@ def main():
     ref_delay = 6e-9
     coarse_until = deck.release_time(ref_delay) + COARSE_CYCLES * deck.REF_PERIOD
 
+    # Start state and lock voltage from the whole deck with the logic's
+    # narrow-gear levels held, the pump disabled for the ring curve.
+    open_snapshot, snapshot = loopparts.start_states(corner, operating, RATIO, folder, processes=2)
+    operating = loopparts.ring_curve(corner, operating, RATIO, open_snapshot, folder / "curve", processes=2)
+
     release = deck.release_time(ref_delay)
     begin = release + SETTLE_CYCLES * deck.REF_PERIOD
     end = begin + POWER_CYCLES * deck.REF_PERIOD
     text, probes = deck.closed_loop_deck(corner, operating, RATIO, start_bits, ref_delay, end + 1e-9,
                                          folder / "run", power_window=(begin, end),
-                                         coarse_until=coarse_until)
+                                         coarse_until=coarse_until, snapshot=snapshot)
     log, cpu = deck.run_ngspice(text, folder / "run", "power")
+    deck.print_start(log, "power")
     current = deck.printed_values(log, "supply_current")
     if not current:
         raise BenchError("the power run printed no supply current")
@@ -53,6 +59,7 @@ def main():
     print(f"total_mw = {-current[-1] * corner.vdd * 1e3:.3f}")
     print(f"f_out_mhz = {frequency / 1e6:.3f}")
     print(f"locked_in_window = {1 if lock_high else 0}")
+    print("total_mw: power run, every block on transistors, logic co-simulated, schematic")
     print(f"cpu_s = {cpu:.1f}")
 
 

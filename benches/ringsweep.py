@@ -4,14 +4,18 @@
 
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
+
+import numpy as np
 
 import loopdeck as deck
+import measure
 from loopdeck import BenchError
 
 BANDS = range(16)
 WINDOW_LOW, WINDOW_HIGH = 0.6, 1.1
 SWEEP_POINTS = (0.6, 0.85, 1.1)
+CURVE_POINTS = (0.6, 0.725, 0.975, 1.1)
 PLATEAU = 25e-9
 SETTLE = 5e-9
 
@@ -29,6 +33,14 @@ class Operating:
     code: int
     vctrl: float
     kvco: float
+    fit: tuple = ()
+    divider_delay: float = 0.0
+    curve: dict = field(default_factory=dict)
+
+    def frequency(self, vctrl):
+        """Fitted frequency of the chosen band, quadratic in vctrl - 0.85."""
+        x = vctrl - 0.85
+        return self.fit[0] + self.fit[1] * x + self.fit[2] * x * x
 
     def ic_extra(self, corner, extra_ports):
         """A kick that starts a transistor ring at once."""
@@ -41,6 +53,10 @@ class Operating:
         print(f"code = {self.code}")
         print(f"vctrl_preset_v = {self.vctrl:.4f}")
         print(f"kvco_mhz_per_v = {self.kvco / 1e6:.1f}")
+        if self.curve:
+            points = ", ".join(f"{v:.3f} V {f / 1e6:.2f}" for v, f in sorted(self.curve.items()))
+            print(f"ring sweep, band {self.band} (MHz): {points}")
+            print(f"divider delay ck to fb: {self.divider_delay * 1e12:.1f} ps")
 
 
 def standin_frequency(band, vctrl):
@@ -49,7 +65,7 @@ def standin_frequency(band, vctrl):
 
 
 # ---------------------------------------------------------------- transistor sweep
-def sweep_deck(corner, ratio, band, levels):
+def sweep_deck(corner, ratio, band, levels, table=None):
     """One run of a band, vctrl stepped through the levels. The run starts
     from the operating point at the window's middle, which converges where
     one at an edge of the window may not."""
@@ -93,12 +109,14 @@ def sweep_deck(corner, ratio, band, levels):
             f"meas tran t_last when v(ck)={half} rise=9 td={start:.4e}",
             f"echo sweep {band} {level} $&t_first $&t_last",
         ]
+    if table is not None:
+        lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                  f"wrdata {table} v(ck) v(fb)"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run_sweep(corner, ratio, band, levels, folder, name):
-    log, _ = deck.run_ngspice(sweep_deck(corner, ratio, band, levels), folder, name)
+def parse_sweep(log, levels, folder):
     found = {}
     for band, vctrl, first, last in re.findall(r"^sweep (\d+) ([\d.]+) (\S+) (\S+)", log, re.M):
         first, last = float(first), float(last)
@@ -110,49 +128,100 @@ def run_sweep(corner, ratio, band, levels, folder, name):
     return found
 
 
+def run_sweeps(corner, ratio, runs, folder, processes=3):
+    """Sweep runs side by side, each (band, levels, name, table or None)."""
+    jobs = [(sweep_deck(corner, ratio, band, levels, table), folder, name) for band, levels, name, table in runs]
+    outputs = []
+    for first in range(0, len(jobs), processes):
+        outputs += deck.run_many(jobs[first:first + processes])
+    found = {}
+    for (log, _), (band, levels, name, table) in zip(outputs, runs):
+        found.update(parse_sweep(log, levels, folder / name))
+    return found
+
+
 # ---------------------------------------------------------------- choice
-def operating_point(corner, ratio, folder):
-    """Band nearest the target at the window's middle, found by binary
-    search, then the lock voltage and the local gain from a fit through
-    three points of that band."""
+def operating_point(corner, ratio, folder, curve=True, processes=3):
+    """Band nearest the target at the window's middle, then the lock voltage
+    and the local gain from a fit through five points of that band.
+
+    The bands slow down as the band rises. Three bands are probed side by
+    side in each round, which narrows the sixteen to the bracketing pair in
+    two or three rounds."""
     target = ratio * 50e6
     transistor = "ring" not in corner.standins
     middle = {}
 
-    def frequency(band):
-        if (band, 0.85) not in middle:
-            if transistor:
-                middle.update(run_sweep(corner, ratio, band, [0.85], folder, f"band{band}"))
-            else:
-                middle[(band, 0.85)] = standin_frequency(band, 0.85)
-        return middle[(band, 0.85)]
+    def probe(bands):
+        bands = [band for band in bands if band not in middle]
+        if not bands:
+            return
+        if transistor:
+            found = run_sweeps(corner, ratio, [(band, [0.85], f"band{band}", None) for band in bands], folder,
+                               processes)
+            middle.update({band: f for (band, _), f in found.items()})
+        else:
+            middle.update({band: standin_frequency(band, 0.85) for band in bands})
 
-    # binary search over the bands, which slow down as the band rises
     low, high = BANDS[0], BANDS[-1]
     while high - low > 1:
-        half = (low + high) // 2
-        if frequency(half) >= target:
-            low = half
-        else:
-            high = half
-    band = min((low, high), key=lambda b: abs(math.log(frequency(b) / target)))
+        inner = sorted(set(round(low + k * (high - low) / 4) for k in (1, 2, 3)) - {low, high})
+        probe(inner)
+        fast = [band for band in inner if middle[band] >= target]
+        slow = [band for band in inner if middle[band] < target]
+        low = max(fast) if fast else low
+        high = min(slow) if slow else high
+    probe([low, high])
+    if middle[low] < target or middle[high] > target:
+        raise BenchError(f"no band brackets {target / 1e6:.0f} MHz at 0.85 V "
+                         f"(band {low} {middle[low] / 1e6:.1f} MHz, band {high} {middle[high] / 1e6:.1f} MHz)")
+    band = min((low, high), key=lambda b: abs(math.log(middle[b] / target)))
+    if not curve:
+        # a first guess from the band's point at 0.85 V and a typical gain
+        kvco = STANDIN_RING["kv"] * middle[band]
+        vctrl = min(max(0.85 + (target - middle[band]) / kvco, WINDOW_LOW), WINDOW_HIGH)
+        return Operating(band, deck.pump_code(kvco, ratio), vctrl, kvco, curve={0.85: middle[band]})
 
-    ends = [v for v in SWEEP_POINTS if v != 0.85]
-    if transistor:
-        curve = run_sweep(corner, ratio, band, ends, folder, "curve")
+    if not transistor:
+        curve = {v: standin_frequency(band, v) for v in CURVE_POINTS}
+        delay = 0.0
     else:
-        curve = {(band, v): standin_frequency(band, v) for v in ends}
-    curve[(band, 0.85)] = frequency(band)
-    f_low, f_mid, f_high = (curve[(band, v)] for v in SWEEP_POINTS)
-    step = SWEEP_POINTS[1] - SWEEP_POINTS[0]
-    # quadratic through the three points, in x = vctrl - 0.85
-    slope = (f_high - f_low) / (2 * step)
-    bend = (f_high - 2 * f_mid + f_low) / (2 * step * step)
+        halves = (CURVE_POINTS[:2], CURVE_POINTS[2:])
+        runs = [(band, list(levels), f"curve{k}", folder / f"curve{k}.txt") for k, levels in enumerate(halves)]
+        found = run_sweeps(corner, ratio, runs, folder, processes)
+        curve = {v: f for (_, v), f in found.items()}
+        delay = divider_delay(corner, folder / "curve0.txt", len(halves[0]))
+    curve[0.85] = middle[band]
+
+    # quadratic least-squares fit in x = vctrl - 0.85
+    levels = np.array(sorted(curve))
+    values = np.array([curve[v] for v in levels])
+    bend, slope, middle_f = np.polyfit(levels - 0.85, values, 2)
+    fit = (float(middle_f), float(slope), float(bend))
     x = 0.0
     for _ in range(20):
-        x -= (f_mid + slope * x + bend * x * x - target) / (slope + 2 * bend * x)
+        x -= (middle_f + slope * x + bend * x * x - target) / (slope + 2 * bend * x)
     vctrl = 0.85 + x
     kvco = slope + 2 * bend * x
     if not (WINDOW_LOW - 0.1 <= vctrl <= WINDOW_HIGH + 0.1) or kvco <= 0:
         raise BenchError(f"band {band} puts the lock voltage at {vctrl:.3f} V with gain {kvco / 1e6:.0f} MHz/V")
-    return Operating(band, deck.pump_code(kvco, ratio), vctrl, kvco)
+    return Operating(band, deck.pump_code(kvco, ratio), float(vctrl), float(kvco), fit, delay, curve)
+
+
+def divider_delay(corner, table, plateaus):
+    """Delay from a rising ck edge to the rising fb edge that it makes,
+    modulo one VCO period, median over the sweep's settled plateaus."""
+    data = measure.read_table(table, ["v(ck)", "v(fb)"])
+    half = corner.vdd / 2
+    ck = measure.edge_times(data["time"], data["v(ck)"], half)
+    fb = measure.edge_times(data["time"], data["v(fb)"], half)
+    delays = []
+    for k in range(plateaus):
+        begin, end = k * PLATEAU + SETTLE, (k + 1) * PLATEAU
+        for edge in fb[(fb > begin) & (fb < end)]:
+            before = ck[ck < edge]
+            if before.size >= 2 and before[-1] > begin:
+                delays.append(edge - before[-1])
+    if not delays:
+        raise BenchError(f"no feedback edge in the ring sweep table {table}")
+    return float(np.median(delays))

@@ -6,8 +6,11 @@ from .correction import Comparisons, compare_pulses, pair_edges, wrong_sign_coun
 from .edges import cycles_per_period, edge_times, high_intervals, last_cycles, mean_frequency, window
 from .gears import (IN_ORDER, MIDDLE, NARROW, WIDE, LockReport, decode_bits, gear_order_ok,
                     gear_runs, lock_report)
-from .jitter import dj_pp, time_interval_error
+from .filterfit import filter_from_admittance
+from .jitter import dj_pp, fitted_clock, time_interval_error
 from .lock import lock_voltage, nearest_middle_band, plateau_frequencies
+from .lockstep import (StepCheck, charge_sign_errors, difference, phase_errors, samples_at,
+                       settled_index, step_check)
 from .table import WaveformError, read_table
 
 __all__ = [
@@ -16,4 +19,6 @@ __all__ = [
     "gear_runs", "high_intervals", "last_cycles", "lock_report", "lock_voltage", "mean_frequency",
     "nearest_middle_band", "pair_edges", "plateau_frequencies", "read_table", "time_interval_error",
     "window", "wrong_sign_count",
+    "filter_from_admittance", "fitted_clock", "StepCheck", "charge_sign_errors", "difference",
+    "phase_errors", "samples_at", "settled_index", "step_check",
 ]

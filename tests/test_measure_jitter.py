@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from measure import WaveformError, dj_pp, edge_times, time_interval_error
+from measure import WaveformError, dj_pp, edge_times, fitted_clock, time_interval_error
 
 PERIOD = 1 / 850e6
 EDGES = 341
@@ -82,3 +82,12 @@ def test_window_selects_edges():
 def test_too_few_edges():
     with pytest.raises(WaveformError, match="needs three"):
         dj_pp([1e-9, 2e-9])
+
+
+def test_fitted_period_gives_the_removed_slope():
+    edges = modulated_edges(10e-12, offset=2e-4)
+
+    tie, period = fitted_clock(edges)
+
+    assert period / PERIOD - 1 == pytest.approx(2e-4, rel=1e-3)
+    assert within(np.ptp(tie), 20e-12)

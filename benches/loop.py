@@ -88,18 +88,17 @@ class Parts:
 
 # ---------------------------------------------------------------- settling run
 def settling_run(corner, operating, folder, parts):
-    phase, first_error = settling.aim(corner, operating, RATIO, PHASE_ERROR, SETTLING_REF_DELAY,
-                                      folder / "aim")
+    phase = settling.aim(corner, operating, RATIO, PHASE_ERROR, SETTLING_REF_DELAY, folder / "aim")
     parts.done("settling run aim")
     release = deck.release_time(SETTLING_REF_DELAY)
     stop = release + SETTLING_TIME
     table, points, cpu, shim, _ = settling.run(corner, operating, RATIO, phase, SETTLING_REF_DELAY, stop,
                                                folder / "settling", "settling")
     parts.done("settling run")
-    return settling_result(corner, table, release, first_error, points, cpu, shim)
+    return settling_result(corner, table, release, points, cpu, shim)
 
 
-def settling_result(corner, table, release, first_error, points, cpu, shim):
+def settling_result(corner, table, release, points, cpu, shim):
     half = corner.vdd / 2
     t = table["time"]
     gear = measure.decode_bits([table["v(mon_gear1)"], table["v(mon_gear0)"]], half)
@@ -110,6 +109,7 @@ def settling_result(corner, table, release, first_error, points, cpu, shim):
     falls = measure.edge_times(t, table["v(mon_lock)"], half, False)
     held = rises.size == 1 and not np.any(falls > rises[0]) and table["v(mon_lock)"][-1] > half
     lock_time = float(rises[0]) if rises.size else None
+    first_error = deck.first_comparison_error(table, corner.vdd, "v(xtop.fb)")
 
     result = {"in_order": in_order, "held": held, "settled": False, "gears": gears}
     print(f"settling run: first comparison {first_error * 1e9:.3f} ns (feedback edge less reference edge)")

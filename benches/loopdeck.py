@@ -127,7 +127,8 @@ def run_many(jobs):
             # passed; the step is redone, so this is counted, not fatal
             if "in Icarus Shim VPI" in line:
                 continue
-            if re.search(r"^\s*Error|fatal|doAnalyses: TRAN:  Timestep too small|Cannot recover", line):
+            if re.search(r"^\s*Error|fatal|doAnalyses: TRAN:  Timestep too small|Cannot recover"
+                         r"|Unable to open input file|mismatched XSPICE/co-simulator", line):
                 raise BenchError(f"ngspice error in {deck}: {line.strip()}; see {log}")
         outputs.append((text, cpu))
     return outputs
@@ -437,6 +438,8 @@ def logic_block(corner, stimulus):
     ]
     standins = cosim_standins(corner)
     if not standins:
+        if not LOGIC_VVP.is_file():
+            raise BenchError(f"missing {LOGIC_VVP}; run make")
         lines += [
             "ain [ref_in clk_fb_l win_l rise_l seq_l] [d_ref d_fb d_win d_rise d_seq] to_logic",
             "alogic [d_ref d_fb d_por_n d_rst_n d_win d_rise d_seq " + " ".join(register_bus[2:])

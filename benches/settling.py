@@ -16,7 +16,6 @@ EDGE_GAIN = 40
 DIVIDER_OHMS = 100
 MAX_STEP = 100e-12
 AIM_CYCLES = 10
-AIM_RUNS = 3
 AIM_TOLERANCE = 0.5e-9
 COLUMNS = ["v(ref_in)", "v(xtop.fb)", "v(mon_lock)", "v(mon_gear1)", "v(mon_gear0)", "v(enable_l)",
            "v(xtop.vctrl)", "v(xtop.xlf.c1top)"]
@@ -121,29 +120,23 @@ def run(corner, operating, ratio, phase, ref_delay, stop, folder, name):
 # ---------------------------------------------------------------- aim
 def aim(corner, operating, ratio, size, ref_delay, folder):
     """Initial angle of the oscillator that puts the first comparison after
-    the pump's enable at an error of the given size, either sign, from
-    short runs.
+    the pump's enable at an error of the given size, either sign, from one
+    short run at angle zero.
 
     Moving the angle moves every feedback edge and leaves the reference's
     timing, and with it the logic's reset release, where it was. An angle
     moves the feedback edges by itself over the oscillator's rate at the
     reset ratio, which holds until the logic first changes the ratio. The
     edge that takes a new ratio can also move by one, which steps the error
-    by the difference of the two periods (1.2 ns at tt), and can put one
-    sign out of reach, so each run aims at the nearer of the two signs."""
+    by the difference of the two periods (1.2 ns at tt), so the aim goes to
+    the nearer of the two signs and the settling run measures what it got."""
     spacing = deck.REF_PERIOD / 2
     rate = -2 * math.pi * operating.frequency(operating.vctrl) / deck.RESET_RATIO
     stop = deck.release_time(ref_delay) + AIM_CYCLES * deck.REF_PERIOD
-    phase = 0.0
-    for attempt in range(AIM_RUNS):
-        table, points, cpu, _, _ = run(corner, operating, ratio, phase, ref_delay, stop, folder / f"aim{attempt}",
-                                       f"aim{attempt}")
-        error = deck.first_comparison_error(table, corner.vdd, "v(xtop.fb)")
-        print(f"settling run aim {attempt}: angle {phase:.4f} rad, first comparison {error * 1e9:.3f} ns, "
-              f"{points} points, {cpu:.1f} s")
-        if abs(abs(error) - size) < AIM_TOLERANCE:
-            return phase, error
-        shifts = [(target - error + spacing / 2) % spacing - spacing / 2 for target in (size, -size)]
-        phase += rate * min(shifts, key=abs)
-    raise BenchError(f"the first comparison of the settling run was not aimed within "
-                     f"{AIM_TOLERANCE * 1e9:.1f} ns of +-{size * 1e9:.1f} ns in {AIM_RUNS} runs")
+    table, points, cpu, _, _ = run(corner, operating, ratio, 0.0, ref_delay, stop, folder / "aim0", "aim0")
+    error = deck.first_comparison_error(table, corner.vdd, "v(xtop.fb)")
+    print(f"settling run aim: angle 0 rad, first comparison {error * 1e9:.3f} ns, {points} points, {cpu:.1f} s")
+    if abs(abs(error) - size) < AIM_TOLERANCE:
+        return 0.0
+    shifts = [(target - error + spacing / 2) % spacing - spacing / 2 for target in (size, -size)]
+    return rate * min(shifts, key=abs)

@@ -18,6 +18,8 @@ SWEEP_POINTS = (0.6, 0.85, 1.1)
 CURVE_POINTS = (0.6, 0.725, 0.975, 1.1)
 PLATEAU = 25e-9
 SETTLE = 5e-9
+# four periods fit a plateau down to 250 MHz, slower than any band at 0.85 V
+SWEEP_RISES = 5
 
 # A ring node pulled low in the operating point starts the ring at once, and
 # ck and ckb at the rails let the divider's operating point converge at ss_hot.
@@ -106,7 +108,7 @@ def sweep_deck(corner, ratio, band, levels, table=None):
             "let t_first = -1",
             "let t_last = -1",
             f"meas tran t_first when v(ck)={half} rise=1 td={start:.4e}",
-            f"meas tran t_last when v(ck)={half} rise=9 td={start:.4e}",
+            f"meas tran t_last when v(ck)={half} rise={SWEEP_RISES} td={start:.4e}",
             f"echo sweep {band} {level} $&t_first $&t_last",
         ]
     if table is not None:
@@ -122,7 +124,7 @@ def parse_sweep(log, levels, folder):
         first, last = float(first), float(last)
         if first <= 0 or last <= first:
             raise BenchError(f"ring did not oscillate in band {band} at {vctrl} V")
-        found[(int(band), float(vctrl))] = 8 / (last - first)
+        found[(int(band), float(vctrl))] = (SWEEP_RISES - 1) / (last - first)
     if len(found) != len(levels):
         raise BenchError(f"ring sweep gave {len(found)} of {len(levels)} points; see {folder}")
     return found

@@ -168,7 +168,7 @@ def correction(corner, operating, open_levels, state, snapshot, step, folder, pa
     names = [f"correction{k}" for k in range(3)]
     outputs = deck.run_many([job(offset, name) for offset, name in zip(offsets, names)])
     cpu = sum(out[1] for out in outputs)
-    frequencies = [loopparts.frequency_of(read(name), corner.vdd, CORRECTION_FROM, CORRECTION_TIME)
+    frequencies = [loopparts.frequency_of(read(name), corner.vdd, CORRECTION_FROM, CORRECTION_TIME, RATIO)
                    for name in names]
     for name, offset, frequency, (log, _) in zip(names, offsets, frequencies, outputs):
         deck.print_start(log, name)
@@ -184,7 +184,7 @@ def correction(corner, operating, open_levels, state, snapshot, step, folder, pa
         log, used = deck.run_many([job(offset, name)])[0]
         cpu += used
         table = read(name)
-        frequency = loopparts.frequency_of(table, corner.vdd, CORRECTION_FROM, CORRECTION_TIME)
+        frequency = loopparts.frequency_of(table, corner.vdd, CORRECTION_FROM, CORRECTION_TIME, RATIO)
         residual = frequency / TARGET_HZ - 1
         print(f"{name}: both capacitors {offset * 1e3:+.2f} mV, ring {frequency / 1e6:.4f} MHz, "
               f"residual {residual * 100:+.4f}%")

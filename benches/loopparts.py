@@ -180,9 +180,15 @@ def start_states(corner, operating, ratio, folder, processes=3):
     return snapshots
 
 
-def frequency_of(table, vdd, start, stop):
+def frequency_of(table, vdd, start, stop, ratio=None):
+    """Mean output frequency in the window, over whole divider cycles when
+    the ratio is given, because the divider's load on the ring repeats every
+    cycle and moves the frequency of a part cycle by up to 0.05%."""
     edges = measure.edge_times(table["time"], table["v(clk_out)"], vdd / 2)
-    frequency, _ = measure.mean_frequency(edges, start, stop)
+    if ratio is None:
+        frequency, _ = measure.mean_frequency(edges, start, stop)
+    else:
+        frequency, _ = measure.frame_frequency(edges, ratio, start, stop)
     return frequency
 
 
@@ -208,7 +214,7 @@ def ring_curve(corner, operating, ratio, snapshot, folder, processes=3):
     curve, delays = {}, []
     for k, level in enumerate(CURVE_LEVELS):
         table = measure.read_table(folder / f"curve{k}" / "run.txt", columns, until=CURVE_TIME * 0.9999)
-        curve[level] = frequency_of(table, corner.vdd, MEASURE_FROM, CURVE_TIME)
+        curve[level] = frequency_of(table, corner.vdd, MEASURE_FROM, CURVE_TIME, ratio)
         clock = measure.edge_times(table["time"], table["v(xtop.ck)"], half)
         for edge in measure.edge_times(table["time"], table["v(xtop.fb)"], half):
             before = clock[clock < edge]

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------
 
 from .correction import Comparisons, compare_pulses, pair_edges, wrong_sign_count
-from .edges import cycles_per_period, edge_times, high_intervals, last_cycles, mean_frequency, window
+from .edges import cycles_per_period, edge_times, frame_frequency, high_intervals, last_cycles, mean_frequency, window
 from .gears import (IN_ORDER, MIDDLE, NARROW, WIDE, LockReport, decode_bits, gear_order_ok,
                     gear_runs, lock_report)
 from .filterfit import filter_from_admittance
@@ -19,6 +19,6 @@ __all__ = [
     "gear_runs", "high_intervals", "last_cycles", "lock_report", "lock_voltage", "mean_frequency",
     "nearest_middle_band", "pair_edges", "plateau_frequencies", "read_table", "time_interval_error",
     "window", "wrong_sign_count",
-    "filter_from_admittance", "fitted_clock", "StepCheck", "charge_sign_errors", "difference",
+    "filter_from_admittance", "frame_frequency", "fitted_clock", "StepCheck", "charge_sign_errors", "difference",
     "phase_errors", "samples_at", "settled_index", "step_check",
 ]

@@ -71,6 +71,17 @@ def mean_frequency(edges, start=None, stop=None):
     return float(periods / (edges[-1] - edges[0])), periods
 
 
+def frame_frequency(edges, frame, start=None, stop=None):
+    """Mean frequency over the most whole frames of `frame` periods that fit
+    the window, so a load that repeats every frame (a divider's) averages out."""
+    edges = window(edges, start, stop)
+    frames = (edges.size - 1) // frame
+    if frames < 1:
+        raise WaveformError(f"{edges.size} edges in the window, a frame of {frame} periods needs {frame + 1}")
+    periods = frames * frame
+    return float(periods / (edges[periods] - edges[0])), periods
+
+
 def cycles_per_period(clock_edges, frame_edges):
     """Clock edges in each period of a slower frame clock (a divider's count)."""
     frame_edges = np.asarray(frame_edges, dtype=float)

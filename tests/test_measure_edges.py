@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+import measure
 from measure import WaveformError, cycles_per_period, edge_times, high_intervals, last_cycles, mean_frequency
 
 PERIOD = 1 / 850e6
@@ -82,3 +83,18 @@ def test_last_cycles_and_too_few_edges():
         last_cycles(reference[:20], 20)
     with pytest.raises(WaveformError, match="needs two"):
         mean_frequency([1e-9, 2e-9, 3e-9], 1.5e-9, 2.5e-9)
+
+
+def test_frame_frequency_averages_a_repeating_load():
+    # periods of 1.0 and 1.2 ns alternate over a frame of two
+    periods = np.tile([1.0e-9, 1.2e-9], 20)
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    frequency, count = measure.frame_frequency(edges, 2, 0.05e-9, 30e-9)
+    assert count % 2 == 0
+    assert frequency == pytest.approx(1 / 1.1e-9, rel=1e-9)
+
+
+def test_frame_frequency_needs_a_whole_frame():
+    edges = np.arange(10) * 1e-9
+    with pytest.raises(measure.WaveformError):
+        measure.frame_frequency(edges, 17)

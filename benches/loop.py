@@ -37,7 +37,7 @@ STEPS_PER_CYCLE = 200
 CORRECTION_TIME = 65e-9
 CORRECTION_FROM = loopparts.MEASURE_FROM
 CORRECTION_OFFSET = 4e-3
-CORRECTION_RUNS = 5
+CORRECTION_RUNS = 3
 RESIDUAL_LIMIT = 1e-4
 PLACEMENT_DELAY = loopparts.PLACEMENT_DELAY
 EARLIEST_REFERENCE = 0.5e-9
@@ -153,10 +153,16 @@ def settling_result(corner, table, release, points, cpu, shim):
 # ---------------------------------------------------------------- transistor runs
 def correction(corner, operating, open_levels, state, snapshot, step, folder, parts):
     """Offset on both capacitors that puts the ring at the target, from
-    open-loop runs of the whole deck at the step size of the locked runs."""
-    def job(offset, name):
+    open-loop runs of the whole deck at the step size of the locked runs.
+
+    The runs after the first three place the reference at the settled phase,
+    as the locked runs do. Device bypass leaves about 0.03% of run-to-run
+    scatter in the open-loop frequency (seen at tt), so each new offset comes
+    from a line through every run so far, and when no run reaches the
+    residual limit the locked runs start from the closest."""
+    def job(offset, name, delay):
         text = deck.held_deck(corner, f"open-loop correction {name}", open_levels,
-                              state["vctrl"] + offset, state["c1"] + offset, PLACEMENT_DELAY,
+                              state["vctrl"] + offset, state["c1"] + offset, delay,
                               CORRECTION_TIME, step, CORRECTION_COLUMNS, folder / name / "run.txt",
                               snapshot=snapshot)
         return text, folder / name, name
@@ -164,39 +170,44 @@ def correction(corner, operating, open_levels, state, snapshot, step, folder, pa
     def read(name):
         return measure.read_table(folder / name / "run.txt", CORRECTION_COLUMNS, until=CORRECTION_TIME * 0.9999)
 
-    offsets = (-CORRECTION_OFFSET, 0.0, CORRECTION_OFFSET)
-    names = [f"correction{k}" for k in range(3)]
-    outputs = deck.run_many([job(offset, name) for offset, name in zip(offsets, names)])
-    cpu = sum(out[1] for out in outputs)
-    frequencies = [loopparts.frequency_of(read(name), corner.vdd, CORRECTION_FROM, CORRECTION_TIME, RATIO)
-                   for name in names]
-    for name, offset, frequency, (log, _) in zip(names, offsets, frequencies, outputs):
-        deck.print_start(log, name)
-        print(f"{name}: both capacitors {offset * 1e3:+.1f} mV, ring {frequency / 1e6:.4f} MHz")
-    slope, intercept = np.polyfit(offsets, frequencies, 1)
-    if slope <= 0:
-        raise BenchError(f"the correction runs give a ring gain of {slope / 1e6:.1f} MHz/V")
-    offset = (TARGET_HZ - intercept) / slope
-    last = None
+    def frequency(name):
+        return loopparts.frequency_of(read(name), corner.vdd, CORRECTION_FROM, CORRECTION_TIME, RATIO)
 
+    offsets = [-CORRECTION_OFFSET, 0.0, CORRECTION_OFFSET]
+    names = [f"correction{k}" for k in range(3)]
+    outputs = deck.run_many([job(offset, name, PLACEMENT_DELAY) for offset, name in zip(offsets, names)])
+    frequencies = [frequency(name) for name in names]
+    for name, offset, value, (log, _) in zip(names, offsets, frequencies, outputs):
+        deck.print_start(log, name)
+        print(f"{name}: both capacitors {offset * 1e3:+.1f} mV, ring {value / 1e6:.4f} MHz")
+    delay = reference_delay(read(names[1]), corner.vdd, state["phase"])
+
+    tried = []
     for attempt in range(CORRECTION_RUNS):
+        slope, intercept = np.polyfit(offsets, frequencies, 1)
+        if slope <= 0:
+            raise BenchError(f"the correction runs give a ring gain of {slope / 1e6:.1f} MHz/V")
+        offset = (TARGET_HZ - intercept) / slope
         name = f"verify{attempt}"
-        log, used = deck.run_many([job(offset, name)])[0]
-        cpu += used
-        table = read(name)
-        frequency = loopparts.frequency_of(table, corner.vdd, CORRECTION_FROM, CORRECTION_TIME, RATIO)
-        residual = frequency / TARGET_HZ - 1
-        print(f"{name}: both capacitors {offset * 1e3:+.2f} mV, ring {frequency / 1e6:.4f} MHz, "
+        deck.run_many([job(offset, name, delay)])
+        value = frequency(name)
+        residual = value / TARGET_HZ - 1
+        print(f"{name}: both capacitors {offset * 1e3:+.2f} mV, ring {value / 1e6:.4f} MHz, "
               f"residual {residual * 100:+.4f}%")
+        tried.append((abs(residual), offset, residual))
         if abs(residual) < RESIDUAL_LIMIT:
-            parts.done("correction runs")
-            return offset, residual, slope, table
-        # secant through the last two runs once the step is short enough to trust it
-        if last is not None and abs(offset - last[0]) > 0.5e-3 and (frequency - last[1]) / (offset - last[0]) > 0:
-            slope = (frequency - last[1]) / (offset - last[0])
-        last = (offset, frequency)
-        offset -= residual * TARGET_HZ / slope
-    raise BenchError(f"the ring was not corrected within {RESIDUAL_LIMIT * 100:.2f}% in {CORRECTION_RUNS} runs")
+            break
+        offsets.append(offset)
+        frequencies.append(value)
+    parts.done("correction runs")
+
+    _, offset, residual = min(tried)
+    reached = abs(residual) < RESIDUAL_LIMIT
+    if not reached:
+        print(f"correction: no run within {RESIDUAL_LIMIT * 100:.2f}% in {CORRECTION_RUNS}, "
+              f"the locked runs start from the closest ({residual * 100:+.4f}%)")
+    print(f"correction_reached = {1 if reached else 0}")
+    return offset, residual, slope, delay
 
 
 def reference_delay(table, vdd, phase_error):
@@ -242,12 +253,11 @@ def locked_runs(corner, operating, state, parts_values, snapshots, folder, parts
     open_levels, closed_levels = loopparts.held_levels(operating, RATIO)
     open_snapshot, closed_snapshot = snapshots
 
-    offset, residual, kvco, placement = correction(corner, operating, open_levels, state, open_snapshot, step,
-                                                   folder, parts)
+    offset, residual, kvco, delay = correction(corner, operating, open_levels, state, open_snapshot, step,
+                                               folder, parts)
     vctrl, c1 = state["vctrl"] + offset, state["c1"] + offset
     print(f"correction_residual_pct = {residual * 100:.4f}")
     print(f"ring_gain_mhz_per_v = {kvco / 1e6:.2f}")
-    delay = reference_delay(placement, corner.vdd, state["phase"])
 
     stop = delay + RUN_CYCLES * deck.REF_PERIOD + 10e-9
     jobs = []

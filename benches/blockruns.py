@@ -27,6 +27,9 @@ RING_SPEEDUP = 1.4
 # slowest period of band 0, taken long, and the largest growth from band to band
 RING_FIRST_PERIOD = 1 / 700e6
 RING_BAND_GROWTH = 1.09
+# bands run with the whole divider, for its delay; the mean of these two lay within
+# 0.6 ps of the median over all sixteen bands at every corner
+DIVIDER_BANDS = (7, 8)
 
 PUMP_SLOT = 20e-9
 PUMP_PULSE_START = 5e-9
@@ -372,6 +375,33 @@ def detector_figures(table, vdd):
 
 
 # ---------------------------------------------------------------- ring
+def divider_input(netlist):
+    """Subcircuit div_input with the divider's input clock buffer: the
+    devices gated by ck and those gated by their drains, copied from the
+    divider in the netlist text."""
+    lines, ports = [], None
+    for line in netlist.splitlines():
+        words = line.split("$", 1)[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == "div":
+            ports, lines = words[2:], []
+        elif ports is not None and words[0].lower().startswith(".ends"):
+            break
+        elif ports is not None and words[0].lower().startswith("x") and len(words) > 5:
+            lines.append(words)
+    if ports is None or not lines:
+        raise BenchError("no divider subcircuit in the netlist")
+    clock, supply, ground = ports[0], ports[-2], ports[-1]
+    first = [words for words in lines if words[2] == clock]
+    drains = {words[1] for words in first}
+    second = [words for words in lines if words[2] in drains]
+    if not first or not second:
+        raise BenchError("the divider has no two-stage input buffer on its clock")
+    body = [" ".join(words) for words in first + second]
+    return [f".subckt div_input {clock} {supply} {ground}"] + body + [".ends div_input"]
+
+
 def ring_timing(period_slow):
     """Lead, plateau, settling time and time step of a band's run, from an
     estimate of its slowest period."""
@@ -382,7 +412,9 @@ def ring_timing(period_slow):
             "step": period_slow / (RING_SPEEDUP * RING_STEPS_PER_CYCLE)}
 
 
-def ring_deck(corner, band, period_slow, levels=RING_LEVELS):
+def ring_deck(corner, band, period_slow, levels=RING_LEVELS, whole_divider=True):
+    """One band's tuning run. Without the whole divider, ck drives a copy
+    of the divider's input buffer, which is all the load that ck sees."""
     vdd = corner.vdd
     timing = ring_timing(period_slow)
     lead, plateau = timing["lead"], timing["plateau"]
@@ -391,14 +423,21 @@ def ring_deck(corner, band, period_slow, levels=RING_LEVELS):
         points += [(lead + k * plateau + 0.1e-9, level), (lead + (k + 1) * plateau, level)]
     stop = float(f"{lead + len(levels) * plateau:.4e}")
     ratio_bits = [vdd * ((RING_RATIO >> bit) & 1) for bit in range(5)]
-    lines = deck_head(corner, f"ring tuning of band {band} with the divider and output buffer as load")
+    load = "the divider" if whole_divider else "the divider's input"
+    lines = deck_head(corner, f"ring tuning of band {band} with {load} and the output buffer as load")
     lines += [f"vsweep vsweep 0 {pwl(points)}", "rvctrl vsweep vctrl 1k"]
     lines += [f"vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(4)]
-    lines += [f"vp{bit} p{bit} 0 {ratio_bits[bit]}" for bit in range(5)]
+    if whole_divider:
+        lines += [f"vp{bit} p{bit} 0 {ratio_bits[bit]}" for bit in range(5)]
+        lines += ["xdiv ck p4 p3 p2 p1 p0 fb vdd 0 div"]
+        probes = "v(ck) v(fb)"
+    else:
+        lines += divider_input(corner.netlist.read_text())
+        lines += ["xdivin ck vdd 0 div_input"]
+        probes = "v(ck)"
     lines += [
         "xbias ibn_cp ibn_ring ibn_win ibp_amp v_lo v_mid v_hi vdd 0 bias",
         "xring vctrl band3 band2 band1 band0 ibn_ring ck ckb vdd 0 ring",
-        "xdiv ck p4 p3 p2 p1 p0 fb vdd 0 div",
         "xobuf ck ckb clk_out vdd 0 obuf",
         "xspine clk_out 0 0 vdd vdd spine sky130_fd_sc_hd__clkbuf_16",
         "cw_spine clk_out 0 50f",
@@ -415,7 +454,7 @@ def ring_deck(corner, band, period_slow, levels=RING_LEVELS):
     lines += control_head()
     step = timing["step"]
     lines += [f"tran {step / 2:.4e} {stop:.4e} 0 {step:.4e}",
-              f"wrdata ring_{band}.txt v(ck) v(fb)",
+              f"wrdata ring_{band}.txt {probes}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
 
@@ -511,12 +550,15 @@ def run_detector(corner, folder, results):
 
 
 def run_ring_band(corner, folder, band, period_slow):
-    """One band's tuning curve, run once more with longer plateaus if a
-    plateau held too few periods."""
+    """One band's tuning curve and, in the divider bands, the divider's
+    delay; run once more with longer plateaus if a plateau held too few
+    periods."""
+    whole = band in DIVIDER_BANDS
+    probes = ["v(ck)", "v(fb)"] if whole else ["v(ck)"]
     for attempt in range(2):
-        text, stop = ring_deck(corner, band, period_slow)
+        text, stop = ring_deck(corner, band, period_slow, whole_divider=whole)
         deck.run_ngspice(text, folder, f"ring_{band}")
-        table = measure.read_table(folder / f"ring_{band}.txt", ["v(ck)", "v(fb)"], until=stop)
+        table = measure.read_table(folder / f"ring_{band}.txt", probes, until=stop)
         half = corner.vdd / 2
         ck = measure.edge_times(table["time"], table["v(ck)"], half)
         try:
@@ -526,6 +568,8 @@ def run_ring_band(corner, folder, band, period_slow):
                 raise
             period_slow *= 1.6
             continue
+        if not whole:
+            return frequencies, None
         fb = measure.edge_times(table["time"], table["v(fb)"], half)
         return frequencies, divider_delay(ck, fb, RING_RATIO)
 
@@ -541,7 +585,8 @@ def run_ring_chain(corner, folder, bands, results):
             period_slow = 1 / min(results.frequencies[previous]) * RING_BAND_GROWTH ** (band - previous)
         frequencies, delay = run_ring_band(corner, folder, band, period_slow)
         results.frequencies[band] = frequencies
-        results.div_delays[band] = delay
+        if delay is not None:
+            results.div_delays[band] = delay
         previous = band
 
 
@@ -556,14 +601,18 @@ def run_jobs(jobs, workers):
         pool.shutdown(wait=True, cancel_futures=True)
 
 
-def run_blocks(corner, folder, workers=2):
+def run_blocks(corner, folder, workers=3):
+    """Every block run on a few workers. The detector run is the longest
+    single run, so it starts first beside the two ring chains."""
     folder.mkdir(parents=True, exist_ok=True)
     results = BlockResults(corner.name, corner.vdd)
-    jobs = [lambda: run_ring_chain(corner, folder, BANDS[0::2], results),
+    jobs = [lambda: run_detector(corner, folder, results),
+            lambda: run_ring_chain(corner, folder, BANDS[0::2], results),
             lambda: run_ring_chain(corner, folder, BANDS[1::2], results),
-            lambda: run_detector(corner, folder, results),
             lambda: run_pump(corner, folder, results),
             lambda: run_filter(corner, folder, results)]
     run_jobs(jobs, workers)
+    if sorted(results.div_delays) != sorted(DIVIDER_BANDS):
+        raise BenchError(f"divider delay measured in bands {sorted(results.div_delays)}")
     results.div_delay = float(np.median(list(results.div_delays.values())))
     return results

@@ -1,4 +1,4 @@
-ring bench: tuning curves of every band with the divider and output buffer as load
+ring bench: tuning curves of every band with the divider's input and the output buffer as load
 * ------------------------------------------------------------------------
 * ring.sp   band and control sweep of the ring oscillator
 * ------------------------------------------------------------------------
@@ -24,17 +24,22 @@ vband2 band2  0  {vdd*bit2}
 vband1 band1  0  {vdd*bit1}
 vband0 band0  0  {vdd*bit0}
 
-* ratio 17
-vp4    p4     0  {vdd}
-vp3    p3     0  0
-vp2    p2     0  0
-vp1    p1     0  0
-vp0    p0     0  {vdd}
+* ---------------------------------------------------------------- divider input
+* ck drives only the divider's input clock buffer, so the bench loads ck with a copy
+* of that buffer (div.spice, input clock buffer) and leaves out the counting cells,
+* which took three quarters of the run time. tests/test_blockruns.py holds the copy
+* to the divider's netlist.
+.subckt div_input ck vdd vss
+xbuf1p       ck_b        ck         vdd         vdd  sky130_fd_pr__pfet_01v8          w=0.84  l=0.15 as=0.244  ad=0.244  ps=2.26  pd=2.26
+xbuf1n       ck_b        ck         vss         vss  sky130_fd_pr__nfet_01v8          w=0.42  l=0.15 as=0.122  ad=0.122  ps=1.42  pd=1.42
+xbuf2p       clk         ck_b       vdd         vdd  sky130_fd_pr__pfet_01v8          w=3     l=0.15 as=0.87   ad=0.87   ps=6.58  pd=6.58
+xbuf2n       clk         ck_b       vss         vss  sky130_fd_pr__nfet_01v8          w=1.5   l=0.15 as=0.435  ad=0.435  ps=3.58  pd=3.58
+.ends div_input
 
 * ---------------------------------------------------------------- blocks
 xbias  ibn_cp ibn_ring ibn_win ibp_amp v_lo v_mid v_hi vdd 0 bias
 xring  vctrl band3 band2 band1 band0 ibn_ring ck ckb vdd 0 ring
-xdiv   ck p4 p3 p2 p1 p0 fb vdd 0 div
+xdivin ck vdd 0 div_input
 xobuf  ck ckb clk_out vdd 0 obuf
 xspine clk_out 0 0 vdd vdd spine sky130_fd_sc_hd__clkbuf_16
 cw_spine clk_out 0 50f
@@ -47,7 +52,8 @@ xlamp  ibp_amp ibp_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 p
 * Start the ring from one node pulled low, so no run waits on noise to leave the
 * metastable point, and hold ck and ckb at the rails for the operating point. With ck
 * left at half rail the divider's TSPC cells left the operating point unsolved at ss_hot
-* (source stepping failed and the transient op ran on for minutes).
+* (source stepping failed and the transient op ran on for minutes). The counting cells
+* are out of this deck, and the same start state keeps the points where they were.
 .ic v(xring.a1)=0 v(ck)=0 v(ckb)=1.7
 
 .control
@@ -97,6 +103,13 @@ while band < 16
       let t_first = -1
       let t_last = -1
       meas tran t_first when v(ck)=$&half rise=1 td=$&start > /dev/null
+      * meas counts a rise that falls between the first two samples after td, but takes
+      * its time from the next pair, which puts it before td; the band was then run
+      * again for nothing. Such a rise is measured again from one step earlier.
+      if t_first lt start
+        let early = start - step
+        meas tran t_first when v(ck)=$&half rise=1 td=$&early > /dev/null
+      end
       meas tran t_last when v(ck)=$&half rise=9 td=$&start > /dev/null
       let finish = lead + (point + 1)*hold + ramp
       let valid_now = (t_first gt start) and (t_last gt t_first) and (t_last lt finish)

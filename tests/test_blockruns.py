@@ -174,6 +174,44 @@ def test_divider_miscount_fails():
         runs.divider_delay(ck, fb, 16)
 
 
+# ---------------------------------------------------------------- divider input
+ROOT = Path(__file__).resolve().parents[1]
+
+DIVIDER = """.subckt div ck p0 fb vdd vss
+xin1 ckb ck vdd vdd pfet w=1 $ input
+xin0 ckb ck vss vss nfet w=1
+xout1 clk ckb vdd vdd pfet w=2
+xout0 clk ckb vss vss nfet w=2
+xcell q clk vss vss nfet w=1
+.ends div
+"""
+
+
+def test_divider_input_takes_two_stages():
+    lines = runs.divider_input(DIVIDER)
+
+    assert lines[0] == ".subckt div_input ck vdd vss"
+    assert [line.split()[0] for line in lines[1:-1]] == ["xin1", "xin0", "xout1", "xout0"]
+    assert lines[1] == "xin1 ckb ck vdd vdd pfet w=1"
+    assert lines[-1] == ".ends div_input"
+
+
+def test_missing_divider_fails():
+    with pytest.raises(BenchError, match="no divider"):
+        runs.divider_input(".subckt ring a b\n.ends ring\n")
+
+
+def test_ring_bench_copy_matches_the_divider():
+    """benches/ring.sp is a plain deck, so it holds its own copy of the
+    divider's input buffer; the copy must follow circuits/div.spice."""
+    wanted = runs.divider_input((ROOT / "circuits" / "div.spice").read_text())
+    deck = (ROOT / "benches" / "ring.sp").read_text().splitlines()
+    start = deck.index(wanted[0])
+    copy = [" ".join(line.split()) for line in deck[start:start + len(wanted)]]
+
+    assert copy == wanted
+
+
 # ---------------------------------------------------------------- ngspice output
 def test_echoed_lines():
     log = "noise\nladder 0.6 0.85 1.1\nother 1\n"

@@ -449,6 +449,228 @@ Ring points read fast at 0.45 V
    The first ring runs began with a ramp and measured before start-up had settled, up
    to 8% fast. Each run now holds vctrl at its first level and waits.
 
+2.9 Bench run time
+------------------
+
+Ring bench took 20 minutes a corner
+   Three quarters of each run went to the divider's counting cells, which ck does not
+   see: ck drives only the divider's input clock buffer. The bench now loads ck with a
+   copy of that buffer, which tests/test_blockruns.py holds to the divider's netlist. A
+   31 ns stretch of band 0 at tt took 26.8 s with the whole divider and 6.7 s with the
+   buffer alone, and its operating point 4 s and 0.1 s. The plateaus, the time step and
+   the eight-period windows are unchanged. After each 0.1 V step the ring settles with a
+   time constant near 2 ns: in band 0 at tt the eight periods from 2.5 ns read 0.3 to
+   0.4% below the frequency reached 12 ns into the plateau, so a shorter plateau or
+   window would move every stepped point. A time step twice as long moved the points by
+   -0.4 to -0.6%.
+
+Ring bands ran twice for nothing
+   ngspice's meas counts a rise that falls between the first two samples after td but
+   takes its time from the next pair, which puts it before td. The bench read that as a
+   missing period and ran the band again with longer plateaus (bands 13 and 15 at tt,
+   band 11 at ff_cold). Such a rise is now measured again from one step earlier, and no
+   band runs twice.
+
+Model bench took 18 minutes a corner
+   Its sixteen ring runs took 13 of the 18 minutes, each with the whole divider for its
+   delay. Bands 7 and 8 keep the divider, since the mean of their delays lay within
+   0.6 ps of the median over all sixteen bands at every corner, and the other fourteen
+   load ck with the divider's input buffer, taken from the divider in the netlist.
+   Levels, plateaus and time step are unchanged, for the reason given for the ring
+   bench. The block runs use three ngspice processes, and the detector run, the longest,
+   starts first. With tests/faults/filter_keeps_r.patch applied, pm_narrow at tt is
+   48.7 deg and still fails.
+
+The table below gives the wall time of each bench in minutes, before in the CI run of this
+tree and after in signoff sim runs on the schematic, on an 8-core machine shared with other
+work. The ring bench is one process, so its CPU time is its wall time.
+
+.. list-table:: Bench time, minutes
+   :header-rows: 1
+
+   * - Bench
+     - tt before
+     - tt after
+     - ss_hot before
+     - ss_hot after
+     - ff_cold before
+     - ff_cold after
+   * - ring
+     - 21.4
+     - 4.4
+     - 18.6
+     - 3.2
+     - 24.4
+     - 4.5
+   * - model, wall
+     - 17.7
+     - 4.0
+     - 17.6
+     - 3.5
+     - 18.8
+     - 5.1
+   * - model, CPU
+     - 25.4
+     - 10.0
+     - 25.5
+     - 8.6
+     - 27.0
+     - 13.2
+
+The ring points moved by 0.003 to 0.006% in the median and by at most 0.15%, the largest
+in the bands that ran twice before. The next table gives the ring bench's figures before and
+after (ring bench, signoff sim on the schematic); the ladder taps did not change.
+
+.. list-table:: Ring bench figures
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss_hot before
+     - ss_hot after
+     - ff_cold before
+     - ff_cold after
+   * - f_low_mhz
+     - 371.76
+     - 371.74
+     - 263.45
+     - 263.45
+     - 529.07
+     - 529.10
+   * - f_high_mhz
+     - 1319.46
+     - 1319.50
+     - 1032.51
+     - 1032.47
+     - 1693.27
+     - 1693.84
+   * - overlap_min_pct
+     - 60.14
+     - 60.10
+     - 53.76
+     - 53.77
+     - 62.61
+     - 62.69
+   * - band_step_max_pct
+     - 8.88
+     - 8.95
+     - 9.29
+     - 9.27
+     - 8.72
+     - 8.71
+   * - kvco_min_per_v
+     - 0.2276
+     - 0.2272
+     - 0.2172
+     - 0.2171
+     - 0.2205
+     - 0.2263
+   * - kvco_max_per_v
+     - 0.3548
+     - 0.3671
+     - 0.3607
+     - 0.3592
+     - 0.3723
+     - 0.3704
+   * - f_band0_vdd_mhz
+     - 1348.3
+     - 1348.3
+     - 1059.8
+     - 1059.8
+     - 1735.4
+     - 1733.5
+   * - f_low_ladder_mhz
+     - 382.99
+     - 382.61
+     - 268.44
+     - 268.47
+     - 549.86
+     - 549.85
+   * - f_high_ladder_mhz
+     - 1288.26
+     - 1288.35
+     - 996.20
+     - 996.18
+     - 1673.99
+     - 1674.75
+   * - overlap_ladder_min_pct
+     - 49.20
+     - 48.49
+     - 35.98
+     - 35.99
+     - 52.80
+     - 52.88
+
+K_vco/f is taken over 0.1 V, where a shift of 0.05% in one point moves it by about 2%,
+and an overlap moves by about half a point for a shift of 0.1% at a band end. The largest
+changes, kvco_max_per_v and overlap_ladder_min_pct at tt, come from bands 13 and 15,
+whose points came from the longer plateaus of a second run before.
+
+The last table gives the model bench's figures before and after (model bench, block runs
+on the schematic).
+
+.. list-table:: Model bench figures
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss_hot before
+     - ss_hot after
+     - ff_cold before
+     - ff_cold after
+   * - bw_narrow_min_mhz
+     - 1.0704
+     - 1.0703
+     - 0.9607
+     - 0.9596
+     - 1.0379
+     - 1.0349
+   * - bw_narrow_max_mhz
+     - 1.1222
+     - 1.1262
+     - 1.0890
+     - 1.0894
+     - 1.1016
+     - 1.0974
+   * - pm_narrow_min_deg
+     - 63.74
+     - 63.73
+     - 63.89
+     - 63.89
+     - 61.73
+     - 61.72
+   * - pm_wide_min_deg
+     - 57.21
+     - 57.15
+     - 54.39
+     - 54.38
+     - 59.70
+     - 59.75
+   * - relock_max_us
+     - 1.24
+     - 1.26
+     - 1.24
+     - 1.32
+     - 1.24
+     - 1.24
+   * - gain_error_max_pct
+     - 7.36
+     - 7.77
+     - 22.64
+     - 22.73
+     - 22.92
+     - 22.41
+
+Three figures moved by more than 2%, each at the resolution of the block runs.
+gain_error_max_pct at tt and ff_cold takes K_vco from a parabola through three points
+0.12 V apart, where a shift of 0.04% in one point moves K_vco by 0.4%. At tt one point of
+band 10 moved by 0.037%, and a lead 0.1 period longer, which moves only the phase of the
+steps, gave 7.15% instead of 7.77%. At ss_hot the trim code of N = 14 went from 4 to 3 on
+shifts of at most 0.009% in band 4, and the relock from 14 to 13 took 1.32 us in place of
+1.24 us. A model run with the new divider delay and the old curve still trims to code 4.
+
 3. Loop gain after trim
 =======================
 

@@ -481,219 +481,15 @@ Model bench took 18 minutes a corner
    starts first. With tests/faults/filter_keeps_r.patch applied, pm_narrow at tt is
    48.7 deg and still fails.
 
-The table below gives the wall time of each bench in minutes, before in the CI run of this
-tree and after in signoff sim runs on the schematic, on an 8-core machine shared with other
-work. The ring bench is one process, so its CPU time is its wall time.
-
-.. list-table:: Bench time, minutes
-   :header-rows: 1
-
-   * - Bench
-     - tt before
-     - tt after
-     - ss_hot before
-     - ss_hot after
-     - ff_cold before
-     - ff_cold after
-   * - ring
-     - 21.4
-     - 4.4
-     - 18.6
-     - 3.2
-     - 24.4
-     - 4.5
-   * - model, wall
-     - 17.7
-     - 4.0
-     - 17.6
-     - 3.5
-     - 18.8
-     - 5.1
-   * - model, CPU
-     - 25.4
-     - 10.0
-     - 25.5
-     - 8.6
-     - 27.0
-     - 13.2
-
+In signoff sim runs on the schematic, on the shared 8-core machine, the ring bench took
+4.4, 3.2 and 4.5 minutes at tt, ss_hot and ff_cold (21.4, 18.6 and 24.4 in the CI run
+before), and the model bench 4.0, 3.5 and 5.1 minutes of wall time (17.7, 17.6 and 18.8).
 The ring points moved by 0.003 to 0.006% in the median and by at most 0.15%, the largest
-in the bands that ran twice before. The next table gives the ring bench's figures before and
-after (ring bench, signoff sim on the schematic); the ladder taps did not change.
+in the bands that ran twice before, and the ladder taps did not change. The ladder
+overlap at tt fell from 49.2 to 48.5% (band 15) and the largest K_vco/f at tt rose from
+0.355 to 0.367 per volt (band 13), both in bands that ran twice before. The model rows
+moved by less than 0.5%, except three. gain_error moved from 7.36 to 7.77% at tt and
+from 22.92 to 22.41% at ff_cold, because a shift of 0.04% in one ring point near the lock
+voltage moves K_vco by 0.4%. relock at ss_hot rose from 1.24 to 1.32 us, because the trim
+code at N = 14 sits on a rounding boundary and fell from 4 to 3.
 
-.. list-table:: Ring bench figures
-   :header-rows: 1
-
-   * - Figure
-     - tt before
-     - tt after
-     - ss_hot before
-     - ss_hot after
-     - ff_cold before
-     - ff_cold after
-   * - f_low_mhz
-     - 371.76
-     - 371.74
-     - 263.45
-     - 263.45
-     - 529.07
-     - 529.10
-   * - f_high_mhz
-     - 1319.46
-     - 1319.50
-     - 1032.51
-     - 1032.47
-     - 1693.27
-     - 1693.84
-   * - overlap_min_pct
-     - 60.14
-     - 60.10
-     - 53.76
-     - 53.77
-     - 62.61
-     - 62.69
-   * - band_step_max_pct
-     - 8.88
-     - 8.95
-     - 9.29
-     - 9.27
-     - 8.72
-     - 8.71
-   * - kvco_min_per_v
-     - 0.2276
-     - 0.2272
-     - 0.2172
-     - 0.2171
-     - 0.2205
-     - 0.2263
-   * - kvco_max_per_v
-     - 0.3548
-     - 0.3671
-     - 0.3607
-     - 0.3592
-     - 0.3723
-     - 0.3704
-   * - f_band0_vdd_mhz
-     - 1348.3
-     - 1348.3
-     - 1059.8
-     - 1059.8
-     - 1735.4
-     - 1733.5
-   * - f_low_ladder_mhz
-     - 382.99
-     - 382.61
-     - 268.44
-     - 268.47
-     - 549.86
-     - 549.85
-   * - f_high_ladder_mhz
-     - 1288.26
-     - 1288.35
-     - 996.20
-     - 996.18
-     - 1673.99
-     - 1674.75
-   * - overlap_ladder_min_pct
-     - 49.20
-     - 48.49
-     - 35.98
-     - 35.99
-     - 52.80
-     - 52.88
-
-K_vco/f is taken over 0.1 V, where a shift of 0.05% in one point moves it by about 2%,
-and an overlap moves by about half a point for a shift of 0.1% at a band end. The largest
-changes, kvco_max_per_v and overlap_ladder_min_pct at tt, come from bands 13 and 15,
-whose points came from the longer plateaus of a second run before.
-
-The last table gives the model bench's figures before and after (model bench, block runs
-on the schematic).
-
-.. list-table:: Model bench figures
-   :header-rows: 1
-
-   * - Figure
-     - tt before
-     - tt after
-     - ss_hot before
-     - ss_hot after
-     - ff_cold before
-     - ff_cold after
-   * - bw_narrow_min_mhz
-     - 1.0704
-     - 1.0703
-     - 0.9607
-     - 0.9596
-     - 1.0379
-     - 1.0349
-   * - bw_narrow_max_mhz
-     - 1.1222
-     - 1.1262
-     - 1.0890
-     - 1.0894
-     - 1.1016
-     - 1.0974
-   * - pm_narrow_min_deg
-     - 63.74
-     - 63.73
-     - 63.89
-     - 63.89
-     - 61.73
-     - 61.72
-   * - pm_wide_min_deg
-     - 57.21
-     - 57.15
-     - 54.39
-     - 54.38
-     - 59.70
-     - 59.75
-   * - relock_max_us
-     - 1.24
-     - 1.26
-     - 1.24
-     - 1.32
-     - 1.24
-     - 1.24
-   * - gain_error_max_pct
-     - 7.36
-     - 7.77
-     - 22.64
-     - 22.73
-     - 22.92
-     - 22.41
-
-Three figures moved by more than 2%, each at the resolution of the block runs.
-gain_error_max_pct at tt and ff_cold takes K_vco from a parabola through three points
-0.12 V apart, where a shift of 0.04% in one point moves K_vco by 0.4%. At tt one point of
-band 10 moved by 0.037%, and a lead 0.1 period longer, which moves only the phase of the
-steps, gave 7.15% instead of 7.77%. At ss_hot the trim code of N = 14 went from 4 to 3 on
-shifts of at most 0.009% in band 4, and the relock from 14 to 13 took 1.32 us in place of
-1.24 us. A model run with the new divider delay and the old curve still trims to code 4.
-
-3. Loop gain after trim
-=======================
-
-The trim sets 4 + code from the slope of a quadratic fit through the counts at V_lo,
-V_mid and V_hi, taken at the predicted lock count, and rounds in the log domain. The
-ideal 4 + code is 8T/(15S) for a target count T = 64N and a slope S in counts per tap
-step, and its rounding error is +11.8% and -10.6% at the boundary of codes 4 and 5,
-falling to +-4.9% at 10 and 11. Count resolution adds +-1.3% at V_mid and up to +-9% at
-the taps where K_vco/f is 0.2 per volt.
-
-The pump's unit current is a ladder tap forced across a res_high_po resistor matched to
-the filter's R, so I_cp·R is vdd times a resistor ratio and the loop bandwidth holds
-(the architecture, section 4). The same choice makes I_cp itself follow 1/R. Counting the
-ring cannot see R, so the trimmed I·K_vco/N moves with 1/R and with the code's rounding
-together. The model bench measured 19.6% low at ss_hot and 22.2% high at ff_cold on the
-earlier ring (model bench, block runs on the schematic), where R runs high and low. The
-narrow bandwidth held at 1.00 to 1.10 MHz at every corner in the same runs, because R
-cancels there.
-
-Holding I·K_vco/N within 20% therefore needs the trim to see the pump's absolute
-current. Two changes are open. The first is a charge count, in which the pump drives C1
-and C2 from a preset for a fixed number of reference cycles and the change in the ring's
-count gives I·K_vco/C directly, so that only the MIM spread of +-11% remains. The second
-is a unit current taken from a resistor of smaller spread with the filter's R kept for
-the bandwidth, at the cost of a loop bandwidth that follows R. Neither is built, so the
-project row gain_error stays pending with its figures (attempt 1, the slope trim above).

@@ -375,10 +375,10 @@ def main():
 
     step_ok, slope_ok = locked_runs(corner, operating, state, {"pump": pump, "filter": filter_values},
                                     snapshots, folder / "locked", parts)
-    print(f"locked = {1 if settled and step_ok else 0}")
-    parts.report()
     if not slope_ok:
-        raise BenchError(f"the jitter run's removed slope exceeds {SLOPE_LIMIT * 100:.2f}%, so it was not in lock")
+        print(f"jitter run: removed slope above {SLOPE_LIMIT * 100:.2f}%, so the run was not in lock")
+    print(f"locked = {1 if settled and step_ok and slope_ok else 0}")
+    parts.report()
 
 
 if __name__ == "__main__":

@@ -40,7 +40,8 @@ CORRECTION_OFFSET = 4e-3
 CORRECTION_RUNS = 3
 RESIDUAL_LIMIT = 1e-4
 PLACEMENT_DELAY = loopparts.PLACEMENT_DELAY
-EARLIEST_REFERENCE = 0.5e-9
+# the reference source may start its edge this soon after the snapshot
+EARLIEST_REFERENCE = 0.05e-9
 
 RUN_CYCLES = 30
 JITTER_CYCLES = 20

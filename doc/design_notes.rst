@@ -336,57 +336,54 @@ Control-language traps
 2.6 Loop bench
 --------------
 
-vctrl drifts while the pump is disabled (cause found, fix not in this tree)
-   In the whole run at tt, vctrl leaves its preset of 0.776 V and settles near 0.90 V
-   within 50 ns of the start. The pump and filter are not at fault. gmin stepping
-   brings the whole deck to a half-rail solution (ladder taps at 0.88 to 0.92 V,
+vctrl drifted while the pump was disabled
+   In the whole run at tt, vctrl left its preset of 0.776 V and settled near 0.90 V
+   within 50 ns of the start. The pump and filter were not at fault. gmin stepping
+   brought the whole deck to a half-rail solution (ladder taps at 0.88 to 0.92 V,
    buffered logic levels at 0.85 V, C1's node at 0.90 V), and the .ic on vctrl alone
-   then relaxes into C1 through R in about 13 ns. Three causes were found in short runs
+   then relaxed into C1 through R in about 13 ns. Three causes were found in short runs
    at tt and ss_hot: an unknown logic output reads as half rail through the dac_bridge
    unless out_undef is set, Newton fails on the whole deck even with every logic input
    at a rail because the output buffer and the divider's dynamic nodes float with a
    static clock, and at ss_hot the replica amplifier has a second operating point with
-   its idle node at 1.355 V. A start state built node by node from two transient
-   operating points (20 ns of the whole deck for the ring, divider and buffers, 500 ns
-   without them for the bias, ladder, detector and pump), with vctrl, C1's node and the
-   idle node set to the claimed voltage, held vctrl within 1.8, 1.7 and 2.3 mV over
-   300 ns with the pump disabled at tt, ss_hot and ff_cold (hold bench, schematic). That
-   start state belongs to the two-run loop bench below and is not in this tree, so the
-   loop and power benches here still start from the old operating point. The pending
-   rows cp_disabled_drift and enable_transient carry this.
+   its idle node at 1.355 V. Every transistor deck now starts from a state built node by
+   node from two transient operating points (20 ns of the whole deck for the ring,
+   divider and buffers, 500 ns without them for the bias, ladder, detector and pump),
+   with vctrl, C1's node and the idle node set to the claimed voltage, and the ring
+   warmed up for 150 ns. With the pump disabled vctrl then holds within 2.44, 2.37 and
+   2.10 mV over 300 ns at tt, ss_hot and ff_cold (hold bench, signoff sim on the
+   schematic), and each run prints the ladder taps, vctrl and C1's voltage at its start.
 
 The whole loop is slow on transistors
    About 1,000 transistors take 33 ms a time point, and 15 to 20 ms with device bypass
    and KLU. The edges of the divider, detector and pump hold the step near 60 points a
-   nanosecond whatever the maximum step, so a behavioural ring and divider save little:
-   the settling run of the two-run replacement took 8.4 ms a point.
+   nanosecond whatever the maximum step, so a behavioural ring and divider save little.
+   The settling run, without the ring and divider but with 3,317 circuit equations,
+   spends two thirds of its time loading the device models.
 
-The two-run replacement could not be started in lock (open)
-   The transistor run of the two-run replacement must start in lock, with its first
-   comparison placed by shifting the reference. Shifting the reference also moves the
-   feedback edge on which the divider takes each new N while the logic leaves reset,
-   and two short runs of the whole deck put the first comparison at -1.8 ns and then
-   at 9.0 ns for a shift that should have given 0.3 ns. A run started that far out of
-   the window falls back to the wide gear. Short runs with stand-ins for the detector,
-   pump and filter were 1.3 ns off the whole deck as well. The loop bench therefore
-   makes the whole run, which costs more than the 30 minutes of one thread that the
-   two-run replacement was meant to avoid, and the replacement stays open.
+The loop bench takes 70 to 76 minutes a corner (open)
+   The bench makes the two runs of the architecture's section 7. In signoff sim runs on
+   the schematic at ss_hot and ff_cold, on the shared machine, its parts took 1.2 to 1.4
+   minutes for the band search, 3.2 to 3.5 for the start states, 2.1 to 2.4 for the
+   whole deck's ring curve, 2.7 for the settling run's aim, 12.5 to 15.0 for the
+   settling run, 7.8 to 8.1 for the correction and 40.8 to 42.4 for the jitter and step
+   runs side by side. The jitter and step runs need 30 reference cycles at 200 steps a
+   VCO cycle, which is 105,800 points each at 21 ms a point. The 50-minute budget would
+   need the transistor runs at half that cost, so the bench is listed (loop_time).
 
-The two-run loop bench did not finish its transistor runs (open)
-   The two runs of the architecture's section 7 were built in a later attempt: a
-   settling run with the ring and divider behavioural (fitted to an open-loop curve of
-   the whole deck, with fb made from the integral of frequency), a correction of the
-   ring by moving C1 and C2 together, and the jitter and step runs side by side with the
-   logic's outputs held through the kit buffers. At tt the settling run locked with the
-   gears in order (1.245 us, 56,340 points, 923 CPU seconds). Its last 20 comparisons
-   sat at -25 to -18 ps, so it missed the literal +-20 ps settling window by the
-   detector's static phase error of -21.8 ps. The correction did not converge (-0.05%,
-   then +0.11%), because the run without the ring started the ring's bias line at 1.8 V
-   and the ring then ran 7% fast for over 65 ns. A 150 ns warm-up fixed the bias line
-   (the ring then held 0.1% over 60 ns), but the jitter and step runs were never run,
-   and the parts measured so far add up to 65 to 70 minutes a corner on a loaded
-   machine, over the 50-minute budget. The bench is kept in the project's history and
-   is not in this tree. The loop bench here is still the whole transistor run.
+Device bypass scatters the ring's open-loop frequency (open)
+   The correction runs read the ring 0.02 to 0.06% apart for offsets that should have
+   given a straight line, and did not converge at tt in five runs. The same 100 ns run
+   at tt without device bypass gives a smooth frequency (851.14 falling to 850.43 MHz as
+   the ring finishes warming), where with bypass it wanders by 0.03% between 20 ns
+   windows and reads 0.06% higher. A tighter truncation tolerance changed nothing.
+   Without bypass the transistor runs cost about 2.5 times as much, which the budget
+   does not allow, so the correction fits a line through every run, places the
+   reference at the settled phase once the first three have run, and starts the locked
+   runs from the closest run when none reaches 0.01%. A start that is 0.02% off makes
+   the narrow loop pull the ring in over its slow time constant (R·C1, 0.65 to 0.87 us),
+   which the jitter run's removed slope and time-interval error then show. The pending
+   rows of the loop bench carry this.
 
 The band sweep stalled
    A vdd ramp from 0 V with the divider as load forced tiny steps. The sweep starts

@@ -306,8 +306,8 @@ write {raw}
 
     quiet_top = folder / "quiet_top.spice"
     top = re.sub(r"\n\+", " ", TOP.read_text())
-    quiet_top.write_text("\n".join(line for line in top.splitlines()
-                                   if not re.match(r"^x(ring|div|obuf)\s", line)) + "\n")
+    quiet_top.write_text("\n".join(quiet_line(line) for line in top.splitlines()
+                                   if not re.match(r"^x(div|obuf)\s", line)) + "\n")
     for index, deck_text in enumerate(deck_texts):
         text = deck_text.replace(f".include {TOP}", f".include {quiet_top}")
         text = re.sub(r"^xspine .*$", "rquiet_ck xtop.ck 0 1meg\nrquiet_ckb xtop.ckb 0 1meg\n"
@@ -319,6 +319,22 @@ write {raw}
     for first in range(0, len(jobs), processes):
         run_many(jobs[first:first + processes])
     return load_snapshots(folder, len(deck_texts))
+
+
+def quiet_line(line):
+    """The ring's line in the quiet deck: its bias diode alone.
+
+    Without it the ring's bias line floats to vdd in the quiet run, and the
+    bias generator re-settled to the ring's load for longer than the 150 ns
+    warm-up, so the ring kept slowing through the locked runs (0.1% over
+    40 ns at ss_hot)."""
+    match = re.match(r"^xring\s+(.*\S)\s+ring\s*$", line)
+    if match is None:
+        return line
+    ports = match.group(1).split()
+    bias, vss = ports[5], ports[-1]
+    return (f"xquiet_ring_bias {bias} {bias} {vss} {vss} sky130_fd_pr__nfet_01v8 w=100 l=1 "
+            "as=29 ad=29 ps=200.6 pd=200.6")
 
 
 def load_snapshots(folder, count):

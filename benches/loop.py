@@ -80,10 +80,10 @@ class Parts:
         self.rows.append((name, now - self.mark, cpu - self.cpu))
         self.mark, self.cpu = now, cpu
 
-    def report(self):
+    def report(self, bench="loop"):
         for name, wall, cpu in self.rows:
             print(f"time of {name}: {wall / 60:.2f} min wall, {cpu / 60:.2f} min CPU")
-        print(f"loop_wall_min = {sum(row[1] for row in self.rows) / 60:.2f}")
+        print(f"{bench}_wall_min = {sum(row[1] for row in self.rows) / 60:.2f}")
 
 
 # ---------------------------------------------------------------- settling run
@@ -199,7 +199,7 @@ def correction(corner, operating, open_levels, state, snapshot, step, folder, pa
     raise BenchError(f"the ring was not corrected within {RESIDUAL_LIMIT * 100:.2f}% in {CORRECTION_RUNS} runs")
 
 
-def reference_delay(table, vdd, phase_error):
+def reference_delay(table, vdd, phase_error, earliest=EARLIEST_REFERENCE):
     """Delay of the reference pulse that puts its first rising edge at the
     settled phase of the divider's first edge."""
     half = vdd / 2
@@ -209,7 +209,7 @@ def reference_delay(table, vdd, phase_error):
         raise BenchError("the placement run has no reference or no feedback edge")
     lag = reference[0] - PLACEMENT_DELAY
     delay = feedback[0] + phase_error - lag
-    if delay < EARLIEST_REFERENCE:
+    if delay < earliest:
         raise BenchError(f"the divider's first edge at {feedback[0] * 1e9:.3f} ns leaves no room for a "
                          f"reference edge ahead of it")
     print(f"placement: first feedback edge {feedback[0] * 1e9:.4f} ns, reference input lags the source by "

@@ -289,6 +289,14 @@ def operating_snapshots(deck_texts, corner, folder, processes=3):
     controls. The ring, divider and output buffer come from one running
     snapshot of the first deck, the rest from a quiet run of each, run side
     by side with at most the given number of processes."""
+    jobs = snapshot_jobs(deck_texts, folder)
+    for first in range(0, len(jobs), processes):
+        run_many(jobs[first:first + processes])
+    return load_snapshots(folder, len(deck_texts))
+
+
+def snapshot_jobs(deck_texts, folder):
+    """The running run of the first deck, then a quiet run of each deck."""
     if not 1 <= len(deck_texts) <= 2:
         raise BenchError("snapshots are made for one or two decks at a time")
     folder.mkdir(parents=True, exist_ok=True)
@@ -315,15 +323,13 @@ write {raw}
         text = re.sub(r"\.control.*\.endc", control.format(step=100e-12, stop=QUIET_TIME,
                                                            raw=folder / f"quiet{index}.raw"), text, flags=re.S)
         jobs.append((text, folder, f"quiet{index}"))
-    for first in range(0, len(jobs), processes):
-        run_many(jobs[first:first + processes])
-    return load_snapshots(folder, len(deck_texts))
+    return jobs
 
 
-def load_snapshots(folder, count):
+def load_snapshots(folder, count, first=0):
     running = read_raw_point(folder / "running.raw")
     snapshots = []
-    for index in range(count):
+    for index in range(first, first + count):
         snapshot = read_raw_point(folder / f"quiet{index}.raw")
         snapshot.update({name: value for name, value in running.items()
                          if name.startswith(RUNNING_PREFIXES) or name in RUNNING_NODES})
@@ -356,8 +362,8 @@ def read_raw_point(path, last=False):
     return point
 
 
-def warm_up(deck_text, folder, stop):
-    """Ring, divider, output buffer and spine nodes at the end of a run.
+def warm_up_job(deck_text, folder, stop):
+    """A run of the deck to stop that writes its last points (see warm_state).
 
     The running snapshot is taken before the bias has started, and the
     quiet run has no ring on the ring's bias line, which floats to vdd
@@ -375,7 +381,11 @@ tran {step:.4e} {stop:.6e} {stop - 4 * step:.6e} {step:.4e}
 set filetype=ascii
 write {folder / 'warm.raw'}
 .endc""", deck_text, flags=re.S)
-    run_many([(text, folder, "warm")])
+    return text, folder, "warm"
+
+
+def warm_state(folder):
+    """Ring, divider, output buffer and spine nodes at the end of the warm-up."""
     point = read_raw_point(folder / "warm.raw", last=True)
     return {name: value for name, value in point.items()
             if name.startswith(RUNNING_PREFIXES) or name in RUNNING_NODES}

@@ -164,17 +164,26 @@ def held_levels(operating, ratio):
     return opened, closed
 
 
-def start_states(corner, operating, ratio, folder, processes=3):
+def start_states(corner, operating, ratio, folder, warm_steps=deck.STEPS_PER_CYCLE):
     """Start states of the open and closed transistor decks, with the ring
-    warmed up for WARM_TIME from the open deck's snapshot."""
+    warmed up for WARM_TIME from the open deck's snapshot, at warm_steps
+    a VCO cycle.
+
+    Two processes at a time: the running and open quiet runs, then the
+    warm-up beside the closed deck's quiet run."""
     step = 1 / (ratio * 50e6 * deck.STEPS_PER_CYCLE)
     levels = held_levels(operating, ratio)
     texts = [deck.held_deck(corner, "start state", level, operating.vctrl, operating.vctrl, PLACEMENT_DELAY,
                             WARM_TIME, step, ["v(clk_out)"], folder / "snapshot" / "run.txt") for level in levels]
-    snapshots = deck.operating_snapshots(texts, corner, folder / "snapshot", processes)
+    jobs = deck.snapshot_jobs(texts, folder / "snapshot")
+    deck.run_many(jobs[:2])
+    opened = deck.load_snapshots(folder / "snapshot", 1)[0]
     warm = deck.held_deck(corner, "ring warm-up", levels[0], operating.vctrl, operating.vctrl, PLACEMENT_DELAY,
-                          WARM_TIME, step, ["v(clk_out)"], folder / "warm" / "run.txt", snapshot=snapshots[0])
-    running = deck.warm_up(warm, folder / "warm", WARM_TIME)
+                          WARM_TIME, step * deck.STEPS_PER_CYCLE / warm_steps, ["v(clk_out)"],
+                          folder / "warm" / "run.txt", snapshot=opened)
+    deck.run_many([deck.warm_up_job(warm, folder / "warm", WARM_TIME)] + jobs[2:])
+    running = deck.warm_state(folder / "warm")
+    snapshots = [opened, deck.load_snapshots(folder / "snapshot", 1, first=1)[0]]
     for snapshot in snapshots:
         snapshot.update(running)
     return snapshots

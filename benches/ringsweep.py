@@ -145,9 +145,10 @@ def operating_point(corner, ratio, folder, curve=True, processes=3):
     """Band nearest the target at the window's middle, then the lock voltage
     and the local gain from a fit through five points of that band.
 
-    The bands slow down as the band rises. Three bands are probed side by
-    side in each round, which narrows the sixteen to the bracketing pair in
-    two or three rounds."""
+    The bands slow down as the band rises. As many bands as processes are
+    probed side by side in each round, evenly spaced in the first round and
+    then nearest the band that the known bands predict (see next_bands),
+    until the bracketing pair is known."""
     target = ratio * 50e6
     transistor = "ring" not in corner.standins
     middle = {}
@@ -165,10 +166,9 @@ def operating_point(corner, ratio, folder, curve=True, processes=3):
 
     low, high = BANDS[0], BANDS[-1]
     while high - low > 1:
-        inner = sorted(set(round(low + k * (high - low) / 4) for k in (1, 2, 3)) - {low, high})
-        probe(inner)
-        fast = [band for band in inner if middle[band] >= target]
-        slow = [band for band in inner if middle[band] < target]
+        probe(next_bands(low, high, middle, target, processes))
+        fast = [band for band in middle if middle[band] >= target]
+        slow = [band for band in middle if middle[band] < target]
         low = max(fast) if fast else low
         high = min(slow) if slow else high
     probe([low, high])
@@ -206,6 +206,25 @@ def operating_point(corner, ratio, folder, curve=True, processes=3):
     if not (WINDOW_LOW - 0.1 <= vctrl <= WINDOW_HIGH + 0.1) or kvco <= 0:
         raise BenchError(f"band {band} puts the lock voltage at {vctrl:.3f} V with gain {kvco / 1e6:.0f} MHz/V")
     return Operating(band, deck.pump_code(kvco, ratio), float(vctrl), float(kvco), fit, delay, curve)
+
+
+def next_bands(low, high, middle, target, count):
+    """Up to count unprobed bands between low and high.
+
+    With fewer than two bands known they are evenly spaced. Otherwise they
+    are the nearest to the band where the logarithm of the frequency,
+    taken as linear in the band through the two known bands nearest the
+    target, meets the target, since each band step slows the ring by a
+    similar ratio."""
+    inside = [band for band in range(low + 1, high) if band not in middle]
+    if len(middle) < 2:
+        spaced = {round(low + k * (high - low) / (count + 1)) for k in range(1, count + 1)}
+        return sorted(band for band in spaced if band in inside) or inside[:count]
+    nearest = sorted(middle, key=lambda band: abs(math.log(middle[band] / target)))[:2]
+    (first, first_frequency), (second, second_frequency) = sorted((band, middle[band]) for band in nearest)
+    ratio = math.log(second_frequency / first_frequency)
+    centre = first + math.log(target / first_frequency) * (second - first) / ratio if ratio < 0 else (low + high) / 2
+    return sorted(sorted(inside, key=lambda band: abs(band - centre))[:count])
 
 
 def divider_delay(corner, table, plateaus):

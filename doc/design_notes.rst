@@ -449,6 +449,73 @@ Ring points read fast at 0.45 V
    The first ring runs began with a ramp and measured before start-up had settled, up
    to 8% fast. Each run now holds vctrl at its first level and waits.
 
+2.9 Power bench
+---------------
+
+The power bench used to run the whole deck with the logic co-simulated, from a preset
+vctrl and at whatever phase the divider came up with. It took about 31 CPU minutes, and
+the CI run of this tree measured 3.091 mW at 925.5 MHz with the lock flag low. It now
+runs the held-logic deck of the loop bench's transistor runs. Every block is on
+transistors, and the logic's outputs are held at their narrow-gear levels (N = 18, the
+band and code of the band search, pump enabled) and reach the blocks through the top's
+kit buffers. The run starts from the snapshot start state with both capacitors at the
+lock voltage of a four-point ring curve on the whole deck, corrected by open-loop runs
+to within 0.05% of 900 MHz. The reference edge is placed 21 ps ahead of the divider's
+first edge. The run lasts 15 reference cycles, and the supply current is averaged over
+the last 10. The bench fails when the output frequency is more than 0.1% off 900 MHz or
+a comparison in the window is outside +-200 ps. Only vdd is summed, since it feeds
+every analog block and the kit buffers. The spine's own source is the load, and its
+power is printed separately. The power bench (`signoff sim` at tt, schematic) gave the
+figures below.
+
+.. list-table:: Power run at tt, N = 18
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - total_mw (vdd)
+     - 2.741 mW
+   * - spine_mw (not summed)
+     - 0.117 mW
+   * - f_out_mhz over the window
+     - 899.863 MHz (-0.015%)
+   * - largest phase error at the PFD over the window
+     - 83.6 ps (11 comparisons, -42.7 to -83.6 ps)
+   * - locked_in_window
+     - 1
+   * - lock voltage, corrected
+     - 0.79112 V (ring -0.022%), against 0.79167 V from the curve
+   * - time of the bench
+     - 8.9 to 12.8 minutes wall and 11.9 to 17.9 CPU minutes in three runs of the same
+       work, at most two ngspice processes at a time; the spread is the machine's load
+
+The divider's first edge came before the earliest reference
+   Started from one snapshot at tt, the divider's first edge came 0.36 ns into the run
+   (0.88 ns with the coarser warm-up below), and the loop bench's placement keeps the
+   reference pulse at least 0.5 ns from the start.
+   The power bench lets the pulse start at the run's start. A divider edge within
+   0.23 ns of the start would still leave no room, and the bench then stops with that
+   message.
+
+The reference pulls the open-loop ring
+   Open-loop runs a few millivolts apart disagreed with the ring curve by up to 0.1%:
+   runs at 0 and +2.38 mV from the curve's lock voltage gave a slope of 450 MHz/V
+   against 280 to 295 MHz/V for the curve. The reference and the divider each kick the
+   ring's phase once a period, and vctrl steps by 1.5 to 3 mV at each, so the ring's
+   frequency at one level depends on where its edges fall against those kicks. Taking
+   the frequency over whole reference periods, with the ring's phase interpolated
+   between edges at both ends, keeps the kicks out of the window's ends but does not
+   remove the pull. A correction step therefore falls back on the curve's gain when the
+   local slope is not plausible, and 0.05% is about the resolution of an open-loop run.
+
+The first versions of the bench took 15 minutes
+   With the start states in three rounds and the correction after a separate curve, the
+   bench took 14.6 and 15.0 minutes wall on a machine loaded by other simulations. The
+   closed deck's quiet run now goes beside the warm-up, the warm-up takes 20 steps a
+   cycle (10 save nothing more), the band search probes two bands a round nearest the
+   band that the known bands predict, and the curve's inner two points double as the
+   first correction runs.
+
 3. Loop gain after trim
 =======================
 

@@ -11,6 +11,7 @@ from .jitter import dj_pp, fitted_clock, time_interval_error
 from .lock import lock_voltage, nearest_middle_band, plateau_frequencies
 from .lockstep import (StepCheck, charge_sign_errors, difference, phase_errors, samples_at,
                        settled_index, step_check)
+from .supply import frequency_between, mean_over, window_errors
 from .table import WaveformError, read_table
 
 __all__ = [
@@ -20,5 +21,6 @@ __all__ = [
     "nearest_middle_band", "pair_edges", "plateau_frequencies", "read_table", "time_interval_error",
     "window", "wrong_sign_count",
     "filter_from_admittance", "fitted_clock", "StepCheck", "charge_sign_errors", "difference",
-    "phase_errors", "samples_at", "settled_index", "step_check",
+    "phase_errors", "samples_at", "settled_index", "step_check", "mean_over", "window_errors",
+    "frequency_between",
 ]

@@ -490,3 +490,79 @@ from 22.92 to 22.41% at ff_cold, because a shift of 0.04% in one ring point near
 voltage moves K_vco by 0.4%. relock at ss_hot rose from 1.24 to 1.32 us, because the trim
 code at N = 14 sits on a rounding boundary and fell from 4 to 3.
 
+2.10 Power bench
+----------------
+
+The power bench used to run the whole deck with the logic co-simulated, from a preset
+vctrl and at whatever phase the divider came up with. It took about 31 CPU minutes, and
+the CI run of this tree measured 3.091 mW at 925.5 MHz with the lock flag low. It now
+runs the held-logic deck of the loop bench's transistor runs. Every block is on
+transistors, and the logic's outputs are held at their narrow-gear levels (N = 18, the
+band and code of the band search, pump enabled) and reach the blocks through the top's
+kit buffers. The run starts from the snapshot start state with both capacitors at the
+lock voltage of a four-point ring curve on the whole deck, corrected by open-loop runs
+to within 0.05% of 900 MHz. The reference edge is placed 21 ps ahead of the divider's
+first edge. The run lasts 15 reference cycles, and the supply current is averaged over
+the last 10. The bench fails when the output frequency is more than 0.1% off 900 MHz or
+a comparison in the window is outside +-200 ps. Only vdd is summed, since it feeds
+every analog block and the kit buffers. The spine's own source is the load, and its
+power is printed separately. In a `signoff sim` run at tt on the schematic, the bench
+read 2.741 mW on vdd (the spine's 0.117 mW not summed) at 899.863 MHz (-0.015%), with
+the phase error at the PFD between -42.7 and -83.6 ps over the window's 11 comparisons,
+and locked_in_window = 1. The corrected lock voltage was 0.79112 V (ring -0.022%),
+against 0.79167 V from the curve. The same work took 8.9 to 12.8 minutes of wall time
+with at most two ngspice processes, the spread being the machine's load.
+
+The divider's first edge came before the earliest reference
+   Started from one snapshot at tt, the divider's first edge came 0.36 ns into the run
+   (0.88 ns with the coarser warm-up below, and 0.58 ns in the loop bench), where the
+   placement kept the reference pulse at least 0.5 ns from the start. The power bench
+   lets the pulse start at the run's start and the loop bench 50 ps after it. A divider
+   edge within 0.23 ns of the start would still leave no room, and the bench then stops
+   with that message.
+
+The reference pulls the open-loop ring
+   Open-loop runs a few millivolts apart disagreed with the ring curve by up to 0.1%:
+   runs at 0 and +2.38 mV from the curve's lock voltage gave a slope of 450 MHz/V
+   against 280 to 295 MHz/V for the curve. The reference and the divider each kick the
+   ring's phase once a period, and vctrl steps by 1.5 to 3 mV at each, so the ring's
+   frequency at one level depends on where its edges fall against those kicks. Taking
+   the frequency over whole reference periods, with the ring's phase interpolated
+   between edges at both ends, keeps the kicks out of the window's ends but does not
+   remove the pull. A correction step therefore falls back on the curve's gain when the
+   local slope is not plausible, and 0.05% is about the resolution of an open-loop run.
+
+The first versions of the bench took 15 minutes
+   With the start states in three rounds and the correction after a separate curve, the
+   bench took 14.6 and 15.0 minutes wall on a machine loaded by other simulations. The
+   closed deck's quiet run now goes beside the warm-up, the warm-up takes 20 steps a
+   cycle (10 save nothing more), the band search probes two bands a round nearest the
+   band that the known bands predict, and the curve's inner two points double as the
+   first correction runs.
+
+3. Loop gain after trim
+=======================
+
+The trim sets 4 + code from the slope of a quadratic fit through the counts at V_lo,
+V_mid and V_hi, taken at the predicted lock count, and rounds in the log domain. The
+ideal 4 + code is 8T/(15S) for a target count T = 64N and a slope S in counts per tap
+step, and its rounding error is +11.8% and -10.6% at the boundary of codes 4 and 5,
+falling to +-4.9% at 10 and 11. Count resolution adds +-1.3% at V_mid and up to +-9% at
+the taps where K_vco/f is 0.2 per volt.
+
+The pump's unit current is a ladder tap forced across a res_high_po resistor matched to
+the filter's R, so I_cp·R is vdd times a resistor ratio and the loop bandwidth holds
+(the architecture, section 4). The same choice makes I_cp itself follow 1/R. Counting the
+ring cannot see R, so the trimmed I·K_vco/N moves with 1/R and with the code's rounding
+together. The model bench measured 19.6% low at ss_hot and 22.2% high at ff_cold on the
+earlier ring (model bench, block runs on the schematic), where R runs high and low. The
+narrow bandwidth held at 1.00 to 1.10 MHz at every corner in the same runs, because R
+cancels there.
+
+Holding I·K_vco/N within 20% therefore needs the trim to see the pump's absolute
+current. Two changes are open. The first is a charge count, in which the pump drives C1
+and C2 from a preset for a fixed number of reference cycles and the change in the ring's
+count gives I·K_vco/C directly, so that only the MIM spread of +-11% remains. The second
+is a unit current taken from a resistor of smaller spread with the filter's R kept for
+the bandwidth, at the cost of a loop bandwidth that follows R. Neither is built, so the
+project row gain_error stays pending with its figures (attempt 1, the slope trim above).

@@ -120,13 +120,12 @@ notes (section 3) give the analysis.
 
 The table below gives the main figures of each bench at the three sign-off corners,
 from the CI run of this tree. It is written by doc/results.py from that run's logs. The
-transistor benches simulate the schematic, the model rows come from the real-number
-model fitted to that corner's schematic block runs, and the loop and power benches run
-every block on transistors with the logic co-simulated (loop at N = 17 from fast_start,
-power at N = 18 from start_narrow). The loop bench is the whole transistor run, which
-ends before the narrow gear has settled, so its time-interval error is not yet the
-deterministic jitter of a settled loop. The table was written 67 minutes into the CI
-run, before the loop benches had finished, so their figures read "not printed".
+transistor benches simulate the schematic, and the model rows come from the real-number
+model fitted to that corner's schematic block runs. The loop bench's settling run has
+the ring and divider behavioural and the logic co-simulated; its jitter and step runs
+and the power run have every block on transistors with the logic's outputs held at
+their narrow-gear levels (loop at N = 17, power at N = 18 at tt).
+@@DSNOTE@@
 
 .. bench figures: begin
 

@@ -69,7 +69,7 @@ SR-2   Drift of supply or temperature after         serious  Fixed. Band search 
 SR-3   Range rows use 0.5 to 1.2 V while            serious  Fixed. The ring bench reports the range and      ring bench figures f_low_ladder_mhz,
        calibration accepts only V_lo to V_hi at              overlap between the corner's own V_lo and V_hi   f_high_ladder_mhz and overlap_ladder_min_pct
        the corner's supply                                   taps, held to the specification's limits         (project rows)
-SR-4   Trim spread of I K_vco/N reaches about 1.48  serious  Open. The trim takes the slope of a quadratic  m odel bench figure gain_error_max_pct (project
+SR-4   Trim spread of I K_vco/N reaches about 1.48  serious  Open. The trim takes the slope of a quadratic    model bench figure gain_error_max_pct (project
        and count error is 10% at N = 12                      fit at the lock count and rounds 4 + code in     row, at most 20%, pending); logic testbench
                                                              the log domain, but the unit current's 1/R       trim cases
                                                              spread is not seen by counting (design notes,
@@ -91,17 +91,17 @@ design.
 ====== ============================================ ======== ================================================ ===============================================
 ID     Failing case                                 Severity Fix                                              Cover
 ====== ============================================ ======== ================================================ ===============================================
-DR-18  A jitter run started from a vctrl-only       serious  Move C1 and C2 together, correct the ring at     pending: two_run_replacement (the two-run loop
-       correction loses 96% of it into C1 and                the runs' step size until the residual is below  bench with the printed slope and residual is
-       starts out of lock                                    0.01%, fail on a removed slope over 0.01%        not in this tree)
-DR-19  The loop bench's time did not fit CI         serious  Transistor runs share one correction and run     README run table of the last CI run;
-                                                             side by side; 50 minutes a corner, 75 for CI     pending: two_run_replacement
-DR-20  locked = 1 could not tell a closed loop      serious  Step run less jitter run must fall below half    pending: two_run_replacement
-       from an open one                                      the step in ten cycles, stay inside 30% from
-                                                             cycle 20, every comparison in the window, the
+DR-18  A jitter run started from a vctrl-only       serious  Move C1 and C2 together, correct the ring at     loop bench: correction residual, correction_reached
+       correction loses 96% of it into C1 and                the runs' step size until the residual is below  and the jitter run's removed slope; pending:
+       starts out of lock                                    0.01%, fail on a removed slope over 0.01%        loop_correction
+DR-19  The loop bench's time did not fit CI         serious  Transistor runs share one correction and run     README run table of the CI run; pending:
+                                                             side by side; 50 minutes a corner, 75 for CI     loop_time, ci_time
+DR-20  locked = 1 could not tell a closed loop      serious  Step run less jitter run must fall below half    loop bench: the step run's half-step, hold,
+       from an open one                                      the step in ten cycles, stay inside 30% from     window, count and charge-sign checks behind
+                                                             cycle 20, every comparison in the window, the    locked
                                                              pump charge of the reducing sign
-DR-21  The start transient used up the 20% model    serious  Compare the model with the step run less the     loop bench figure model_error_pct (pending:
-       comparison                                            jitter run, 1 ns step, same step size and code   model_agreement)
+DR-21  The start transient used up the 20% model    serious  Compare the model with the step run less the     loop bench figure model_error_pct (step run
+       comparison                                            jitter run, 1 ns step, same step size and code   less jitter run)
 DR-22  The drawn pump was never judged as drawn     serious  The pump's cell gets its layout key, and a       pending: drawn_pump
                                                              configuration of kind analog requires DRC, LVS
                                                              and the mismatch row on the extracted netlist

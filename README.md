@@ -30,12 +30,7 @@ real-number model fitted to schematic block runs). No block is drawn yet, so not
 extracted. A row that shows "not run" has no bench yet, and every row that is not met or
 not run stands in `signoff/pending` with its reason.
 
-The tables were written 67 minutes into that run, while the loop benches, the block
-benches and the faults were still running, so the loop rows show "no figure" and the
-run times of the loop and power benches are the time spent so far. The output buffer
-bench was mended after that run began (design notes, section 2.3) and had not run in
-it. The power bench had finished: 3.091 mW at 925.5 MHz with the lock flag low, which
-is not the locked 900 MHz that the power row asks for (`power_out_of_lock`).
+@@RUNNOTE@@
 
 <!-- results: begin -->
 | Row | tt | ss_hot | ff_cold | Limit | Bench | Source |
@@ -75,10 +70,16 @@ is not the locked 900 MHz that the power row asks for (`power_out_of_lock`).
 | gain_error | 7.3578 | 22.6427 | 22.9201 | at most 20 % | model | model |
 <!-- results: end -->
 
-The loop bench is still the whole transistor run at N = 17 described in the design notes
-(section 2.6). The two-run bench that replaces it is not in this tree yet, so the
-deterministic jitter is taken from a run that has not settled, and the model agreement
-row has no figure.
+The loop bench makes the two runs of the architecture's verification section at N = 17.
+A settling run with the PFD, window detector, pump, filter and bias on transistors, the
+logic co-simulated and the ring and divider behavioural (fitted to the whole deck's
+open-loop curve at the corner) goes from preset codes through the three gears to lock
+and on until it has settled. Every block then runs on transistors with the logic's
+outputs held at their narrow-gear levels, from the settling run's capacitor voltages
+corrected to 850 MHz, in a jitter run and a run with the reference 1 ns late. The
+locked figure, the time-interval error and the model comparison come from those two
+runs (design notes, section 2.6). The power bench runs the same held deck at N = 18,
+started in lock.
 
 ## Running it
 

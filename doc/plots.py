@@ -4,7 +4,7 @@
 # ------------------------------------------------------------------------
 
 # Writes doc/ring_tuning.png from the ring bench's ring_curve.txt and
-# doc/lock_typical.png from the loop bench's run, both at tt. It takes the
+# doc/lock_typical.png from the loop bench's settling run, both at tt. It takes the
 # newer of a whole sign-off run and a `signoff sim` run, or the project
 # folder of another checkout given as the argument, and fails when none
 # holds the file.
@@ -54,7 +54,7 @@ def ring_tuning():
 
 # ---------------------------------------------------------------- lock transient
 def lock_typical():
-    source = newest("loop", "run/loop.txt")
+    source = newest("loop", "settling/settling.txt")
     columns = ["v(mon_lock)", "v(mon_gear1)", "v(mon_gear0)", "v(xtop.vctrl)"]
     table = measure.read_table(source, columns)
     time = table["time"] * 1e6
@@ -64,7 +64,8 @@ def lock_typical():
                                          gridspec_kw={"height_ratios": [2, 1]})
     top.plot(time, table["v(xtop.vctrl)"], linewidth=0.8)
     top.set_ylabel("vctrl (V)")
-    top.set_title("Lock at N = 17, tt, schematic (loop bench)", fontsize=9)
+    top.set_title("Lock at N = 17, tt, loop bench settling run (ring and divider behavioural)",
+                  fontsize=9)
     bottom.step(time, gear, where="post", linewidth=0.8, label="gear")
     bottom.step(time, 2.5 * (table["v(mon_lock)"] > half), where="post", linewidth=0.8, label="lock")
     bottom.set_yticks([0, 1, 2], ["wide", "middle", "narrow"], fontsize=7)

@@ -601,9 +601,9 @@ def run_jobs(jobs, workers):
         pool.shutdown(wait=True, cancel_futures=True)
 
 
-def run_blocks(corner, folder, workers=3):
+def run_blocks(corner, folder, workers=2):
     """Every block run on a few workers. The detector run is the longest
-    single run, so it starts first beside the two ring chains."""
+    single run, so it starts first."""
     folder.mkdir(parents=True, exist_ok=True)
     results = BlockResults(corner.name, corner.vdd)
     jobs = [lambda: run_detector(corner, folder, results),

@@ -36,7 +36,7 @@ LEAD = 5e-9
 SETTLE = 2.5e-9
 PERIODS = 5
 STEPS_PER_CYCLE = 50
-JOBS = int(os.environ.get("DRIFT_JOBS", "2"))
+JOBS = int(os.environ.get("DRIFT_JOBS", "1"))
 
 # nominal band law, used only to pick the next band and to size the plateaus
 F_MIDDLE_BAND0 = 1200e6

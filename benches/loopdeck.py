@@ -201,6 +201,26 @@ print start_v_lo start_v_mid start_v_hi start_vctrl start_c1 start_preset_en sta
 START_NAMES = ("start_v_lo", "start_v_mid", "start_v_hi", "start_vctrl", "start_c1")
 
 
+def run_control(tran, table, columns, extra=""):
+    """Solver options and the control block of a loop deck: one transient,
+    the start state, the table and the point count."""
+    return f""".options bypass=1 klu
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+{tran}
+{START_PRINT}
+wrdata {table} {' '.join(columns)}
+{extra}let points = length(time)
+print points
+.endc
+.end
+"""
+
+
 def logic_levels(ratio, band, code, narrow, enable, both_edges=False, preset_en=False, preset=0):
     """Logic output levels, 0 or 1, by output name."""
     levels = {"both_edges": int(both_edges), "narrow": int(narrow), "enable": int(enable),
@@ -572,21 +592,8 @@ cw_spine clk_out 0 50f
 {grid}
 {start}
 * device bypass and KLU take a third off the run time of the whole loop
-.options bypass=1 klu
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-tran {step / 4:.4e} {stop:.6e} 0 {step:.4e}
-{START_PRINT}
-wrdata {folder / 'loop.txt'} {' '.join((columns or COLUMNS) + probes)}
-{power}let points = length(time)
-print points
-.endc
-.end
-""", probes
+{run_control(f"tran {step / 4:.4e} {stop:.6e} 0 {step:.4e}", folder / 'loop.txt', (columns or COLUMNS) + probes,
+             power)}""", probes
 
 
 # ---------------------------------------------------------------- transistor deck, logic held
@@ -604,7 +611,6 @@ def held_deck(corner, title, levels, vctrl, c1, ref_delay, stop, step, columns, 
     sources = "\n".join(f"vl_{name:<10} {name}_l 0 dc {level * vdd:.4f}" for name, level in levels.items())
     loads = "\n".join(f"cl_{name:<8} {name} 0 {LOGIC_PIN_LOAD}" for name in LOGIC_INPUTS)
     start = start_state(corner, vctrl, c1, levels, kick=f"v(xtop.{RING_KICK_NODE})=0", snapshot=snapshot)
-    uic = ""
     return f"""* levelgear {title}, {corner.name}
 .include {corner.header}
 .include {corner.netlist}
@@ -628,21 +634,7 @@ xspine clk_out 0 0 vdd_spine vdd_spine spine sky130_fd_sc_hd__clkbuf_16
 cw_spine clk_out 0 50f
 
 {start}
-.options bypass=1 klu
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-tran {step:.4e} {stop:.6e} 0 {step:.4e}{uic}
-{START_PRINT}
-wrdata {table} {' '.join(columns)}
-{measures}let points = length(time)
-print points
-.endc
-.end
-"""
+{run_control(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", table, columns, measures)}"""
 
 
 # ---------------------------------------------------------------- phase of the first comparison

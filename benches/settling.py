@@ -88,21 +88,7 @@ xtop {deck.TOP_PORTS} vdd 0 levelgear
 {oscillator(corner, operating, phase)}
 {deck.logic_block(corner, folder / 'stimulus.txt')}
 {start}
-.options bypass=1 klu
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-tran {MAX_STEP:.4e} {stop:.6e} 0 {MAX_STEP:.4e}
-{deck.START_PRINT}
-wrdata {folder / 'settling.txt'} {' '.join(COLUMNS)}
-let points = length(time)
-print points
-.endc
-.end
-"""
+{deck.run_control(f"tran {MAX_STEP:.4e} {stop:.6e} 0 {MAX_STEP:.4e}", folder / 'settling.txt', COLUMNS)}"""
 
 
 def run(corner, operating, ratio, phase, ref_delay, stop, folder, name):

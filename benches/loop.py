@@ -303,7 +303,9 @@ def judge(corner, tables, parts_values, kvco):
     # charge into the filter over each period, step run less jitter run
     r, c1, c2 = parts_values["filter"]
     def charge(run, instants):
+        # the first reference edge can come sooner than QUIET_LEAD into the run
         data = tables[run]
+        instants = np.maximum(instants, data["time"][0])
         return (c1 * measure.samples_at(data["time"], data["v(xtop.xlf.c1top)"], instants)
                 + c2 * measure.samples_at(data["time"], data["v(xtop.vctrl)"], instants))
     step_charge = np.diff(charge("step", step_times - QUIET_LEAD))

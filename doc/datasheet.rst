@@ -125,7 +125,9 @@ model fitted to that corner's schematic block runs. The loop bench's settling ru
 the ring and divider behavioural and the logic co-simulated; its jitter and step runs
 and the power run have every block on transistors with the logic's outputs held at
 their narrow-gear levels (loop at N = 17, power at N = 18 at tt).
-@@DSNOTE@@
+The CI run behind the table was made before the loop bench's charge sampling was
+mended, and its loop bench failed at tt in its judging step. The mended step, run on
+that run's tables at tt, gives locked = 0, dj_pp_ps = 37.67 and model_error_pct = 5.89.
 
 .. bench figures: begin
 
@@ -238,44 +240,44 @@ their narrow-gear levels (loop at N = 17, power at N = 18 at tt).
      - not run
      - obuf
    * - ring, lowest frequency over 0.5 to 1.2 V (MHz)
-     - 371.758
-     - 263.446
-     - 529.074
+     - 371.735
+     - 263.447
+     - 529.102
      - ring
    * - ring, highest frequency over 0.5 to 1.2 V (MHz)
-     - 1319.46
-     - 1032.51
-     - 1693.27
+     - 1319.5
+     - 1032.47
+     - 1693.84
      - ring
    * - ring, lowest frequency between the taps (MHz)
-     - 382.987
-     - 268.436
-     - 549.863
+     - 382.608
+     - 268.475
+     - 549.855
      - ring
    * - ring, highest frequency between the taps (MHz)
-     - 1288.26
-     - 996.204
-     - 1673.99
+     - 1288.35
+     - 996.18
+     - 1674.75
      - ring
    * - ring, smallest band overlap between the taps (%)
-     - 49.2021
-     - 35.9804
-     - 52.7956
+     - 48.4905
+     - 35.989
+     - 52.8832
      - ring
    * - ring, largest band step (%)
-     - 8.88368
-     - 9.28633
-     - 8.71599
+     - 8.9527
+     - 9.26684
+     - 8.71438
      - ring
    * - ring, smallest K_vco/f (1/V)
-     - 0.227641
-     - 0.217192
-     - 0.220516
+     - 0.227192
+     - 0.217108
+     - 0.226282
      - ring
    * - ring, largest K_vco/f (1/V)
-     - 0.354797
-     - 0.360672
-     - 0.372269
+     - 0.367126
+     - 0.359202
+     - 0.370431
      - ring
    * - kept band, lowest lock voltage (V)
      - 0.6194
@@ -288,34 +290,34 @@ their narrow-gear levels (loop at N = 17, power at N = 18 at tt).
      - 1.0022
      - drift
    * - narrow bandwidth after trim, lowest (MHz)
-     - 1.0704
-     - 0.9607
-     - 1.0379
+     - 1.0703
+     - 0.9596
+     - 1.0349
      - model
    * - narrow bandwidth after trim, highest (MHz)
-     - 1.1222
-     - 1.089
-     - 1.1016
+     - 1.1262
+     - 1.0894
+     - 1.0974
      - model
    * - narrow phase margin, lowest (deg)
-     - 63.7362
-     - 63.8892
-     - 61.7347
+     - 63.7288
+     - 63.8867
+     - 61.7183
      - model
    * - wide phase margin, lowest (deg)
-     - 57.2126
-     - 54.386
-     - 59.7022
+     - 57.1476
+     - 54.3786
+     - 59.7482
      - model
    * - relock after a one-step change of N (us)
-     - 1.24
-     - 1.24
+     - 1.26
+     - 1.32
      - 1.24
      - model
    * - I K_vco / N off nominal after trim, worst (%)
-     - 7.3578
-     - 22.6427
-     - 22.9201
+     - 7.7743
+     - 22.7344
+     - 22.4149
      - model
    * - lock time from reset release, N = 17 (us)
      - not printed
@@ -329,21 +331,21 @@ their narrow-gear levels (loop at N = 17, power at N = 18 at tt).
      - loop
    * - time-interval error, last 20 cycles (ps pp)
      - not printed
-     - not printed
-     - not printed
+     - 35.67
+     - 27.28
      - loop
    * - supply power at N = 18 (mW)
-     - 3.091
+     - 2.742
      - not run
      - not run
      - power
    * - output frequency in the power window (MHz)
-     - 925.486
+     - 900.029
      - not run
      - not run
      - power
    * - lock flag high over the power window
-     - 0
+     - 1
      - not run
      - not run
      - power

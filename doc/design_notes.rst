@@ -361,17 +361,51 @@ The whole loop is slow on transistors
    The settling run, without the ring and divider but with 3,317 circuit equations,
    spends two thirds of its time loading the device models.
 
-The loop bench takes 70 to 76 minutes a corner (open)
+The loop bench takes 70 to 92 minutes a corner (open)
    The bench makes the two runs of the architecture's section 7. In signoff sim runs on
-   the schematic at ss_hot and ff_cold, on the shared machine, its parts took 1.2 to 1.4
+   the schematic at ss_hot and ff_cold, alone on the machine, its parts took 1.2 to 1.4
    minutes for the band search, 3.2 to 3.5 for the start states, 2.1 to 2.4 for the
    whole deck's ring curve, 2.7 for the settling run's aim, 12.5 to 15.0 for the
    settling run, 7.8 to 8.1 for the correction and 40.8 to 42.4 for the jitter and step
-   runs side by side. The jitter and step runs need 30 reference cycles at 200 steps a
-   VCO cycle, which is 105,800 points each at 21 ms a point. The 50-minute budget would
-   need the transistor runs at half that cost, so the bench is listed (loop_time).
+   runs side by side, 70.5 and 75.5 minutes in all. In the CI run of this tree, beside
+   the other benches, it took 92.5, 92.4 and 86.7 minutes at tt, ss_hot and ff_cold.
+   The jitter and step runs need 30 reference cycles at 200 steps a VCO cycle, which is
+   about 105,000 points each at 21 ms a point. The 50-minute budget would need the
+   transistor runs at half that cost, so the bench is listed (loop_time).
 
-Device bypass scatters the ring's open-loop frequency (open)
+The locked runs start away from the transistor deck's own static phase (open)
+   In the CI run of this tree the step run met its half-step, hold, window and count
+   conditions at every corner, and model_error_pct was 5.89, 7.17 and 3.08% at tt,
+   ss_hot and ff_cold. locked was 1 at ff_cold only. At tt and ss_hot the jitter run's
+   phase error kept moving through the window (from +23 to -187 ps over 30 cycles at
+   ss_hot), its removed slope was -0.0205 and -0.0322%, and one comparison near the
+   step's zero crossing had a charge of the wrong sign. dj_pp_ps was 37.67, 35.67 and
+   27.28 ps. The jitter run starts at the settling run's static phase (15.1 ps at tt,
+   8.9 ps at ss_hot), but the transistor deck, with the ring's gate and the divider on
+   vctrl's side of the pump, settles at another, and the narrow loop moves the phase
+   there over R·C1 (0.65 to 0.87 us), longer than the run. Open-loop runs of the
+   corrected deck also show vctrl relaxing about 1.6 mV below C1 with the pump off
+   (tt), a load that the behavioural ring of the settling run does not have. The fix
+   to try next fits that load to the behavioural ring, so the settling run settles at
+   the transistor deck's phase (attempt 1 of 3 on lock_corners and
+   deterministic_jitter).
+
+The judging step read before the run's start (mended)
+   With the reference's first edge 0.28 ns into the locked runs at tt, the filter
+   charge was sampled 2 ns before it, outside the waveform, and the bench failed after
+   its runs in the CI run. The first sample is now taken no earlier than the run's
+   start.
+
+The ring kept slowing through the locked runs (mended)
+   The quiet start-state run had no load on the ring's bias line, and the bias
+   generator re-settled to the ring's load for longer than the 150 ns warm-up, so the
+   ring slowed by 0.13% over the 40 ns of a correction run at ss_hot and the jitter run
+   had to pull vctrl up by 7 mV. The quiet run now keeps the ring's bias diode on that
+   line. The correction runs then lay on a line (849.42, 850.31 and 851.39 MHz for
+   -4, 0 and +4 mV at ss_hot) and reached 0.0055, 0.0012 and 0.0032% at tt, ss_hot
+   and ff_cold.
+
+Device bypass scatters the ring's open-loop frequency
    The correction runs read the ring 0.02 to 0.06% apart for offsets that should have
    given a straight line, and did not converge at tt in five runs. The same 100 ns run
    at tt without device bypass gives a smooth frequency (851.14 falling to 850.43 MHz as
@@ -382,8 +416,8 @@ Device bypass scatters the ring's open-loop frequency (open)
    reference at the settled phase once the first three have run, and starts the locked
    runs from the closest run when none reaches 0.01%. A start that is 0.02% off makes
    the narrow loop pull the ring in over its slow time constant (R·C1, 0.65 to 0.87 us),
-   which the jitter run's removed slope and time-interval error then show. The pending
-   rows of the loop bench carry this.
+   which the jitter run's removed slope and time-interval error then show. With the
+   ring's bias line mended (above), every correction of the CI run reached 0.01%.
 
 The band sweep stalled
    A vdd ramp from 0 V with the divider as load forced tiny steps. The sweep starts

@@ -30,28 +30,35 @@ real-number model fitted to schematic block runs). No block is drawn yet, so not
 extracted. A row that shows "not run" has no bench yet, and every row that is not met or
 not run stands in `signoff/pending` with its reason.
 
-@@RUNNOTE@@
+The tables come from one CI run of this tree (fresh clone, empty HOME), started before
+two last changes to the loop bench. Its verdict was ERROR, because the loop bench at tt
+failed in its judging step after its runs: the filter charge was sampled 2 ns before the
+first reference edge, which came 0.28 ns into the run. The sampling is mended in this
+tree, and the same step run on that run's tables at tt gives locked = 0, dj_pp_ps =
+37.67 and model_error_pct = 5.89, which the table shows as "no figure". The other
+change starts the model bench's block runs on two processes and the drift bench on one,
+which moves no figure. This tree's own CI run was not made.
 
 <!-- results: begin -->
 | Row | tt | ss_hot | ff_cold | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
-| range_low | 371.758 | 263.446 | 529.074 | at most 600 MHz | ring | schematic |
-| range_high | 1319.46 | 1032.51 | 1693.27 | at least 900 MHz | ring | schematic |
-| band_overlap | 60.1425 | 53.7601 | 62.6147 | at least 10 % | ring | schematic |
-| bw_narrow_low | 1.0704 | 0.9607 | 1.0379 | at least 0.6 MHz | model | model |
-| bw_narrow_high | 1.1222 | 1.089 | 1.1016 | at most 1.8 MHz | model | model |
-| pm_narrow | 63.7362 | 63.8892 | 61.7347 | at least 50 deg | model | model |
-| pm_wide | 57.2126 | 54.386 | 59.7022 | at least 45 deg | model | model |
-| relock | 1.24 | 1.24 | 1.24 | at most 5 us | model | model |
+| range_low | 371.735 | 263.447 | 529.102 | at most 600 MHz | ring | schematic |
+| range_high | 1319.5 | 1032.47 | 1693.84 | at least 900 MHz | ring | schematic |
+| band_overlap | 60.098 | 53.7717 | 62.6923 | at least 10 % | ring | schematic |
+| bw_narrow_low | 1.0703 | 0.9596 | 1.0349 | at least 0.6 MHz | model | model |
+| bw_narrow_high | 1.1262 | 1.0894 | 1.0974 | at most 1.8 MHz | model | model |
+| pm_narrow | 63.7288 | 63.8867 | 61.7183 | at least 50 deg | model | model |
+| pm_wide | 57.1476 | 54.3786 | 59.7482 | at least 45 deg | model | model |
+| relock | 1.26 | 1.32 | 1.24 | at most 5 us | model | model |
 | ref_spur | not run | not run | not run | at most -35 dBc | pump | none |
 | ref_spur_stretch (stretch) | not run | not run | not run | at most -42 dBc | pump | none |
 | static_phase_error | not run | not run | not run | -150 to 150 ps | pump | none |
 | static_phase_error_mismatch | not run | not run | not run | -150 to 150 ps | pump | none |
 | lock_typical | no figure | n/a | n/a | at least 1 | loop | schematic |
-| lock_corners | no figure | no figure | no figure | at least 1 | loop | schematic |
-| deterministic_jitter | no figure | no figure | no figure | at most 20 ps | loop | schematic |
-| model_agreement | no figure | no figure | no figure | at most 20 % | loop | schematic |
-| power | 3.091 | n/a | n/a | at most 14 mW | power | schematic |
+| lock_corners | no figure | 0 | 1 | at least 1 | loop | schematic |
+| deterministic_jitter | no figure | 35.67 | 27.28 | at most 20 ps | loop | schematic |
+| model_agreement | no figure | 7.17 | 3.08 | at most 20 % | loop | schematic |
+| power | 2.742 | n/a | n/a | at most 14 mW | power | schematic |
 | integrated_jitter | not run | n/a | n/a | at most 12 ps | noise | none |
 | integrated_jitter_stretch (stretch) | not run | n/a | n/a | at most 9 ps | noise | none |
 | logic_cases | 28 | n/a | n/a | at least 8 | logic | model |
@@ -62,12 +69,13 @@ not run stands in `signoff/pending` with its reason.
 | hold_slack_slow | not run | n/a | n/a | at least 0 ns | flow | none |
 | setup_slack_fast | not run | n/a | n/a | at least 0 ns | flow | none |
 | hold_slack_fast | not run | n/a | n/a | at least 0 ns | flow | none |
-| range_low_ladder | 382.987 | 268.436 | 549.863 | at most 600 MHz | ring | schematic |
-| range_high_ladder | 1288.26 | 996.204 | 1673.99 | at least 900 MHz | ring | schematic |
-| band_overlap_ladder | 49.2021 | 35.9804 | 52.7956 | at least 10 % | ring | schematic |
+| range_low_ladder | 382.608 | 268.475 | 549.855 | at most 600 MHz | ring | schematic |
+| range_high_ladder | 1288.35 | 996.18 | 1674.75 | at least 900 MHz | ring | schematic |
+| band_overlap_ladder | 48.4905 | 35.989 | 52.8832 | at least 10 % | ring | schematic |
 | drift_lock_low | 0.6194 | 0.5847 | 0.6534 | at least 0.5 V | drift | schematic |
 | drift_lock_high | 1.035 | 1.0334 | 1.0022 | at most 1.2 V | drift | schematic |
-| gain_error | 7.3578 | 22.6427 | 22.9201 | at most 20 % | model | model |
+| gain_error | 7.7743 | 22.7344 | 22.4149 | at most 20 % | model | model |
+| vctrl_hold | 2.505 | 2.476 | 1.996 | at most 5 mV | hold | schematic |
 <!-- results: end -->
 
 The loop bench makes the two runs of the architecture's verification section at N = 17.
@@ -114,12 +122,13 @@ times include waiting for a core.
 <!-- run times: begin -->
 | Bench | tt | ss_hot | ff_cold | no corner |
 |---|---|---|---|---|
-| drift | 13.8 | 18.7 | 16.9 |  |
-| logic | 0.6 |  |  |  |
-| loop | 60.1 | 60.6 | 44.2 |  |
-| model | 17.7 | 17.6 | 18.8 |  |
-| power | 37.8 |  |  |  |
-| ring | 21.4 | 18.6 | 24.4 |  |
+| drift | 19.0 | 26.9 | 24.4 |  |
+| hold | 13.1 | 9.6 | 10.0 |  |
+| logic | 1.4 |  |  |  |
+| loop | 92.5 | 92.4 | 86.7 |  |
+| model | 12.0 | 12.0 | 11.8 |  |
+| power | 22.7 |  |  |  |
+| ring | 11.0 | 10.4 | 14.3 |  |
 <!-- run times: end -->
 
 ## Layout of the tree

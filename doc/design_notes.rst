@@ -424,6 +424,18 @@ The band sweep stalled
    from the operating point with the ring kicked, searches the bands by halving, and
    measures eight periods in 25 ns.
 
+The band search failed on a slow band at ss_hot (mended)
+   The search timed nine rising edges in a 20 ns plateau, so a band below 450 MHz at
+   0.85 V (band 11 at ss_hot) left the measure without its last edge, and ngspice's
+   error stopped the bench. It now times five edges, which fit down to 250 MHz, slower
+   than any band at 0.85 V.
+
+A loop deck ran without its logic (mended)
+   Run by signoff sim without make, the settling deck found no Icarus image and d_cosim
+   went on with no inputs or outputs, so the pump was never enabled and the bench failed
+   later with a misleading message. The deck writer now fails at once on a missing
+   image, and the run fails on the shim's open or count-mismatch messages.
+
 The first comparison was aimed at the wrong edge
    The shift that aims the first comparison wrapped at 10 ns, which is right for the
    wide gear only. It wraps at the spacing of the compared edges, 20 ns in the narrow

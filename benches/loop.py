@@ -36,8 +36,15 @@ QUIET_LEAD = 2e-9
 STEPS_PER_CYCLE = 200
 CORRECTION_TIME = 65e-9
 CORRECTION_FROM = loopparts.MEASURE_FROM
-CORRECTION_OFFSET = 4e-3
-CORRECTION_RUNS = 3
+# levels of the open-loop runs beside the settling run, about the ring curve's lock voltage
+EARLY_OFFSETS = (-4e-3, 0.0, 4e-3)
+# levels of the runs placed at the settled phase, about the first line's level
+PLACED_OFFSETS = (0.0, -1e-3, 1e-3)
+EXTRA_RUNS = 2
+# the closed-loop start run reads the start transient at this comparison
+START_COMPARISON = 2
+START_MARGIN = 3e-9
+START_COLUMNS = ["v(ref_in)", "v(xtop.fb)"]
 RESIDUAL_LIMIT = 1e-4
 PLACEMENT_DELAY = loopparts.PLACEMENT_DELAY
 # the reference source may start its edge this soon after the snapshot
@@ -88,9 +95,7 @@ class Parts:
 
 
 # ---------------------------------------------------------------- settling run
-def settling_run(corner, operating, folder, parts):
-    phase = settling.aim(corner, operating, RATIO, PHASE_ERROR, SETTLING_REF_DELAY, folder / "aim")
-    parts.done("settling run aim")
+def settling_run(corner, operating, phase, folder, parts):
     release = deck.release_time(SETTLING_REF_DELAY)
     stop = release + SETTLING_TIME
     table, points, cpu, shim, _ = settling.run(corner, operating, RATIO, phase, SETTLING_REF_DELAY, stop,
@@ -152,63 +157,139 @@ def settling_result(corner, table, release, points, cpu, shim):
 
 
 # ---------------------------------------------------------------- transistor runs
-def correction(corner, operating, open_levels, state, snapshot, step, folder, parts):
-    """Offset on both capacitors that puts the ring at the target, from
-    open-loop runs of the whole deck at the step size of the locked runs.
+def early_jobs(corner, open_levels, level, snapshot, step, folder):
+    """Three open-loop runs of the whole deck around the ring curve's lock
+    voltage, with both capacitors at each level. They need nothing from the
+    settling run, so they run beside it; they give the ring's gain at the
+    step size of the locked runs and the divider's first edge for placing
+    the reference."""
+    jobs = []
+    for k, offset in enumerate(EARLY_OFFSETS):
+        name = f"correction{k}"
+        text = deck.held_deck(corner, f"open-loop correction {name}", open_levels, level + offset, level + offset,
+                              PLACEMENT_DELAY, CORRECTION_TIME, step, CORRECTION_COLUMNS,
+                              folder / name / "run.txt", snapshot=snapshot)
+        jobs.append((text, folder / name, name))
+    return jobs
 
-    The runs after the first three place the reference at the settled phase,
-    as the locked runs do. Device bypass leaves about 0.03% of run-to-run
-    scatter in the open-loop frequency (seen at tt), so each new offset comes
-    from a line through every run so far, and when no run reaches the
-    residual limit the locked runs start from the closest."""
-    def job(offset, name, delay):
-        text = deck.held_deck(corner, f"open-loop correction {name}", open_levels,
-                              state["vctrl"] + offset, state["c1"] + offset, delay,
-                              CORRECTION_TIME, step, CORRECTION_COLUMNS, folder / name / "run.txt",
-                              snapshot=snapshot)
-        return text, folder / name, name
 
-    def read(name):
-        return measure.read_table(folder / name / "run.txt", CORRECTION_COLUMNS, until=CORRECTION_TIME * 0.9999)
+def read_run(folder, name, columns, stop):
+    return measure.read_table(folder / name / "run.txt", columns, until=stop * 0.9999)
+
+
+def correction(corner, levels, state, snapshots, step, early_level, folder, parts):
+    """C1 level, with vctrl kept at the settled offset above it, that puts
+    the ring at the target, and the reference delay of the locked runs.
+
+    The runs beside the settling run give the gain and a first line. Three
+    runs with the reference at the settled phase, as the locked runs have
+    it, then bracket the line's level, and up to EXTRA_RUNS more follow
+    when none is within the residual limit. Device bypass leaves about
+    0.03% of run-to-run scatter in the open-loop frequency (seen at tt), so
+    each new level keeps the gain of the wide bracket and takes the
+    intercept from every placed run so far; when no run reaches the limit
+    the locked runs start from the closest."""
+    open_levels, closed_levels = levels
+    open_snapshot, closed_snapshot = snapshots
+    dv = state["vctrl"] - state["c1"]
 
     def frequency(name):
-        return loopparts.frequency_of(read(name), corner.vdd, CORRECTION_FROM, CORRECTION_TIME, RATIO)
+        table = read_run(folder, name, CORRECTION_COLUMNS, CORRECTION_TIME)
+        return loopparts.frequency_of(table, corner.vdd, CORRECTION_FROM, CORRECTION_TIME, RATIO)
 
-    offsets = [-CORRECTION_OFFSET, 0.0, CORRECTION_OFFSET]
-    names = [f"correction{k}" for k in range(3)]
-    outputs = deck.run_many([job(offset, name, PLACEMENT_DELAY) for offset, name in zip(offsets, names)])
-    frequencies = [frequency(name) for name in names]
-    for name, offset, value, (log, _) in zip(names, offsets, frequencies, outputs):
-        deck.print_start(log, name)
-        print(f"{name}: both capacitors {offset * 1e3:+.1f} mV, ring {value / 1e6:.4f} MHz")
-    delay = reference_delay(read(names[1]), corner.vdd, state["phase"])
+    early_levels = [early_level + offset for offset in EARLY_OFFSETS]
+    early_frequencies = [frequency(f"correction{k}") for k in range(len(EARLY_OFFSETS))]
+    for k, (level, value) in enumerate(zip(early_levels, early_frequencies)):
+        print(f"correction{k}: both capacitors at {level:.4f} V, reference at {PLACEMENT_DELAY * 1e9:.0f} ns, "
+              f"ring {value / 1e6:.4f} MHz")
+    slope, intercept = np.polyfit(early_levels, early_frequencies, 1)
+    if slope <= 0:
+        raise BenchError(f"the correction runs give a ring gain of {slope / 1e6:.1f} MHz/V")
+    middle = EARLY_OFFSETS.index(0.0)
+    delay = reference_delay(read_run(folder, f"correction{middle}", CORRECTION_COLUMNS, CORRECTION_TIME),
+                            corner.vdd, state["phase"])
 
-    tried = []
-    for attempt in range(CORRECTION_RUNS):
-        slope, intercept = np.polyfit(offsets, frequencies, 1)
-        if slope <= 0:
-            raise BenchError(f"the correction runs give a ring gain of {slope / 1e6:.1f} MHz/V")
-        offset = (TARGET_HZ - intercept) / slope
-        name = f"verify{attempt}"
-        deck.run_many([job(offset, name, delay)])
-        value = frequency(name)
+    def open_job(level, name):
+        text = deck.held_deck(corner, f"open-loop correction {name}", open_levels, level + dv, level, delay,
+                              CORRECTION_TIME, step, CORRECTION_COLUMNS, folder / name / "run.txt",
+                              snapshot=open_snapshot)
+        return text, folder / name, name
+
+    centre = (TARGET_HZ - intercept) / slope
+    placed = [centre + offset for offset in PLACED_OFFSETS]
+    names = [f"verify{k}" for k in range(len(placed))]
+    start_stop = delay + START_COMPARISON * deck.REF_PERIOD + START_MARGIN
+    start_job = (deck.held_deck(corner, "closed-loop start", closed_levels, centre + dv, centre, delay, start_stop,
+                                step, START_COLUMNS, folder / "start" / "run.txt", snapshot=closed_snapshot),
+                 folder / "start", "start")
+    outputs = deck.run_many([open_job(level, name) for level, name in zip(placed, names)] + [start_job])
+    deck.print_start(outputs[-1][0], "closed-loop start")
+    values = [frequency(name) for name in names]
+
+    def report(name, level, value):
         residual = value / TARGET_HZ - 1
-        print(f"{name}: both capacitors {offset * 1e3:+.2f} mV, ring {value / 1e6:.4f} MHz, "
+        print(f"{name}: C1 at {level:.5f} V, vctrl {dv * 1e3:+.2f} mV above it, ring {value / 1e6:.4f} MHz, "
               f"residual {residual * 100:+.4f}%")
-        tried.append((abs(residual), offset, residual))
-        if abs(residual) < RESIDUAL_LIMIT:
+        return abs(residual), level, residual
+
+    tried = [report(name, level, value) for name, level, value in zip(names, placed, values)]
+    for extra in range(EXTRA_RUNS):
+        if min(tried)[0] < RESIDUAL_LIMIT:
             break
-        offsets.append(offset)
-        frequencies.append(value)
+        intercept = float(np.mean([value - slope * level for level, value in zip(placed, values)]))
+        level = (TARGET_HZ - intercept) / slope
+        name = f"verify{len(placed)}"
+        deck.run_many([open_job(level, name)])
+        placed.append(level)
+        values.append(frequency(name))
+        tried.append(report(name, level, values[-1]))
     parts.done("correction runs")
 
-    _, offset, residual = min(tried)
+    _, level, residual = min(tried)
     reached = abs(residual) < RESIDUAL_LIMIT
     if not reached:
-        print(f"correction: no run within {RESIDUAL_LIMIT * 100:.2f}% in {CORRECTION_RUNS}, "
+        print(f"correction: no run within {RESIDUAL_LIMIT * 100:.2f}% in {len(tried)}, "
               f"the locked runs start from the closest ({residual * 100:+.4f}%)")
     print(f"correction_reached = {1 if reached else 0}")
-    return offset, residual, slope, delay
+
+    # the closed-loop start run at the centre level, corrected to the chosen level's frequency
+    centre_residual = values[PLACED_OFFSETS.index(0.0)] / TARGET_HZ - 1
+    shift = start_shift(read_run(folder, "start", START_COLUMNS, start_stop), corner.vdd, state["phase"],
+                        centre_residual - residual)
+    return level, dv, residual, slope, delay, shift
+
+
+def start_shift(table, vdd, phase, faster):
+    """Move of the reference that puts the locked runs' comparison
+    START_COMPARISON at the settled phase.
+
+    Restarted from its snapshot, the closed deck runs off its settled
+    frequency for its first one or two reference cycles (the feedback edge
+    came 33 to 35 ps early after the first cycle at tt and ss_hot), which
+    leaves the locked runs that much away from the settled phase, and the
+    narrow loop then pulls the phase back over R*C1. The start run is the
+    locked runs' own start, so its comparison START_COMPARISON, less the
+    drift that its frequency offset from the chosen level gives (faster is
+    its relative excess), is where that comparison of the locked runs
+    lands, and moving every reference edge by the difference puts it at
+    the settled phase. The pump's answer to the moved first comparison
+    is left in, a few picoseconds."""
+    reference = measure.edge_times(table["time"], table["v(ref_in)"], vdd / 2)
+    feedback = measure.edge_times(table["time"], table["v(xtop.fb)"], vdd / 2)
+    compared, errors = measure.phase_errors(reference, feedback)
+    if compared.size <= START_COMPARISON:
+        raise BenchError(f"the closed-loop start run has {compared.size} comparisons, "
+                         f"{START_COMPARISON + 1} needed")
+    drift = START_COMPARISON * faster * deck.REF_PERIOD
+    landing = errors[START_COMPARISON] - drift
+    shift = phase - landing
+    print("closed-loop start run, phase error at each comparison (ps): "
+          + " ".join(f"{value * 1e12:.1f}" for value in errors[:START_COMPARISON + 1]))
+    print(f"closed-loop start run: comparison {START_COMPARISON} at {landing * 1e12:.1f} ps after removing "
+          f"{drift * 1e12:.1f} ps of frequency offset, settled phase {phase * 1e12:.1f} ps, "
+          f"reference moved by {shift * 1e12:+.1f} ps")
+    print(f"start_shift_ps = {shift * 1e12:.2f}")
+    return shift
 
 
 def reference_delay(table, vdd, phase_error, earliest=EARLIEST_REFERENCE):
@@ -249,21 +330,24 @@ def start_states(corner, operating, folder):
     return loopparts.start_states(corner, operating, RATIO, folder)
 
 
-def locked_runs(corner, operating, state, parts_values, snapshots, folder, parts):
+def locked_runs(corner, operating, state, parts_values, snapshots, early_level, folder, parts):
     step = 1 / (TARGET_HZ * STEPS_PER_CYCLE)
-    open_levels, closed_levels = loopparts.held_levels(operating, RATIO)
-    open_snapshot, closed_snapshot = snapshots
+    levels = loopparts.held_levels(operating, RATIO)
+    closed_snapshot = snapshots[1]
 
-    offset, residual, kvco, delay = correction(corner, operating, open_levels, state, open_snapshot, step,
-                                               folder, parts)
-    vctrl, c1 = state["vctrl"] + offset, state["c1"] + offset
+    c1, dv, residual, kvco, delay, shift = correction(corner, levels, state, snapshots, step, early_level,
+                                                      folder, parts)
+    vctrl = c1 + dv
+    delay += shift
+    if delay < EARLIEST_REFERENCE:
+        raise BenchError(f"the moved reference delay {delay * 1e9:.4f} ns comes before the run can take it")
     print(f"correction_residual_pct = {residual * 100:.4f}")
     print(f"ring_gain_mhz_per_v = {kvco / 1e6:.2f}")
 
     stop = delay + RUN_CYCLES * deck.REF_PERIOD + 10e-9
     jobs = []
-    for name, shift in (("jitter", 0.0), ("step", STEP)):
-        text = deck.held_deck(corner, f"{name} run", closed_levels, vctrl, c1, delay + shift, stop + shift,
+    for name, late in (("jitter", 0.0), ("step", STEP)):
+        text = deck.held_deck(corner, f"{name} run", levels[1], vctrl, c1, delay + late, stop + late,
                               step, TRANSISTOR_COLUMNS, folder / name / "run.txt", snapshot=closed_snapshot)
         jobs.append((text, folder / name, name))
     outputs = deck.run_many(jobs)
@@ -361,15 +445,17 @@ def main():
     operating = loopparts.ring_curve(corner, operating, RATIO, snapshots[0], folder / "curve")
     parts.done("ring curve")
 
-    pump = loopparts.pump_currents(corner, operating.code, operating.vctrl, folder / "pump")
-    filter_values = loopparts.filter_values(corner, operating.band, operating.code, operating.vctrl,
-                                            folder / "filter")
-    print(f"pump, code {operating.code}, narrow gear: up {pump[0] * 1e6:.2f} uA, down {pump[1] * 1e6:.2f} uA")
-    print(f"filter, narrow gear: R {filter_values[0] / 1e3:.2f} kohm, C1 {filter_values[1] * 1e12:.2f} pF, "
-          f"C2 {filter_values[2] * 1e12:.3f} pF")
-    parts.done("pump and filter runs")
-
-    state = settling_run(corner, operating, folder, parts)
+    # the first correction runs need only the ring curve, so they run beside the aim and settling runs
+    step = 1 / (TARGET_HZ * STEPS_PER_CYCLE)
+    early = deck.start_many(early_jobs(corner, loopparts.held_levels(operating, RATIO)[0], operating.vctrl,
+                                       snapshots[0], step, folder / "locked"))
+    try:
+        pump, filter_values, state = front_runs(corner, operating, folder, parts)
+    except BaseException:
+        deck.stop_many(early)
+        raise
+    for log, _ in deck.finish_many(early):
+        deck.print_start(log, "open-loop correction")
     settled = state["in_order"] and state["held"] and state["settled"]
     if not settled:
         print("locked = 0")
@@ -377,11 +463,25 @@ def main():
         raise BenchError("the settling run did not lock in order, hold lock and settle")
 
     step_ok, slope_ok = locked_runs(corner, operating, state, {"pump": pump, "filter": filter_values},
-                                    snapshots, folder / "locked", parts)
+                                    snapshots, operating.vctrl, folder / "locked", parts)
     if not slope_ok:
         print(f"jitter run: removed slope above {SLOPE_LIMIT * 100:.2f}%, so the run was not in lock")
     print(f"locked = {1 if settled and step_ok and slope_ok else 0}")
     parts.report()
+
+
+def front_runs(corner, operating, folder, parts):
+    """Pump and filter values, then the settling run's aim and the settling run."""
+    pump = loopparts.pump_currents(corner, operating.code, operating.vctrl, folder / "pump")
+    filter_values = loopparts.filter_values(corner, operating.band, operating.code, operating.vctrl,
+                                            folder / "filter")
+    print(f"pump, code {operating.code}, narrow gear: up {pump[0] * 1e6:.2f} uA, down {pump[1] * 1e6:.2f} uA")
+    print(f"filter, narrow gear: R {filter_values[0] / 1e3:.2f} kohm, C1 {filter_values[1] * 1e12:.2f} pF, "
+          f"C2 {filter_values[2] * 1e12:.3f} pF")
+    parts.done("pump and filter runs")
+    phase = settling.aim(corner, operating, RATIO, PHASE_ERROR, SETTLING_REF_DELAY, folder / "aim")
+    parts.done("settling run aim")
+    return pump, filter_values, settling_run(corner, operating, phase, folder, parts)
 
 
 if __name__ == "__main__":

@@ -100,6 +100,11 @@ def run_many(jobs):
     """Run decks side by side, one ngspice process each.
 
     Returns the log text and CPU seconds of each job, in order."""
+    return finish_many(start_many(jobs))
+
+
+def start_many(jobs):
+    """Start decks side by side, one ngspice process each, without waiting."""
     started = []
     for deck_text, folder, name in jobs:
         folder.mkdir(parents=True, exist_ok=True)
@@ -110,7 +115,19 @@ def run_many(jobs):
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
                                        stdout=handle, stderr=subprocess.STDOUT)
         started.append((process, deck, log))
+    return started
 
+
+def stop_many(started):
+    """Stop started decks that are still running, when the bench fails."""
+    for process, _, _ in started:
+        if process.returncode is None:
+            process.kill()
+            process.wait()
+
+
+def finish_many(started):
+    """Wait for started decks; the log text and CPU seconds of each, in order."""
     results = []
     for process, deck, log in started:
         _, status, usage = os.wait4(process.pid, 0)

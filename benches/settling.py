@@ -92,15 +92,23 @@ xtop {deck.TOP_PORTS} vdd 0 levelgear
 
 
 def run(corner, operating, ratio, phase, ref_delay, stop, folder, name):
-    log, cpu = deck.run_ngspice(settling_deck(corner, operating, ratio, phase, ref_delay, stop, folder),
-                                folder, name)
-    start = deck.print_start(log, name)
+    return finish(start(corner, operating, ratio, phase, ref_delay, stop, folder, name), stop, folder, name)
+
+
+def start(corner, operating, ratio, phase, ref_delay, stop, folder, name):
+    """Start a run without waiting for it."""
+    return deck.start_many([(settling_deck(corner, operating, ratio, phase, ref_delay, stop, folder), folder, name)])
+
+
+def finish(started, stop, folder, name):
+    log, cpu = deck.finish_many(started)[0]
+    start_values = deck.print_start(log, name)
     points = deck.printed_values(log, "points")
     if not points:
         raise BenchError(f"the {name} run printed no point count")
     shim = sum(1 for line in log.splitlines() if "in Icarus Shim VPI" in line)
     table = measure.read_table(folder / "settling.txt", COLUMNS, until=stop * 0.9999)
-    return table, int(points[-1]), cpu, shim, start
+    return table, int(points[-1]), cpu, shim, start_values
 
 
 # ---------------------------------------------------------------- aim
@@ -115,7 +123,10 @@ def aim(corner, operating, ratio, size, ref_delay, folder):
     reset ratio, which holds until the logic first changes the ratio. The
     edge that takes a new ratio can also move by one, which steps the error
     by the difference of the two periods (1.2 ns at tt), so the aim goes to
-    the nearer of the two signs and the settling run measures what it got."""
+    the nearer of the two signs and the settling run measures what it got.
+    The same step is why the aim run needs the fitted curve: one made with
+    the band search's straight line beside the ring curve read 1.3 ns away
+    from the settling run (tt)."""
     spacing = deck.REF_PERIOD / 2
     rate = -2 * math.pi * operating.frequency(operating.vctrl) / deck.RESET_RATIO
     stop = deck.release_time(ref_delay) + AIM_CYCLES * deck.REF_PERIOD

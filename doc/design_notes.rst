@@ -359,7 +359,13 @@ The whole loop is slow on transistors
    and KLU. The edges of the divider, detector and pump hold the step near 60 points a
    nanosecond whatever the maximum step, so a behavioural ring and divider save little.
    The settling run, without the ring and divider but with 3,317 circuit equations,
-   spends two thirds of its time loading the device models.
+   spends two thirds of its time loading the device models. In 15 ns of the jitter
+   run's deck at tt (the CI run's deck, run again with ngspice's rusage) the whole deck
+   took 3.25 Newton iterations a point and spent 31 of its 45 seconds loading the
+   devices. Looser tolerances (reltol 2e-3, or abstol 1e-10 with vntol 1e-5) or the
+   gear method saved at most 7% on four such runs side by side, so they are not used.
+   The settling deck took 5.5 iterations an accepted point, with a quarter of its
+   points rejected, in 100 ns of its aim run at tt.
 
 The loop bench takes 70 to 92 minutes a corner (open)
    The bench makes the two runs of the architecture's section 7. In signoff sim runs on

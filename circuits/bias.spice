@@ -32,28 +32,51 @@ xl5   v_mid v_lo  vss  sky130_fd_pr__res_high_po w=2.85 l=35.29  $ 5 units, 0.25
 xl12  v_lo  vss   vss  sky130_fd_pr__res_high_po w=2.85 l=86.43  $ 12 units, 0.6 V tap
 
 * ---------------------------------------------------------------- pump unit current
-* The amplifier forces the 1.0 V tap across eight copies of the filter's 10 kohm resistor,
-* so the pump current times the filter's R is a fixed fraction of vdd.
-xmat  tail  nbias vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 5 uA tail
-xmai  ota_m vr    tail vss  sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide pair for low offset
-xmaf  drive vref  tail vss  sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xmai
-xmal  ota_m ota_m vdd  vdd  sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ load, 2.5 uA
-xmao  drive ota_m vdd  vdd  sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matches xmal
+* A current-mode bandgap sets the unit current as (V_be + m dV_be) / R1, with m = R1/R2
+* chosen so that the sum rises with temperature as fast as res_high_po does. The current
+* then holds over temperature and supply and follows only R's process spread.
+xmba  na    drive vdd  vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ branch A, 10 uA
+xmbb  nb    drive vdd  vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ branch B, matches xmba
+xmpo  ibn_cp drive vdd vdd  sky130_fd_pr__pfet_01v8 w=19.35 l=2 ad=5.61 as=5.61 pd=39.28 ps=39.28 $ 1.21 copy for 12.5 uA
 
-* Miller capacitor with a nulling resistor, because the pass device has a gain of gm times 80 kohm.
-xcc   drive zc   sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                           $ 1 pF, 10 MHz unity gain
-xrz   zc    vr   vss  sky130_fd_pr__res_high_po w=1.41 l=42.2                                   $ near 1/gm of xmpp
+xq1   vss   vss   na        sky130_fd_pr__pnp_05v5_W3p40L3p40                                 $ unit emitter
+xq2a  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                 $ emitter 1 of 8
+xq2b  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                 $ emitter 2 of 8
+xq2c  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                 $ emitter 3 of 8
+xq2d  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                 $ emitter 4 of 8
+xq2e  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                 $ emitter 5 of 8
+xq2f  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                 $ emitter 6 of 8
+xq2g  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                 $ emitter 7 of 8
+xq2h  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                 $ emitter 8 of 8
+xr2   nb    ne    vss       sky130_fd_pr__res_high_po w=1.41 l=42.2                           $ R2, one filter unit across dV_be
+xr1a1 na    ra1   vss       sky130_fd_pr__res_high_po w=1.41 l=211                            $ R1 of branch A, 1 of 3
+xr1a2 ra1   ra2   vss       sky130_fd_pr__res_high_po w=1.41 l=211                            $ R1 of branch A, 2 of 3
+xr1a3 ra2   vss   vss       sky130_fd_pr__res_high_po w=1.41 l=211                            $ R1 of branch A, 3 of 3
+xr1b1 nb    rb1   vss       sky130_fd_pr__res_high_po w=1.41 l=211                            $ R1 of branch B, 1 of 3
+xr1b2 rb1   rb2   vss       sky130_fd_pr__res_high_po w=1.41 l=211                            $ R1 of branch B, 2 of 3
+xr1b3 rb2   vss   vss       sky130_fd_pr__res_high_po w=1.41 l=211                            $ R1 of branch B, 3 of 3
 
-xmpp  vr    drive vdd vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pass device, 12.5 uA
-xmpo  ibn_cp drive vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1:1 copy to the pump
-xrb1  vr    rb1   vss       sky130_fd_pr__res_high_po w=1.41 l=42.2                           $ filter R copy 1 of 8
-xrb2  rb1   rb2   vss       sky130_fd_pr__res_high_po w=1.41 l=42.2                           $ filter R copy 2 of 8
-xrb3  rb2   rb3   vss       sky130_fd_pr__res_high_po w=1.41 l=42.2                           $ filter R copy 3 of 8
-xrb4  rb3   rb4   vss       sky130_fd_pr__res_high_po w=1.41 l=42.2                           $ filter R copy 4 of 8
-xrb5  rb4   rb5   vss       sky130_fd_pr__res_high_po w=1.41 l=42.2                           $ filter R copy 5 of 8
-xrb6  rb5   rb6   vss       sky130_fd_pr__res_high_po w=1.41 l=42.2                           $ filter R copy 6 of 8
-xrb7  rb6   rb7   vss       sky130_fd_pr__res_high_po w=1.41 l=42.2                           $ filter R copy 7 of 8
-xrb8  rb7   vss   vss       sky130_fd_pr__res_high_po w=1.41 l=42.2                           $ filter R copy 8 of 8
+* amplifier
+* The inputs sit at V_be, down to 0.55 V at 125 C, so the pair is low-threshold PMOS in
+* its own well. It drives an NMOS stage into a diode master, because the mirror gate sits
+* too high above the inputs at 125 C for the pair to drive it directly.
+xmat  tail  pbias vdd  vdd  sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ 5 uA tail from the beta multiplier
+xmai  ota_m na    tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide pair for low offset
+xmaf  gate  nb    tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xmai
+xmal  ota_m ota_m vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ load, long L for low offset
+xmao  gate  ota_m vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ matches xmal
+xmg   drive gate  vss  vss  sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ 10 uA at the load's density, so gate sits at ota_m
+xmpd  drive drive vdd  vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ diode master, matches xmba
+xcc   gate  vss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                               $ 1 pF, dominant pole
+
+* start-up
+* With no current in either branch both inputs rest at ground. Until a half copy of the
+* branch current beats a sink of an eighth, the kick device lifts node A, which turns the
+* mirror on. The kick turns off at a quarter of the branch current, where the emitters
+* barely conduct, so an amplifier offset of one sign could hold it half on there.
+xmsc  sense drive vdd  vdd  sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ half copy, 5 uA
+xmss  sense nbias vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ sink, about 1.2 uA
+xmsk  na    sense vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kick, off once running
 
 * ---------------------------------------------------------------- wire estimates
 cw_nbias    nbias    vss 2f
@@ -67,18 +90,17 @@ cw_ibn_cp   ibn_cp   vss 3f
 cw_v_hi     v_hi     vss 3f
 cw_v_mid    v_mid    vss 3f
 cw_v_lo     v_lo     vss 3f
-cw_vref     vref     vss 1f
 cw_tail     tail     vss 1f
 cw_ota_m    ota_m    vss 0.5f
-cw_drive    drive    vss 1f
-cw_vr       vr       vss 1f
+cw_drive    drive    vss 2f
+cw_gate     gate     vss 1f
+cw_na       na       vss 1f
+cw_nb       nb       vss 1f
+cw_ne       ne       vss 2f
+cw_ra1      ra1      vss 0.5f
+cw_ra2      ra2      vss 0.5f
 cw_rb1      rb1      vss 0.5f
 cw_rb2      rb2      vss 0.5f
-cw_rb3      rb3      vss 0.5f
-cw_rb4      rb4      vss 0.5f
-cw_rb5      rb5      vss 0.5f
-cw_rb6      rb6      vss 0.5f
-cw_rb7      rb7      vss 0.5f
-cw_zc       zc       vss 1f
+cw_sense    sense    vss 0.5f
 
 .ends bias

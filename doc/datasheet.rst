@@ -110,10 +110,10 @@ fit puts the lock voltage outside 0.5 to 1.2 V in every band it reaches, and tri
 when the nearest code leaves I·K_vco/N more than 20% from nominal. Both are kept until
 the next trim result, and the nearest band and code are used.
 
-The trim cannot see the pump's unit current, which follows 1/R so that I_cp·R and the
-loop bandwidth hold. I·K_vco/N after trim therefore moves with R as well as with the
-code's rounding, and it exceeds 20% at N = 12 and 13 at ss_hot and ff_cold. The design
-notes (section 3) give the analysis.
+The trim cannot see the pump's unit current. A bandgap in the bias block holds that
+current over supply and temperature, so I·K_vco/N after trim moves only with R's process
+spread and the code's rounding. The design notes (section 3) give the analysis and the
+model bench's figures.
 
 6. Results
 ==========

@@ -132,6 +132,21 @@ A measurement that failed voided a sign-off run
    The bias bench's overshoot crossing does not exist when there is no overshoot. It is
    measured only when the peak leaves the band.
 
+Bandgap amplifier starved at -40 C
+   A standard-threshold PMOS pair on the bandgap's branches, near V_be, needed a
+   source-gate voltage of 1.0 V, so the tail sat at vdd at -40 C and carried almost no
+   current. The pair is now low-threshold PMOS.
+
+Bandgap pair in triode at 125 C
+   Driving the mirror gate directly, the pair's drain sat 0.13 V below its source at
+   125 C, and the current moved 4 to 12% with vdd. The pair now drives an NMOS stage
+   into a diode master, and its drains stay near the load's gate level.
+
+Bandgap start-up kick held on at 125 C
+   The first sink of the start-up sensor was as strong as the copy it judged, so at
+   125 C the kick stayed on and lifted the current by up to 10% at the ff_cold process.
+   The copy is now half a branch and the sink an eighth.
+
 Replica amplifier cannot absorb one branch alone (open)
    With one branch on alone, the other branch's current (up to 137 uA) exceeds what the
    replica amplifier can drive, so the idle node runs to a rail and the kick cuts the
@@ -596,19 +611,77 @@ step, and its rounding error is +11.8% and -10.6% at the boundary of codes 4 and
 falling to +-4.9% at 10 and 11. Count resolution adds +-1.3% at V_mid and up to +-9% at
 the taps where K_vco/f is 0.2 per volt.
 
-The pump's unit current is a ladder tap forced across a res_high_po resistor matched to
-the filter's R, so I_cp·R is vdd times a resistor ratio and the loop bandwidth holds
-(the architecture, section 4). The same choice makes I_cp itself follow 1/R. Counting the
-ring cannot see R, so the trimmed I·K_vco/N moves with 1/R and with the code's rounding
-together. The model bench measured 19.6% low at ss_hot and 22.2% high at ff_cold on the
-earlier ring (model bench, block runs on the schematic), where R runs high and low. The
-narrow bandwidth held at 1.00 to 1.10 MHz at every corner in the same runs, because R
-cancels there.
+Attempt 1 took the pump's unit current from a ladder tap forced across a res_high_po
+resistor matched to the filter's R, so I_cp·R was vdd times a resistor ratio and the
+loop bandwidth held (the architecture, section 4). The same choice made I_cp follow
+vdd/R. Counting the ring cannot see R, so the trimmed I·K_vco/N moved with vdd/R and
+with the code's rounding together. The model bench gave 7.77%, 22.73% and 22.41% at tt,
+ss_hot and ff_cold (model bench in the CI run of this tree, block runs on the
+schematic), low at ss_hot and high at ff_cold.
 
-Holding I·K_vco/N within 20% therefore needs the trim to see the pump's absolute
-current. Two changes are open. The first is a charge count, in which the pump drives C1
-and C2 from a preset for a fixed number of reference cycles and the change in the ring's
-count gives I·K_vco/C directly, so that only the MIM spread of +-11% remains. The second
-is a unit current taken from a resistor of smaller spread with the filter's R kept for
-the bandwidth, at the cost of a loop bandwidth that follows R. Neither is built, so the
-project row gain_error stays pending with its figures (attempt 1, the slope trim above).
+3.1 Share of supply, temperature and rounding
+---------------------------------------------
+
+The model bench's own fitting and Icarus model were rerun on the parameter files of
+tests/cases, which it wrote from an earlier ring, with every pump current scaled and the
+codes left to the trim. Those files give 22.64% at ss_hot and 22.92% at ff_cold as
+they stand. The res_high_po unit reads 9.997 kohm at tt, 11.290 and 11.969 kohm at the
+ss_hot process at 27 and 125 C, and 8.592 and 8.353 kohm at the ff_cold process at 27
+and -40 C (operating points on the kit's models), so the temperature coefficient alone
+moves R by +6.0% at 125 C and -2.8% at -40 C.
+
+============================================== ========= ========= =======
+Pump currents scaled by                         ss_hot    ff_cold   tt
+============================================== ========= ========= =======
+none (attempt 1)                                22.64%    22.92%    7.36%
+1.8 V / vdd                                     18.57%    17.07%
+R(T) / R(27 C)                                  17.99%    19.50%
+both                                            13.68%    13.81%
+both and R's process spread                     11.56%    8.40%     7.36%
+============================================== ========= ========= =======
+
+Removing the supply or the temperature term alone leaves less than 2.5 points of margin
+at one corner. Removing both leaves the process spread of R (+12.9% and -14.1%) and the
+rounding. With R's spread removed as well, 11.6% is left, which is the rounding of
+4 + code with the count error, largest at codes 3 and 4.
+
+3.2 Bandgap unit current (attempt 2)
+------------------------------------
+
+The unit current now comes from a current-mode bandgap in the bias block. Two PMOS
+branches each carry (V_be + m·dV_be)/R1, with an 8:1 emitter ratio on the kit's
+W3p40L3p40 PNP and m = R1/R2 = 15 res_high_po units, a value that makes the sum rise
+with temperature about as fast as R. A low-threshold PMOS pair senses the two branches,
+because V_be falls to 0.55 V at 125 C, and drives an NMOS stage into a diode master so
+that the pair's drains stay clear of the mirror gate. The pump reference is a 1.21 copy
+of a branch. I_cp·R is now a resistor ratio times the bandgap sum, which rises by about
+6% at 125 C and no longer follows vdd.
+
+Operating points of the bias block on the schematic gave 12.34, 12.61 and 12.75 uA at
+-40, 27 and 125 C at the tt process, within 0.1% from 1.71 to 1.89 V, against 12.51 uA
+at tt before. A supply ramp of 20 us starts the block at 1.2 to 1.3 V, and a 50 mV step
+of vdd settles without ringing at every corner. At the ff_cold process and 125 C, a
+crossing not yet run in the loop, the current is 4% above its 27 C value, because the
+amplifier's offset grows to 4 mV there. The start-up kick turns off at a quarter of the
+branch current, where the emitters barely conduct, so an amplifier offset of one sign
+could hold it half on. No start-up run with mismatch samples has been made yet.
+
+The bias bench's pump reference moved from 12.51, 9.93 and 15.73 uA to 12.50, 11.12
+and 14.24 uA at tt, ss_hot and ff_cold (bias bench, signoff sim, schematic). The model
+bench then gave the figures below (model bench, signoff sim, block runs on the
+schematic), against the CI run of this tree for attempt 1.
+
+=========================== ================ ================ ================
+Figure                       tt               ss_hot           ff_cold
+=========================== ================ ================ ================
+gain_error_max_pct           7.77 to 7.66     22.73 to 13.50   22.41 to 10.93
+bw_narrow min (MHz)          1.070 to 1.069   0.960 to 1.066   1.035 to 0.948
+bw_narrow max (MHz)          1.126 to 1.125   1.089 to 1.209   1.097 to 1.004
+pm_narrow_min (deg)          63.73 to 63.73   63.89 to 63.02   61.72 to 61.11
+pm_wide_min (deg)            57.15 to 57.17   54.38 to 52.03   59.75 to 60.73
+relock_max (us)              1.26 to 1.26     1.32 to 1.24     1.24 to 1.28
+=========================== ================ ================ ================
+
+The worst N is now 13 at ss_hot, at code 3, and 12 at ff_cold, at code 2, both the
+rounding of the low codes on top of R's spread. The logic bench's trim cases still read
+the parameter files of tests/cases, which come from the bias of attempt 1.

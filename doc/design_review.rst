@@ -14,9 +14,9 @@ project's pending list and not yet built.
 ====== ============================================ ======== ================================================ ===============================================
 ID     Failing case                                 Severity Fix                                              Cover
 ====== ============================================ ======== ================================================ ===============================================
-DR-1   Beta-multiplier pump current makes I_cp R    serious  Unit current is a vdd ladder tap forced across   bias bench figure icp_r_v at every corner;
-       rise 1.53x at 125 C; wide-gear margin                 a res_high_po resistor matched to the filter     model bench rows bw_narrow_low, bw_narrow_high,
-       42 to 45 degrees at ss_hot                            R, so I_cp R is vdd times a resistor ratio       pm_narrow and pm_wide at every corner
+DR-1   Beta-multiplier pump current makes I_cp R    serious  Unit current from a current-mode bandgap on      bias bench figure icp_r_v at every corner;
+       rise 1.53x at 125 C; wide-gear margin                 res_high_po, so I_cp R is a resistor ratio       model bench rows bw_narrow_low, bw_narrow_high,
+       42 to 45 degrees at ss_hot                            times a sum that rises 6% at 125 C               pm_narrow and pm_wide at every corner
 DR-2   Trim from the secant slope misses the        serious  Three counts, a fit of f(vctrl) and the code     logic testbench curved-ring cases (slope code 5
        local gain by 0.64 to 1.20                            from the slope at the predicted lock voltage     against secant code 2); model bench rows
 DR-3   One-sided band search at ss_hot, N = 18,     serious  Count the other bracketing band, keep the        ring bench figure band_step_max_pct; logic
@@ -69,10 +69,10 @@ SR-2   Drift of supply or temperature after         serious  Fixed. Band search 
 SR-3   Range rows use 0.5 to 1.2 V while            serious  Fixed. The ring bench reports the range and      ring bench figures f_low_ladder_mhz,
        calibration accepts only V_lo to V_hi at              overlap between the corner's own V_lo and V_hi   f_high_ladder_mhz and overlap_ladder_min_pct
        the corner's supply                                   taps, held to the specification's limits         (project rows)
-SR-4   Trim spread of I K_vco/N reaches about 1.48  serious  Open. The trim takes the slope of a quadratic    model bench figure gain_error_max_pct (project
-       and count error is 10% at N = 12                      fit at the lock count and rounds 4 + code in     row, at most 20%, pending); logic testbench
-                                                             the log domain, but the unit current's 1/R       trim cases
-                                                             spread is not seen by counting (design notes,
+SR-4   Trim spread of I K_vco/N reaches about 1.48  serious  The trim takes the slope of a quadratic fit at   model bench figure gain_error_max_pct (project
+       and count error is 10% at N = 12                      the lock count and rounds 4 + code in the log    row, at most 20%); logic testbench trim cases
+                                                             domain, and a bandgap holds the unit current
+                                                             over supply and temperature (design notes,
                                                              section 3)
 SR-5   The logic samples win, rise and seq while    serious  Fixed. The window detector takes fb and          window bench figures update_delay_ns and
        they change when the reference leads by               updates its results 3 to 4 ns after each fb      flag_errors

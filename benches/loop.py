@@ -3,6 +3,7 @@
 # loop.py   settling run and locked transistor runs at N = 17
 # ------------------------------------------------------------------------
 
+import math
 import resource
 import sys
 import time
@@ -45,6 +46,8 @@ EXTRA_RUNS = 2
 START_COMPARISON = 2
 START_MARGIN = 3e-9
 START_COLUMNS = ["v(ref_in)", "v(xtop.fb)"]
+# largest move of the reference taken from the start run
+START_SHIFT_LIMIT = 20e-12
 RESIDUAL_LIMIT = 1e-4
 PLACEMENT_DELAY = loopparts.PLACEMENT_DELAY
 # the reference source may start its edge this soon after the snapshot
@@ -168,7 +171,7 @@ def early_jobs(corner, open_levels, level, snapshot, step, folder):
         name = f"correction{k}"
         text = deck.held_deck(corner, f"open-loop correction {name}", open_levels, level + offset, level + offset,
                               PLACEMENT_DELAY, CORRECTION_TIME, step, CORRECTION_COLUMNS,
-                              folder / name / "run.txt", snapshot=snapshot)
+                              folder / name / "run.txt", snapshot=snapshot, bypass=False)
         jobs.append((text, folder / name, name))
     return jobs
 
@@ -184,11 +187,16 @@ def correction(corner, levels, state, snapshots, step, early_level, folder, part
     The runs beside the settling run give the gain and a first line. Three
     runs with the reference at the settled phase, as the locked runs have
     it, then bracket the line's level, and up to EXTRA_RUNS more follow
-    when none is within the residual limit. Device bypass leaves about
-    0.03% of run-to-run scatter in the open-loop frequency (seen at tt), so
-    each new level keeps the gain of the wide bracket and takes the
-    intercept from every placed run so far; when no run reaches the limit
-    the locked runs start from the closest."""
+    when none is within the residual limit. Each new level keeps the gain
+    of the wide bracket and takes the intercept from every placed run so
+    far, and when no run reaches the limit the locked runs start from the
+    closest.
+
+    These runs and the locked runs are made without device bypass. With
+    bypass the open-loop frequency scattered by up to 0.05% between runs
+    0.13 mV apart (ss_hot), and the same 43 ns of the closed deck read its
+    second comparison 10 ps apart with and without it (tt), for 18% more
+    time a point without it."""
     open_levels, closed_levels = levels
     open_snapshot, closed_snapshot = snapshots
     dv = state["vctrl"] - state["c1"]
@@ -212,7 +220,7 @@ def correction(corner, levels, state, snapshots, step, early_level, folder, part
     def open_job(level, name):
         text = deck.held_deck(corner, f"open-loop correction {name}", open_levels, level + dv, level, delay,
                               CORRECTION_TIME, step, CORRECTION_COLUMNS, folder / name / "run.txt",
-                              snapshot=open_snapshot)
+                              snapshot=open_snapshot, bypass=False)
         return text, folder / name, name
 
     centre = (TARGET_HZ - intercept) / slope
@@ -220,7 +228,8 @@ def correction(corner, levels, state, snapshots, step, early_level, folder, part
     names = [f"verify{k}" for k in range(len(placed))]
     start_stop = delay + START_COMPARISON * deck.REF_PERIOD + START_MARGIN
     start_job = (deck.held_deck(corner, "closed-loop start", closed_levels, centre + dv, centre, delay, start_stop,
-                                step, START_COLUMNS, folder / "start" / "run.txt", snapshot=closed_snapshot),
+                                step, START_COLUMNS, folder / "start" / "run.txt", snapshot=closed_snapshot,
+                                bypass=False),
                  folder / "start", "start")
     outputs = deck.run_many([open_job(level, name) for level, name in zip(placed, names)] + [start_job])
     deck.print_start(outputs[-1][0], "closed-loop start")
@@ -264,16 +273,19 @@ def start_shift(table, vdd, phase, faster):
     START_COMPARISON at the settled phase.
 
     Restarted from its snapshot, the closed deck runs off its settled
-    frequency for its first one or two reference cycles (the feedback edge
-    came 33 to 35 ps early after the first cycle at tt and ss_hot), which
-    leaves the locked runs that much away from the settled phase, and the
-    narrow loop then pulls the phase back over R*C1. The start run is the
-    locked runs' own start, so its comparison START_COMPARISON, less the
-    drift that its frequency offset from the chosen level gives (faster is
-    its relative excess), is where that comparison of the locked runs
-    lands, and moving every reference edge by the difference puts it at
-    the settled phase. The pump's answer to the moved first comparison
-    is left in, a few picoseconds."""
+    frequency for its first one or two reference cycles (the phase error
+    grew by 4 to 29 ps over the first cycle in start runs at tt and
+    ss_hot), which leaves the locked runs that much away from the settled
+    phase, and the narrow loop then pulls the phase back over R*C1. The
+    start run is the locked runs' own start, so its comparison
+    START_COMPARISON, less the drift that its frequency offset from the
+    chosen level gives (faster is its relative excess), is where that
+    comparison of the locked runs lands, and moving every reference edge
+    by the difference puts it at the settled phase. The pump's answer to
+    the moved first comparison is left in, a few picoseconds. With device
+    bypass the start run and a long run of the same deck differed by up to
+    24 ps at that comparison (tt), so the move is limited to
+    START_SHIFT_LIMIT."""
     reference = measure.edge_times(table["time"], table["v(ref_in)"], vdd / 2)
     feedback = measure.edge_times(table["time"], table["v(xtop.fb)"], vdd / 2)
     compared, errors = measure.phase_errors(reference, feedback)
@@ -283,6 +295,10 @@ def start_shift(table, vdd, phase, faster):
     drift = START_COMPARISON * faster * deck.REF_PERIOD
     landing = errors[START_COMPARISON] - drift
     shift = phase - landing
+    if abs(shift) > START_SHIFT_LIMIT:
+        print(f"closed-loop start run: a move of {shift * 1e12:+.1f} ps is beyond the "
+              f"{START_SHIFT_LIMIT * 1e12:.0f} ps that the start transient has reached, so it is limited to that")
+        shift = math.copysign(START_SHIFT_LIMIT, shift)
     print("closed-loop start run, phase error at each comparison (ps): "
           + " ".join(f"{value * 1e12:.1f}" for value in errors[:START_COMPARISON + 1]))
     print(f"closed-loop start run: comparison {START_COMPARISON} at {landing * 1e12:.1f} ps after removing "
@@ -348,7 +364,8 @@ def locked_runs(corner, operating, state, parts_values, snapshots, early_level, 
     jobs = []
     for name, late in (("jitter", 0.0), ("step", STEP)):
         text = deck.held_deck(corner, f"{name} run", levels[1], vctrl, c1, delay + late, stop + late,
-                              step, TRANSISTOR_COLUMNS, folder / name / "run.txt", snapshot=closed_snapshot)
+                              step, TRANSISTOR_COLUMNS, folder / name / "run.txt", snapshot=closed_snapshot,
+                              bypass=False)
         jobs.append((text, folder / name, name))
     outputs = deck.run_many(jobs)
     parts.done("jitter and step runs")

@@ -218,10 +218,10 @@ print start_v_lo start_v_mid start_v_hi start_vctrl start_c1 start_preset_en sta
 START_NAMES = ("start_v_lo", "start_v_mid", "start_v_hi", "start_vctrl", "start_c1")
 
 
-def run_control(tran, table, columns, extra=""):
+def run_control(tran, table, columns, extra="", bypass=True):
     """Solver options and the control block of a loop deck: one transient,
     the start state, the table and the point count."""
-    return f""".options bypass=1 klu
+    return f""".options bypass={1 if bypass else 0} klu
 
 .control
 set num_threads=1
@@ -619,7 +619,7 @@ LOGIC_PIN_LOAD = "2f"
 
 
 def held_deck(corner, title, levels, vctrl, c1, ref_delay, stop, step, columns, table, measures="",
-              snapshot=None):
+              snapshot=None, bypass=True):
     """Every block on transistors, the logic's outputs held at fixed levels.
 
     The held levels reach the blocks through the top netlist's kit buffers,
@@ -651,7 +651,7 @@ xspine clk_out 0 0 vdd_spine vdd_spine spine sky130_fd_sc_hd__clkbuf_16
 cw_spine clk_out 0 50f
 
 {start}
-{run_control(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", table, columns, measures)}"""
+{run_control(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", table, columns, measures, bypass)}"""
 
 
 # ---------------------------------------------------------------- phase of the first comparison

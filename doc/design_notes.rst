@@ -388,28 +388,53 @@ The loop bench takes 70 to 92 minutes a corner (open)
    minutes for the band search, 3.2 to 3.5 for the start states, 2.1 to 2.4 for the
    whole deck's ring curve, 2.7 for the settling run's aim, 12.5 to 15.0 for the
    settling run, 7.8 to 8.1 for the correction and 40.8 to 42.4 for the jitter and step
-   runs side by side, 70.5 and 75.5 minutes in all. In the CI run of this tree, beside
-   the other benches, it took 92.5, 92.4 and 86.7 minutes at tt, ss_hot and ff_cold.
-   The jitter and step runs need 30 reference cycles at 200 steps a VCO cycle, which is
-   about 105,000 points each at 21 ms a point. The 50-minute budget would need the
-   transistor runs at half that cost, so the bench is listed (loop_time).
+   runs side by side, 70.5 and 75.5 minutes in all. In the CI run of the earlier tree,
+   beside the other benches, it took 92.5, 92.4 and 86.7 minutes at tt, ss_hot and
+   ff_cold. The jitter and step runs need 30 reference cycles at 200 steps a VCO cycle,
+   which is about 105,000 points each at 19 to 21 ms a point, so they alone take most of
+   the 50-minute budget.
 
-The locked runs start away from the transistor deck's own static phase (open)
-   In the CI run of this tree the step run met its half-step, hold, window and count
-   conditions at every corner, and model_error_pct was 5.89, 7.17 and 3.08% at tt,
-   ss_hot and ff_cold. locked was 1 at ff_cold only. At tt and ss_hot the jitter run's
-   phase error kept moving through the window (from +23 to -187 ps over 30 cycles at
-   ss_hot), its removed slope was -0.0205 and -0.0322%, and one comparison near the
-   step's zero crossing had a charge of the wrong sign. dj_pp_ps was 37.67, 35.67 and
-   27.28 ps. The jitter run starts at the settling run's static phase (15.1 ps at tt,
-   8.9 ps at ss_hot), but the transistor deck, with the ring's gate and the divider on
-   vctrl's side of the pump, settles at another, and the narrow loop moves the phase
-   there over R·C1 (0.65 to 0.87 us), longer than the run. Open-loop runs of the
-   corrected deck also show vctrl relaxing about 1.6 mV below C1 with the pump off
-   (tt), a load that the behavioural ring of the settling run does not have. The fix
-   to try next fits that load to the behavioural ring, so the settling run settles at
-   the transistor deck's phase (attempt 1 of 3 on lock_corners and
-   deterministic_jitter).
+   The first three correction runs now start beside the aim and settling runs, centred
+   on the ring curve's lock voltage, because they need nothing from the settling run.
+   After it, three runs with the reference at the settled phase and the closed-loop start
+   run go side by side, and a fourth or fifth correction run follows only when none of
+   the three reaches 0.01%. In a signoff sim run of all three corners side by side the
+   tt bench took 1.36 minutes for the band search, 4.16 for the start states, 2.20 for
+   the ring curve, 16.20 for the settling run with the correction runs beside it, 5.66
+   for the placed correction runs and 40.81 for the jitter and step runs, 70.4 minutes
+   in all, with the machine shared by eight to twelve ngspice processes. A run of the
+   aim beside the start states, with the band search's straight line for the ring, was
+   tried in the same run and dropped, because the feedback edge that takes the new ratio
+   moved by one and the settling run then began 4.6 ns away from the reference rather
+   than the aimed 4.1 ns.
+
+The locked runs started away from the transistor deck's own phase (open)
+   Attempt 1. In the CI run of the earlier tree the step run met its half-step, hold,
+   window and count conditions at every corner, and model_error_pct was 5.89, 7.17 and
+   3.08% at tt, ss_hot and ff_cold. locked was 1 at ff_cold only. At tt and ss_hot the
+   jitter run's phase error kept moving through the window (from +23 to -187 ps over 30
+   cycles at ss_hot), its removed slope was -0.0205 and -0.0322%, and one comparison
+   near the step's zero crossing had a charge of the wrong sign. dj_pp_ps was 37.67,
+   35.67 and 27.28 ps. The phase error grew by 33 and 35 ps over the first reference
+   cycle of those jitter runs, and the narrow loop then pulled it back over R·C1 (0.65 to
+   0.87 us), longer than the run.
+
+   A vctrl load missing from the settling run's behavioural ring was suspected first
+   and is not the cause. With 0 V sources in series with the ring's and the pump's
+   vctrl pins in 42 ns of the CI run's tt jitter deck, the ring drew 0.9 nA and the pump
+   19 nA between pump pulses, and the pump is the same in both runs.
+
+   Attempt 2 placed the reference by the closed deck's own start. A 43 ns closed-loop
+   start run from the locked runs' state reads where the third comparison lands, and
+   every reference edge of the jitter and step runs is moved by its distance from the
+   settled phase. In a signoff sim run of all three corners (schematic, device bypass
+   on) the move was -5.7 ps at tt, but the jitter run's phase error still grew by 21 ps
+   over its first cycle, where the start run's had grown by 4.4 ps. Its removed slope
+   was -0.0165%, dj_pp_ps 22.61 and model_error_pct 4.46, and locked was 0. The same
+   start in a short and a long run differed by far more than the shift, which led to
+   the bypass runs below. Attempt 3 makes the correction, start, jitter and step runs
+   without device bypass, so that the start run and the locked runs share their first
+   cycles.
 
 The judging step read before the run's start (mended)
    With the reference's first edge 0.28 ns into the locked runs at tt, the filter
@@ -425,6 +450,23 @@ The ring kept slowing through the locked runs (mended)
    line. The correction runs then lay on a line (849.42, 850.31 and 851.39 MHz for
    -4, 0 and +4 mV at ss_hot) and reached 0.0055, 0.0012 and 0.0032% at tt, ss_hot
    and ff_cold.
+
+Device bypass moved the locked runs' phase by 10 ps a cycle
+   The first 43 ns of the tt jitter run's deck from the CI run, run again alone, read
+   its three comparisons at 15.09, 24.31 and 28.32 ps with device bypass and at 15.06,
+   24.80 and 17.82 ps without it, and the same deck run to 86 ns read the same figures
+   to the hundredth in either mode. The CI run's own run of that deck, to 610 ns with
+   bypass, read 48.3 ps at its second comparison. That third figure is not explained by
+   the stop time alone, because 43 and 86 ns agree, and its cause was not found in the
+   runs made so far. Bypass reuses a device's last evaluation while its
+   terminal voltages move less than the tolerances, and over a few cycles those reused
+   currents move the ring's phase by about 10 ps, as much as the 20 ps limit on the
+   deterministic jitter allows for everything. The correction runs, the closed-loop start
+   run and the jitter and step runs are therefore made without device bypass. In 15 ns
+   of the same deck, four runs side by side, that cost 18% more time a point (50.6
+   against 42.8 s), not the 2.5 times that an earlier comparison on a longer run had
+   suggested. The start states, the ring curve and the settling run keep bypass,
+   because their results are corrected by the runs that follow.
 
 Device bypass scatters the ring's open-loop frequency
    The correction runs read the ring 0.02 to 0.06% apart for offsets that should have

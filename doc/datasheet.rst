@@ -125,9 +125,9 @@ model fitted to that corner's schematic block runs. The loop bench's settling ru
 the ring and divider behavioural and the logic co-simulated; its jitter and step runs
 and the power run have every block on transistors with the logic's outputs held at
 their narrow-gear levels (loop at N = 17, power at N = 18 at tt).
-The CI run behind the table was made before the loop bench's charge sampling was
-mended, and its loop bench failed at tt in its judging step. The mended step, run on
-that run's tables at tt, gives locked = 0, dj_pp_ps = 37.67 and model_error_pct = 5.89.
+The CI run behind the table ended in SIGNOFF FAIL on a single item, a pending row for
+the loop's lock at tt under which nothing failed any longer. The row was then removed,
+and no figure changed.
 
 .. bench figures: begin
 
@@ -252,7 +252,7 @@ that run's tables at tt, gives locked = 0, dj_pp_ps = 37.67 and model_error_pct 
    * - ring, lowest frequency between the taps (MHz)
      - 382.608
      - 268.475
-     - 549.855
+     - 549.856
      - ring
    * - ring, highest frequency between the taps (MHz)
      - 1288.35
@@ -262,12 +262,12 @@ that run's tables at tt, gives locked = 0, dj_pp_ps = 37.67 and model_error_pct 
    * - ring, smallest band overlap between the taps (%)
      - 48.4905
      - 35.989
-     - 52.8832
+     - 52.9604
      - ring
    * - ring, largest band step (%)
      - 8.9527
      - 9.26684
-     - 8.71438
+     - 8.71276
      - ring
    * - ring, smallest K_vco/f (1/V)
      - 0.227192
@@ -277,7 +277,7 @@ that run's tables at tt, gives locked = 0, dj_pp_ps = 37.67 and model_error_pct 
    * - ring, largest K_vco/f (1/V)
      - 0.367126
      - 0.359202
-     - 0.370431
+     - 0.370248
      - ring
    * - kept band, lowest lock voltage (V)
      - 0.6194
@@ -290,34 +290,34 @@ that run's tables at tt, gives locked = 0, dj_pp_ps = 37.67 and model_error_pct 
      - 1.0022
      - drift
    * - narrow bandwidth after trim, lowest (MHz)
-     - 1.0703
-     - 0.9596
-     - 1.0349
+     - 1.0693
+     - 1.0658
+     - 0.9475
      - model
    * - narrow bandwidth after trim, highest (MHz)
-     - 1.1262
-     - 1.0894
-     - 1.0974
+     - 1.1251
+     - 1.2094
+     - 1.0039
      - model
    * - narrow phase margin, lowest (deg)
-     - 63.7288
-     - 63.8867
-     - 61.7183
+     - 63.7308
+     - 63.0226
+     - 61.11
      - model
    * - wide phase margin, lowest (deg)
-     - 57.1476
-     - 54.3786
-     - 59.7482
+     - 57.1652
+     - 52.0343
+     - 60.7285
      - model
    * - relock after a one-step change of N (us)
      - 1.26
-     - 1.32
      - 1.24
+     - 1.28
      - model
    * - I K_vco / N off nominal after trim, worst (%)
-     - 7.7743
-     - 22.7344
-     - 22.4149
+     - 7.6615
+     - 13.5028
+     - 10.9338
      - model
    * - lock time from reset release, N = 17 (us)
      - not printed
@@ -330,17 +330,17 @@ that run's tables at tt, gives locked = 0, dj_pp_ps = 37.67 and model_error_pct 
      - not printed
      - loop
    * - time-interval error, last 20 cycles (ps pp)
-     - not printed
-     - 35.67
-     - 27.28
+     - 6.27
+     - 20.26
+     - 2.44
      - loop
    * - supply power at N = 18 (mW)
-     - 2.742
+     - 2.779
      - not run
      - not run
      - power
    * - output frequency in the power window (MHz)
-     - 900.029
+     - 900.242
      - not run
      - not run
      - power

@@ -408,6 +408,13 @@ The loop bench takes 70 to 92 minutes a corner (open)
    moved by one and the settling run then began 4.6 ns away from the reference rather
    than the aimed 4.1 ns.
 
+   Without device bypass (below) the jitter and step runs took 26 ms a point, and the
+   loop bench took 95.0, 92.7 and 96.5 minutes at tt, ss_hot and ff_cold in the CI run of
+   this tree. Its parts at ss_hot took 2.6 minutes for the band search, 5.5 for the
+   start states, 3.5 for the ring curve, 5.9 for the aim, 19.9 for the settling run
+   with the first correction runs beside it, 7.0 for the placed correction runs and the
+   start run and 48.1 for the jitter and step runs.
+
 The locked runs started away from the transistor deck's own phase (open)
    Attempt 1. In the CI run of the earlier tree the step run met its half-step, hold,
    window and count conditions at every corner, and model_error_pct was 5.89, 7.17 and
@@ -432,9 +439,18 @@ The locked runs started away from the transistor deck's own phase (open)
    over its first cycle, where the start run's had grown by 4.4 ps. Its removed slope
    was -0.0165%, dj_pp_ps 22.61 and model_error_pct 4.46, and locked was 0. The same
    start in a short and a long run differed by far more than the shift, which led to
-   the bypass runs below. Attempt 3 makes the correction, start, jitter and step runs
-   without device bypass, so that the start run and the locked runs share their first
-   cycles.
+   the bypass runs below.
+
+   Attempt 3 makes the correction, start, jitter and step runs without device bypass and
+   limits the start run's move to 20 ps. In the CI run of this tree (schematic, the
+   pump's unit current from the bandgap of section 3.2) locked was 1 at tt and ff_cold
+   and 0 at ss_hot, with removed slopes of +0.0074, +0.0170 and -0.0027% and moves of
+   +6.3, -16.0 and +8.5 ps. dj_pp_ps was 6.27, 20.26 and 2.44 ps and model_error_pct
+   3.87, 5.95 and 2.37%. At every corner the step run met its half-step, hold, window,
+   count and charge conditions. At ss_hot the start run's first comparison came 9.1 ps
+   from the settled phase of 21.3 ps and its third 16.0 ps from it, and the jitter run
+   still drifted by +0.017%, so lock_corners and deterministic_jitter stay pending at
+   ss_hot after three attempts.
 
 The judging step read before the run's start (mended)
    With the reference's first edge 0.28 ns into the locked runs at tt, the filter
@@ -731,5 +747,7 @@ relock_max (us)              1.26 to 1.26     1.32 to 1.24     1.24 to 1.28
 =========================== ================ ================ ================
 
 The worst N is now 13 at ss_hot, at code 3, and 12 at ff_cold, at code 2, both the
-rounding of the low codes on top of R's spread. The logic bench's trim cases still read
-the parameter files of tests/cases, which come from the bias of attempt 1.
+rounding of the low codes on top of R's spread. The CI run of this tree gave the same
+figures (model bench, schematic block runs). The parameter files of tests/cases were
+then written again by make model-cases with the bandgap unit current, and the logic
+bench's two cold starts at N = 12 at ss_hot and ff_cold, listed as misses before, pass.

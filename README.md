@@ -30,35 +30,31 @@ real-number model fitted to schematic block runs). No block is drawn yet, so not
 extracted. A row that shows "not run" has no bench yet, and every row that is not met or
 not run stands in `signoff/pending` with its reason.
 
-The tables come from one CI run of this tree (fresh clone, empty HOME), started before
-two last changes to the loop bench. Its verdict was ERROR, because the loop bench at tt
-failed in its judging step after its runs: the filter charge was sampled 2 ns before the
-first reference edge, which came 0.28 ns into the run. The sampling is mended in this
-tree, and the same step run on that run's tables at tt gives locked = 0, dj_pp_ps =
-37.67 and model_error_pct = 5.89, which the table shows as "no figure". The other
-change starts the model bench's block runs on two processes and the drift bench on one,
-which moves no figure. This tree's own CI run was not made.
+The tables come from one CI run of this tree (fresh clone, empty HOME), which took 116
+minutes. Its verdict was SIGNOFF FAIL on a single item: the pending row for the loop's
+lock at tt had nothing left failing under it, because the loop now locks there. The row
+was removed after the run, which moves no figure.
 
 <!-- results: begin -->
 | Row | tt | ss_hot | ff_cold | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
 | range_low | 371.735 | 263.447 | 529.102 | at most 600 MHz | ring | schematic |
 | range_high | 1319.5 | 1032.47 | 1693.84 | at least 900 MHz | ring | schematic |
-| band_overlap | 60.098 | 53.7717 | 62.6923 | at least 10 % | ring | schematic |
-| bw_narrow_low | 1.0703 | 0.9596 | 1.0349 | at least 0.6 MHz | model | model |
-| bw_narrow_high | 1.1262 | 1.0894 | 1.0974 | at most 1.8 MHz | model | model |
-| pm_narrow | 63.7288 | 63.8867 | 61.7183 | at least 50 deg | model | model |
-| pm_wide | 57.1476 | 54.3786 | 59.7482 | at least 45 deg | model | model |
-| relock | 1.26 | 1.32 | 1.24 | at most 5 us | model | model |
+| band_overlap | 60.098 | 53.7717 | 62.7094 | at least 10 % | ring | schematic |
+| bw_narrow_low | 1.0693 | 1.0658 | 0.9475 | at least 0.6 MHz | model | model |
+| bw_narrow_high | 1.1251 | 1.2094 | 1.0039 | at most 1.8 MHz | model | model |
+| pm_narrow | 63.7308 | 63.0226 | 61.11 | at least 50 deg | model | model |
+| pm_wide | 57.1652 | 52.0343 | 60.7285 | at least 45 deg | model | model |
+| relock | 1.26 | 1.24 | 1.28 | at most 5 us | model | model |
 | ref_spur | not run | not run | not run | at most -35 dBc | pump | none |
 | ref_spur_stretch (stretch) | not run | not run | not run | at most -42 dBc | pump | none |
 | static_phase_error | not run | not run | not run | -150 to 150 ps | pump | none |
 | static_phase_error_mismatch | not run | not run | not run | -150 to 150 ps | pump | none |
-| lock_typical | no figure | n/a | n/a | at least 1 | loop | schematic |
-| lock_corners | no figure | 0 | 1 | at least 1 | loop | schematic |
-| deterministic_jitter | no figure | 35.67 | 27.28 | at most 20 ps | loop | schematic |
-| model_agreement | no figure | 7.17 | 3.08 | at most 20 % | loop | schematic |
-| power | 2.742 | n/a | n/a | at most 14 mW | power | schematic |
+| lock_typical | 1 | n/a | n/a | at least 1 | loop | schematic |
+| lock_corners | 1 | 0 | 1 | at least 1 | loop | schematic |
+| deterministic_jitter | 6.27 | 20.26 | 2.44 | at most 20 ps | loop | schematic |
+| model_agreement | 3.87 | 5.95 | 2.37 | at most 20 % | loop | schematic |
+| power | 2.779 | n/a | n/a | at most 14 mW | power | schematic |
 | integrated_jitter | not run | n/a | n/a | at most 12 ps | noise | none |
 | integrated_jitter_stretch (stretch) | not run | n/a | n/a | at most 9 ps | noise | none |
 | logic_cases | 28 | n/a | n/a | at least 8 | logic | model |
@@ -69,13 +65,13 @@ which moves no figure. This tree's own CI run was not made.
 | hold_slack_slow | not run | n/a | n/a | at least 0 ns | flow | none |
 | setup_slack_fast | not run | n/a | n/a | at least 0 ns | flow | none |
 | hold_slack_fast | not run | n/a | n/a | at least 0 ns | flow | none |
-| range_low_ladder | 382.608 | 268.475 | 549.855 | at most 600 MHz | ring | schematic |
+| range_low_ladder | 382.608 | 268.475 | 549.856 | at most 600 MHz | ring | schematic |
 | range_high_ladder | 1288.35 | 996.18 | 1674.75 | at least 900 MHz | ring | schematic |
-| band_overlap_ladder | 48.4905 | 35.989 | 52.8832 | at least 10 % | ring | schematic |
+| band_overlap_ladder | 48.4905 | 35.989 | 52.9604 | at least 10 % | ring | schematic |
 | drift_lock_low | 0.6194 | 0.5847 | 0.6534 | at least 0.5 V | drift | schematic |
 | drift_lock_high | 1.035 | 1.0334 | 1.0022 | at most 1.2 V | drift | schematic |
-| gain_error | 7.7743 | 22.7344 | 22.4149 | at most 20 % | model | model |
-| vctrl_hold | 2.505 | 2.476 | 1.996 | at most 5 mV | hold | schematic |
+| gain_error | 7.6615 | 13.5028 | 10.9338 | at most 20 % | model | model |
+| vctrl_hold | 2.449 | 2.391 | 1.935 | at most 5 mV | hold | schematic |
 <!-- results: end -->
 
 The loop bench makes the two runs of the architecture's verification section at N = 17.
@@ -84,7 +80,8 @@ logic co-simulated and the ring and divider behavioural (fitted to the whole dec
 open-loop curve at the corner) goes from preset codes through the three gears to lock
 and on until it has settled. Every block then runs on transistors with the logic's
 outputs held at their narrow-gear levels, from the settling run's capacitor voltages
-corrected to 850 MHz, in a jitter run and a run with the reference 1 ns late. The
+corrected to 850 MHz and with the reference moved by the closed deck's own start, in a
+jitter run and a run with the reference 1 ns late. The
 locked figure, the time-interval error and the model comparison come from those two
 runs (design notes, section 2.6). The power bench runs the same held deck at N = 18,
 started in lock.
@@ -122,13 +119,13 @@ times include waiting for a core.
 <!-- run times: begin -->
 | Bench | tt | ss_hot | ff_cold | no corner |
 |---|---|---|---|---|
-| drift | 19.0 | 26.9 | 24.4 |  |
-| hold | 13.1 | 9.6 | 10.0 |  |
-| logic | 1.4 |  |  |  |
-| loop | 92.5 | 92.4 | 86.7 |  |
-| model | 12.0 | 12.0 | 11.8 |  |
-| power | 22.7 |  |  |  |
-| ring | 11.0 | 10.4 | 14.3 |  |
+| drift | 30.8 | 42.5 | 39.0 |  |
+| hold | 12.0 | 8.3 | 9.3 |  |
+| logic | 0.9 |  |  |  |
+| loop | 95.0 | 92.7 | 96.5 |  |
+| model | 13.2 | 14.1 | 15.5 |  |
+| power | 21.3 |  |  |  |
+| ring | 8.8 | 7.9 | 11.0 |  |
 <!-- run times: end -->
 
 ## Layout of the tree

@@ -749,5 +749,6 @@ relock_max (us)              1.26 to 1.26     1.32 to 1.24     1.24 to 1.28
 The worst N is now 13 at ss_hot, at code 3, and 12 at ff_cold, at code 2, both the
 rounding of the low codes on top of R's spread. The CI run of this tree gave the same
 figures (model bench, schematic block runs). The parameter files of tests/cases were
-then written again by make model-cases with the bandgap unit current, and the logic
-bench's two cold starts at N = 12 at ss_hot and ff_cold, listed as misses before, pass.
+written again by make model-cases with the bandgap unit current before that run, and
+the logic bench's two cold starts at N = 12 at ss_hot and ff_cold, listed as misses
+before, passed in it.

@@ -92,8 +92,8 @@ design.
 ID     Failing case                                 Severity Fix                                              Cover
 ====== ============================================ ======== ================================================ ===============================================
 DR-18  A jitter run started from a vctrl-only       serious  Move C1 and C2 together, correct the ring at     loop bench: correction residual, correction_reached
-       correction loses 96% of it into C1 and                the runs' step size until the residual is below  and the jitter run's removed slope; pending:
-       starts out of lock                                    0.01%, fail on a removed slope over 0.01%        loop_correction
+       correction loses 96% of it into C1 and                the runs' step size until the residual is below  and the jitter run's removed slope; the start
+       starts out of lock                                    0.01%, fail on a removed slope over 0.01%        run's move of the reference, start_shift_ps
 DR-19  The loop bench's time did not fit CI         serious  Transistor runs share one correction and run     README run table of the CI run; pending:
                                                              side by side; 50 minutes a corner, 75 for CI     loop_time, ci_time
 DR-20  locked = 1 could not tell a closed loop      serious  Step run less jitter run must fall below half    loop bench: the step run's half-step, hold,

@@ -92,23 +92,15 @@ xtop {deck.TOP_PORTS} vdd 0 levelgear
 
 
 def run(corner, operating, ratio, phase, ref_delay, stop, folder, name):
-    return finish(start(corner, operating, ratio, phase, ref_delay, stop, folder, name), stop, folder, name)
-
-
-def start(corner, operating, ratio, phase, ref_delay, stop, folder, name):
-    """Start a run without waiting for it."""
-    return deck.start_many([(settling_deck(corner, operating, ratio, phase, ref_delay, stop, folder), folder, name)])
-
-
-def finish(started, stop, folder, name):
-    log, cpu = deck.finish_many(started)[0]
-    start_values = deck.print_start(log, name)
+    log, cpu = deck.run_ngspice(settling_deck(corner, operating, ratio, phase, ref_delay, stop, folder),
+                                folder, name)
+    start = deck.print_start(log, name)
     points = deck.printed_values(log, "points")
     if not points:
         raise BenchError(f"the {name} run printed no point count")
     shim = sum(1 for line in log.splitlines() if "in Icarus Shim VPI" in line)
     table = measure.read_table(folder / "settling.txt", COLUMNS, until=stop * 0.9999)
-    return table, int(points[-1]), cpu, shim, start_values
+    return table, int(points[-1]), cpu, shim, start
 
 
 # ---------------------------------------------------------------- aim

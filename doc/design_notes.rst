@@ -382,7 +382,7 @@ The whole loop is slow on transistors
    The settling deck took 5.5 iterations an accepted point, with a quarter of its
    points rejected, in 100 ns of its aim run at tt.
 
-The loop bench takes 70 to 92 minutes a corner (open)
+The loop bench takes over 90 minutes a corner in CI (open)
    The bench makes the two runs of the architecture's section 7. In signoff sim runs on
    the schematic at ss_hot and ff_cold, alone on the machine, its parts took 1.2 to 1.4
    minutes for the band search, 3.2 to 3.5 for the start states, 2.1 to 2.4 for the

@@ -415,6 +415,26 @@ The loop bench takes over 90 minutes a corner in CI (open)
    with the first correction runs beside it, 7.0 for the placed correction runs and the
    start run and 48.1 for the jitter and step runs.
 
+   A deck without a .save line keeps every node voltage at every point, about 28 kB a
+   point for the whole deck, so a jitter run holds near 3 GB. Keeping only the table's
+   columns was tried on 20 ns of the hold bench's deck at tt (schematic, 5.88 ps step,
+   device bypass off, 3,420 points). Alone it took 33.3 against 34.2 s, and six copies
+   side by side took 45.2 against 44.7 s each, so the stored vectors cost memory but
+   not time, and the decks keep every vector. The same runs put the whole deck at 10
+   ms a point alone and 13 ms with six side by side on this machine, against 26 ms in
+   the CI run above, so the bench's time in CI depends on the host as much as on the
+   deck.
+
+   Three attempts on the bench's time are recorded: the two-run bench as first built
+   (86.7 to 92.5 minutes a corner in CI), the correction runs beside the settling run
+   with three placed runs after it (70.4 minutes alone, with device bypass), and the
+   stored vectors above. The jitter and step runs alone need 2 × 102,000 points at 200
+   steps a VCO cycle over 30 reference cycles, which at the 13 ms a point measured with
+   six runs side by side is 22 minutes, and the parts before them took 29.6 minutes
+   alone and 44.4 minutes in CI (the ss_hot figures above). The 50-minute budget
+   therefore needs fewer devices in the whole deck or a faster host, and loop_time and
+   ci_time stay open.
+
 The locked runs started away from the transistor deck's own phase (open)
    Attempt 1. In the CI run of the earlier tree the step run met its half-step, hold,
    window and count conditions at every corner, and model_error_pct was 5.89, 7.17 and

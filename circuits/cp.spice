@@ -92,20 +92,52 @@ xsdn    vctrl  dn      ns     vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as
 xsdni   vidle  dnb     ns     vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ matches xsdn
 
 * ---------------------------------------------------------------- replica amplifier
-* Complementary input pairs share one output so the buffer follows vctrl over 0.5 to 1.2 V.
+* Two stages. The complementary input pairs drive the output gates gp and gn, which a
+* floating pair (xfn, xfp) holds apart, so the output stage is class AB and sources or
+* sinks the whole idle current of either branch. Every PMOS on the signal path is
+* low-threshold, because a standard PMOS needs over 1.1 V of source-gate voltage and
+* leaves no headroom for the input pair at 1 V or for two in series at 1.71 V.
+
+* bias
 xpab    ibp_amp ibp_amp vdd    vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ 10 uA diode from the bias
-xpat    tp     ibp_amp vdd    vdd  sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ 20 uA tail
 xpnb    nb     ibp_amp vdd    vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ 10 uA into the NMOS bias
 xnab    nb     nb      vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS bias diode
-xnat    tn     nb      vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 20 uA tail
-xpa1    an     vctrl   tp     tp   sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ wide pair, low offset
-xpa2    vidle  vidle   tp     tp   sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ matches xpa1
-xnl1    an     an      vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load mirror diode
-xnl2    vidle  an      vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xnl1
-xna1    ap     vctrl   tn     vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ wide pair, low offset
-xna2    vidle  vidle   tn     vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matches xna1
-xpl1    ap     ap      vdd    vdd  sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ load mirror diode
-xpl2    vidle  ap      vdd    vdd  sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matches xpl1
+
+* PMOS input pair, works from 0.5 V to about 1 V
+xpat    tp     ibp_amp vdd    vdd  sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.6 as=18.6 pd=128.6 ps=128.6 $ 40 uA tail
+xpa1    an     vidle   tp     vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ low threshold keeps the tail in saturation
+xpa2    gn     vctrl   tp     vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ matches xpa1
+xnl1    an     an      vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ load diode at the density of xnout
+xnl2    gn     an      vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ matches xnl1
+
+* NMOS input pair, works from about 0.85 V to 1.2 V
+xnat    tn     nb      vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ 40 uA tail
+xna1    ap     vidle   tn     vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ wide pair, low offset
+xna2    gp     vctrl   tn     vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matches xna1
+xpl1    ap     ap      vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ load diode at the density of xpout
+xpl2    gp     ap      vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ matches xpl1
+
+* class-AB control
+* Each stack is two diodes in series that copy the floating device and a tenth of the
+* output device, so the output pair rests near 60 uA at every corner.
+xptop   gp     ibp_amp vdd    vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ 10 uA through the floating pair
+xnbot   gn     nb      vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xptop
+xfn     gp     vbn     gn     vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ floating pair, 5 uA at rest
+xfp     gn     vbp     gp     vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ floating pair, 5 uA at rest
+xpsn    vbn    ibp_amp vdd    vdd  sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 5 uA into the NMOS stack
+xdn1    vbn    vbn     dn2    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies xfn
+xdn2    dn2    dn2     vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a tenth of xnout
+xnsp    vbp    nb      vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA out of the PMOS stack
+xdp1    vbp    vbp     dp2    vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies xfp
+xdp2    dp2    dp2     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ a tenth of xpout
+
+* output and compensation
+xnout   vidle  gn      vss    vss  sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ sinks up to 160 uA
+xpout   vidle  gp      vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ sources up to 160 uA
+xccp    gp     czp     sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ Miller capacitor, 0.3 pF
+xrzp    czp    vidle   vss  sky130_fd_pr__res_high_po w=0.69 l=6 $ nulling resistor, 3.4 kohm
+xccn    gn     czn     sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ Miller capacitor, 0.3 pF
+xrzn    czn    vidle   vss  sky130_fd_pr__res_high_po w=0.69 l=6 $ nulling resistor, 3.4 kohm
 xcidle  vidle  vss     sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF holds vidle through short pulses
 
 * ---------------------------------------------------------------- wire estimates
@@ -127,6 +159,14 @@ cw_tp       tp       vss 1f
 cw_tn       tn       vss 1f
 cw_an       an       vss 1f
 cw_ap       ap       vss 1f
+cw_gp       gp       vss 3f
+cw_gn       gn       vss 3f
+cw_vbn      vbn      vss 1f
+cw_vbp      vbp      vss 1f
+cw_dn2      dn2      vss 0.5f
+cw_dp2      dp2      vss 0.5f
+cw_czp      czp      vss 1f
+cw_czn      czn      vss 1f
 cw_nb       nb       vss 1f
 cw_ibp_amp  ibp_amp  vss 2f
 cw_up       up       vss 2f

@@ -1,4 +1,4 @@
-charge pump currents, mismatch, leakage and power
+charge pump currents, mismatch, idle node, leakage and power
 * ------------------------------------------------------------------------
 * cp.sp   pump currents over the control window
 * ------------------------------------------------------------------------
@@ -11,9 +11,10 @@ xlr   iring iring 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 xlw   iwin  iwin  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- up and down drivers
-* Idle to 100 ns, both on to 200 ns, down alone to 300 ns, up alone to 400 ns.
-vsu   up_src 0 pwl(0 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0 300n 0 300.1n {vdd})
-vsd   dn_src 0 pwl(0 0 100n 0 100.1n {vdd} 300n {vdd} 300.1n 0)
+* Idle to 20 ns, up alone to 60 ns, idle to 80 ns, down alone to 120 ns. A branch
+* alone is entered from idle, as behind the tri-state PFD.
+vsu   up_src 0 pwl(0 0 20n 0 20.1n {vdd} 60n {vdd} 60.1n 0)
+vsd   dn_src 0 pwl(0 0 80n 0 80.1n {vdd} 120n {vdd} 120.1n 0)
 xiu1n upb up_src 0   0   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xiu1p upb up_src vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xiu2n up  upb    0   0   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
@@ -24,7 +25,7 @@ xid2n dn  dnb    0   0   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 p
 xid2p dn  dnb    vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- static controls
-vc2   code2   0 {vdd}
+vc2   code2   0 0
 vc1   code1   0 0
 vc0   code0   0 0
 vnar  narrow  0 0
@@ -45,84 +46,126 @@ op
 let supply = v(vdd)
 set vs = "$&supply"
 
-* ---------------------------------------------------------------- code 4, wide gear, over the window
-* The up current is the down current plus the net current with both switches on, which
-* follows the idle state as in lock. With one branch on alone, the replica cannot absorb
-* the other branch's current, its idle node runs to a rail, and the kicked gate line takes
-* some 50 ns to recover, so single-branch windows are read only for the down current.
+* ---------------------------------------------------------------- every code, both gears, over the window
+* Each branch is measured alone, the other branch steered to the idle node. Currents
+* and the idle node's error are read from 10 ns after a branch turns on to the end of
+* its 40 ns, which allows the replica amplifier 10 ns to take the idle branch's current.
+* Results cross analyses as control variables. Every measure starts from a value that
+* it cannot return, so a failed one is seen.
+set failed = 0
 set mismatch = 0
+set idle_error = 0
 set leak = 0
-set k = 0
-foreach level 0.5 0.85 1.2
-  alter vhold dc=$level
-  tran 20p 400n 0 1n
-  meas tran i_idle avg i(vhold) from=40n to=100n
-  meas tran i_dn   avg i(vhold) from=240n to=300n
-  meas tran i_both avg i(vhold) from=140n to=200n
-  meas tran i_cp   avg i(vddcp) from=40n to=100n
-  let i_dn = -i_dn
-  let i_up = i_dn + i_both
-  if i_up < 1e-6 or i_dn < 1e-6
-    echo "error: no pump current at vctrl = $level V"
-    quit 1
-  end
-  let spread = 200*abs(i_up - i_dn)/(i_up + i_dn)
-  let old = $mismatch
-  if spread > old
-    set mismatch = "$&spread"
-  end
-  let old = $leak
-  if abs(i_idle) > old
-    let i_abs = abs(i_idle)
-    set leak = "$&i_abs"
-  end
-  if $level = 0.85
-    set up_mid = "$&i_up"
-    set dn_mid = "$&i_dn"
-    set cp_supply = "$&i_cp"
+foreach gear 0 1
+  let level_narrow = $gear*$vs
+  alter vnar dc=$&level_narrow
+  foreach level 0.5 0.85 1.2
+    alter vhold dc=$level
+    foreach c2 0 1
+      foreach c1 0 1
+        foreach c0 0 1
+          let level_c2 = $c2*$vs
+          let level_c1 = $c1*$vs
+          let level_c0 = $c0*$vs
+          alter vc2 dc=$&level_c2
+          alter vc1 dc=$&level_c1
+          alter vc0 dc=$&level_c0
+          tran 50p 120n 0 0.5n
+          let code = 4*$c2 + 2*$c1 + $c0
+          let fails = $failed
+          let mismatch = $mismatch
+          let idle_error = $idle_error
+          let leak = $leak
+
+          * idle, from the operating point
+          let i_idle = 1
+          let i_cp = 1
+          meas tran i_idle avg i(vhold) from=5n to=20n
+          meas tran i_cp   avg i(vddcp) from=5n to=20n
+          if i_idle = 1 or i_cp = 1
+            echo "error: no idle measure at vctrl = $level V, narrow = $gear, code $&code"
+            let fails = fails + 1
+          end
+          if $gear = 0 and code = 4
+            if abs(i_idle) > leak
+              let leak = abs(i_idle)
+            end
+            if $level = 0.85
+              set cp_supply = "$&i_cp"
+            end
+          end
+
+          * one branch alone
+          let err = abs(v(xcp.vidle) - v(vctrl))
+          let i_up = 1
+          let i_dn = -1
+          let e_up = -1
+          let e_dn = -1
+          meas tran i_up avg i(vhold) from=30n to=60n
+          meas tran i_dn avg i(vhold) from=90n to=120n
+          meas tran e_up max err from=30n to=60n
+          meas tran e_dn max err from=90n to=120n
+          let i_dn = -i_dn
+          if i_up < 1e-6 or i_up > 0.5e-3 or i_dn < 1e-6 or i_dn > 0.5e-3 or e_up < 0 or e_dn < 0
+            echo "error: no pump current or idle measure at vctrl = $level V, narrow = $gear, code $&code"
+            let fails = fails + 1
+          else
+            let spread = 200*abs(i_up - i_dn)/(i_up + i_dn)
+            let error_mv = 1e3*e_up
+            if e_dn > e_up
+              let error_mv = 1e3*e_dn
+            end
+            let up_ua = 1e6*i_up
+            let dn_ua = 1e6*i_dn
+            echo "vctrl $level V, narrow $gear, code $&code: up $&up_ua uA, down $&dn_ua uA, mismatch $&spread %, idle error $&error_mv mV"
+            if spread > mismatch
+              let mismatch = spread
+            end
+            if error_mv > idle_error
+              let idle_error = error_mv
+            end
+            if $level = 0.85
+              let mean = (i_up + i_dn)/2
+              if $gear = 0 and code = 4
+                set up_mid = "$&i_up"
+                set dn_mid = "$&i_dn"
+              end
+              if $gear = 0 and code = 0
+                set code0_mean = "$&mean"
+              end
+              if $gear = 0 and code = 7
+                set code7_mean = "$&mean"
+              end
+              if $gear = 1 and code = 4
+                set narrow_mean = "$&mean"
+              end
+            end
+          end
+          set failed = "$&fails"
+          set mismatch = "$&mismatch"
+          set idle_error = "$&idle_error"
+          set leak = "$&leak"
+          destroy
+        end
+      end
+    end
   end
 end
-alter vhold dc=0.85
-
-* ---------------------------------------------------------------- code 0 and 7, narrow gear
-alter vc2 dc=0
-tran 20p 400n 0 1n
-meas tran i_dn   avg i(vhold) from=240n to=300n
-meas tran i_both avg i(vhold) from=140n to=200n
-let i_code = i_both/2 - i_dn
-set code0_mean = "$&i_code"
-
-alter vc2 dc=$vs
-alter vc1 dc=$vs
-alter vc0 dc=$vs
-tran 20p 400n 0 1n
-meas tran i_dn   avg i(vhold) from=240n to=300n
-meas tran i_both avg i(vhold) from=140n to=200n
-let i_code = i_both/2 - i_dn
-set code7_mean = "$&i_code"
-
-alter vc1 dc=0
-alter vc0 dc=0
-alter vnar dc=$vs
-tran 20p 400n 0 1n
-meas tran i_dn   avg i(vhold) from=240n to=300n
-meas tran i_both avg i(vhold) from=140n to=200n
-let i_code = i_both/2 - i_dn
-set narrow_mean = "$&i_code"
 
 * ---------------------------------------------------------------- figures
+if $failed > 0
+  echo "error: $failed measures failed, no figures printed"
+  quit 1
+end
 let i_up_ua = 1e6*$up_mid
 let i_dn_ua = 1e6*$dn_mid
 let mismatch_max_pct = $mismatch
+let idle_error_max_mv = $idle_error
 let i_code0_ua  = 1e6*$code0_mean
 let i_code7_ua  = 1e6*$code7_mean
 let i_narrow_ua = 1e6*$narrow_mean
 let leak_na = 1e9*$leak
 let cp_mw = 1e3*abs($cp_supply)*$vs
-if i_code0_ua < 1 or i_code7_ua < 1 or i_narrow_ua < 1
-  echo "error: a code or gear measure failed"
-  quit 1
-end
-print i_up_ua i_dn_ua mismatch_max_pct i_code0_ua i_code7_ua i_narrow_ua leak_na cp_mw
+print i_up_ua i_dn_ua mismatch_max_pct idle_error_max_mv i_code0_ua i_code7_ua i_narrow_ua leak_na cp_mw
 .endc
 .end

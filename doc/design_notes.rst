@@ -147,13 +147,38 @@ Bandgap start-up kick held on at 125 C
    125 C the kick stayed on and lifted the current by up to 10% at the ff_cold process.
    The copy is now half a branch and the sink an eighth.
 
-Replica amplifier cannot absorb one branch alone (open)
-   With one branch on alone, the other branch's current (up to 137 uA) exceeds what the
-   replica amplifier can drive, so the idle node runs to a rail and the kick cuts the
-   up current by about 4% for 50 ns. The source reference now comes from the ibn_cp
-   node, away from the switched gate line. The pump bench measures up as down plus the
-   net current with both branches on, the state of a locked loop. A class-AB replica
-   output is the planned fix.
+Replica amplifier could not absorb one branch alone
+   With one branch on alone, the other branch's current (137 uA at code 7, up to 158 uA
+   at ff_cold) flows into the idle node. The replica amplifier was a pair of single-stage
+   amplifiers with 20 uA tails, so it could not sink or source that current, the idle
+   node ran to a rail, and the kick cut the up current by about 4% for 50 ns. The source
+   reference was first moved to the ibn_cp node, away from the switched gate line, and
+   the pump bench read the up current as the down current plus the net current with both
+   branches on. The amplifier is now two stages. The complementary input pairs drive the
+   gates of a class-AB output (xpout, xnout), which a floating pair holds apart, and two
+   diode stacks set about 60 uA at rest at every corner. Miller capacitors of 0.3 pF with
+   3.4 kohm nulling resistors to the idle node keep it stable with the 2 pF hold
+   capacitor. A standard PMOS needs over 1.1 V of source-gate voltage, so every PMOS on
+   the signal path is low-threshold. The pump bench now measures each branch alone at
+   0.5, 0.85 and 1.2 V, at every code and in both gears, and reads the idle node from
+   10 ns after a branch turns on. At ss_hot, 0.5 V and code 7 the idle node needs about
+   9 ns to come within 20 mV, and 7.5 ns after turn-on it is still 36 mV off.
+
+   The figures below come from signoff sim runs on the schematic, the pump bench at
+   each corner and the hold bench at tt.
+
+   ========================== ======== ======== ========
+   Figure                      tt       ss_hot   ff_cold
+   ========================== ======== ======== ========
+   mismatch_max_pct            2.51     2.11     3.45
+   idle_error_max_mv           7.38     8.72     5.54
+   cp_mw                       0.515    0.471    0.579
+   vctrl_drift_mv (hold)       2.38     not run  not run
+   ========================== ======== ======== ========
+
+   The largest mismatch is in the narrow gear at 1.2 V at ff_cold. The pump's supply
+   power at code 4 rose from 0.275 to 0.515 mW at tt, inside the 0.6 mW that the
+   architecture gives the pump, replica amplifier and filter.
 
 2.3 Ring and output buffer
 --------------------------

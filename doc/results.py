@@ -29,7 +29,7 @@ SHEET_FIGURES = [
     ("cp",     "i_up_ua",                "pump up current, code 4, wide gear (uA)"),
     ("cp",     "i_dn_ua",                "pump down current, code 4, wide gear (uA)"),
     ("cp",     "i_narrow_ua",            "pump current, code 4, narrow gear (uA)"),
-    ("cp",     "mismatch_max_pct",       "up/down mismatch over 0.5 to 1.2 V, code 4 (%)"),
+    ("cp",     "mismatch_max_pct",       "up/down mismatch over 0.5 to 1.2 V, every code and gear (%)"),
     ("cp",     "leak_na",                "vctrl leakage, pump idle (nA)"),
     ("lf",     "r_wide_kohm",            "series R, wide and middle gear (kohm)"),
     ("lf",     "r_narrow_kohm",          "series R, narrow gear (kohm)"),

@@ -7,9 +7,9 @@ SIGNOFF ?= signoff
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test loop ring power model-cases results signoff pending check standin plots clean
+.PHONY: all test loop ring power model-cases results signoff pending check standin plots layout layout-plot clean
 
-all: logic standin
+all: logic standin layout
 
 -include rtl/Makefile.inc
 -include model/Makefile.inc
@@ -22,6 +22,18 @@ standin: build/logic/standin_cosim.vvp
 build/logic/standin_cosim.vvp: $(STANDIN_SOURCES)
 	mkdir -p build/logic
 	iverilog -g2012 -s standin_cosim -o $@ $(STANDIN_SOURCES)
+
+# ---------------------------------------------------------------- pump layout
+# KLayout's Python module is in the kit's tool Python.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/gds/cp.gds
+
+build/gds/cp.gds: layout/cp.py
+	$(KLAYOUT_PYTHON) layout/cp.py $@
+
+layout-plot: build/gds/cp.gds
+	$(KLAYOUT_PYTHON) doc/layout_plot.py build/gds/cp.gds doc/cp_layout.png
 
 # ---------------------------------------------------------------- tests
 test: all

@@ -1,0 +1,574 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------
+# cp.py   layout of the current-steering charge pump
+# ------------------------------------------------------------------------
+
+# Run under $PYTHON_EXE (KLayout's Python): python3 layout/cp.py build/gds/cp.gds
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# Every length is in nm, on the kit's 5 nm grid.
+
+# ---------------------------------------------------------------- layers
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "met1_label": (68, 5),
+}
+
+# ---------------------------------------------------------------- device template
+SD = 290              # source or drain strip between gates
+CONTACT = 170         # licon and mcon
+LICON_PITCH = 340
+MCON_PITCH = 360
+STRIP = 230           # met1 over a source or drain
+BAR = 320             # met1 bar joining strips, holds a via1
+OUTER_BAR = (-620, -300)
+GATE_BAR = 200        # poly bar starts this far above the diffusion
+INNER_BAR = 700       # inner bar starts this far above the diffusion
+EXTENSION = 430       # outer bar carried past the device for a riser toward the inner side
+
+# ---------------------------------------------------------------- rows and channels
+RING = 450            # tap, li and met1 width of a guard ring
+RING_GAP = 400        # device bars to the ring's inner edge
+RING_SIDE_GAP = 500
+TRACK = 280
+TRACK_PITCH = 480
+RISER = 260
+NWELL_OVER_TAP = 180
+TRUNK_PITCH = 700
+
+# ---------------------------------------------------------------- replica capacitor
+MIM_SIDE = 31500      # cap_mim_m3_1 w = l = 31.5
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("cp")
+        self.index = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
+        self.risers = []
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.index[layer]).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def region(self, layer, region):
+        self.top.shapes(self.index[layer]).insert(region)
+
+    def square(self, layer, x, y, size):
+        half = size // 2
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def label(self, text, x, y):
+        self.top.shapes(self.index["met1_label"]).insert(db.Text(text, db.Trans(x, y)))
+
+
+class Place:
+    """Local device coordinates to the drawing: a P row item is turned by 180 degrees."""
+
+    def __init__(self, drawing, x, y, turned):
+        self.drawing, self.x, self.y, self.turned = drawing, x, y, turned
+
+    def at(self, x, y):
+        return (self.x - x, self.y - y) if self.turned else (self.x + x, self.y + y)
+
+    def box(self, layer, x1, y1, x2, y2):
+        ax1, ay1 = self.at(x1, y1)
+        ax2, ay2 = self.at(x2, y2)
+        self.drawing.box(layer, ax1, ay1, ax2, ay2)
+
+    def square(self, layer, x, y, size):
+        half = size // 2
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def via1(self, x, y):
+        self.square("via1", x, y, 150)
+
+    def riser(self, net, x, y, inward, group):
+        ax, ay = self.at(x, y)
+        step = -1 if self.turned else 1
+        self.drawing.risers.append((net, ax, ay, step if inward else -step, group))
+
+
+# ---------------------------------------------------------------- one transistor
+def contacts(low, high, size, pitch):
+    """Centres of as many contacts as fit between low and high."""
+    count = max(1, (high - low - size) // pitch + 1)
+    first = (low + high) // 2 - ((count - 1) * pitch) // 2
+    return [first + i * pitch for i in range(count)]
+
+
+def transistor(place, nf, wf, length):
+    """Fingers upward from y = 0; sources (even strips) to the outer bar below, drains
+    to the inner bar above, and the gate bar between the drains and the inner bar."""
+    width = nf * length + (nf + 1) * SD
+    place.box("diff", 0, 0, width, wf)
+
+    # gates and gate bar
+    for finger in range(nf):
+        left = SD + finger * (length + SD)
+        place.box("poly", left, -130, left + length, wf + GATE_BAR + 330)
+    place.box("poly", 10, wf + GATE_BAR, width - 10, wf + GATE_BAR + 330)
+    centres = [strip * (length + SD) + SD // 2 for strip in range(nf + 1)]
+    for x in centres:
+        place.box("licon", x - 85, wf + GATE_BAR + 80, x + 85, wf + GATE_BAR + 250)
+    place.box("npc", -40, wf + GATE_BAR - 20, width + 40, wf + GATE_BAR + 350)
+    place.box("li", -20, wf + GATE_BAR + 80, width + 20, wf + GATE_BAR + 250)
+
+    # source and drain strips
+    licons = contacts(60, wf - 60, CONTACT, LICON_PITCH)
+    mcons = contacts(60, wf - 60, CONTACT, MCON_PITCH)
+    for strip, x in enumerate(centres):
+        for y in licons:
+            place.square("licon", x, y, CONTACT)
+        for y in mcons:
+            place.square("mcon", x, y, CONTACT)
+        place.box("li", x - 85, min(licons[0], mcons[0]) - 165, x + 85, max(licons[-1], mcons[-1]) + 165)
+        if strip % 2 == 0:
+            place.box("met1", x - STRIP // 2, OUTER_BAR[1], x + STRIP // 2, mcons[-1] + 145)
+        else:
+            place.box("met1", x - STRIP // 2, mcons[0] - 145, x + STRIP // 2, wf + INNER_BAR)
+
+    # bars and gate pad
+    place.box("met1", 0, OUTER_BAR[0], width, OUTER_BAR[1])
+    place.box("met1", 0, wf + INNER_BAR, width, wf + INNER_BAR + BAR)
+    gate_y = wf + GATE_BAR + 165
+    place.square("mcon", SD // 2, gate_y, CONTACT)
+    place.box("met1", SD // 2 - 130, gate_y - 160, SD // 2 + 130, gate_y + 160)
+    return width
+
+
+def single(place, spec, group):
+    """A transistor whose three terminals rise to the channels or the ring."""
+    width = transistor(place, spec["nf"], spec["wf"], spec["l"])
+    wf = spec["wf"]
+    gate_y = wf + GATE_BAR + 165
+    inner_y = wf + INNER_BAR + BAR // 2
+    outer_y = (OUTER_BAR[0] + OUTER_BAR[1]) // 2
+
+    place.via1(SD // 2, gate_y)
+    place.riser(spec["gate"], SD // 2, gate_y, spec.get("gate_in", True), group)
+    place.via1(width - SD // 2, inner_y)
+    place.riser(spec["inner"], width - SD // 2, inner_y, True, group)
+    if spec.get("outer_in", False):
+        place.box("met1", width, OUTER_BAR[0], width + EXTENSION, OUTER_BAR[1])
+        place.via1(width + 300, outer_y)
+        place.riser(spec["outer"], width + 300, outer_y, True, group)
+        return width + EXTENSION
+    place.via1(width - SD // 2, outer_y)
+    place.riser(spec["outer"], width - SD // 2, outer_y, False, group)
+    return width
+
+
+def stack(place, spec, group):
+    """A current unit with its series switch above it, sharing the unit's drain bar."""
+    unit, switch = spec["unit"], spec["switch"]
+    width = transistor(place, unit["nf"], unit["wf"], unit["l"])
+    lift = unit["wf"] + INNER_BAR - OUTER_BAR[0]
+    upper = Place(place.drawing, *place.at(0, lift), place.turned)
+    switch_width = transistor(upper, switch["nf"], switch["wf"], switch["l"])
+    outer_y = (OUTER_BAR[0] + OUTER_BAR[1]) // 2
+
+    # unit gate and source
+    gate_y = unit["wf"] + GATE_BAR + 165
+    place.via1(SD // 2, gate_y)
+    place.riser(unit["gate"], SD // 2, gate_y, False, group)
+    place.via1(width - SD // 2, outer_y)
+    place.riser(spec["outer"], width - SD // 2, outer_y, False, group)
+
+    # switch gate and drain
+    gate_y = switch["wf"] + GATE_BAR + 165
+    inner_y = switch["wf"] + INNER_BAR + BAR // 2
+    upper.via1(SD // 2, gate_y)
+    upper.riser(switch["gate"], SD // 2, gate_y, True, group)
+    upper.via1(switch_width - SD // 2, inner_y)
+    upper.riser(spec["inner"], switch_width - SD // 2, inner_y, True, group)
+    return width
+
+
+def height(spec):
+    if "unit" in spec:
+        return spec["unit"]["wf"] + INNER_BAR - OUTER_BAR[0] + spec["switch"]["wf"] + INNER_BAR + BAR
+    return spec["wf"] + INNER_BAR + BAR
+
+
+# ---------------------------------------------------------------- guard rings and implants
+def frame(x1, y1, x2, y2, width):
+    outer = db.Region(db.Box(x1, y1, x2, y2))
+    return outer - db.Region(db.Box(x1 + width, y1 + width, x2 - width, y2 - width))
+
+
+def ring(drawing, x1, y1, x2, y2, kind):
+    """Tap ring with li and met1 over it; x1..y2 is the outer edge."""
+    tap_implant, device_implant = ("psdm", "nsdm") if kind == "n" else ("nsdm", "psdm")
+    drawing.region("tap", frame(x1, y1, x2, y2, RING))
+    drawing.region("li", frame(x1, y1, x2, y2, RING))
+    drawing.region("met1", frame(x1, y1, x2, y2, RING))
+    drawing.region(tap_implant, frame(x1 - 125, y1 - 125, x2 + 125, y2 + 125, RING + 250))
+    drawing.box(device_implant, x1 + RING + 200, y1 + RING + 200, x2 - RING - 200, y2 - RING - 200)
+    middle = RING // 2
+    for y in (y1 + middle, y2 - middle):
+        for x in contacts(x1 + 600, x2 - 600, CONTACT, 500):
+            drawing.square("licon", x, y, CONTACT)
+            drawing.square("mcon", x, y, CONTACT)
+    for x in (x1 + middle, x2 - middle):
+        for y in contacts(y1 + 600, y2 - 600, CONTACT, 500):
+            drawing.square("licon", x, y, CONTACT)
+            drawing.square("mcon", x, y, CONTACT)
+
+
+# ---------------------------------------------------------------- current arrays
+# Sink order is mirror symmetric about the array's middle: code groups in pairs, the
+# wide-gear reference nr1 beside code0's unit at the centre, the narrow-gear references
+# and the source reference copy spread over both halves.
+SINK_ORDER = ["ns8", "ns1", "nr2", "ns6", "ns3", "ns10", "nr4", "nr1",
+              "ns5", "np", "ns11", "ns4", "ns7", "nr3", "ns2", "ns9"]
+SOURCE_ORDER = ["ps1", "ps8", "ps6", "ps10", "ps3", "pr",
+                "ps5", "ps4", "ps11", "ps7", "ps9", "ps2"]
+
+SINK_UNIT = {"nf": 2, "wf": 2000, "l": 2000}
+SINK_SWITCH = {"nf": 2, "wf": 1000, "l": 150}
+SOURCE_UNIT = {"nf": 2, "wf": 10000, "l": 2000}
+SOURCE_SWITCH = {"nf": 2, "wf": 4000, "l": 150}
+CODE_OF_UNIT = {1: "vdd", 2: "vdd", 3: "vdd", 4: "vdd", 5: "code0", 6: "code1", 7: "code1",
+                8: "code2", 9: "code2", 10: "code2", 11: "code2"}
+
+
+def sink_stack(name):
+    if name.startswith("nr"):
+        gate, drain, switch_gate = "ibn_cp", "ibn_cp", "vdd" if name == "nr1" else "narrow"
+    elif name == "np":
+        gate, drain, switch_gate = "ibn_cp", "pref", "vdd"
+    else:
+        gate, drain, switch_gate = "ng", "ns", CODE_OF_UNIT[int(name[2:])]
+    return {"unit": dict(SINK_UNIT, gate=gate), "switch": dict(SINK_SWITCH, gate=switch_gate),
+            "outer": "vss", "inner": drain}
+
+
+def source_stack(name):
+    if name == "pr":
+        gate, drain, switch_gate = "pref", "pref", "vss"
+    else:
+        code = CODE_OF_UNIT[int(name[2:])]
+        gate, drain, switch_gate = "pg", "ps", "vss" if code == "vdd" else "codeb" + code[-1]
+    return {"unit": dict(SOURCE_UNIT, gate=gate), "switch": dict(SOURCE_SWITCH, gate=switch_gate),
+            "outer": "vdd", "inner": drain}
+
+
+def dummy(unit, rail):
+    return dict(unit, outer=rail, inner=rail, gate=rail, gate_in=False)
+
+
+def sink_array():
+    return ([dummy(SINK_UNIT, "vss")] + [sink_stack(name) for name in SINK_ORDER]
+            + [dummy(SINK_UNIT, "vss")])
+
+
+def source_array():
+    return ([dummy(SOURCE_UNIT, "vdd")] + [source_stack(name) for name in SOURCE_ORDER]
+            + [dummy(SOURCE_UNIT, "vdd")])
+
+
+# ---------------------------------------------------------------- steering switches
+# Each switch is split in two halves, placed ABBA with its idle-side twin.
+def steering_sinks():
+    half = {"nf": 2, "wf": 1500, "l": 150, "outer": "ns", "outer_in": True}
+    out = dict(half, inner="vctrl", gate="dn")
+    idle = dict(half, inner="vidle", gate="dnb")
+    return [out, idle, idle, out]
+
+
+def steering_sources():
+    half = {"nf": 2, "wf": 4000, "l": 150, "outer": "ps", "outer_in": True}
+    out = dict(half, inner="vctrl", gate="upb")
+    idle = dict(half, inner="vidle", gate="up")
+    return [out, idle, idle, out]
+
+
+# ---------------------------------------------------------------- control inverters and gate lines
+def control_sinks():
+    inverter = {"nf": 1, "wf": 420, "l": 150, "outer": "vss"}
+    line = {"nf": 1, "wf": 1000, "l": 150}
+    return [dict(inverter, inner="enb", gate="enable"),
+            dict(inverter, inner="codeb0", gate="code0"),
+            dict(inverter, inner="codeb1", gate="code1"),
+            dict(inverter, inner="codeb2", gate="code2"),
+            dict(line, outer="ibn_cp", outer_in=True, inner="ng", gate="enable"),
+            dict(line, outer="vss", inner="ng", gate="enb"),
+            dict(line, outer="pref", outer_in=True, inner="pg", gate="enable")]
+
+
+def control_sources():
+    inverter = {"nf": 1, "wf": 840, "l": 150, "outer": "vdd"}
+    line = {"nf": 1, "wf": 2000, "l": 150}
+    return [dict(inverter, inner="enb", gate="enable"),
+            dict(inverter, inner="codeb0", gate="code0"),
+            dict(inverter, inner="codeb1", gate="code1"),
+            dict(line, outer="ibn_cp", outer_in=True, inner="ng", gate="enb"),
+            dict(inverter, inner="codeb2", gate="code2"),
+            dict(line, outer="pref", outer_in=True, inner="pg", gate="enb"),
+            dict(line, wf=1000, outer="vdd", inner="pg", gate="enable")]
+
+
+# ---------------------------------------------------------------- replica amplifier
+def replica_amplifier():
+    """Devices of the replica amplifier: NMOS row, PMOS row on vdd, and the PMOS input
+    pair in its own well on the tail node tp."""
+    tail = {"nf": 2, "wf": 2000, "l": 2000, "outer": "vss", "gate": "nb"}
+    load = {"nf": 2, "wf": 1000, "l": 1000, "outer": "vss", "gate": "an"}
+    pair = {"nf": 2, "wf": 2000, "l": 1000, "outer": "tn", "outer_in": True}
+    sinks = [dict(tail, inner="tn"), dict(tail, inner="nb"), dict(tail, inner="tn"),
+             dict(load, inner="an"), dict(load, inner="vidle"), dict(load, inner="vidle"), dict(load, inner="an"),
+             dict(pair, inner="ap", gate="vctrl"), dict(pair, inner="vidle", gate="vidle"),
+             dict(pair, inner="vidle", gate="vidle"), dict(pair, inner="ap", gate="vctrl")]
+
+    mirror = {"nf": 2, "wf": 4000, "l": 2000, "outer": "vdd", "gate": "ibp_amp"}
+    load = {"nf": 2, "wf": 2000, "l": 1000, "outer": "vdd", "gate": "ap"}
+    sources = [dict(mirror, inner="tp"), dict(mirror, inner="nb"), dict(mirror, inner="ibp_amp"),
+               dict(mirror, inner="tp"), dict(mirror, inner="tp"), dict(mirror, inner="ibp_amp"),
+               dict(mirror, inner="nb"), dict(mirror, inner="tp"),
+               dict(load, inner="ap"), dict(load, inner="vidle"), dict(load, inner="vidle"), dict(load, inner="ap")]
+
+    pair = {"nf": 2, "wf": 4000, "l": 1000, "outer": "tp"}
+    inputs = [dict(pair, inner="an", gate="vctrl"), dict(pair, inner="vidle", gate="vidle"),
+              dict(pair, inner="vidle", gate="vidle"), dict(pair, inner="an", gate="vctrl")]
+    return sinks, sources, inputs
+
+
+# ---------------------------------------------------------------- channel tracks
+# Nets sharing a track lie in separate stretches of the channel.
+TRACKS = {
+    "below": [["ng"], ["ibn_cp"]],
+    "middle": [["ns"], ["ps"], ["pref", "vctrl"], ["ibn_cp", "vidle"], ["ng", "up"], ["pg", "upb"],
+               ["narrow", "dn"], ["code0", "dnb"], ["code1", "an"], ["code2", "ap"],
+               ["codeb0", "nb"], ["codeb1", "tn"], ["codeb2", "tp"], ["enable", "ibp_amp"], ["enb"]],
+    "above": [["pg"], ["pref"]],
+}
+TRUNKS = [("ng", "below"), ("ibn_cp", "below"), ("pg", "above"), ("pref", "above")]
+PORTS = ["up", "upb", "dn", "dnb", "code2", "code1", "code0", "narrow", "enable", "ibn_cp",
+         "ibp_amp", "vctrl"]
+
+
+def item_width(spec):
+    return spec["nf"] * spec["l"] + (spec["nf"] + 1) * SD if "nf" in spec else item_width(spec["unit"])
+
+
+def group_width(items, gap, lead):
+    widths = [item_width(spec) + (EXTENSION if spec.get("outer_in") else 0) for spec in items]
+    return 2 * (RING + RING_SIDE_GAP) + lead + sum(widths) + gap * (len(items) - 1)
+
+
+def place_row(drawing, groups, x, base, turned):
+    """Places groups of items side by side from x, each in its own ring, neighbours
+    sharing a ring side; returns the rings' names and outer x edges."""
+    rings = []
+    for name, items, gap, lead in groups:
+        left = x
+        x += RING + RING_SIDE_GAP + lead
+        for spec in items:
+            width = item_width(spec)
+            extension = EXTENSION if spec.get("outer_in") else 0
+            if turned:
+                place = Place(drawing, x + extension + width, base, True)
+            else:
+                place = Place(drawing, x, base, False)
+            (stack if "unit" in spec else single)(place, spec, name)
+            x += width + extension + gap
+        x += RING_SIDE_GAP - gap + RING
+        rings.append((name, left, x))
+        x -= RING
+    return rings
+
+
+class Collision(Exception):
+    pass
+
+
+def draw(drawing, lead):
+    """The whole pump, with the amplifier's PMOS groups moved right by lead."""
+    sinks, sources, inputs = replica_amplifier()
+    bottom_groups = [("control_n", control_sinks(), 400, 0), ("sinks", sink_array(), 600, 0),
+                     ("steer_n", steering_sinks(), 400, 0), ("amp_n", sinks, 400, 0)]
+    top_groups = [("control_p", control_sources(), 400, 0), ("sources", source_array(), 600, 0),
+                  ("steer_p", steering_sources(), 400, 0), ("amp_p", sources, 400, lead)]
+    pair_group = [("amp_pair", inputs, 400, 0)]
+
+    # ---------------------------------------------------------------- vertical plan
+    n_tall = max(height(spec) for _, items, _, _ in bottom_groups for spec in items)
+    p_tall = max(height(spec) for _, items, _, _ in top_groups + pair_group for spec in items)
+    lanes = {"below": 300}
+    n_bottom = lanes["below"] + (len(TRACKS["below"]) - 1) * TRACK_PITCH + 600
+    n_base = n_bottom + RING + RING_GAP - OUTER_BAR[0]
+    n_top = n_base + n_tall + RING_GAP + RING
+    lanes["middle"] = n_top + 600
+    p_bottom = lanes["middle"] + (len(TRACKS["middle"]) - 1) * TRACK_PITCH + 600
+    p_base = p_bottom + RING + RING_GAP + p_tall
+    p_top = p_base - OUTER_BAR[0] + RING_GAP + RING
+    lanes["above"] = p_top + 600
+
+    # ---------------------------------------------------------------- rows
+    # The source array sits over sink columns 2 to 15, its control group over columns
+    # 0 and 1 and its steering group over columns 16 and 17.
+    start = len(TRUNKS) * TRUNK_PITCH + 1000
+    pitch = item_width(SINK_UNIT) + 600
+    sinks_left = start + group_width(*bottom_groups[0][1:]) - RING
+    n_rings = place_row(drawing, bottom_groups, start, n_base, False)
+    p_start = sinks_left + 2 * pitch - group_width(*top_groups[0][1:]) + RING
+    p_rings = place_row(drawing, top_groups, p_start, p_base, True)
+    pair_left = p_rings[-1][2] + 2 * NWELL_OVER_TAP + 1300
+    pair_rings = place_row(drawing, pair_group, pair_left, p_base, True)
+
+    for name, left, right in n_rings:
+        ring(drawing, left, n_bottom, right, n_top, "n")
+    for name, left, right in p_rings + pair_rings:
+        ring(drawing, left, p_bottom, right, p_top, "p")
+    well = NWELL_OVER_TAP
+    drawing.box("nwell", p_rings[0][1] - well, p_bottom - well, p_rings[-1][2] + well, p_top + well)
+    drawing.box("nwell", pair_rings[0][1] - well, p_bottom - well, pair_rings[0][2] + well, p_top + well)
+
+    # ---------------------------------------------------------------- risers to rings and tracks
+    lane_of = {}
+    for channel, rows in TRACKS.items():
+        for index, nets in enumerate(rows):
+            for net in nets:
+                lane_of[(channel, net)] = lanes[channel] + index * TRACK_PITCH
+    half = RING // 2
+    n_sides = {"down": n_bottom + half, "up": n_top - half}
+    p_sides = {"down": p_bottom + half, "up": p_top - half}
+    ring_net = {name: "vss" for name, _, _ in n_rings}
+    ring_net.update({name: "vdd" for name, _, _ in p_rings})
+    ring_net["amp_pair"] = "tp"
+    segments = []
+    points = {}
+
+    def inside(x, rings):
+        return any(left + 300 <= x <= right - 300 for _, left, right in rings)
+
+    for net, x, y, step, group in drawing.risers:
+        bottom_row = group in {name for name, _, _ in n_rings}
+        direction = "up" if step > 0 else "down"
+        if net == ring_net[group]:
+            end = (n_sides if bottom_row else p_sides)[direction]
+        elif bottom_row and direction == "up" and net == "vdd":
+            end = p_sides["down"]
+            assert inside(x, p_rings), f"vdd riser at {x} misses the source ring"
+        elif not bottom_row and direction == "down" and net == "vss":
+            end = n_sides["up"]
+            assert inside(x, n_rings), f"vss riser at {x} misses the sink ring"
+        else:
+            channel = "middle" if (direction == "up") == bottom_row else ("below" if bottom_row else "above")
+            end = lane_of[(channel, net)]
+            points.setdefault((channel, net), []).append(x)
+        drawing.square("via1", x, end, 150)
+        segments.append((x, min(y, end), max(y, end), net))
+
+    # tp well ring to its track
+    tp_x = pair_rings[0][1] + RING + 1300
+    drawing.square("via1", tp_x, p_sides["down"], 150)
+    drawing.square("via1", tp_x, lane_of[("middle", "tp")], 150)
+    segments.append((tp_x, lane_of[("middle", "tp")], p_sides["down"], "tp"))
+    points.setdefault(("middle", "tp"), []).append(tp_x)
+
+    # trunks left of the rows
+    for index, (net, channel) in enumerate(TRUNKS):
+        x = start - 1000 - index * TRUNK_PITCH
+        y1, y2 = sorted((lane_of[(channel, net)], lane_of[("middle", net)]))
+        drawing.square("via1", x, y1, 150)
+        drawing.square("via1", x, y2, 150)
+        segments.append((x, y1, y2, net))
+        points.setdefault((channel, net), []).append(x)
+        points.setdefault(("middle", net), []).append(x)
+
+    # ---------------------------------------------------------------- idle capacitor
+    right = max(n_rings[-1][2], pair_rings[-1][2] + well)
+    mim_x = right + 3000
+    capacitor(drawing, mim_x, n_bottom + 600, n_rings[-1][2], n_bottom, lane_of[("middle", "vidle")], points)
+
+    # ---------------------------------------------------------------- met2 and met1 wiring
+    segments.sort()
+    collisions = []
+    for index, (x, y1, y2, net) in enumerate(segments):
+        drawing.box("met2", x - RISER // 2, y1 - 160, x + RISER // 2, y2 + 160)
+        for other in segments[index + 1:]:
+            if other[0] - x >= RISER + 140:
+                break
+            apart = other[0] != x or other[3] != net
+            if apart and other[1] - 160 < y2 + 160 + 140 and y1 - 160 < other[2] + 160 + 140:
+                collisions.append(f"{net} and {other[3]} at x = {x / 1000} and {other[0] / 1000} um")
+    if collisions:
+        raise Collision("\n  ".join(collisions))
+
+    spans = {}
+    for (channel, net), xs in points.items():
+        y = lane_of[(channel, net)]
+        x1, x2 = min(xs) - 200, max(xs) + 200
+        drawing.box("met1", x1, y - TRACK // 2, x2, y + TRACK // 2)
+        for other, (ox1, ox2, oy) in spans.items():
+            if oy == y and x1 < ox2 + 300 and ox1 < x2 + 300:
+                raise SystemExit(f"cp.py: tracks of {net} and {other[1]} overlap in the {channel} channel")
+        spans[(channel, net)] = (x1, x2, y)
+
+    # ---------------------------------------------------------------- port labels
+    for net in PORTS:
+        x1, x2, y = spans[("middle", net)]
+        drawing.label(net, x2 - 200, y)
+    drawing.label("vss", n_rings[0][1] + half, (n_bottom + n_top) // 2)
+    drawing.label("vdd", p_rings[0][1] + half, (p_bottom + p_top) // 2)
+
+
+def capacitor(drawing, x, y, ring_right, ring_bottom, vidle_y, points):
+    """2 pF idle capacitor: met3 bottom plate on vss, met4 top plate on vidle."""
+    side = MIM_SIDE
+    drawing.box("capm", x, y, x + side, y + side)
+    drawing.box("met3", x - 140, y - 140, x + side + 140, y + side + 140)
+    drawing.box("met4", x, y, x + side, y + side)
+    for vx in contacts(x + 400, x + side - 400, 200, 2000):
+        for vy in contacts(y + 400, y + side - 400, 200, 2000):
+            drawing.square("via3", vx, vy, 200)
+
+    # bottom plate down to the sink ring's right side
+    tie_x = ring_right - RING // 2
+    drawing.box("met3", tie_x - 300, ring_bottom, x, ring_bottom + 2000)
+    for tie_y in (ring_bottom + 500, ring_bottom + 1300):
+        drawing.square("via1", tie_x, tie_y, 150)
+        drawing.square("met2", tie_x, tie_y, 400)
+        drawing.square("via2", tie_x, tie_y, 200)
+
+    # top plate out to the vidle track, clear of the bottom plate
+    stack_x = x - 2000
+    drawing.box("met4", stack_x - 300, vidle_y - 300, x, vidle_y + 300)
+    drawing.square("via1", stack_x, vidle_y, 150)
+    drawing.square("met2", stack_x, vidle_y, 400)
+    drawing.square("via2", stack_x, vidle_y, 200)
+    drawing.square("met3", stack_x, vidle_y, 600)
+    drawing.square("via3", stack_x, vidle_y, 200)
+    points[("middle", "vidle")].append(stack_x)
+
+
+def main():
+    target = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/cp.gds")
+    # The amplifier's PMOS groups take the first lead at which no riser meets one
+    # from the NMOS row across the middle channel.
+    for lead in range(0, 5000, 50):
+        drawing = Drawing()
+        try:
+            draw(drawing, lead)
+            break
+        except Collision as problem:
+            last = problem
+    else:
+        raise SystemExit(f"cp.py: risers collide at every lead:\n  {last}")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    drawing.layout.write(str(target))
+    box = drawing.top.dbbox()
+    print(f"cp.py: wrote {target}, {box.width():.2f} x {box.height():.2f} um, amplifier lead {lead / 1000} um")
+
+
+if __name__ == "__main__":
+    main()

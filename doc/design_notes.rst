@@ -752,3 +752,89 @@ figures (model bench, schematic block runs). The parameter files of tests/cases 
 written again by make model-cases with the bandgap unit current before that run, and
 the logic bench's two cold starts at N = 12 at ss_hot and ff_cold, listed as misses
 before, passed in it.
+
+4. Charge pump layout
+=====================
+
+The pump is drawn by layout/cp.py (make layout, build/gds/cp.gds) from the kit's layers,
+with every transistor made of vertical fingers between a source bar and a drain bar in
+met1. The NMOS devices form the lower row and the PMOS devices the upper row, turned by
+180 degrees, so that every drain bar and gate pad faces the channel between the rows.
+Each terminal reaches its net by a met2 riser onto a fixed met1 track of that channel,
+or onto the guard ring when the net is vss or vdd. The unit gate lines (ng, ibn_cp
+below the sinks, pg, pref above the sources) run in two narrow channels outside the
+rows and join the middle channel through four met2 trunks at the left edge. The 2 pF
+idle capacitor is one cap_mim_m3_1 of 31.5 by 31.5 um at the right, with its met3
+bottom plate tied to the sink ring's vss and its met4 top plate carried to the vidle
+track.
+
+4.1 Placement and matching
+--------------------------
+
+Each current unit is drawn with its series switch stacked on its drain, so the unit's
+drain and the switch's source are one short bar. The sink array holds the 16 units of
+w = 4 and l = 2 (nr1 to nr4, np and ns1 to ns11) with a dummy at each end. The source
+array holds the 12 units of w = 20 and l = 2 (pr and ps1 to ps11) with a dummy at each
+end, over sink columns 2 to 15. Both orders are mirror symmetric about the array's middle
+except for the odd groups, as listed below (left to right).
+
+======= ==========================================================================
+Array   Order
+======= ==========================================================================
+sinks   ns8 ns1 nr2 ns6 ns3 ns10 nr4 nr1 ns5 np ns11 ns4 ns7 nr3 ns2 ns9
+sources ps1 ps8 ps6 ps10 ps3 pr ps5 ps4 ps11 ps7 ps9 ps2
+======= ==========================================================================
+
+Every code group lies in mirror pairs. The wide-gear reference nr1 sits beside code0's
+unit ns5 at the centre, and the narrow-gear references with the source reference copy
+(nr2, nr3, nr4, np) have their centroid at the centre. The four steering switches are
+each split in two halves and placed ABBA with their idle-side twin, and so are the
+amplifier's input pairs and load mirrors. The amplifier's tail mirrors are drawn as
+units of one size in mirror-symmetric order (1:2 for the NMOS tail, 2:4:2 for the PMOS
+mirror).
+
+4.2 Guard rings and wells
+-------------------------
+
+Every group of NMOS devices (control inverters and gate-line switches, sink array,
+steering sinks, amplifier) sits in a ring of substrate taps on vss, and neighbouring
+groups share a ring side. The PMOS groups sit in one n-well inside rings of n-well taps on
+vdd. The amplifier's PMOS input pair has its body on the tail node tp, so it has its own
+n-well, 1.3 um clear of the vdd well, with a tap ring on tp.
+
+4.3 Checks
+----------
+
+The run below is signoff run signoff/cp.toml on this tree (extracted pump with its
+capacitance, bias block and filter from their schematics). It found no DRC violation in
+the kit's KLayout deck nor in Magic's full rules, 1110 fF of wiring capacitance and an
+area (cp.area_um2) of 8027 um2, 218.6 by 36.7 um. The committed LVS item fails only
+because circuits/cp.spice ends with the estimated wire capacitors used by the loop
+benches, which LVS refuses as ideal elements. A scratch configuration with the same
+layout and a copy of the netlist without those lines gave an LVS match and no DRC
+violation. The mismatch row on the extracted pump and on the schematic with its wire
+estimates (signoff sim with --schematic) is shown below.
+
+=========================== ========= ========= =========
+pump_mismatch (%)            tt        ss_hot    ff_cold
+=========================== ========= ========= =========
+extracted (signoff run)      2.00      1.65      2.44
+schematic (signoff sim)      2.12      1.76      2.61
+=========================== ========= ========= =========
+
+The planted layout fault (tests/faults/gate_pad_missing.patch) leaves the met1 pad out
+of every gate contact, and the run's faults check catches it in DRC (m1.4, 109 places).
+
+4.4 Layout failures
+-------------------
+
+Risers crossing the middle channel from both rows
+   The source row's control group over sink column 1 put the ibn_cp riser of xtep
+   within 0.16 um of the code2 riser below it, and the amplifier's PMOS mirror met the
+   NMOS pair's risers. The script now checks every pair of met2 risers, the control
+   group's order was changed, and the amplifier's PMOS groups move right by the first
+   lead (0.25 um) at which no riser meets another.
+
+Two vias of one net too close
+   Risers of the same net (ap) from both rows ended 0.25 um apart on one track, which the
+   kit's deck reported as via.2. The riser check now includes risers of the same net.

@@ -18,7 +18,8 @@ LAYERS = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
-    "psdm": (94, 20), "npc": (95, 20), "met1_label": (68, 5),
+    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
+    "poly_res": (66, 13), "met1_label": (68, 5),
 }
 
 # ---------------------------------------------------------------- device template
@@ -32,6 +33,7 @@ OUTER_BAR = (-620, -300)
 GATE_BAR = 200        # poly bar starts this far above the diffusion
 INNER_BAR = 700       # inner bar starts this far above the diffusion
 EXTENSION = 430       # outer bar carried past the device for a riser toward the inner side
+WIDE_EXTENSION = 650  # the same for a met3 riser
 
 # ---------------------------------------------------------------- rows and channels
 RING = 450            # tap, li and met1 width of a guard ring
@@ -40,11 +42,18 @@ RING_SIDE_GAP = 500
 TRACK = 280
 TRACK_PITCH = 480
 RISER = 260
+UPPER_TRACK = 340     # met4
+UPPER_PITCH = 680
+UPPER_RISER = 340     # met3
 NWELL_OVER_TAP = 180
 TRUNK_PITCH = 700
+JOIN_PITCH = 900      # met4 track down to met1, clear of the next join's met3 pad
 
-# ---------------------------------------------------------------- replica capacitor
-MIM_SIDE = 31500      # cap_mim_m3_1 w = l = 31.5
+# ---------------------------------------------------------------- resistors and capacitors
+HEAD = 2100           # res_high_po contact head beyond the body, as the kit's generator draws it
+IDLE_SIDE = 31500     # cap_mim_m3_1 w = l = 31.5
+MILLER_SIDE = 12000   # cap_mim_m3_1 w = l = 12
+PLATE_GAP = 1200      # between bottom plates, and from a bottom plate to other met3
 
 
 class Drawing:
@@ -157,10 +166,11 @@ def single(place, spec, group):
     place.via1(width - SD // 2, inner_y)
     place.riser(spec["inner"], width - SD // 2, inner_y, True, group)
     if spec.get("outer_in", False):
-        place.box("met1", width, OUTER_BAR[0], width + EXTENSION, OUTER_BAR[1])
-        place.via1(width + 300, outer_y)
-        place.riser(spec["outer"], width + 300, outer_y, True, group)
-        return width + EXTENSION
+        extension = spec.get("extension", EXTENSION)
+        place.box("met1", width, OUTER_BAR[0], width + extension, OUTER_BAR[1])
+        place.via1(width + extension - 130, outer_y)
+        place.riser(spec["outer"], width + extension - 130, outer_y, True, group)
+        return width + extension
     place.via1(width - SD // 2, outer_y)
     place.riser(spec["outer"], width - SD // 2, outer_y, False, group)
     return width
@@ -192,7 +202,36 @@ def stack(place, spec, group):
     return width
 
 
+def resistors(place, spec, group):
+    """res_high_po bodies lying along x, one above the other, each with a contact head at
+    both ends; the upper one's vias sit further in so its risers clear the lower one's."""
+    length = spec["l"] + 2 * HEAD
+    for index, (left_net, right_net) in enumerate(spec["bodies"]):
+        y = index * spec["pitch"]
+        middle = y + spec["w"] // 2
+        x = spec["margin"]
+        place.box("poly", x, y, x + length, y + spec["w"])
+        place.box("poly_res", x + HEAD, y, x + HEAD + spec["l"], y + spec["w"])
+        place.box("rpm", x - 200, middle - 635, x + length + 200, middle + 635)
+        place.box("psdm", x - 110, y - 110, x + length + 110, y + spec["w"] + 110)
+        place.box("npc", x - 95, y - 95, x + length + 95, y + spec["w"] + 95)
+        for end, net in ((x, left_net), (x + length - HEAD, right_net)):
+            place.box("licon", end + 20 if end == x else end + 80, middle - 95,
+                      end + 2020 if end == x else end + 2080, middle + 95)
+            place.box("li", end - 60 if end == x else end, y, end + HEAD if end == x else end + HEAD + 60, y + spec["w"])
+            place.box("met1", end - 35 if end == x else end + 35, middle - 295,
+                      end + HEAD - 35 if end == x else end + HEAD + 35, middle + 295)
+            for mcon in contacts(end + 100, end + HEAD - 100, CONTACT, 360):
+                place.square("mcon", mcon, middle, CONTACT)
+            via = end + 600 + 800 * index if end == x else end + HEAD - 600 - 800 * index
+            place.via1(via, middle)
+            place.riser(net, via, middle, True, group)
+    return spec["width"]
+
+
 def height(spec):
+    if "bodies" in spec:
+        return (len(spec["bodies"]) - 1) * spec["pitch"] + spec["w"]
     if "unit" in spec:
         return spec["unit"]["wf"] + INNER_BAR - OUTER_BAR[0] + spec["switch"]["wf"] + INNER_BAR + BAR
     return spec["wf"] + INNER_BAR + BAR
@@ -204,14 +243,16 @@ def frame(x1, y1, x2, y2, width):
     return outer - db.Region(db.Box(x1 + width, y1 + width, x2 - width, y2 - width))
 
 
-def ring(drawing, x1, y1, x2, y2, kind):
-    """Tap ring with li and met1 over it; x1..y2 is the outer edge."""
-    tap_implant, device_implant = ("psdm", "nsdm") if kind == "n" else ("nsdm", "psdm")
+def ring(drawing, x1, y1, x2, y2, kind, inside):
+    """Tap ring with li and met1 over it, x1..y2 its outer edge; inside lists the layers
+    that cover the whole group within it (implant, low-threshold marker)."""
+    tap_implant = "psdm" if kind == "n" else "nsdm"
     drawing.region("tap", frame(x1, y1, x2, y2, RING))
     drawing.region("li", frame(x1, y1, x2, y2, RING))
     drawing.region("met1", frame(x1, y1, x2, y2, RING))
     drawing.region(tap_implant, frame(x1 - 125, y1 - 125, x2 + 125, y2 + 125, RING + 250))
-    drawing.box(device_implant, x1 + RING + 200, y1 + RING + 200, x2 - RING - 200, y2 - RING - 200)
+    for layer in inside:
+        drawing.box(layer, x1 + RING + 200, y1 + RING + 200, x2 - RING - 200, y2 - RING - 200)
     middle = RING // 2
     for y in (y1 + middle, y2 - middle):
         for x in contacts(x1 + 600, x2 - 600, CONTACT, 500):
@@ -318,49 +359,71 @@ def control_sources():
 
 # ---------------------------------------------------------------- replica amplifier
 def replica_amplifier():
-    """Devices of the replica amplifier: NMOS row, PMOS row on vdd, and the PMOS input
-    pair in its own well on the tail node tp."""
-    tail = {"nf": 2, "wf": 2000, "l": 2000, "outer": "vss", "gate": "nb"}
-    load = {"nf": 2, "wf": 1000, "l": 1000, "outer": "vss", "gate": "an"}
+    """Devices of the class-AB replica amplifier by group: NMOS, the two nulling
+    resistors, standard PMOS mirrors and low-threshold PMOS. Matched pairs are split in
+    halves and placed ABBA, the NMOS tail halves either side of the bias diode."""
+    tail = {"nf": 2, "wf": 4000, "l": 2000, "outer": "vss", "gate": "nb"}
+    bias = {"nf": 2, "wf": 2000, "l": 2000, "outer": "vss", "gate": "nb"}
+    load = {"nf": 2, "wf": 4000, "l": 500, "outer": "vss", "gate": "an"}
     pair = {"nf": 2, "wf": 2000, "l": 1000, "outer": "tn", "outer_in": True}
-    sinks = [dict(tail, inner="tn"), dict(tail, inner="nb"), dict(tail, inner="tn"),
-             dict(load, inner="an"), dict(load, inner="vidle"), dict(load, inner="vidle"), dict(load, inner="an"),
-             dict(pair, inner="ap", gate="vctrl"), dict(pair, inner="vidle", gate="vidle"),
-             dict(pair, inner="vidle", gate="vidle"), dict(pair, inner="ap", gate="vctrl")]
+    stack = {"nf": 1, "wf": 2000, "l": 500, "outer_in": True}
+    sinks = [dict(tail, inner="tn"), dict(bias, inner="gn"), dict(bias, inner="nb"),
+             dict(bias, nf=1, inner="vbp"), dict(tail, inner="tn"),
+             dict(load, inner="an"), dict(load, inner="gn"), dict(load, inner="gn"), dict(load, inner="an"),
+             dict(pair, inner="ap", gate="vidle"), dict(pair, inner="gp", gate="vctrl"),
+             dict(pair, inner="gp", gate="vctrl"), dict(pair, inner="ap", gate="vidle"),
+             dict(stack, outer="gn", inner="gp", gate="vbn"), dict(stack, outer="dn2", inner="vbn", gate="vbn"),
+             dict(stack, wf=4000, outer_in=False, outer="vss", inner="dn2", gate="dn2"),
+             {"nf": 10, "wf": 4000, "l": 500, "outer": "vss", "inner": "vidle", "gate": "gn"}]
 
-    mirror = {"nf": 2, "wf": 4000, "l": 2000, "outer": "vdd", "gate": "ibp_amp"}
-    load = {"nf": 2, "wf": 2000, "l": 1000, "outer": "vdd", "gate": "ap"}
-    sources = [dict(mirror, inner="tp"), dict(mirror, inner="nb"), dict(mirror, inner="ibp_amp"),
-               dict(mirror, inner="tp"), dict(mirror, inner="tp"), dict(mirror, inner="ibp_amp"),
-               dict(mirror, inner="nb"), dict(mirror, inner="tp"),
-               dict(load, inner="ap"), dict(load, inner="vidle"), dict(load, inner="vidle"), dict(load, inner="ap")]
+    nulling = [{"bodies": [("czp", "vidle"), ("czn", "vidle")], "l": 6000, "w": 690,
+                "pitch": 2400, "margin": 300, "width": 6000 + 2 * HEAD + 600}]
 
-    pair = {"nf": 2, "wf": 4000, "l": 1000, "outer": "tp"}
-    inputs = [dict(pair, inner="an", gate="vctrl"), dict(pair, inner="vidle", gate="vidle"),
-              dict(pair, inner="vidle", gate="vidle"), dict(pair, inner="an", gate="vctrl")]
-    return sinks, sources, inputs
+    mirror = {"nf": 1, "wf": 16000, "l": 2000, "outer": "vdd", "gate": "ibp_amp"}
+    sources = [dict(mirror, nf=2, inner="tp"), dict(mirror, inner="nb"), dict(mirror, inner="ibp_amp"),
+               dict(mirror, inner="gp"), dict(mirror, nf=2, inner="tp"), dict(mirror, wf=8000, inner="vbn")]
+
+    load = {"nf": 2, "wf": 4000, "l": 500, "outer": "vdd", "gate": "ap"}
+    pair = {"nf": 2, "wf": 4000, "l": 1000, "outer": "tp", "outer_in": True, "extension": WIDE_EXTENSION}
+    stack = {"nf": 1, "wf": 4000, "l": 500, "outer_in": True, "extension": WIDE_EXTENSION}
+    low_threshold = [dict(load, inner="ap"), dict(load, inner="gp"), dict(load, inner="gp"), dict(load, inner="ap"),
+                     dict(pair, inner="an", gate="vidle"), dict(pair, inner="gn", gate="vctrl"),
+                     dict(pair, inner="gn", gate="vctrl"), dict(pair, inner="an", gate="vidle"),
+                     dict(stack, outer="gp", inner="gn", gate="vbp"), dict(stack, outer="dp2", inner="vbp", gate="vbp"),
+                     dict(stack, nf=2, outer_in=False, outer="vdd", inner="dp2", gate="dp2"),
+                     {"nf": 8, "wf": 10000, "l": 500, "outer": "vdd", "inner": "vidle", "gate": "gp"}]
+    return sinks, nulling, sources, low_threshold
 
 
 # ---------------------------------------------------------------- channel tracks
 # Nets sharing a track lie in separate stretches of the channel.
 TRACKS = {
     "below": [["ng"], ["ibn_cp"]],
-    "middle": [["ns"], ["ps"], ["pref", "vctrl"], ["ibn_cp", "vidle"], ["ng", "up"], ["pg", "upb"],
-               ["narrow", "dn"], ["code0", "dnb"], ["code1", "an"], ["code2", "ap"],
-               ["codeb0", "nb"], ["codeb1", "tn"], ["codeb2", "tp"], ["enable", "ibp_amp"], ["enb"]],
+    "middle": [["ns", "gn"], ["ps", "czn"], ["pref", "vctrl"], ["ibn_cp", "vidle"], ["ng", "up", "vbn"],
+               ["pg", "upb", "vbp"], ["narrow", "dn", "dn2"], ["code0", "dnb", "dp2"], ["code1", "an"],
+               ["code2", "ap"], ["codeb0", "nb"], ["codeb1", "tn"], ["codeb2", "tp"], ["enable", "ibp_amp"],
+               ["enb", "gp"], ["czp"]],
+    "upper": [["ibp_amp"], ["tp"], ["nb"], ["gp"], ["vbn"], ["ap"], ["an"], ["gn"], ["vidle"], ["vctrl"],
+              ["vbp"], ["dp2"]],
     "above": [["pg"], ["pref"]],
 }
 TRUNKS = [("ng", "below"), ("ibn_cp", "below"), ("pg", "above"), ("pref", "above")]
+
+# The amplifier's PMOS groups rise on met3 to met4 tracks, so their risers cross those
+# of the amplifier's NMOS group freely.
+UPPER_GROUPS = {"amp_p", "amp_lvt"}
 PORTS = ["up", "upb", "dn", "dnb", "code2", "code1", "code0", "narrow", "enable", "ibn_cp",
          "ibp_amp", "vctrl"]
 
 
 def item_width(spec):
+    if "bodies" in spec:
+        return spec["width"]
     return spec["nf"] * spec["l"] + (spec["nf"] + 1) * SD if "nf" in spec else item_width(spec["unit"])
 
 
 def group_width(items, gap, lead):
-    widths = [item_width(spec) + (EXTENSION if spec.get("outer_in") else 0) for spec in items]
+    widths = [item_width(spec) + (spec.get("extension", EXTENSION) if spec.get("outer_in") else 0) for spec in items]
     return 2 * (RING + RING_SIDE_GAP) + lead + sum(widths) + gap * (len(items) - 1)
 
 
@@ -373,12 +436,13 @@ def place_row(drawing, groups, x, base, turned):
         x += RING + RING_SIDE_GAP + lead
         for spec in items:
             width = item_width(spec)
-            extension = EXTENSION if spec.get("outer_in") else 0
+            extension = spec.get("extension", EXTENSION) if spec.get("outer_in") else 0
             if turned:
                 place = Place(drawing, x + extension + width, base, True)
             else:
                 place = Place(drawing, x, base, False)
-            (stack if "unit" in spec else single)(place, spec, name)
+            draw_item = resistors if "bodies" in spec else stack if "unit" in spec else single
+            draw_item(place, spec, name)
             x += width + extension + gap
         x += RING_SIDE_GAP - gap + RING
         rings.append((name, left, x))
@@ -392,21 +456,24 @@ class Collision(Exception):
 
 def draw(drawing, lead):
     """The whole pump, with the amplifier's PMOS groups moved right by lead."""
-    sinks, sources, inputs = replica_amplifier()
+    amp_sinks, nulling, amp_sources, low_threshold = replica_amplifier()
     bottom_groups = [("control_n", control_sinks(), 400, 0), ("sinks", sink_array(), 600, 0),
-                     ("steer_n", steering_sinks(), 400, 0), ("amp_n", sinks, 400, 0)]
+                     ("steer_n", steering_sinks(), 400, 0), ("amp_n", amp_sinks, 400, 0),
+                     ("amp_r", nulling, 400, 0)]
     top_groups = [("control_p", control_sources(), 400, 0), ("sources", source_array(), 600, 0),
-                  ("steer_p", steering_sources(), 400, 0), ("amp_p", sources, 400, lead)]
-    pair_group = [("amp_pair", inputs, 400, 0)]
+                  ("steer_p", steering_sources(), 400, 0), ("amp_p", amp_sources, 400, lead),
+                  ("amp_lvt", low_threshold, 400, 0)]
+    inside = {"amp_r": [], "amp_lvt": ["psdm", "lvtn"]}
 
     # ---------------------------------------------------------------- vertical plan
     n_tall = max(height(spec) for _, items, _, _ in bottom_groups for spec in items)
-    p_tall = max(height(spec) for _, items, _, _ in top_groups + pair_group for spec in items)
+    p_tall = max(height(spec) for _, items, _, _ in top_groups for spec in items)
     lanes = {"below": 300}
     n_bottom = lanes["below"] + (len(TRACKS["below"]) - 1) * TRACK_PITCH + 600
     n_base = n_bottom + RING + RING_GAP - OUTER_BAR[0]
     n_top = n_base + n_tall + RING_GAP + RING
     lanes["middle"] = n_top + 600
+    lanes["upper"] = n_top + 500
     p_bottom = lanes["middle"] + (len(TRACKS["middle"]) - 1) * TRACK_PITCH + 600
     p_base = p_bottom + RING + RING_GAP + p_tall
     p_top = p_base - OUTER_BAR[0] + RING_GAP + RING
@@ -421,30 +488,27 @@ def draw(drawing, lead):
     n_rings = place_row(drawing, bottom_groups, start, n_base, False)
     p_start = sinks_left + 2 * pitch - group_width(*top_groups[0][1:]) + RING
     p_rings = place_row(drawing, top_groups, p_start, p_base, True)
-    pair_left = p_rings[-1][2] + 2 * NWELL_OVER_TAP + 1300
-    pair_rings = place_row(drawing, pair_group, pair_left, p_base, True)
 
     for name, left, right in n_rings:
-        ring(drawing, left, n_bottom, right, n_top, "n")
-    for name, left, right in p_rings + pair_rings:
-        ring(drawing, left, p_bottom, right, p_top, "p")
+        ring(drawing, left, n_bottom, right, n_top, "n", inside.get(name, ["nsdm"]))
+    for name, left, right in p_rings:
+        ring(drawing, left, p_bottom, right, p_top, "p", inside.get(name, ["psdm"]))
     well = NWELL_OVER_TAP
     drawing.box("nwell", p_rings[0][1] - well, p_bottom - well, p_rings[-1][2] + well, p_top + well)
-    drawing.box("nwell", pair_rings[0][1] - well, p_bottom - well, pair_rings[0][2] + well, p_top + well)
 
     # ---------------------------------------------------------------- risers to rings and tracks
     lane_of = {}
     for channel, rows in TRACKS.items():
+        pitch = UPPER_PITCH if channel == "upper" else TRACK_PITCH
         for index, nets in enumerate(rows):
             for net in nets:
-                lane_of[(channel, net)] = lanes[channel] + index * TRACK_PITCH
+                lane_of[(channel, net)] = lanes[channel] + index * pitch
     half = RING // 2
     n_sides = {"down": n_bottom + half, "up": n_top - half}
     p_sides = {"down": p_bottom + half, "up": p_top - half}
     ring_net = {name: "vss" for name, _, _ in n_rings}
     ring_net.update({name: "vdd" for name, _, _ in p_rings})
-    ring_net["amp_pair"] = "tp"
-    segments = []
+    segments = {"met2": [], "met3": []}
     points = {}
 
     def inside(x, rings):
@@ -453,6 +517,7 @@ def draw(drawing, lead):
     for net, x, y, step, group in drawing.risers:
         bottom_row = group in {name for name, _, _ in n_rings}
         direction = "up" if step > 0 else "down"
+        channel = None
         if net == ring_net[group]:
             end = (n_sides if bottom_row else p_sides)[direction]
         elif bottom_row and direction == "up" and net == "vdd":
@@ -463,17 +528,18 @@ def draw(drawing, lead):
             assert inside(x, n_rings), f"vss riser at {x} misses the sink ring"
         else:
             channel = "middle" if (direction == "up") == bottom_row else ("below" if bottom_row else "above")
+            if channel == "middle" and group in UPPER_GROUPS:
+                channel = "upper"
             end = lane_of[(channel, net)]
             points.setdefault((channel, net), []).append(x)
-        drawing.square("via1", x, end, 150)
-        segments.append((x, min(y, end), max(y, end), net))
-
-    # tp well ring to its track
-    tp_x = pair_rings[0][1] + RING + 1300
-    drawing.square("via1", tp_x, p_sides["down"], 150)
-    drawing.square("via1", tp_x, lane_of[("middle", "tp")], 150)
-    segments.append((tp_x, lane_of[("middle", "tp")], p_sides["down"], "tp"))
-    points.setdefault(("middle", "tp"), []).append(tp_x)
+        if channel == "upper":
+            drawing.square("met2", x, y, 370)
+            drawing.square("via2", x, y, 200)
+            drawing.square("via3", x, end, 200)
+            segments["met3"].append((x, min(y, end), max(y, end), net))
+        else:
+            drawing.square("via1", x, end, 150)
+            segments["met2"].append((x, min(y, end), max(y, end), net))
 
     # trunks left of the rows
     for index, (net, channel) in enumerate(TRUNKS):
@@ -481,36 +547,52 @@ def draw(drawing, lead):
         y1, y2 = sorted((lane_of[(channel, net)], lane_of[("middle", net)]))
         drawing.square("via1", x, y1, 150)
         drawing.square("via1", x, y2, 150)
-        segments.append((x, y1, y2, net))
+        segments["met2"].append((x, y1, y2, net))
         points.setdefault((channel, net), []).append(x)
         points.setdefault(("middle", net), []).append(x)
 
-    # ---------------------------------------------------------------- idle capacitor
-    right = max(n_rings[-1][2], pair_rings[-1][2] + well)
-    mim_x = right + 3000
-    capacitor(drawing, mim_x, n_bottom + 600, n_rings[-1][2], n_bottom, lane_of[("middle", "vidle")], points)
+    # met4 tracks down to their met1 tracks, right of the rows
+    x = max(n_rings[-1][2], p_rings[-1][2]) + 1000
+    for channel, net in sorted(points):
+        if channel != "upper" or ("middle", net) not in lane_of:
+            continue
+        low, high = lane_of[("middle", net)], lane_of[("upper", net)]
+        drawing.square("via1", x, low, 150)
+        drawing.square("met2", x, high, 370)
+        drawing.square("via2", x, high, 200)
+        drawing.square("met3", x, high, 500)
+        drawing.square("via3", x, high, 200)
+        segments["met2"].append((x, min(low, high), max(low, high), net))
+        points.setdefault(("middle", net), []).append(x)
+        points[("upper", net)].append(x)
+        x += JOIN_PITCH
 
-    # ---------------------------------------------------------------- met2 and met1 wiring
-    segments.sort()
+    # ---------------------------------------------------------------- capacitors
+    capacitors(drawing, x + 2000, n_bottom + 600, n_rings[-1][2], n_bottom, lane_of, points)
+
+    # ---------------------------------------------------------------- risers and tracks drawn, with their checks
     collisions = []
-    for index, (x, y1, y2, net) in enumerate(segments):
-        drawing.box("met2", x - RISER // 2, y1 - 160, x + RISER // 2, y2 + 160)
-        for other in segments[index + 1:]:
-            if other[0] - x >= RISER + 140:
-                break
-            apart = other[0] != x or other[3] != net
-            if apart and other[1] - 160 < y2 + 160 + 140 and y1 - 160 < other[2] + 160 + 140:
-                collisions.append(f"{net} and {other[3]} at x = {x / 1000} and {other[0] / 1000} um")
+    for layer, width, spacing, end in (("met2", RISER, 140, 160), ("met3", UPPER_RISER, 300, 190)):
+        risers = sorted(segments[layer])
+        for index, (x, y1, y2, net) in enumerate(risers):
+            drawing.box(layer, x - width // 2, y1 - end, x + width // 2, y2 + end)
+            for other in risers[index + 1:]:
+                if other[0] - x >= width + spacing:
+                    break
+                apart = other[0] != x or other[3] != net
+                if apart and other[1] - end < y2 + end + spacing and y1 - end < other[2] + end + spacing:
+                    collisions.append(f"{layer}: {net} and {other[3]} at x = {x / 1000} and {other[0] / 1000} um")
     if collisions:
         raise Collision("\n  ".join(collisions))
 
     spans = {}
     for (channel, net), xs in points.items():
         y = lane_of[(channel, net)]
+        layer, width = ("met4", UPPER_TRACK) if channel == "upper" else ("met1", TRACK)
         x1, x2 = min(xs) - 200, max(xs) + 200
-        drawing.box("met1", x1, y - TRACK // 2, x2, y + TRACK // 2)
+        drawing.box(layer, x1, y - width // 2, x2, y + width // 2)
         for other, (ox1, ox2, oy) in spans.items():
-            if oy == y and x1 < ox2 + 300 and ox1 < x2 + 300:
+            if other[0] == channel and oy == y and x1 < ox2 + 300 and ox1 < x2 + 300:
                 raise SystemExit(f"cp.py: tracks of {net} and {other[1]} overlap in the {channel} channel")
         spans[(channel, net)] = (x1, x2, y)
 
@@ -522,33 +604,60 @@ def draw(drawing, lead):
     drawing.label("vdd", p_rings[0][1] + half, (p_bottom + p_top) // 2)
 
 
-def capacitor(drawing, x, y, ring_right, ring_bottom, vidle_y, points):
-    """2 pF idle capacitor: met3 bottom plate on vss, met4 top plate on vidle."""
-    side = MIM_SIDE
+def plate(drawing, x, y, side):
     drawing.box("capm", x, y, x + side, y + side)
     drawing.box("met3", x - 140, y - 140, x + side + 140, y + side + 140)
     drawing.box("met4", x, y, x + side, y + side)
-    for vx in contacts(x + 400, x + side - 400, 200, 2000):
-        for vy in contacts(y + 400, y + side - 400, 200, 2000):
-            drawing.square("via3", vx, vy, 200)
+    for via_x in contacts(x + 400, x + side - 400, 200, 2000):
+        for via_y in contacts(y + 400, y + side - 400, 200, 2000):
+            drawing.square("via3", via_x, via_y, 200)
 
-    # bottom plate down to the sink ring's right side
+
+def down_to_track(drawing, x, y, top):
+    """Via stack from a track's met1 to met3, and to met4 over a met3 island when top."""
+    drawing.square("via1", x, y, 150)
+    drawing.square("met2", x, y, 400)
+    drawing.square("via2", x, y, 200)
+    if top:
+        drawing.square("met3", x, y, 600)
+        drawing.square("via3", x, y, 200)
+
+
+def capacitors(drawing, x, y, ring_right, ring_bottom, lane_of, points):
+    """The 2 pF idle capacitor (met3 bottom plate on vss, met4 top plate on vidle), and
+    right of it the two Miller capacitors, gn over czn below and gp over czp above.
+    Their bottom plates take a met3 tab down to the track; their top plates a met4
+    strap to a met3 island a plate gap beyond the tab."""
+    plate(drawing, x, y, IDLE_SIDE)
+
+    # idle plate: bottom to the sink ring's right side, top to the vidle track
     tie_x = ring_right - RING // 2
     drawing.box("met3", tie_x - 300, ring_bottom, x, ring_bottom + 2000)
     for tie_y in (ring_bottom + 500, ring_bottom + 1300):
         drawing.square("via1", tie_x, tie_y, 150)
         drawing.square("met2", tie_x, tie_y, 400)
         drawing.square("via2", tie_x, tie_y, 200)
+    vidle_x, vidle_y = x - 2000, lane_of[("middle", "vidle")]
+    drawing.box("met4", vidle_x - 300, vidle_y - 300, x, vidle_y + 300)
+    down_to_track(drawing, vidle_x, vidle_y, True)
+    points[("middle", "vidle")].append(vidle_x)
 
-    # top plate out to the vidle track, clear of the bottom plate
-    stack_x = x - 2000
-    drawing.box("met4", stack_x - 300, vidle_y - 300, x, vidle_y + 300)
-    drawing.square("via1", stack_x, vidle_y, 150)
-    drawing.square("met2", stack_x, vidle_y, 400)
-    drawing.square("via2", stack_x, vidle_y, 200)
-    drawing.square("met3", stack_x, vidle_y, 600)
-    drawing.square("via3", stack_x, vidle_y, 200)
-    points[("middle", "vidle")].append(stack_x)
+    # Miller plates
+    miller_x = x + IDLE_SIDE + 280 + PLATE_GAP
+    for index, (top, bottom) in enumerate((("gn", "czn"), ("gp", "czp"))):
+        miller_y = y + index * (MILLER_SIDE + 280 + PLATE_GAP)
+        plate(drawing, miller_x, miller_y, MILLER_SIDE)
+        edge = miller_x + MILLER_SIDE + 140
+        bottom_y, top_y = lane_of[("middle", bottom)], lane_of[("middle", top)]
+        assert miller_y + 300 <= bottom_y <= miller_y + MILLER_SIDE - 300, f"{bottom} track misses its plate"
+        assert miller_y + 300 <= top_y <= miller_y + MILLER_SIDE - 300, f"{top} track misses its plate"
+        drawing.box("met3", edge - 140, bottom_y - 300, edge + 900, bottom_y + 300)
+        down_to_track(drawing, edge + 500, bottom_y, False)
+        points[("middle", bottom)].append(edge + 500)
+        island = edge + 900 + PLATE_GAP + 300
+        drawing.box("met4", edge - 640, top_y - 300, island + 300, top_y + 300)
+        down_to_track(drawing, island, top_y, True)
+        points[("middle", top)].append(island)
 
 
 def main():

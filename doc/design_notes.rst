@@ -788,10 +788,12 @@ met1. The NMOS devices form the lower row and the PMOS devices the upper row, tu
 Each terminal reaches its net by a met2 riser onto a fixed met1 track of that channel,
 or onto the guard ring when the net is vss or vdd. The unit gate lines (ng, ibn_cp
 below the sinks, pg, pref above the sources) run in two narrow channels outside the
-rows and join the middle channel through four met2 trunks at the left edge. The 2 pF
-idle capacitor is one cap_mim_m3_1 of 31.5 by 31.5 um at the right, with its met3
-bottom plate tied to the sink ring's vss and its met4 top plate carried to the vidle
-track.
+rows and join the middle channel through four met2 trunks at the left edge. The
+amplifier's PMOS groups face its NMOS group across the same channel, so they rise on
+met3 to tracks of met4, and each met4 track drops to its met1 track right of the rows.
+The capacitors stand at the right end, the two Miller capacitors first and the 2 pF
+idle capacitor last. The idle capacitor's met3 bottom plate is tied to the sink ring's
+bottom side, which is carried under the Miller capacitors in met1.
 
 4.1 Placement and matching
 --------------------------
@@ -814,52 +816,65 @@ Every code group lies in mirror pairs. The wide-gear reference nr1 sits beside c
 unit ns5 at the centre, and the narrow-gear references with the source reference copy
 (nr2, nr3, nr4, np) have their centroid at the centre. The four steering switches are
 each split in two halves and placed ABBA with their idle-side twin, and so are the
-amplifier's input pairs and load mirrors. The amplifier's tail mirrors are drawn as
-units of one size in mirror-symmetric order (1:2 for the NMOS tail, 2:4:2 for the PMOS
-mirror).
+amplifier's two input pairs and two load mirrors. The NMOS tail is split in halves on
+either side of the bias devices. The two nulling resistors are res_high_po bodies of
+0.69 by 6 um drawn as the kit's generator draws them, one above the other.
 
 4.2 Guard rings and wells
 -------------------------
 
 Every group of NMOS devices (control inverters and gate-line switches, sink array,
-steering sinks, amplifier) sits in a ring of substrate taps on vss, and neighbouring
-groups share a ring side. The PMOS groups sit in one n-well inside rings of n-well taps on
-vdd. The amplifier's PMOS input pair has its body on the tail node tp, so it has its own
-n-well, 1.3 um clear of the vdd well, with a tap ring on tp.
+steering sinks, amplifier, nulling resistors) sits in a ring of substrate taps on vss,
+and neighbouring groups share a ring side. The PMOS groups sit in one n-well inside
+rings of n-well taps on vdd. The amplifier's low-threshold PMOS devices (input pair,
+load mirror, floating pair, diode stack and output device) have a ring of their own,
+covered inside by the low-threshold implant.
 
 4.3 Checks
 ----------
 
 The run below is signoff run signoff/cp.toml on this tree (extracted pump with its
 capacitance, bias block and filter from their schematics). It found no DRC violation in
-the kit's KLayout deck nor in Magic's full rules, 1110 fF of wiring capacitance and an
-area (cp.area_um2) of 8027 um2, 218.6 by 36.7 um. The committed LVS item fails only
+the kit's KLayout deck or in Magic's full rules, 1368 fF of wiring capacitance and an
+area (cp.area_um2) of 9765 um2, 257.8 by 37.9 um. The committed LVS item fails only
 because circuits/cp.spice ends with the estimated wire capacitors used by the loop
 benches, which LVS refuses as ideal elements. A scratch configuration with the same
 layout and a copy of the netlist without those lines gave an LVS match and no DRC
-violation. The mismatch row on the extracted pump and on the schematic with its wire
-estimates (signoff sim with --schematic) is shown below.
+violation. The pump bench's figures on the extracted pump and on the schematic with its
+wire estimates (signoff sim with --schematic) are shown below.
 
 =========================== ========= ========= =========
-pump_mismatch (%)            tt        ss_hot    ff_cold
+Figure                       tt        ss_hot    ff_cold
 =========================== ========= ========= =========
-extracted (signoff run)      2.00      1.65      2.44
-schematic (signoff sim)      2.12      1.76      2.61
+mismatch_max_pct, extracted  2.31      2.30      3.19
+mismatch_max_pct, schematic  2.51      2.11      3.45
+idle_error_max_mv, extracted 10.79     23.17     10.31
+idle_error_max_mv, schematic 7.38      8.72      5.54
 =========================== ========= ========= =========
 
-The planted layout fault (tests/faults/gate_pad_missing.patch) leaves the met1 pad out
-of every gate contact, and the run's faults check catches it in DRC (m1.4, 109 places).
+The idle node's error grows most at ss_hot, because the amplifier's inner nodes carry
+far more wiring than the schematic's estimates of 1 to 3 fF. Extraction gives 68 and
+70 fF on the output gates gn and gp, of which 14 fF each lies across its Miller
+capacitor, and 57 to 60 fF on nb and the tails tn and tp. The planted layout fault
+(tests/faults/gate_pad_missing.patch) leaves the met1 pad out of every gate contact,
+and the run's faults check catches it in DRC (m1.4, 117 places).
 
 4.4 Layout failures
 -------------------
 
 Risers crossing the middle channel from both rows
    The source row's control group over sink column 1 put the ibn_cp riser of xtep
-   within 0.16 um of the code2 riser below it, and the amplifier's PMOS mirror met the
-   NMOS pair's risers. The script now checks every pair of met2 risers, the control
-   group's order was changed, and the amplifier's PMOS groups move right by the first
-   lead (0.25 um) at which no riser meets another.
+   within 0.16 um of the code2 riser below it. The script now checks every pair of met2
+   risers, and the control group's order was changed. With the class-AB amplifier, no
+   shift of its PMOS groups cleared their risers from those of its NMOS group, so those
+   groups now rise on met3 to met4 tracks.
 
 Two vias of one net too close
    Risers of the same net (ap) from both rows ended 0.25 um apart on one track, which the
    kit's deck reported as via.2. The riser check now includes risers of the same net.
+
+Output gates loaded by the long way to the Miller capacitors
+   With the Miller capacitors beyond the idle capacitor, the gp and gn tracks ran under
+   its plate and carried 88 and 77 fF, and the idle error reached 26.4 mV at ss_hot. The
+   Miller capacitors now stand first, reached by their met4 tracks directly, which gave
+   the figures above.

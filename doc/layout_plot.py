@@ -14,7 +14,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (68, 20), (69, 20), (71, 20), (89, 44)}
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
 WIDTH = 1400
 
 

@@ -3,7 +3,7 @@
 # cp.py   layout of the current-steering charge pump
 # ------------------------------------------------------------------------
 
-# Run under $PYTHON_EXE (KLayout's Python): python3 layout/cp.py build/gds/cp.gds
+# Run by make layout under $PYTHON_EXE, which holds KLayout's module.
 
 import sys
 from pathlib import Path
@@ -215,15 +215,17 @@ def resistors(place, spec, group):
         place.box("rpm", x - 200, middle - 635, x + length + 200, middle + 635)
         place.box("psdm", x - 110, y - 110, x + length + 110, y + spec["w"] + 110)
         place.box("npc", x - 95, y - 95, x + length + 95, y + spec["w"] + 95)
-        for end, net in ((x, left_net), (x + length - HEAD, right_net)):
-            place.box("licon", end + 20 if end == x else end + 80, middle - 95,
-                      end + 2020 if end == x else end + 2080, middle + 95)
-            place.box("li", end - 60 if end == x else end, y, end + HEAD if end == x else end + HEAD + 60, y + spec["w"])
-            place.box("met1", end - 35 if end == x else end + 35, middle - 295,
-                      end + HEAD - 35 if end == x else end + HEAD + 35, middle + 295)
-            for mcon in contacts(end + 100, end + HEAD - 100, CONTACT, 360):
+        for end, net, inward in ((x, left_net, 1), (x + length, right_net, -1)):
+            def reach(near, far):
+                return sorted((end + inward * near, end + inward * far))
+
+            licon, li, metal = reach(20, 2020), reach(-60, HEAD), reach(-35, HEAD - 35)
+            place.box("licon", licon[0], middle - 95, licon[1], middle + 95)
+            place.box("li", li[0], y, li[1], y + spec["w"])
+            place.box("met1", metal[0], middle - 295, metal[1], middle + 295)
+            for mcon in contacts(*reach(100, HEAD - 100), CONTACT, 360):
                 place.square("mcon", mcon, middle, CONTACT)
-            via = end + 600 + 800 * index if end == x else end + HEAD - 600 - 800 * index
+            via = end + inward * (600 + 800 * index)
             place.via1(via, middle)
             place.riser(net, via, middle, True, group)
     return spec["width"]
@@ -265,9 +267,9 @@ def ring(drawing, x1, y1, x2, y2, kind, inside):
 
 
 # ---------------------------------------------------------------- current arrays
-# Sink order is mirror symmetric about the array's middle: code groups in pairs, the
-# wide-gear reference nr1 beside code0's unit at the centre, the narrow-gear references
-# and the source reference copy spread over both halves.
+# Both orders are mirror symmetric about the array's middle, with the code groups in
+# pairs and the wide-gear reference nr1 beside code0's unit at the centre. The
+# narrow-gear references and the source reference copy are spread over both halves.
 SINK_ORDER = ["ns8", "ns1", "nr2", "ns6", "ns3", "ns10", "nr4", "nr1",
               "ns5", "np", "ns11", "ns4", "ns7", "nr3", "ns2", "ns9"]
 SOURCE_ORDER = ["ps1", "ps8", "ps6", "ps10", "ps3", "pr",
@@ -403,8 +405,8 @@ TRACKS = {
                ["pg", "upb", "vbp"], ["narrow", "dn", "dn2"], ["code0", "dnb", "dp2"], ["code1", "an"],
                ["code2", "ap"], ["codeb0", "nb"], ["codeb1", "tn"], ["codeb2", "tp"], ["enable", "ibp_amp"],
                ["enb", "gp"], ["czp"]],
-    "upper": [["ibp_amp"], ["tp"], ["nb"], ["gp"], ["vbn"], ["ap"], ["an"], ["gn"], ["vidle"], ["vctrl"],
-              ["vbp"], ["dp2"]],
+    "upper": [["ibp_amp"], ["tp"], ["nb"], ["vbn"], ["ap"], ["an"], ["gn"], ["vidle"], ["vctrl"], ["vbp"],
+              ["gp"], ["dp2"]],
     "above": [["pg"], ["pref"]],
 }
 TRUNKS = [("ng", "below"), ("ibn_cp", "below"), ("pg", "above"), ("pref", "above")]
@@ -422,18 +424,18 @@ def item_width(spec):
     return spec["nf"] * spec["l"] + (spec["nf"] + 1) * SD if "nf" in spec else item_width(spec["unit"])
 
 
-def group_width(items, gap, lead):
+def group_width(items, gap):
     widths = [item_width(spec) + (spec.get("extension", EXTENSION) if spec.get("outer_in") else 0) for spec in items]
-    return 2 * (RING + RING_SIDE_GAP) + lead + sum(widths) + gap * (len(items) - 1)
+    return 2 * (RING + RING_SIDE_GAP) + sum(widths) + gap * (len(items) - 1)
 
 
 def place_row(drawing, groups, x, base, turned):
     """Places groups of items side by side from x, each in its own ring, neighbours
     sharing a ring side; returns the rings' names and outer x edges."""
     rings = []
-    for name, items, gap, lead in groups:
+    for name, items, gap in groups:
         left = x
-        x += RING + RING_SIDE_GAP + lead
+        x += RING + RING_SIDE_GAP
         for spec in items:
             width = item_width(spec)
             extension = spec.get("extension", EXTENSION) if spec.get("outer_in") else 0
@@ -450,24 +452,20 @@ def place_row(drawing, groups, x, base, turned):
     return rings
 
 
-class Collision(Exception):
-    pass
-
-
-def draw(drawing, lead):
-    """The whole pump, with the amplifier's PMOS groups moved right by lead."""
+def draw(drawing):
+    """The whole pump."""
     amp_sinks, nulling, amp_sources, low_threshold = replica_amplifier()
-    bottom_groups = [("control_n", control_sinks(), 400, 0), ("sinks", sink_array(), 600, 0),
-                     ("steer_n", steering_sinks(), 400, 0), ("amp_n", amp_sinks, 400, 0),
-                     ("amp_r", nulling, 400, 0)]
-    top_groups = [("control_p", control_sources(), 400, 0), ("sources", source_array(), 600, 0),
-                  ("steer_p", steering_sources(), 400, 0), ("amp_p", amp_sources, 400, lead),
-                  ("amp_lvt", low_threshold, 400, 0)]
+    bottom_groups = [("control_n", control_sinks(), 400), ("sinks", sink_array(), 600),
+                     ("steer_n", steering_sinks(), 400), ("amp_n", amp_sinks, 400),
+                     ("amp_r", nulling, 400)]
+    top_groups = [("control_p", control_sources(), 400), ("sources", source_array(), 600),
+                  ("steer_p", steering_sources(), 400), ("amp_p", amp_sources, 400),
+                  ("amp_lvt", low_threshold, 400)]
     inside = {"amp_r": [], "amp_lvt": ["psdm", "lvtn"]}
 
     # ---------------------------------------------------------------- vertical plan
-    n_tall = max(height(spec) for _, items, _, _ in bottom_groups for spec in items)
-    p_tall = max(height(spec) for _, items, _, _ in top_groups for spec in items)
+    n_tall = max(height(spec) for _, items, _ in bottom_groups for spec in items)
+    p_tall = max(height(spec) for _, items, _ in top_groups for spec in items)
     lanes = {"below": 300}
     n_bottom = lanes["below"] + (len(TRACKS["below"]) - 1) * TRACK_PITCH + 600
     n_base = n_bottom + RING + RING_GAP - OUTER_BAR[0]
@@ -583,7 +581,7 @@ def draw(drawing, lead):
                 if apart and other[1] - end < y2 + end + spacing and y1 - end < other[2] + end + spacing:
                     collisions.append(f"{layer}: {net} and {other[3]} at x = {x / 1000} and {other[0] / 1000} um")
     if collisions:
-        raise Collision("\n  ".join(collisions))
+        raise SystemExit("cp.py: risers collide:\n  " + "\n  ".join(collisions))
 
     spans = {}
     for (channel, net), xs in points.items():
@@ -624,59 +622,47 @@ def down_to_track(drawing, x, y, top):
 
 
 def capacitors(drawing, x, y, ring_right, ring_bottom, lane_of, points):
-    """The 2 pF idle capacitor (met3 bottom plate on vss, met4 top plate on vidle), and
-    right of it the two Miller capacitors, gn over czn below and gp over czp above.
-    Their bottom plates take a met3 tab down to the track; their top plates a met4
-    strap to a met3 island a plate gap beyond the tab."""
-    plate(drawing, x, y, IDLE_SIDE)
+    """The two Miller capacitors, gn over czn below and gp over czp above, then the 2 pF
+    idle capacitor (met3 bottom plate on vss, met4 top plate on vidle). A Miller top plate
+    takes its met4 track straight in; a bottom plate takes a met3 tab out to its met1
+    track."""
+    for index, (top, bottom) in enumerate((("gn", "czn"), ("gp", "czp"))):
+        miller_y = y + index * (MILLER_SIDE + 280 + PLATE_GAP)
+        plate(drawing, x, miller_y, MILLER_SIDE)
+        for channel, net in (("upper", top), ("middle", bottom)):
+            assert miller_y + 300 <= lane_of[(channel, net)] <= miller_y + MILLER_SIDE - 300, \
+                f"the {net} track misses its plate"
+        tab_y = lane_of[("middle", bottom)]
+        drawing.box("met3", x - 1040, tab_y - 300, x - 140, tab_y + 300)
+        down_to_track(drawing, x - 640, tab_y, False)
+        points[("middle", bottom)].append(x - 640)
+        points[("upper", top)].append(x + 300)
 
-    # idle plate: bottom to the sink ring's right side, top to the vidle track
-    tie_x = ring_right - RING // 2
-    drawing.box("met3", tie_x - 300, ring_bottom, x, ring_bottom + 2000)
-    for tie_y in (ring_bottom + 500, ring_bottom + 1300):
-        drawing.square("via1", tie_x, tie_y, 150)
-        drawing.square("met2", tie_x, tie_y, 400)
-        drawing.square("via2", tie_x, tie_y, 200)
-    vidle_x, vidle_y = x - 2000, lane_of[("middle", "vidle")]
-    drawing.box("met4", vidle_x - 300, vidle_y - 300, x, vidle_y + 300)
+    # idle plate, its vidle island a plate gap clear of both columns
+    vidle_x, vidle_y = x + MILLER_SIDE + 140 + PLATE_GAP + 300, lane_of[("middle", "vidle")]
+    idle_x = vidle_x + 300 + PLATE_GAP + 140
+    plate(drawing, idle_x, y, IDLE_SIDE)
+    drawing.box("met4", vidle_x - 300, vidle_y - 300, idle_x, vidle_y + 300)
     down_to_track(drawing, vidle_x, vidle_y, True)
     points[("middle", "vidle")].append(vidle_x)
 
-    # Miller plates
-    miller_x = x + IDLE_SIDE + 280 + PLATE_GAP
-    for index, (top, bottom) in enumerate((("gn", "czn"), ("gp", "czp"))):
-        miller_y = y + index * (MILLER_SIDE + 280 + PLATE_GAP)
-        plate(drawing, miller_x, miller_y, MILLER_SIDE)
-        edge = miller_x + MILLER_SIDE + 140
-        bottom_y, top_y = lane_of[("middle", bottom)], lane_of[("middle", top)]
-        assert miller_y + 300 <= bottom_y <= miller_y + MILLER_SIDE - 300, f"{bottom} track misses its plate"
-        assert miller_y + 300 <= top_y <= miller_y + MILLER_SIDE - 300, f"{top} track misses its plate"
-        drawing.box("met3", edge - 140, bottom_y - 300, edge + 900, bottom_y + 300)
-        down_to_track(drawing, edge + 500, bottom_y, False)
-        points[("middle", bottom)].append(edge + 500)
-        island = edge + 900 + PLATE_GAP + 300
-        drawing.box("met4", edge - 640, top_y - 300, island + 300, top_y + 300)
-        down_to_track(drawing, island, top_y, True)
-        points[("middle", top)].append(island)
+    # idle bottom plate down to the sink ring's bottom side, carried right in met1
+    drawing.box("met1", ring_right - RING, ring_bottom, idle_x + 2000, ring_bottom + RING)
+    drawing.box("met3", idle_x + 200, ring_bottom, idle_x + 1800, y)
+    for tie_x in (idle_x + 600, idle_x + 1400):
+        drawing.square("via1", tie_x, ring_bottom + RING // 2, 150)
+        drawing.square("met2", tie_x, ring_bottom + RING // 2, 400)
+        drawing.square("via2", tie_x, ring_bottom + RING // 2, 200)
 
 
 def main():
     target = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/cp.gds")
-    # The amplifier's PMOS groups take the first lead at which no riser meets one
-    # from the NMOS row across the middle channel.
-    for lead in range(0, 5000, 50):
-        drawing = Drawing()
-        try:
-            draw(drawing, lead)
-            break
-        except Collision as problem:
-            last = problem
-    else:
-        raise SystemExit(f"cp.py: risers collide at every lead:\n  {last}")
+    drawing = Drawing()
+    draw(drawing)
     target.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(target))
     box = drawing.top.dbbox()
-    print(f"cp.py: wrote {target}, {box.width():.2f} x {box.height():.2f} um, amplifier lead {lead / 1000} um")
+    print(f"cp.py: wrote {target}, {box.width():.2f} x {box.height():.2f} um")
 
 
 if __name__ == "__main__":

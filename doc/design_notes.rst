@@ -839,8 +839,8 @@ the kit's KLayout deck or in Magic's full rules, 1368 fF of wiring capacitance a
 area (cp.area_um2) of 9765 um2, 257.8 by 37.9 um. The committed LVS item fails only
 because circuits/cp.spice ends with the estimated wire capacitors used by the loop
 benches, which LVS refuses as ideal elements. A scratch configuration with the same
-layout and a copy of the netlist without those lines gave an LVS match and no DRC
-violation. The pump bench's figures on the extracted pump and on the schematic with its
+layout and a copy of the netlist without those lines gave an LVS match of 104 devices
+and 14 ports, and no DRC violation. The pump bench's figures on the extracted pump and on the schematic with its
 wire estimates (signoff sim with --schematic) are shown below.
 
 =========================== ========= ========= =========

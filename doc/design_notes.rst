@@ -797,3 +797,104 @@ figures (model bench, schematic block runs). The parameter files of tests/cases 
 written again by make model-cases with the bandgap unit current before that run, and
 the logic bench's two cold starts at N = 12 at ss_hot and ff_cold, listed as misses
 before, passed in it.
+
+4. Charge pump layout
+=====================
+
+The pump is drawn by layout/cp.py (make layout, build/gds/cp.gds) from the kit's layers,
+with every transistor made of vertical fingers between a source bar and a drain bar in
+met1. The NMOS devices form the lower row and the PMOS devices the upper row, turned by
+180 degrees, so that every drain bar and gate pad faces the channel between the rows.
+Each terminal reaches its net by a met2 riser onto a fixed met1 track of that channel,
+or onto the guard ring when the net is vss or vdd. The unit gate lines (ng, ibn_cp
+below the sinks, pg, pref above the sources) run in two narrow channels outside the
+rows and join the middle channel through four met2 trunks at the left edge. The
+amplifier's PMOS groups face its NMOS group across the same channel, so they rise on
+met3 to tracks of met4, and each met4 track drops to its met1 track right of the rows.
+The capacitors stand at the right end, the two Miller capacitors first and the 2 pF
+idle capacitor last. The idle capacitor's met3 bottom plate is tied to the sink ring's
+bottom side, which is carried under the Miller capacitors in met1.
+
+4.1 Placement and matching
+--------------------------
+
+Each current unit is drawn with its series switch stacked on its drain, so the unit's
+drain and the switch's source are one short bar. The sink array holds the 16 units of
+w = 4 and l = 2 (nr1 to nr4, np and ns1 to ns11) with a dummy at each end. The source
+array holds the 12 units of w = 20 and l = 2 (pr and ps1 to ps11) with a dummy at each
+end, over sink columns 2 to 15. Both orders are mirror symmetric about the array's middle
+except for the odd groups, as listed below (left to right).
+
+======= ==========================================================================
+Array   Order
+======= ==========================================================================
+sinks   ns8 ns1 nr2 ns6 ns3 ns10 nr4 nr1 ns5 np ns11 ns4 ns7 nr3 ns2 ns9
+sources ps1 ps8 ps6 ps10 ps3 pr ps5 ps4 ps11 ps7 ps9 ps2
+======= ==========================================================================
+
+Every code group lies in mirror pairs. The wide-gear reference nr1 sits beside code0's
+unit ns5 at the centre, and the narrow-gear references with the source reference copy
+(nr2, nr3, nr4, np) have their centroid at the centre. The four steering switches are
+each split in two halves and placed ABBA with their idle-side twin, and so are the
+amplifier's two input pairs and two load mirrors. The NMOS tail is split in halves on
+either side of the bias devices. The two nulling resistors are res_high_po bodies of
+0.69 by 6 um drawn as the kit's generator draws them, one above the other.
+
+4.2 Guard rings and wells
+-------------------------
+
+Every group of NMOS devices (control inverters and gate-line switches, sink array,
+steering sinks, amplifier, nulling resistors) sits in a ring of substrate taps on vss,
+and neighbouring groups share a ring side. The PMOS groups sit in one n-well inside
+rings of n-well taps on vdd. The amplifier's low-threshold PMOS devices (input pair,
+load mirror, floating pair, diode stack and output device) have a ring of their own,
+covered inside by the low-threshold implant.
+
+4.3 Checks
+----------
+
+The run below is signoff run signoff/cp.toml on this tree (extracted pump with its
+capacitance, bias block and filter from their schematics). It found no DRC violation in
+the kit's KLayout deck or in Magic's full rules, 1368 fF of wiring capacitance and an
+area (cp.area_um2) of 9765 um2, 257.8 by 37.9 um. The committed LVS item fails only
+because circuits/cp.spice ends with the estimated wire capacitors used by the loop
+benches, which LVS refuses as ideal elements. A scratch configuration with the same
+layout and a copy of the netlist without those lines gave an LVS match of 104 devices
+and 14 ports, and no DRC violation. The pump bench's figures on the extracted pump and on the schematic with its
+wire estimates (signoff sim with --schematic) are shown below.
+
+=========================== ========= ========= =========
+Figure                       tt        ss_hot    ff_cold
+=========================== ========= ========= =========
+mismatch_max_pct, extracted  2.31      2.30      3.19
+mismatch_max_pct, schematic  2.51      2.11      3.45
+idle_error_max_mv, extracted 10.79     23.17     10.31
+idle_error_max_mv, schematic 7.38      8.72      5.54
+=========================== ========= ========= =========
+
+The idle node's error grows most at ss_hot, because the amplifier's inner nodes carry
+far more wiring than the schematic's estimates of 1 to 3 fF. Extraction gives 68 and
+70 fF on the output gates gn and gp, of which 14 fF each lies across its Miller
+capacitor, and 57 to 60 fF on nb and the tails tn and tp. The planted layout fault
+(tests/faults/gate_pad_missing.patch) leaves the met1 pad out of every gate contact,
+and the run's faults check catches it in DRC (m1.4, 117 places).
+
+4.4 Layout failures
+-------------------
+
+Risers crossing the middle channel from both rows
+   The source row's control group over sink column 1 put the ibn_cp riser of xtep
+   within 0.16 um of the code2 riser below it. The script now checks every pair of met2
+   risers, and the control group's order was changed. With the class-AB amplifier, no
+   shift of its PMOS groups cleared their risers from those of its NMOS group, so those
+   groups now rise on met3 to met4 tracks.
+
+Two vias of one net too close
+   Risers of the same net (ap) from both rows ended 0.25 um apart on one track, which the
+   kit's deck reported as via.2. The riser check now includes risers of the same net.
+
+Output gates loaded by the long way to the Miller capacitors
+   With the Miller capacitors beyond the idle capacitor, the gp and gn tracks ran under
+   its plate and carried 88 and 77 fF, and the idle error reached 26.4 mV at ss_hot. The
+   Miller capacitors now stand first, reached by their met4 tracks directly, which gave
+   the figures above.

@@ -140,69 +140,4 @@ xccn    gn     czn     sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ Miller capacitor, 
 xrzn    czn    vidle   vss  sky130_fd_pr__res_high_po w=0.69 l=6 $ nulling resistor, 3.4 kohm
 xcidle  vidle  vss     sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF holds vidle through short pulses
 
-* ---------------------------------------------------------------- wire estimates
-cw_enb      enb      vss 1f
-cw_codeb0   codeb0   vss 1f
-cw_codeb1   codeb1   vss 1f
-cw_codeb2   codeb2   vss 1f
-cw_ibn_cp   ibn_cp   vss 2f
-cw_ng       ng       vss 5f
-cw_npd      npd      vss 0.5f
-cw_pref     pref     vss 1f
-cw_prd      prd      vss 0.5f
-cw_pg       pg       vss 5f
-cw_ns       ns       vss 4f
-cw_ps       ps       vss 4f
-cw_vidle    vidle    vss 3f
-cw_vctrl    vctrl    vss 3f
-cw_tp       tp       vss 1f
-cw_tn       tn       vss 1f
-cw_an       an       vss 1f
-cw_ap       ap       vss 1f
-cw_gp       gp       vss 3f
-cw_gn       gn       vss 3f
-cw_vbn      vbn      vss 1f
-cw_vbp      vbp      vss 1f
-cw_dn2      dn2      vss 0.5f
-cw_dp2      dp2      vss 0.5f
-cw_czp      czp      vss 1f
-cw_czn      czn      vss 1f
-cw_nb       nb       vss 1f
-cw_ibp_amp  ibp_amp  vss 2f
-cw_up       up       vss 2f
-cw_upb      upb      vss 2f
-cw_dn       dn       vss 2f
-cw_dnb      dnb      vss 2f
-cw_code0    code0    vss 1f
-cw_code1    code1    vss 1f
-cw_code2    code2    vss 1f
-cw_narrow   narrow   vss 1f
-cw_enable   enable   vss 2f
-cw_nr1      nr1      vss 0.5f
-cw_nr2      nr2      vss 0.5f
-cw_nr3      nr3      vss 0.5f
-cw_nr4      nr4      vss 0.5f
-cw_nd1      nd1      vss 0.5f
-cw_nd2      nd2      vss 0.5f
-cw_nd3      nd3      vss 0.5f
-cw_nd4      nd4      vss 0.5f
-cw_nd5      nd5      vss 0.5f
-cw_nd6      nd6      vss 0.5f
-cw_nd7      nd7      vss 0.5f
-cw_nd8      nd8      vss 0.5f
-cw_nd9      nd9      vss 0.5f
-cw_nd10     nd10     vss 0.5f
-cw_nd11     nd11     vss 0.5f
-cw_pd1      pd1      vss 0.5f
-cw_pd2      pd2      vss 0.5f
-cw_pd3      pd3      vss 0.5f
-cw_pd4      pd4      vss 0.5f
-cw_pd5      pd5      vss 0.5f
-cw_pd6      pd6      vss 0.5f
-cw_pd7      pd7      vss 0.5f
-cw_pd8      pd8      vss 0.5f
-cw_pd9      pd9      vss 0.5f
-cw_pd10     pd10     vss 0.5f
-cw_pd11     pd11     vss 0.5f
-
 .ends cp

@@ -855,13 +855,13 @@ covered inside by the low-threshold implant.
 
 The run below is signoff run signoff/cp.toml on this tree (extracted pump with its
 capacitance, bias block and filter from their schematics). It found no DRC violation in
-the kit's KLayout deck or in Magic's full rules, 1368 fF of wiring capacitance and an
-area (cp.area_um2) of 9765 um2, 257.8 by 37.9 um. The committed LVS item fails only
-because circuits/cp.spice ends with the estimated wire capacitors used by the loop
-benches, which LVS refuses as ideal elements. A scratch configuration with the same
-layout and a copy of the netlist without those lines gave an LVS match of 104 devices
-and 14 ports, and no DRC violation. The pump bench's figures on the extracted pump and on the schematic with its
-wire estimates (signoff sim with --schematic) are shown below.
+the kit's KLayout deck or in Magic's full rules, an LVS match of 104 devices and 14
+ports, 1368 fF of wiring capacitance and an area (cp.area_um2) of 9765 um2, 257.8 by
+37.9 um. The estimated wire capacitors that circuits/cp.spice carried for the loop
+benches were removed when the cp cell took its layout key in signoff/levelgear.toml,
+because LVS refuses them as ideal elements and every bench now simulates the extracted
+pump. The cp bench's figures on the extracted pump, and on the schematic with those
+estimates (signoff sim with --schematic, before they were removed), are shown below.
 
 =========================== ========= ========= =========
 Figure                       tt        ss_hot    ff_cold

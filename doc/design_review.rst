@@ -102,7 +102,8 @@ DR-20  locked = 1 could not tell a closed loop      serious  Step run less jitte
                                                              pump charge of the reducing sign
 DR-21  The start transient used up the 20% model    serious  Compare the model with the step run less the     loop bench figure model_error_pct (step run
        comparison                                            jitter run, 1 ns step, same step size and code   less jitter run)
-DR-22  The drawn pump was never judged as drawn     serious  The pump's cell gets its layout key, and a       signoff/cp.toml: DRC, pump_mismatch on the
-                                                             configuration of kind analog requires DRC, LVS   extracted pump, layout fault gate_pad_missing;
-                                                             and the mismatch row on the extracted netlist    pending: cp:lvs:cp, drawn_pump
+DR-22  The drawn pump was never judged as drawn     serious  The pump's cell gets its layout key, and a       signoff/cp.toml: DRC, LVS, pump_mismatch on
+                                                             configuration of kind analog requires DRC, LVS   the extracted pump, layout fault
+                                                             and the mismatch row on the extracted netlist    gate_pad_missing; the cp cell's layout key in
+                                                                                                              signoff/levelgear.toml
 ====== ============================================ ======== ================================================ ===============================================

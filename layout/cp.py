@@ -48,6 +48,7 @@ UPPER_RISER = 340     # met3
 NWELL_OVER_TAP = 180
 TRUNK_PITCH = 700
 JOIN_PITCH = 900      # met4 track down to met1, clear of the next join's met3 pad
+MINIMUM_LENGTH = {"met2": 0, "met3": 720}   # met3 riser length for its minimum area
 
 # ---------------------------------------------------------------- resistors and capacitors
 HEAD = 2100           # res_high_po contact head beyond the body, as the kit's generator draws it
@@ -369,12 +370,12 @@ def replica_amplifier():
     load = {"nf": 2, "wf": 4000, "l": 500, "outer": "vss", "gate": "an"}
     pair = {"nf": 2, "wf": 2000, "l": 1000, "outer": "tn", "outer_in": True}
     stack = {"nf": 1, "wf": 2000, "l": 500, "outer_in": True}
-    sinks = [dict(tail, inner="tn"), dict(bias, inner="gn"), dict(bias, inner="nb"),
-             dict(bias, nf=1, inner="vbp"), dict(tail, inner="tn"),
+    sinks = [dict(tail, inner="tn"), dict(bias, inner="nb"), dict(bias, nf=1, inner="vbp"), dict(tail, inner="tn"),
              dict(load, inner="an"), dict(load, inner="gn"), dict(load, inner="gn"), dict(load, inner="an"),
-             dict(pair, inner="ap", gate="vidle"), dict(pair, inner="gp", gate="vctrl"),
+             dict(pair, inner="ap", gate="vidle", space=1600), dict(pair, inner="gp", gate="vctrl"),
              dict(pair, inner="gp", gate="vctrl"), dict(pair, inner="ap", gate="vidle"),
-             dict(stack, outer="gn", inner="gp", gate="vbn"), dict(stack, outer="dn2", inner="vbn", gate="vbn"),
+             dict(bias, inner="gn", space=500), dict(stack, outer="gn", inner="gp", gate="vbn", extension=WIDE_EXTENSION),
+             dict(stack, outer="dn2", inner="vbn", gate="vbn"),
              dict(stack, wf=4000, outer_in=False, outer="vss", inner="dn2", gate="dn2"),
              {"nf": 10, "wf": 4000, "l": 500, "outer": "vss", "inner": "vidle", "gate": "gn"}]
 
@@ -383,7 +384,7 @@ def replica_amplifier():
 
     mirror = {"nf": 1, "wf": 16000, "l": 2000, "outer": "vdd", "gate": "ibp_amp"}
     sources = [dict(mirror, nf=2, inner="tp"), dict(mirror, inner="nb"), dict(mirror, inner="ibp_amp"),
-               dict(mirror, inner="gp"), dict(mirror, nf=2, inner="tp"), dict(mirror, wf=8000, inner="vbn")]
+               dict(mirror, nf=2, inner="tp"), dict(mirror, wf=8000, inner="vbn"), dict(mirror, inner="gp")]
 
     load = {"nf": 2, "wf": 4000, "l": 500, "outer": "vdd", "gate": "ap"}
     pair = {"nf": 2, "wf": 4000, "l": 1000, "outer": "tp", "outer_in": True, "extension": WIDE_EXTENSION}
@@ -401,12 +402,12 @@ def replica_amplifier():
 # Nets sharing a track lie in separate stretches of the channel.
 TRACKS = {
     "below": [["ng"], ["ibn_cp"]],
-    "middle": [["ns", "gn"], ["ps", "czn"], ["pref", "vctrl"], ["ibn_cp", "vidle"], ["ng", "up", "vbn"],
-               ["pg", "upb", "vbp"], ["narrow", "dn", "dn2"], ["code0", "dnb", "dp2"], ["code1", "an"],
-               ["code2", "ap"], ["codeb0", "nb"], ["codeb1", "tn"], ["codeb2", "tp"], ["enable", "ibp_amp"],
-               ["enb", "gp"], ["czp"]],
-    "upper": [["ibp_amp"], ["tp"], ["nb"], ["vbn"], ["ap"], ["an"], ["gn"], ["vidle"], ["vctrl"], ["vbp"],
-              ["gp"], ["dp2"]],
+    "middle": [["ns"], ["ps", "czn"], ["pref", "vctrl"], ["ibn_cp", "vidle"], ["ng", "up", "vbn"],
+               ["pg", "upb", "vbp"], ["narrow", "dn", "dn2"], ["code0", "dnb"], ["code1", "an"],
+               ["code2", "ap"], ["codeb0", "nb"], ["codeb1", "tn"], ["codeb2"], ["enable", "ibp_amp"],
+               ["enb"], ["czp"]],
+    "upper": [["gn"], [], ["ibp_amp"], ["tp"], ["nb"], ["vbn"], ["ap"], ["an"], ["vidle"], ["vctrl"], ["vbp"],
+              [], ["gp"], ["dp2"]],
     "above": [["pg"], ["pref"]],
 }
 TRUNKS = [("ng", "below"), ("ibn_cp", "below"), ("pg", "above"), ("pref", "above")]
@@ -414,6 +415,7 @@ TRUNKS = [("ng", "below"), ("ibn_cp", "below"), ("pg", "above"), ("pref", "above
 # The amplifier's PMOS groups rise on met3 to met4 tracks, so their risers cross those
 # of the amplifier's NMOS group freely.
 UPPER_GROUPS = {"amp_p", "amp_lvt"}
+UPPER_NETS = {"gp", "gn"}
 PORTS = ["up", "upb", "dn", "dnb", "code2", "code1", "code0", "narrow", "enable", "ibn_cp",
          "ibp_amp", "vctrl"]
 
@@ -425,21 +427,26 @@ def item_width(spec):
 
 
 def group_width(items, gap):
-    widths = [item_width(spec) + (spec.get("extension", EXTENSION) if spec.get("outer_in") else 0) for spec in items]
+    widths = [item_width(spec) + (spec.get("extension", EXTENSION) if spec.get("outer_in") else 0)
+              + spec.get("space", 0) for spec in items]
     return 2 * (RING + RING_SIDE_GAP) + sum(widths) + gap * (len(items) - 1)
 
 
 def place_row(drawing, groups, x, base, turned):
     """Places groups of items side by side from x, each in its own ring, neighbours
     sharing a ring side; returns the rings' names and outer x edges."""
+    tallest = max(height(spec) for _, items, _ in groups for spec in items)
     rings = []
     for name, items, gap in groups:
         left = x
         x += RING + RING_SIDE_GAP
         for spec in items:
+            x += spec.get("space", 0)
             width = item_width(spec)
             extension = spec.get("extension", EXTENSION) if spec.get("outer_in") else 0
-            if turned:
+            if turned and name in UPPER_GROUPS:
+                place = Place(drawing, x + extension + width, base - tallest + height(spec), True)
+            elif turned:
                 place = Place(drawing, x + extension + width, base, True)
             else:
                 place = Place(drawing, x, base, False)
@@ -526,12 +533,12 @@ def draw(drawing):
             assert inside(x, n_rings), f"vss riser at {x} misses the sink ring"
         else:
             channel = "middle" if (direction == "up") == bottom_row else ("below" if bottom_row else "above")
-            if channel == "middle" and group in UPPER_GROUPS:
+            if channel == "middle" and (group in UPPER_GROUPS or net in UPPER_NETS):
                 channel = "upper"
             end = lane_of[(channel, net)]
             points.setdefault((channel, net), []).append(x)
         if channel == "upper":
-            drawing.square("met2", x, y, 370)
+            drawing.box("met2", x - 140, y - 185, x + 140, y + 185)
             drawing.square("via2", x, y, 200)
             drawing.square("via3", x, end, 200)
             segments["met3"].append((x, min(y, end), max(y, end), net))
@@ -550,11 +557,15 @@ def draw(drawing):
         points.setdefault(("middle", net), []).append(x)
 
     # met4 tracks down to their met1 tracks, right of the rows
-    x = max(n_rings[-1][2], p_rings[-1][2]) + 1000
+    # They start above the nulling resistors and step past the resistors' risers.
+    x = max(n_rings[-2][2], p_rings[-1][2]) + 1000
     for channel, net in sorted(points):
         if channel != "upper" or ("middle", net) not in lane_of:
             continue
         low, high = lane_of[("middle", net)], lane_of[("upper", net)]
+        while any(abs(x - other[0]) < 700 and other[1] < max(low, high) + 500 and min(low, high) - 500 < other[2]
+                  for other in segments["met2"]):
+            x += 100
         drawing.square("via1", x, low, 150)
         drawing.square("met2", x, high, 370)
         drawing.square("via2", x, high, 200)
@@ -566,13 +577,16 @@ def draw(drawing):
         x += JOIN_PITCH
 
     # ---------------------------------------------------------------- capacitors
-    capacitors(drawing, x + 2000, n_bottom + 600, n_rings[-1][2], n_bottom, lane_of, points)
+    capacitors(drawing, max(x + 2000, n_rings[-1][2] + 1500), n_bottom + 600, n_rings[-1][2], n_bottom, lane_of, points)
 
     # ---------------------------------------------------------------- risers and tracks drawn, with their checks
     collisions = []
     for layer, width, spacing, end in (("met2", RISER, 140, 160), ("met3", UPPER_RISER, 300, 190)):
         risers = sorted(segments[layer])
         for index, (x, y1, y2, net) in enumerate(risers):
+            if y2 - y1 + 2 * end < MINIMUM_LENGTH[layer]:
+                y1, y2 = (y1 + y2) // 2 - MINIMUM_LENGTH[layer] // 2, (y1 + y2) // 2 + MINIMUM_LENGTH[layer] // 2
+                risers[index] = (x, y1, y2, net)
             drawing.box(layer, x - width // 2, y1 - end, x + width // 2, y2 + end)
             for other in risers[index + 1:]:
                 if other[0] - x >= width + spacing:

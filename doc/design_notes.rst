@@ -810,10 +810,13 @@ or onto the guard ring when the net is vss or vdd. The unit gate lines (ng, ibn_
 below the sinks, pg, pref above the sources) run in two narrow channels outside the
 rows and join the middle channel through four met2 trunks at the left edge. The
 amplifier's PMOS groups face its NMOS group across the same channel, so they rise on
-met3 to tracks of met4, and each met4 track drops to its met1 track right of the rows.
-The capacitors stand at the right end, the two Miller capacitors first and the 2 pF
-idle capacitor last. The idle capacitor's met3 bottom plate is tied to the sink ring's
-bottom side, which is carried under the Miller capacitors in met1.
+met3 to tracks of met4. Its PMOS devices stand at the channel side of their row. The
+output gates gp and gn rise on met3 from both rows and have met4 tracks only. Every
+other met4 track that both rows use drops to its met1 track above the nulling
+resistors. The gp Miller capacitor stands above the channel, right of the PMOS row. The
+gn Miller capacitor and the 2 pF idle capacitor stand at the right end. The idle
+capacitor's met3 bottom plate is tied to the sink ring's bottom side, which is carried
+under the gn Miller capacitor in met1.
 
 4.1 Placement and matching
 --------------------------
@@ -856,28 +859,47 @@ covered inside by the low-threshold implant.
 The run below is signoff run signoff/cp.toml on this tree (extracted pump with its
 capacitance, bias block and filter from their schematics). It found no DRC violation in
 the kit's KLayout deck or in Magic's full rules, an LVS match of 104 devices and 14
-ports, 1368 fF of wiring capacitance and an area (cp.area_um2) of 9765 um2, 257.8 by
+ports, 1286 fF of wiring capacitance and an area (cp.area_um2) of 9387 um2, 247.8 by
 37.9 um. The estimated wire capacitors that circuits/cp.spice carried for the loop
 benches were removed when the cp cell took its layout key in signoff/levelgear.toml,
 because LVS refuses them as ideal elements and every bench now simulates the extracted
-pump. The cp bench's figures on the extracted pump, and on the schematic with those
-estimates (signoff sim with --schematic, before they were removed), are shown below.
+pump. The cp bench's figures on the extracted pump are shown below, with those of the
+previous layout (the same run before the output gates were rerouted) and of the
+schematic with those estimates (signoff sim with --schematic, before they were removed).
 
-=========================== ========= ========= =========
-Figure                       tt        ss_hot    ff_cold
-=========================== ========= ========= =========
-mismatch_max_pct, extracted  2.31      2.30      3.19
-mismatch_max_pct, schematic  2.51      2.11      3.45
-idle_error_max_mv, extracted 10.79     23.17     10.31
-idle_error_max_mv, schematic 7.38      8.72      5.54
-=========================== ========= ========= =========
+================================== ========= ========= =========
+Figure                              tt        ss_hot    ff_cold
+================================== ========= ========= =========
+mismatch_max_pct, extracted         2.31      2.29      3.19
+mismatch_max_pct, previous layout   2.31      2.30      3.19
+mismatch_max_pct, schematic         2.51      2.11      3.45
+idle_error_max_mv, extracted        9.42      19.28     8.80
+idle_error_max_mv, previous layout  10.79     23.17     10.31
+idle_error_max_mv, schematic        7.38      8.72      5.54
+================================== ========= ========= =========
 
-The idle node's error grows most at ss_hot, because the amplifier's inner nodes carry
-far more wiring than the schematic's estimates of 1 to 3 fF. Extraction gives 68 and
-70 fF on the output gates gn and gp, of which 14 fF each lies across its Miller
-capacitor, and 57 to 60 fF on nb and the tails tn and tp. The planted layout fault
-(tests/faults/gate_pad_missing.patch) leaves the met1 pad out of every gate contact,
-and the run's faults check catches it in DRC (m1.4, 117 places).
+The idle node's error is largest at ss_hot, 0.5 V and code 7 in the wide gear, 0.72 mV
+inside the 20 mV target, and at 1.2 V and code 7 at tt and ff_cold. It stays above the
+schematic's, because the amplifier's inner nodes carry far more wiring than the
+schematic's estimates of 1 to 3 fF. The wiring capacitance of those nodes, the sum of
+every extracted capacitor on the net in the same two runs, is listed below.
+
+======== ================ ============
+Net       previous layout  this layout
+======== ================ ============
+gp        69.9 fF          48.6 fF
+gn        67.6 fF          44.2 fF
+nb        57.0 fF          51.3 fF
+tn        26.4 fF          24.5 fF
+tp        59.8 fF          36.6 fF
+======== ================ ============
+
+Of the output gates' wiring, 12.9 and 12.8 fF lie between each Miller capacitor's top
+plate and its bottom plate (czp, czn). About 11 fF more lie between each gate and the
+rail of its output device (vdd for gp, vss for gn) and changed little when the runs were
+shortened, so they sit mostly in the output devices' own fingers. The planted layout
+fault (tests/faults/gate_pad_missing.patch) leaves the met1 pad out of every gate
+contact, and the run's faults check catches it in DRC (m1.4, 117 places).
 
 4.4 Layout failures
 -------------------
@@ -897,4 +919,26 @@ Output gates loaded by the long way to the Miller capacitors
    With the Miller capacitors beyond the idle capacitor, the gp and gn tracks ran under
    its plate and carried 88 and 77 fF, and the idle error reached 26.4 mV at ss_hot. The
    Miller capacitors now stand first, reached by their met4 tracks directly, which gave
-   the figures above.
+   the previous layout's figures in section 4.3.
+
+Idle node slow with the output gates' wiring
+   The previous layout's idle error reached 23.17 mV at ss_hot against 20 mV, with 70
+   and 68 fF of wiring on gp and gn. Each gate had a met1 track in the middle channel
+   beside its met4 track, long met3 risers from PMOS devices at the far side of their
+   row, and a met4 track past the joins and the nulling resistors. The bench's worst
+   case (ss_hot, 0.5 V, code 7, wide gear) was run in ngspice on the extracted netlist
+   with the wiring capacitors of one net removed at a time. From 23.3 mV with all of
+   them, it gave 16.3 mV without those of gp and 13.2 mV without those of gp and gn,
+   while those of nb, tn or tp were worth no more than 0.8 mV. Now gp and gn rise from
+   the NMOS group on met3 straight to their met4 tracks and have no met1 track, and the
+   amplifier's PMOS devices stand at the channel side of their row. gn takes the lowest
+   met4 track and gp the highest but one, with a free track below it. tp and dp2, used
+   by the PMOS row alone, lost their joins, the other joins start above the nulling
+   resistors, and the gp Miller capacitor stands above the channel next to the PMOS row.
+   gp and gn now carry 48.6 and 44.2 fF, and the error is 19.28 mV.
+
+Via pads and short risers of the rerouted gates
+   The first rerouting failed DRC. The 0.37 um square met2 pad under a met3 riser of the
+   NMOS group stood 0.13 um from the neighbouring met2 riser (m2.2), and the dp2 riser,
+   whose track lies next to its devices, was too small for met3's minimum area (m3.6).
+   The pad is now 0.28 um wide, and every met3 riser is at least 0.72 um long.

@@ -364,7 +364,9 @@ def control_sources():
 def replica_amplifier():
     """Devices of the class-AB replica amplifier by group: NMOS, the two nulling
     resistors, standard PMOS mirrors and low-threshold PMOS. Matched pairs are split in
-    halves and placed ABBA, the NMOS tail halves either side of the bias diode."""
+    halves and placed ABBA, the NMOS tail halves either side of the bias diode. The NMOS
+    input pairs and xnbot are moved right by their space, so that their met3 risers to gp
+    and gn clear the PMOS groups' risers."""
     tail = {"nf": 2, "wf": 4000, "l": 2000, "outer": "vss", "gate": "nb"}
     bias = {"nf": 2, "wf": 2000, "l": 2000, "outer": "vss", "gate": "nb"}
     load = {"nf": 2, "wf": 4000, "l": 500, "outer": "vss", "gate": "an"}
@@ -413,7 +415,8 @@ TRACKS = {
 TRUNKS = [("ng", "below"), ("ibn_cp", "below"), ("pg", "above"), ("pref", "above")]
 
 # The amplifier's PMOS groups rise on met3 to met4 tracks, so their risers cross those
-# of the amplifier's NMOS group freely.
+# of the amplifier's NMOS group freely. The output gates gp and gn rise on met3 from the
+# NMOS group too and have no met1 track, which keeps their wiring short.
 UPPER_GROUPS = {"amp_p", "amp_lvt"}
 UPPER_NETS = {"gp", "gn"}
 PORTS = ["up", "upb", "dn", "dnb", "code2", "code1", "code0", "narrow", "enable", "ibn_cp",
@@ -444,6 +447,8 @@ def place_row(drawing, groups, x, base, turned):
             x += spec.get("space", 0)
             width = item_width(spec)
             extension = spec.get("extension", EXTENSION) if spec.get("outer_in") else 0
+            # The amplifier's PMOS devices stand at the channel side of their row, so
+            # their met3 risers stay short.
             if turned and name in UPPER_GROUPS:
                 place = Place(drawing, x + extension + width, base - tallest + height(spec), True)
             elif turned:
@@ -556,8 +561,8 @@ def draw(drawing):
         points.setdefault((channel, net), []).append(x)
         points.setdefault(("middle", net), []).append(x)
 
-    # met4 tracks down to their met1 tracks, right of the rows
-    # They start above the nulling resistors and step past the resistors' risers.
+    # met4 tracks down to their met1 tracks, above the nulling resistors
+    # Each join steps right past the resistors' risers.
     x = max(n_rings[-2][2], p_rings[-1][2]) + 1000
     for channel, net in sorted(points):
         if channel != "upper" or ("middle", net) not in lane_of:
@@ -577,7 +582,9 @@ def draw(drawing):
         x += JOIN_PITCH
 
     # ---------------------------------------------------------------- capacitors
-    capacitors(drawing, max(x + 2000, n_rings[-1][2] + 1500), n_bottom + 600, n_rings[-1][2], n_bottom, lane_of, points)
+    miller_x = max(x + 2000, n_rings[-1][2] + 1500)
+    gp_x = p_rings[-1][2] + NWELL_OVER_TAP + PLATE_GAP + 140
+    capacitors(drawing, miller_x, n_bottom + 600, gp_x, n_rings[-1][2], n_bottom, lane_of, points)
 
     # ---------------------------------------------------------------- risers and tracks drawn, with their checks
     collisions = []
@@ -635,22 +642,28 @@ def down_to_track(drawing, x, y, top):
         drawing.square("via3", x, y, 200)
 
 
-def capacitors(drawing, x, y, ring_right, ring_bottom, lane_of, points):
-    """The two Miller capacitors, gn over czn below and gp over czp above, then the 2 pF
-    idle capacitor (met3 bottom plate on vss, met4 top plate on vidle). A Miller top plate
-    takes its met4 track straight in; a bottom plate takes a met3 tab out to its met1
-    track."""
-    for index, (top, bottom) in enumerate((("gn", "czn"), ("gp", "czp"))):
-        miller_y = y + index * (MILLER_SIDE + 280 + PLATE_GAP)
-        plate(drawing, x, miller_y, MILLER_SIDE)
-        for channel, net in (("upper", top), ("middle", bottom)):
-            assert miller_y + 300 <= lane_of[(channel, net)] <= miller_y + MILLER_SIDE - 300, \
-                f"the {net} track misses its plate"
-        tab_y = lane_of[("middle", bottom)]
-        drawing.box("met3", x - 1040, tab_y - 300, x - 140, tab_y + 300)
-        down_to_track(drawing, x - 640, tab_y, False)
-        points[("middle", bottom)].append(x - 640)
-        points[("upper", top)].append(x + 300)
+def capacitors(drawing, x, y, gp_x, ring_right, ring_bottom, lane_of, points):
+    """The gn Miller capacitor over czn, then the 2 pF idle capacitor (met3 bottom plate on
+    vss, met4 top plate on vidle), and the gp Miller capacitor over czp above the channel
+    from gp_x. A Miller top plate takes its met4 track straight in. The gn bottom plate
+    takes a met3 tab out to its met1 track, the gp bottom plate one down to it."""
+    plate(drawing, x, y, MILLER_SIDE)
+    for channel, net in (("upper", "gn"), ("middle", "czn")):
+        assert y + 300 <= lane_of[(channel, net)] <= y + MILLER_SIDE - 300, f"the {net} track misses its plate"
+    tab_y = lane_of[("middle", "czn")]
+    drawing.box("met3", x - 1040, tab_y - 300, x - 140, tab_y + 300)
+    down_to_track(drawing, x - 640, tab_y, False)
+    points[("middle", "czn")].append(x - 640)
+    points[("upper", "gn")].append(x + 300)
+
+    # gp plate with its track 600 in from the bottom edge, czp just below it
+    gp_y = lane_of[("upper", "gp")] - 600
+    tab_y = lane_of[("middle", "czp")]
+    plate(drawing, gp_x, gp_y, MILLER_SIDE)
+    drawing.box("met3", gp_x + 300, tab_y - 300, gp_x + 900, gp_y)
+    down_to_track(drawing, gp_x + 600, tab_y, False)
+    points[("middle", "czp")].append(gp_x + 600)
+    points[("upper", "gp")].append(gp_x + 300)
 
     # idle plate, its vidle island a plate gap clear of both columns
     vidle_x, vidle_y = x + MILLER_SIDE + 140 + PLATE_GAP + 300, lane_of[("middle", "vidle")]

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# __init__.py   waveform measurements for the loop bench
+# __init__.py   waveform measurements for the loop and pump benches
 # ------------------------------------------------------------------------
 
 from .correction import Comparisons, compare_pulses, pair_edges, wrong_sign_count
@@ -11,6 +11,8 @@ from .jitter import dj_pp, fitted_clock, time_interval_error
 from .lock import lock_voltage, nearest_middle_band, plateau_frequencies
 from .lockstep import (StepCheck, charge_sign_errors, difference, phase_errors, samples_at,
                        settled_index, step_check)
+from .spur import (at_zero, charge_per_cycle, edge_offsets, next_offset, secant, spur_dbc, stored_charge,
+                   tone, tuning_gain, worst)
 from .supply import frequency_between, mean_over, window_errors
 from .table import WaveformError, read_table
 
@@ -22,5 +24,6 @@ __all__ = [
     "window", "wrong_sign_count",
     "filter_from_admittance", "frame_frequency", "fitted_clock", "StepCheck", "charge_sign_errors",
     "difference", "phase_errors", "samples_at", "settled_index", "step_check", "mean_over",
-    "window_errors", "frequency_between",
+    "window_errors", "frequency_between", "charge_per_cycle", "edge_offsets", "next_offset", "secant",
+    "spur_dbc", "stored_charge", "tone", "tuning_gain", "worst", "at_zero",
 ]

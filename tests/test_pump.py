@@ -1,0 +1,110 @@
+# ------------------------------------------------------------------------
+# test_pump.py   pump bench runs and search on known signals
+# ------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import pump
+from loopdeck import BenchError
+from measure import WaveformError
+
+VDD = 1.8
+C1, C2, R = 32.5e-12, 1.3e-12, 20e3
+CURRENT = 25e-6
+
+
+def pump_table(offset, up_extra, step=2e-12):
+    """A charge run's columns: the reference, the feedback offset from it,
+    and the filter fed once a cycle from the earlier edge by an UP pulse
+    up_extra longer than its DN pulse."""
+    stop = pump.REF_START + pump.REF_EDGE / 2 - pump.IDLE_LEAD + pump.CYCLES * pump.PERIOD + pump.STOP_MARGIN
+    time = np.arange(round(stop / step) + 1) * step
+    first = pump.REF_START + pump.REF_EDGE / 2
+    rises = first + pump.PERIOD * np.arange(pump.CYCLES + 1)
+
+    def clock(edges, ramp=50e-12):
+        points = [(0.0, 0.0)]
+        for edge in edges:
+            points += [(edge - ramp / 2, 0.0), (edge + ramp / 2, VDD),
+                       (edge + pump.PERIOD / 2 - ramp / 2, VDD), (edge + pump.PERIOD / 2 + ramp / 2, 0.0)]
+        return np.interp(time, *zip(*points))
+
+    start = min(first, first + offset)
+    phase = np.mod(time - start, pump.PERIOD)
+    width = 200e-12
+    current = CURRENT * ((phase < width + up_extra) & (time >= start))
+    current -= CURRENT * ((phase >= 20e-12) & (phase < 20e-12 + width) & (time >= start))
+    top, bottom = np.empty(time.size), np.empty(time.size)
+    top[0] = bottom[0] = 0.85
+    for k in range(time.size - 1):
+        flow = (top[k] - bottom[k]) / R
+        top[k + 1] = top[k] + step * (current[k] - flow) / C2
+        bottom[k + 1] = bottom[k] + step * flow / C1
+    return {"time": time, "v(ref_in)": clock(rises), "v(fb)": clock(rises + offset),
+            "v(vctrl)": top, "v(xlf.c1top)": bottom}
+
+
+@pytest.mark.parametrize("offset", [-300e-12, 44e-12])
+def test_run_reads_offset_and_charge(offset):
+    measured, net, ripple = pump.measure_run(pump_table(offset, 80e-12), VDD, C1, C2)
+
+    assert measured == pytest.approx(offset, abs=0.2e-12)
+    assert net == pytest.approx(CURRENT * 60e-12, rel=5e-3)
+    assert abs(ripple) > 0
+
+
+def test_run_with_down_longer_reads_a_negative_charge():
+    _, net, _ = pump.measure_run(pump_table(44e-12, -40e-12), VDD, C1, C2)
+
+    assert net == pytest.approx(-CURRENT * 60e-12, rel=5e-3)
+
+
+class FakeRuns:
+    """Charge runs of a pump with a kinked charge curve and a ripple that
+    grows with the residual charge."""
+
+    def __init__(self, zero, sign=1):
+        self.zero, self.sign, self.count, self.level = zero, sign, 0, None
+
+    def set_level(self, level):
+        self.level = level
+
+    def run(self, delay):
+        self.count += 1
+        offset = delay - 2e-9
+        slope = 42e-6 if offset > self.zero else 30e-6
+        net = self.sign * slope * (offset - self.zero)
+        return offset, net, 20e-6 + 1j * net / 1.3e-12
+
+
+@pytest.mark.parametrize("zero", [-60e-12, 40e-12])
+def test_search_finds_the_zero_and_its_ripple(zero):
+    runs = FakeRuns(zero)
+
+    found, slope, ripple, offsets, charges, shift = pump.search(runs, 0.85, 0.0, 40e-6, 2e-9)
+
+    assert found == pytest.approx(zero, abs=0.5e-12)
+    assert abs(ripple) == pytest.approx(20e-6, rel=0.05)
+    assert runs.count <= 4
+
+
+def test_search_with_swapped_up_and_down_fails():
+    with pytest.raises(WaveformError, match="swapped"):
+        pump.search(FakeRuns(20e-12, sign=-1), 0.85, 0.0, 40e-6, 2e-9)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(WaveformError, match="no such file"):
+        pump.measure.read_table(tmp_path / "run1.txt", pump.COLUMNS, until=40e-9)
+
+
+def test_feedback_leading_past_the_run_start_fails():
+    runs = pump.ChargeRuns(session=None, corner=None)
+    with pytest.raises(BenchError, match="lead the reference"):
+        runs.run(pump.FB_EARLIEST / 2)

@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test loop ring power model-cases results signoff pending check standin plots clean
+.PHONY: all test loop ring power pump model-cases results signoff pending check standin plots clean
 
 all: logic standin
 
@@ -37,6 +37,9 @@ ring:
 
 power: all
 	$(SIGNOFF) sim signoff/levelgear.toml power --corner $(CORNER)
+
+pump:
+	$(SIGNOFF) sim signoff/levelgear.toml pump --corner $(CORNER)
 
 # ---------------------------------------------------------------- model parameter cases
 MODEL_CASE_CORNERS := tt ss_hot ff_cold

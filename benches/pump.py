@@ -3,7 +3,6 @@
 # pump.py   static phase error and reference spur, narrow gear
 # ------------------------------------------------------------------------
 
-import os
 import re
 import resource
 import subprocess
@@ -25,36 +24,36 @@ PERIOD        = 1 / REF_FREQUENCY
 CODE          = 4
 
 # The middle of the window is searched first, and each level after it starts
-# from the offset and current found at the level before.
+# from the offset and slope found at the level before.
 LEVELS = (0.85, 0.5, 1.2)
 
-# reference edges and the cycles that are measured
-REF_START  = 2.5e-9
-REF_EDGE   = 0.5e-9
-FB_EDGE    = 0.1e-9
-CYCLES     = 2
-# a cycle's window opens this long before the earlier edge of its comparison
-IDLE_LEAD  = 1e-9
-# source to fb through the two inverters, measured at tt, for the first run only
+# reference and feedback edges
+REF_START       = 2.5e-9
+REF_EDGE        = 0.5e-9
+FB_EDGE         = 0.1e-9
+FB_EARLIEST     = 0.5e-9
+# source to fb through the two inverters at tt, for the first run only
 FB_DRIVER_DELAY = 90e-12
-# past the last cycle's window, for the reference edge's own delay
+
+# measured cycles
+CYCLES      = 2
+# a cycle's window opens this long before the earlier edge of its comparison
+IDLE_LEAD   = 1e-9
 STOP_MARGIN = 0.5e-9
-# the feedback source's delay is kept this far from the run's start
-FB_EARLIEST = 0.5e-9
-MAX_STEP   = 100e-12
+MAX_STEP    = 100e-12
 
 # search
 RUNS_PER_LEVEL = 6
 LEAST_STEP     = 5e-12
 TOLERANCE      = 2e-12
 # Near the zero both pulse widths move with the offset, UP lengthening as DN
-# shortens, so the net charge changes by about 40 uA times the offset there
-# (0.85 V, every corner), against the narrow gear's 25 uA far from it.
+# shortens, so the net charge changes by 32 to 44 uA times the offset there
+# (0.85 V, the three corners), against the narrow gear's 25 uA far from it.
 FIRST_SLOPE    = 40e-6
 
 # The ring's gain falls from band to band by design, because each band bit
 # removes ring current in proportion to the capacitance it adds, and the ring
-# bench's curves gave band 0 the largest slope at every corner.
+# bench's curves (schematic) gave band 0 the largest slope at every corner.
 KVCO_BAND   = 0
 KVCO_LEVELS = tuple(round(0.5 + 0.1 * k, 2) for k in range(8))
 
@@ -66,7 +65,7 @@ LOAD_BAND = 15
 # The filter's C2 is trimmed for 1.3 pF on vctrl with this much of the pump,
 # switches, resistor and the ring's gate (lf.spice, C2).
 VCTRL_PARASITIC = 0.28e-12
-C1_PARTS = ("xc1_1", "xc1_2", "xc1_3", "xc1_4")
+C1_PARTS        = ("xc1_1", "xc1_2", "xc1_3", "xc1_4")
 
 COLUMNS = ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xlf.c1top)"]
 ERRORS  = re.compile(r"^\s*Error|fatal|Timestep too small|Cannot recover|Unable to open input file"

@@ -777,3 +777,133 @@ figures (model bench, schematic block runs). The parameter files of tests/cases 
 written again by make model-cases with the bandgap unit current before that run, and
 the logic bench's two cold starts at N = 12 at ss_hot and ff_cold, listed as misses
 before, passed in it.
+
+4. Pump bench
+=============
+
+The pump bench (benches/pump.py) gives the narrow gear's static phase error and
+reference spur. Its deck holds the bias, PFD, window detector, pump, filter and ring on
+transistors, with the pump at code 4 in the narrow gear (25 uA) and the top's wire
+estimates on every net between them. The reference reaches ref_in from a source with
+0.5 ns edges through 50 ohm. The feedback reaches fb through a copy of the divider's
+two-inverter output stage, driven by a source with 0.1 ns edges whose delay sets the
+offset, and fb and the window detector's outputs carry the logic's kit buffers. The
+ring runs in band 15 and loads vctrl with its V-to-I gate, which sits ahead of the band
+switches and so is the same load in every band. The slowest band keeps the time step
+longest.
+
+4.1 Method
+----------
+
+Each control level (0.85, 0.5 and 1.2 V, in that order) starts with both filter
+capacitors at the level. A run lasts two reference cycles. The offset is t_fb - t_ref
+at the PFD's inputs, at vdd/2, so it is positive when the feedback lags. The net charge
+of a cycle is the change of the filter's mean stored charge from the first cycle to the
+second, with C1 and C2 read from the kit's MIM devices at the run's corner and sample
+and the 0.28 pF that C2 is trimmed against added on vctrl. A secant on these runs finds
+the offset of zero net charge, and the search stops once the next step is shorter than
+2 ps. Every level has at least two runs, and the net charge must rise as the feedback
+lags, so a swapped UP and DN or reference and feedback stops the bench. Each level
+starts from the zero and slope of the level before. The phase error of a level is the
+secant's zero, and phase_error_ps is the largest of the three in magnitude, with its
+sign.
+
+vctrl's component at 50 MHz is taken over the last whole cycle of each run, after the
+drift between the two cycles' means is removed, and interpolated to the zero from the
+two runs nearest it. K_vco is the largest slope of band 0 between 0.5 and 1.2 V in 0.1 V
+steps, from a separate run of the ring with the divider's input buffer and the output
+buffer as its load, as in the model bench. Band 0 has the largest gain, because each
+band bit removes ring current in proportion to the capacitance it adds. The ring bench
+gave 371, 281 and 457 MHz/V in band 0 against 342, 263 and 448 MHz/V in band 1 at tt,
+ss_hot and ff_cold (signoff sim, schematic). The spur of a level is 20 log10(beta/2)
+with beta = K_vco A1 / 50 MHz, and spur_dbc is the largest of the three.
+
+4.2 Figures
+-----------
+
+The figures below come from signoff sim runs of the pump bench on the schematic, the
+three corners side by side, with the class-AB replica output in the pump. The CPU time
+covers the ring run and every charge run of the corner.
+
+============================== ========= ========= =========
+Figure                          tt        ss_hot    ff_cold
+============================== ========= ========= =========
+phase error at 0.5 V (ps)       43.59     13.67     56.24
+phase error at 0.85 V (ps)      -13.57    -70.73    15.53
+phase error at 1.2 V (ps)       -70.40    -129.59   -41.39
+ripple at 50 MHz, 1.2 V (uV)    41.3      65.2      24.3
+K_vco, band 0 (MHz/V)           361.4     276.4     462.5
+spur_dbc (at 1.2 V)             -76.52    -74.89    -79.00
+charge runs                     9         9         9
+CPU time (s)                    137       107       169
+============================== ========= ========= =========
+
+Before the class-AB replica output, the same bench gave 27.70, -4.28 and -21.58 ps at
+tt, -6.57, -59.22 and -49.55 ps at ss_hot, and 42.83, 26.12 and -12.72 ps at ff_cold
+(0.5, 0.85 and 1.2 V), with spurs of -76.27, -75.01 and -78.13 dBc. The new output
+moves the error at 1.2 V by -49 ps at tt and -80 ps at ss_hot, which leaves 20 ps of
+margin at ss_hot.
+
+The spur stays near -75 dBc because at zero net charge vctrl carries only a narrow
+spike of 4 to 7 mV peak to peak at each comparison (tt), whose component at 50 MHz is
+16 to 65 uV over the levels and corners. The architecture's budget of 2 mV would give
+-42 dBc.
+
+With 20 mismatch samples at tt (signoff sim, fixed seeds, schematic), phase_error_ps has
+a mean of -73.0 ps and a standard deviation of 34.4 ps, so its low 3-sigma end is -176.2
+ps, beyond the specification's 150 ps. One sample has its largest error at 0.5 V
+(+50.9 ps) and the other 19 at 1.2 V (-33.0 to -130.5 ps), so the figure mixes signs and
+its spread is wider than that of any one level, as the table below shows.
+
+========== ============ ================ =====================
+Level       mean (ps)    deviation (ps)   3-sigma range (ps)
+========== ============ ================ =====================
+0.5 V       33.0         18.3             -21.9 to 87.9
+0.85 V      -19.2        13.7             -60.3 to 21.9
+1.2 V       -77.2        21.0             -140.2 to -14.2
+========== ============ ================ =====================
+
+The worst spur over the samples was -75.28 dBc. Each sample took 114 to 148 s of CPU
+time, three side by side.
+
+4.3 Planted fault
+-----------------
+
+tests/faults/cp_idle_sink_phase.patch puts dn in place of dnb on the gate of the idle
+branch's sink switch (xsdni). The sink's node then falls toward ground between
+comparisons and draws charge from vctrl when DN turns on. On a patched copy, the pump
+bench gave +1818, +2026 and +1621 ps at tt, ss_hot and ff_cold (signoff sim,
+schematic), so static_phase_error fails at every corner. The spur rose to -40.5, -42.5
+and -39.1 dBc, inside the specification's -35 dBc. signoff run --only faults, on a copy
+of the project with this fault as its only entry, planted the patch and failed
+static_phase_error at all three corners (2026.2 ps at ss_hot). Its clean pass reruns
+every row of the specification, the loop benches included, and was stopped, so that
+run gave no verdict of its own.
+
+4.4 Bench failures
+------------------
+
+Net charge lost in the solver's charge tolerance
+   With ngspice's default charge tolerance of 10 fC, the net charge of a cycle at
+   0.85 V and tt read anywhere from -0.64 to +0.88 fC in runs that differed only in
+   their step ceiling or in whether the ring ran. With the tolerance at 0.1 fC or below
+   every such run agreed within 0.02 fC. The spread was up to 30 ps of offset. The
+   charge runs set chgtol to 1e-16. Three cycles in place of two, or chgtol 2e-17 with
+   a 40 ps step ceiling, moved the zero at 0.85 V by 0.3 ps (tt, before the class-AB
+   output), and four cycles moved the zero at 1.2 V by 0.2 ps after it.
+
+Idle node started at vctrl
+   With the replica's idle node held at vctrl by .ic, its own offset of about 4 mV took
+   four cycles to settle, and the net charge of a cycle moved from -0.26 to -0.32 fC.
+   The idle node now only gets a node set, and the first cycle reads within 0.03 fC of
+   the settled value.
+
+Spur read off the zero
+   A residual net charge of 1 ps at 40 uA leaves a settling step on C2 about as large
+   as the ripple itself. Taken from the run nearest the zero, 1.2 ps away at ff_cold and
+   1.2 V, the spur read 1.9 dB high. The tone is now interpolated to the zero.
+
+Charge runs set up for 7 s each
+   Setting up the deck's 700 kit devices takes about 7 s of every ngspice process. One
+   process, fed its runs through a pipe, now makes every charge run of a corner. The
+   ring in band 0 made a run take 1.8 times as long as in band 15.

@@ -835,8 +835,11 @@ ripple at 50 MHz, 1.2 V (uV)    41.3      65.2      24.3
 K_vco, band 0 (MHz/V)           361.4     276.4     462.5
 spur_dbc (at 1.2 V)             -76.52    -74.89    -79.00
 charge runs                     9         9         9
-CPU time (s)                    137       107       169
+CPU time (s)                    88        69        114
 ============================== ========= ========= =========
+
+An earlier run of the same tree, with the machine more heavily loaded, gave the same
+figures in 137, 107 and 169 s.
 
 Before the class-AB replica output, the same bench gave 27.70, -4.28 and -21.58 ps at
 tt, -6.57, -59.22 and -49.55 ps at ss_hot, and 42.83, 26.12 and -12.72 ps at ff_cold

@@ -50,7 +50,7 @@ ring:
 power: all
 	$(SIGNOFF) sim signoff/levelgear.toml power --corner $(CORNER)
 
-pump:
+pump: all
 	$(SIGNOFF) sim signoff/levelgear.toml pump --corner $(CORNER)
 
 # ---------------------------------------------------------------- model parameter cases

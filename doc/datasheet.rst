@@ -15,9 +15,9 @@ twice the series resistance. Only the narrow gear is used for jitter and spur, a
 always integer-N.
 
 Every transistor figure in this datasheet comes from the schematic, with estimated
-junction areas and wire loads, and every loop figure after trim comes from the
-real-number model fitted to schematic block runs at the same corner. No block is drawn
-yet.
+junction areas and wire loads, except the charge pump's. The pump is drawn, and every
+bench that holds it simulates its extracted netlist. Every loop figure after trim comes
+from the real-number model fitted to those block runs at the same corner.
 
 2. Ports
 ========

@@ -1037,16 +1037,22 @@ time, three side by side.
 5.3 Planted fault
 -----------------
 
-tests/faults/cp_idle_sink_phase.patch puts dn in place of dnb on the gate of the idle
-branch's sink switch (xsdni). The sink's node then falls toward ground between
-comparisons and draws charge from vctrl when DN turns on. On a patched copy, the pump
-bench gave +1818, +2026 and +1621 ps at tt, ss_hot and ff_cold (signoff sim,
-schematic), so static_phase_error fails at every corner. The spur rose to -40.5, -42.5
-and -39.1 dBc, inside the specification's -35 dBc. signoff run --only faults, on a copy
-of the project with this fault as its only entry, planted the patch and failed
-static_phase_error at all three corners (2026.2 ps at ss_hot). Its clean pass reruns
-every row of the specification, the loop benches included, and was stopped, so that
-run gave no verdict of its own.
+The pump is drawn, so every bench simulates the pump extracted from layout/cp.py, and a
+slip in circuits/cp.spice alone would change nothing that the bench runs. The planted
+fault tests/faults/cp_idle_gates_crossed.patch therefore crosses the gates of the two
+idle-side steering switches in the schematic and in the layout script alike, and the
+fault's build step draws the pump again. The idle source switch takes dnb and the idle
+sink switch takes up, so both are off while the pump idles. On a patched copy at tt
+(signoff sim, extracted pump) the search found no zero of the net charge within its
+range and the bench stopped with "the feedback would lead the reference by more than
+2.0 ns at 0.85 V", so static_phase_error has no figure and fails. The whole faults check
+of signoff run was not run on its own before the CI run.
+
+An earlier fault that put dn on the gate of the idle sink switch in the schematic alone
+gave +1818, +2026 and +1621 ps at tt, ss_hot and ff_cold while the pump was simulated
+from its schematic, and failed static_phase_error at all three corners under signoff
+run --only faults. In the layout script that slip leaves the dnb port with no track, so
+the script stops, and the crossed gates replaced it.
 
 5.4 Bench failures
 ------------------

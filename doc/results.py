@@ -5,6 +5,7 @@
 
 import argparse
 import csv
+import json
 import re
 import sys
 import tomllib
@@ -17,6 +18,8 @@ DATASHEET = ROOT / "doc" / "datasheet.rst"
 CONFIG = ROOT / "signoff" / "levelgear.toml"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 SOURCES = {"model": "model", "logic": "model"}
+PUMP_BENCHES = {"cp", "lf", "pfd", "pump", "loop", "hold", "power"}
+CP_REPORT = Path("build/signoff/cp/report.json")
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 TIMES_BEGIN, TIMES_END = "<!-- run times: begin -->", "<!-- run times: end -->"
 SHEET_BEGIN, SHEET_END = ".. bench figures: begin", ".. bench figures: end"
@@ -30,7 +33,11 @@ SHEET_FIGURES = [
     ("cp",     "i_dn_ua",                "pump down current, code 4, wide gear (uA)"),
     ("cp",     "i_narrow_ua",            "pump current, code 4, narrow gear (uA)"),
     ("cp",     "mismatch_max_pct",       "up/down mismatch over 0.5 to 1.2 V, every code and gear (%)"),
+    ("cp",     "idle_error_max_mv",      "idle node off vctrl, one branch on alone (mV)"),
     ("cp",     "leak_na",                "vctrl leakage, pump idle (nA)"),
+    ("pump",   "phase_error_ps",         "static phase error, narrow gear, worst over 0.5 to 1.2 V (ps)"),
+    ("pump",   "spur_dbc",               "reference spur, narrow gear (dBc)"),
+    ("pump",   "kvco_mhz_per_v",         "ring gain in the pump bench, band 0 (MHz/V)"),
     ("lf",     "r_wide_kohm",            "series R, wide and middle gear (kohm)"),
     ("lf",     "r_narrow_kohm",          "series R, narrow gear (kohm)"),
     ("lf",     "c1_pf",                  "C1 (pF)"),
@@ -85,8 +92,8 @@ def spec_rows(config=CONFIG):
 
 def read_values(spec_folder, rows):
     """Each row's figure as its bench printed it at each corner:
-    {row: {corner: (value, source)}}. No block is drawn, so every
-    transistor figure is the schematic's."""
+    {row: {corner: (value, source)}}. The pump is the only drawn block,
+    so a bench that holds it simulates its extracted netlist."""
     values = defaultdict(dict)
     for row in rows:
         bench, name = row["figure"].split(".", 1)
@@ -95,10 +102,25 @@ def read_values(spec_folder, rows):
             if not folder.is_dir():
                 continue
             value = bench_figures(folder).get(name)
-            values[row["name"]][corner] = (value, SOURCES.get(bench, "schematic"))
+            values[row["name"]][corner] = (value, source(bench))
     if not any(value is not None for corners in values.values() for value, _ in corners.values()):
         raise ResultError(f"no row figure in {spec_folder}")
     return values
+
+
+def source(bench):
+    if bench in SOURCES:
+        return SOURCES[bench]
+    return "schematic, extracted pump" if bench in PUMP_BENCHES else "schematic"
+
+
+def pump_area(report):
+    """The drawn pump's area from the cp configuration's sign-off report."""
+    try:
+        figures = json.loads(report.read_text())["figures"]
+        return figures["cp.area_um2"]
+    except (OSError, KeyError, ValueError) as problem:
+        raise ResultError(f"no pump area in {report}: {problem}") from problem
 
 
 def run_minutes(folder):
@@ -169,7 +191,7 @@ def bench_figures(folder):
     return figures
 
 
-def sheet_table(spec_folder):
+def sheet_table(spec_folder, area=None):
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Figure", "     - tt", "     - ss_hot", "     - ff_cold", "     - Bench"]
     cache = {}
@@ -185,6 +207,8 @@ def sheet_table(spec_folder):
             value = cache[folder].get(name)
             cells.append("not printed" if value is None else f"{value:g}")
         lines += [f"   * - {label}"] + [f"     - {cell}" for cell in cells] + [f"     - {bench}"]
+    if area is not None:
+        lines += ["   * - drawn pump area (um2)", f"     - {area:.0f}", "     - same", "     - same", "     - cp layout"]
     return "\n".join(lines)
 
 
@@ -200,6 +224,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="write the README's result and run-time tables")
     parser.add_argument("run", help="the run's spec folder, for example build/signoff/levelgear/spec")
     parser.add_argument("--print", action="store_true", help="print the tables instead of writing README.md")
+    parser.add_argument("--cp-report", default=str(CP_REPORT), help="report.json of the cp configuration's run")
     arguments = parser.parse_args(argv)
     spec_folder = Path(arguments.run)
     try:
@@ -207,9 +232,9 @@ def main(argv=None):
         results = result_table(rows, read_values(spec_folder, rows))
         times = time_table(spec_folder)
         if arguments.print:
-            print(results + "\n\n" + times + "\n\n" + sheet_table(spec_folder))
+            print(results + "\n\n" + times + "\n\n" + sheet_table(spec_folder, pump_area(Path(arguments.cp_report))))
             return 0
-        sheet = sheet_table(spec_folder)
+        sheet = sheet_table(spec_folder, pump_area(Path(arguments.cp_report)))
         text = replace_between(README.read_text(), BEGIN, END, results)
         README.write_text(replace_between(text, TIMES_BEGIN, TIMES_END, times))
         DATASHEET.write_text(replace_between(DATASHEET.read_text(), SHEET_BEGIN, SHEET_END, "\n" + sheet + "\n"))

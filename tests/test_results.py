@@ -27,7 +27,7 @@ def test_table_places_each_value_under_its_corner(tmp_path):
     write_log(tmp_path / "power" / "tt", "total_mw = 2.9\nf_out_mhz = 900.1\n")
     values = results.read_values(tmp_path, ROWS)
     table = results.result_table(ROWS, values).splitlines()
-    assert table[2] == "| power | 2.9 | n/a | n/a | at most 14 mW | power | schematic |"
+    assert table[2] == "| power | 2.9 | n/a | n/a | at most 14 mW | power | schematic, extracted pump |"
     assert table[3] == "| relock | not run | 1.24 | not run | at most 5 us | model | model |"
 
 

@@ -25,9 +25,10 @@ the transistors in ngspice through d_cosim and Icarus Verilog.
 The table below gives every row of the sign-off configuration at the three sign-off
 corners, from the CI run of this tree. It is written by `doc/results.py` from the logs
 of that run's benches in `build/signoff/levelgear/spec`. Each value names the bench that made it and
-whether it comes from the schematic (the model bench's figures come from the
-real-number model fitted to schematic block runs). No block is drawn yet, so nothing is
-extracted. A row that shows "not run" has no bench yet, and every row that is not met or
+whether it comes from the schematic or the model (the model bench's figures come from
+the real-number model fitted to the block runs). The charge pump is the one drawn block,
+and every bench that holds it simulates its extracted netlist, so its source reads
+"schematic, extracted pump". A row that shows "not run" has no bench yet, and every row that is not met or
 not run stands in `signoff/pending` with its reason.
 
 The tables come from one CI run of this tree (fresh clone, empty HOME), which took 116
@@ -97,15 +98,16 @@ list. It is the command that CI runs.
     python3 -m pip install numpy scipy matplotlib pytest && make loop CORNER=tt
     python3 -m pip install numpy scipy matplotlib pytest && make check
 
-`make ring`, `make power`, `make model-cases` (the model parameters in tests/cases, from the model bench at each corner) and `signoff sim signoff/levelgear.toml BENCH --corner CORNER`
+`make ring`, `make power`, `make pump`, `make layout` (the drawn pump's GDS), `make model-cases` (the model parameters in tests/cases, from the model bench at each corner) and `signoff sim signoff/levelgear.toml BENCH --corner CORNER`
 run a single bench. `make plots` redraws the plots in doc/ from the last runs at tt.
 
 ## Tools
 
 The project needs ngspice 45 with XSPICE and its Icarus shim (ivlng), Icarus Verilog 13,
 Yosys with read_slang, GNU make, Python 3.11 with numpy, scipy, matplotlib and pytest,
-the SKY130 kit in `$PDK_ROOT/sky130A`, and `signoff`, the sign-off command installed on
-the machine. signoff judges every row of the specification against the locked limits.
+the SKY130 kit in `$PDK_ROOT/sky130A`, KLayout's Python module in `$PYTHON_EXE` (it
+draws the pump), and `signoff`, the sign-off command installed on the machine, which
+runs DRC, extraction and LVS of the drawn pump with KLayout, Magic and netgen. signoff judges every row of the specification against the locked limits.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list.
 
@@ -134,6 +136,7 @@ times include waiting for a core.
 |---|---|
 | circuits | one subcircuit a block, and the top netlist levelgear.spice |
 | rtl | the logic and its d_cosim wrapper |
+| layout | the charge pump's layout script (`make layout` writes build/gds/cp.gds) |
 | model | the real-number models of the analog blocks around the logic, and the run top of the model bench |
 | benches | the sign-off benches, and the behavioural stand-ins used to bring the loop up |
 | measure | waveform measurements used by the loop benches |

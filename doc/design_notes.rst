@@ -1034,6 +1034,20 @@ Level       mean (ps)    deviation (ps)   3-sigma range (ps)
 The worst spur over the samples was -75.28 dBc. Each sample took 114 to 148 s of CPU
 time, three side by side.
 
+On the extracted pump (signoff sim of the same bench after the cp cell took its layout
+key) the corners gave -73.46, -129.89 and +65.48 ps and spurs of -69.28, -71.78 and
+-67.14 dBc at tt, ss_hot and ff_cold, and the 20 samples at tt a low 3-sigma end of
+-424.2 ps. Nineteen samples lie near the nominal run (-119.9 to -34.7 ps at 1.2 V, +29.0
+to +98.2 ps at 0.5 V), and sample 13 reads +462.6 ps at 0.5 V. Its charge runs at 0.5 V
+moved the net charge by only 8.1 uA of offset slope, against 33 to 42 uA in the others.
+Short reruns of that sample's deck at tt found the cause in the bias generator. The
+transient's starting state puts the pump's reference gate ibn_cp at 0.588 V, and it
+stays there through the run, while the DC operating point of the same sample gives
+0.671 V and the nominal run 0.668 V. The bandgap therefore holds a second, low-current
+operating point under this mismatch, the hazard named in section 3.2, and the pump runs
+at a fraction of its current. Samples 10 and 14 show a vctrl ripple of 2.8 mV at 1.2 V
+against 0.08 mV in the others, which was not probed further.
+
 5.3 Planted fault
 -----------------
 

@@ -41,3 +41,15 @@ def cases():
 @pytest.fixture
 def wave():
     return pwl_wave
+
+
+def rc_filter(current, step, c1, c2, r, start=0.85):
+    """C2 on vctrl, R and C1 in series beside it, driven by a pump current;
+    returns vctrl and C1's voltage, both starting at start."""
+    top, bottom = np.empty(current.size), np.empty(current.size)
+    top[0] = bottom[0] = start
+    for k in range(current.size - 1):
+        flow = (top[k] - bottom[k]) / r
+        top[k + 1] = top[k] + step * (current[k] - flow) / c2
+        bottom[k + 1] = bottom[k] + step * flow / c1
+    return top, bottom

@@ -4,6 +4,7 @@
 
 import numpy as np
 import pytest
+from conftest import rc_filter
 
 import measure
 from measure import WaveformError
@@ -40,12 +41,7 @@ def filter_waves(up_width, dn_width, cycles=3, dn_delay=0.0, step=2e-12, start=2
     phase = np.mod(time - start, PERIOD)
     current = CURRENT * ((phase < up_width) & (time >= start))
     current = current - CURRENT * ((phase >= dn_delay) & (phase < dn_delay + dn_width) & (time >= start))
-    top, bottom = np.empty(time.size), np.empty(time.size)
-    top[0] = bottom[0] = 0.85
-    for k in range(time.size - 1):
-        flow = (top[k] - bottom[k]) / R
-        top[k + 1] = top[k] + step * (current[k] - flow) / C2
-        bottom[k + 1] = bottom[k] + step * flow / C1
+    top, bottom = rc_filter(current, step, C1, C2, R)
     return time, bottom, top
 
 

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import rc_filter
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
@@ -40,12 +41,7 @@ def pump_table(offset, up_extra, step=2e-12):
     width = 200e-12
     current = CURRENT * ((phase < width + up_extra) & (time >= start))
     current -= CURRENT * ((phase >= 20e-12) & (phase < 20e-12 + width) & (time >= start))
-    top, bottom = np.empty(time.size), np.empty(time.size)
-    top[0] = bottom[0] = 0.85
-    for k in range(time.size - 1):
-        flow = (top[k] - bottom[k]) / R
-        top[k + 1] = top[k] + step * (current[k] - flow) / C2
-        bottom[k + 1] = bottom[k] + step * flow / C1
+    top, bottom = rc_filter(current, step, C1, C2, R)
     return {"time": time, "v(ref_in)": clock(rises), "v(fb)": clock(rises + offset),
             "v(vctrl)": top, "v(xlf.c1top)": bottom}
 

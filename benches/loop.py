@@ -441,9 +441,9 @@ def judge(corner, tables, parts_values, kvco):
     print(f"jitter run: jitter window {start * 1e9:.2f} to {stop * 1e9:.2f} ns, {JITTER_CYCLES} reference cycles")
     print(f"jitter_removed_slope_pct = {slope * 100:.5f}")
     print(f"dj_pp_ps = {np.ptp(tie) * 1e12:.2f}")
-    print("dj_pp_ps: jitter run, every block on transistors, schematic")
+    print("dj_pp_ps: jitter run, every block on transistors, schematic with the extracted pump")
     print(f"model_error_pct = {model_error * 100:.2f}")
-    print("model_error_pct: step run less jitter run (transistors, schematic) against the linear loop model")
+    print("model_error_pct: step run less jitter run (transistors, schematic with the extracted pump) against the linear loop model")
     step_ok = check.fell_in_time and check.held and outside == 0 and miscounts == 0 and wrong == 0
     return step_ok, abs(slope) <= SLOPE_LIMIT
 

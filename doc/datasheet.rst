@@ -169,7 +169,12 @@ and no figure changed.
      - not run
      - not run
      - cp
-   * - up/down mismatch over 0.5 to 1.2 V, code 4 (%)
+   * - up/down mismatch over 0.5 to 1.2 V, every code and gear (%)
+     - not run
+     - not run
+     - not run
+     - cp
+   * - idle node off vctrl, one branch on alone (mV)
      - not run
      - not run
      - not run
@@ -179,6 +184,21 @@ and no figure changed.
      - not run
      - not run
      - cp
+   * - static phase error, narrow gear, worst over 0.5 to 1.2 V (ps)
+     - -73.463
+     - -129.891
+     - 65.483
+     - pump
+   * - reference spur, narrow gear (dBc)
+     - -69.28
+     - -71.78
+     - -67.14
+     - pump
+   * - ring gain in the pump bench, band 0 (MHz/V)
+     - 361.4
+     - 276.4
+     - 462.5
+     - pump
    * - series R, wide and middle gear (kohm)
      - not run
      - not run
@@ -290,24 +310,24 @@ and no figure changed.
      - 1.0022
      - drift
    * - narrow bandwidth after trim, lowest (MHz)
-     - 1.0693
-     - 1.0658
-     - 0.9475
+     - 1.0886
+     - 1.0907
+     - 0.9577
      - model
    * - narrow bandwidth after trim, highest (MHz)
-     - 1.1251
-     - 1.2094
-     - 1.0039
+     - 1.1453
+     - 1.2359
+     - 1.0148
      - model
    * - narrow phase margin, lowest (deg)
-     - 63.7308
-     - 63.0226
-     - 61.11
+     - 63.285
+     - 62.3069
+     - 61.075
      - model
    * - wide phase margin, lowest (deg)
-     - 57.1652
-     - 52.0343
-     - 60.7285
+     - 56.2295
+     - 51.0249
+     - 60.3422
      - model
    * - relock after a one-step change of N (us)
      - 1.26
@@ -315,9 +335,9 @@ and no figure changed.
      - 1.28
      - model
    * - I K_vco / N off nominal after trim, worst (%)
-     - 7.6615
-     - 13.5028
-     - 10.9338
+     - 8.4402
+     - 12.6546
+     - 11.5773
      - model
    * - lock time from reset release, N = 17 (us)
      - not printed
@@ -330,17 +350,17 @@ and no figure changed.
      - not printed
      - loop
    * - time-interval error, last 20 cycles (ps pp)
-     - 6.27
-     - 20.26
-     - 2.44
+     - 1.45
+     - 14.81
+     - 1.39
      - loop
    * - supply power at N = 18 (mW)
-     - 2.779
+     - 3.002
      - not run
      - not run
      - power
    * - output frequency in the power window (MHz)
-     - 900.242
+     - 899.955
      - not run
      - not run
      - power
@@ -349,5 +369,10 @@ and no figure changed.
      - not run
      - not run
      - power
+   * - drawn pump area (um2)
+     - 9387
+     - same
+     - same
+     - cp layout
 
 .. bench figures: end

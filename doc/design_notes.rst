@@ -457,8 +457,13 @@ The loop bench takes over 90 minutes a corner in CI (open)
    steps a VCO cycle over 30 reference cycles, which at the 13 ms a point measured with
    six runs side by side is 22 minutes, and the parts before them took 29.6 minutes
    alone and 44.4 minutes in CI (the ss_hot figures above). The 50-minute budget
-   therefore needs fewer devices in the whole deck or a faster host, and loop_time and
-   ci_time stay open.
+   therefore needs fewer devices in the whole deck or a faster host.
+
+   The CI run of the tree with the drawn pump (fresh clone, empty HOME) ran on such a
+   host. The loop bench took 42.4, 41.7 and 43.6 minutes at tt, ss_hot and ff_cold, with
+   18.5 minutes for the jitter and step runs side by side, and the whole of CI took 63
+   minutes, so both budgets are met there. The bench's schedule is the same as in the
+   runs above, and the host's speed made the difference.
 
 The locked runs started away from the transistor deck's own phase (open)
    Attempt 1. In the CI run of the earlier tree the step run met its half-step, hold,
@@ -496,6 +501,15 @@ The locked runs started away from the transistor deck's own phase (open)
    from the settled phase of 21.3 ps and its third 16.0 ps from it, and the jitter run
    still drifted by +0.017%, so lock_corners and deterministic_jitter stay pending at
    ss_hot after three attempts.
+
+   In the CI run of the tree with the class-AB replica output and the drawn pump, whose
+   extracted netlist every bench now simulates, locked was 1 at every corner. The
+   removed slopes were +0.0032, +0.0099 and -0.0025% and the start run's moves +8.2,
+   +0.5 and +9.2 ps at tt, ss_hot and ff_cold. dj_pp_ps was 1.45, 14.81 and 1.39 ps and
+   model_error_pct 4.88, 7.77 and 4.61%, and the step run met every condition. The
+   slope at ss_hot lies just inside its limit. Two things changed in the pump between
+   attempt 3 and this run, the replica output and the extracted netlist in place of the
+   schematic with wire estimates, and the runs made do not separate their effects.
 
 The judging step read before the run's start (mended)
    With the reference's first edge 0.28 ns into the locked runs at tt, the filter
@@ -1052,21 +1066,23 @@ against 0.08 mV in the others, which was not probed further.
 -----------------
 
 The pump is drawn, so every bench simulates the pump extracted from layout/cp.py, and a
-slip in circuits/cp.spice alone would change nothing that the bench runs. The planted
-fault tests/faults/cp_idle_gates_crossed.patch therefore crosses the gates of the two
-idle-side steering switches in the schematic and in the layout script alike, and the
-fault's build step draws the pump again. The idle source switch takes dnb and the idle
-sink switch takes up, so both are off while the pump idles. On a patched copy at tt
-(signoff sim, extracted pump) the search found no zero of the net charge within its
-range and the bench stopped with "the feedback would lead the reference by more than
-2.0 ns at 0.85 V", so static_phase_error has no figure and fails. The whole faults check
-of signoff run was not run on its own before the CI run.
+slip in circuits/cp.spice alone changes nothing that the bench runs. The planted fault
+tests/faults/cp_idle_sink_on_dn.patch therefore puts dn in place of dnb on the gate of
+the idle branch's sink switch (xsdni) in the schematic and in the layout script alike,
+and the fault's build step draws the pump again. The sink's node then falls toward
+ground between comparisons and draws charge from vctrl when DN turns on. The slip
+leaves the dnb port without a device, and extraction refuses a port without a label,
+so the patch also gives such a port a bare met1 pad for its label. On a patched copy
+(signoff sim, extracted pump, no samples) the pump bench gave +1826.8, +1929.8 and
++1695.6 ps at tt, ss_hot and ff_cold, so static_phase_error fails at every corner.
+The spur rose to -39.3 dBc at ff_cold, still inside the specification's -35 dBc.
 
-An earlier fault that put dn on the gate of the idle sink switch in the schematic alone
-gave +1818, +2026 and +1621 ps at tt, ss_hot and ff_cold while the pump was simulated
-from its schematic, and failed static_phase_error at all three corners under signoff
-run --only faults. In the layout script that slip leaves the dnb port with no track, so
-the script stops, and the crossed gates replaced it.
+A fault that crossed the gates of both idle-side switches was tried first in the CI run
+of the tree with the drawn pump. The bench found no zero within 2 ns at tt and ss_hot
+and stopped there without a figure, and gave -88.5 ps at ff_cold, so no item of the row
+went from pass to fail and the faults check failed. The fault above replaced it. The
+same slip in the schematic alone, while the pump was still simulated from its
+schematic, gave +1818, +2026 and +1621 ps.
 
 5.4 Bench failures
 ------------------

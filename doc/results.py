@@ -95,8 +95,13 @@ def read_values(spec_folder, rows):
     {row: {corner: (value, source)}}. The pump is the only drawn block,
     so a bench that holds it simulates its extracted netlist."""
     values = defaultdict(dict)
+    statistics = sample_statistics(spec_folder) if any("samples" in row for row in rows) else {}
     for row in rows:
         bench, name = row["figure"].split(".", 1)
+        if "samples" in row:
+            for corner, value in statistics.get(row["name"], {}).items():
+                values[row["name"]][corner] = (value, source(bench))
+            continue
         for corner in CORNERS:
             folder = spec_folder / bench / corner
             if not folder.is_dir():
@@ -106,6 +111,25 @@ def read_values(spec_folder, rows):
     if not any(value is not None for corners in values.values() for value, _ in corners.values()):
         raise ResultError(f"no row figure in {spec_folder}")
     return values
+
+
+def sample_statistics(spec_folder):
+    """The mismatch rows' statistics from the run's values.csv: at each
+    corner, the end of the range that lies farther from zero."""
+    table = spec_folder / "values.csv"
+    if not table.is_file():
+        raise ResultError(f"no values.csv in {spec_folder}")
+    found = defaultdict(dict)
+    with table.open(newline="") as handle:
+        for entry in csv.DictReader(handle):
+            if "samples" not in entry["where"]:
+                continue
+            corner = entry["where"].split(",")[0].strip()
+            value = float(entry["value"])
+            old = found[entry["row"]].get(corner)
+            if old is None or abs(value) > abs(old):
+                found[entry["row"]][corner] = value
+    return found
 
 
 def source(bench):
@@ -146,7 +170,7 @@ def result_table(rows, values):
              "|---|---|---|---|---|---|---|"]
     for row in rows:
         found = values.get(row["name"], {})
-        judged = row.get("corners", CORNERS)
+        judged = row.get("corners", CORNERS[:1] if "samples" in row else CORNERS)
         cells = []
         for corner in CORNERS:
             if corner not in judged:
@@ -159,6 +183,8 @@ def result_table(rows, values):
         sources = sorted({source for _, source in found.values()}) or ["none"]
         bench = row["figure"].split(".")[0]
         stretch = " (stretch)" if row.get("stretch") else ""
+        if "samples" in row:
+            stretch += f" ({row.get('statistic', 'every sample')} of {row['samples']} samples)"
         lines.append(f"| {row['name']}{stretch} | " + " | ".join(cells)
                      + f" | {limit_text(row)} | {bench} | {', '.join(sources)} |")
     return "\n".join(lines)

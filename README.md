@@ -42,20 +42,20 @@ was removed after the run, which moves no figure.
 | range_low | 371.735 | 263.447 | 529.102 | at most 600 MHz | ring | schematic |
 | range_high | 1319.5 | 1032.47 | 1693.84 | at least 900 MHz | ring | schematic |
 | band_overlap | 60.098 | 53.7717 | 62.7094 | at least 10 % | ring | schematic |
-| bw_narrow_low | 1.0693 | 1.0658 | 0.9475 | at least 0.6 MHz | model | model |
-| bw_narrow_high | 1.1251 | 1.2094 | 1.0039 | at most 1.8 MHz | model | model |
-| pm_narrow | 63.7308 | 63.0226 | 61.11 | at least 50 deg | model | model |
-| pm_wide | 57.1652 | 52.0343 | 60.7285 | at least 45 deg | model | model |
+| bw_narrow_low | 1.0886 | 1.0907 | 0.9577 | at least 0.6 MHz | model | model |
+| bw_narrow_high | 1.1453 | 1.2359 | 1.0148 | at most 1.8 MHz | model | model |
+| pm_narrow | 63.285 | 62.3069 | 61.075 | at least 50 deg | model | model |
+| pm_wide | 56.2295 | 51.0249 | 60.3422 | at least 45 deg | model | model |
 | relock | 1.26 | 1.24 | 1.28 | at most 5 us | model | model |
-| ref_spur | not run | not run | not run | at most -35 dBc | pump | none |
-| ref_spur_stretch (stretch) | not run | not run | not run | at most -42 dBc | pump | none |
-| static_phase_error | not run | not run | not run | -150 to 150 ps | pump | none |
-| static_phase_error_mismatch | not run | not run | not run | -150 to 150 ps | pump | none |
-| lock_typical | 1 | n/a | n/a | at least 1 | loop | schematic |
-| lock_corners | 1 | 0 | 1 | at least 1 | loop | schematic |
-| deterministic_jitter | 6.27 | 20.26 | 2.44 | at most 20 ps | loop | schematic |
-| model_agreement | 3.87 | 5.95 | 2.37 | at most 20 % | loop | schematic |
-| power | 2.779 | n/a | n/a | at most 14 mW | power | schematic |
+| ref_spur | -69.28 | -71.78 | -67.14 | at most -35 dBc | pump | schematic, extracted pump |
+| ref_spur_stretch (stretch) | -69.28 | -71.78 | -67.14 | at most -42 dBc | pump | schematic, extracted pump |
+| static_phase_error | -73.463 | -129.891 | 65.483 | -150 to 150 ps | pump | schematic, extracted pump |
+| static_phase_error_mismatch (3sigma of 20 samples) | -424.162 | n/a | n/a | -150 to 150 ps | pump | schematic, extracted pump |
+| lock_typical | 1 | n/a | n/a | at least 1 | loop | schematic, extracted pump |
+| lock_corners | 1 | 1 | 1 | at least 1 | loop | schematic, extracted pump |
+| deterministic_jitter | 1.45 | 14.81 | 1.39 | at most 20 ps | loop | schematic, extracted pump |
+| model_agreement | 4.88 | 7.77 | 4.61 | at most 20 % | loop | schematic, extracted pump |
+| power | 3.002 | n/a | n/a | at most 14 mW | power | schematic, extracted pump |
 | integrated_jitter | not run | n/a | n/a | at most 12 ps | noise | none |
 | integrated_jitter_stretch (stretch) | not run | n/a | n/a | at most 9 ps | noise | none |
 | logic_cases | 28 | n/a | n/a | at least 8 | logic | model |
@@ -71,8 +71,8 @@ was removed after the run, which moves no figure.
 | band_overlap_ladder | 48.4905 | 35.989 | 52.9604 | at least 10 % | ring | schematic |
 | drift_lock_low | 0.6194 | 0.5847 | 0.6534 | at least 0.5 V | drift | schematic |
 | drift_lock_high | 1.035 | 1.0334 | 1.0022 | at most 1.2 V | drift | schematic |
-| gain_error | 7.6615 | 13.5028 | 10.9338 | at most 20 % | model | model |
-| vctrl_hold | 2.449 | 2.391 | 1.935 | at most 5 mV | hold | schematic |
+| gain_error | 8.4402 | 12.6546 | 11.5773 | at most 20 % | model | model |
+| vctrl_hold | 3.73 | 3.068 | 2.46 | at most 5 mV | hold | schematic, extracted pump |
 <!-- results: end -->
 
 The loop bench makes the two runs of the architecture's verification section at N = 17.
@@ -121,13 +121,14 @@ times include waiting for a core.
 <!-- run times: begin -->
 | Bench | tt | ss_hot | ff_cold | no corner |
 |---|---|---|---|---|
-| drift | 30.8 | 42.5 | 39.0 |  |
-| hold | 12.0 | 8.3 | 9.3 |  |
+| drift | 11.3 | 14.3 | 13.3 |  |
+| hold | 8.4 | 4.9 | 4.7 |  |
 | logic | 0.9 |  |  |  |
-| loop | 95.0 | 92.7 | 96.5 |  |
-| model | 13.2 | 14.1 | 15.5 |  |
-| power | 21.3 |  |  |  |
-| ring | 8.8 | 7.9 | 11.0 |  |
+| loop | 42.4 | 41.7 | 43.6 |  |
+| model | 4.0 | 4.1 | 4.2 |  |
+| power | 12.6 |  |  |  |
+| pump | 4.9 | 3.3 | 4.4 |  |
+| ring | 3.2 | 2.8 | 3.7 |  |
 <!-- run times: end -->
 
 ## Layout of the tree

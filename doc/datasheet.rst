@@ -120,14 +120,14 @@ model bench's figures.
 
 The table below gives the main figures of each bench at the three sign-off corners,
 from the CI run of this tree. It is written by doc/results.py from that run's logs. The
-transistor benches simulate the schematic, and the model rows come from the real-number
-model fitted to that corner's schematic block runs. The loop bench's settling run has
+transistor benches simulate the schematic with the charge pump extracted from its
+layout, and the model rows come from the real-number model fitted to that corner's
+block runs. The loop bench's settling run has
 the ring and divider behavioural and the logic co-simulated; its jitter and step runs
 and the power run have every block on transistors with the logic's outputs held at
 their narrow-gear levels (loop at N = 17, power at N = 18 at tt).
-The CI run behind the table ended in SIGNOFF FAIL on a single item, a pending row for
-the loop's lock at tt under which nothing failed any longer. The row was then removed,
-and no figure changed.
+The CI run behind the table took 62 minutes and ended in SIGNOFF OPEN, with every
+failed item on the pending list. The drawn pump's own configuration passed.
 
 .. bench figures: begin
 

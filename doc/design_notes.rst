@@ -460,9 +460,9 @@ The loop bench takes over 90 minutes a corner in CI (open)
    therefore needs fewer devices in the whole deck or a faster host.
 
    The CI run of the tree with the drawn pump (fresh clone, empty HOME) ran on such a
-   host. The loop bench took 42.4, 41.7 and 43.6 minutes at tt, ss_hot and ff_cold, with
-   18.5 minutes for the jitter and step runs side by side, and the whole of CI took 63
-   minutes, so both budgets are met there. The bench's schedule is the same as in the
+   host. The loop bench took 44.8, 43.6 and 44.2 minutes at tt, ss_hot and ff_cold, with
+   17.0 to 17.4 minutes for the jitter and step runs side by side, and the whole of CI
+   took 62 minutes, so both budgets are met there. The bench's schedule is the same as in the
    runs above, and the host's speed made the difference.
 
 The locked runs started away from the transistor deck's own phase (open)

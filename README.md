@@ -31,10 +31,10 @@ and every bench that holds it simulates its extracted netlist, so its source rea
 "schematic, extracted pump". A row that shows "not run" has no bench yet, and every row that is not met or
 not run stands in `signoff/pending` with its reason.
 
-The tables come from one CI run of this tree (fresh clone, empty HOME), which took 116
-minutes. Its verdict was SIGNOFF FAIL on a single item: the pending row for the loop's
-lock at tt had nothing left failing under it, because the loop now locks there. The row
-was removed after the run, which moves no figure.
+The tables come from one CI run of this tree (fresh clone, empty HOME), which took 62
+minutes. It ended in SIGNOFF PASS for the drawn pump's configuration (signoff/cp.toml)
+and SIGNOFF OPEN for signoff/levelgear.toml, where every item that failed stands in the
+pending list, and its three planted faults were caught.
 
 <!-- results: begin -->
 | Row | tt | ss_hot | ff_cold | Limit | Bench | Source |
@@ -121,14 +121,14 @@ times include waiting for a core.
 <!-- run times: begin -->
 | Bench | tt | ss_hot | ff_cold | no corner |
 |---|---|---|---|---|
-| drift | 11.3 | 14.3 | 13.3 |  |
-| hold | 8.4 | 4.9 | 4.7 |  |
+| drift | 12.7 | 16.7 | 15.7 |  |
+| hold | 10.1 | 5.4 | 6.0 |  |
 | logic | 0.9 |  |  |  |
-| loop | 42.4 | 41.7 | 43.6 |  |
-| model | 4.0 | 4.1 | 4.2 |  |
-| power | 12.6 |  |  |  |
-| pump | 4.9 | 3.3 | 4.4 |  |
-| ring | 3.2 | 2.8 | 3.7 |  |
+| loop | 44.9 | 43.6 | 44.2 |  |
+| model | 3.6 | 3.6 | 4.3 |  |
+| power | 17.3 |  |  |  |
+| pump | 4.1 | 3.0 | 4.7 |  |
+| ring | 2.5 | 2.3 | 3.2 |  |
 <!-- run times: end -->
 
 ## Layout of the tree

@@ -67,9 +67,25 @@ model-cases:
 	done
 
 # ---------------------------------------------------------------- sign-off
+# The other configurations are short, so they run beside the loop's and print their
+# logs when it ends.
+MAIN_CONFIG   := signoff/levelgear.toml
+SIDE_CONFIGS  := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+
 signoff: all
-	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	@test -f "$(MAIN_CONFIG)" || { echo "missing configuration $(MAIN_CONFIG)"; exit 1; }
+	@mkdir -p build/logs
+	@status=0; pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+	  $(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "== signoff run $(MAIN_CONFIG)"; \
+	$(SIGNOFF) run $(MAIN_CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"

@@ -4,8 +4,9 @@ bias start-up and output levels
 * ------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- supply
-vdd   vdd  0 pwl(0 0 100n {vdd})
-vload load 0 pwl(0 0 100n {vdd})
+* The DC value serves the operating point, which finds any second state of the bandgap.
+vdd   vdd  0 dc {vdd} pwl(0 0 100n {vdd})
+vload load 0 dc {vdd} pwl(0 0 100n {vdd})
 
 xbias icp iring iwin iamp v_lo v_mid v_hi vdd 0 bias
 
@@ -25,6 +26,8 @@ xrf   rf 0 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
 
 .control
 set num_threads=1
+op
+set icp_op = $&i(vmcp)
 tran 1n 5u 0 2n
 
 * ---------------------------------------------------------------- settled values
@@ -83,7 +86,8 @@ let v_hi_v      = vhi_a
 let icp_r_v     = icp_a/abs(irf_a)
 let bias_mw     = 1e3*abs(ivdd_a)*vdd_a
 let icp_r_per_vdd = icp_r_v/vdd_a
-print startup_us ibn_cp_ua ibn_ring_ua ibn_win_ua ibp_amp_ua
+let icp_op_ratio = $icp_op/icp_a
+print startup_us ibn_cp_ua ibn_ring_ua ibn_win_ua ibp_amp_ua icp_op_ratio
 print v_lo_v v_mid_v v_hi_v icp_r_v icp_r_per_vdd bias_mw
 .endc
 .end

@@ -39,8 +39,9 @@ CORRECTION_TIME = 65e-9
 CORRECTION_FROM = loopparts.MEASURE_FROM
 # levels of the open-loop runs beside the settling run, about the ring curve's lock voltage
 EARLY_OFFSETS = (-4e-3, 0.0, 4e-3)
-# levels of the runs placed at the settled phase, about the first line's level
-PLACED_OFFSETS = (0.0, -1e-3, 1e-3)
+# The runs placed at the settled phase sit about the first line's level at these
+# multiples of the residual limit, so that their windows of acceptance touch.
+PLACED_SPREAD = (0.0, -1.8, 1.8)
 EXTRA_RUNS = 2
 # the closed-loop start run reads the start transient at this comparison
 START_COMPARISON = 2
@@ -224,7 +225,7 @@ def correction(corner, levels, state, snapshots, step, early_level, folder, part
         return text, folder / name, name
 
     centre = (TARGET_HZ - intercept) / slope
-    placed = [centre + offset for offset in PLACED_OFFSETS]
+    placed = [centre + spread * RESIDUAL_LIMIT * TARGET_HZ / slope for spread in PLACED_SPREAD]
     names = [f"verify{k}" for k in range(len(placed))]
     start_stop = delay + START_COMPARISON * deck.REF_PERIOD + START_MARGIN
     start_job = (deck.held_deck(corner, "closed-loop start", closed_levels, centre + dv, centre, delay, start_stop,
@@ -262,7 +263,7 @@ def correction(corner, levels, state, snapshots, step, early_level, folder, part
     print(f"correction_reached = {1 if reached else 0}")
 
     # the closed-loop start run at the centre level, corrected to the chosen level's frequency
-    centre_residual = values[PLACED_OFFSETS.index(0.0)] / TARGET_HZ - 1
+    centre_residual = values[PLACED_SPREAD.index(0.0)] / TARGET_HZ - 1
     shift = start_shift(read_run(folder, "start", START_COLUMNS, start_stop), corner.vdd, state["phase"],
                         centre_residual - residual)
     return level, dv, residual, slope, delay, shift

@@ -47,6 +47,8 @@ def report_loop(cals, per_ratio, relocks, result):
         print(f"n{ratio}_pm_narrow_deg = {loop['pm_narrow']:.2f}")
         print(f"n{ratio}_bw_wide_mhz = {loop['bw_wide'] / 1e6:.4f}")
         print(f"n{ratio}_pm_wide_deg = {loop['pm_wide']:.2f}")
+        print(f"n{ratio}_bw_middle_mhz = {loop['bw_middle'] / 1e6:.4f}")
+        print(f"n{ratio}_pm_middle_deg = {loop['pm_middle']:.2f}")
         print(f"n{ratio}_gain_error_pct = {loop['gain_error']:.2f}")
         print(f"n{ratio}_assert_failures = {failures}")
     for (first, second), step in relocks.items():

@@ -225,7 +225,7 @@ def mean_current(blocks, gear, code):
 
 
 def loop_at(blocks, ratio, cal):
-    """Narrow and wide gear figures at a trimmed band and code."""
+    """Figures of each gear at a trimmed band and code."""
     band, code = cal["band"], cal["code"]
     if band not in BANDS or code not in CODES:
         raise BenchError(f"N = {ratio}: band {band} or code {code} out of range")
@@ -238,10 +238,13 @@ def loop_at(blocks, ratio, cal):
     bw_wide, pm_wide = loopmodel.bandwidth_phase_margin(
         mean_current(blocks, "wide", code), blocks.r_wide, blocks.c1, blocks.c2, kvco, ratio / 2,
         loopmodel.WIDE_COMPARE)
+    bw_middle, pm_middle = loopmodel.bandwidth_phase_margin(
+        mean_current(blocks, "wide", code), blocks.r_wide, blocks.c1, blocks.c2, kvco, ratio,
+        loopmodel.NARROW_COMPARE)
     nominal = CURRENT_NOMINAL * KVCO_NOMINAL / N_NOMINAL
     gain_error = abs(mean_current(blocks, "wide", code) * kvco / ratio / nominal - 1) * 100
     return {"kvco": kvco, "bw_narrow": bw_narrow, "pm_narrow": pm_narrow, "bw_wide": bw_wide,
-            "pm_wide": pm_wide, "gain_error": gain_error}
+            "pm_wide": pm_wide, "bw_middle": bw_middle, "pm_middle": pm_middle, "gain_error": gain_error}
 
 
 def figures(blocks, cals, steps):

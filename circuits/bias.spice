@@ -35,9 +35,9 @@ xl12  v_lo  vss   vss  sky130_fd_pr__res_high_po w=2.85 l=86.43  $ 12 units, 0.6
 * A current-mode bandgap sets the unit current as (V_be + m dV_be) / R1, with m = R1/R2
 * chosen so that the sum rises with temperature as fast as res_high_po does. The current
 * then holds over temperature and supply and follows only R's process spread.
-xmba  na    drive vdd  vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ branch A, 10 uA
-xmbb  nb    drive vdd  vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ branch B, matches xmba
-xmpo  ibn_cp drive vdd vdd  sky130_fd_pr__pfet_01v8 w=19.35 l=2 ad=5.61 as=5.61 pd=39.28 ps=39.28 $ 1.21 copy for 12.5 uA
+xmba  na    drive vdd  vdd  sky130_fd_pr__pfet_01v8 w=16.8 l=6 ad=4.87 as=4.87 pd=34.18 ps=34.18 $ branch A, 5% above B, see start-up
+xmbb  nb    drive vdd  vdd  sky130_fd_pr__pfet_01v8 w=16 l=6 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ branch B, 10 uA, long L for 1% matching
+xmpo  ibn_cp drive vdd vdd  sky130_fd_pr__pfet_01v8 w=18.86 l=6 ad=5.47 as=5.47 pd=38.30 ps=38.30 $ 1.18 copy for 12.5 uA
 
 xq1   vss   vss   na        sky130_fd_pr__pnp_05v5_W3p40L3p40                                 $ unit emitter
 xq2a  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                 $ emitter 1 of 8
@@ -66,16 +66,18 @@ xmaf  gate  nb    tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64
 xmal  ota_m ota_m vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ load, long L for low offset
 xmao  gate  ota_m vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ matches xmal
 xmg   drive gate  vss  vss  sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ 10 uA at the load's density, so gate sits at ota_m
-xmpd  drive drive vdd  vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ diode master, matches xmba
+xmpd  drive drive vdd  vdd  sky130_fd_pr__pfet_01v8 w=16 l=6 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ diode master, matches xmbb
 xcc   gate  vss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                               $ 1 pF, dominant pole
 
 * start-up
 * With no current in either branch both inputs rest at ground. Until a half copy of the
-* branch current beats a sink of an eighth, the kick device lifts node A, which turns the
-* mirror on. The kick turns off at a quarter of the branch current, where the emitters
-* barely conduct, so an amplifier offset of one sign could hold it half on there.
-xmsc  sense drive vdd  vdd  sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ half copy, 5 uA
-xmss  sense nbias vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ sink, about 1.2 uA
+* branch current beats a sink of a fifth, the kick device lifts node A, which turns the
+* mirror on. Above that, while the emitters barely conduct, both inputs see only R1, and
+* mirror mismatch or offset could hold a second operating point (up to half the current
+* at -40 C). Branch A is therefore 5% wider than B, so node A stays above node B until
+* the emitters take over. The pump copy's ratio absorbs the 2.6% that this adds.
+xmsc  sense drive vdd  vdd  sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ half copy, 5 uA
+xmss  sense nbias vss  vss  sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.46 as=0.46 pd=3.78 ps=3.78  $ sink, about 2 uA
 xmsk  na    sense vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kick, off once running
 
 * ---------------------------------------------------------------- wire estimates

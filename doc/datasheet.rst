@@ -129,6 +129,43 @@ their narrow-gear levels (loop at N = 17, power at N = 18 at tt).
 The CI run behind the table took 62 minutes and ended in SIGNOFF OPEN, with every
 failed item on the pending list. The drawn pump's own configuration passed.
 
+6.1 Gears
+---------
+
+The table below gives each gear's bandwidth over N = 12 to 18 at the trimmed band and
+code, its lowest phase margin, and the lock and relock times, from the model bench of the
+same CI run. The bandwidth is the open-loop unity-gain frequency of the linear model, and
+the phase margin includes the sampling delay. All figures are model figures, fitted to
+that corner's block runs (schematic, extracted pump).
+
+.. gear figures: begin
+.. gear figures: end
+
+6.2 Narrow gear in the loop
+---------------------------
+
+The narrow gear's figures on transistors are given below, from the same CI run. Power and
+the random jitter estimate are judged at tt alone.
+
+.. narrow figures: begin
+.. narrow figures: end
+
+6.3 Area
+--------
+
+The charge pump is the only drawn analog block. The logic's area comes from the flow
+bench. Every other block's area is an estimate from its netlist, with the transistor
+area scaled by the drawn pump's ratio of cell area to transistor area.
+
+.. area figures: begin
+.. area figures: end
+
+6.4 Bench figures
+-----------------
+
+The table below lists each bench's main figures at the three corners.
+
+
 .. bench figures: begin
 
 .. list-table::

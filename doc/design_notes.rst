@@ -147,6 +147,14 @@ Bandgap start-up kick held on at 125 C
    125 C the kick stayed on and lifted the current by up to 10% at the ff_cold process.
    The copy is now half a branch and the sink an eighth.
 
+Bandgap held a second operating point under mismatch
+   Below about half its current the bandgap's emitters barely conduct, both amplifier
+   inputs see only R1, and a few percent of mirror mismatch or offset balances the loop
+   there. The DC operating point of the bias block landed at 35 to 50% of the pump
+   current in 9 of 40 mismatch samples at ff_cold, and one pump bench sample ran its
+   whole transient there. Branch A is now 5% wider than B, the mirror devices are 6 um
+   long, and the kick turns off at 40% of the branch current (section 3.3).
+
 Replica amplifier could not absorb one branch alone
    With one branch on alone, the other branch's current (137 uA at code 7, up to 158 uA
    at ff_cold) flows into the idle node. The replica amplifier was a pair of single-stage
@@ -788,6 +796,38 @@ crossing not yet run in the loop, the current is 4% above its 27 C value, becaus
 amplifier's offset grows to 4 mV there. The start-up kick turns off at a quarter of the
 branch current, where the emitters barely conduct, so an amplifier offset of one sign
 could hold it half on. No start-up run with mismatch samples has been made yet.
+
+3.3 Bandgap start-up
+--------------------
+
+A current-mode bandgap has a second operating point where the emitters are nearly off.
+There both branches are plain R1 resistors fed by equal currents, so the amplifier's
+input carries only the mirror mismatch, its offset and the small excess conduction of
+the eight-emitter side. Short runs of the bias block alone (DC operating point, then 10
+us of transient, fixed mismatch seeds) found it at the old sizes. The DC operating point
+landed at 4.3 to 6.3 uA of pump current, against 12.5 uA, in 1 of 40 seeds at tt and 9
+to 11 of 40 at -40 C (ss at 1.71 V and ff at 1.89 V), and those states took several
+microseconds to leave in the transient. In that region the 16 by 2 um mirror devices
+differed by up to 6% at -40 C, which outweighs any small deliberate offset.
+
+The fix has three parts. The mirror devices (both branches, the diode master, the pump
+copy and the start-up copy) are 6 um long at the same width, which cuts their mismatch
+by about three. Branch A is 5% wider than B, so node A sits above node B, and the
+amplifier raises the current, until the emitters carry the branch. The start-up sink
+is 2 uA, so the kick stays on up to 40% of the branch current at tt. At the normal
+operating point the wider branch adds 2.6% to the sum, which the pump copy's ratio
+(1.18 in place of 1.21) takes out. The nominal pump current is 12.51, 11.13 and 14.26
+uA at tt, ss_hot and ff_cold, against 12.50, 11.12 and 14.24 uA before, and a 50 mV
+step of vdd still settles at every corner.
+
+In the same runs, 100 seeds each at ss -40 C 1.71 V, ff -40 C 1.89 V, ff 125 C 1.71 V
+and ss 125 C 1.71 V and 40 at tt found no second state. The bias bench now also takes
+the DC operating point before its supply ramp and prints the ratio of the two pump
+currents, judged by the project's row bandgap_operating_point on 20 mismatch samples at
+tt and at ff_cold. On the new sizes all 40 read 1.000. The old sizes, run through the
+same bench, missed it in 9 of 40 with a lowest ratio of 0.375 (ff_cold, sample 17). The
+mirror's longer devices also narrow the spread of the pump current over the 20 samples
+at tt from a deviation of 0.59 to 0.49 uA (bias bench, signoff sim, schematic).
 
 The bias bench's pump reference moved from 12.51, 9.93 and 15.73 uA to 12.50, 11.12
 and 14.24 uA at tt, ss_hot and ff_cold (bias bench, signoff sim, schematic). The model

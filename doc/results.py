@@ -23,6 +23,22 @@ CP_REPORT = Path("build/signoff/cp/report.json")
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 TIMES_BEGIN, TIMES_END = "<!-- run times: begin -->", "<!-- run times: end -->"
 SHEET_BEGIN, SHEET_END = ".. bench figures: begin", ".. bench figures: end"
+GEARS_BEGIN, GEARS_END = ".. gear figures: begin", ".. gear figures: end"
+NARROW_BEGIN, NARROW_END = ".. narrow figures: begin", ".. narrow figures: end"
+AREA_BEGIN, AREA_END = ".. area figures: begin", ".. area figures: end"
+RATIOS = range(12, 19)
+GEARS = ("wide", "middle", "narrow")
+UNDRAWN = ("bias", "pfd", "window", "lf", "ring", "div", "obuf")
+
+# narrow gear in the loop: bench, printed name, label, corners judged
+NARROW_FIGURES = [
+    ("pump",  "spur_dbc",       "reference spur (dBc)",                           CORNERS),
+    ("pump",  "phase_error_ps", "static phase error, worst over 0.5 to 1.2 V (ps)", CORNERS),
+    ("loop",  "dj_pp_ps",       "deterministic jitter, N = 17 (ps pp)",            CORNERS),
+    ("power", "total_mw",       "supply power at 900 MHz (mW)",                   ("tt",)),
+    ("noise", "jitter_rms_ps",  "random jitter estimate, 100 kHz to 25 MHz (ps rms)", ("tt",)),
+]
+NARROW_SOURCES = {"noise": "estimate from .noise and the ring's impulse sensitivity, schematic, extracted pump"}
 
 # datasheet figures: bench, printed name, label
 SHEET_FIGURES = [
@@ -238,6 +254,111 @@ def sheet_table(spec_folder, area=None):
     return "\n".join(lines)
 
 
+def gear_table(spec_folder):
+    """Bandwidth and phase margin of each gear over N = 12 to 18, and the
+    lock and relock times, from the model bench at each corner."""
+    figures = {}
+    for corner in CORNERS:
+        folder = spec_folder / "model" / corner
+        if not folder.is_dir():
+            raise ResultError(f"no model run at {corner} in {spec_folder}")
+        figures[corner] = bench_figures(folder)
+
+    def value(corner, name):
+        if name not in figures[corner]:
+            raise ResultError(f"the model bench at {corner} printed no {name}")
+        return figures[corner][name]
+
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Gear", "     - Figure", "     - tt", "     - ss_hot", "     - ff_cold"]
+    for gear in GEARS:
+        bandwidths, margins = [], []
+        for corner in CORNERS:
+            values = [value(corner, f"n{ratio}_bw_{gear}_mhz") for ratio in RATIOS]
+            bandwidths.append(f"{min(values):.2f} to {max(values):.2f}")
+            margins.append(f"{min(value(corner, f'n{ratio}_pm_{gear}_deg') for ratio in RATIOS):.1f}")
+        lines += [f"   * - {gear}", "     - bandwidth (MHz)"] + [f"     - {cell}" for cell in bandwidths]
+        lines += ["   * - ", "     - phase margin, lowest (deg)"] + [f"     - {cell}" for cell in margins]
+    locks = [f"{max(value(corner, f'n{ratio}_lock_us') for ratio in RATIOS):.2f}" for corner in CORNERS]
+    relocks = [f"{value(corner, 'relock_max_us'):.2f}" for corner in CORNERS]
+    lines += ["   * - all", "     - lock from the loop's start, longest (us)"] + [f"     - {cell}" for cell in locks]
+    lines += ["   * - all", "     - relock after a one-step change of N (us)"] + [f"     - {cell}" for cell in relocks]
+    return "\n".join(lines)
+
+
+def narrow_table(spec_folder):
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Figure", "     - tt", "     - ss_hot", "     - ff_cold", "     - Bench and source"]
+    for bench, name, label, judged in NARROW_FIGURES:
+        cells = []
+        for corner in CORNERS:
+            folder = spec_folder / bench / corner
+            if corner not in judged:
+                cells.append("n/a")
+            elif not folder.is_dir():
+                cells.append("not run")
+            else:
+                found = bench_figures(folder).get(name)
+                cells.append("not printed" if found is None else f"{found:g}")
+        origin = NARROW_SOURCES.get(bench, source(bench))
+        lines += [f"   * - {label}"] + [f"     - {cell}" for cell in cells] + [f"     - {bench}, {origin}"]
+    return "\n".join(lines)
+
+
+DEVICE = re.compile(r"^\s*x\S+\s.*?(sky130_fd_pr__\S+)(.*)$", re.IGNORECASE)
+SIZE = re.compile(r"\b([wl])\s*=\s*([0-9.]+)")
+PNP_UM2 = 7.4 * 7.4
+RESISTOR_SPREAD = 1.5
+MIM_SPREAD = 1.1
+
+
+def device_areas(netlist):
+    """Drawn device area of a subcircuit (um2): transistors with their
+    source and drain ends, and apart from them resistors, PNPs and MIM
+    capacitors."""
+    fets = others = mim = 0.0
+    for line in netlist.read_text().splitlines():
+        match = DEVICE.match(line.split("$")[0])
+        if not match:
+            continue
+        model, rest = match.group(1).lower(), match.group(2)
+        size = {key: float(number) for key, number in SIZE.findall(rest)}
+        if "pnp" in model:
+            others += PNP_UM2
+        elif "cap_mim" in model:
+            mim += size["w"] * size["l"]
+        elif "fet" in model:
+            fets += size["w"] * (size["l"] + 1.0)
+        elif "res" in model:
+            others += RESISTOR_SPREAD * size["w"] * size["l"]
+    return fets, others, mim
+
+
+def area_table(spec_folder, pump, circuits=ROOT / "circuits"):
+    """The drawn pump's area, the logic's from the flow, and an estimate for
+    each undrawn block: its transistors times the drawn pump's ratio of
+    area to transistor area, plus resistors at 1.5 times their body, PNPs
+    and MIM capacitors at their own area plus 10%."""
+    fets, others, mim = device_areas(circuits / "cp.spice")
+    factor = (pump - others - MIM_SPREAD * mim) / fets
+    flow = spec_folder / "flow" / "none"
+    logic = bench_figures(flow).get("logic_area_um2") if flow.is_dir() else None
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Block", "     - Area (um2)", "     - Source",
+             "   * - cp", f"     - {pump:.0f}", "     - drawn, from the cp configuration's sign-off run",
+             "   * - logic", f"     - {'not run' if logic is None else f'{logic:.0f}'}",
+             "     - core area from the flow bench (sky130hd)"]
+    total = pump + (logic or 0.0)
+    for block in UNDRAWN:
+        fets, others, mim = device_areas(circuits / f"{block}.spice")
+        estimate = factor * fets + others + MIM_SPREAD * mim
+        total += estimate
+        lines += [f"   * - {block}", f"     - {estimate:.0f}",
+                  f"     - estimate, transistor area times {factor:.2f} plus resistors, PNPs and MIM"]
+    lines += ["   * - total", f"     - {total:.0f}", "     - sum, estimates included"]
+    return "\n".join(lines)
+
+
 def replace_between(text, begin, end, body):
     if text.count(begin) != 1 or text.count(end) != 1:
         raise ResultError(f"README needs exactly one {begin} and one {end}")
@@ -263,7 +384,12 @@ def main(argv=None):
         sheet = sheet_table(spec_folder, pump_area(Path(arguments.cp_report)))
         text = replace_between(README.read_text(), BEGIN, END, results)
         README.write_text(replace_between(text, TIMES_BEGIN, TIMES_END, times))
-        DATASHEET.write_text(replace_between(DATASHEET.read_text(), SHEET_BEGIN, SHEET_END, "\n" + sheet + "\n"))
+        area = pump_area(Path(arguments.cp_report))
+        sheet_text = replace_between(DATASHEET.read_text(), SHEET_BEGIN, SHEET_END, "\n" + sheet + "\n")
+        sheet_text = replace_between(sheet_text, GEARS_BEGIN, GEARS_END, "\n" + gear_table(spec_folder) + "\n")
+        sheet_text = replace_between(sheet_text, NARROW_BEGIN, NARROW_END, "\n" + narrow_table(spec_folder) + "\n")
+        sheet_text = replace_between(sheet_text, AREA_BEGIN, AREA_END, "\n" + area_table(spec_folder, area) + "\n")
+        DATASHEET.write_text(sheet_text)
     except (ResultError, OSError, tomllib.TOMLDecodeError) as problem:
         print(f"results: {problem}", file=sys.stderr)
         return 1

@@ -76,3 +76,33 @@ def test_bench_figures_take_the_last_number(tmp_path):
     assert results.bench_figures(tmp_path) == {"f_out_mhz": 850.0, "locked": 1.0}
     with pytest.raises(results.ResultError):
         results.bench_figures(tmp_path / "none")
+
+
+def test_device_areas_split_transistors_from_other_devices(tmp_path):
+    netlist = tmp_path / "block.spice"
+    netlist.write_text(
+        ".subckt block a b vdd vss\n"
+        "xm1 a b vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 $ comment w=99\n"
+        "xc1 a vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n"
+        "xr1 a b vss sky130_fd_pr__res_high_po w=1.41 l=10\n"
+        "xq1 vss vss a sky130_fd_pr__pnp_05v5_W3p40L3p40\n"
+        ".ends block\n")
+    fets, others, mim = results.device_areas(netlist)
+    assert fets == pytest.approx(4.0)
+    assert mim == pytest.approx(100.0)
+    assert others == pytest.approx(1.5 * 14.1 + 7.4 * 7.4)
+
+
+def test_gear_table_fails_without_a_model_figure(tmp_path):
+    for corner in results.CORNERS:
+        folder = tmp_path / "model" / corner
+        folder.mkdir(parents=True)
+        lines = [f"n{ratio}_{kind}_{gear}_{unit} = 1.0" for ratio in results.RATIOS for gear in results.GEARS
+                 for kind, unit in (("bw", "mhz"), ("pm", "deg"))]
+        lines += [f"n{ratio}_lock_us = 2.0" for ratio in results.RATIOS]
+        (folder / "command.log").write_text("\n".join(lines + ["relock_max_us = 1.2"]) + "\n")
+    assert "relock after" in results.gear_table(tmp_path)
+    text = (tmp_path / "model" / "ss_hot" / "command.log").read_text()
+    (tmp_path / "model" / "ss_hot" / "command.log").write_text(text.replace("n15_pm_middle_deg = 1.0\n", ""))
+    with pytest.raises(results.ResultError, match="n15_pm_middle_deg"):
+        results.gear_table(tmp_path)

@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure
+from blockruns import divider_input
 from loopdeck import BenchError, run_ngspice
 
 # ---------------------------------------------------------------- conditions
@@ -58,6 +59,7 @@ def band_deck(header, netlist, end, band, stretch):
         points.append(f"{edge:.4e} {LEVELS[k - 1]} {edge + 0.1e-9:.4e} {LEVELS[k]}")
     pwl = "\n+ ".join(points)
     bits = "\n".join(f"vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(4))
+    divider = "\n".join(divider_input(Path(netlist).read_text()))
     deck = f"""* drift bench: band {band} at {temp} C and {vdd} V
 .include {header}
 .include {netlist}
@@ -69,16 +71,13 @@ vvctrl vsweep 0  pwl({pwl})
 rvctrl vsweep vctrl 1k
 {bits}
 
-* ratio 17
-vp4    p4     0  {{vdd}}
-vp3    p3     0  0
-vp2    p2     0  0
-vp1    p1     0  0
-vp0    p0     0  {{vdd}}
+* ck drives only the divider's input clock buffer, so a copy of that buffer
+* stands for the whole divider as the ring's load, as in the ring bench.
+{divider}
+xdivin ck vdd 0 div_input
 
 xbias  ibn_cp ibn_ring ibn_win ibp_amp v_lo v_mid v_hi vdd 0 bias
 xring  vctrl band3 band2 band1 band0 ibn_ring ck ckb vdd 0 ring
-xdiv   ck p4 p3 p2 p1 p0 fb vdd 0 div
 xobuf  ck ckb clk_out vdd 0 obuf
 xspine clk_out 0 0 vdd vdd spine sky130_fd_sc_hd__clkbuf_16
 cw_spine clk_out 0 50f

@@ -141,6 +141,11 @@ cw_v_hi     v_hi     0 5f
 .ic v(vctrl)={{level}} v(xlf.c1top)={{level}} v(xring.a1)=0
 .nodeset v(xcp.vidle)={{level}}
 
+* The PFD's flip-flops can take either state at the operating point. A DN
+* latched from the start pulled vctrl down by 60 mV at 1.2 V before the
+* first reference edge, so the reset node is held low through it.
+.ic v(xpfd.reset_b)=0
+
 * The net charge of a cycle is a few hundred attocoulombs against picocoulombs
 * on C1, and the default charge tolerance of 10 fC left it wrong by up to 1 fC.
 .options chgtol=1e-16 klu

@@ -670,6 +670,13 @@ Model bench took 18 minutes a corner
    starts first. With tests/faults/filter_keeps_r.patch applied, pm_narrow at tt is
    48.7 deg and still fails.
 
+Drift bench took 13 to 17 minutes a corner
+   Each of its 28 band runs carried the whole divider as the ring's load. It now loads
+   ck with the same copy of the divider's input buffer as the ring bench. At ss_hot
+   (signoff sim, schematic) the bench took 4.5 minutes of wall time and 3.0 of CPU,
+   against 16.7 minutes in the last CI run, and both lock voltages read the same to four
+   places (0.5847 and 1.0334 V).
+
 In signoff sim runs on the schematic, on the shared 8-core machine, the ring bench took
 4.4, 3.2 and 4.5 minutes at tt, ss_hot and ff_cold (21.4, 18.6 and 24.4 in the CI run
 before), and the model bench 4.0, 3.5 and 5.1 minutes of wall time (17.7, 17.6 and 18.8).
@@ -1151,3 +1158,14 @@ Charge runs set up for 7 s each
    Setting up the deck's 700 kit devices takes about 7 s of every ngspice process. One
    process, fed its runs through a pipe, now makes every charge run of a corner. The
    ring in band 0 made a run take 1.8 times as long as in band 15.
+
+PFD started with DN latched
+   After the bandgap change of section 3.3, the nominal run at tt read a 2.57 mV tone
+   at 1.2 V (spur -40.65 dBc against -69.3 before) and -85.5 ps of static phase error.
+   vctrl fell from 1.200 to 1.138 V in the first 4.5 ns and recovered through R over
+   the rest of the run. The operating point had left the PFD's feedback flip-flop set,
+   so DN was on from the start until the first reference edge reset it. The charge
+   deck now holds the PFD's reset node low through the operating point, and a rerun of
+   that deck kept vctrl at 1.1997 V at 4.5 ns. Samples 10 and 14 of the earlier
+   mismatch run (a 2.8 mV tone at 1.2 V) were not rerun, so their cause is not known to
+   be the same.

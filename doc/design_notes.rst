@@ -1109,6 +1109,27 @@ operating point under this mismatch, the hazard named in section 3.2, and the pu
 at a fraction of its current. Samples 10 and 14 show a vctrl ripple of 2.8 mV at 1.2 V
 against 0.08 mV in the others, which was not probed further.
 
+Attempt 2 followed the bandgap's start-up fix (section 3.3) and the PFD reset at the
+charge runs' start (section 5.4). Twenty samples at tt (signoff sim, fixed seeds,
+extracted pump) then gave the figures below, with the nominal run at -73.85 ps and
+-69.28 dBc. Every sample lies within -118.7 to +99.9 ps, and at each level the 3-sigma
+range stays inside the specification's 150 ps. The row's figure is the signed error at
+the level where it is largest, which is the positive 0.5 V error in 7 samples and the
+negative 1.2 V error in 13, so its deviation of 80.9 ps spans both signs and its low
+3-sigma end is -275.9 ps. A third attempt must flatten the error over the control window.
+Its slope, from +55 ps at 0.5 V to -77 ps at 1.2 V, is far larger than the 2.3% current
+mismatch times the 187 ps reset pulse (about 4 ps), and its cause in the pump has not
+been probed.
+
+========== ============ ================ =====================
+Level       mean (ps)    deviation (ps)   3-sigma range (ps)
+========== ============ ================ =====================
+0.5 V       55.0         18.0             0.9 to 109.2
+0.85 V      -16.8        13.5             -57.3 to 23.6
+1.2 V       -77.0        23.5             -147.5 to -6.5
+worst       -33.1        80.9             -275.9 to 209.7
+========== ============ ================ =====================
+
 5.3 Planted fault
 -----------------
 

@@ -1111,3 +1111,122 @@ Charge runs set up for 7 s each
    Setting up the deck's 700 kit devices takes about 7 s of every ngspice process. One
    process, fed its runs through a pipe, now makes every charge run of a corner. The
    ring in band 0 made a run take 1.8 times as long as in band 15.
+
+6. Crossing corners
+===================
+
+The block benches ran once at the six crossings of benches/crossing_corners.toml, outside
+CI, in one run of ``make crossings`` (signoff sim, every block from its schematic and the
+pump extracted, 37 minutes of wall time on two cores). The first two crossings keep the
+R and C corner that the sign-off corner of the same process uses, and the other four set
+R and C against the transistors at that corner's supply. Every figure, with signoff's
+verdict on each row that reads it, is in Block benches at the crossing corners
+(section 3), which the target writes.
+
+=================== =========== ======== ========== ==========
+Crossing             process     R and C  temp (C)   vdd (V)
+=================== =========== ======== ========== ==========
+ss_cold              ss          high     -40        1.71
+ff_hot_low_supply    ff          low      125        1.71
+ss_low_rc_cold       ss          low      -40        1.71
+ss_low_rc_hot        ss          low      125        1.71
+ff_high_rc_cold      ff          high     -40        1.89
+ff_high_rc_hot       ff          high     125        1.89
+=================== =========== ======== ========== ==========
+
+Every ring row held at every crossing. The lowest frequency between the ladder taps
+reached 560.0 MHz at ff_hot_low_supply, the highest fell to 1032 MHz at ss_cold, and
+the smallest overlap was 34.5% at ff_high_rc_hot. The bias, PFD, filter and divider
+benches finished with no error count above zero, and their figures stayed inside the
+architecture's budgets (start-up 0.35 to 0.48 us, reset delay 158 to 202 ps, vctrl
+leakage 0.71 nA at 125 C, every ratio from 4 to 31 at 1.6 GHz). The pump's mismatch row
+and the window detector missed, as described below.
+
+For comparison, the same benches were run at the sign-off corners with signoff sim
+(schematic, pump extracted), outside the crossing target. The figures below are the
+ones that moved most, as ranges over the three sign-off corners and over the six
+crossings.
+
+=============================== =============== ================
+Figure                           sign-off         crossings
+=============================== =============== ================
+mismatch_max_pct (cp)            2.31 to 3.19    1.88 to 18.03
+ibn_win_ua (bias)                10.05 to 10.46  6.04 to 19.16
+update_delay_ns (window)         3.41 to 3.74    2.07 to 6.55
+duty_min_pct, duty_max_pct       45.2 to 50.6    32.6 to 58.8
+kvco_min_per_v, kvco_max_per_v   0.217 to 0.370  0.058 to 0.493
+band_step_max_pct                8.71 to 9.27    7.51 to 10.78
+=============================== =============== ================
+
+6.1 Misses
+----------
+
+Pump mismatch in the narrow gear at 125 C in ff (open)
+   pump_mismatch read 9.74% at ff_hot_low_supply and 18.03% at ff_high_rc_hot, against
+   3.19% at ff_cold. The worst case is the narrow gear at code 0 and vctrl = 0.5 V (up
+   13.05 uA, down 10.89 uA at ff_high_rc_hot), and the error falls with the code. DC
+   sweeps of the cp bench's deck at ff_high_rc_hot, with one branch held on, gave the
+   causes. The down current is 10.97 uA where the sinks' drains sit at the reference
+   diodes' level, within 0.3% of the unit current (10.94 uA), and it moves by +4.2%
+   across the window, about as at ff_cold (+4.8%). The up current is 12.24 uA where the sources' drains
+   match the PMOS diode xpr, 12% high, and it moves by -10% across the window, against
+   -0.4% at ff_cold. The PMOS chain copies the unit current through xnp, whose drain
+   sits at pref, vdd less the PMOS diode's source-gate voltage. That is 0.97 V at 125 C
+   and 1.89 V, while the reference diodes' drains sit at ibn_cp (0.59 V). At ff_cold the
+   two levels agree (0.69 and 0.70 V). In the narrow gear every copy carries a quarter
+   of the unit current and runs near weak inversion at 125 C, where a drain-voltage
+   difference moves the current exponentially, so xnp carries about 12% too much. The PMOS
+   copies at a source-gate voltage of 0.92 V add the slope across the window. At
+   ff_hot_low_supply (1.71 V, low R) pref sits 0.15 V above ibn_cp and the up current
+   is 7% high. The fix, not yet tried, is a circuit change: hold xnp's drain at the
+   reference diodes' level (a cascode on xnp and on the reference units, or a replica
+   stage that sets npd to ibn_cp), and lengthen the PMOS source units and xpr to cut
+   their output conductance at 125 C. The cp bench at ff_high_rc_hot and
+   ff_hot_low_supply, and at the sign-off corners, must then be run again.
+
+Window detector timers follow the beta-multiplier current (open)
+   The window and update timers discharge MIM capacitors with copies of ibn_win, which
+   comes from the beta multiplier. Its current goes as one over mobility times R
+   squared. The sign-off corners pair high R with 125 C and low R with -40 C, where the
+   two terms cancel and ibn_win stays within 4%. At the crossings they add, and ibn_win
+   runs from 6.04 uA (ff_high_rc_cold) to 19.16 uA (ss_low_rc_hot). The update came
+   2.07 to 6.55 ns after fb against the bench's 3.0 to 4.0 ns, and the window measured
+   0.75 to 3.35 ns against 2.5 ns plus or minus 20%. At ss_cold and ff_high_rc_cold the
+   update lands after the bench samples the result, so every result reads one
+   comparison late, and the bench stopped without a complete window figure. At three
+   more crossings every update fell outside 3.0 to 4.0 ns and the bench counted 5 to 9
+   flag errors. Only ss_low_rc_cold was clean. A probe of the window
+   bench's deck at ss_cold with ibn_win fed at its tt value of 10.08 uA (an ideal source,
+   probe only) moved the update from 6.13 to 4.64 ns and the window to 3.35 ns, so the
+   current accounts for about 60% of the excess over tt's 3.68 ns, and the capacitor's high corner
+   and the slower gates for the rest. A current that only holds over temperature does
+   not mend this, because the kit's R and C corners move together. The fix, not yet
+   tried, is a timer current that tracks the MIM capacitor itself, for example a
+   switched-capacitor reference clocked by the 50 MHz reference with a capacitor of the
+   timers' own type, which makes each delay a ratio of like capacitors times the
+   reference period.
+
+6.2 Outside the architecture's budgets
+--------------------------------------
+
+No row reads the figures below, so they are recorded here and in the pending list
+rather than judged.
+
+Output duty cycle from 32.6 to 58.8% (open)
+   The architecture gives 45 to 55%. A probe of the obuf bench's deck that also
+   measured ck at vdd/2 gave 60% on ck and 49 to 50% at clk_out at tt, 56 to 59% on ck
+   and 56 to 59% at clk_out at ss_cold, and 70 to 73% on ck and 33 to 38% at clk_out at
+   ff_high_rc_hot. The ring's outputs stay above vdd/2 for more than half the period at
+   every corner, and the buffer's differential first stage corrects this at tt, not at
+   all at ss_cold and too far at ff_high_rc_hot.
+
+K_vco/f from 0.058 to 0.49 per volt (open)
+   The architecture gives 0.2 to 0.4 per volt in every band, and the sign-off corners
+   gave 0.217 to 0.370. Every low value lies between 1.1 and 1.2 V at 1.71 V, where the
+   tuning gain droops, and the high values near 0.7 V at -40 C in the slow process
+   (0.49 at ss_cold). The spur budget assumes at most 0.4 per volt.
+
+Band step up to 10.78% (open)
+   The largest step was 10.78% at ss_cold and 10.57% at ff_high_rc_cold, against 9% in
+   the architecture and the 9.27% at ss_hot already listed as band_step. The overlap
+   between the ladder taps stayed at 34.5% or more, so calibration still finds a band.

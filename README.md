@@ -100,6 +100,9 @@ list. It is the command that CI runs.
 
 `make ring`, `make power`, `make pump`, `make layout` (the drawn pump's GDS), `make model-cases` (the model parameters in tests/cases, from the model bench at each corner) and `signoff sim signoff/levelgear.toml BENCH --corner CORNER`
 run a single bench. `make plots` redraws the plots in doc/ from the last runs at tt.
+`make crossings` runs each block's bench at the six crossing corners of
+benches/crossing_corners.toml and writes the table doc/crossings.rst. It takes about
+40 minutes on two cores, and CI never runs it.
 
 ## Tools
 

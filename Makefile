@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test loop ring power pump model-cases results signoff pending check standin plots layout layout-plot clean
+.PHONY: all test loop ring power pump noise noise-plot model-cases results signoff pending check standin plots layout layout-plot clean
 
 all: logic standin layout
 
@@ -53,6 +53,9 @@ power: all
 pump: all
 	$(SIGNOFF) sim signoff/levelgear.toml pump --corner $(CORNER)
 
+noise: all
+	$(SIGNOFF) sim signoff/levelgear.toml noise --corner tt
+
 # ---------------------------------------------------------------- model parameter cases
 MODEL_CASE_CORNERS := tt ss_hot ff_cold
 MODEL_BENCH_DIR    := build/signoff/levelgear.sim.model/spec/model
@@ -80,6 +83,9 @@ check: test signoff pending
 # ---------------------------------------------------------------- plots
 plots:
 	$(PYTHON) doc/plots.py
+
+noise-plot:
+	$(PYTHON) doc/noise_plot.py
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test loop ring power pump model-cases crossings results signoff pending check standin plots layout layout-plot clean
+.PHONY: all test loop ring power pump noise noise-plot model-cases crossings results signoff pending check standin plots layout layout-plot clean
 
 all: logic standin layout
 
@@ -52,6 +52,9 @@ power: all
 
 pump: all
 	$(SIGNOFF) sim signoff/levelgear.toml pump --corner $(CORNER)
+
+noise: all
+	$(SIGNOFF) sim signoff/levelgear.toml noise --corner tt
 
 # ---------------------------------------------------------------- model parameter cases
 MODEL_CASE_CORNERS := tt ss_hot ff_cold
@@ -115,6 +118,9 @@ check: test signoff pending
 # ---------------------------------------------------------------- plots
 plots:
 	$(PYTHON) doc/plots.py
+
+noise-plot:
+	$(PYTHON) doc/noise_plot.py
 
 clean:
 	rm -rf build

@@ -1311,3 +1311,52 @@ Band step up to 10.78% (open)
    The largest step was 10.78% at ss_cold and 10.57% at ff_high_rc_cold, against 9% in
    the architecture and the 9.27% at ss_hot already listed as band_step. The overlap
    between the ladder taps stayed at 34.5% or more, so calibration still finds a band.
+
+7. Random jitter estimate
+=========================
+
+The noise bench takes the narrow gear at N = 17 from its own ring sweep, pump current run
+and filter admittance run. At tt band 5 and code 3 put the lock voltage at 0.864 V, with
+K_vco of 258 MHz/V and a bandwidth of 1.05 MHz at 64.6 degrees. The sources are
+estimated as follows.
+
+- Thirty charge kicks of 1 fC of either sign into ring node a1, in two transients with
+  the ring bench's loads, give the impulse sensitivity. Its rms value is 0.0069 rad/fC
+  and its DC value -0.0042 rad/fC, and kicks of 0.5 and 2 fC gave the same within 1%.
+  The other five ring nodes take the same curve shifted by their measured delay.
+- .noise of each core transistor at 32 states of one cycle, with its terminals held at
+  the sampled voltages, gives its white and flicker current densities, which the
+  impulse sensitivity weighs (Hajimiri's formula, flicker through the DC value).
+- The current chain that feeds the ring (V-to-I stage, floor copies, mirrors, sink and
+  the bias generator) is referred to vctrl by .noise and enters through K_vco. A DC
+  current into the ring's bottom rail in a transient moved the ring by 1.294 THz/A
+  against the 1.237 THz/A of that referral.
+- The pump's .noise with both branches on is scaled by the duty of its 187 ps reset
+  pulse, white noise by the duty and flicker by its square. The filter resistor adds
+  4kTR, and the reference buffer, PFD and divider add the noise of each switching node
+  referred through its slew.
+- Every source is shaped by the linear narrow-gear loop and integrated from 100 kHz to
+  25 MHz.
+
+The estimate is 39.5 ps rms at tt (noise bench, signoff sim, schematic blocks with the
+extracted pump), against the specification's 12 ps. The table below gives each
+source's share.
+
+=============================== ===============
+Source                           jitter (ps rms)
+=============================== ===============
+bias generator, through the ring 31.7
+ring and its own chain           23.5
+pump                             1.4
+filter resistor                  1.1
+reference path                   0.2
+=============================== ===============
+
+The ring's phase noise is set by its current chain, not by its core. The core alone
+reaches -96.4 dBc/Hz at 1 MHz, with its flicker corner at 1.7 MHz, and the ring with its
+chain -84.0 dBc/Hz, against the -93 dBc/Hz of the architecture's ring row. The beta
+multiplier's noise reaches ibn_ring through the fourfold mirror and is copied into the
+floor by its six copies, 518 nV/rtHz referred to vctrl and mostly white. The ring's own
+mirrors add 334 nV/rtHz, about half of it flicker, most from the sink reference xmnt.
+The chain's white noise folding from the ring's harmonics, the band switches, the level
+restorer and the reference source off the chip are left out of the estimate.

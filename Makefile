@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test loop ring power pump model-cases results signoff pending check standin plots layout layout-plot clean
+.PHONY: all test loop ring power pump flow model-cases results signoff pending check standin plots layout layout-plot clean
 
 all: logic standin layout
 
@@ -52,6 +52,10 @@ power: all
 
 pump: all
 	$(SIGNOFF) sim signoff/levelgear.toml pump --corner $(CORNER)
+
+# The flow runs its own slow and fast corners, so it takes no CORNER.
+flow:
+	$(SIGNOFF) sim signoff/levelgear.toml flow
 
 # ---------------------------------------------------------------- model parameter cases
 MODEL_CASE_CORNERS := tt ss_hot ff_cold

@@ -28,17 +28,33 @@ module levelgear_gear #(
     localparam logic [4:0] RUN_LENGTH = 5'd16;
     localparam logic [1:0] MISS_LIMIT = 2'd3;
 
-    logic [4:0] count;
-    logic [4:0] count_next;
-    logic [1:0] misses;
+    typedef struct packed {
+        logic [1:0] gear;
+        logic       lock;
+        logic [4:0] count;
+        logic [1:0] misses;
+        logic [4:0] p;
+        logic       both_edges;
+    } state_t;
+
+    state_t     state;
+    state_t     held;
+    state_t     none;
+    state_t     outside;
+    state_t     in_rise;
+    state_t     in_fall;
+    state_t     next;
+    logic       loop_held;
     logic       seq_last;
-    logic       result_new;
+    logic [4:0] count_next;
     logic       mash_clear;
     logic [4:0] mash_ratio;
 
-    assign result_new = seq != seq_last;
-    assign count_next = (count == RUN_LENGTH) ? count : count + 5'd1;
-    assign mash_clear = hold || n_update || gear != WIDE;
+    assign {gear, lock, p, both_edges} = {state.gear, state.lock, state.p, state.both_edges};
+
+    assign loop_held  = hold || n_update;
+    assign count_next = (state.count == RUN_LENGTH) ? state.count : state.count + 5'd1;
+    assign mash_clear = loop_held || state.gear != WIDE;
 
     levelgear_mash mash (
         .clk     (clk),
@@ -49,79 +65,107 @@ module levelgear_gear #(
         .ratio   (mash_ratio)
     );
 
+    // ---------------------------------------------------------------- next states
     // win, rise and seq are sampled without a synchroniser. The window
     // detector settles them 3 to 4 ns after each feedback edge and holds them
     // to the next, and a synchroniser would shift every result by a cycle.
+    // That leaves about 1 ns of the shortest cycle, so every next state is
+    // formed from the registers and the three inputs only pick one.
+    always_comb begin
+        // loop open or new N
+        held            = state;
+        held.gear       = (hold && start_narrow) ? NARROW : WIDE;
+        held.lock       = 1'b0;
+        held.count      = 5'd0;
+        held.misses     = 2'd0;
+        held.both_edges = !(hold && start_narrow);
+        if (hold && counting)
+            held.p = 5'(COUNT_RATIO);
+        else if (hold && start_narrow)
+            held.p = n_value;
+        else
+            held.p = n_value >> 1;
+
+        // no new result
+        none   = state;
+        none.p = (state.gear == WIDE) ? mash_ratio : n_value;
+
+        // in-window result
+        in_rise        = none;
+        in_rise.misses = 2'd0;
+        in_rise.count  = count_next;
+        if (count_next == RUN_LENGTH) begin
+            case (state.gear)
+                WIDE: ;
+                MIDDLE: begin
+                    in_rise.gear  = NARROW;
+                    in_rise.count = 5'd0;
+                end
+                default: in_rise.lock = 1'b1;
+            endcase
+        end
+
+        // A falling-edge result here means this feedback edge met a rising
+        // reference edge, so the first cycle of ratio N ends on the next
+        // rising edge.
+        in_fall = in_rise;
+        if (count_next == RUN_LENGTH && state.gear == WIDE) begin
+            in_fall.gear       = MIDDLE;
+            in_fall.count      = 5'd0;
+            in_fall.p          = n_value;
+            in_fall.both_edges = 1'b0;
+        end
+
+        // out-of-window result
+        outside       = none;
+        outside.count = 5'd0;
+        if (state.gear != WIDE) begin
+            outside.misses = state.misses + 2'd1;
+            if (state.misses == MISS_LIMIT) begin
+                outside.gear       = WIDE;
+                outside.lock       = 1'b0;
+                outside.misses     = 2'd0;
+                outside.p          = n_value >> 1;
+                outside.both_edges = 1'b1;
+            end
+        end
+
+        if (loop_held) begin
+            none    = held;
+            outside = held;
+            in_rise = held;
+            in_fall = held;
+        end
+    end
+
+    // ---------------------------------------------------------------- result pick
+    // A result is new when seq differs from its last sample, so for each
+    // level of seq the candidates are folded with seq_last ahead of the pick.
+    levelgear_result_select #(.WIDTH($bits(state_t))) result_select (
+        .seq          (seq),
+        .win          (win),
+        .rise         (rise),
+        .outside_high (seq_last ? none : outside),
+        .in_rise_high (seq_last ? none : in_rise),
+        .in_fall_high (seq_last ? none : in_fall),
+        .outside_low  (seq_last ? outside : none),
+        .in_rise_low  (seq_last ? in_rise : none),
+        .in_fall_low  (seq_last ? in_fall : none),
+        .next         (next)
+    );
+
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            gear       <= WIDE;
-            lock       <= 1'b0;
-            count      <= 5'd0;
-            misses     <= 2'd0;
-            seq_last   <= 1'b0;
-            p          <= 5'd7;
-            both_edges <= 1'b1;
+            state.gear       <= WIDE;
+            state.lock       <= 1'b0;
+            state.count      <= 5'd0;
+            state.misses     <= 2'd0;
+            state.p          <= 5'd7;
+            state.both_edges <= 1'b1;
+            seq_last         <= 1'b0;
         end else begin
+            state    <= next;
             seq_last <= seq;
-
-            // loop open or new N
-            if (hold || n_update) begin
-                gear       <= (hold && start_narrow) ? NARROW : WIDE;
-                lock       <= 1'b0;
-                count      <= 5'd0;
-                misses     <= 2'd0;
-                both_edges <= !(hold && start_narrow);
-                if (hold && counting)
-                    p <= 5'(COUNT_RATIO);
-                else if (hold && start_narrow)
-                    p <= n_value;
-                else
-                    p <= n_value >> 1;
-            end else begin
-                p <= (gear == WIDE) ? mash_ratio : n_value;
-
-                // in-window result
-                if (result_new && win) begin
-                    misses <= 2'd0;
-                    count  <= count_next;
-
-                    if (count_next == RUN_LENGTH) begin
-                        case (gear)
-                            // A falling-edge result here means this feedback
-                            // edge met a rising reference edge, so the first
-                            // cycle of ratio N ends on the next rising edge.
-                            WIDE: if (!rise) begin
-                                gear       <= MIDDLE;
-                                count      <= 5'd0;
-                                p          <= n_value;
-                                both_edges <= 1'b0;
-                            end
-                            MIDDLE: begin
-                                gear  <= NARROW;
-                                count <= 5'd0;
-                            end
-                            default: lock <= 1'b1;
-                        endcase
-                    end
-                end
-
-                // out-of-window result
-                if (result_new && !win) begin
-                    count <= 5'd0;
-
-                    if (gear != WIDE) begin
-                        misses <= misses + 2'd1;
-
-                        if (misses == MISS_LIMIT) begin
-                            gear       <= WIDE;
-                            lock       <= 1'b0;
-                            misses     <= 2'd0;
-                            p          <= n_value >> 1;
-                            both_edges <= 1'b1;
-                        end
-                    end
-                end
-            end
         end
     end
 

@@ -141,10 +141,17 @@ module levelgear_gear #(
     // ---------------------------------------------------------------- result pick
     // A result is new when seq differs from its last sample, so for each
     // level of seq the candidates are folded with seq_last ahead of the pick.
+    logic [5:0] pick;
+
+    levelgear_result_decode result_decode (
+        .seq  (seq),
+        .win  (win),
+        .rise (rise),
+        .pick (pick)
+    );
+
     levelgear_result_select #(.WIDTH($bits(state_t))) result_select (
-        .seq          (seq),
-        .win          (win),
-        .rise         (rise),
+        .pick         (pick),
         .outside_high (seq_last ? none : outside),
         .in_rise_high (seq_last ? none : in_rise),
         .in_fall_high (seq_last ? none : in_fall),

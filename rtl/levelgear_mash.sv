@@ -54,6 +54,7 @@ module levelgear_mash (
     // The ratio is formed a cycle ahead from the next accumulator state and
     // registered, to keep the adder off the feedback cycle of p. It is taken
     // only in a cycle without clear, so N has not changed since it was formed.
+    // Its reset value is the ratio of the reset N of 15.
     assign {carry1_next, sum1_next} = accumulator1_next + n_value[0];
     assign {carry2_next, sum2_next} = accumulator2_next + sum1_next;
 
@@ -62,7 +63,7 @@ module levelgear_mash (
             accumulator1 <= 1'b0;
             accumulator2 <= 1'b0;
             carry2_last  <= 1'b0;
-            ratio        <= 5'd0;
+            ratio        <= 5'd7;
         end else begin
             accumulator1 <= accumulator1_next;
             accumulator2 <= accumulator2_next;

@@ -47,6 +47,7 @@ module levelgear_gear #(
     logic       loop_held;
     logic       seq_last;
     logic [4:0] count_next;
+    logic       run_done;
     logic       mash_clear;
     logic [4:0] mash_ratio;
 
@@ -54,6 +55,10 @@ module levelgear_gear #(
 
     assign loop_held  = hold || n_update;
     assign count_next = (state.count == RUN_LENGTH) ? state.count : state.count + 5'd1;
+
+    // count_next reaches the run length, decoded from count to keep the
+    // increment off the path to p
+    assign run_done = state.count == RUN_LENGTH - 5'd1 || state.count == RUN_LENGTH;
     assign mash_clear = loop_held || state.gear != WIDE;
 
     levelgear_mash mash (
@@ -94,7 +99,7 @@ module levelgear_gear #(
         in_rise        = none;
         in_rise.misses = 2'd0;
         in_rise.count  = count_next;
-        if (count_next == RUN_LENGTH) begin
+        if (run_done) begin
             case (state.gear)
                 WIDE: ;
                 MIDDLE: begin
@@ -109,7 +114,7 @@ module levelgear_gear #(
         // reference edge, so the first cycle of ratio N ends on the next
         // rising edge.
         in_fall = in_rise;
-        if (count_next == RUN_LENGTH && state.gear == WIDE) begin
+        if (run_done && state.gear == WIDE) begin
             in_fall.gear       = MIDDLE;
             in_fall.count      = 5'd0;
             in_fall.p          = n_value;
@@ -141,24 +146,58 @@ module levelgear_gear #(
     // ---------------------------------------------------------------- result pick
     // A result is new when seq differs from its last sample, so for each
     // level of seq the candidates are folded with seq_last ahead of the pick.
-    logic [5:0] pick;
+    state_t outside_high;
+    state_t in_rise_high;
+    state_t in_fall_high;
+    state_t outside_low;
+    state_t in_rise_low;
+    state_t in_fall_low;
 
-    levelgear_result_decode result_decode (
-        .seq  (seq),
-        .win  (win),
-        .rise (rise),
-        .pick (pick)
+    assign outside_high = seq_last ? none : outside;
+    assign in_rise_high = seq_last ? none : in_rise;
+    assign in_fall_high = seq_last ? none : in_fall;
+    assign outside_low  = seq_last ? outside : none;
+    assign in_rise_low  = seq_last ? in_rise : none;
+    assign in_fall_low  = seq_last ? in_fall : none;
+
+    // one pick for each group of five or six bits
+    levelgear_result_select #(.WIDTH(6)) control_select (
+        .seq          (seq),
+        .win          (win),
+        .rise         (rise),
+        .outside_high ({outside_high.gear, outside_high.lock, outside_high.misses, outside_high.both_edges}),
+        .in_rise_high ({in_rise_high.gear, in_rise_high.lock, in_rise_high.misses, in_rise_high.both_edges}),
+        .in_fall_high ({in_fall_high.gear, in_fall_high.lock, in_fall_high.misses, in_fall_high.both_edges}),
+        .outside_low  ({outside_low.gear, outside_low.lock, outside_low.misses, outside_low.both_edges}),
+        .in_rise_low  ({in_rise_low.gear, in_rise_low.lock, in_rise_low.misses, in_rise_low.both_edges}),
+        .in_fall_low  ({in_fall_low.gear, in_fall_low.lock, in_fall_low.misses, in_fall_low.both_edges}),
+        .next         ({next.gear, next.lock, next.misses, next.both_edges})
     );
 
-    levelgear_result_select #(.WIDTH($bits(state_t))) result_select (
-        .pick         (pick),
-        .outside_high (seq_last ? none : outside),
-        .in_rise_high (seq_last ? none : in_rise),
-        .in_fall_high (seq_last ? none : in_fall),
-        .outside_low  (seq_last ? outside : none),
-        .in_rise_low  (seq_last ? in_rise : none),
-        .in_fall_low  (seq_last ? in_fall : none),
-        .next         (next)
+    levelgear_result_select #(.WIDTH(5)) count_select (
+        .seq          (seq),
+        .win          (win),
+        .rise         (rise),
+        .outside_high (outside_high.count),
+        .in_rise_high (in_rise_high.count),
+        .in_fall_high (in_fall_high.count),
+        .outside_low  (outside_low.count),
+        .in_rise_low  (in_rise_low.count),
+        .in_fall_low  (in_fall_low.count),
+        .next         (next.count)
+    );
+
+    levelgear_result_select #(.WIDTH(5)) ratio_select (
+        .seq          (seq),
+        .win          (win),
+        .rise         (rise),
+        .outside_high (outside_high.p),
+        .in_rise_high (in_rise_high.p),
+        .in_fall_high (in_fall_high.p),
+        .outside_low  (outside_low.p),
+        .in_rise_low  (in_rise_low.p),
+        .in_fall_low  (in_fall_low.p),
+        .next         (next.p)
     );
 
     always_ff @(posedge clk or negedge reset_n) begin

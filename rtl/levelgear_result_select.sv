@@ -6,6 +6,8 @@
 // pick are kept as modules of their own, so the late inputs meet one decode
 // gate and one AND-OR level, because a flattened netlist buries them under
 // the next-state logic and a mapped mux tree is slow at the slow corner.
+// Every pick has its own decoder, which keeps each decode gate's load to a
+// few bits and no buffer in the path.
 (* keep_hierarchy *)
 module levelgear_result_decode (
     input  logic       seq,
@@ -27,7 +29,9 @@ endmodule
 module levelgear_result_select #(
     parameter int WIDTH = 16
 ) (
-    input  logic [5:0]       pick,
+    input  logic             seq,
+    input  logic             win,
+    input  logic             rise,
     input  logic [WIDTH-1:0] outside_high,
     input  logic [WIDTH-1:0] in_rise_high,
     input  logic [WIDTH-1:0] in_fall_high,
@@ -36,6 +40,15 @@ module levelgear_result_select #(
     input  logic [WIDTH-1:0] in_fall_low,
     output logic [WIDTH-1:0] next
 );
+
+    logic [5:0] pick;
+
+    levelgear_result_decode decode (
+        .seq  (seq),
+        .win  (win),
+        .rise (rise),
+        .pick (pick)
+    );
 
     // pick is one-hot
     assign next = ({WIDTH{pick[0]}} & outside_high)

@@ -59,6 +59,7 @@ module levelgear_gear #(
     // count_next reaches the run length, decoded from count to keep the
     // increment off the path to p
     assign run_done = state.count == RUN_LENGTH - 5'd1 || state.count == RUN_LENGTH;
+
     assign mash_clear = loop_held || state.gear != WIDE;
 
     levelgear_mash mash (

@@ -7,7 +7,7 @@
 // gate and one AND-OR level, because a flattened netlist buries them under
 // the next-state logic and a mapped mux tree is slow at the slow corner.
 // Every pick has its own decoder, which keeps each decode gate's load to a
-// few bits and no buffer in the path.
+// few bits.
 (* keep_hierarchy *)
 module levelgear_result_decode (
     input  logic       seq,

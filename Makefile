@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test loop ring power pump noise noise-plot model-cases crossings results signoff pending check standin plots layout layout-plot clean
+.PHONY: all test loop ring power pump noise noise-plot flow model-cases crossings results signoff pending check standin plots layout layout-plot clean
 
 all: logic standin layout
 
@@ -55,6 +55,10 @@ pump: all
 
 noise: all
 	$(SIGNOFF) sim signoff/levelgear.toml noise --corner tt
+
+# The flow runs its own slow and fast corners, so it takes no CORNER.
+flow:
+	$(SIGNOFF) sim signoff/levelgear.toml flow
 
 # ---------------------------------------------------------------- model parameter cases
 MODEL_CASE_CORNERS := tt ss_hot ff_cold

@@ -100,6 +100,26 @@ Stale modulator state after a change of N
    For an even N the MASH could give ratios int - 1 to int + 1. It is cleared on every
    new N and on every entry to the wide gear.
 
+Feedback-domain setup missed at the slow corner (open)
+   The flow bench's first run missed clk_fb at 5 ns by 0.867 ns at ss_100C_1v60. win,
+   rise and seq settle 4 ns after the feedback edge, and synthesis placed them under
+   about six gate levels of the gear controller's next-state logic. The MASH ratio adder
+   added a 0.59 ns miss between registers. In attempt 1 every next state of the gear
+   controller was formed from its registers, the window inputs only chose one through a
+   separate mux module, and the MASH ratio was formed a cycle ahead and registered.
+   Synthesis mapped the mux to mux2 and mux4 cells, which take 0.69 and 1.09 ns at the
+   slow corner, so the slack fell to -1.076 ns. In attempt 2 the mux became a decoder
+   and a one-hot AND-OR pick, kept as separate modules, which gave -0.329 ns. In attempt
+   3 each group of five or six state bits got its own decoder, and the end of a run is
+   decoded from the count, which gave -0.244 ns with every path between registers met at
+   +0.338 ns (flow bench, routed layout, signoff sim of each attempt). The rest of the
+   miss is the decode gate (0.61 ns) and the pick on the path from the window inputs.
+   Moving count and misses, which no port shows, off the late path is the next step.
+   Port behaviour was kept. The logic testbench and the logic bench pass, a k-induction
+   proof finds the old and new gear controllers equal at their ports, and a side-by-side
+   simulation of the old and new logic over both benches showed no output mismatch in
+   1.4 million comparisons.
+
 2.2 Bias, pump and filter
 -------------------------
 

@@ -98,8 +98,12 @@ list. It is the command that CI runs.
     python3 -m pip install numpy scipy matplotlib pytest && make loop CORNER=tt
     python3 -m pip install numpy scipy matplotlib pytest && make check
 
-`make ring`, `make power`, `make pump`, `make layout` (the drawn pump's GDS), `make model-cases` (the model parameters in tests/cases, from the model bench at each corner) and `signoff sim signoff/levelgear.toml BENCH --corner CORNER`
-run a single bench. `make plots` redraws the plots in doc/ from the last runs at tt.
+`make ring`, `make power`, `make pump`, `make noise` (the random jitter estimate at tt),
+`make flow` (the logic through the stock OpenROAD flow on sky130hd at its slow and fast
+corners), `make layout` (the drawn pump's GDS), `make model-cases` (the model parameters
+in tests/cases, from the model bench at each corner) and
+`signoff sim signoff/levelgear.toml BENCH --corner CORNER` run a single bench.
+`make plots` and `make noise-plot` redraw the plots in doc/ from the last runs at tt.
 `make crossings` runs each block's bench at the six crossing corners of
 benches/crossing_corners.toml and writes the table doc/crossings.rst. It takes about
 40 minutes on two cores, and CI never runs it.
@@ -107,7 +111,8 @@ benches/crossing_corners.toml and writes the table doc/crossings.rst. It takes a
 ## Tools
 
 The project needs ngspice 45 with XSPICE and its Icarus shim (ivlng), Icarus Verilog 13,
-Yosys with read_slang, GNU make, Python 3.11 with numpy, scipy, matplotlib and pytest,
+Yosys with read_slang, OpenROAD-flow-scripts in `$FLOW_HOME` with its sky130hd platform,
+GNU make, Python 3.11 with numpy, scipy, matplotlib and pytest,
 the SKY130 kit in `$PDK_ROOT/sky130A`, KLayout's Python module in `$PYTHON_EXE` (it
 draws the pump), and `signoff`, the sign-off command installed on the machine, which
 runs DRC, extraction and LVS of the drawn pump with KLayout, Magic and netgen. signoff judges every row of the specification against the locked limits.

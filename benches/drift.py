@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure
 from blockruns import divider_input
-from loopdeck import BenchError, run_ngspice
+from loopdeck import SIDE_NICE, BenchError, run_ngspice
 
 # ---------------------------------------------------------------- conditions
 # (temperature in C, supply in V)
@@ -222,6 +222,7 @@ def main():
 
 
 if __name__ == "__main__":
+    os.nice(SIDE_NICE)
     try:
         main()
     except (BenchError, measure.WaveformError) as error:

@@ -149,4 +149,6 @@ def main():
 
 
 if __name__ == "__main__":
+    # beside the loop bench, at the other benches' lower priority
+    os.nice(5)
     sys.exit(main())

@@ -136,4 +136,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
+    # beside the loop bench, at the other benches' lower priority
+    os.nice(5)
     sys.exit(main())

@@ -503,4 +503,4 @@ def front_runs(corner, operating, folder, parts):
 
 
 if __name__ == "__main__":
-    deck.run_bench(main, "loop")
+    deck.run_bench(main, "loop", side=False)

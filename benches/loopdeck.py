@@ -13,6 +13,10 @@ import numpy as np
 
 import measure
 
+# Benches beside the loop bench run at a lower priority, so that on a shared machine
+# the loop's locked runs, the longest path of a sign-off run, keep their cores.
+SIDE_NICE = 5
+
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "levelgear.spice"
 STANDIN_DIR = ROOT / "benches" / "behavioural"
@@ -705,8 +709,10 @@ def align_reference(corner, operating, ratio, start_bits, target, folder, attemp
     return ref_delay
 
 
-def run_bench(main, name):
+def run_bench(main, name, side=True):
     """Run a bench's main, failing with a message on a bench error."""
+    if side:
+        os.nice(SIDE_NICE)
     try:
         main()
     except (BenchError, ValueError) as problem:

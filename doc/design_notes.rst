@@ -1380,3 +1380,47 @@ floor by its six copies, 518 nV/rtHz referred to vctrl and mostly white. The rin
 mirrors add 334 nV/rtHz, about half of it flicker, most from the sink reference xmnt.
 The chain's white noise folding from the ring's harmonics, the band switches, the level
 restorer and the reference source off the chip are left out of the estimate.
+
+7.1 Attempts on the estimate
+----------------------------
+
+Three attempts changed circuits/ring.spice and ran the noise bench at tt again (signoff
+sim, schematic blocks with the extracted pump). The ring bench met every ring row at
+the three sign-off corners after each of them.
+
+=========================================== ========= ============ ================
+Attempt                                      total     bias share   ring at 1 MHz
+                                             (ps rms)  (ps rms)     (dBc/Hz)
+=========================================== ========= ============ ================
+none (this tree)                             39.5      31.7         -84.0
+1, floor gate line low-passed                22.1      1.5          -84.7
+2, longer, lower-gm/I chain mirrors          about 15.6 (13.95 read) 1.4   -88.8
+3, chain at four times its current           10.8      1.5          -91.2
+=========================================== ========= ============ ================
+
+1. A res_high_po resistor of 0.8 Mohm and a 9.8 pF MIM capacitor, a pole near 20 kHz,
+   between the ibn_ring diode and the floor copies' gates. The floor has 14.6 times the
+   V-to-I stage's transconductance, so the bias generator's noise on ibn_ring reached
+   vctrl magnified. The ring's own mirrors then set the figure (xmnt 15.8 ps, mostly
+   flicker, the sink 8.6 ps and xmpd 6.7 ps).
+2. The sink reference and the sink at a third of their W/L (L = 3 um) and a narrower
+   PMOS mirror, at the same currents. The larger gates slowed the chain: 27% of a vctrl
+   step remained after 6 ns, against 5%, so the sweeps read K_vco at 225 in place of
+   about 258 MHz/V and the 13.95 ps read is about 15.6 ps at the true gain.
+3. The V-to-I stage (w = 80), its degeneration (four resistors in parallel), the floor
+   (six copies of w = 80 over 24 resistors) and the PMOS mirror (15 units of 20 um)
+   carry four times their current, and the sink copies nt at 0.83 (xmnt 144/2.5, six
+   sink units of 20/2.5), so everything ahead of the sink has a quarter of its relative
+   noise while gm and capacitance grow together. The filter became 0.2 Mohm with the
+   MIM over an nfet gate capacitor (w = 600, l = 8, about 30 pF). This met the
+   specification's 12 ps with 10.8 ps, and the model and drift benches met their rows
+   at ss_hot. It adds about 1.15 mW and 0.07 pF on vctrl.
+
+Attempt 3 is not in this tree. After a supply ramp its filtered floor reaches 1% of its
+current only after 44.5 us (0.1% after 63.6 us), and the logic starts its first band
+count 2 us after the preset that follows reset, so calibration right after power-up
+would count the ring far from its current. It can be taken once the sequencer waits
+about 3,200 reference cycles after reset before its first count, or the filter resistor
+is bypassed while the sequencer presets, with the loop, power and hold benches run on
+the new ring at every corner. Note that res_xhigh_po is noiseless in ngspice's .noise,
+because its body is a behavioural resistor, so the filter uses res_high_po.

@@ -1362,15 +1362,15 @@ The estimate is 39.5 ps rms at tt (noise bench, signoff sim, schematic blocks wi
 extracted pump), against the specification's 12 ps. The table below gives each
 source's share.
 
-=============================== ===============
-Source                           jitter (ps rms)
-=============================== ===============
-bias generator, through the ring 31.7
-ring and its own chain           23.5
-pump                             1.4
-filter resistor                  1.1
-reference path                   0.2
-=============================== ===============
+================================ ===============
+Source                            jitter (ps rms)
+================================ ===============
+bias generator, through the ring  31.7
+ring and its own chain            23.5
+pump                              1.4
+filter resistor                   1.1
+reference path                    0.2
+================================ ===============
 
 The ring's phase noise is set by its current chain, not by its core. The core alone
 reaches -96.4 dBc/Hz at 1 MHz, with its flicker corner at 1.7 MHz, and the ring with its
@@ -1394,7 +1394,7 @@ Attempt                                      total     bias share   ring at 1 MH
 =========================================== ========= ============ ================
 none (this tree)                             39.5      31.7         -84.0
 1, floor gate line low-passed                22.1      1.5          -84.7
-2, longer, lower-gm/I chain mirrors          about 15.6 (13.95 read) 1.4   -88.8
+2, longer, lower-gm/I chain mirrors          15.6      1.4          -88.8
 3, chain at four times its current           10.8      1.5          -91.2
 =========================================== ========= ============ ================
 

@@ -202,7 +202,7 @@ C1_NODE = "xtop.xlf.c1top"
 RESET_RATIO = 7
 REPLICA_NODES = ("ps", "ns")
 RUNNING_TIME = 20e-9
-QUIET_TIME = 500e-9
+QUIET_TIME = 1.5e-6
 SNAPSHOT_SKIPPED = {"vdd", "vdd_spine", "ref_source", "0"}
 RUNNING_PREFIXES = ("xtop.xring.", "xtop.xdiv.", "xtop.xobuf.", "xspine.", "xtop.xb_fb.")
 RUNNING_NODES = {"xtop.ck", "xtop.ckb", "xtop.fb", "clk_out", "clk_fb_l", "xtop.ibn_ring"}
@@ -319,8 +319,9 @@ def operating_snapshot(deck_text, corner, folder, processes=2):
     from a transient operating point of the deck without those blocks
     (QUIET_TIME), in which the detector, window detector and pump stay in
     their reset state. QUIET_TIME is long because the bias starts and the
-    ladder taps settle through the preset switches' capacitance within a
-    few hundred nanoseconds. The run then starts with every node set by
+    ladder taps settle through the preset switches' capacitance, and the
+    bandgap settled only after about 1 us at ss_hot: at 500 ns its inputs
+    were still 9.7 mV apart. The run then starts with every node set by
     .ic, the filter's two capacitors and the replica's idle node at the
     claimed voltage."""
     return operating_snapshots([deck_text], corner, folder, processes)[0]

@@ -493,6 +493,18 @@ The loop bench takes over 90 minutes a corner in CI (open)
    took 62 minutes, so both budgets are met there. The bench's schedule is the same as in the
    runs above, and the host's speed made the difference.
 
+Locked runs started with the bandgap unsettled
+   After the bandgap change of section 3.3 a signoff sim of the loop bench locked at
+   every corner, but dj_pp_ps read 4.02, 42.39 and 2.64 ps at tt, ss_hot and ff_cold
+   (1.45, 14.81 and 1.39 in the CI run before), and at ss_hot vctrl rose by 7.3 mV
+   through the jitter run while the phase error swung by 150 ps. The start states'
+   quiet run ended at 500 ns, when the bandgap's inputs were still 9.7 mV apart and its
+   mirror gate 20 mV from its final level, so the pump's reference drifted by 6 mV
+   through the locked runs. The longer mirror devices slowed the bandgap's start-up
+   from about 0.4 to 0.8 us (bias bench, tt). The quiet run's transient operating point
+   of the ss_hot deck, run to 0.5, 1.0, 1.5 and 2.5 us, left the inputs 9.68, 0.10,
+   0.49 and 0.44 mV apart, so the quiet run now lasts 1.5 us.
+
 The locked runs started away from the transistor deck's own phase (open)
    Attempt 1. In the CI run of the earlier tree the step run met its half-step, hold,
    window and count conditions at every corner, and model_error_pct was 5.89, 7.17 and

@@ -139,6 +139,56 @@ the phase margin includes the sampling delay. All figures are model figures, fit
 that corner's block runs (schematic, extracted pump).
 
 .. gear figures: begin
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gear
+     - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - wide
+     - bandwidth (MHz)
+     - 4.07 to 4.27
+     - 4.00 to 4.49
+     - 3.58 to 3.80
+   * - 
+     - phase margin, lowest (deg)
+     - 56.2
+     - 51.0
+     - 60.3
+   * - middle
+     - bandwidth (MHz)
+     - 2.15 to 2.26
+     - 2.15 to 2.44
+     - 1.89 to 2.01
+   * - 
+     - phase margin, lowest (deg)
+     - 59.3
+     - 57.9
+     - 57.7
+   * - narrow
+     - bandwidth (MHz)
+     - 1.09 to 1.15
+     - 1.09 to 1.24
+     - 0.96 to 1.02
+   * - 
+     - phase margin, lowest (deg)
+     - 63.3
+     - 62.3
+     - 61.1
+   * - all
+     - lock from reset release, calibration included, longest (us)
+     - 162.55
+     - 162.65
+     - 162.53
+   * - all
+     - relock after a one-step change of N (us)
+     - 1.26
+     - 1.24
+     - 1.28
+
 .. gear figures: end
 
 6.2 Narrow gear in the loop
@@ -148,6 +198,41 @@ The narrow gear's figures on transistors are given below, from the same CI run. 
 the random jitter estimate are judged at tt alone.
 
 .. narrow figures: begin
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Bench and source
+   * - reference spur (dBc)
+     - -69.28
+     - -71.73
+     - -67.14
+     - pump, schematic, extracted pump
+   * - static phase error, worst over 0.5 to 1.2 V (ps)
+     - -73.852
+     - -128.838
+     - 65.355
+     - pump, schematic, extracted pump
+   * - deterministic jitter, N = 17 (ps pp)
+     - 1.57
+     - 1.82
+     - 1.58
+     - loop, schematic, extracted pump
+   * - supply power at 900 MHz (mW)
+     - 3.01
+     - n/a
+     - n/a
+     - power, schematic, extracted pump
+   * - random jitter estimate, 100 kHz to 25 MHz (ps rms)
+     - 39.338
+     - n/a
+     - n/a
+     - noise, estimate from .noise and the ring's impulse sensitivity, schematic, extracted pump
+
 .. narrow figures: end
 
 6.3 Area
@@ -158,6 +243,44 @@ bench. Every other block's area is an estimate from its netlist, with the transi
 area scaled by the drawn pump's ratio of cell area to transistor area.
 
 .. area figures: begin
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um2)
+     - Source
+   * - cp
+     - 9387
+     - drawn, from the cp configuration's sign-off run
+   * - logic
+     - 28814
+     - cell area without tap cells, from the flow bench (sky130hd, routed)
+   * - bias
+     - 9292
+     - estimate, transistor area times 4.04 plus resistors, PNPs and MIM
+   * - pfd
+     - 661
+     - estimate, transistor area times 4.04 plus resistors, PNPs and MIM
+   * - window
+     - 880
+     - estimate, transistor area times 4.04 plus resistors, PNPs and MIM
+   * - lf
+     - 19771
+     - estimate, transistor area times 4.04 plus resistors, PNPs and MIM
+   * - ring
+     - 6225
+     - estimate, transistor area times 4.04 plus resistors, PNPs and MIM
+   * - div
+     - 996
+     - estimate, transistor area times 4.04 plus resistors, PNPs and MIM
+   * - obuf
+     - 192
+     - estimate, transistor area times 4.04 plus resistors, PNPs and MIM
+   * - total
+     - 76218
+     - sum, estimates included
+
 .. area figures: end
 
 6.4 Bench figures
@@ -222,13 +345,13 @@ The table below lists each bench's main figures at the three corners.
      - not run
      - cp
    * - static phase error, narrow gear, worst over 0.5 to 1.2 V (ps)
-     - -73.463
-     - -129.891
-     - 65.483
+     - -73.852
+     - -128.838
+     - 65.355
      - pump
    * - reference spur, narrow gear (dBc)
      - -69.28
-     - -71.78
+     - -71.73
      - -67.14
      - pump
    * - ring gain in the pump bench, band 0 (MHz/V)
@@ -309,7 +432,7 @@ The table below lists each bench's main figures at the three corners.
    * - ring, lowest frequency between the taps (MHz)
      - 382.608
      - 268.475
-     - 549.856
+     - 549.855
      - ring
    * - ring, highest frequency between the taps (MHz)
      - 1288.35
@@ -319,12 +442,12 @@ The table below lists each bench's main figures at the three corners.
    * - ring, smallest band overlap between the taps (%)
      - 48.4905
      - 35.989
-     - 52.9604
+     - 52.8708
      - ring
    * - ring, largest band step (%)
      - 8.9527
      - 9.26684
-     - 8.71276
+     - 8.71429
      - ring
    * - ring, smallest K_vco/f (1/V)
      - 0.227192
@@ -334,37 +457,37 @@ The table below lists each bench's main figures at the three corners.
    * - ring, largest K_vco/f (1/V)
      - 0.367126
      - 0.359202
-     - 0.370248
+     - 0.370431
      - ring
    * - kept band, lowest lock voltage (V)
      - 0.6194
      - 0.5847
-     - 0.6534
+     - 0.6535
      - drift
    * - kept band, highest lock voltage (V)
-     - 1.035
+     - 1.0349
      - 1.0334
      - 1.0022
      - drift
    * - narrow bandwidth after trim, lowest (MHz)
-     - 1.0886
-     - 1.0907
-     - 0.9577
+     - 1.0895
+     - 1.0912
+     - 0.9586
      - model
    * - narrow bandwidth after trim, highest (MHz)
-     - 1.1453
-     - 1.2359
-     - 1.0148
+     - 1.1463
+     - 1.2365
+     - 1.0158
      - model
    * - narrow phase margin, lowest (deg)
-     - 63.285
-     - 62.3069
-     - 61.075
+     - 63.2824
+     - 62.3023
+     - 61.0825
      - model
    * - wide phase margin, lowest (deg)
-     - 56.2295
-     - 51.0249
-     - 60.3422
+     - 56.2148
+     - 51.0113
+     - 60.3328
      - model
    * - relock after a one-step change of N (us)
      - 1.26
@@ -372,9 +495,9 @@ The table below lists each bench's main figures at the three corners.
      - 1.28
      - model
    * - I K_vco / N off nominal after trim, worst (%)
-     - 8.4402
-     - 12.6546
-     - 11.5773
+     - 8.5316
+     - 12.6006
+     - 11.6894
      - model
    * - lock time from reset release, N = 17 (us)
      - not printed
@@ -387,17 +510,17 @@ The table below lists each bench's main figures at the three corners.
      - not printed
      - loop
    * - time-interval error, last 20 cycles (ps pp)
-     - 1.45
-     - 14.81
-     - 1.39
+     - 1.57
+     - 1.82
+     - 1.58
      - loop
    * - supply power at N = 18 (mW)
-     - 3.002
+     - 3.01
      - not run
      - not run
      - power
    * - output frequency in the power window (MHz)
-     - 899.955
+     - 900.104
      - not run
      - not run
      - power

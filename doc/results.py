@@ -17,8 +17,8 @@ README = ROOT / "README.md"
 DATASHEET = ROOT / "doc" / "datasheet.rst"
 CONFIG = ROOT / "signoff" / "levelgear.toml"
 CORNERS = ("tt", "ss_hot", "ff_cold")
-SOURCES = {"model": "model", "logic": "model"}
-PUMP_BENCHES = {"cp", "lf", "pfd", "pump", "loop", "hold", "power"}
+SOURCES = {"model": "model", "logic": "model", "flow": "routed layout"}
+PUMP_BENCHES = {"cp", "lf", "pfd", "pump", "loop", "hold", "power", "noise"}
 CP_REPORT = Path("build/signoff/cp/report.json")
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 TIMES_BEGIN, TIMES_END = "<!-- run times: begin -->", "<!-- run times: end -->"
@@ -111,7 +111,9 @@ def read_values(spec_folder, rows):
     {row: {corner: (value, source)}}. The pump is the only drawn block,
     so a bench that holds it simulates its extracted netlist."""
     values = defaultdict(dict)
-    statistics = sample_statistics(spec_folder) if any("samples" in row for row in rows) else {}
+    centres = {row["name"]: (row["min"] + row["max"]) / 2 for row in rows
+               if "samples" in row and "statistic" not in row and "min" in row and "max" in row}
+    statistics = sample_statistics(spec_folder, centres) if any("samples" in row for row in rows) else {}
     for row in rows:
         bench, name = row["figure"].split(".", 1)
         if "samples" in row:
@@ -129,21 +131,26 @@ def read_values(spec_folder, rows):
     return values
 
 
-def sample_statistics(spec_folder):
-    """The mismatch rows' statistics from the run's values.csv: at each
-    corner, the end of the range that lies farther from zero."""
+def sample_statistics(spec_folder, centres=None):
+    """The mismatch rows' figures from the run's values.csv: at each
+    corner, the end of a statistic's range that lies farther from zero, or
+    for a row that every sample must hold, the sample farthest from the
+    middle of its limits."""
+    centres = centres or {}
     table = spec_folder / "values.csv"
     if not table.is_file():
         raise ResultError(f"no values.csv in {spec_folder}")
     found = defaultdict(dict)
     with table.open(newline="") as handle:
         for entry in csv.DictReader(handle):
-            if "samples" not in entry["where"]:
+            where = entry["where"]
+            if "sample" not in where:
                 continue
-            corner = entry["where"].split(",")[0].strip()
+            corner = where.replace(",", " ").split()[0]
             value = float(entry["value"])
+            middle = centres.get(entry["row"], 0.0)
             old = found[entry["row"]].get(corner)
-            if old is None or abs(value) > abs(old):
+            if old is None or abs(value - middle) > abs(old - middle):
                 found[entry["row"]][corner] = value
     return found
 
@@ -281,7 +288,7 @@ def gear_table(spec_folder):
         lines += ["   * - ", "     - phase margin, lowest (deg)"] + [f"     - {cell}" for cell in margins]
     locks = [f"{max(value(corner, f'n{ratio}_lock_us') for ratio in RATIOS):.2f}" for corner in CORNERS]
     relocks = [f"{value(corner, 'relock_max_us'):.2f}" for corner in CORNERS]
-    lines += ["   * - all", "     - lock from the loop's start, longest (us)"] + [f"     - {cell}" for cell in locks]
+    lines += ["   * - all", "     - lock from reset release, calibration included, longest (us)"] + [f"     - {cell}" for cell in locks]
     lines += ["   * - all", "     - relock after a one-step change of N (us)"] + [f"     - {cell}" for cell in relocks]
     return "\n".join(lines)
 
@@ -341,13 +348,13 @@ def area_table(spec_folder, pump, circuits=ROOT / "circuits"):
     and MIM capacitors at their own area plus 10%."""
     fets, others, mim = device_areas(circuits / "cp.spice")
     factor = (pump - others - MIM_SPREAD * mim) / fets
-    flow = spec_folder / "flow" / "none"
-    logic = bench_figures(flow).get("logic_area_um2") if flow.is_dir() else None
+    flows = sorted(path for path in (spec_folder / "flow").glob("*") if path.is_dir())
+    logic = bench_figures(flows[0]).get("logic_area_um2") if flows else None
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Block", "     - Area (um2)", "     - Source",
              "   * - cp", f"     - {pump:.0f}", "     - drawn, from the cp configuration's sign-off run",
              "   * - logic", f"     - {'not run' if logic is None else f'{logic:.0f}'}",
-             "     - core area from the flow bench (sky130hd)"]
+             "     - cell area without tap cells, from the flow bench (sky130hd, routed)"]
     total = pump + (logic or 0.0)
     for block in UNDRAWN:
         fets, others, mim = device_areas(circuits / f"{block}.spice")

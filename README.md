@@ -41,38 +41,39 @@ pending list, and its three planted faults were caught.
 |---|---|---|---|---|---|---|
 | range_low | 371.735 | 263.447 | 529.102 | at most 600 MHz | ring | schematic |
 | range_high | 1319.5 | 1032.47 | 1693.84 | at least 900 MHz | ring | schematic |
-| band_overlap | 60.098 | 53.7717 | 62.7094 | at least 10 % | ring | schematic |
-| bw_narrow_low | 1.0886 | 1.0907 | 0.9577 | at least 0.6 MHz | model | model |
-| bw_narrow_high | 1.1453 | 1.2359 | 1.0148 | at most 1.8 MHz | model | model |
-| pm_narrow | 63.285 | 62.3069 | 61.075 | at least 50 deg | model | model |
-| pm_wide | 56.2295 | 51.0249 | 60.3422 | at least 45 deg | model | model |
+| band_overlap | 60.098 | 53.7717 | 62.6696 | at least 10 % | ring | schematic |
+| bw_narrow_low | 1.0895 | 1.0912 | 0.9586 | at least 0.6 MHz | model | model |
+| bw_narrow_high | 1.1463 | 1.2365 | 1.0158 | at most 1.8 MHz | model | model |
+| pm_narrow | 63.2824 | 62.3023 | 61.0825 | at least 50 deg | model | model |
+| pm_wide | 56.2148 | 51.0113 | 60.3328 | at least 45 deg | model | model |
 | relock | 1.26 | 1.24 | 1.28 | at most 5 us | model | model |
-| ref_spur | -69.28 | -71.78 | -67.14 | at most -35 dBc | pump | schematic, extracted pump |
-| ref_spur_stretch (stretch) | -69.28 | -71.78 | -67.14 | at most -42 dBc | pump | schematic, extracted pump |
-| static_phase_error | -73.463 | -129.891 | 65.483 | -150 to 150 ps | pump | schematic, extracted pump |
-| static_phase_error_mismatch (3sigma of 20 samples) | -424.162 | n/a | n/a | -150 to 150 ps | pump | schematic, extracted pump |
+| ref_spur | -69.28 | -71.73 | -67.14 | at most -35 dBc | pump | schematic, extracted pump |
+| ref_spur_stretch (stretch) | -69.28 | -71.73 | -67.14 | at most -42 dBc | pump | schematic, extracted pump |
+| static_phase_error | -73.852 | -128.838 | 65.355 | -150 to 150 ps | pump | schematic, extracted pump |
+| static_phase_error_mismatch (3sigma of 20 samples) | -275.853 | n/a | n/a | -150 to 150 ps | pump | schematic, extracted pump |
 | lock_typical | 1 | n/a | n/a | at least 1 | loop | schematic, extracted pump |
 | lock_corners | 1 | 1 | 1 | at least 1 | loop | schematic, extracted pump |
-| deterministic_jitter | 1.45 | 14.81 | 1.39 | at most 20 ps | loop | schematic, extracted pump |
-| model_agreement | 4.88 | 7.77 | 4.61 | at most 20 % | loop | schematic, extracted pump |
-| power | 3.002 | n/a | n/a | at most 14 mW | power | schematic, extracted pump |
-| integrated_jitter | not run | n/a | n/a | at most 12 ps | noise | none |
-| integrated_jitter_stretch (stretch) | not run | n/a | n/a | at most 9 ps | noise | none |
+| deterministic_jitter | 1.57 | 1.82 | 1.58 | at most 20 ps | loop | schematic, extracted pump |
+| model_agreement | 6.37 | 6.32 | 5.04 | at most 20 % | loop | schematic, extracted pump |
+| power | 3.01 | n/a | n/a | at most 14 mW | power | schematic, extracted pump |
+| integrated_jitter | 39.338 | n/a | n/a | at most 12 ps | noise | schematic, extracted pump |
+| integrated_jitter_stretch (stretch) | 39.338 | n/a | n/a | at most 9 ps | noise | schematic, extracted pump |
 | logic_cases | 28 | n/a | n/a | at least 8 | logic | model |
 | logic_failures | 0 | n/a | n/a | at most 0 | logic | model |
 | logic_reset_unknowns | 0 | n/a | n/a | at most 0 | logic | model |
-| route_violations | not run | n/a | n/a | at most 0 | flow | none |
-| setup_slack_slow | not run | n/a | n/a | at least 0 ns | flow | none |
-| hold_slack_slow | not run | n/a | n/a | at least 0 ns | flow | none |
-| setup_slack_fast | not run | n/a | n/a | at least 0 ns | flow | none |
-| hold_slack_fast | not run | n/a | n/a | at least 0 ns | flow | none |
-| range_low_ladder | 382.608 | 268.475 | 549.856 | at most 600 MHz | ring | schematic |
+| route_violations | 0 | n/a | n/a | at most 0 | flow | routed layout |
+| setup_slack_slow | -0.244 | n/a | n/a | at least 0 ns | flow | routed layout |
+| hold_slack_slow | 0.257 | n/a | n/a | at least 0 ns | flow | routed layout |
+| setup_slack_fast | 0.648 | n/a | n/a | at least 0 ns | flow | routed layout |
+| hold_slack_fast | 0.107 | n/a | n/a | at least 0 ns | flow | routed layout |
+| range_low_ladder | 382.608 | 268.475 | 549.855 | at most 600 MHz | ring | schematic |
 | range_high_ladder | 1288.35 | 996.18 | 1674.75 | at least 900 MHz | ring | schematic |
-| band_overlap_ladder | 48.4905 | 35.989 | 52.9604 | at least 10 % | ring | schematic |
-| drift_lock_low | 0.6194 | 0.5847 | 0.6534 | at least 0.5 V | drift | schematic |
-| drift_lock_high | 1.035 | 1.0334 | 1.0022 | at most 1.2 V | drift | schematic |
-| gain_error | 8.4402 | 12.6546 | 11.5773 | at most 20 % | model | model |
-| vctrl_hold | 3.73 | 3.068 | 2.46 | at most 5 mV | hold | schematic, extracted pump |
+| band_overlap_ladder | 48.4905 | 35.989 | 52.8708 | at least 10 % | ring | schematic |
+| drift_lock_low | 0.6194 | 0.5847 | 0.6535 | at least 0.5 V | drift | schematic |
+| drift_lock_high | 1.0349 | 1.0334 | 1.0022 | at most 1.2 V | drift | schematic |
+| gain_error | 8.5316 | 12.6006 | 11.6894 | at most 20 % | model | model |
+| vctrl_hold | 3.933 | 3.059 | 3.06 | at most 5 mV | hold | schematic, extracted pump |
+| bandgap_operating_point (every sample of 20 samples) | 0.999996 | n/a | 1 | 0.98 to 1.02 | bias | schematic |
 <!-- results: end -->
 
 The loop bench makes the two runs of the architecture's verification section at N = 17.
@@ -129,14 +130,17 @@ times include waiting for a core.
 <!-- run times: begin -->
 | Bench | tt | ss_hot | ff_cold | no corner |
 |---|---|---|---|---|
-| drift | 12.7 | 16.7 | 15.7 |  |
-| hold | 10.1 | 5.4 | 6.0 |  |
-| logic | 0.9 |  |  |  |
-| loop | 44.9 | 43.6 | 44.2 |  |
-| model | 3.6 | 3.6 | 4.3 |  |
-| power | 17.3 |  |  |  |
-| pump | 4.1 | 3.0 | 4.7 |  |
-| ring | 2.5 | 2.3 | 3.2 |  |
+| bias |  |  |  |  |
+| drift | 7.6 | 8.6 | 3.1 |  |
+| flow | 18.9 |  |  |  |
+| hold | 9.6 | 10.1 | 10.9 |  |
+| logic | 0.8 |  |  |  |
+| loop | 46.5 | 46.3 | 47.0 |  |
+| model | 5.1 | 4.9 | 5.3 |  |
+| noise | 10.1 |  |  |  |
+| power | 19.1 |  |  |  |
+| pump | 4.9 | 3.9 | 4.2 |  |
+| ring | 2.3 | 2.1 | 2.8 |  |
 <!-- run times: end -->
 
 ## Layout of the tree

@@ -493,6 +493,26 @@ The loop bench takes over 90 minutes a corner in CI (open)
    took 62 minutes, so both budgets are met there. The bench's schedule is the same as in the
    runs above, and the host's speed made the difference.
 
+   That tree's CI did not finish within two hours on the host that runs the project's
+   CI, so that host is at least 1.9 times slower, and the figures above leave little
+   margin. On the machine used here the whole deck took 13 ms of CPU a point (the tt
+   jitter run, alone with a few other runs), against 9.7 ms in that CI run. Four
+   changes cut the sign-off's time without changing what any bench measures. The drift
+   bench loads ck with the divider's input buffer (section 2.9). The three placed
+   correction runs sit 1.8 times the residual limit apart in frequency, so their
+   windows touch and a fourth run is needed only when the first line misses by more
+   than about 0.028% (at tt it had missed by 0.011% and taken a fourth run). Benches
+   other than the loop bench run at nice 5, so the loop's locked runs keep their cores.
+   The drawn pump's configuration signs off beside the loop's. The CI run of this tree
+   took 66 minutes with the noise and flow benches added, and the loop bench 46.5, 46.3
+   and 47.0 minutes at tt, ss_hot and ff_cold.
+
+   In that run the loop bench started 11 minutes after the sign-off run, because
+   signoff starts its jobs in the order of the locked rows with one job a core, and
+   the ring, model and pump jobs (the pump's 20 samples included) come first. A larger
+   job count, with the other benches' time-outs raised to suit, would start the loop's
+   three corners at once and leave their priority to the nice levels. It was not tried.
+
 Locked runs started with the bandgap unsettled
    After the bandgap change of section 3.3 a signoff sim of the loop bench locked at
    every corner, but dj_pp_ps read 4.02, 42.39 and 2.64 ps at tt, ss_hot and ff_cold
@@ -859,8 +879,8 @@ operating point the wider branch adds 2.6% to the sum, which the pump copy's rat
 uA at tt, ss_hot and ff_cold, against 12.50, 11.12 and 14.24 uA before, and a 50 mV
 step of vdd still settles at every corner.
 
-In the same runs, 100 seeds each at ss -40 C 1.71 V, ff -40 C 1.89 V, ff 125 C 1.71 V
-and ss 125 C 1.71 V and 40 at tt found no second state. The bias bench now also takes
+In the same runs on the final sizes, 100 seeds each at tt, ss -40 C 1.71 V, ff -40 C
+1.89 V, ff 125 C 1.71 V and ss 125 C 1.71 V found no second state. The bias bench now also takes
 the DC operating point before its supply ramp and prints the ratio of the two pump
 currents, judged by the project's row bandgap_operating_point on 20 mismatch samples at
 tt and at ff_cold. On the new sizes all 40 read 1.000. The old sizes, run through the
@@ -1370,9 +1390,10 @@ estimated as follows.
 - Every source is shaped by the linear narrow-gear loop and integrated from 100 kHz to
   25 MHz.
 
-The estimate is 39.5 ps rms at tt (noise bench, signoff sim, schematic blocks with the
-extracted pump), against the specification's 12 ps. The table below gives each
-source's share.
+The estimate was 39.5 ps rms at tt (noise bench, signoff sim, schematic blocks with the
+extracted pump) before the bandgap change of section 3.3 and is 39.3 ps in the CI run
+of this tree, against the specification's 12 ps. The table below gives each source's
+share in the first run.
 
 ================================ ===============
 Source                            jitter (ps rms)

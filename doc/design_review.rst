@@ -35,16 +35,18 @@ DR-7   Every reset runs a 63 us calibration, so     serious  fast_start and star
 DR-8   Loop run time unbudgeted; fallback could     serious  Typical run records its points and seconds a     loop bench figures time_points, cpu_s;
        not measure deterministic jitter                      point; fallback starts from the settled state    README run table
                                                              and runs at least 40 cycles
-DR-9   Crossing corners read as typical devices     serious  Crossings of ss with low R and C and ff with     pending: crossing_runs
-       with extreme passives                                 high R and C, each at -40 and 125 C
-DR-10  Spur budget at 250 MHz/V while K_vco         minor    K_vco/f at most 0.4 per volt; 2 mV ripple        ring bench figure kvco_max_per_v;
-       reaches 450 MHz/V                                     budget; pump bench on the steepest band          pending: pump bench (ref_spur)
+DR-9   Crossing corners read as typical devices     serious  Crossings of ss with low R and C and ff with     make crossings (doc/crossings.rst); its misses
+       with extreme passives                                 high R and C, each at -40 and 125 C              in pending: crossing_runs
+DR-10  Spur budget at 250 MHz/V while K_vco         minor    K_vco/f at most 0.4 per volt; 2 mV ripple        ring bench figure kvco_max_per_v; pump bench
+       reaches 450 MHz/V                                     budget; pump bench on the steepest band          on band 0 (ref_spur met at every corner)
 DR-11  K_vco measurement error near 10%             minor    1024-cycle counts, 2 us wait after a preset,     logic testbench monitor (100-cycle wait before
                                                              vdd cancelled by the V/R bias                    every count, ratio 16)
-DR-12  Ring jitter share ignored peaking            minor    Ring target of -93 dBc/Hz at 1 MHz               pending: noise budget (integrated_jitter)
+DR-12  Ring jitter share ignored peaking            minor    Ring target of -93 dBc/Hz at 1 MHz               noise bench with the closed narrow loop;
+                                                                                                              pending: integrated_jitter
 DR-13  Leakage budgeted at the fast corner          minor    vctrl leakage below 3 nA at 125 C                cp and lf bench figures leak_na at ss_hot
 DR-14  vctrl parasitics unbudgeted                  minor    C2 is the node's total capacitance               lf bench figure c2_pf
-DR-15  Flow timed clk_fb too slowly                 minor    clk_fb timed at 5 ns                             pending: flow
+DR-15  Flow timed clk_fb too slowly                 minor    clk_fb timed at 5 ns                             flow bench (flow/constraint.sdc);
+                                                                                                              pending: setup_slack_slow
 DR-16  A write of 44 aliased to N = 12              minor    Range check on all eight data bits               logic testbench range-check case
 DR-17  Ring nodes carried no wire load              minor    Estimated wire capacitance on every net          every block netlist (cw\_ capacitors)
 ====== ============================================ ======== ================================================ ===============================================
@@ -94,8 +96,8 @@ ID     Failing case                                 Severity Fix                
 DR-18  A jitter run started from a vctrl-only       serious  Move C1 and C2 together, correct the ring at     loop bench: correction residual, correction_reached
        correction loses 96% of it into C1 and                the runs' step size until the residual is below  and the jitter run's removed slope; the start
        starts out of lock                                    0.01%, fail on a removed slope over 0.01%        run's move of the reference, start_shift_ps
-DR-19  The loop bench's time did not fit CI         serious  Transistor runs share one correction and run     README run table of the CI run; pending:
-                                                             side by side; 50 minutes a corner, 75 for CI     loop_time, ci_time
+DR-19  The loop bench's time did not fit CI         serious  Transistor runs share one correction and run     README run table of the CI run (loop bench
+                                                             side by side; 50 minutes a corner, 75 for CI     46 to 47 minutes a corner, CI 66 minutes)
 DR-20  locked = 1 could not tell a closed loop      serious  Step run less jitter run must fall below half    loop bench: the step run's half-step, hold,
        from an open one                                      the step in ten cycles, stay inside 30% from     window, count and charge-sign checks behind
                                                              cycle 20, every comparison in the window, the    locked

@@ -507,11 +507,12 @@ The loop bench takes over 90 minutes a corner in CI (open)
    took 66 minutes with the noise and flow benches added, and the loop bench 46.5, 46.3
    and 47.0 minutes at tt, ss_hot and ff_cold.
 
-   In that run the loop bench started 11 minutes after the sign-off run, because
-   signoff starts its jobs in the order of the locked rows with one job a core, and
-   the ring, model and pump jobs (the pump's 20 samples included) come first. A larger
-   job count, with the other benches' time-outs raised to suit, would start the loop's
-   three corners at once and leave their priority to the nice levels. It was not tried.
+   In that run the loop bench wrote its first file 11 minutes after the sign-off run
+   started, once the ring, model and pump jobs (the pump's 20 samples included) had
+   run, so signoff appears to start its jobs in the order of the locked rows, up to its
+   job count. A larger job count (signoff run -j), with the other benches' time-outs
+   raised to suit, would start the loop's three corners at once and leave their
+   priority to the nice levels. It was not tried.
 
 Locked runs started with the bandgap unsettled
    After the bandgap change of section 3.3 a signoff sim of the loop bench locked at

@@ -126,8 +126,8 @@ block runs. The loop bench's settling run has
 the ring and divider behavioural and the logic co-simulated; its jitter and step runs
 and the power run have every block on transistors with the logic's outputs held at
 their narrow-gear levels (loop at N = 17, power at N = 18 at tt).
-The CI run behind the table took 62 minutes and ended in SIGNOFF OPEN, with every
-failed item on the pending list. The drawn pump's own configuration passed.
+The CI run behind the table took 66 minutes. Every failed row of signoff/levelgear.toml
+stood on the pending list, and the drawn pump's own configuration passed.
 
 6.1 Gears
 ---------

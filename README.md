@@ -35,7 +35,9 @@ The tables come from the CI run of this tree's circuits and benches before its l
 change, which rewrote the gear controller's planted fault for its restructured code
 (fresh clone, empty HOME, 66 minutes). That run ended in SIGNOFF PASS for the drawn
 pump's configuration (signoff/cp.toml), and for signoff/levelgear.toml every failed
-row stood in the pending list, but the old fault patch no longer applied. The CI run of this tree had not ended when these tables were written.
+row stood in the pending list, but the old fault patch no longer applied. The CI run of this tree gave the same figures and ended in SIGNOFF OPEN, with all
+four planted faults caught. It shared the machine with another sign-off run for its
+first 16 minutes and took 87 minutes.
 
 <!-- results: begin -->
 | Row | tt | ss_hot | ff_cold | Limit | Bench | Source |

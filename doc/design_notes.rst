@@ -120,6 +120,13 @@ Feedback-domain setup missed at the slow corner (open)
    simulation of the old and new logic over both benches showed no output mismatch in
    1.4 million comparisons.
 
+Planted gear fault stopped applying
+   After that restructure the gear controller's planted fault (the run count kept
+   through an out-of-window result) no longer applied, and the first CI run's faults
+   check failed on the patch. The patch now removes the count's reset from the new
+   out-of-window state. A logic bench of a patched copy gave 3 failures, and the next
+   CI run caught all four faults.
+
 2.2 Bias, pump and filter
 -------------------------
 

@@ -3,21 +3,26 @@
 # loop.py   settling run and locked transistor runs at N = 17
 # ------------------------------------------------------------------------
 
-import math
 import resource
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
 
+import blockruns
+import chargeruns
 import loopdeck as deck
 import loopmodel
 import loopparts
 import measure
+import modelruns
 import ringsweep
 import settling
 from loopdeck import BenchError
@@ -40,24 +45,22 @@ CORRECTION_FROM = loopparts.MEASURE_FROM
 # levels of the open-loop runs beside the settling run, about the ring curve's lock voltage
 EARLY_OFFSETS = (-4e-3, 0.0, 4e-3)
 # The runs placed at the settled phase sit about the first line's level at these
-# multiples of the residual limit, so that their windows of acceptance touch.
-PLACED_SPREAD = (0.0, -1.8, 1.8)
-EXTRA_RUNS = 2
-# the closed-loop start run reads the start transient at this comparison
-START_COMPARISON = 2
-START_MARGIN = 3e-9
-START_COLUMNS = ["v(ref_in)", "v(xtop.fb)"]
-# largest move of the reference taken from the start run
-START_SHIFT_LIMIT = 20e-12
-RESIDUAL_LIMIT = 1e-4
+# shares of the target frequency, close enough for the local line to aim the next run.
+PLACED_SPREAD = (0.0, -1e-4, 1e-4)
+EXTRA_RUNS = 3
+RESIDUAL_LIMIT = 1e-5
 PLACEMENT_DELAY = loopparts.PLACEMENT_DELAY
 # the reference source may start its edge this soon after the snapshot
 EARLIEST_REFERENCE = 0.05e-9
+# reference delays of the charge runs about the settling run's phase
+CHARGE_SPREAD = 10e-12
 
 RUN_CYCLES = 30
 JITTER_CYCLES = 20
 WINDOW_OPENS_AFTER = 10
-SLOPE_LIMIT = 1e-4
+# A fitted slope that walks further than this over the jitter window means
+# the locked runs did not start in steady state.
+WALK_LIMIT = 2e-12
 STEP = 1e-9
 HALF_WITHIN = 10
 HOLD_FROM = 20
@@ -96,6 +99,7 @@ class Parts:
         for name, wall, cpu in self.rows:
             print(f"time of {name}: {wall / 60:.2f} min wall, {cpu / 60:.2f} min CPU")
         print(f"{bench}_wall_min = {sum(row[1] for row in self.rows) / 60:.2f}")
+        print(f"{bench}_cpu_min = {sum(row[2] for row in self.rows) / 60:.2f}")
 
 
 # ---------------------------------------------------------------- settling run
@@ -172,7 +176,7 @@ def early_jobs(corner, open_levels, level, snapshot, step, folder):
         name = f"correction{k}"
         text = deck.held_deck(corner, f"open-loop correction {name}", open_levels, level + offset, level + offset,
                               PLACEMENT_DELAY, CORRECTION_TIME, step, CORRECTION_COLUMNS,
-                              folder / name / "run.txt", snapshot=snapshot, bypass=False)
+                              folder / name / "run.txt", snapshot=snapshot, bypass=False, keep_all=False)
         jobs.append((text, folder / name, name))
     return jobs
 
@@ -181,17 +185,17 @@ def read_run(folder, name, columns, stop):
     return measure.read_table(folder / name / "run.txt", columns, until=stop * 0.9999)
 
 
-def correction(corner, levels, state, snapshots, step, early_level, folder, parts):
+def correction(corner, levels, state, snapshots, step, early_level, capacitors, folder, parts):
     """C1 level, with vctrl kept at the settled offset above it, that puts
-    the ring at the target, and the reference delay of the locked runs.
+    the ring at the target, and the reference delay that starts the locked
+    runs at the closed deck's own zero-charge phase.
 
     The runs beside the settling run give the gain and a first line. Three
     runs with the reference at the settled phase, as the locked runs have
-    it, then bracket the line's level, and up to EXTRA_RUNS more follow
-    when none is within the residual limit. Each new level keeps the gain
-    of the wide bracket and takes the intercept from every placed run so
-    far, and when no run reaches the limit the locked runs start from the
-    closest.
+    it, then bracket the line's level, and up to EXTRA_RUNS more follow,
+    each aimed by the line through the placed runs, until one is within
+    RESIDUAL_LIMIT. When none reaches it the locked runs start from the
+    closest. The charge runs go beside the first aimed run, at its level.
 
     These runs and the locked runs are made without device bypass. With
     bypass the open-loop frequency scattered by up to 0.05% between runs
@@ -215,103 +219,88 @@ def correction(corner, levels, state, snapshots, step, early_level, folder, part
     if slope <= 0:
         raise BenchError(f"the correction runs give a ring gain of {slope / 1e6:.1f} MHz/V")
     middle = EARLY_OFFSETS.index(0.0)
-    delay = reference_delay(read_run(folder, f"correction{middle}", CORRECTION_COLUMNS, CORRECTION_TIME),
-                            corner.vdd, state["phase"])
+    placement = read_run(folder, f"correction{middle}", CORRECTION_COLUMNS, CORRECTION_TIME)
+    delay = reference_delay(placement, corner.vdd, state["phase"])
 
     def open_job(level, name):
         text = deck.held_deck(corner, f"open-loop correction {name}", open_levels, level + dv, level, delay,
                               CORRECTION_TIME, step, CORRECTION_COLUMNS, folder / name / "run.txt",
-                              snapshot=open_snapshot, bypass=False)
+                              snapshot=open_snapshot, bypass=False, keep_all=False)
         return text, folder / name, name
 
     centre = (TARGET_HZ - intercept) / slope
-    placed = [centre + spread * RESIDUAL_LIMIT * TARGET_HZ / slope for spread in PLACED_SPREAD]
+    placed = [centre + spread * TARGET_HZ / slope for spread in PLACED_SPREAD]
     names = [f"verify{k}" for k in range(len(placed))]
-    start_stop = delay + START_COMPARISON * deck.REF_PERIOD + START_MARGIN
-    start_job = (deck.held_deck(corner, "closed-loop start", closed_levels, centre + dv, centre, delay, start_stop,
-                                step, START_COLUMNS, folder / "start" / "run.txt", snapshot=closed_snapshot,
-                                bypass=False),
-                 folder / "start", "start")
-    outputs = deck.run_many([open_job(level, name) for level, name in zip(placed, names)] + [start_job])
-    deck.print_start(outputs[-1][0], "closed-loop start")
+    outputs = deck.run_many([open_job(level, name) for level, name in zip(placed, names)])
+    for log, _ in outputs:
+        deck.print_start(log, "open-loop correction")
     values = [frequency(name) for name in names]
 
     def report(name, level, value):
         residual = value / TARGET_HZ - 1
         print(f"{name}: C1 at {level:.5f} V, vctrl {dv * 1e3:+.2f} mV above it, ring {value / 1e6:.4f} MHz, "
-              f"residual {residual * 100:+.4f}%")
+              f"residual {residual * 100:+.5f}%")
         return abs(residual), level, residual
 
     tried = [report(name, level, value) for name, level, value in zip(names, placed, values)]
+    local, _ = np.polyfit(placed, values, 1)
+    if not 0.5 * slope <= local <= 2 * slope:
+        print(f"correction: the placed runs' gain of {local / 1e6:.1f} MHz/V is not plausible, "
+              f"the early runs' {slope / 1e6:.1f} MHz/V is kept")
+        local = slope
+
+    def aimed():
+        intercept = float(np.mean([value - local * level for level, value in zip(placed, values)]))
+        return (TARGET_HZ - intercept) / local
+
+    # The charge runs go beside the first aimed run, at its level.
+    charge_level = aimed()
+    charge = None
     for extra in range(EXTRA_RUNS):
-        if min(tried)[0] < RESIDUAL_LIMIT:
+        if charge is not None and min(tried)[0] <= RESIDUAL_LIMIT:
             break
-        intercept = float(np.mean([value - slope * level for level, value in zip(placed, values)]))
-        level = (TARGET_HZ - intercept) / slope
+        level = aimed() if charge is not None else charge_level
         name = f"verify{len(placed)}"
-        deck.run_many([open_job(level, name)])
+        started = deck.start_many([open_job(level, name)])
+        if charge is None:
+            try:
+                charge = chargeruns.zero_charge_phase(
+                    corner, closed_levels, charge_level + dv, charge_level,
+                    lambda phase: reference_delay(placement, corner.vdd, phase, report=False),
+                    state["phase"], closed_snapshot, step, capacitors, folder / "charge", spread=CHARGE_SPREAD)
+            except BaseException:
+                deck.stop_many(started)
+                raise
+        deck.finish_many(started)
         placed.append(level)
         values.append(frequency(name))
         tried.append(report(name, level, values[-1]))
-    parts.done("correction runs")
+    parts.done("correction and charge runs")
 
     _, level, residual = min(tried)
-    reached = abs(residual) < RESIDUAL_LIMIT
+    reached = abs(residual) <= RESIDUAL_LIMIT
     if not reached:
-        print(f"correction: no run within {RESIDUAL_LIMIT * 100:.2f}% in {len(tried)}, "
-              f"the locked runs start from the closest ({residual * 100:+.4f}%)")
+        print(f"correction: no run within {RESIDUAL_LIMIT * 100:.3f}% in {len(tried)}, "
+              f"the locked runs start from the closest ({residual * 100:+.5f}%)")
     print(f"correction_reached = {1 if reached else 0}")
 
-    # the closed-loop start run at the centre level, corrected to the chosen level's frequency
-    centre_residual = values[PLACED_SPREAD.index(0.0)] / TARGET_HZ - 1
-    shift = start_shift(read_run(folder, "start", START_COLUMNS, start_stop), corner.vdd, state["phase"],
-                        centre_residual - residual)
-    return level, dv, residual, slope, delay, shift
+    # The charge runs' second comparison lands where their level's frequency
+    # has taken it over one cycle, so the chosen level's own drift over that
+    # cycle moves the delay.
+    charge_residual = values[len(names)] / TARGET_HZ - 1
+    drift = (charge_residual - residual) * deck.REF_PERIOD
+    start = charge.delay + drift
+    print(f"charge runs: zero-charge phase {charge.phase * 1e12:.2f} ps at a reference delay of "
+          f"{charge.delay * 1e9:.5f} ns at C1 {charge_level:.5f} V, moved by {drift * 1e12:+.2f} ps for the "
+          f"chosen level's frequency")
+    print(f"zero_charge_phase_ps = {charge.phase * 1e12:.2f}")
+    print(f"settling_run_phase_ps = {state['phase'] * 1e12:.2f}")
+    return level, dv, residual, slope, start
 
 
-def start_shift(table, vdd, phase, faster):
-    """Move of the reference that puts the locked runs' comparison
-    START_COMPARISON at the settled phase.
-
-    Restarted from its snapshot, the closed deck runs off its settled
-    frequency for its first one or two reference cycles (the phase error
-    grew by 4 to 29 ps over the first cycle in start runs at tt and
-    ss_hot), which leaves the locked runs that much away from the settled
-    phase, and the narrow loop then pulls the phase back over R*C1. The
-    start run is the locked runs' own start, so its comparison
-    START_COMPARISON, less the drift that its frequency offset from the
-    chosen level gives (faster is its relative excess), is where that
-    comparison of the locked runs lands, and moving every reference edge
-    by the difference puts it at the settled phase. The pump's answer to
-    the moved first comparison is left in, a few picoseconds. With device
-    bypass the start run and a long run of the same deck differed by up to
-    24 ps at that comparison (tt), so the move is limited to
-    START_SHIFT_LIMIT."""
-    reference = measure.edge_times(table["time"], table["v(ref_in)"], vdd / 2)
-    feedback = measure.edge_times(table["time"], table["v(xtop.fb)"], vdd / 2)
-    compared, errors = measure.phase_errors(reference, feedback)
-    if compared.size <= START_COMPARISON:
-        raise BenchError(f"the closed-loop start run has {compared.size} comparisons, "
-                         f"{START_COMPARISON + 1} needed")
-    drift = START_COMPARISON * faster * deck.REF_PERIOD
-    landing = errors[START_COMPARISON] - drift
-    shift = phase - landing
-    if abs(shift) > START_SHIFT_LIMIT:
-        print(f"closed-loop start run: a move of {shift * 1e12:+.1f} ps is beyond the "
-              f"{START_SHIFT_LIMIT * 1e12:.0f} ps that the start transient has reached, so it is limited to that")
-        shift = math.copysign(START_SHIFT_LIMIT, shift)
-    print("closed-loop start run, phase error at each comparison (ps): "
-          + " ".join(f"{value * 1e12:.1f}" for value in errors[:START_COMPARISON + 1]))
-    print(f"closed-loop start run: comparison {START_COMPARISON} at {landing * 1e12:.1f} ps after removing "
-          f"{drift * 1e12:.1f} ps of frequency offset, settled phase {phase * 1e12:.1f} ps, "
-          f"reference moved by {shift * 1e12:+.1f} ps")
-    print(f"start_shift_ps = {shift * 1e12:.2f}")
-    return shift
-
-
-def reference_delay(table, vdd, phase_error, earliest=EARLIEST_REFERENCE):
+def reference_delay(table, vdd, phase_error, earliest=EARLIEST_REFERENCE, report=True):
     """Delay of the reference pulse that puts its first rising edge at the
-    settled phase of the divider's first edge."""
+    given phase from the divider's first edge."""
     half = vdd / 2
     reference = measure.edge_times(table["time"], table["v(ref_in)"], half)
     feedback = measure.edge_times(table["time"], table["v(xtop.fb)"], half)
@@ -322,8 +311,9 @@ def reference_delay(table, vdd, phase_error, earliest=EARLIEST_REFERENCE):
     if delay < earliest:
         raise BenchError(f"the divider's first edge at {feedback[0] * 1e9:.3f} ns leaves no room for a "
                          f"reference edge ahead of it")
-    print(f"placement: first feedback edge {feedback[0] * 1e9:.4f} ns, reference input lags the source by "
-          f"{lag * 1e12:.1f} ps, reference delay {delay * 1e9:.4f} ns")
+    if report:
+        print(f"placement: first feedback edge {feedback[0] * 1e9:.4f} ns, reference input lags the source by "
+              f"{lag * 1e12:.1f} ps, reference delay {delay * 1e9:.4f} ns")
     return delay
 
 
@@ -347,18 +337,17 @@ def start_states(corner, operating, folder):
     return loopparts.start_states(corner, operating, RATIO, folder)
 
 
-def locked_runs(corner, operating, state, parts_values, snapshots, early_level, folder, parts):
+def locked_runs(corner, operating, state, model, snapshots, early_level, folder, parts):
     step = 1 / (TARGET_HZ * STEPS_PER_CYCLE)
     levels = loopparts.held_levels(operating, RATIO)
     closed_snapshot = snapshots[1]
 
-    c1, dv, residual, kvco, delay, shift = correction(corner, levels, state, snapshots, step, early_level,
-                                                      folder, parts)
+    c1, dv, residual, kvco, delay = correction(corner, levels, state, snapshots, step, early_level,
+                                               (model.c1, model.c2), folder, parts)
     vctrl = c1 + dv
-    delay += shift
     if delay < EARLIEST_REFERENCE:
-        raise BenchError(f"the moved reference delay {delay * 1e9:.4f} ns comes before the run can take it")
-    print(f"correction_residual_pct = {residual * 100:.4f}")
+        raise BenchError(f"the reference delay {delay * 1e9:.4f} ns comes before the run can take it")
+    print(f"correction_residual_pct = {residual * 100:.5f}")
     print(f"ring_gain_mhz_per_v = {kvco / 1e6:.2f}")
 
     stop = delay + RUN_CYCLES * deck.REF_PERIOD + 10e-9
@@ -366,7 +355,7 @@ def locked_runs(corner, operating, state, parts_values, snapshots, early_level, 
     for name, late in (("jitter", 0.0), ("step", STEP)):
         text = deck.held_deck(corner, f"{name} run", levels[1], vctrl, c1, delay + late, stop + late,
                               step, TRANSISTOR_COLUMNS, folder / name / "run.txt", snapshot=closed_snapshot,
-                              bypass=False)
+                              bypass=False, keep_all=False)
         jobs.append((text, folder / name, name))
     outputs = deck.run_many(jobs)
     parts.done("jitter and step runs")
@@ -381,10 +370,10 @@ def locked_runs(corner, operating, state, parts_values, snapshots, early_level, 
         print(f"{name}_cpu_s = {cpu:.1f}")
         tables[name] = measure.read_table(run_folder / "run.txt", TRANSISTOR_COLUMNS,
                                           until=(stop if name == "jitter" else stop + STEP) * 0.9999)
-    return judge(corner, tables, parts_values, kvco)
+    return judge(corner, tables, model)
 
 
-def judge(corner, tables, parts_values, kvco):
+def judge(corner, tables, model):
     half = corner.vdd / 2
     count = RUN_CYCLES + 1
     base_times, base_errors, _ = comparisons(tables["jitter"], corner.vdd, count, "jitter")
@@ -403,7 +392,8 @@ def judge(corner, tables, parts_values, kvco):
     miscounts = int(np.count_nonzero(counts != RATIO))
 
     # charge into the filter over each period, step run less jitter run
-    r, c1, c2 = parts_values["filter"]
+    r, c1, c2 = model.r, model.c1, model.c2
+
     def charge(run, instants):
         # the first reference edge can come sooner than QUIET_LEAD into the run
         data = tables[run]
@@ -412,7 +402,7 @@ def judge(corner, tables, parts_values, kvco):
                 + c2 * measure.samples_at(data["time"], data["v(xtop.vctrl)"], instants))
     step_charge = np.diff(charge("step", step_times - QUIET_LEAD))
     base_charge = np.diff(charge("jitter", base_times - QUIET_LEAD))
-    narrow_current = min(parts_values["pump"])
+    narrow_current = min(model.i_up, model.i_dn)
     wrong = measure.charge_sign_errors(difference[:-1], step_charge - base_charge, CHARGE_DEAD_BAND,
                                        CHARGE_FLOOR * narrow_current)
 
@@ -422,31 +412,33 @@ def judge(corner, tables, parts_values, kvco):
     start, stop = base_times[-JITTER_CYCLES - 1], base_times[-1]
     if start < base_times[WINDOW_OPENS_AFTER]:
         raise BenchError("the jitter window opens before the tenth reference cycle")
-    tie, period = measure.fitted_clock(out_edges, start, stop)
-    slope = 1 / (period * TARGET_HZ) - 1
+    grid = measure.grid_error(out_edges, deck.REF_PERIOD / RATIO, start, stop)
 
-    # model at the same code, step and filter
-    i_up, i_dn = parts_values["pump"]
-    model = loopmodel.phase_step_response(i_up, r, c1, c2, kvco, RATIO, STEP, MODEL_CYCLES,
-                                          t_compare=deck.REF_PERIOD, i_dn=i_dn)
-    model_error = np.max(np.abs(difference[:MODEL_CYCLES] - model)) / STEP
+    # the model bench's linear model at the same code, step and filter
+    response = loopmodel.phase_step_response(model.i_up, r, c1, c2, model.kvco, RATIO, STEP, MODEL_CYCLES,
+                                             t_compare=deck.REF_PERIOD, i_dn=model.i_dn)
+    model_error = np.max(np.abs(difference[:MODEL_CYCLES] - response)) / STEP
 
     print("step run less jitter run, phase error at the PFD (ps): "
           + " ".join(f"{value * 1e12:.0f}" for value in difference))
-    print("model response to the same step (ps): " + " ".join(f"{value * 1e12:.0f}" for value in model))
+    print("model response to the same step (ps): " + " ".join(f"{value * 1e12:.0f}" for value in response))
     print(f"step run: below half the step at comparison {check.half_cycle}, largest error from comparison "
           f"{HOLD_FROM} on {check.worst_late * 1e12:.1f} ps")
     print(f"step_outside_window = {outside}")
     print(f"step_miscounted_cycles = {miscounts}")
     print(f"step_wrong_sign_charges = {wrong}")
     print(f"jitter run: jitter window {start * 1e9:.2f} to {stop * 1e9:.2f} ns, {JITTER_CYCLES} reference cycles")
-    print(f"jitter_removed_slope_pct = {slope * 100:.5f}")
-    print(f"dj_pp_ps = {np.ptp(tie) * 1e12:.2f}")
-    print("dj_pp_ps: jitter run, every block on transistors, schematic with the extracted pump")
+    print(f"jitter_offset_pct = {grid.offset * 100:.6f}")
+    print(f"dj_walk_ps = {grid.walk * 1e12:.2f}")
+    print(f"dj_pp_ps = {grid.pp * 1e12:.2f}")
+    print("dj_pp_ps: jitter run, every block on transistors, schematic with the extracted pump; peak-to-peak "
+          "error of clk_out against the ideal grid 1/(N f_ref) anchored to the reference edges, mean removed "
+          "only; dj_walk_ps is the walk of the fitted slope over the window, printed and never removed")
     print(f"model_error_pct = {model_error * 100:.2f}")
-    print("model_error_pct: step run less jitter run (transistors, schematic with the extracted pump) against the linear loop model")
+    print("model_error_pct: step run less jitter run (transistors, schematic with the extracted pump) against "
+          "the linear loop model of the model bench, with " + model.source)
     step_ok = check.fell_in_time and check.held and outside == 0 and miscounts == 0 and wrong == 0
-    return step_ok, abs(slope) <= SLOPE_LIMIT
+    return step_ok, abs(grid.walk) <= WALK_LIMIT
 
 
 def main():
@@ -454,7 +446,7 @@ def main():
     folder = corner.folder
     parts = Parts()
 
-    # band, start states, ring curve, pump and filter at the corner
+    # band, start states and ring curve at the corner
     operating = ringsweep.operating_point(corner, RATIO, folder / "sweep", curve=False)
     print(f"band search: band {operating.band} at {operating.curve[0.85] / 1e6:.2f} MHz at 0.85 V, code {operating.code}")
     parts.done("band search")
@@ -468,38 +460,101 @@ def main():
     early = deck.start_many(early_jobs(corner, loopparts.held_levels(operating, RATIO)[0], operating.vctrl,
                                        snapshots[0], step, folder / "locked"))
     try:
-        pump, filter_values, state = front_runs(corner, operating, folder, parts)
+        model = model_parameters(corner, operating.band, operating.code, folder / "blocks")
+        parts.done("model parameter runs")
+        state = front_runs(corner, operating, folder, parts)
     except BaseException:
         deck.stop_many(early)
         raise
     for log, _ in deck.finish_many(early):
         deck.print_start(log, "open-loop correction")
     settled = state["in_order"] and state["held"] and state["settled"]
+    lock_label = ("locked: the settling run (behavioural ring and divider; transistor PFD, window detector, pump, "
+                  "filter and bias; logic co-simulated) locked in gear order, held lock and settled, and the "
+                  "transistor step run met every condition")
     if not settled:
         print("locked = 0")
+        print(lock_label)
         parts.report()
         raise BenchError("the settling run did not lock in order, hold lock and settle")
 
-    step_ok, slope_ok = locked_runs(corner, operating, state, {"pump": pump, "filter": filter_values},
-                                    snapshots, operating.vctrl, folder / "locked", parts)
-    if not slope_ok:
-        print(f"jitter run: removed slope above {SLOPE_LIMIT * 100:.2f}%, so the run was not in lock")
-    print(f"locked = {1 if settled and step_ok and slope_ok else 0}")
+    step_ok, walk_ok = locked_runs(corner, operating, state, model, snapshots, operating.vctrl,
+                                   folder / "locked", parts)
+    if not walk_ok:
+        print(f"jitter run: the fitted slope walks more than {WALK_LIMIT * 1e12:.0f} ps over the window, "
+              f"so the locked runs did not start in steady state")
+    print(f"locked = {1 if settled and step_ok and walk_ok else 0}")
+    print(lock_label + ", and the jitter run's walk stayed within "
+          f"{WALK_LIMIT * 1e12:.0f} ps")
     parts.report()
 
 
+# ---------------------------------------------------------------- model parameters
+@dataclass
+class ModelParameters:
+    i_up: float
+    i_dn: float
+    r: float
+    c1: float
+    c2: float
+    kvco: float
+    vlock: float
+    source: str
+
+
+def model_parameters(corner, band, code, folder):
+    """The linear model's parameters at the loop's band and code, from the
+    model bench's own block runs and derivation: the narrow gear's pump
+    currents at v_mid, the filter from its admittance, and the band's
+    tuning curve, whose local slope is taken at the lock voltage of the
+    model's monotone cubic through it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    blocks = blockruns.BlockResults(corner.name, corner.vdd)
+    ring = {}
+
+    def ring_run():
+        period = blockruns.RING_FIRST_PERIOD * blockruns.RING_BAND_GROWTH ** band
+        ring["frequencies"], _ = blockruns.run_ring_band(corner, folder, band, period)
+
+    blockruns.run_jobs([ring_run,
+                        lambda: blockruns.run_pump(corner, folder, blocks),
+                        lambda: blockruns.run_filter(corner, folder, blocks)], workers=3)
+    levels = np.array(blocks.levels)
+    frequencies = np.array(ring["frequencies"])
+    vlock = lock_voltage(levels, frequencies, TARGET_HZ)
+    kvco = modelruns.local_slope(levels, frequencies, vlock)
+    if kvco <= 0:
+        raise BenchError(f"the model's ring gain at {vlock:.3f} V in band {band} is not positive")
+    model = ModelParameters(blocks.currents[("narrow", "up", code)], blocks.currents[("narrow", "dn", code)],
+                            blocks.r_narrow, blocks.c1, blocks.c2, kvco, vlock,
+                            f"parameters from this bench's repeat of the model bench's block runs at "
+                            f"{corner.name} (band {band}, code {code}, narrow gear)")
+    print(f"model parameters, model bench's block runs: pump up {model.i_up * 1e6:.2f} uA, "
+          f"down {model.i_dn * 1e6:.2f} uA (narrow, code {code}), R {model.r / 1e3:.2f} kohm, "
+          f"C1 {model.c1 * 1e12:.2f} pF, C2 {model.c2 * 1e12:.3f} pF, band {band} lock voltage {vlock:.4f} V, "
+          f"K_vco {kvco / 1e6:.1f} MHz/V")
+    print("band " + str(band) + " tuning (MHz): "
+          + ", ".join(f"{level:.3f} V {value / 1e6:.2f}" for level, value in zip(levels, frequencies)))
+    print(f"model_kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    return model
+
+
+def lock_voltage(levels, frequencies, target):
+    """vctrl at which the monotone cubic through the tuning points reaches target."""
+    if np.any(np.diff(frequencies) <= 0):
+        raise BenchError("the band's tuning curve does not rise over the control window")
+    if not frequencies[0] < target < frequencies[-1]:
+        raise BenchError(f"the band spans {frequencies[0] / 1e6:.1f} to {frequencies[-1] / 1e6:.1f} MHz, "
+                         f"not {target / 1e6:.0f} MHz")
+    curve = PchipInterpolator(levels, frequencies)
+    return float(brentq(lambda level: curve(level) - target, levels[0], levels[-1], xtol=1e-7))
+
+
 def front_runs(corner, operating, folder, parts):
-    """Pump and filter values, then the settling run's aim and the settling run."""
-    pump = loopparts.pump_currents(corner, operating.code, operating.vctrl, folder / "pump")
-    filter_values = loopparts.filter_values(corner, operating.band, operating.code, operating.vctrl,
-                                            folder / "filter")
-    print(f"pump, code {operating.code}, narrow gear: up {pump[0] * 1e6:.2f} uA, down {pump[1] * 1e6:.2f} uA")
-    print(f"filter, narrow gear: R {filter_values[0] / 1e3:.2f} kohm, C1 {filter_values[1] * 1e12:.2f} pF, "
-          f"C2 {filter_values[2] * 1e12:.3f} pF")
-    parts.done("pump and filter runs")
+    """The settling run's aim and the settling run."""
     phase = settling.aim(corner, operating, RATIO, PHASE_ERROR, SETTLING_REF_DELAY, folder / "aim")
     parts.done("settling run aim")
-    return pump, filter_values, settling_run(corner, operating, phase, folder, parts)
+    return settling_run(corner, operating, phase, folder, parts)
 
 
 if __name__ == "__main__":

@@ -220,11 +220,18 @@ let start_dn = v(xtop.dn)[0]
 print start_v_lo start_v_mid start_v_hi start_vctrl start_c1 start_preset_en start_enable start_up start_dn"""
 
 START_NAMES = ("start_v_lo", "start_v_mid", "start_v_hi", "start_vctrl", "start_c1")
+START_NODES = ("xtop.v_lo", "xtop.v_mid", "xtop.v_hi", "xtop.vctrl", "xtop.xlf.c1top", "xtop.preset_en",
+               "xtop.enable", "xtop.up", "xtop.dn")
 
 
-def run_control(tran, table, columns, extra="", bypass=True):
+def run_control(tran, table, columns, extra="", bypass=True, keep_all=True):
     """Solver options and the control block of a loop deck: one transient,
-    the start state, the table and the point count."""
+    the start state, the table and the point count.
+
+    Unless keep_all is set, only the table's columns and the start state
+    are kept, because every vector of the whole deck costs about 28 kB a
+    point and six locked runs side by side ran the machine out of memory."""
+    save = "" if keep_all else "save " + " ".join(list(columns) + [f"v({node})" for node in START_NODES]) + "\n"
     return f""".options bypass={1 if bypass else 0} klu
 
 .control
@@ -232,7 +239,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-{tran}
+{save}{tran}
 {START_PRINT}
 wrdata {table} {' '.join(columns)}
 {extra}let points = length(time)
@@ -624,7 +631,7 @@ LOGIC_PIN_LOAD = "2f"
 
 
 def held_deck(corner, title, levels, vctrl, c1, ref_delay, stop, step, columns, table, measures="",
-              snapshot=None, bypass=True):
+              snapshot=None, bypass=True, keep_all=True):
     """Every block on transistors, the logic's outputs held at fixed levels.
 
     The held levels reach the blocks through the top netlist's kit buffers,
@@ -656,7 +663,7 @@ xspine clk_out 0 0 vdd_spine vdd_spine spine sky130_fd_sc_hd__clkbuf_16
 cw_spine clk_out 0 50f
 
 {start}
-{run_control(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", table, columns, measures, bypass)}"""
+{run_control(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", table, columns, measures, bypass, keep_all)}"""
 
 
 # ---------------------------------------------------------------- phase of the first comparison

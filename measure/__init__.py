@@ -7,7 +7,7 @@ from .edges import cycles_per_period, edge_times, frame_frequency, high_interval
 from .gears import (IN_ORDER, MIDDLE, NARROW, WIDE, LockReport, decode_bits, gear_order_ok,
                     gear_runs, lock_report)
 from .filterfit import filter_from_admittance
-from .jitter import dj_pp, fitted_clock, time_interval_error
+from .jitter import GridError, dj_pp, fitted_clock, grid_error, time_interval_error
 from .lock import lock_voltage, nearest_middle_band, plateau_frequencies
 from .lockstep import (StepCheck, charge_sign_errors, difference, phase_errors, samples_at,
                        settled_index, step_check)
@@ -21,7 +21,7 @@ __all__ = [
     "compare_pulses", "cycles_per_period", "decode_bits", "dj_pp", "edge_times", "gear_order_ok",
     "gear_runs", "high_intervals", "last_cycles", "lock_report", "lock_voltage", "mean_frequency",
     "nearest_middle_band", "pair_edges", "plateau_frequencies", "read_table", "time_interval_error",
-    "window", "wrong_sign_count",
+    "window", "wrong_sign_count", "GridError", "grid_error",
     "filter_from_admittance", "frame_frequency", "fitted_clock", "StepCheck", "charge_sign_errors",
     "difference", "phase_errors", "samples_at", "settled_index", "step_check", "mean_over",
     "window_errors", "frequency_between", "charge_per_cycle", "edge_offsets", "next_offset", "secant",

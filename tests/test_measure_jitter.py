@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from measure import WaveformError, dj_pp, edge_times, fitted_clock, time_interval_error
+from measure import WaveformError, dj_pp, edge_times, fitted_clock, grid_error, time_interval_error
 
 PERIOD = 1 / 850e6
 EDGES = 341
@@ -91,3 +91,55 @@ def test_fitted_period_gives_the_removed_slope():
 
     assert period / PERIOD - 1 == pytest.approx(2e-4, rel=1e-3)
     assert within(np.ptp(tie), 20e-12)
+
+
+# ---------------------------------------------------------------- ideal grid
+WINDOW = 20 * 20e-9
+
+
+def grid_edges(offset, start=5e-9, amplitude=0.0):
+    count = int(round(WINDOW / PERIOD)) + 1
+    k = np.arange(count)
+    return start + k * PERIOD * (1 - offset) + amplitude * np.cos(2 * np.pi * k / 17)
+
+
+def test_slightly_fast_clock_reads_its_walk():
+    edges = grid_edges(0.0099e-2)
+    found = grid_error(edges, PERIOD, edges[0], edges[-1])
+
+    assert abs(found.pp - 39.6e-12) < 0.2e-12
+    assert abs(found.walk + 39.6e-12) < 0.2e-12
+    assert abs(found.offset - 0.0099e-2) < 1e-8
+    assert found.pp > 20e-12
+    assert dj_pp(edges) < 1e-15
+
+
+def test_grid_reads_a_tone_on_an_exact_clock():
+    edges = grid_edges(0.0, amplitude=10e-12)
+    found = grid_error(edges, PERIOD, edges[0], edges[-1])
+
+    assert within(found.pp, 20e-12)
+    assert not within(2 * found.pp, 20e-12)
+    assert abs(found.walk) < 0.5e-12
+
+
+def test_grid_mean_is_removed():
+    edges = grid_edges(0.0) + 7e-12
+    found = grid_error(edges, PERIOD, 5e-9 - 1e-12, edges[-1])
+
+    assert abs(found.tie.mean()) < 1e-18
+    assert found.pp < 1e-15
+
+
+def test_grid_rejects_a_missing_edge():
+    edges = np.delete(grid_edges(0.0), 100)
+
+    with pytest.raises(WaveformError):
+        grid_error(edges, PERIOD, edges[0], edges[-1])
+
+
+def test_grid_rejects_a_bad_period():
+    edges = grid_edges(0.0)
+
+    with pytest.raises(WaveformError):
+        grid_error(edges, 0.0, edges[0], edges[-1])

@@ -16,6 +16,7 @@ import loopdeck as deck
 import loopparts
 import measure
 import ringsweep
+from chargeruns import zero_charge_phase
 from loop import Parts, reference_delay
 from loopdeck import BenchError
 
@@ -38,12 +39,13 @@ NEAR_SPREAD     = 1.5e-3
 CORRECTION_RUNS = 4
 RESIDUAL_LIMIT  = 5e-4
 
-# The reference edge goes at the detector's static phase error in the loop
-# bench's settling run at tt. The divider's first edge came 0.36 ns after
-# the start in one start state at tt, so the reference pulse may start at
-# the run's start.
-SETTLED_PHASE      = -21e-12
+# The divider's first edge can come within half a nanosecond of the run's
+# start, so the reference pulse may start at the run's start.
 EARLIEST_REFERENCE = 0.0
+
+# charge runs about the zero-charge phase
+CHARGE_GUESS  = 0.0
+CHARGE_SPREAD = 20e-12
 
 # power run
 RUN_CYCLES   = 15
@@ -194,7 +196,8 @@ def judge(corner, table):
     print(f"f_out_error_pct = {offset * 100:+.4f}")
     print(f"phase_error_max_ps = {worst * 1e12:.1f}")
     print(f"locked_in_window = {1 if locked else 0}")
-    print("total_mw: power run, every block on transistors, logic held at its narrow-gear levels, schematic")
+    print("total_mw: power run at N = 18, in lock by frequency within 0.1% and phase error within 200 ps, "
+          "logic held at its narrow-gear levels, every block on transistors, schematic with the extracted pump")
     return locked
 
 
@@ -218,9 +221,19 @@ def main():
                                               parts)
     print(f"lock_voltage_v = {vctrl:.5f}")
     print(f"correction_residual_pct = {residual * 100:.4f}")
-    delay = reference_delay(placement, corner.vdd, SETTLED_PHASE, EARLIEST_REFERENCE)
 
-    table = power_run(corner, closed_levels, vctrl, delay, closed_snapshot, folder / "run")
+    # settled phase of the closed deck
+    _, c1, c2 = loopparts.filter_values(corner, operating.band, operating.code, vctrl, folder / "filter")
+    print(f"filter, narrow gear: C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
+    settled = zero_charge_phase(corner, closed_levels, vctrl, vctrl,
+                                lambda phase: reference_delay(placement, corner.vdd, phase, EARLIEST_REFERENCE,
+                                                              report=False),
+                                CHARGE_GUESS, closed_snapshot, STEP, (c1, c2), folder / "charge",
+                                spread=CHARGE_SPREAD)
+    print(f"settled_phase_ps = {settled.phase * 1e12:.2f}")
+    parts.done("filter and charge runs")
+
+    table = power_run(corner, closed_levels, vctrl, settled.delay, closed_snapshot, folder / "run")
     parts.done("power run")
     locked = judge(corner, table)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -89,5 +89,12 @@ let icp_r_per_vdd = icp_r_v/vdd_a
 let icp_op_ratio = $icp_op/icp_a
 print startup_us ibn_cp_ua ibn_ring_ua ibn_win_ua ibp_amp_ua icp_op_ratio
 print v_lo_v v_mid_v v_hi_v icp_r_v icp_r_per_vdd bias_mw
+
+* ---------------------------------------------------------------- CPU time
+* This ngspice build times rusage by the wall clock, so the CPU time is read
+* from /proc, in ticks of 1/100 s.
+set cpu_ticks = ( `cut -d " " -f 14,15 /proc/$$/stat` )
+let cpu_min = ($cpu_ticks[1] + $cpu_ticks[2]) / 6000
+print cpu_min
 .endc
 .end

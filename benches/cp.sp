@@ -167,5 +167,12 @@ let i_narrow_ua = 1e6*$narrow_mean
 let leak_na = 1e9*$leak
 let cp_mw = 1e3*abs($cp_supply)*$vs
 print i_up_ua i_dn_ua mismatch_max_pct idle_error_max_mv i_code0_ua i_code7_ua i_narrow_ua leak_na cp_mw
+
+* ---------------------------------------------------------------- CPU time
+* This ngspice build times rusage by the wall clock, so the CPU time is read
+* from /proc, in ticks of 1/100 s.
+set cpu_ticks = ( `cut -d " " -f 14,15 /proc/$$/stat` )
+let cpu_min = ($cpu_ticks[1] + $cpu_ticks[2]) / 6000
+print cpu_min
 .endc
 .end

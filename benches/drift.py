@@ -4,6 +4,7 @@
 
 import math
 import os
+import resource
 import sys
 import threading
 import time
@@ -219,6 +220,8 @@ def main():
     print(f"vlock_max_v = {max(every):.4f}")
     print(f"bench_minutes = {(time.time() - started) / 60:.1f}")
     curves.pool.shutdown()
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_min = {sum(usage.ru_utime + usage.ru_stime for usage in used) / 60:.2f}")
 
 
 if __name__ == "__main__":

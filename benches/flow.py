@@ -6,6 +6,7 @@
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -145,6 +146,8 @@ def main():
     print(f"logic_area_um2 = {logic['area']:.1f}")
     print(f"logic_cells = {logic['cells']:.0f}")
     print(f"logic_power_mw = {power:.3f}")
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_min = {sum(usage.ru_utime + usage.ru_stime for usage in used) / 60:.2f}")
     return 0
 
 

@@ -3,6 +3,7 @@
 # hold.py   vctrl hold with the pump disabled
 # ------------------------------------------------------------------------
 
+import resource
 import sys
 from pathlib import Path
 
@@ -65,6 +66,8 @@ def main():
     print(f"c1_drift_mv = {c1_drift * 1e3:.3f}")
     print(f"hold_time_points = {int(points[-1])}")
     print(f"hold_cpu_s = {cpu:.1f}")
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_min = {sum(usage.ru_utime + usage.ru_stime for usage in used) / 60:.2f}")
 
 
 if __name__ == "__main__":

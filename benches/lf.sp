@@ -127,5 +127,12 @@ if r_wide_kohm < 1 or r_narrow_kohm < 1 or c1_pf < 1 or c2_pf < 0.1
   quit 1
 end
 print r_wide_kohm r_narrow_kohm c1_pf c2_pf preset_error_mv leak_na
+
+* ---------------------------------------------------------------- CPU time
+* This ngspice build times rusage by the wall clock, so the CPU time is read
+* from /proc, in ticks of 1/100 s.
+set cpu_ticks = ( `cut -d " " -f 14,15 /proc/$$/stat` )
+let cpu_min = ($cpu_ticks[1] + $cpu_ticks[2]) / 6000
+print cpu_min
 .endc
 .end

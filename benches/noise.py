@@ -442,10 +442,10 @@ def main():
     print(f"reset_pulse_ps = {pulse * 1e12:.1f}")
     for name in SOURCES:
         print(f"jitter_{name}_ps = {jitter[name] * 1e12:.3f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"noise_cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
     print(f"noise_wall_min = {(time.time() - started) / 60:.2f}")
     print(f"jitter_rms_ps = {total_jitter * 1e12:.3f}")
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_min = {sum(usage.ru_utime + usage.ru_stime for usage in used) / 60:.2f}")
 
 
 def report_chain(chain, gain, frequency, count=6):

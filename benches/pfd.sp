@@ -146,6 +146,13 @@ echo "mode_errors = $&mode_errors"
 if failed ne 0
   quit 1
 end
+
+* ---------------------------------------------------------------- CPU time
+* This ngspice build times rusage by the wall clock, so the CPU time is read
+* from /proc, in ticks of 1/100 s.
+set cpu_ticks = ( `cut -d " " -f 14,15 /proc/$$/stat` )
+let cpu_min = ($cpu_ticks[1] + $cpu_ticks[2]) / 6000
+print cpu_min
 .endc
 
 .end

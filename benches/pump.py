@@ -3,6 +3,7 @@
 # pump.py   static phase error and reference spur, narrow gear
 # ------------------------------------------------------------------------
 
+import os
 import re
 import resource
 import subprocess
@@ -306,14 +307,49 @@ def ring_gain(corner, folder):
     return measure.tuning_gain(KVCO_LEVELS, frequencies), frequencies
 
 
+# ---------------------------------------------------------------- figures
+def mismatch_sample(environment=os.environ):
+    """The sample's seed, or an empty string for the nominal run."""
+    return environment.get("SIGNOFF_SEED", "").strip()
+
+
+def figure_lines(results, kvco, count):
+    """The bench's figures from the zero and ripple at each level. With no
+    ring gain, as in a mismatch sample, the ripple and spur are left out."""
+    spurs = {} if kvco is None else {level: measure.spur_dbc(kvco, ripple, REF_FREQUENCY)
+                                     for level, (_, ripple) in results.items()}
+    lines = []
+    for level in sorted(results):
+        zero, ripple = results[level]
+        tag = f"{level:.2f}".replace(".", "v")
+        lines.append(f"phase_error_{tag}_ps = {zero * 1e12:.3f}")
+        if spurs:
+            lines += [f"ripple_{tag}_mv = {ripple * 1e3:.4f}", f"spur_{tag}_dbc = {spurs[level]:.2f}"]
+    if spurs:
+        lines += [f"kvco_band = {KVCO_BAND}", f"kvco_mhz_per_v = {kvco / 1e6:.1f}"]
+    lines.append(f"charge_runs = {count}")
+    lines.append(f"phase_error_ps = {measure.worst([zero for zero, _ in results.values()]) * 1e12:.3f}")
+    if spurs:
+        lines.append(f"spur_dbc = {max(spurs.values()):.2f}")
+    return lines
+
+
 # ---------------------------------------------------------------- bench
 def main():
     corner = deck.Corner.from_environment()
     folder = corner.folder / "pump"
 
-    kvco, frequencies = ring_gain(corner, folder / "kvco")
-    curve = ", ".join(f"{level:.1f} V {f / 1e6:.1f}" for level, f in zip(KVCO_LEVELS, frequencies))
-    print(f"ring band {KVCO_BAND} (MHz): {curve}")
+    # A mismatch sample feeds only the phase rows, so it skips the ring
+    # gain run that the spur alone needs.
+    seed = mismatch_sample()
+    kvco = None
+    if seed:
+        print(f"pump: mismatch sample {seed}, static phase error only, no ring gain run or spur")
+    else:
+        print("pump: nominal run, static phase error, ring gain and reference spur")
+        kvco, frequencies = ring_gain(corner, folder / "kvco")
+        curve = ", ".join(f"{level:.1f} V {f / 1e6:.1f}" for level, f in zip(KVCO_LEVELS, frequencies))
+        print(f"ring band {KVCO_BAND} (MHz): {curve}")
 
     session = Session(charge_deck(corner), folder / "charge", "charge")
     runs = ChargeRuns(session, corner)
@@ -324,7 +360,7 @@ def main():
         for level in LEVELS:
             offset, current, ripple, offsets, charges, delay_shift = search(runs, level, offset, current,
                                                                             delay_shift)
-            results[level] = (offset, ripple, measure.spur_dbc(kvco, ripple, REF_FREQUENCY))
+            results[level] = (offset, ripple)
             print(f"{level:.2f} V: offsets {', '.join(f'{x * 1e12:.2f}' for x in offsets)} ps, net charges "
                   f"{', '.join(f'{q * 1e15:.4f}' for q in charges)} fC, slope {current * 1e6:.2f} uA")
     except BaseException:
@@ -333,19 +369,10 @@ def main():
         raise
     session.close()
 
-    for level in sorted(results):
-        zero, ripple, spur = results[level]
-        tag = f"{level:.2f}".replace(".", "v")
-        print(f"phase_error_{tag}_ps = {zero * 1e12:.3f}")
-        print(f"ripple_{tag}_mv = {ripple * 1e3:.4f}")
-        print(f"spur_{tag}_dbc = {spur:.2f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"kvco_band = {KVCO_BAND}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
-    print(f"charge_runs = {runs.count}")
-    print(f"pump_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
-    print(f"phase_error_ps = {measure.worst([r[0] for r in results.values()]) * 1e12:.3f}")
-    print(f"spur_dbc = {max(r[2] for r in results.values()):.2f}")
+    for line in figure_lines(results, kvco, runs.count):
+        print(line)
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_min = {sum(usage.ru_utime + usage.ru_stime for usage in used) / 60:.2f}")
 
 
 if __name__ == "__main__":

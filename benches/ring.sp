@@ -302,5 +302,12 @@ print ladder_high_v
 print f_low_ladder_mhz
 print f_high_ladder_mhz
 print overlap_ladder_min_pct
+
+* ---------------------------------------------------------------- CPU time
+* This ngspice build times rusage by the wall clock, so the CPU time is read
+* from /proc, in ticks of 1/100 s.
+set cpu_ticks = ( `cut -d " " -f 14,15 /proc/$$/stat` )
+let cpu_min = ($cpu_ticks[1] + $cpu_ticks[2]) / 6000
+print cpu_min
 .endc
 .end

@@ -5,8 +5,8 @@
 
 # Generates doc/phase_noise.png from noise/noise_profile.txt of a noise
 # bench run at tt. The argument is the run's corner folder, for example
-# /work/runs/noise/spec/noise/tt; without it the newest signoff run of this
-# checkout is used, and the plot fails when none holds the table.
+# build/signoff/levelgear/spec/noise/tt; without it the newest signoff run of
+# this checkout is used, and the plot fails when none holds the table.
 
 import sys
 from pathlib import Path
@@ -46,6 +46,7 @@ def main():
     table = source_table()
     frequency, columns = phasenoise.read_profile(table, needed=[name for name, *_ in SOURCES])
     run = table.parent.parent
+    bench, corner = run.parent.name, run.name
     jitter = phasenoise.rms_jitter(frequency, columns["total"], 100e3, 25e6, 850e6)
 
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
@@ -57,12 +58,12 @@ def main():
     axes.set_ylim(-170, -50)
     axes.set_xlabel("offset from 850 MHz (Hz)")
     axes.set_ylabel("SSB phase noise (dBc/Hz)")
-    axes.set_title(f"Narrow gear, N = 17, tt: {jitter * 1e12:.1f} ps rms from 100 kHz to 25 MHz\n"
+    axes.set_title(f"Narrow gear, N = 17, {corner}: {jitter * 1e12:.1f} ps rms from 100 kHz to 25 MHz\n"
                    "estimate from .noise and the ring's impulse sensitivity (schematic, extracted pump)",
                    fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")
-    figure.text(0.99, 0.01, f"noise bench, {run}", fontsize=6, ha="right", va="bottom", color="0.4")
+    figure.text(0.99, 0.01, f"{bench} bench, {corner}", fontsize=6, ha="right", va="bottom", color="0.4")
     figure.tight_layout()
     figure.savefig(OUTPUT)
     print(f"noise_plot: wrote {OUTPUT} from {table}")

@@ -178,6 +178,19 @@ def run_minutes(folder):
     return (max(times) - min(times)) / 60
 
 
+def run_cpu(folder, bench):
+    """CPU minutes of one bench run from its log's CPU line, `cpu_min` or
+    `<bench>_cpu_min`, or None where the log has neither."""
+    try:
+        figures = bench_figures(folder)
+    except ResultError:
+        return None
+    for name in ("cpu_min", f"{bench}_cpu_min"):
+        if name in figures:
+            return figures[name]
+    return None
+
+
 # ---------------------------------------------------------------- tables
 def limit_text(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
@@ -214,17 +227,37 @@ def result_table(rows, values):
 
 
 def time_table(spec_folder):
+    """Wall and CPU minutes of each bench at each corner, and the CPU
+    total of every run, mismatch samples included."""
     benches = sorted(path for path in spec_folder.iterdir() if path.is_dir())
     if not benches:
         raise ResultError(f"no bench folders in {spec_folder}")
-    lines = ["| Bench | tt | ss_hot | ff_cold | no corner |", "|---|---|---|---|---|"]
+    columns = [f"{corner} {kind}" for corner in CORNERS + ("no corner",) for kind in ("wall", "CPU")]
+    lines = ["| Bench | " + " | ".join(columns) + " |", "|---|" + "---|" * len(columns)]
     for bench in benches:
         cells = []
         for corner in CORNERS + ("none",):
             folder = bench / corner
-            cells.append(f"{run_minutes(folder):.1f}" if folder.is_dir() else "")
+            if not folder.is_dir():
+                cells += ["", ""]
+                continue
+            cpu = run_cpu(folder, bench.name)
+            cells += [f"{run_minutes(folder):.1f}", "" if cpu is None else f"{cpu:.1f}"]
         lines.append(f"| {bench.name} | " + " | ".join(cells) + " |")
-    return "\n".join(lines)
+    return "\n".join(lines) + "\n\n" + cpu_total(benches)
+
+
+def cpu_total(benches):
+    """One line summing the CPU lines of every run of the benches."""
+    runs = [folder for bench in benches for folder in sorted(bench.iterdir()) if folder.is_dir()]
+    found = [run_cpu(folder, folder.parent.name) for folder in runs]
+    samples = sum("sample" in folder.name for folder in runs)
+    line = f"Total CPU time: {sum(cpu for cpu in found if cpu is not None):.1f} min over {len(runs)} run"
+    line += "s" * (len(runs) != 1) + (f", {samples} of them mismatch samples." if samples else ".")
+    missing = sum(cpu is None for cpu in found)
+    if missing:
+        line += f" {missing} of the runs printed no CPU line and {'is' if missing == 1 else 'are'} left out."
+    return line
 
 
 def bench_figures(folder):

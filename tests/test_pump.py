@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# test_pump.py   pump bench runs and search on known signals
+# test_pump.py   pump bench runs, search and figures on known signals
 # ------------------------------------------------------------------------
 
 import sys
@@ -104,3 +104,37 @@ def test_feedback_leading_past_the_run_start_fails():
     runs = pump.ChargeRuns(session=None, corner=None)
     with pytest.raises(BenchError, match="lead the reference"):
         runs.run(pump.FB_EARLIEST / 2)
+
+
+# ---------------------------------------------------------------- nominal run and mismatch samples
+ZEROS = {0.5: (-12e-12, 150e-6), 0.85: (3e-12, 120e-6), 1.2: (21e-12, 180e-6)}
+
+
+def figure_names(lines):
+    return [line.split(" = ")[0] for line in lines]
+
+
+@pytest.mark.parametrize("seed, expected", [("", ""), ("7", "7"), (None, "")])
+def test_sample_is_told_by_the_seed(seed, expected):
+    environment = {} if seed is None else {"SIGNOFF_SEED": seed}
+    assert pump.mismatch_sample(environment) == expected
+
+
+def test_sample_prints_the_phase_figures_alone():
+    lines = pump.figure_lines(ZEROS, None, 14)
+
+    assert figure_names(lines) == ["phase_error_0v50_ps", "phase_error_0v85_ps", "phase_error_1v20_ps",
+                                   "charge_runs", "phase_error_ps"]
+    assert lines[-1] == "phase_error_ps = 21.000"
+
+
+def test_nominal_run_adds_ripple_and_spur_to_the_same_phase_figures():
+    sample = pump.figure_lines(ZEROS, None, 14)
+    nominal = pump.figure_lines(ZEROS, 1.2e9, 14)
+
+    assert [line for line in nominal if line.startswith(("phase_error", "charge_runs"))] == sample
+    assert "kvco_mhz_per_v = 1200.0" in nominal
+    spurs = {name: float(line.split(" = ")[1]) for name, line in zip(figure_names(nominal), nominal)
+             if name.startswith("spur_")}
+    assert spurs["spur_dbc"] == max(spurs[f"spur_{tag}_dbc"] for tag in ("0v50", "0v85", "1v20"))
+    assert spurs["spur_dbc"] == pytest.approx(pump.measure.spur_dbc(1.2e9, 180e-6, pump.REF_FREQUENCY), abs=0.01)

@@ -106,3 +106,58 @@ def test_gear_table_fails_without_a_model_figure(tmp_path):
     (tmp_path / "model" / "ss_hot" / "command.log").write_text(text.replace("n15_pm_middle_deg = 1.0\n", ""))
     with pytest.raises(results.ResultError, match="n15_pm_middle_deg"):
         results.gear_table(tmp_path)
+
+
+# ---------------------------------------------------------------- run times
+def write_run(folder, text, name="command.log", start=1000.0, minutes=6.0):
+    write_log(folder, text, name)
+    (folder / "first.txt").write_text("start")
+    os.utime(folder / "first.txt", (start, start))
+    os.utime(folder / name, (start + 60 * minutes,) * 2)
+
+
+def test_run_table_gives_wall_and_cpu_of_each_run(tmp_path):
+    write_run(tmp_path / "loop" / "tt", "locked = 1\nloop_cpu_min = 41.26\n", minutes=46.5)
+    write_run(tmp_path / "pfd" / "tt", "reset_delay_ps = 61.2\ncpu_min = 3.316667e-02\n", name="run.log", minutes=0.5)
+    write_run(tmp_path / "power" / "tt", "total_mw = 2.9\npower_cpu_min = 18.04\n", minutes=19.1)
+    write_run(tmp_path / "pump" / "ss_hot", "phase_error_ps = 12.1\ncpu_min = 3.62\n", minutes=3.9)
+    table = results.time_table(tmp_path).splitlines()
+
+    assert table[0] == ("| Bench | tt wall | tt CPU | ss_hot wall | ss_hot CPU | ff_cold wall | ff_cold CPU "
+                        "| no corner wall | no corner CPU |")
+    assert table[2] == "| loop | 46.5 | 41.3 |  |  |  |  |  |  |"
+    assert table[3] == "| pfd | 0.5 | 0.0 |  |  |  |  |  |  |"
+    assert table[4] == "| power | 19.1 | 18.0 |  |  |  |  |  |  |"
+    assert table[5] == "| pump |  |  | 3.9 | 3.6 |  |  |  |  |"
+    assert table[6] == ""
+    assert table[7] == "Total CPU time: 63.0 min over 4 runs."
+
+
+def test_a_run_without_its_cpu_line_has_an_empty_cell(tmp_path):
+    write_run(tmp_path / "hold" / "tt", "vctrl_drift_mv = 0.41\nhold_cpu_s = 402.0\n", minutes=9.6)
+    write_run(tmp_path / "hold" / "ss_hot", "vctrl_drift_mv = 0.52\ncpu_min = 0.0\n", minutes=10.1)
+    table = results.time_table(tmp_path).splitlines()
+
+    assert table[2] == "| hold | 9.6 |  | 10.1 | 0.0 |  |  |  |  |"
+    assert table[-1] == "Total CPU time: 0.0 min over 2 runs. 1 of the runs printed no CPU line and is left out."
+
+
+def test_cpu_total_counts_the_mismatch_samples(tmp_path):
+    write_run(tmp_path / "pump" / "tt", "phase_error_ps = 12.1\ncpu_min = 4.50\n")
+    for seed in (1, 2):
+        write_run(tmp_path / "pump" / f"tt_sample_{seed}", "phase_error_ps = 9.8\ncpu_min = 2.25\n")
+    (tmp_path / "pump" / "tt" / "pump").mkdir()
+    table = results.time_table(tmp_path).splitlines()
+
+    assert table[2] == "| pump | 6.0 | 4.5 |  |  |  |  |  |  |"
+    assert table[-1] == "Total CPU time: 9.0 min over 3 runs, 2 of them mismatch samples."
+
+
+def test_cpu_line_names(tmp_path):
+    write_log(tmp_path / "a", "cpu_min = 1.5\n")
+    write_log(tmp_path / "b", "loop_cpu_min = 2.5\nsettling_cpu_s = 30.0\n")
+    write_log(tmp_path / "c", "cpu_s = 95.0\n")
+    assert results.run_cpu(tmp_path / "a", "model") == 1.5
+    assert results.run_cpu(tmp_path / "b", "loop") == 2.5
+    assert results.run_cpu(tmp_path / "c", "power") is None
+    assert results.run_cpu(tmp_path / "none", "pump") is None

@@ -93,20 +93,26 @@ crossings: layout
 	$(PYTHON) doc/crossings.py $(CROSSING_DIR)
 
 # ---------------------------------------------------------------- sign-off
-# The other configurations are short, so they run beside the loop's and print their
-# logs when it ends.
+# The other configurations are short, so they run beside the loop's on one core and
+# print their logs when it ends. signoff counts a command bench as one job, but each
+# loop bench runs two to six ngspice processes of its own, so the main pool leaves
+# LOOP_EXTRA cores for them, and every other bench runs at a lower priority.
 MAIN_CONFIG   := signoff/levelgear.toml
 SIDE_CONFIGS  := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+CORES         := $(shell nproc 2>/dev/null || echo 1)
+LOOP_EXTRA    ?= 2
+JOBS          ?= $(shell echo $$(( $(CORES) > $(LOOP_EXTRA) + 1 ? $(CORES) - $(LOOP_EXTRA) : 1 )))
+SIDE_JOBS     ?= 1
 
 signoff: all
 	@test -f "$(MAIN_CONFIG)" || { echo "missing configuration $(MAIN_CONFIG)"; exit 1; }
 	@mkdir -p build/logs
 	@status=0; pids=""; \
 	for config in $(SIDE_CONFIGS); do \
-	  $(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	  $(SIGNOFF) run -j $(SIDE_JOBS) $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	echo "== signoff run $(MAIN_CONFIG)"; \
-	$(SIGNOFF) run $(MAIN_CONFIG) || status=1; \
+	echo "== signoff run -j $(JOBS) $(MAIN_CONFIG) on $(CORES) cores"; \
+	$(SIGNOFF) run -j $(JOBS) $(MAIN_CONFIG) || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(SIDE_CONFIGS); do \
 	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \

@@ -126,8 +126,11 @@ block runs. The loop bench's settling run has
 the ring and divider behavioural and the logic co-simulated; its jitter and step runs
 and the power run have every block on transistors with the logic's outputs held at
 their narrow-gear levels (loop at N = 17, power at N = 18 at tt).
-The CI run behind the table took 66 minutes. Every failed row of signoff/levelgear.toml
-stood on the pending list, and the drawn pump's own configuration passed.
+The CI run behind the table took 69.5 minutes (fresh clone, 8 cores). Every failed row of
+signoff/levelgear.toml stood on the pending list, and the drawn pump's own configuration
+passed. The deterministic jitter is the error of clk_out against the ideal grid
+1/(N f_ref) with only its mean removed, and the walk of its fitted slope is given beside
+it. The loop bench reads locked = 0 when that walk exceeds 2 ps.
 
 6.1 Gears
 ---------
@@ -217,13 +220,18 @@ the random jitter estimate are judged at tt alone.
      - -128.838
      - 65.355
      - pump, schematic, extracted pump
-   * - deterministic jitter, N = 17 (ps pp)
-     - 1.57
-     - 1.82
-     - 1.58
+   * - deterministic jitter against the ideal grid, N = 17 (ps pp)
+     - 16.02
+     - 13.66
+     - 18.93
+     - loop, schematic, extracted pump
+   * - walk of that error's fitted slope over the window (ps)
+     - 16.57
+     - 14.05
+     - 20.16
      - loop, schematic, extracted pump
    * - supply power at 900 MHz (mW)
-     - 3.01
+     - 3.011
      - n/a
      - n/a
      - power, schematic, extracted pump
@@ -509,18 +517,18 @@ The table below lists each bench's main figures at the three corners.
      - not printed
      - not printed
      - loop
-   * - time-interval error, last 20 cycles (ps pp)
-     - 1.57
-     - 1.82
-     - 1.58
+   * - time-interval error against the ideal grid, last 20 cycles (ps pp)
+     - 16.02
+     - 13.66
+     - 18.93
      - loop
    * - supply power at N = 18 (mW)
-     - 3.01
+     - 3.011
      - not run
      - not run
      - power
    * - output frequency in the power window (MHz)
-     - 900.104
+     - 900.08
      - not run
      - not run
      - power

@@ -647,6 +647,85 @@ The first comparison was aimed at the wrong edge
    wide gear only. It wraps at the spacing of the compared edges, 20 ns in the narrow
    gear.
 
+The deterministic jitter hid a walk behind a fitted slope (mended)
+   dj_pp_ps was the peak-to-peak error after a best-fit line through the output edges
+   had been removed, so any constant frequency error read as zero. A clock 0.0099%
+   fast walks 39.6 ps over the 20-cycle window and read 0.00 ps. The figure is now the
+   error of clk_out against the ideal grid of period 1/(N f_ref), anchored to the
+   window's first reference edge, with only its mean removed. The walk of a fitted
+   slope over the window is printed beside it as dj_walk_ps and never removed, and
+   locked is 0 when it exceeds 2 ps. tests/test_measure_jitter.py holds the 0.0099%
+   clock to 39.6 ps. Read this way, the jitter runs of the CI run of the tree before
+   gave 13.0 to 15.0 ps, almost all of it the walk of their removed slopes of -0.0033 to
+   -0.0039%.
+
+The locked runs started away from steady state (attempt 1 of a steady start)
+   The locked runs now start at the closed deck's own zero-charge phase. Three
+   two-cycle charge runs of the held closed deck, side by side, read the net charge of
+   the second comparison against its phase error, and a straight line gives the zero
+   (benches/chargeruns.py). The first comparison carries the snapshot's restart
+   transient and is not used. A second round follows when the zero lies outside the
+   three runs. The residual limit of the correction is 0.001%. Three runs placed 0.01%
+   apart about the first line's level give a local line, and up to three aimed runs
+   follow it. The charge runs go beside the first aimed run, at its level.
+
+   In a signoff sim run at ss_hot (schematic with the extracted pump, the charge runs
+   then at the centre level) the first aimed run read -0.00006%. The placed runs read
+   0.07% below the early runs' line, because the reference, now at the settled phase
+   rather than 5 ns, pulls the open-loop ring. That run's jitter run was stopped by the
+   machine's memory (below) and its two decks were run again alone with the same
+   state. They gave dj_pp_ps 3.83, dj_walk_ps -3.00 and model_error_pct 8.38 (judged
+   by the bench's own judge with the run's printed model parameters), and the step
+   run met every condition. The walk exceeds its 2 ps, so locked would read 0 there.
+   The phase error ran 28.0, 16.5, 10.6 and 8.3 ps over the first four comparisons,
+   then rose to 19 ps by comparison 16 and crept by 0.15 ps a cycle to 20.8 ps. vctrl
+   rose 2.1 mV above its start within five cycles while C1 moved by 0.3 mV, so the
+   transistor deck holds vctrl about 2.5 mV above C1 at the sample point, against the
+   0.45 mV offset taken from the settling run's behavioural ring. That offset is the
+   cause of the remaining transient, and the next attempt takes it from the charge
+   runs' own vctrl. In a signoff sim run at tt the restructured correction reached
+   -0.00004% with its first aimed run and the charge runs found the zero at 10.24 ps in
+   their second round, against 25.78 ps in the settling run. That run was stopped
+   before its jitter run, to leave the machine to the CI run.
+
+   In the CI run of this tree every correction reached the limit with its first aimed
+   run (-0.00004, -0.00006 and -0.00011% at tt, ss_hot and ff_cold), and the charge runs
+   put the zero at 10.24, 29.76 and -16.11 ps, against 25.78, 31.88 and 9.24 ps in the
+   settling runs. The jitter runs still ran slow through their windows, by 0.0042,
+   0.0035 and 0.0051%, so dj_walk_ps read 16.57, 14.05 and 20.16 ps and locked is 0 at
+   every corner. dj_pp_ps read 16.02, 13.66 and 18.93 ps, which meets the 20 ps limit,
+   and model_error_pct 6.80, 6.14 and 6.09%. The step run met its half-step, hold,
+   window, count and charge conditions at every corner. The zero of the second
+   comparison is therefore not the steady phase: that comparison still carries the
+   vctrl step of the restart, and the charge of the first comparisons ends in C1, which
+   the narrow loop removes only over R C1 (0.65 to 0.87 us). The ss_hot probe above,
+   started 6.8 ps later against the same zero, walked -3.0 ps, so the walk follows the
+   start phase closely. The next attempt sets the start's vctrl offset from the closed
+   deck's own charge runs, reads the zero from a later comparison, and places the
+   reference so that the charge runs' first two comparisons agree.
+
+Six locked runs side by side ran the machine out of memory (mended)
+   A deck without a save command keeps every vector, about 28 kB a point, so each
+   jitter or step run grew to about 4 GB. With the loop's rows first, the three loop
+   benches reach their locked runs together, and in a CI run of the tree before, on
+   this machine with two more runs beside it, the kernel killed the tt step run and
+   two other jitter runs. The correction, charge and locked runs now save only their
+   table's columns and the start state's nodes, and a locked run then stays near
+   1.1 GB. Keeping fewer vectors changes no solution (an earlier run of the hold
+   bench's deck gave the same table either way).
+
+The model comparison used the loop bench's own gain (mended)
+   model_error_pct took K_vco from the loop bench's correction runs and the pump
+   current from a run at the lock voltage, while the model rows take them from the
+   model bench's block runs, whose ring sweep runs the ring about 1.5% slower than the
+   whole deck. The loop bench now repeats the model bench's pump, filter and ring runs
+   for its band and code (blockruns.py) and derives the parameters as the model bench
+   does: the narrow gear's up and down currents at v_mid, R, C1 and C2 from the
+   admittance, and the local slope of the band's curve at the lock voltage of the
+   monotone cubic through its eight points. At ss_hot that gave 252.5 MHz/V at
+   0.7806 V, against 257.5 MHz/V from the correction runs at 0.7385 V. The bench prints
+   the parameters and names their source beside model_error_pct.
+
 2.7 Calibration logic
 ---------------------
 
@@ -749,6 +828,23 @@ from 22.92 to 22.41% at ff_cold, because a shift of 0.04% in one ring point near
 voltage moves K_vco by 0.4%. relock at ss_hot rose from 1.24 to 1.32 us, because the trim
 code at N = 14 sits on a rounding boundary and fell from 4 to 3.
 
+CI took over 60 minutes and did not halve its CPU (open)
+   A CI run of the tree before, on this machine with other runs beside it, took 77
+   minutes of wall time and 420 CPU-minutes without the tt loop bench's locked runs,
+   which the kernel stopped when the machine ran out of memory (section 2.6). Its loop
+   benches started after the pump's 20 samples, and each took 83 CPU-minutes, of which
+   the jitter and step runs took 49 and the correction runs 20. The locked limits now
+   list the loop's rows first, `make check` gives signoff a pool of the cores less two
+   for the loop benches' own processes, every bench's time-out is at least three times
+   its wall time in CI, and a pump sample no longer runs the ring for the spur, which no
+   row reads under mismatch (0.35 CPU-minutes a sample). In the CI run of this tree the
+   loop benches started first and took 46 to 52 minutes and 87 to 99 CPU-minutes a
+   corner. The start at the zero-charge phase added three to six charge runs (5 to 13
+   CPU-minutes), and the model parameter runs 1.3 to 1.5. The whole run took 69.5
+   minutes and 465 CPU-minutes, so neither the 60 minutes nor half the CPU of the tree
+   before is reached. The jitter and step runs alone, at 200 steps a VCO cycle over
+   30 reference cycles, are 150 of the 465 CPU-minutes at the three corners.
+
 2.10 Power bench
 ----------------
 
@@ -760,8 +856,8 @@ transistors, and the logic's outputs are held at their narrow-gear levels (N = 1
 band and code of the band search, pump enabled) and reach the blocks through the top's
 kit buffers. The run starts from the snapshot start state with both capacitors at the
 lock voltage of a four-point ring curve on the whole deck, corrected by open-loop runs
-to within 0.05% of 900 MHz. The reference edge is placed 21 ps ahead of the divider's
-first edge. The run lasts 15 reference cycles, and the supply current is averaged over
+to within 0.05% of 900 MHz. The reference edge is placed at the deck's own zero-charge
+phase from the divider's first edge (below). The run lasts 15 reference cycles, and the supply current is averaged over
 the last 10. The bench fails when the output frequency is more than 0.1% off 900 MHz or
 a comparison in the window is outside +-200 ps. Only vdd is summed, since it feeds
 every analog block and the kit buffers. The spine's own source is the load, and its
@@ -798,6 +894,19 @@ The first versions of the bench took 15 minutes
    cycle (10 save nothing more), the band search probes two bands a round nearest the
    band that the known bands predict, and the curve's inner two points double as the
    first correction runs.
+
+The power bench took its reference phase from the loop bench (mended)
+   The reference edge was placed at -21 ps, the static phase of the loop bench's
+   settling run at tt, and benches share no results. The power bench now finds its own
+   deck's zero-charge phase with the loop bench's charge runs at N = 18, about a guess
+   of 0 with 20 ps between runs, and prints it as settled_phase_ps. In a signoff sim
+   run at tt (schematic with the extracted pump) the zero lay at -1.39 ps, between the
+   first two runs, and the bench read 3.011 mW at 900.080 MHz with locked_in_window = 1
+   and phase errors of 27.1 to 74.4 ps over the window. The errors grow through the
+   run because the open-loop residual of +0.037% leaves the loop to pull vctrl down by
+   1.4 mV. The bench took 6.5 minutes of wall time and 9.8 minutes of CPU, of which the
+   three charge runs took 1.9.
+
 
 3. Loop gain after trim
 =======================

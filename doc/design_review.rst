@@ -93,9 +93,9 @@ design.
 ====== ============================================ ======== ================================================ ===============================================
 ID     Failing case                                 Severity Fix                                              Cover
 ====== ============================================ ======== ================================================ ===============================================
-DR-18  A jitter run started from a vctrl-only       serious  Move C1 and C2 together, correct the ring at     loop bench: correction residual, correction_reached
-       correction loses 96% of it into C1 and                the runs' step size until the residual is below  and the jitter run's removed slope; the start
-       starts out of lock                                    0.01%, fail on a removed slope over 0.01%        run's move of the reference, start_shift_ps
+DR-18  A jitter run started from a vctrl-only       serious  Move C1 and C2 together, correct the ring at     loop bench: correction residual,
+       correction loses 96% of it into C1 and                the runs' step size until the residual is below  correction_reached and dj_walk_ps (DR-23,
+       starts out of lock                                    0.001% (DR-36)                                   DR-36)
 DR-19  The loop bench's time did not fit CI         serious  Transistor runs share one correction and run     README run table of the CI run (loop bench
                                                              side by side; 50 minutes a corner, 75 for CI     46 to 47 minutes a corner, CI 66 minutes)
 DR-20  locked = 1 could not tell a closed loop      serious  Step run less jitter run must fall below half    loop bench: the step run's half-step, hold,
@@ -108,4 +108,35 @@ DR-22  The drawn pump was never judged as drawn     serious  The pump's cell get
                                                              configuration of kind analog requires DRC, LVS   the extracted pump, layout fault
                                                              and the mismatch row on the extracted netlist    gate_pad_missing; the cp cell's layout key in
                                                                                                               signoff/levelgear.toml
+====== ============================================ ======== ================================================ ===============================================
+
+4. Review of the settled loop, the drawn pump, the flow and the noise budget
+============================================================================
+
+The settled loop, the drawn pump, the flow and the noise budget were read side by side
+against the specification. The findings that concern the loop bench's measurements and
+CI's time are given below with their state in this design. The other findings of that
+review (DR-25 to DR-29, DR-31, DR-32, DR-34, DR-35 and DR-38) concern the ring, the
+pump's narrow-gear switches, the window inputs and the block rows, and are not built yet.
+
+====== ============================================ ======== ================================================ ===============================================
+ID     Failing case                                 Severity Fix                                              Cover
+====== ============================================ ======== ================================================ ===============================================
+DR-23  A clock 0.0099% fast read 0.00 ps of         serious  Error against the ideal grid 1/(N f_ref),        loop bench figures dj_pp_ps and dj_walk_ps at
+       deterministic jitter, because a fitted                anchored to the reference edges, mean removed    every corner; tests/test_measure_jitter.py
+       slope was removed                                     only, walk of the fitted slope printed           (the 0.0099% clock reads 39.6 ps)
+DR-24  model_error_pct used the loop bench's own    serious  The loop bench repeats the model bench's pump,   loop bench figure model_error_pct, with its
+       K_vco, 1.5% off the model bench's                     filter and ring runs and derives the linear      parameters and their source printed
+                                                             model's parameters as the model bench does
+DR-30  CI ran the loop benches last and took 154    serious  Loop rows first in the locked limits, a pool     README run table with each bench's wall and CPU
+       minutes on a slower host                              of nproc less two, bench minutes at three times  time; pending ci_time while CI's CPU is not
+                                                             their wall time, pump samples without the        halved
+                                                             spur's ring run
+DR-33  The power bench borrowed the loop bench's    serious  The power bench finds its own deck's             power bench figure settled_phase_ps
+       settled phase                                         zero-charge phase by charge runs
+DR-36  A figure without a fitted slope measures     serious  Start at the deck's zero-charge phase from       loop bench figures zero_charge_phase_ps,
+       the bench's start                                     two-cycle charge runs, residual at most 0.001%,  correction_residual_pct and dj_walk_ps; locked
+                                                             locked = 0 when the walk exceeds 2 ps            (pending: lock_typical, lock_corners)
+DR-37  The loop bench's budget did not add up       serious  45 minutes a loop bench with the block runs and  README run table (loop bench wall and CPU at
+                                                             the tighter start inside it; 60 minutes for CI   each corner); pending ci_time
 ====== ============================================ ======== ================================================ ===============================================

@@ -34,7 +34,8 @@ UNDRAWN = ("bias", "pfd", "window", "lf", "ring", "div", "obuf")
 NARROW_FIGURES = [
     ("pump",  "spur_dbc",       "reference spur (dBc)",                           CORNERS),
     ("pump",  "phase_error_ps", "static phase error, worst over 0.5 to 1.2 V (ps)", CORNERS),
-    ("loop",  "dj_pp_ps",       "deterministic jitter, N = 17 (ps pp)",            CORNERS),
+    ("loop",  "dj_pp_ps",       "deterministic jitter against the ideal grid, N = 17 (ps pp)", CORNERS),
+    ("loop",  "dj_walk_ps",     "walk of that error's fitted slope over the window (ps)", CORNERS),
     ("power", "total_mw",       "supply power at 900 MHz (mW)",                   ("tt",)),
     ("noise", "jitter_rms_ps",  "random jitter estimate, 100 kHz to 25 MHz (ps rms)", ("tt",)),
 ]
@@ -84,7 +85,7 @@ SHEET_FIGURES = [
     ("model",  "gain_error_max_pct",     "I K_vco / N off nominal after trim, worst (%)"),
     ("loop",   "lock_time_us",           "lock time from reset release, N = 17 (us)"),
     ("loop",   "f_out_mhz",              "output frequency, last 20 cycles (MHz)"),
-    ("loop",   "dj_pp_ps",               "time-interval error, last 20 cycles (ps pp)"),
+    ("loop",   "dj_pp_ps",               "time-interval error against the ideal grid, last 20 cycles (ps pp)"),
     ("power",  "total_mw",               "supply power at N = 18 (mW)"),
     ("power",  "f_out_mhz",              "output frequency in the power window (MHz)"),
     ("power",  "locked_in_window",       "lock flag high over the power window"),

@@ -31,17 +31,28 @@ and every bench that holds it simulates its extracted netlist, so its source rea
 "schematic, extracted pump". A row that shows "not run" has no bench yet, and every row that is not met or
 not run stands in `signoff/pending` with its reason.
 
-The tables come from the CI run of this tree's circuits and benches before its last
-change, which rewrote the gear controller's planted fault for its restructured code
-(fresh clone, empty HOME, 66 minutes). That run ended in SIGNOFF PASS for the drawn
-pump's configuration (signoff/cp.toml), and for signoff/levelgear.toml every failed
-row stood in the pending list, but the old fault patch no longer applied. The CI run of this tree gave the same figures and ended in SIGNOFF OPEN, with all
-four planted faults caught. It shared the machine with another sign-off run for its
-first 16 minutes and took 87 minutes.
+The tables come from the CI run of this tree (fresh clone, copy of the shared folder,
+empty HOME, CI=true, 8 cores): 69.5 minutes of wall time and 465 CPU-minutes (user plus
+sys of `.ci/run`). It ended in SIGNOFF PASS for the drawn pump's configuration
+(signoff/cp.toml) and SIGNOFF OPEN for signoff/levelgear.toml, with every failed row in
+the pending list and all five planted faults caught. After that run only documents,
+these tables and the wording of pending rows changed. Only SIGNOFF PASS is signed off.
 
 <!-- results: begin -->
 | Row | tt | ss_hot | ff_cold | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
+| lock_typical | 0 | n/a | n/a | at least 1 | loop | schematic, extracted pump |
+| lock_corners | 0 | 0 | 0 | at least 1 | loop | schematic, extracted pump |
+| deterministic_jitter | 16.02 | 13.66 | 18.93 | at most 20 ps | loop | schematic, extracted pump |
+| model_agreement | 6.8 | 6.14 | 6.09 | at most 20 % | loop | schematic, extracted pump |
+| power | 3.011 | n/a | n/a | at most 14 mW | power | schematic, extracted pump |
+| integrated_jitter | 39.338 | n/a | n/a | at most 12 ps | noise | schematic, extracted pump |
+| integrated_jitter_stretch (stretch) | 39.338 | n/a | n/a | at most 9 ps | noise | schematic, extracted pump |
+| route_violations | 0 | n/a | n/a | at most 0 | flow | routed layout |
+| setup_slack_slow | -0.244 | n/a | n/a | at least 0 ns | flow | routed layout |
+| hold_slack_slow | 0.257 | n/a | n/a | at least 0 ns | flow | routed layout |
+| setup_slack_fast | 0.648 | n/a | n/a | at least 0 ns | flow | routed layout |
+| hold_slack_fast | 0.107 | n/a | n/a | at least 0 ns | flow | routed layout |
 | range_low | 371.735 | 263.447 | 529.102 | at most 600 MHz | ring | schematic |
 | range_high | 1319.5 | 1032.47 | 1693.84 | at least 900 MHz | ring | schematic |
 | band_overlap | 60.098 | 53.7717 | 62.6696 | at least 10 % | ring | schematic |
@@ -54,21 +65,9 @@ first 16 minutes and took 87 minutes.
 | ref_spur_stretch (stretch) | -69.28 | -71.73 | -67.14 | at most -42 dBc | pump | schematic, extracted pump |
 | static_phase_error | -73.852 | -128.838 | 65.355 | -150 to 150 ps | pump | schematic, extracted pump |
 | static_phase_error_mismatch (3sigma of 20 samples) | -275.853 | n/a | n/a | -150 to 150 ps | pump | schematic, extracted pump |
-| lock_typical | 1 | n/a | n/a | at least 1 | loop | schematic, extracted pump |
-| lock_corners | 1 | 1 | 1 | at least 1 | loop | schematic, extracted pump |
-| deterministic_jitter | 1.57 | 1.82 | 1.58 | at most 20 ps | loop | schematic, extracted pump |
-| model_agreement | 6.37 | 6.32 | 5.04 | at most 20 % | loop | schematic, extracted pump |
-| power | 3.01 | n/a | n/a | at most 14 mW | power | schematic, extracted pump |
-| integrated_jitter | 39.338 | n/a | n/a | at most 12 ps | noise | schematic, extracted pump |
-| integrated_jitter_stretch (stretch) | 39.338 | n/a | n/a | at most 9 ps | noise | schematic, extracted pump |
 | logic_cases | 28 | n/a | n/a | at least 8 | logic | model |
 | logic_failures | 0 | n/a | n/a | at most 0 | logic | model |
 | logic_reset_unknowns | 0 | n/a | n/a | at most 0 | logic | model |
-| route_violations | 0 | n/a | n/a | at most 0 | flow | routed layout |
-| setup_slack_slow | -0.244 | n/a | n/a | at least 0 ns | flow | routed layout |
-| hold_slack_slow | 0.257 | n/a | n/a | at least 0 ns | flow | routed layout |
-| setup_slack_fast | 0.648 | n/a | n/a | at least 0 ns | flow | routed layout |
-| hold_slack_fast | 0.107 | n/a | n/a | at least 0 ns | flow | routed layout |
 | range_low_ladder | 382.608 | 268.475 | 549.855 | at most 600 MHz | ring | schematic |
 | range_high_ladder | 1288.35 | 996.18 | 1674.75 | at least 900 MHz | ring | schematic |
 | band_overlap_ladder | 48.4905 | 35.989 | 52.8708 | at least 10 % | ring | schematic |
@@ -85,11 +84,14 @@ logic co-simulated and the ring and divider behavioural (fitted to the whole dec
 open-loop curve at the corner) goes from preset codes through the three gears to lock
 and on until it has settled. Every block then runs on transistors with the logic's
 outputs held at their narrow-gear levels, from the settling run's capacitor voltages
-corrected to 850 MHz and with the reference moved by the closed deck's own start, in a
-jitter run and a run with the reference 1 ns late. The
-locked figure, the time-interval error and the model comparison come from those two
-runs (design notes, section 2.6). The power bench runs the same held deck at N = 18,
-started in lock.
+corrected to within 0.001% of 850 MHz and with the reference at the closed deck's own
+zero-charge phase, in a jitter run and a run with the reference 1 ns late. The
+deterministic jitter is the error of clk_out against the ideal grid 1/(N f_ref) over the
+jitter run's last 20 reference cycles, with only its mean removed, and locked is 0 when
+the error's fitted slope walks more than 2 ps over that window. The model comparison
+steps the model bench's linear model, with its parameters from the bench's own repeat of
+the model bench's block runs (design notes, section 2.6). The power bench runs the same
+held deck at N = 18, started in lock at its own zero-charge phase.
 
 ## Running it
 
@@ -97,7 +99,9 @@ Two commands set up and run everything on a fresh machine with the tools listed 
 The first runs the main job, the closed loop at the typical corner, and prints lock,
 gear order, output frequency and jitter. The second runs the whole test: the unit tests,
 the logic testbench, `signoff run` on each configuration in `signoff/`, and the pending
-list. It is the command that CI runs.
+list. It is the command that CI runs. `make check` gives `signoff run` a pool of the
+machine's cores less two, because each loop bench runs up to six ngspice processes while
+signoff counts it as one job, and every bench but the loop bench runs at nice 5.
 
     python3 -m pip install numpy scipy matplotlib pytest && make loop CORNER=tt
     python3 -m pip install numpy scipy matplotlib pytest && make check
@@ -125,25 +129,33 @@ that everything that failed is on the pending list.
 
 ## Run times
 
-The table below gives the wall time of each bench at each corner in the CI run of this
-tree, in minutes, from the first to the last file that the run wrote. It is written by
-`doc/results.py` with the result table. Benches share the machine's eight cores, so the
-times include waiting for a core. The whole CI run took 66 minutes.
+The table below gives the wall and CPU time of each bench at each corner in the CI run
+of this tree, in minutes. The wall time runs from the first to the last file that the
+run wrote, and the CPU time is the one each bench prints (user plus sys of the bench and
+its simulations). It is written by `doc/results.py` with the result table. Benches share
+the machine's eight cores, so the wall times include waiting for a core. The whole CI
+run took 69.5 minutes and 465 CPU-minutes, with the planted faults (about 10 minutes
+after the rows) and the pump's configuration included. A CI run of the tree before, on
+the same machine, took 420 CPU-minutes without the tt loop bench's locked runs, which were
+stopped when the machine ran out of memory (design notes, section 2.6). CI's CPU is therefore not halved, and its wall time is over
+60 minutes (pending: ci_time).
 
 <!-- run times: begin -->
-| Bench | tt | ss_hot | ff_cold | no corner |
-|---|---|---|---|---|
-| bias |  |  |  |  |
-| drift | 7.6 | 8.6 | 3.1 |  |
-| flow | 18.9 |  |  |  |
-| hold | 9.6 | 10.1 | 10.9 |  |
-| logic | 0.8 |  |  |  |
-| loop | 46.5 | 46.3 | 47.0 |  |
-| model | 5.1 | 4.9 | 5.3 |  |
-| noise | 10.1 |  |  |  |
-| power | 19.1 |  |  |  |
-| pump | 4.9 | 3.9 | 4.2 |  |
-| ring | 2.3 | 2.1 | 2.8 |  |
+| Bench | tt wall | tt CPU | ss_hot wall | ss_hot CPU | ff_cold wall | ff_cold CPU | no corner wall | no corner CPU |
+|---|---|---|---|---|---|---|---|---|
+| bias |  |  |  |  |  |  |  |  |
+| drift | 2.1 | 2.0 | 3.2 | 3.2 | 2.9 | 2.9 |  |  |
+| flow | 12.2 | 11.1 |  |  |  |  |  |  |
+| hold | 4.2 | 4.2 | 3.6 | 3.6 | 4.5 | 4.5 |  |  |
+| logic | 0.2 | 0.2 |  |  |  |  |  |  |
+| loop | 48.0 | 92.9 | 46.3 | 87.2 | 51.7 | 98.8 |  |  |
+| model | 11.1 | 7.5 | 11.0 | 7.1 | 14.0 | 8.9 |  |  |
+| noise | 8.1 | 4.9 |  |  |  |  |  |  |
+| power | 11.8 | 9.7 |  |  |  |  |  |  |
+| pump | 8.0 | 4.2 | 6.1 | 3.0 | 7.6 | 5.0 |  |  |
+| ring | 1.9 | 1.9 | 1.8 | 1.8 | 3.1 | 2.9 |  |  |
+
+Total CPU time: 433.1 min over 82 runs, 60 of them mismatch samples.
 <!-- run times: end -->
 
 ## Layout of the tree

@@ -841,8 +841,9 @@ CI took over 60 minutes and did not halve its CPU (open)
    loop benches started first and took 46 to 52 minutes and 87 to 99 CPU-minutes a
    corner. The start at the zero-charge phase added three to six charge runs (5 to 13
    CPU-minutes), and the model parameter runs 1.3 to 1.5. The whole run took 69.5
-   minutes and 465 CPU-minutes, so neither the 60 minutes nor half the CPU of the tree
-   before is reached. The jitter and step runs alone, at 200 steps a VCO cycle over
+   minutes and 465 CPU-minutes, and a second CI run of the same benches 79.4 minutes and
+   527 CPU-minutes, so neither the 60 minutes nor half the CPU of the tree before is
+   reached. The jitter and step runs alone, at 200 steps a VCO cycle over
    30 reference cycles, are 150 of the 465 CPU-minutes at the three corners.
 
 2.10 Power bench

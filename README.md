@@ -36,7 +36,9 @@ empty HOME, CI=true, 8 cores): 69.5 minutes of wall time and 465 CPU-minutes (us
 sys of `.ci/run`). It ended in SIGNOFF PASS for the drawn pump's configuration
 (signoff/cp.toml) and SIGNOFF OPEN for signoff/levelgear.toml, with every failed row in
 the pending list and all five planted faults caught. After that run only documents,
-these tables and the wording of pending rows changed. Only SIGNOFF PASS is signed off.
+these tables and the wording of pending rows changed. A second CI run, of the tree with
+those documents, gave the same figures and verdicts and took 79.4 minutes and 527
+CPU-minutes on the same machine. Only SIGNOFF PASS is signed off.
 
 <!-- results: begin -->
 | Row | tt | ss_hot | ff_cold | Limit | Bench | Source |

@@ -5,6 +5,7 @@
 
 import resource
 import sys
+import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,9 +16,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
+from concurrent.futures import ThreadPoolExecutor
 
 import blockruns
-import chargeruns
 import loopdeck as deck
 import loopmodel
 import loopparts
@@ -25,6 +26,7 @@ import measure
 import modelruns
 import ringsweep
 import settling
+import steadystart
 from loopdeck import BenchError
 
 # ---------------------------------------------------------------- settings
@@ -40,24 +42,18 @@ SETTLED_DRIFT = 1e-3
 QUIET_LEAD = 2e-9
 
 STEPS_PER_CYCLE = 200
-CORRECTION_TIME = 65e-9
-CORRECTION_FROM = loopparts.MEASURE_FROM
-# levels of the open-loop runs beside the settling run, about the ring curve's lock voltage
-EARLY_OFFSETS = (-4e-3, 0.0, 4e-3)
-# The runs placed at the settled phase sit about the first line's level at these
-# shares of the target frequency, close enough for the local line to aim the next run.
-PLACED_SPREAD = (0.0, -1e-4, 1e-4)
-EXTRA_RUNS = 3
-RESIDUAL_LIMIT = 1e-5
 PLACEMENT_DELAY = loopparts.PLACEMENT_DELAY
+# the reference source's 0.5 ns ramp crosses half the supply about 0.25 ns after it starts
+REFERENCE_LAG = 0.25e-9
 # the reference source may start its edge this soon after the snapshot
 EARLIEST_REFERENCE = 0.05e-9
-# reference delays of the charge runs about the settling run's phase
-CHARGE_SPREAD = 10e-12
 
-RUN_CYCLES = 30
+# The jitter run's window opens once the shots' restart is over, and the
+# step run is compared with the model over 30 comparisons.
+JITTER_RUN_CYCLES = 22
+STEP_RUN_CYCLES = 30
 JITTER_CYCLES = 20
-WINDOW_OPENS_AFTER = 10
+WINDOW_OPENS_AFTER = steadystart.JUDGED
 # A fitted slope that walks further than this over the jitter window means
 # the locked runs did not start in steady state.
 WALK_LIMIT = 2e-12
@@ -74,7 +70,6 @@ CHARGE_FLOOR = 0.25
 
 TRANSISTOR_COLUMNS = ["v(clk_out)", "v(ref_in)", "v(xtop.fb)", "v(xtop.ck)", "v(xtop.vctrl)",
                       "v(xtop.xlf.c1top)", "v(xtop.win)"]
-CORRECTION_COLUMNS = ["v(clk_out)", "v(ref_in)", "v(xtop.fb)"]
 
 
 class Parts:
@@ -103,12 +98,11 @@ class Parts:
 
 
 # ---------------------------------------------------------------- settling run
-def settling_run(corner, operating, phase, folder, parts):
+def settling_run(corner, operating, phase, folder):
     release = deck.release_time(SETTLING_REF_DELAY)
     stop = release + SETTLING_TIME
     table, points, cpu, shim, _ = settling.run(corner, operating, RATIO, phase, SETTLING_REF_DELAY, stop,
                                                folder / "settling", "settling")
-    parts.done("settling run")
     return settling_result(corner, table, release, points, cpu, shim)
 
 
@@ -165,155 +159,27 @@ def settling_result(corner, table, release, points, cpu, shim):
 
 
 # ---------------------------------------------------------------- transistor runs
-def early_jobs(corner, open_levels, level, snapshot, step, folder):
-    """Three open-loop runs of the whole deck around the ring curve's lock
-    voltage, with both capacitors at each level. They need nothing from the
-    settling run, so they run beside it; they give the ring's gain at the
-    step size of the locked runs and the divider's first edge for placing
-    the reference."""
-    jobs = []
-    for k, offset in enumerate(EARLY_OFFSETS):
-        name = f"correction{k}"
-        text = deck.held_deck(corner, f"open-loop correction {name}", open_levels, level + offset, level + offset,
-                              PLACEMENT_DELAY, CORRECTION_TIME, step, CORRECTION_COLUMNS,
-                              folder / name / "run.txt", snapshot=snapshot, bypass=False, keep_all=False)
-        jobs.append((text, folder / name, name))
-    return jobs
-
-
-def read_run(folder, name, columns, stop):
-    return measure.read_table(folder / name / "run.txt", columns, until=stop * 0.9999)
-
-
-def correction(corner, levels, state, snapshots, step, early_level, capacitors, folder, parts):
-    """C1 level, with vctrl kept at the settled offset above it, that puts
-    the ring at the target, and the reference delay that starts the locked
-    runs at the closed deck's own zero-charge phase.
-
-    The runs beside the settling run give the gain and a first line. Three
-    runs with the reference at the settled phase, as the locked runs have
-    it, then bracket the line's level, and up to EXTRA_RUNS more follow,
-    each aimed by the line through the placed runs, until one is within
-    RESIDUAL_LIMIT. When none reaches it the locked runs start from the
-    closest. The charge runs go beside the first aimed run, at its level.
-
-    These runs and the locked runs are made without device bypass. With
-    bypass the open-loop frequency scattered by up to 0.05% between runs
-    0.13 mV apart (ss_hot), and the same 43 ns of the closed deck read its
-    second comparison 10 ps apart with and without it (tt), for 18% more
-    time a point without it."""
-    open_levels, closed_levels = levels
-    open_snapshot, closed_snapshot = snapshots
-    dv = state["vctrl"] - state["c1"]
-
-    def frequency(name):
-        table = read_run(folder, name, CORRECTION_COLUMNS, CORRECTION_TIME)
-        return loopparts.frequency_of(table, corner.vdd, CORRECTION_FROM, CORRECTION_TIME, RATIO)
-
-    early_levels = [early_level + offset for offset in EARLY_OFFSETS]
-    early_frequencies = [frequency(f"correction{k}") for k in range(len(EARLY_OFFSETS))]
-    for k, (level, value) in enumerate(zip(early_levels, early_frequencies)):
-        print(f"correction{k}: both capacitors at {level:.4f} V, reference at {PLACEMENT_DELAY * 1e9:.0f} ns, "
-              f"ring {value / 1e6:.4f} MHz")
-    slope, intercept = np.polyfit(early_levels, early_frequencies, 1)
-    if slope <= 0:
-        raise BenchError(f"the correction runs give a ring gain of {slope / 1e6:.1f} MHz/V")
-    middle = EARLY_OFFSETS.index(0.0)
-    placement = read_run(folder, f"correction{middle}", CORRECTION_COLUMNS, CORRECTION_TIME)
-    delay = reference_delay(placement, corner.vdd, state["phase"])
-
-    def open_job(level, name):
-        text = deck.held_deck(corner, f"open-loop correction {name}", open_levels, level + dv, level, delay,
-                              CORRECTION_TIME, step, CORRECTION_COLUMNS, folder / name / "run.txt",
-                              snapshot=open_snapshot, bypass=False, keep_all=False)
-        return text, folder / name, name
-
-    centre = (TARGET_HZ - intercept) / slope
-    placed = [centre + spread * TARGET_HZ / slope for spread in PLACED_SPREAD]
-    names = [f"verify{k}" for k in range(len(placed))]
-    outputs = deck.run_many([open_job(level, name) for level, name in zip(placed, names)])
-    for log, _ in outputs:
-        deck.print_start(log, "open-loop correction")
-    values = [frequency(name) for name in names]
-
-    def report(name, level, value):
-        residual = value / TARGET_HZ - 1
-        print(f"{name}: C1 at {level:.5f} V, vctrl {dv * 1e3:+.2f} mV above it, ring {value / 1e6:.4f} MHz, "
-              f"residual {residual * 100:+.5f}%")
-        return abs(residual), level, residual
-
-    tried = [report(name, level, value) for name, level, value in zip(names, placed, values)]
-    local, _ = np.polyfit(placed, values, 1)
-    if not 0.5 * slope <= local <= 2 * slope:
-        print(f"correction: the placed runs' gain of {local / 1e6:.1f} MHz/V is not plausible, "
-              f"the early runs' {slope / 1e6:.1f} MHz/V is kept")
-        local = slope
-
-    def aimed():
-        intercept = float(np.mean([value - local * level for level, value in zip(placed, values)]))
-        return (TARGET_HZ - intercept) / local
-
-    # The charge runs go beside the first aimed run, at its level.
-    charge_level = aimed()
-    charge = None
-    for extra in range(EXTRA_RUNS):
-        if charge is not None and min(tried)[0] <= RESIDUAL_LIMIT:
-            break
-        level = aimed() if charge is not None else charge_level
-        name = f"verify{len(placed)}"
-        started = deck.start_many([open_job(level, name)])
-        if charge is None:
-            try:
-                charge = chargeruns.zero_charge_phase(
-                    corner, closed_levels, charge_level + dv, charge_level,
-                    lambda phase: reference_delay(placement, corner.vdd, phase, report=False),
-                    state["phase"], closed_snapshot, step, capacitors, folder / "charge", spread=CHARGE_SPREAD)
-            except BaseException:
-                deck.stop_many(started)
-                raise
-        deck.finish_many(started)
-        placed.append(level)
-        values.append(frequency(name))
-        tried.append(report(name, level, values[-1]))
-    parts.done("correction and charge runs")
-
-    _, level, residual = min(tried)
-    reached = abs(residual) <= RESIDUAL_LIMIT
-    if not reached:
-        print(f"correction: no run within {RESIDUAL_LIMIT * 100:.3f}% in {len(tried)}, "
-              f"the locked runs start from the closest ({residual * 100:+.5f}%)")
-    print(f"correction_reached = {1 if reached else 0}")
-
-    # The charge runs' second comparison lands where their level's frequency
-    # has taken it over one cycle, so the chosen level's own drift over that
-    # cycle moves the delay.
-    charge_residual = values[len(names)] / TARGET_HZ - 1
-    drift = (charge_residual - residual) * deck.REF_PERIOD
-    start = charge.delay + drift
-    print(f"charge runs: zero-charge phase {charge.phase * 1e12:.2f} ps at a reference delay of "
-          f"{charge.delay * 1e9:.5f} ns at C1 {charge_level:.5f} V, moved by {drift * 1e12:+.2f} ps for the "
-          f"chosen level's frequency")
-    print(f"zero_charge_phase_ps = {charge.phase * 1e12:.2f}")
-    print(f"settling_run_phase_ps = {state['phase'] * 1e12:.2f}")
-    return level, dv, residual, slope, start
-
-
-def reference_delay(table, vdd, phase_error, earliest=EARLIEST_REFERENCE, report=True):
-    """Delay of the reference pulse that puts its first rising edge at the
-    given phase from the divider's first edge."""
-    half = vdd / 2
-    reference = measure.edge_times(table["time"], table["v(ref_in)"], half)
-    feedback = measure.edge_times(table["time"], table["v(xtop.fb)"], half)
-    if reference.size == 0 or feedback.size == 0:
-        raise BenchError("the placement run has no reference or no feedback edge")
-    lag = reference[0] - PLACEMENT_DELAY
-    delay = feedback[0] + phase_error - lag
-    if delay < earliest:
-        raise BenchError(f"the divider's first edge at {feedback[0] * 1e9:.3f} ns leaves no room for a "
+def first_delay(corner, folder, level, phase_error=0.0):
+    """Reference source delay that puts the first comparison of the closed
+    deck at the given phase error, from the ring curve runs on either side
+    of the level (same ring start, reference source at PLACEMENT_DELAY)."""
+    half = corner.vdd / 2
+    points = []
+    for k, curve_level in enumerate(loopparts.CURVE_LEVELS):
+        table = measure.read_table(folder / f"curve{k}" / "run.txt", ["v(clk_out)", "v(xtop.ck)", "v(xtop.fb)"],
+                                   until=loopparts.CURVE_TIME * 0.9999)
+        feedback = measure.edge_times(table["time"], table["v(xtop.fb)"], half)
+        if feedback.size == 0:
+            raise BenchError(f"ring curve run {k} has no feedback edge")
+        points.append((curve_level, feedback[0]))
+    levels, edges = np.array(points).T
+    edge = float(np.interp(level, levels, edges))
+    delay = edge + phase_error - REFERENCE_LAG
+    if delay < EARLIEST_REFERENCE:
+        raise BenchError(f"the divider's first edge at {edge * 1e9:.3f} ns leaves no room for a "
                          f"reference edge ahead of it")
-    if report:
-        print(f"placement: first feedback edge {feedback[0] * 1e9:.4f} ns, reference input lags the source by "
-              f"{lag * 1e12:.1f} ps, reference delay {delay * 1e9:.4f} ns")
+    print(f"first comparison: feedback edge {edge * 1e9:.4f} ns at {level:.4f} V, reference delay "
+          f"{delay * 1e9:.4f} ns for a phase error of {phase_error * 1e12:.0f} ps")
     return delay
 
 
@@ -337,24 +203,17 @@ def start_states(corner, operating, folder):
     return loopparts.start_states(corner, operating, RATIO, folder)
 
 
-def locked_runs(corner, operating, state, model, snapshots, early_level, folder, parts):
+def locked_runs(corner, operating, start, model, snapshots, folder, parts):
+    """Jitter and step runs from the steady start of the held closed deck."""
     step = 1 / (TARGET_HZ * STEPS_PER_CYCLE)
-    levels = loopparts.held_levels(operating, RATIO)
-    closed_snapshot = snapshots[1]
-
-    c1, dv, residual, kvco, delay = correction(corner, levels, state, snapshots, step, early_level,
-                                               (model.c1, model.c2), folder, parts)
-    vctrl = c1 + dv
-    if delay < EARLIEST_REFERENCE:
-        raise BenchError(f"the reference delay {delay * 1e9:.4f} ns comes before the run can take it")
-    print(f"correction_residual_pct = {residual * 100:.5f}")
-    print(f"ring_gain_mhz_per_v = {kvco / 1e6:.2f}")
-
-    stop = delay + RUN_CYCLES * deck.REF_PERIOD + 10e-9
+    closed_levels = loopparts.held_levels(operating, RATIO)[1]
+    c1, vctrl = steadystart.split(start.level, start.offset, lambda: (model.c1, model.c2))
+    stops = {"jitter": start.delay + JITTER_RUN_CYCLES * deck.REF_PERIOD + 10e-9,
+             "step": start.delay + STEP + STEP_RUN_CYCLES * deck.REF_PERIOD + 10e-9}
     jobs = []
     for name, late in (("jitter", 0.0), ("step", STEP)):
-        text = deck.held_deck(corner, f"{name} run", levels[1], vctrl, c1, delay + late, stop + late,
-                              step, TRANSISTOR_COLUMNS, folder / name / "run.txt", snapshot=closed_snapshot,
+        text = deck.held_deck(corner, f"{name} run", closed_levels, vctrl, c1, start.delay + late, stops[name],
+                              step, TRANSISTOR_COLUMNS, folder / name / "run.txt", snapshot=snapshots[1],
                               bypass=False, keep_all=False)
         jobs.append((text, folder / name, name))
     outputs = deck.run_many(jobs)
@@ -368,17 +227,20 @@ def locked_runs(corner, operating, state, model, snapshots, early_level, folder,
             raise BenchError(f"the {name} run printed no point count")
         print(f"{name}_points = {int(points[-1])}")
         print(f"{name}_cpu_s = {cpu:.1f}")
-        tables[name] = measure.read_table(run_folder / "run.txt", TRANSISTOR_COLUMNS,
-                                          until=(stop if name == "jitter" else stop + STEP) * 0.9999)
+        tables[name] = measure.read_table(run_folder / "run.txt", TRANSISTOR_COLUMNS, until=stops[name] * 0.9999)
     return judge(corner, tables, model)
 
 
 def judge(corner, tables, model):
     half = corner.vdd / 2
-    count = RUN_CYCLES + 1
-    base_times, base_errors, _ = comparisons(tables["jitter"], corner.vdd, count, "jitter")
+    count = STEP_RUN_CYCLES + 1
+    base_times, base_errors, _ = comparisons(tables["jitter"], corner.vdd, JITTER_RUN_CYCLES + 1, "jitter")
     step_times, step_errors, step_feedback = comparisons(tables["step"], corner.vdd, count, "step")
-    difference = measure.difference(step_errors, base_errors, count)
+
+    # The jitter run ends before the step run, and past its end it is taken
+    # at its window's mean, so the step response beyond it reads against the
+    # steady state (sound only with the walk within WALK_LIMIT).
+    difference = measure.difference(step_errors, measure.held_after(base_errors, count, JITTER_CYCLES), count)
     check = measure.step_check(difference, STEP, HALF_WITHIN, HOLD_FROM, 0.5, HOLD_BAND)
 
     # window detector's result after each comparison of the step run
@@ -401,7 +263,8 @@ def judge(corner, tables, model):
         return (c1 * measure.samples_at(data["time"], data["v(xtop.xlf.c1top)"], instants)
                 + c2 * measure.samples_at(data["time"], data["v(xtop.vctrl)"], instants))
     step_charge = np.diff(charge("step", step_times - QUIET_LEAD))
-    base_charge = np.diff(charge("jitter", base_times - QUIET_LEAD))
+    base_charge = measure.held_after(np.diff(charge("jitter", base_times - QUIET_LEAD)), count - 1,
+                                     JITTER_CYCLES - 1)
     narrow_current = min(model.i_up, model.i_dn)
     wrong = measure.charge_sign_errors(difference[:-1], step_charge - base_charge, CHARGE_DEAD_BAND,
                                        CHARGE_FLOOR * narrow_current)
@@ -411,7 +274,7 @@ def judge(corner, tables, model):
     out_edges = measure.edge_times(data["time"], data["v(clk_out)"], half)
     start, stop = base_times[-JITTER_CYCLES - 1], base_times[-1]
     if start < base_times[WINDOW_OPENS_AFTER]:
-        raise BenchError("the jitter window opens before the tenth reference cycle")
+        raise BenchError(f"the jitter window opens before comparison {WINDOW_OPENS_AFTER}, inside the restart")
     grid = measure.grid_error(out_edges, deck.REF_PERIOD / RATIO, start, stop)
 
     # the model bench's linear model at the same code, step and filter
@@ -435,8 +298,9 @@ def judge(corner, tables, model):
           "error of clk_out against the ideal grid 1/(N f_ref) anchored to the reference edges, mean removed "
           "only; dj_walk_ps is the walk of the fitted slope over the window, printed and never removed")
     print(f"model_error_pct = {model_error * 100:.2f}")
-    print("model_error_pct: step run less jitter run (transistors, schematic with the extracted pump) against "
-          "the linear loop model of the model bench, with " + model.source)
+    print(f"model_error_pct: step run less jitter run (transistors, schematic with the extracted pump; the jitter "
+          f"run held at its window's mean after comparison {JITTER_RUN_CYCLES}) against the linear loop model of "
+          f"the model bench over {MODEL_CYCLES} comparisons, with " + model.source)
     step_ok = check.fell_in_time and check.held and outside == 0 and miscounts == 0 and wrong == 0
     return step_ok, abs(grid.walk) <= WALK_LIMIT
 
@@ -452,23 +316,46 @@ def main():
     parts.done("band search")
     snapshots = start_states(corner, operating, folder / "locked")
     parts.done("start states")
-    operating = loopparts.ring_curve(corner, operating, RATIO, snapshots[0], folder / "curve")
+    operating = loopparts.ring_curve(corner, operating, RATIO, snapshots[0], folder / "curve",
+                                     processes=len(loopparts.CURVE_LEVELS))
     parts.done("ring curve")
 
-    # the first correction runs need only the ring curve, so they run beside the aim and settling runs
+    # The steady start needs only the ring curve, so its shots run beside the
+    # model parameter runs and the settling run, in a thread of their own.
     step = 1 / (TARGET_HZ * STEPS_PER_CYCLE)
-    early = deck.start_many(early_jobs(corner, loopparts.held_levels(operating, RATIO)[0], operating.vctrl,
-                                       snapshots[0], step, folder / "locked"))
-    try:
-        model = model_parameters(corner, operating.band, operating.code, folder / "blocks")
-        parts.done("model parameter runs")
-        state = front_runs(corner, operating, folder, parts)
-    except BaseException:
-        deck.stop_many(early)
-        raise
-    for log, _ in deck.finish_many(early):
-        deck.print_start(log, "open-loop correction")
+    delay = first_delay(corner, folder / "curve", operating.vctrl)
+    notes, found, ready = [], {}, threading.Event()
+
+    def capacitors():
+        ready.wait()
+        return found["model"].c1, found["model"].c2
+
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        search = pool.submit(steadystart.steady_start, corner, loopparts.held_levels(operating, RATIO)[1],
+                             snapshots[1], step, capacitors, operating.vctrl, 0.0, delay,
+                             operating.kvco / TARGET_HZ, folder / "locked" / "start", notes)
+        try:
+            found["model"] = model = model_parameters(corner, operating.band, operating.code, folder / "blocks")
+        finally:
+            ready.set()
+        state = front_runs(corner, operating, folder)
+        start, reached, shots = search.result()
+    parts.done("model parameter runs, settling run and steady-start shots")
+    for line in notes:
+        print(line)
+    print(f"start_shots = {shots}")
+    print(f"start_reached = {1 if reached else 0}")
+    print(f"start_drift_ps = {start.drift * 1e12:.4f}")
+    print(f"start_charge_fc = {start.charge * 1e15:.4f}")
+    print(f"start_phase_ps = {start.errors[-1] * 1e12:.2f}")
+    print(f"start_offset_mv = {start.offset * 1e3:.3f}")
+    print(f"start_residual_pct = {start.drift / deck.REF_PERIOD * 100:.6f}")
+    print("start: the shot of the held closed deck nearest steady state, judged on its comparisons "
+          f"{steadystart.JUDGED} and {steadystart.JUDGED + 1} (drift of the phase error a cycle, and net charge)")
+
     settled = state["in_order"] and state["held"] and state["settled"]
+    if settled:
+        print(f"settling_run_phase_ps = {state['phase'] * 1e12:.2f}")
     lock_label = ("locked: the settling run (behavioural ring and divider; transistor PFD, window detector, pump, "
                   "filter and bias; logic co-simulated) locked in gear order, held lock and settled, and the "
                   "transistor step run met every condition")
@@ -478,8 +365,7 @@ def main():
         parts.report()
         raise BenchError("the settling run did not lock in order, hold lock and settle")
 
-    step_ok, walk_ok = locked_runs(corner, operating, state, model, snapshots, operating.vctrl,
-                                   folder / "locked", parts)
+    step_ok, walk_ok = locked_runs(corner, operating, start, model, snapshots, folder / "locked", parts)
     if not walk_ok:
         print(f"jitter run: the fitted slope walks more than {WALK_LIMIT * 1e12:.0f} ps over the window, "
               f"so the locked runs did not start in steady state")
@@ -550,11 +436,10 @@ def lock_voltage(levels, frequencies, target):
     return float(brentq(lambda level: curve(level) - target, levels[0], levels[-1], xtol=1e-7))
 
 
-def front_runs(corner, operating, folder, parts):
+def front_runs(corner, operating, folder):
     """The settling run's aim and the settling run."""
     phase = settling.aim(corner, operating, RATIO, PHASE_ERROR, SETTLING_REF_DELAY, folder / "aim")
-    parts.done("settling run aim")
-    return settling_run(corner, operating, phase, folder, parts)
+    return settling_run(corner, operating, phase, folder)
 
 
 if __name__ == "__main__":

@@ -296,14 +296,19 @@ def search(runs, level, offset, current, delay_shift):
 
 
 # ---------------------------------------------------------------- ring gain
-def ring_gain(corner, folder):
+def start_ring_gain(corner, folder):
+    """Start the ring run of the band's tuning curve; ring_gain reads it."""
+    text, stop = blockruns.ring_deck(corner, KVCO_BAND, blockruns.RING_FIRST_PERIOD, KVCO_LEVELS,
+                                     whole_divider=False)
+    return deck.start_many([(text, folder, "kvco")]), stop
+
+
+def ring_gain(corner, folder, started, stop):
     """Largest slope of the band's tuning curve over the control window."""
-    period_slow = blockruns.RING_FIRST_PERIOD
-    text, stop = blockruns.ring_deck(corner, KVCO_BAND, period_slow, KVCO_LEVELS, whole_divider=False)
-    deck.run_ngspice(text, folder, "kvco")
+    deck.finish_many(started)
     table = measure.read_table(folder / f"ring_{KVCO_BAND}.txt", ["v(ck)"], until=stop)
     edges = measure.edge_times(table["time"], table["v(ck)"], corner.vdd / 2)
-    frequencies = blockruns.plateau_frequencies(edges, period_slow, KVCO_LEVELS)
+    frequencies = blockruns.plateau_frequencies(edges, blockruns.RING_FIRST_PERIOD, KVCO_LEVELS)
     return measure.tuning_gain(KVCO_LEVELS, frequencies), frequencies
 
 
@@ -341,15 +346,14 @@ def main():
 
     # A mismatch sample feeds only the phase rows, so it skips the ring
     # gain run that the spur alone needs.
+    # The ring gain run goes beside the charge runs.
     seed = mismatch_sample()
-    kvco = None
+    kvco, ring = None, None
     if seed:
         print(f"pump: mismatch sample {seed}, static phase error only, no ring gain run or spur")
     else:
         print("pump: nominal run, static phase error, ring gain and reference spur")
-        kvco, frequencies = ring_gain(corner, folder / "kvco")
-        curve = ", ".join(f"{level:.1f} V {f / 1e6:.1f}" for level, f in zip(KVCO_LEVELS, frequencies))
-        print(f"ring band {KVCO_BAND} (MHz): {curve}")
+        ring = start_ring_gain(corner, folder / "kvco")
 
     session = Session(charge_deck(corner), folder / "charge", "charge")
     runs = ChargeRuns(session, corner)
@@ -366,8 +370,15 @@ def main():
     except BaseException:
         session.process.kill()
         session.process.wait()
+        if ring is not None:
+            deck.stop_many(ring[0])
         raise
     session.close()
+
+    if ring is not None:
+        kvco, frequencies = ring_gain(corner, folder / "kvco", *ring)
+        curve = ", ".join(f"{level:.1f} V {f / 1e6:.1f}" for level, f in zip(KVCO_LEVELS, frequencies))
+        print(f"ring band {KVCO_BAND} (MHz): {curve}")
 
     for line in figure_lines(results, kvco, runs.count):
         print(line)

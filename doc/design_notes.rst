@@ -704,6 +704,37 @@ The locked runs started away from steady state (attempt 1 of a steady start)
    deck's own charge runs, reads the zero from a later comparison, and places the
    reference so that the charge runs' first two comparisons agree.
 
+
+The locked runs started away from steady state (attempt 2)
+   The open-loop correction runs and the charge runs are replaced by shots of the held
+   closed deck (benches/steadystart.py). A shot runs four comparisons from a claimed
+   start: the filter's charge level (C1 v1 + C2 v2) / (C1 + C2), the offset of vctrl
+   above C1, and the reference delay. It is judged on its last two comparisons, by the
+   drift of the phase error from one to the next and by the net charge of the last. A
+   steady start has both at zero. The first shot at the ring curve's lock voltage
+   gives the level that removes its drift at the ring curve's gain. Three shots side
+   by side about that level give the slopes of drift and charge against level and
+   delay, and Broyden's method steps from shot to shot, each starting at the offset
+   that the last ended at, until a shot is within 0.12 ps a cycle and 0.06 fC. The
+   shots need only the ring curve, so they run beside the model parameter runs and
+   the settling run. The jitter run starts from the chosen shot's start and is that
+   shot continued, so its window opens after comparison 2 and it runs 22 reference
+   cycles instead of 30. The step run keeps its 30 comparisons, and past the jitter
+   run's end its baseline is the jitter window's mean, which the walk limit keeps
+   within 2 ps of the truth.
+
+   Each restart drops vctrl by about 1.2 mV within 0.6 ns while C1 does not move, and
+   the phase error settles by 3 to 4 ps over the first two comparisons. This is why
+   the first two comparisons are not judged. In a probe at tt (the bench's own code on
+   the tt start states of the CI run of the tree before, schematic with the extracted
+   pump) the first shot ran 25.4 ps a cycle fast at 0.8448 V, and the sixth
+   (0.839791 V, offset -0.241 mV, phase error 10.1 ps) read -0.106 ps a cycle and
+   -0.021 fC. The slopes from the three shots far from lock gave no drift for a
+   change of delay, while near lock it is about -0.23 ps a cycle per ps, so fixed
+   slopes stepped back and forth and Broyden's update is used. The jitter and step
+   runs from the sixth shot's start gave dj_walk_ps -0.38, dj_pp_ps 2.60 and
+   model_error_pct 5.93, and the step run met every condition. The phase error of the
+   jitter run stayed within 10.1 to 12.6 ps over its 22 comparisons.
 Six locked runs side by side ran the machine out of memory (mended)
    A deck without a save command keeps every vector, about 28 kB a point, so each
    jitter or step run grew to about 4 GB. With the loop's rows first, the three loop

@@ -93,9 +93,9 @@ design.
 ====== ============================================ ======== ================================================ ===============================================
 ID     Failing case                                 Severity Fix                                              Cover
 ====== ============================================ ======== ================================================ ===============================================
-DR-18  A jitter run started from a vctrl-only       serious  Move C1 and C2 together, correct the ring at     loop bench: correction residual,
-       correction loses 96% of it into C1 and                the runs' step size until the residual is below  correction_reached and dj_walk_ps (DR-23,
-       starts out of lock                                    0.001% (DR-36)                                   DR-36)
+DR-18  A jitter run started from a vctrl-only       serious  Move C1 and C2 together, correct the ring at     loop bench: start_drift_ps, start_charge_fc,
+       correction loses 96% of it into C1 and                the runs' step size until the residual is below  start_reached and dj_walk_ps (DR-23, DR-36)
+       starts out of lock                                    0.001% (DR-36)
 DR-19  The loop bench's time did not fit CI         serious  Transistor runs share one correction and run     README run table of the CI run (loop bench
                                                              side by side; 50 minutes a corner, 75 for CI     46 to 47 minutes a corner, CI 66 minutes)
 DR-20  locked = 1 could not tell a closed loop      serious  Step run less jitter run must fall below half    loop bench: the step run's half-step, hold,
@@ -134,9 +134,11 @@ DR-30  CI ran the loop benches last and took 154    serious  Loop rows first in 
                                                              spur's ring run
 DR-33  The power bench borrowed the loop bench's    serious  The power bench finds its own deck's             power bench figure settled_phase_ps
        settled phase                                         zero-charge phase by charge runs
-DR-36  A figure without a fitted slope measures     serious  Start at the deck's zero-charge phase from       loop bench figures zero_charge_phase_ps,
-       the bench's start                                     two-cycle charge runs, residual at most 0.001%,  correction_residual_pct and dj_walk_ps; locked
-                                                             locked = 0 when the walk exceeds 2 ps            (pending: lock_typical, lock_corners)
+DR-36  A figure without a fitted slope measures     serious  Start from shots of the held closed deck with    loop bench figures start_drift_ps,
+       the bench's start                                     no drift of the phase error and no net charge    start_charge_fc, start_phase_ps and dj_walk_ps;
+                                                             after the restart (at most 0.12 ps a cycle and   locked, which is 0 when the walk exceeds 2 ps
+                                                             0.06 fC), the jitter run continuing the chosen
+                                                             shot; locked = 0 when the walk exceeds 2 ps
 DR-37  The loop bench's budget did not add up       serious  45 minutes a loop bench with the block runs and  README run table (loop bench wall and CPU at
                                                              the tighter start inside it; 60 minutes for CI   each corner); pending ci_time
 ====== ============================================ ======== ================================================ ===============================================

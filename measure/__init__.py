@@ -9,7 +9,7 @@ from .gears import (IN_ORDER, MIDDLE, NARROW, WIDE, LockReport, decode_bits, gea
 from .filterfit import filter_from_admittance
 from .jitter import GridError, dj_pp, fitted_clock, grid_error, time_interval_error
 from .lock import lock_voltage, nearest_middle_band, plateau_frequencies
-from .lockstep import (StepCheck, charge_sign_errors, difference, phase_errors, samples_at,
+from .lockstep import (StepCheck, charge_sign_errors, difference, held_after, phase_errors, samples_at,
                        settled_index, step_check)
 from .spur import (at_zero, charge_per_cycle, edge_offsets, next_offset, secant, spur_dbc, stored_charge,
                    tone, tuning_gain, worst)
@@ -23,7 +23,7 @@ __all__ = [
     "nearest_middle_band", "pair_edges", "plateau_frequencies", "read_table", "time_interval_error",
     "window", "wrong_sign_count", "GridError", "grid_error",
     "filter_from_admittance", "frame_frequency", "fitted_clock", "StepCheck", "charge_sign_errors",
-    "difference", "phase_errors", "samples_at", "settled_index", "step_check", "mean_over",
+    "difference", "held_after", "phase_errors", "samples_at", "settled_index", "step_check", "mean_over",
     "window_errors", "frequency_between", "charge_per_cycle", "edge_offsets", "next_offset", "secant",
     "spur_dbc", "stored_charge", "tone", "tuning_gain", "worst", "at_zero",
 ]

@@ -49,6 +49,17 @@ def difference(step_errors, base_errors, comparisons):
     return step_errors[:comparisons] - base_errors[:comparisons]
 
 
+def held_after(values, count, window):
+    """values carried on to count entries at the mean of their last window
+    entries, the steady value of a run that ends before another."""
+    values = np.asarray(values, dtype=float)
+    if not 0 < window <= values.size:
+        raise WaveformError(f"{values.size} values, a steady mean over {window} needed")
+    if values.size >= count:
+        return values[:count]
+    return np.append(values, np.full(count - values.size, values[-window:].mean()))
+
+
 @dataclass
 class StepCheck:
     half_cycle: int | None

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from measure import (WaveformError, charge_sign_errors, difference, phase_errors, read_table, samples_at,
+from measure import (WaveformError, charge_sign_errors, difference, held_after, phase_errors, read_table, samples_at,
                      settled_index, step_check)
 
 PERIOD = 20e-9
@@ -156,3 +156,10 @@ def test_truncated_table_fails(tmp_path):
         read_table(path, ["v(xtop.fb)"], until=600e-9)
     with pytest.raises(WaveformError, match="no such file"):
         read_table(tmp_path / "missing.txt", ["v(xtop.fb)"])
+
+
+def test_held_after_carries_the_steady_mean():
+    assert np.allclose(held_after([5, 1, 2, 3], 6, 3), [5, 1, 2, 3, 2, 2])
+    assert np.allclose(held_after([5, 1, 2, 3], 3, 3), [5, 1, 2])
+    with pytest.raises(WaveformError):
+        held_after([1, 2], 4, 3)

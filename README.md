@@ -85,9 +85,11 @@ A settling run with the PFD, window detector, pump, filter and bias on transisto
 logic co-simulated and the ring and divider behavioural (fitted to the whole deck's
 open-loop curve at the corner) goes from preset codes through the three gears to lock
 and on until it has settled. Every block then runs on transistors with the logic's
-outputs held at their narrow-gear levels, from the settling run's capacitor voltages
-corrected to within 0.001% of 850 MHz and with the reference at the closed deck's own
-zero-charge phase, in a jitter run and a run with the reference 1 ns late. The
+outputs held at their narrow-gear levels, in a jitter run of 22 reference cycles and a
+step run of 30 with the reference 1 ns late. Both start from a steady state of the
+closed deck, found by four-cycle shots of it beside the settling run: after the
+restart, the chosen shot's phase error drifts by at most 0.12 ps a cycle and its net
+charge is at most 0.06 fC a comparison. The
 deterministic jitter is the error of clk_out against the ideal grid 1/(N f_ref) over the
 jitter run's last 20 reference cycles, with only its mean removed, and locked is 0 when
 the error's fitted slope walks more than 2 ps over that window. The model comparison

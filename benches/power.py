@@ -17,7 +17,7 @@ import loopparts
 import measure
 import ringsweep
 from chargeruns import zero_charge_phase
-from loop import Parts, reference_delay
+from loop import Parts
 from loopdeck import BenchError
 
 # ---------------------------------------------------------------- settings
@@ -58,6 +58,26 @@ PHASE_LIMIT     = 200e-12
 
 
 # ---------------------------------------------------------------- lock voltage
+
+def reference_delay(table, vdd, phase_error, earliest, report=True):
+    """Delay of the reference pulse that puts its first rising edge at the
+    given phase from the divider's first edge, from a run with the
+    reference source at PLACEMENT_DELAY."""
+    half = vdd / 2
+    reference = measure.edge_times(table["time"], table["v(ref_in)"], half)
+    feedback = measure.edge_times(table["time"], table["v(xtop.fb)"], half)
+    if reference.size == 0 or feedback.size == 0:
+        raise BenchError("the placement run has no reference or no feedback edge")
+    lag = reference[0] - loopparts.PLACEMENT_DELAY
+    delay = feedback[0] + phase_error - lag
+    if delay < earliest:
+        raise BenchError(f"the divider's first edge at {feedback[0] * 1e9:.3f} ns leaves no room for a "
+                         f"reference edge ahead of it")
+    if report:
+        print(f"placement: first feedback edge {feedback[0] * 1e9:.4f} ns, reference input lags the source by "
+              f"{lag * 1e12:.1f} ps, reference delay {delay * 1e9:.4f} ns")
+    return delay
+
 class OpenRuns:
     """Open-loop runs of the whole deck at the power run's step, pump
     disabled, both capacitors at one level, the ring's frequency taken over

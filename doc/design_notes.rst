@@ -735,6 +735,27 @@ The locked runs started away from steady state (attempt 2)
    runs from the sixth shot's start gave dj_walk_ps -0.38, dj_pp_ps 2.60 and
    model_error_pct 5.93, and the step run met every condition. The phase error of the
    jitter run stayed within 10.1 to 12.6 ps over its 22 comparisons.
+
+   The whole bench at ff_cold (signoff sim, schematic with the extracted pump) reached
+   0.002 ps a cycle and -0.010 fC with its seventh shot, at a phase error of -16.1 ps
+   (the charge runs of attempt 1 found -16.11 ps there). Its jitter run still walked
+   -4.54 ps, with dj_pp_ps 6.51 and model_error_pct 4.88. The phase error rose by 6 ps
+   over comparisons 3 to 12 and then fell by 0.2 ps a cycle. The divider's delay from
+   ck to fb stayed at 258.27 ps within 0.02 ps, and the net charge followed the phase
+   error at the pump's 45 uA. The ring itself sped up: against its gain and the mean
+   of vctrl in each cycle, its period fell by a further 0.13 ps over comparisons 0 to 3
+   and by 0.06 ps after them, a settling over three to four reference cycles that a
+   four-comparison shot cannot see. The ring's nodes start from the warm-up at the band
+   search's level, 6.3 mV above the shots' level at ff_cold (5 mV at tt, where the
+   same bump was 2.4 ps), and in a probe run the ring's degeneration node moved by
+   0.9 mV a cycle. The next attempt warms the ring at the shots' level before the last
+   shots.
+
+   A probe of the same deck with its stop time at 130 ns instead of 89 or 460 ns put the
+   first feedback edge 23 ps earlier and ran the ring 0.27% fast from the start, with or
+   without the save list. The jitter runs at tt and ff_cold repeated their shots'
+   comparisons to 0.01 ps, but a run of another length can start the ring elsewhere.
+   Why the stop time reaches the first nanoseconds has not been found yet.
 Six locked runs side by side ran the machine out of memory (mended)
    A deck without a save command keeps every vector, about 28 kB a point, so each
    jitter or step run grew to about 4 GB. With the loop's rows first, the three loop

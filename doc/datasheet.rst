@@ -221,14 +221,14 @@ the random jitter estimate are judged at tt alone.
      - 65.355
      - pump, schematic, extracted pump
    * - deterministic jitter against the ideal grid, N = 17 (ps pp)
-     - 16.02
-     - 13.66
-     - 18.93
+     - 2.37
+     - 5.42
+     - 6.51
      - loop, schematic, extracted pump
    * - walk of that error's fitted slope over the window (ps)
-     - 16.57
-     - 14.05
-     - 20.16
+     - -0.2
+     - -0.7
+     - -4.54
      - loop, schematic, extracted pump
    * - supply power at 900 MHz (mW)
      - 3.011
@@ -518,9 +518,9 @@ The table below lists each bench's main figures at the three corners.
      - not printed
      - loop
    * - time-interval error against the ideal grid, last 20 cycles (ps pp)
-     - 16.02
-     - 13.66
-     - 18.93
+     - 2.37
+     - 5.42
+     - 6.51
      - loop
    * - supply power at N = 18 (mW)
      - 3.011

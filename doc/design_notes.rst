@@ -756,6 +756,12 @@ The locked runs started away from steady state (attempt 2)
    without the save list. The jitter runs at tt and ff_cold repeated their shots'
    comparisons to 0.01 ps, but a run of another length can start the ring elsewhere.
    Why the stop time reaches the first nanoseconds has not been found yet.
+
+   In the CI run of this tree the shots took seven, eight and seven runs at tt, ss_hot
+   and ff_cold (ss_hot ended at -0.045 ps a cycle and -0.075 fC, outside the charge
+   limit, and started from its best shot). dj_walk_ps read -0.20, -0.70 and -4.54,
+   dj_pp_ps 2.37, 5.42 and 6.51, and model_error_pct 5.92, 6.48 and 4.88. locked is 1 at
+   tt and ss_hot and 0 at ff_cold, so lock_typical is met and lock_corners stays open.
 Six locked runs side by side ran the machine out of memory (mended)
    A deck without a save command keeps every vector, about 28 kB a point, so each
    jitter or step run grew to about 4 GB. With the loop's rows first, the three loop
@@ -897,6 +903,23 @@ CI took over 60 minutes and did not halve its CPU (open)
    527 CPU-minutes, so neither the 60 minutes nor half the CPU of the tree before is
    reached. The jitter and step runs alone, at 200 steps a VCO cycle over
    30 reference cycles, are 150 of the 465 CPU-minutes at the three corners.
+
+CI still over 60 minutes, CPU cut by a tenth (attempt 2, open)
+   The shots of the steady start (section 2.6) replace the correction and charge runs
+   and run beside the settling run, the jitter run is 22 reference cycles instead of
+   30, the ring curve's five runs go side by side, and the pump bench runs its ring gain
+   run beside its charge runs. In the first CI run of this tree (which stopped the power
+   bench at an import error, mended since) the loop benches took 45 to 48 minutes and
+   80 to 84 CPU-minutes a corner, against 46 to 52 and 87 to 99 before. Their jitter
+   and step runs took 31 to 34 CPU-minutes (50 to 53 before). The shots took seven or
+   eight runs in five or six rounds, one after another, and kept the locked runs
+   waiting 21 to 26 minutes after the ring curve, while the settling run beside them
+   needed about 13. The faults check took 9.7 minutes after the rows. The second CI run,
+   with the power bench mended, took 62.2 minutes and 413.6 CPU-minutes, against 69.5 and
+   79.4 minutes and 465 and 527 CPU-minutes for the tree before. The loop benches took
+   42.7 to 47.1 minutes and 74.8 to 81.7 CPU-minutes a corner, and the faults check 8.9
+   minutes.
+   The next attempt cuts the serial rounds of shots, which set the loop's wall time.
 
 2.10 Power bench
 ----------------

@@ -32,21 +32,19 @@ and every bench that holds it simulates its extracted netlist, so its source rea
 not run stands in `signoff/pending` with its reason.
 
 The tables come from the CI run of this tree (fresh clone, copy of the shared folder,
-empty HOME, CI=true, 8 cores): 69.5 minutes of wall time and 465 CPU-minutes (user plus
+empty HOME, CI=true, 8 cores): 62.2 minutes of wall time and 413.6 CPU-minutes (user plus
 sys of `.ci/run`). It ended in SIGNOFF PASS for the drawn pump's configuration
-(signoff/cp.toml) and SIGNOFF OPEN for signoff/levelgear.toml, with every failed row in
-the pending list and all five planted faults caught. After that run only documents,
-these tables and the wording of pending rows changed. A second CI run, of the tree with
-those documents, gave the same figures and verdicts and took 79.4 minutes and 527
-CPU-minutes on the same machine. Only SIGNOFF PASS is signed off.
+(signoff/cp.toml) and SIGNOFF OPEN for signoff/levelgear.toml, 29 of 33 rows met, with
+every failed row in the pending list and all five planted faults caught. After that run
+only documents, these tables and the wording of pending rows changed. Only SIGNOFF PASS is signed off.
 
 <!-- results: begin -->
 | Row | tt | ss_hot | ff_cold | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
-| lock_typical | 0 | n/a | n/a | at least 1 | loop | schematic, extracted pump |
-| lock_corners | 0 | 0 | 0 | at least 1 | loop | schematic, extracted pump |
-| deterministic_jitter | 16.02 | 13.66 | 18.93 | at most 20 ps | loop | schematic, extracted pump |
-| model_agreement | 6.8 | 6.14 | 6.09 | at most 20 % | loop | schematic, extracted pump |
+| lock_typical | 1 | n/a | n/a | at least 1 | loop | schematic, extracted pump |
+| lock_corners | 1 | 1 | 0 | at least 1 | loop | schematic, extracted pump |
+| deterministic_jitter | 2.37 | 5.42 | 6.51 | at most 20 ps | loop | schematic, extracted pump |
+| model_agreement | 5.92 | 6.48 | 4.88 | at most 20 % | loop | schematic, extracted pump |
 | power | 3.011 | n/a | n/a | at most 14 mW | power | schematic, extracted pump |
 | integrated_jitter | 39.338 | n/a | n/a | at most 12 ps | noise | schematic, extracted pump |
 | integrated_jitter_stretch (stretch) | 39.338 | n/a | n/a | at most 9 ps | noise | schematic, extracted pump |
@@ -138,28 +136,27 @@ of this tree, in minutes. The wall time runs from the first to the last file tha
 run wrote, and the CPU time is the one each bench prints (user plus sys of the bench and
 its simulations). It is written by `doc/results.py` with the result table. Benches share
 the machine's eight cores, so the wall times include waiting for a core. The whole CI
-run took 69.5 minutes and 465 CPU-minutes, with the planted faults (about 10 minutes
-after the rows) and the pump's configuration included. A CI run of the tree before, on
-the same machine, took 420 CPU-minutes without the tt loop bench's locked runs, which were
-stopped when the machine ran out of memory (design notes, section 2.6). CI's CPU is therefore not halved, and its wall time is over
-60 minutes (pending: ci_time).
+run took 62.2 minutes and 413.6 CPU-minutes, with the planted faults (8.9 minutes
+after the rows) and the pump's configuration included. The CI runs of the tree before
+took 69.5 and 79.4 minutes and 465 and 527 CPU-minutes on the same machine, so CI's CPU
+is not halved and its wall time is over 60 minutes (pending: ci_time).
 
 <!-- run times: begin -->
 | Bench | tt wall | tt CPU | ss_hot wall | ss_hot CPU | ff_cold wall | ff_cold CPU | no corner wall | no corner CPU |
 |---|---|---|---|---|---|---|---|---|
 | bias |  |  |  |  |  |  |  |  |
-| drift | 2.1 | 2.0 | 3.2 | 3.2 | 2.9 | 2.9 |  |  |
-| flow | 12.2 | 11.1 |  |  |  |  |  |  |
-| hold | 4.2 | 4.2 | 3.6 | 3.6 | 4.5 | 4.5 |  |  |
-| logic | 0.2 | 0.2 |  |  |  |  |  |  |
-| loop | 48.0 | 92.9 | 46.3 | 87.2 | 51.7 | 98.8 |  |  |
-| model | 11.1 | 7.5 | 11.0 | 7.1 | 14.0 | 8.9 |  |  |
-| noise | 8.1 | 4.9 |  |  |  |  |  |  |
-| power | 11.8 | 9.7 |  |  |  |  |  |  |
-| pump | 8.0 | 4.2 | 6.1 | 3.0 | 7.6 | 5.0 |  |  |
-| ring | 1.9 | 1.9 | 1.8 | 1.8 | 3.1 | 2.9 |  |  |
+| drift | 2.2 | 2.2 | 3.3 | 3.3 | 3.0 | 3.0 |  |  |
+| flow | 17.9 | 11.9 |  |  |  |  |  |  |
+| hold | 3.8 | 3.8 | 3.8 | 3.8 | 4.2 | 4.2 |  |  |
+| logic | 0.3 | 0.2 |  |  |  |  |  |  |
+| loop | 42.7 | 74.8 | 47.1 | 79.8 | 46.6 | 81.7 |  |  |
+| model | 4.8 | 6.5 | 4.4 | 6.1 | 5.3 | 7.0 |  |  |
+| noise | 10.5 | 5.8 |  |  |  |  |  |  |
+| power | 18.0 | 11.5 |  |  |  |  |  |  |
+| pump | 4.6 | 3.8 | 3.0 | 2.6 | 5.7 | 4.4 |  |  |
+| ring | 2.9 | 2.0 | 1.9 | 1.8 | 2.6 | 2.6 |  |  |
 
-Total CPU time: 433.1 min over 82 runs, 60 of them mismatch samples.
+Total CPU time: 382.8 min over 82 runs, 60 of them mismatch samples.
 <!-- run times: end -->
 
 ## Layout of the tree

@@ -924,6 +924,12 @@ CI still over 60 minutes, CPU cut by a tenth (attempt 2, open)
 2.10 Power bench
 ----------------
 
+The power bench lost its reference placement (mended)
+   The first CI run of the loop bench's steady start stopped the power bench at once,
+   because it imported the reference placement from the loop bench, which no longer has
+   it. The function now lives in benches/power.py, its only user, and the second CI run
+   gave 3.011 mW as before.
+
 The power bench used to run the whole deck with the logic co-simulated, from a preset
 vctrl and at whatever phase the divider came up with. It took about 31 CPU minutes, and
 the CI run of this tree measured 3.091 mW at 925.5 MHz with the lock flag low. It now

@@ -126,7 +126,7 @@ block runs. The loop bench's settling run has
 the ring and divider behavioural and the logic co-simulated; its jitter and step runs
 and the power run have every block on transistors with the logic's outputs held at
 their narrow-gear levels (loop at N = 17, power at N = 18 at tt).
-The CI run behind the table took 69.5 minutes (fresh clone, 8 cores). Every failed row of
+The CI run behind the table took 62.2 minutes and 413.6 CPU-minutes (fresh clone, 8 cores). Every failed row of
 signoff/levelgear.toml stood on the pending list, and the drawn pump's own configuration
 passed. The deterministic jitter is the error of clk_out against the ideal grid
 1/(N f_ref) with only its mean removed, and the walk of its fitted slope is given beside

@@ -601,9 +601,12 @@ def run_jobs(jobs, workers):
         pool.shutdown(wait=True, cancel_futures=True)
 
 
-def run_blocks(corner, folder, workers=2):
+def run_blocks(corner, folder, workers=3):
     """Every block run on a few workers. The detector run is the longest
-    single run, so it starts first."""
+    single run, so it starts first, beside the two ring chains; the pump and
+    filter runs follow it. On two workers the second chain waited for the
+    detector: the model bench took 4.8 minutes at tt in CI, and 2.7 on three
+    (signoff sim, beside two loop benches)."""
     folder.mkdir(parents=True, exist_ok=True)
     results = BlockResults(corner.name, corner.vdd)
     jobs = [lambda: run_detector(corner, folder, results),

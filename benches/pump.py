@@ -9,6 +9,7 @@ import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -24,9 +25,13 @@ REF_FREQUENCY = 50e6
 PERIOD        = 1 / REF_FREQUENCY
 CODE          = 4
 
-# The middle of the window is searched first, and each level after it starts
-# from the offset and slope found at the level before.
+# The three levels are searched side by side, one ngspice session each, so
+# no level starts from another's zero. Each starts from a first guess of its
+# zero taken from the nominal runs at tt, ss_hot and ff_cold (pump bench, CI
+# run of the tree with the drawn pump: 0.85 V -69 to +13 ps, 0.5 V +25 to
+# +64 ps, 1.2 V -129 to -46 ps), which the search then corrects.
 LEVELS = (0.85, 0.5, 1.2)
+FIRST_ZERO = {0.85: -20e-12, 0.5: 50e-12, 1.2: -85e-12}
 
 # reference and feedback edges
 REF_START       = 2.5e-9
@@ -74,7 +79,7 @@ ERRORS  = re.compile(r"^\s*Error|fatal|Timestep too small|Cannot recover|Unable 
 
 
 # ---------------------------------------------------------------- charge deck
-def charge_deck(corner):
+def charge_deck(corner, level=LEVELS[0]):
     """PFD, window detector, pump, filter and the ring in the narrow gear,
     with the reference from the pin and the feedback from a copy of the
     divider's output stage. The filter's capacitors start at the level."""
@@ -86,7 +91,7 @@ def charge_deck(corner):
     return f"""* levelgear pump bench, narrow gear, code {CODE}, {corner.name}
 .include {corner.header}
 .include {corner.netlist}
-.param level={LEVELS[0]} fb_delay={REF_START:.4e}
+.param level={level} fb_delay={REF_START:.4e}
 
 * ---------------------------------------------------------------- supply and controls
 vdd vdd 0 {vdd}
@@ -205,11 +210,11 @@ class Session:
 class ChargeRuns:
     """Runs of the charge deck at one level, each at one feedback delay."""
 
-    def __init__(self, session, corner):
+    def __init__(self, session, corner, level=LEVELS[0]):
         self.session, self.corner = session, corner
         self.stop = REF_START + REF_EDGE / 2 - IDLE_LEAD + CYCLES * PERIOD + STOP_MARGIN
         self.count = 0
-        self.level = LEVELS[0]
+        self.level = level
         self.c1 = self.c2 = 0.0
 
     def set_level(self, level):
@@ -355,32 +360,39 @@ def main():
         print("pump: nominal run, static phase error, ring gain and reference spur")
         ring = start_ring_gain(corner, folder / "kvco")
 
-    session = Session(charge_deck(corner), folder / "charge", "charge")
-    runs = ChargeRuns(session, corner)
-    results = {}
-    offset, current = 0.0, FIRST_SLOPE
     delay_shift = REF_START + REF_EDGE / 2 - FB_EDGE / 2 - FB_DRIVER_DELAY
+    sessions = {}
     try:
         for level in LEVELS:
-            offset, current, ripple, offsets, charges, delay_shift = search(runs, level, offset, current,
-                                                                            delay_shift)
-            results[level] = (offset, ripple)
-            print(f"{level:.2f} V: offsets {', '.join(f'{x * 1e12:.2f}' for x in offsets)} ps, net charges "
-                  f"{', '.join(f'{q * 1e15:.4f}' for q in charges)} fC, slope {current * 1e6:.2f} uA")
+            tag = f"{level:.2f}".replace(".", "v")
+            sessions[level] = ChargeRuns(Session(charge_deck(corner, level), folder / f"charge_{tag}", "charge"),
+                                         corner, level)
+        with ThreadPoolExecutor(max_workers=len(LEVELS)) as pool:
+            searches = {level: pool.submit(search, runs, level, FIRST_ZERO[level], FIRST_SLOPE, delay_shift)
+                        for level, runs in sessions.items()}
+            found = {level: future.result() for level, future in searches.items()}
     except BaseException:
-        session.process.kill()
-        session.process.wait()
+        for runs in sessions.values():
+            runs.session.process.kill()
+            runs.session.process.wait()
         if ring is not None:
             deck.stop_many(ring[0])
         raise
-    session.close()
+    results = {}
+    for level in LEVELS:
+        sessions[level].session.close()
+        zero, slope, ripple, offsets, charges, _ = found[level]
+        results[level] = (zero, ripple)
+        print(f"{level:.2f} V: offsets {', '.join(f'{x * 1e12:.2f}' for x in offsets)} ps, net charges "
+              f"{', '.join(f'{q * 1e15:.4f}' for q in charges)} fC, slope {slope * 1e6:.2f} uA")
+    count = sum(runs.count for runs in sessions.values())
 
     if ring is not None:
         kvco, frequencies = ring_gain(corner, folder / "kvco", *ring)
         curve = ", ".join(f"{level:.1f} V {f / 1e6:.1f}" for level, f in zip(KVCO_LEVELS, frequencies))
         print(f"ring band {KVCO_BAND} (MHz): {curve}")
 
-    for line in figure_lines(results, kvco, runs.count):
+    for line in figure_lines(results, kvco, count):
         print(line)
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_min = {sum(usage.ru_utime + usage.ru_stime for usage in used) / 60:.2f}")

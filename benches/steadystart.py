@@ -62,7 +62,7 @@ class Shot:
         return max(abs(self.drift) / DRIFT_LIMIT, abs(self.charge) / CHARGE_LIMIT)
 
     @property
-    def steady_offset(self):
+    def end_offset(self):
         return float(self.offsets[-1])
 
 
@@ -145,11 +145,14 @@ def steady_start(corner, levels, snapshot, step, capacitors, level, offset, dela
     and the net charge are zero after the restart.
 
     A first shot at the guess gives the level that removes its drift at the
-    ring curve's gain (K_vco / f, per volt), and the offset that it ends at. Three shots side
-    by side about that level, one a step of level and one a step of delay
-    away, give the slopes. Broyden's method then steps from shot to shot,
-    each with the offset that the last ended at, until one is within
-    DRIFT_LIMIT and CHARGE_LIMIT or MOST_SHOTS have run. capacitors returns
+    ring curve's gain (K_vco / f, per volt), and the offset that it ends at.
+    Three shots side by side about that level, one a step of level and one a
+    step of delay away, give the slopes. Broyden's method then steps from
+    shot to shot, each with the offset that the last ended at, until one is
+    within DRIFT_LIMIT and CHARGE_LIMIT or MOST_SHOTS have run. The offset is
+    carried because level and delay alone do not hold the filter's slow
+    mode: with every shot at zero offset the tt shots met both limits with
+    C1 0.35 mV high, and the jitter run walked 7.5 ps. capacitors returns
     (C1, C2). Returns the best shot, whether it was within both limits and
     the number of shots."""
     shots = []
@@ -178,7 +181,7 @@ def steady_start(corner, levels, snapshot, step, capacitors, level, offset, dela
                          f"{start_delay * 1e9:.5f} ns; phase errors "
                          + " ".join(f"{value * 1e12:+.2f}" for value in errors)
                          + " ps; net charges " + " ".join(f"{value * 1e15:+.3f}" for value in charges)
-                         + f" fC; offset at the end {shot.steady_offset * 1e3:+.3f} mV; drift "
+                         + f" fC; offset at the end {shot.end_offset * 1e3:+.3f} mV; drift "
                          f"{shot.drift * 1e12:+.3f} ps a cycle, charge {shot.charge * 1e15:+.3f} fC, {cpu:.0f} s CPU")
         shots.extend(fired)
         return fired
@@ -187,16 +190,17 @@ def steady_start(corner, levels, snapshot, step, capacitors, level, offset, dela
         raise BenchError(f"a ring gain of {gain:.3g} per volt cannot aim the first shot")
     (first,) = fire([(level, offset, delay)])
     level -= first.drift / (deck.REF_PERIOD * gain)
-    base, raised, later = fire([(level, first.steady_offset, delay),
-                                (level + LEVEL_STEP, first.steady_offset, delay),
-                                (level, first.steady_offset, delay + DELAY_STEP)])
+    base, raised, later = fire([(level, first.end_offset, delay),
+                                (level + LEVEL_STEP, first.end_offset, delay),
+                                (level, first.end_offset, delay + DELAY_STEP)])
     matrix = jacobian((base, raised, later))
-    notes.append(f"slopes: {matrix[0, 0] * 1e12:+.3f} ps a cycle per mV, {matrix[0, 1]:+.4f} ps a cycle per ps "
-                 f"of delay, {matrix[1, 0] * 1e15:+.4f} fC per mV, {matrix[1, 1] * 1e15:+.4f} fC per ps of delay")
+    notes.append(f"slopes: {matrix[0, 0] * 1e12:+.3f} ps a cycle per mV, {matrix[0, 1] * 1e12:+.4f} ps a cycle "
+                 f"per ps of delay, {matrix[1, 0] * 1e15:+.4f} fC per mV, {matrix[1, 1] * 1e15:+.4f} fC per ps "
+                 f"of delay")
     last = base
     while min(shot.score for shot in shots) > 1 and len(shots) < MOST_SHOTS:
         start_level, start_delay = next_start(matrix, last)
-        (shot,) = fire([(start_level, last.steady_offset, start_delay)])
+        (shot,) = fire([(start_level, last.end_offset, start_delay)])
         matrix = broyden(matrix, last, shot)
         last = shot
 

@@ -755,13 +755,64 @@ The locked runs started away from steady state (attempt 2)
    first feedback edge 23 ps earlier and ran the ring 0.27% fast from the start, with or
    without the save list. The jitter runs at tt and ff_cold repeated their shots'
    comparisons to 0.01 ps, but a run of another length can start the ring elsewhere.
-   Why the stop time reaches the first nanoseconds has not been found yet.
+   The cause was found in attempt 3: the probe ran outside signoff, without its ngspice
+   settings, and the stop time played no part.
 
    In the CI run of this tree the shots took seven, eight and seven runs at tt, ss_hot
    and ff_cold (ss_hot ended at -0.045 ps a cycle and -0.075 fC, outside the charge
    limit, and started from its best shot). dj_walk_ps read -0.20, -0.70 and -4.54,
    dj_pp_ps 2.37, 5.42 and 6.51, and model_error_pct 5.92, 6.48 and 4.88. locked is 1 at
    tt and ss_hot and 0 at ff_cold, so lock_typical is met and lock_corners stays open.
+The locked runs started away from steady state (attempt 3)
+   Probes outside signoff read another circuit. signoff gives every bench's ngspice a
+   start-up file of its own (build/signoff/NAME/spice/.spiceinit) that selects the
+   HSPICE compatibility mode (ngbehavior=hsa), and a probe run of a bench's deck by hand
+   reads none. The ff_cold jitter deck of the CI run of the tree before, run by hand,
+   put the first feedback edge 23.6 ps earlier and ran the ring 0.28% faster than in CI;
+   with signoff's start-up file it repeated CI's run to the picosecond. That is the 23 ps
+   and 0.27% of the stop-time probe above, and the probe run that showed the
+   degeneration node moving 0.9 mV a cycle was of the same kind, with the loop pulling
+   vctrl down after the faster ring. Probes now run with signoff's start-up file.
+
+   Read against the mean of vctrl in each feedback cycle (4.4 ps a cycle per mV), the
+   ring's period in the jitter runs is long in the first feedback cycles and follows
+   vctrl from about the sixth. The start drops vctrl 0.6 to 1.2 mV below C1 within
+   0.6 ns, and vctrl recovers over two to three reference cycles; the ring follows
+   vctrl about 1.7 reference cycles late (the excess period over five cycles divided by
+   the rise of the cycle's mean vctrl), the divider's delay from ck to fb staying within
+   0.04 ps. A shot judged on comparisons 2 and 3 takes the tail of that for drift and
+   sets vctrl low; once the tail is over the ring runs fast, and the filter's slow mode
+   (R C1 near 490 ns at ff_cold) carries a net charge of -0.3 fC a cycle through the
+   jitter window, which the window reads as a walk. In a run of the same deck the bias
+   generator's pbias fell by 40 uV over the first four cycles, and the warm-up's end
+   left ibn_ring 25 uV above the quiet run's value.
+
+   Two variants were run as whole benches at ff_cold and tt (signoff sim, schematic
+   with the extracted pump), each with the bias generator's own nodes taken from the
+   warm-up's end with the ring's (in a run of the deck this shortened the long periods
+   of the first three cycles by a quarter to a half):
+
+   ============================================ ====================== ======================
+   Variant                                      ff_cold                tt
+   ============================================ ====================== ======================
+   five comparisons a shot, judged on 3 and 4,  7 shots, reached;      7 shots, reached;
+   every shot at zero offset                    walk -2.63 ps,         walk -7.53 ps, C1 0.35
+                                                dj_pp 3.53 ps          mV above steady state
+   six comparisons, judged on 4 and 5, offset   8 shots, not reached   8 shots, not reached
+   carried from the last shot                   (0.161 ps, 0.037 fC);  (-0.335 ps, 0.162 fC
+                                                walk -2.38 ps          best); walk -7.79 ps
+   ============================================ ====================== ======================
+
+   model_error_pct read 4.78 to 6.27% in all four runs. Judging later shrinks the
+   restart's share of the drift, but with the offset carried the Broyden steps
+   converge by about a third a shot on six comparisons, and with the offset fixed the
+   level and delay leave the filter's slow mode free. Neither is better than attempt 2
+   at all three corners, so the tree keeps attempt 2's shots and warm-up, and
+   lock_corners stays open after three attempts with attempt 2's -4.54 ps at ff_cold.
+   A start that holds the slow mode needs the offset as a third unknown of the search,
+   judged by a third residual such as the change of the quiet offset over the judged
+   comparisons, and a restart without the 0.6 to 1.2 mV drop of vctrl.
+
 Six locked runs side by side ran the machine out of memory (mended)
    A deck without a save command keeps every vector, about 28 kB a point, so each
    jitter or step run grew to about 4 GB. With the loop's rows first, the three loop
@@ -1272,8 +1323,8 @@ longest.
 5.1 Method
 ----------
 
-Each control level (0.85, 0.5 and 1.2 V, in that order) starts with both filter
-capacitors at the level. A run lasts two reference cycles. The offset is t_fb - t_ref
+Each control level (0.85, 0.5 and 1.2 V) runs in an ngspice session of its own, the
+three side by side, and starts with both filter capacitors at the level. A run lasts two reference cycles. The offset is t_fb - t_ref
 at the PFD's inputs, at vdd/2, so it is positive when the feedback lags. The net charge
 of a cycle is the change of the filter's mean stored charge from the first cycle to the
 second, with C1 and C2 read from the kit's MIM devices at the run's corner and sample
@@ -1281,7 +1332,9 @@ and the 0.28 pF that C2 is trimmed against added on vctrl. A secant on these run
 the offset of zero net charge, and the search stops once the next step is shorter than
 2 ps. Every level has at least two runs, and the net charge must rise as the feedback
 lags, so a swapped UP and DN or reference and feedback stops the bench. Each level
-starts from the zero and slope of the level before. The phase error of a level is the
+starts from a first guess of its zero (-20, +50 and -85 ps at 0.85, 0.5 and 1.2 V, set
+inside the zeros of the nominal runs at the three corners: -69 to +13, +25 to +64 and
+-129 to -46 ps in the CI run of the tree with the drawn pump) and a slope of 40 uA. The phase error of a level is the
 secant's zero, and phase_error_ps is the largest of the three in magnitude, with its
 sign.
 

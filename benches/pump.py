@@ -25,11 +25,14 @@ REF_FREQUENCY = 50e6
 PERIOD        = 1 / REF_FREQUENCY
 CODE          = 4
 
-# The three levels are searched side by side, one ngspice session each, so
-# no level starts from another's zero. Each starts from a first guess of its
-# zero taken from the nominal runs at tt, ss_hot and ff_cold (pump bench, CI
-# run of the tree with the drawn pump: 0.85 V -69 to +13 ps, 0.5 V +25 to
-# +64 ps, 1.2 V -129 to -46 ps), which the search then corrects.
+# The middle of the window is searched first, from a first guess of its zero,
+# and then the two ends side by side, one ngspice session each, each from the
+# middle's zero and slope moved by the difference of the first guesses. The
+# guesses lie inside the nominal runs' zeros at tt, ss_hot and ff_cold (pump
+# bench, CI run of the tree with the drawn pump: 0.85 V -69 to +13 ps, 0.5 V
+# +25 to +64 ps, 1.2 V -129 to -46 ps). Started from the guesses alone, the
+# ends missed a pump whose zero lies 1.4 ns out (tests/faults/
+# cp_idle_sink_on_dn.patch) and the bench gave no value.
 LEVELS = (0.85, 0.5, 1.2)
 FIRST_ZERO = {0.85: -20e-12, 0.5: 50e-12, 1.2: -85e-12}
 
@@ -367,10 +370,14 @@ def main():
             tag = f"{level:.2f}".replace(".", "v")
             sessions[level] = ChargeRuns(Session(charge_deck(corner, level), folder / f"charge_{tag}", "charge"),
                                          corner, level)
-        with ThreadPoolExecutor(max_workers=len(LEVELS)) as pool:
-            searches = {level: pool.submit(search, runs, level, FIRST_ZERO[level], FIRST_SLOPE, delay_shift)
-                        for level, runs in sessions.items()}
-            found = {level: future.result() for level, future in searches.items()}
+        first = LEVELS[0]
+        found = {first: search(sessions[first], first, FIRST_ZERO[first], FIRST_SLOPE, delay_shift)}
+        zero, slope, _, _, _, shift = found[first]
+        with ThreadPoolExecutor(max_workers=len(LEVELS) - 1) as pool:
+            searches = {level: pool.submit(search, sessions[level], level,
+                                           zero + FIRST_ZERO[level] - FIRST_ZERO[first], slope, shift)
+                        for level in LEVELS[1:]}
+            found.update({level: future.result() for level, future in searches.items()})
     except BaseException:
         for runs in sessions.values():
             runs.session.process.kill()

@@ -1323,20 +1323,24 @@ longest.
 5.1 Method
 ----------
 
-Each control level (0.85, 0.5 and 1.2 V) runs in an ngspice session of its own, the
-three side by side, and starts with both filter capacitors at the level. A run lasts two reference cycles. The offset is t_fb - t_ref
-at the PFD's inputs, at vdd/2, so it is positive when the feedback lags. The net charge
-of a cycle is the change of the filter's mean stored charge from the first cycle to the
-second, with C1 and C2 read from the kit's MIM devices at the run's corner and sample
-and the 0.28 pF that C2 is trimmed against added on vctrl. A secant on these runs finds
-the offset of zero net charge, and the search stops once the next step is shorter than
-2 ps. Every level has at least two runs, and the net charge must rise as the feedback
-lags, so a swapped UP and DN or reference and feedback stops the bench. Each level
-starts from a first guess of its zero (-20, +50 and -85 ps at 0.85, 0.5 and 1.2 V, set
-inside the zeros of the nominal runs at the three corners: -69 to +13, +25 to +64 and
--129 to -46 ps in the CI run of the tree with the drawn pump) and a slope of 40 uA. The phase error of a level is the
-secant's zero, and phase_error_ps is the largest of the three in magnitude, with its
-sign.
+Each control level (0.85, 0.5 and 1.2 V) runs in an ngspice session of its own and
+starts with both filter capacitors at the level. A run lasts two reference cycles. The
+offset is t_fb - t_ref at the PFD's inputs, at vdd/2, so it is positive when the
+feedback lags. The net charge of a cycle is the change of the filter's mean stored
+charge from the first cycle to the second, with C1 and C2 read from the kit's MIM
+devices at the run's corner and sample and the 0.28 pF that C2 is trimmed against added
+on vctrl. A secant on these runs finds the offset of zero net charge, and the search
+stops once the next step is shorter than 2 ps. Every level has at least two runs, and
+the net charge must rise as the feedback lags, so a swapped UP and DN or reference and
+feedback stops the bench. 0.85 V is searched first, from a first guess of -20 ps and a
+slope of 40 uA, and then 0.5 and 1.2 V side by side, each from the zero and slope found
+at 0.85 V moved by +70 and -65 ps. The guesses (-20, +50 and -85 ps) lie inside the
+zeros of the nominal runs at the three corners (-69 to +13, +25 to +64 and -129 to
+-46 ps in the CI run of the tree with the drawn pump). Started from the guesses alone,
+side by side, the two ends missed the zero of tests/faults/cp_idle_sink_on_dn.patch,
+1.4 to 1.9 ns out, at tt and ss_hot, and the bench gave no value, so the faults check
+failed in CI. The phase error of a level is the secant's zero, and phase_error_ps is
+the largest of the three in magnitude, with its sign.
 
 vctrl's component at 50 MHz is taken over the last whole cycle of each run, after the
 drift between the two cycles' means is removed, and interpolated to the zero from the

@@ -126,7 +126,7 @@ block runs. The loop bench's settling run has
 the ring and divider behavioural and the logic co-simulated; its jitter and step runs
 and the power run have every block on transistors with the logic's outputs held at
 their narrow-gear levels (loop at N = 17, power at N = 18 at tt).
-The CI run behind the table took 62.2 minutes and 413.6 CPU-minutes (fresh clone, 8 cores). Every failed row of
+The CI run behind the table took 61.7 minutes and 426.6 CPU-minutes (fresh clone, 8 cores). Every failed row of
 signoff/levelgear.toml stood on the pending list, and the drawn pump's own configuration
 passed. The deterministic jitter is the error of clk_out against the ideal grid
 1/(N f_ref) with only its mean removed, and the walk of its fitted slope is given beside
@@ -211,14 +211,14 @@ the random jitter estimate are judged at tt alone.
      - ff_cold
      - Bench and source
    * - reference spur (dBc)
-     - -69.28
-     - -71.73
-     - -67.14
+     - -69.27
+     - -71.71
+     - -67.16
      - pump, schematic, extracted pump
    * - static phase error, worst over 0.5 to 1.2 V (ps)
-     - -73.852
-     - -128.838
-     - 65.355
+     - -73.935
+     - -129.276
+     - 65.15
      - pump, schematic, extracted pump
    * - deterministic jitter against the ideal grid, N = 17 (ps pp)
      - 2.37
@@ -353,14 +353,14 @@ The table below lists each bench's main figures at the three corners.
      - not run
      - cp
    * - static phase error, narrow gear, worst over 0.5 to 1.2 V (ps)
-     - -73.852
-     - -128.838
-     - 65.355
+     - -73.935
+     - -129.276
+     - 65.15
      - pump
    * - reference spur, narrow gear (dBc)
-     - -69.28
-     - -71.73
-     - -67.14
+     - -69.27
+     - -71.71
+     - -67.16
      - pump
    * - ring gain in the pump bench, band 0 (MHz/V)
      - 361.4

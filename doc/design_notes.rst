@@ -972,6 +972,31 @@ CI still over 60 minutes, CPU cut by a tenth (attempt 2, open)
    minutes.
    The next attempt cuts the serial rounds of shots, which set the loop's wall time.
 
+CI over 60 minutes, CPU not halved (attempt 3, out of reach)
+   The pump bench now searches 0.85 V and then both ends side by side, each level in a
+   session of its own and from a first guess (section 5.1), which took the nominal run
+   at tt from 10 charge runs and 3.8 CPU-minutes to 6 runs, 1.6 CPU-minutes and 33 s
+   (run by hand with signoff's start-up file, CI's tt netlists), and the block runs of
+   the model bench use three workers (2.7 minutes at tt in signoff sim, against 4.8 in
+   the CI run before). A CI run with all three levels side by side from the guesses
+   alone took 54.4 minutes and 383 CPU-minutes, but the faults check failed: the
+   planted pump fault's zero lies 1.4 to 1.9 ns out and the ends did not reach it. With
+   the middle level first, the CI run of this tree took 61.7 minutes and 426.6
+   CPU-minutes, the rows 52.8 minutes and the faults check 8.5. The six-comparison
+   shots of attempt 3 of the steady start (section 2.6) would have added half again to
+   the shots' CPU, and were not kept.
+
+   Half of the tree before is out of reach without cutting the steps a cycle or the
+   window. That tree took 465 and 527 CPU-minutes, so half is 233 to 263. The loop
+   benches alone take 74.0 to 83.0 CPU-minutes a corner in CI: the jitter and step runs,
+   22 and 30 reference cycles at 200 steps a VCO cycle, 39 to 44; the seven or eight
+   shots 17 to 20; the settling run 6; the band search, start states and ring curve 8
+   to 9. That is 236 CPU-minutes for the three, and the other benches, the pump's 20
+   samples and the faults check add about 190. The rows run CPU-bound (392 CPU-minutes
+   in 52.8 minutes on 8 cores), so the wall time follows the CPU, and 60 minutes is met
+   or missed by a few minutes from run to run (54.4 and 61.7 minutes in the two CI runs
+   above).
+
 2.10 Power bench
 ----------------
 

@@ -129,16 +129,19 @@ DR-24  model_error_pct used the loop bench's own    serious  The loop bench repe
        K_vco, 1.5% off the model bench's                     filter and ring runs and derives the linear      parameters and their source printed
                                                              model's parameters as the model bench does
 DR-30  CI ran the loop benches last and took 154    serious  Loop rows first in the locked limits, a pool     README run table with each bench's wall and CPU
-       minutes on a slower host                              of nproc less two, bench minutes at three times  time; pending ci_time (attempt 2) while CI
+       minutes on a slower host                              of nproc less two, bench minutes at three times  time; pending ci_time (attempt 3) while CI
                                                              their wall time, pump samples without the        takes over 60 minutes and its CPU is not halved
-                                                             spur's ring run, shorter jitter runs
+                                                             spur's ring run, shorter jitter runs, the
+                                                             pump's levels side by side, block runs on
+                                                             three workers
 DR-33  The power bench borrowed the loop bench's    serious  The power bench finds its own deck's             power bench figure settled_phase_ps
        settled phase                                         zero-charge phase by charge runs
 DR-36  A figure without a fitted slope measures     serious  Start from shots of the held closed deck with    loop bench figures start_drift_ps,
        the bench's start                                     no drift of the phase error and no net charge    start_charge_fc, start_phase_ps and dj_walk_ps;
                                                              after the restart (at most 0.12 ps a cycle and   locked, which is 0 when the walk exceeds 2 ps
                                                              0.06 fC), the jitter run continuing the chosen
-                                                             shot; locked = 0 when the walk exceeds 2 ps
+                                                             shot; locked = 0 when the walk exceeds 2 ps;
+                                                             pending lock_corners (attempt 3) at ff_cold
 DR-37  The loop bench's budget did not add up       serious  45 minutes a loop bench with the block runs and  README run table (loop bench wall and CPU at
-                                                             the tighter start inside it; 60 minutes for CI   each corner); pending ci_time (attempt 2)
+                                                             the tighter start inside it; 60 minutes for CI   each corner); pending ci_time (attempt 3)
 ====== ============================================ ======== ================================================ ===============================================

@@ -32,7 +32,7 @@ and every bench that holds it simulates its extracted netlist, so its source rea
 not run stands in `signoff/pending` with its reason.
 
 The tables come from the CI run of this tree (fresh clone, copy of the shared folder,
-empty HOME, CI=true, 8 cores): 62.2 minutes of wall time and 413.6 CPU-minutes (user plus
+empty HOME, CI=true, 8 cores): 61.7 minutes of wall time and 426.6 CPU-minutes (user plus
 sys of `.ci/run`). It ended in SIGNOFF PASS for the drawn pump's configuration
 (signoff/cp.toml) and SIGNOFF OPEN for signoff/levelgear.toml, 29 of 33 rows met, with
 every failed row in the pending list and all five planted faults caught. After that run
@@ -61,10 +61,10 @@ only documents, these tables and the wording of pending rows changed. Only SIGNO
 | pm_narrow | 63.2824 | 62.3023 | 61.0825 | at least 50 deg | model | model |
 | pm_wide | 56.2148 | 51.0113 | 60.3328 | at least 45 deg | model | model |
 | relock | 1.26 | 1.24 | 1.28 | at most 5 us | model | model |
-| ref_spur | -69.28 | -71.73 | -67.14 | at most -35 dBc | pump | schematic, extracted pump |
-| ref_spur_stretch (stretch) | -69.28 | -71.73 | -67.14 | at most -42 dBc | pump | schematic, extracted pump |
-| static_phase_error | -73.852 | -128.838 | 65.355 | -150 to 150 ps | pump | schematic, extracted pump |
-| static_phase_error_mismatch (3sigma of 20 samples) | -275.853 | n/a | n/a | -150 to 150 ps | pump | schematic, extracted pump |
+| ref_spur | -69.27 | -71.71 | -67.16 | at most -35 dBc | pump | schematic, extracted pump |
+| ref_spur_stretch (stretch) | -69.27 | -71.71 | -67.16 | at most -42 dBc | pump | schematic, extracted pump |
+| static_phase_error | -73.935 | -129.276 | 65.15 | -150 to 150 ps | pump | schematic, extracted pump |
+| static_phase_error_mismatch (3sigma of 20 samples) | -275.906 | n/a | n/a | -150 to 150 ps | pump | schematic, extracted pump |
 | logic_cases | 28 | n/a | n/a | at least 8 | logic | model |
 | logic_failures | 0 | n/a | n/a | at most 0 | logic | model |
 | logic_reset_unknowns | 0 | n/a | n/a | at most 0 | logic | model |
@@ -136,27 +136,28 @@ of this tree, in minutes. The wall time runs from the first to the last file tha
 run wrote, and the CPU time is the one each bench prints (user plus sys of the bench and
 its simulations). It is written by `doc/results.py` with the result table. Benches share
 the machine's eight cores, so the wall times include waiting for a core. The whole CI
-run took 62.2 minutes and 413.6 CPU-minutes, with the planted faults (8.9 minutes
+run took 61.7 minutes and 426.6 CPU-minutes, with the planted faults (8.5 minutes
 after the rows) and the pump's configuration included. The CI runs of the tree before
-took 69.5 and 79.4 minutes and 465 and 527 CPU-minutes on the same machine, so CI's CPU
-is not halved and its wall time is over 60 minutes (pending: ci_time).
+the loop bench's repair took 69.5 and 79.4 minutes and 465 and 527 CPU-minutes on the
+same machine, so CI's CPU is not halved and its wall time is over 60 minutes (pending:
+ci_time).
 
 <!-- run times: begin -->
 | Bench | tt wall | tt CPU | ss_hot wall | ss_hot CPU | ff_cold wall | ff_cold CPU | no corner wall | no corner CPU |
 |---|---|---|---|---|---|---|---|---|
 | bias |  |  |  |  |  |  |  |  |
-| drift | 2.2 | 2.2 | 3.3 | 3.3 | 3.0 | 3.0 |  |  |
-| flow | 17.9 | 11.9 |  |  |  |  |  |  |
-| hold | 3.8 | 3.8 | 3.8 | 3.8 | 4.2 | 4.2 |  |  |
-| logic | 0.3 | 0.2 |  |  |  |  |  |  |
-| loop | 42.7 | 74.8 | 47.1 | 79.8 | 46.6 | 81.7 |  |  |
-| model | 4.8 | 6.5 | 4.4 | 6.1 | 5.3 | 7.0 |  |  |
-| noise | 10.5 | 5.8 |  |  |  |  |  |  |
-| power | 18.0 | 11.5 |  |  |  |  |  |  |
-| pump | 4.6 | 3.8 | 3.0 | 2.6 | 5.7 | 4.4 |  |  |
-| ring | 2.9 | 2.0 | 1.9 | 1.8 | 2.6 | 2.6 |  |  |
+| drift | 2.2 | 2.2 | 3.8 | 3.8 | 3.4 | 3.4 |  |  |
+| flow | 18.5 | 13.1 |  |  |  |  |  |  |
+| hold | 4.0 | 4.0 | 4.1 | 4.1 | 4.7 | 4.7 |  |  |
+| logic | 0.3 | 0.3 |  |  |  |  |  |  |
+| loop | 41.6 | 74.0 | 46.9 | 79.5 | 47.7 | 83.0 |  |  |
+| model | 7.1 | 8.0 | 6.8 | 7.7 | 7.7 | 8.3 |  |  |
+| noise | 10.8 | 5.3 |  |  |  |  |  |  |
+| power | 18.3 | 12.1 |  |  |  |  |  |  |
+| pump | 4.2 | 3.1 | 4.2 | 3.0 | 7.7 | 5.0 |  |  |
+| ring | 2.5 | 2.1 | 2.2 | 2.2 | 3.0 | 3.0 |  |  |
 
-Total CPU time: 382.8 min over 82 runs, 60 of them mismatch samples.
+Total CPU time: 392.3 min over 82 runs, 60 of them mismatch samples.
 <!-- run times: end -->
 
 ## Layout of the tree

@@ -1524,6 +1524,66 @@ PFD started with DN latched
    mismatch run (a 2.8 mV tone at 1.2 V) were not rerun, so their cause is not known to
    be the same.
 
+5.5 Narrow-gear steering pair (attempt 3, not in this tree)
+------------------------------------------------------------
+
+A third attempt on static_phase_error_mismatch gave the narrow gear its own steering
+pair of about a quarter width (up switches w = 4, down switches w = 1.5), with the
+full pair kept for the wide and middle gears. Each of the eight switch gates is driven
+by its own NAND (PMOS switches) or NOR (NMOS switches) gated by narrow or its
+complement, so the pair that is not in use keeps its gates off and injects no charge.
+The pump grew from 104 to 142 devices and from 9,387 to 13,549 um2 (303.8 by 44.6 um).
+signoff run of the pump's own configuration passed on it (DRC clean, LVS match,
+pump_mismatch 2.06, 2.31 and 2.75% at tt, ss_hot and ff_cold, the layout fault caught).
+
+The pump bench on the extracted pump (signoff sim, no samples) then gave the errors
+below, against +55 ps at 0.5 V to -77 ps at 1.2 V on the pump in this tree. The cp
+bench's net-charge run (equal up and down pulses at zero offset, narrow gear) read the
+net charges beside them. The specification's phase error holds with a wide margin, but
+the architecture's 0.5 fC per comparison is missed at 1.2 V at tt and ss_hot and at
+every level at ff_cold.
+
+========== ============================= ============================ ============
+Corner      error at 0.5/0.85/1.2 V (ps)  net charge (fC)              spur (dBc)
+========== ============================= ============================ ============
+tt          +5.9 / +17.1 / +10.2          -0.28 / -0.31 / -0.90        -66.76
+ss_hot      -3.2 / -4.9 / -22.2           +0.08 / +0.14 / +0.79        -70.62
+ff_cold     -2.2 / +13.7 / +9.6           -1.33 / -1.04 / -1.67        -62.70
+========== ============================= ============================ ============
+
+The attempt is not in this tree for two reasons. The planted pump fault, re-made on
+the narrow pair's idle-side sink switch, moved static_phase_error to +2049.7 ps at tt
+and +1945.1 ps at ff_cold, but the pump bench gave no figure at ss_hot, because its
+search met a region where the net charge falls as the feedback lags (-31.8 uA of
+slope) and stopped as it does for swapped UP and DN. The faults check would fail on
+that corner. The 20 mismatch samples were not run on the new pump either. The residual
+net charge was traced in a short deck at tt: the replica amplifier holds vidle 0.23,
+1.48 and 2.66 mV above vctrl at 0.5, 0.85 and 1.2 V, and the source node of a switch in
+triode (ps at 1.2 V, ns at 0.5 V) follows the node it is steered to, so every change
+from vidle to vctrl moves that offset times about 110 fF (ps) or 50 fF (ns) into vctrl.
+The next step is a smaller systematic offset in the replica amplifier near 1.2 V. The
+current matching at the hot crossings (section 6.1) was not attempted.
+
+Failures met on the way, each fixed in the attempt:
+
+Dead zone behind pass gates
+   Gating by transmission gates let the quarter switches' gates reach only 0.41 and
+   1.05 V in a 0.2 ns pulse on the extracted pump, a dead zone of about 250 ps at
+   ss_hot. Every switch gate is now driven by a NAND or NOR.
+
+Runt pulses from the PFD
+   Loaded by the window detector and the top-level wiring, up and dn peak near 1.4 to
+   1.6 V, and small gating gates could not swing about 25 fF of gate wiring, so the
+   pump bench found no zero at tt. The gates' series pairs were widened to w = 4
+   (NMOS) and w = 8 (PMOS).
+
+Layout
+   With the gating at the far end every gate net ran about 150 um and carried about
+   50 fF, split guard rings reached vss only through the substrate, and an NMOS riser
+   of gp landed under the Miller capacitor's bottom plate and shorted gp to czp. The
+   gating now stands beside its switches, the rings are joined in met1, and the riser
+   moved.
+
 6. Crossing corners
 ===================
 
@@ -1738,3 +1798,43 @@ about 3,200 reference cycles after reset before its first count, or the filter r
 is bypassed while the sequencer presets, with the loop, power and hold benches run on
 the new ring at every corner. Note that res_xhigh_po is noiseless in ngspice's .noise,
 because its body is a behavioural resistor, so the filter uses res_high_po.
+
+7.2 Bypass, start-up pulse and the closed loop (not in this tree)
+-----------------------------------------------------------------
+
+Attempt 3 was completed with the two parts it lacked and run on every block bench
+(signoff sim, schematic, pump extracted where the bench holds it). A new ring port,
+preset_en, drives an nfet (2/0.15) that shorts the floor filter's 0.2 Mohm resistor
+while the sequencer presets. A start-up pulse, made from preset_en by three l = 1
+inverters and a NAND, turns on a pfet (2/0.15) that pulls ring node a1 up for 1.0 to
+2.0 ns on every rising edge of preset_en. A supply-ramp bench (bias and ring with
+their loads, vdd ramped through a source resistance, preset_en raised through a kit
+buffer 1.1 us into the ramp, no node pulled) gave, over two mismatch samples at each
+corner, the floor within 0.0037% of its final value at the first band count, a step
+of 32 to 39 uV (0.0065%) at the fall of preset_en, and a correlation of a1 and b1 of
+-0.968 to -0.997. With the rings' a and b nodes tied and no pulse, the same bench read
++1.000, so it tells the in-phase mode apart. Its cost is 1.5 to 6.5 CPU-minutes a
+sample, the most at ff_cold.
+
+With this ring the noise bench read 10.854 ps at tt, against the specification's 12 ps
+(ring 10.60, bias 1.54, pump 1.37, filter resistor 1.12 ps), and every ring, drift,
+model and hold row was met at the three corners. The largest band step fell to 8.98%
+at ss_hot. Power at tt read 4.185 mW, 1.17 mW above the ring in this tree.
+
+The loop bench at tt on this ring (signoff sim, extracted pump) settled in gear order
+in its settling run, but its locked runs did not reach steady state: locked = 0 with
+a walk of -1511.6 ps and model_error_pct 28.79. A probe of the first shot's deck (45
+ns, with the chain and PFD nodes printed) found the cause. The shot starts from the
+closed deck's quiet run, with the ring, divider and fb taken from the 150 ns warm-up.
+On this ring the warm-up ended with fb high, while the PFD's nodes came from the quiet
+run, in which fb was low. The PFD took the step as a feedback edge at the start, so
+DN stayed on until the first reference edge at 19.1 ns, and vctrl fell from 0.865 to
+0.634 V. Each shot therefore began 228 mV off, and the search for a steady shot
+stepped the level by 45 mV without converging. The floor's gate line held within
+0.5 mV through the probe, so the filter is not the cause. Where the warm-up leaves
+the divider depends on how the ring starts, and the ring in this tree happened to
+end with fb low. The fix is in the bench: end the warm-up just after a falling fb
+edge, or carry the PFD's nodes from the warm-up with the divider's. The power bench
+met the same placement hazard on this ring and was mended by warming up half a
+feedback cycle longer. The low-noise ring joins the tree once the loop bench locks
+on it at every corner.

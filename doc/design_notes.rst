@@ -1838,3 +1838,23 @@ edge, or carry the PFD's nodes from the warm-up with the divider's. The power be
 met the same placement hazard on this ring and was mended by warming up half a
 feedback cycle longer. The low-noise ring joins the tree once the loop bench locks
 on it at every corner.
+
+Smaller failures met while the attempt was built, each fixed in it:
+
+Floor line unsettled in the transistor decks
+   The 20 ns running snapshot cannot settle a 0.2 Mohm, 30 pF node, and left the floor's
+   gate line near 3 mV. The locked runs now start that line at the ring's bias line.
+
+Hold bench off by the chain's settling
+   The hold bench read 6.331 mV at tt, because the snapshot's chain nodes were taken
+   before the bias started, and their settling pulled vctrl 9 mV through the wider V-to-I
+   gate. A 150 ns warm-up brought it to 4.092 mV.
+
+Start-up pulse too long
+   With its delay inverters at l = 4 the pulse lasted 16 ns. At l = 1 it lasts 1.0 to
+   2.0 ns.
+
+Ramp bench slow and its final floor at zero
+   A 10 ps print step also capped the time step, which made a run cost 6.4 CPU-minutes at
+   tt; it is now 100 ps. The supply source had no DC value, so the operating point that
+   gives the floor's final value read 0 V. It now has one.

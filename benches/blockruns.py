@@ -437,7 +437,9 @@ def ring_deck(corner, band, period_slow, levels=RING_LEVELS, whole_divider=True)
         probes = "v(ck)"
     lines += [
         "xbias ibn_cp ibn_ring ibn_win ibp_amp v_lo v_mid v_hi vdd 0 bias",
-        "xring vctrl band3 band2 band1 band0 ibn_ring ck ckb vdd 0 ring",
+        "vpreset preset_l 0 0",
+        "xb_preset preset_l 0 0 vdd vdd preset_en sky130_fd_sc_hd__buf_2",
+        "xring vctrl band3 band2 band1 band0 ibn_ring preset_en ck ckb vdd 0 ring",
         "xobuf ck ckb clk_out vdd 0 obuf",
         "xspine clk_out 0 0 vdd vdd spine sky130_fd_sc_hd__clkbuf_16",
         "cw_spine clk_out 0 50f",

@@ -71,6 +71,8 @@ vdd    vdd    0  {{vdd}}
 vvctrl vsweep 0  pwl({pwl})
 rvctrl vsweep vctrl 1k
 {bits}
+vpreset preset_l 0 0
+xb_preset preset_l 0 0 vdd vdd preset_en sky130_fd_sc_hd__buf_2
 
 * ck drives only the divider's input clock buffer, so a copy of that buffer
 * stands for the whole divider as the ring's load, as in the ring bench.
@@ -78,7 +80,7 @@ rvctrl vsweep vctrl 1k
 xdivin ck vdd 0 div_input
 
 xbias  ibn_cp ibn_ring ibn_win ibp_amp v_lo v_mid v_hi vdd 0 bias
-xring  vctrl band3 band2 band1 band0 ibn_ring ck ckb vdd 0 ring
+xring  vctrl band3 band2 band1 band0 ibn_ring preset_en ck ckb vdd 0 ring
 xobuf  ck ckb clk_out vdd 0 obuf
 xspine clk_out 0 0 vdd vdd spine sky130_fd_sc_hd__clkbuf_16
 cw_spine clk_out 0 50f

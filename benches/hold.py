@@ -20,6 +20,8 @@ RATIO = 17
 BAND = 7
 CODE = 4
 HOLD_TIME = 300e-9
+WARM_TIME = 150e-9
+WARM_STEPS = 20
 REF_DELAY = 5e-9
 COLUMNS = ["v(xtop.vctrl)", "v(xtop.xlf.c1top)", "v(clk_out)"]
 
@@ -37,6 +39,17 @@ def main():
     arguments = (corner, "vctrl hold, pump disabled", levels, level, level, REF_DELAY,
                  HOLD_TIME, step, COLUMNS, folder / "hold.txt")
     snapshot = deck.operating_snapshot(deck.held_deck(*arguments), corner, folder / "snapshot", processes=1)
+
+    # The snapshot's running run ends before the bias has started, so the
+    # ring's current chain starts with its floor and sink off and settles
+    # over about 20 ns, which pulled vctrl 9 mV through the V-to-I stage's
+    # gate at tt. A warm-up from the snapshot settles the ring's nodes first.
+    warm_step = 1 / (RATIO * 50e6 * WARM_STEPS)
+    warm = deck.held_deck(corner, "ring warm-up", levels, level, level, REF_DELAY, WARM_TIME, warm_step,
+                          ["v(clk_out)"], folder / "warm" / "run.txt", snapshot=snapshot)
+    deck.run_many([deck.warm_up_job(warm, folder / "warm", WARM_TIME)])
+    snapshot.update(deck.warm_state(folder / "warm"))
+
     text = deck.held_deck(*arguments, snapshot=snapshot)
     log, cpu = deck.run_ngspice(text, folder, "hold")
     start = deck.print_start(log, "hold")

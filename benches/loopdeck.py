@@ -206,6 +206,8 @@ QUIET_TIME = 1.5e-6
 SNAPSHOT_SKIPPED = {"vdd", "vdd_spine", "ref_source", "0"}
 RUNNING_PREFIXES = ("xtop.xring.", "xtop.xdiv.", "xtop.xobuf.", "xspine.", "xtop.xb_fb.")
 RUNNING_NODES = {"xtop.ck", "xtop.ckb", "xtop.fb", "clk_out", "clk_fb_l", "xtop.ibn_ring"}
+RING_BIAS_NODE = "xtop.ibn_ring"
+FLOOR_NODE = "xtop.xring.floor_gate"
 
 # The start state is printed from the first time point of every run.
 START_PRINT = """let start_v_lo = v(xtop.v_lo)[0]
@@ -393,12 +395,23 @@ def quiet_line(line):
 
 
 def load_snapshots(folder, count, first=0):
+    """Snapshots of the running run and each quiet run, merged.
+
+    The ring's floor gate line settles through its 0.2 Mohm filter resistor
+    over several microseconds, so the running run leaves it near zero. It
+    carries no current once settled, so it starts at the ring's bias line
+    of the quiet run, whose diode matches the ring's own."""
     running = read_raw_point(folder / "running.raw")
     snapshots = []
     for index in range(first, first + count):
         snapshot = read_raw_point(folder / f"quiet{index}.raw")
+        bias = snapshot.get(RING_BIAS_NODE)
         snapshot.update({name: value for name, value in running.items()
                          if name.startswith(RUNNING_PREFIXES) or name in RUNNING_NODES})
+        if FLOOR_NODE in snapshot:
+            if bias is None:
+                raise BenchError(f"quiet run {index} has no {RING_BIAS_NODE}")
+            snapshot[FLOOR_NODE] = bias
         snapshots.append(snapshot)
     return snapshots
 

@@ -115,7 +115,7 @@ vdn   dn        0 0
 vdnb  dnb       0 {vdd}
 xlf   vctrl narrow preset1 preset0 preset_en v_lo v_mid v_hi vdd 0 lf
 xcp   up upb dn dnb code2 code1 code0 narrow enable icp iamp vctrl vdd 0 cp
-xring vctrl band3 band2 band1 band0 iring ck ckb vdd 0 ring
+xring vctrl band3 band2 band1 band0 iring preset_en ck ckb vdd 0 ring
 rck   ck  0 1meg
 rckb  ckb 0 1meg
 
@@ -164,9 +164,9 @@ def held_levels(operating, ratio):
     return opened, closed
 
 
-def start_states(corner, operating, ratio, folder, warm_steps=deck.STEPS_PER_CYCLE):
+def start_states(corner, operating, ratio, folder, warm_steps=deck.STEPS_PER_CYCLE, warm_time=WARM_TIME):
     """Start states of the open and closed transistor decks, with the ring
-    warmed up for WARM_TIME from the open deck's snapshot, at warm_steps
+    warmed up for warm_time from the open deck's snapshot, at warm_steps
     a VCO cycle.
 
     Two processes at a time: the running and open quiet runs, then the
@@ -179,9 +179,9 @@ def start_states(corner, operating, ratio, folder, warm_steps=deck.STEPS_PER_CYC
     deck.run_many(jobs[:2])
     opened = deck.load_snapshots(folder / "snapshot", 1)[0]
     warm = deck.held_deck(corner, "ring warm-up", levels[0], operating.vctrl, operating.vctrl, PLACEMENT_DELAY,
-                          WARM_TIME, step * deck.STEPS_PER_CYCLE / warm_steps, ["v(clk_out)"],
+                          warm_time, step * deck.STEPS_PER_CYCLE / warm_steps, ["v(clk_out)"],
                           folder / "warm" / "run.txt", snapshot=opened)
-    deck.run_many([deck.warm_up_job(warm, folder / "warm", WARM_TIME)] + jobs[2:])
+    deck.run_many([deck.warm_up_job(warm, folder / "warm", warm_time)] + jobs[2:])
     running = deck.warm_state(folder / "warm")
     snapshots = [opened, deck.load_snapshots(folder / "snapshot", 1, first=1)[0]]
     for snapshot in snapshots:

@@ -117,9 +117,11 @@ def ring_sensitivity(kicks, tables):
 
 def core_entries(netlist, states, vdd):
     """Each ring core transistor with a channel terminal on a ring node, at
-    every sampled state."""
+    every sampled state. The start-up kick's devices are left out, because
+    their gates are off in lock."""
     devices = [device for device in decks.subckt_devices(netlist, "ring")
-               if device.is_fet and (device.nodes[0] in decks.RING_NODES or device.nodes[2] in decks.RING_NODES)]
+               if device.is_fet and device.nodes[1] in decks.RING_NODES
+               and (device.nodes[0] in decks.RING_NODES or device.nodes[2] in decks.RING_NODES)]
     if len(devices) < len(decks.RING_NODES) * 2:
         raise BenchError(f"{len(devices)} ring core transistors found")
     entries, owners = [], []

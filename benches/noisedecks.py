@@ -12,7 +12,7 @@ from loopdeck import BenchError
 
 RING_NODES = ("a1", "a2", "a3", "b1", "b2", "b3")
 # ring nets that carry the ring's current from vctrl to vbot
-CHAIN_NODES = {"vctrl", "pd", "deg", "degb", "ibn_ring", "nt", "pc0", "pc1", "pc2", "pc3",
+CHAIN_NODES = {"vctrl", "pd", "deg", "degb", "ibn_ring", "floor_gate", "nt", "pc0", "pc1", "pc2", "pc3",
                "band0", "band1", "band2", "band3", "vbot", "vdd", "vss"}
 NOISE_SWEEP = "dec 20 10k 100meg"
 # the last field of a device's noise vector that names one of its parts
@@ -138,7 +138,9 @@ def ring_kick_deck(corner, band, vlock, kicks, charge, width, stop, step, table,
     lines += [
         "xdivin ck vdd 0 div_input",
         "xbias ibn_cp ibn_ring ibn_win ibp_amp v_lo v_mid v_hi vdd 0 bias",
-        "xring vctrl band3 band2 band1 band0 ibn_ring ck ckb vdd 0 ring",
+        "vpreset preset_l 0 0",
+        "xb_preset preset_l 0 0 vdd vdd preset_en sky130_fd_sc_hd__buf_2",
+        "xring vctrl band3 band2 band1 band0 ibn_ring preset_en ck ckb vdd 0 ring",
         "xobuf ck ckb clk_out vdd 0 obuf",
         "xspine clk_out 0 0 vdd vdd spine sky130_fd_sc_hd__clkbuf_16",
         "cw_spine clk_out 0 50f",
@@ -385,7 +387,9 @@ def divider_deck(corner, ratio, band, vlock, stop, step, raw):
     lines += [f"vp{bit} p{bit} 0 {vdd * bits[bit]}" for bit in range(5)]
     lines += [
         "xbias ibn_cp ibn_ring ibn_win ibp_amp v_lo v_mid v_hi vdd 0 bias",
-        "xring vctrl band3 band2 band1 band0 ibn_ring ck ckb vdd 0 ring",
+        "vpreset preset_l 0 0",
+        "xb_preset preset_l 0 0 vdd vdd preset_en sky130_fd_sc_hd__buf_2",
+        "xring vctrl band3 band2 band1 band0 ibn_ring preset_en ck ckb vdd 0 ring",
         "xdiv ck p4 p3 p2 p1 p0 fb vdd 0 div",
         "xobuf ck ckb clk_out vdd 0 obuf",
         "xspine clk_out 0 0 vdd vdd spine sky130_fd_sc_hd__clkbuf_16",

@@ -14,6 +14,8 @@ vband3 band3    0  0
 vband2 band2    0  0
 vband1 band1    0  0
 vband0 band0    0  0
+vpreset preset_l 0  0
+xb_preset preset_l 0 0 vdd vdd preset_en sky130_fd_sc_hd__buf_2
 
 * ratio 17
 vp4    p4       0  {vdd}
@@ -24,7 +26,7 @@ vp0    p0       0  {vdd}
 
 * ---------------------------------------------------------------- blocks
 xbias  ibn_cp ibn_ring ibn_win ibp_amp v_lo v_mid v_hi vdd 0 bias
-xring  vctrl band3 band2 band1 band0 ibn_ring ck ckb vdd_ring 0 ring
+xring  vctrl band3 band2 band1 band0 ibn_ring preset_en ck ckb vdd_ring 0 ring
 xdiv   ck p4 p3 p2 p1 p0 fb vdd 0 div
 xobuf  ck ckb clk_out vdd_obuf 0 obuf
 xspine clk_out 0 0 vdd vdd spine sky130_fd_sc_hd__clkbuf_16

@@ -88,7 +88,7 @@ def charge_deck(corner, level=LEVELS[0]):
     divider's output stage. The filter's capacitors start at the level."""
     vdd = corner.vdd
     controls = {"both_edges": 0, "code2": (CODE >> 2) & 1, "code1": (CODE >> 1) & 1, "code0": CODE & 1,
-                "narrow": 1, "enable": 1, "preset_en": 0, "preset1": 0, "preset0": 0}
+                "narrow": 1, "enable": 1, "preset_l": 0, "preset1": 0, "preset0": 0}
     controls.update({f"band{bit}": (LOAD_BAND >> bit) & 1 for bit in range(4)})
     sources = "\n".join(f"v{name:<10} {name:<10} 0 {level * vdd:.4f}" for name, level in controls.items())
     return f"""* levelgear pump bench, narrow gear, code {CODE}, {corner.name}
@@ -115,7 +115,8 @@ xpfd    ref_in fb both_edges up upb dn dnb vdd 0 pfd
 xwindow up dn ref_in fb ibn_win win rise seq vdd 0 window
 xcp     up upb dn dnb code2 code1 code0 narrow enable ibn_cp ibp_amp vctrl vdd 0 cp
 xlf     vctrl narrow preset1 preset0 preset_en v_lo v_mid v_hi vdd 0 lf
-xring   vctrl band3 band2 band1 band0 ibn_ring ck ckb vdd 0 ring
+xring   vctrl band3 band2 band1 band0 ibn_ring preset_en ck ckb vdd 0 ring
+xb_preset preset_l 0 0 vdd vdd preset_en sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------- logic inputs
 xb_fb   fb   0 0 vdd vdd clk_fb_l sky130_fd_sc_hd__buf_2

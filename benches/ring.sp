@@ -23,6 +23,8 @@ vband3 band3  0  {vdd*bit3}
 vband2 band2  0  {vdd*bit2}
 vband1 band1  0  {vdd*bit1}
 vband0 band0  0  {vdd*bit0}
+vpreset preset_l 0 0
+xb_preset preset_l 0 0 vdd vdd preset_en sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------- divider input
 * ck drives only the divider's input clock buffer, so the bench loads ck with a copy
@@ -38,7 +40,7 @@ xbuf2n       clk         ck_b       vss         vss  sky130_fd_pr__nfet_01v8    
 
 * ---------------------------------------------------------------- blocks
 xbias  ibn_cp ibn_ring ibn_win ibp_amp v_lo v_mid v_hi vdd 0 bias
-xring  vctrl band3 band2 band1 band0 ibn_ring ck ckb vdd 0 ring
+xring  vctrl band3 band2 band1 band0 ibn_ring preset_en ck ckb vdd 0 ring
 xdivin ck vdd 0 div_input
 xobuf  ck ckb clk_out vdd 0 obuf
 xspine clk_out 0 0 vdd vdd spine sky130_fd_sc_hd__clkbuf_16

@@ -87,7 +87,9 @@ def sweep_deck(corner, ratio, band, levels, table=None):
     lines += [f"vp{4 - index} p{4 - index} 0 dc {corner.vdd * bit}" for index, bit in enumerate(bits)]
     lines += [
         "xbias ibn_cp ibn_ring ibn_win ibp_amp v_lo v_mid v_hi vdd 0 bias",
-        "xring vctrl band3 band2 band1 band0 ibn_ring ck ckb vdd 0 ring",
+        "vpreset preset_l 0 0",
+        "xb_preset preset_l 0 0 vdd vdd preset_en sky130_fd_sc_hd__buf_2",
+        "xring vctrl band3 band2 band1 band0 ibn_ring preset_en ck ckb vdd 0 ring",
         "xdiv ck p4 p3 p2 p1 p0 fb vdd 0 div",
         "xobuf ck ckb clk_out vdd 0 obuf",
         "xspine clk_out 0 0 vdd vdd spine sky130_fd_sc_hd__clkbuf_16",

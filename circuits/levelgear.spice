@@ -17,7 +17,7 @@ xpfd    ref_in fb both_edges up upb dn dnb vdd vss pfd
 xwindow up dn ref_in fb ibn_win win rise seq vdd vss window
 xcp     up upb dn dnb code2 code1 code0 narrow enable ibn_cp ibp_amp vctrl vdd vss cp
 xlf     vctrl narrow preset1 preset0 preset_en v_lo v_mid v_hi vdd vss lf
-xring   vctrl band3 band2 band1 band0 ibn_ring ck ckb vdd vss ring
+xring   vctrl band3 band2 band1 band0 ibn_ring preset_en ck ckb vdd vss ring
 xdiv    ck p4 p3 p2 p1 p0 fb vdd vss div
 xobuf   ck ckb clk_out vdd vss obuf
 

@@ -2,54 +2,106 @@
 * ring.spice   banded pseudo-differential ring oscillator
 * ------------------------------------------------------------------------
 
-.subckt ring vctrl band3 band2 band1 band0 ibn_ring ck ckb vdd vss
+.subckt ring vctrl band3 band2 band1 band0 ibn_ring preset_en ck ckb vdd vss
 
 * ---------------------------------------------------------------- V-to-I
-xmvi   pd       vctrl    deg  vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  as=5.8    ad=5.8    ps=40.58  pd=40.58   $ wide lvt, linear down to 0.5 V
-xrdeg  deg      vss      vss sky130_fd_pr__res_high_po w=0.69 l=39.5                                             $ sets K_vco, about 40 uA/V
+xmvi     pd         vctrl      deg        vss  sky130_fd_pr__nfet_01v8_lvt w=80   l=0.5  as=23.2   ad=23.2   ps=160.58 pd=160.58  $ wide lvt, linear down to 0.5 V
+xrdeg1   deg        vss        vss  sky130_fd_pr__res_high_po w=0.69 l=39.5                                               $ one of four in parallel, sets K_vco
+xrdeg2   deg        vss        vss  sky130_fd_pr__res_high_po w=0.69 l=39.5                                               $ one of four in parallel, sets K_vco
+xrdeg3   deg        vss        vss  sky130_fd_pr__res_high_po w=0.69 l=39.5                                               $ one of four in parallel, sets K_vco
+xrdeg4   deg        vss        vss  sky130_fd_pr__res_high_po w=0.69 l=39.5                                               $ one of four in parallel, sets K_vco
 
+* ---------------------------------------------------------------- floor
 * The floor copies follow a wide ibn_ring diode that runs in weak inversion. Its gate
 * voltage falls with temperature faster than the copies' own, which cancels most of the
 * ring's speed-up with temperature, so a band chosen cold still locks hot.
-xmbias ibn_ring ibn_ring vss  vss sky130_fd_pr__nfet_01v8     w=100  l=1    as=29     ad=29     ps=200.6  pd=200.6   $ weak inversion at 20 uA, sets the floor's temperature slope
-xmfb1  pd       ibn_ring degb vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  as=5.8    ad=5.8    ps=40.58  pd=40.58   $ copy of xmvi with its gate on ibn_ring
-xmfb2  pd       ibn_ring degb vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  as=5.8    ad=5.8    ps=40.58  pd=40.58   $ copy of xmvi with its gate on ibn_ring
-xmfb3  pd       ibn_ring degb vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  as=5.8    ad=5.8    ps=40.58  pd=40.58   $ copy of xmvi with its gate on ibn_ring
-xmfb4  pd       ibn_ring degb vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  as=5.8    ad=5.8    ps=40.58  pd=40.58   $ copy of xmvi with its gate on ibn_ring
-xmfb5  pd       ibn_ring degb vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  as=5.8    ad=5.8    ps=40.58  pd=40.58   $ copy of xmvi with its gate on ibn_ring
-xmfb6  pd       ibn_ring degb vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  as=5.8    ad=5.8    ps=40.58  pd=40.58   $ copy of xmvi with its gate on ibn_ring
-xrfb1  degb     vss      vss sky130_fd_pr__res_high_po w=0.69 l=10                                               $ same type and width as xrdeg
-xrfb2  degb     vss      vss sky130_fd_pr__res_high_po w=0.69 l=10                                               $ same type and width as xrdeg
-xrfb3  degb     vss      vss sky130_fd_pr__res_high_po w=0.69 l=10                                               $ same type and width as xrdeg
-xrfb4  degb     vss      vss sky130_fd_pr__res_high_po w=0.69 l=10                                               $ same type and width as xrdeg
-xrfb5  degb     vss      vss sky130_fd_pr__res_high_po w=0.69 l=10                                               $ same type and width as xrdeg
-xrfb6  degb     vss      vss sky130_fd_pr__res_high_po w=0.69 l=10                                               $ same type and width as xrdeg
-xmpd   pd       pd       vdd  vdd sky130_fd_pr__pfet_01v8     w=75   l=1    as=21.75  ad=21.75  ps=150.6  pd=150.6   $ long, so vdd moves the copies little
+xmbias   ibn_ring   ibn_ring   vss        vss  sky130_fd_pr__nfet_01v8     w=100  l=1    as=29     ad=29     ps=200.58 pd=200.58  $ weak inversion at 20 uA, sets the floor's temperature slope
+xmfb1    pd         floor_gate degb       vss  sky130_fd_pr__nfet_01v8_lvt w=80   l=0.5  as=23.2   ad=23.2   ps=160.58 pd=160.58  $ copy of xmvi on the filtered gate line
+xmfb2    pd         floor_gate degb       vss  sky130_fd_pr__nfet_01v8_lvt w=80   l=0.5  as=23.2   ad=23.2   ps=160.58 pd=160.58  $ copy of xmvi on the filtered gate line
+xmfb3    pd         floor_gate degb       vss  sky130_fd_pr__nfet_01v8_lvt w=80   l=0.5  as=23.2   ad=23.2   ps=160.58 pd=160.58  $ copy of xmvi on the filtered gate line
+xmfb4    pd         floor_gate degb       vss  sky130_fd_pr__nfet_01v8_lvt w=80   l=0.5  as=23.2   ad=23.2   ps=160.58 pd=160.58  $ copy of xmvi on the filtered gate line
+xmfb5    pd         floor_gate degb       vss  sky130_fd_pr__nfet_01v8_lvt w=80   l=0.5  as=23.2   ad=23.2   ps=160.58 pd=160.58  $ copy of xmvi on the filtered gate line
+xmfb6    pd         floor_gate degb       vss  sky130_fd_pr__nfet_01v8_lvt w=80   l=0.5  as=23.2   ad=23.2   ps=160.58 pd=160.58  $ copy of xmvi on the filtered gate line
+xrfb1    degb       vss        vss  sky130_fd_pr__res_high_po w=0.69 l=10                                                 $ same type and width as xrdeg
+xrfb2    degb       vss        vss  sky130_fd_pr__res_high_po w=0.69 l=10                                                 $ same type and width as xrdeg
+xrfb3    degb       vss        vss  sky130_fd_pr__res_high_po w=0.69 l=10                                                 $ same type and width as xrdeg
+xrfb4    degb       vss        vss  sky130_fd_pr__res_high_po w=0.69 l=10                                                 $ same type and width as xrdeg
+xrfb5    degb       vss        vss  sky130_fd_pr__res_high_po w=0.69 l=10                                                 $ same type and width as xrdeg
+xrfb6    degb       vss        vss  sky130_fd_pr__res_high_po w=0.69 l=10                                                 $ same type and width as xrdeg
+xrfb7    degb       vss        vss  sky130_fd_pr__res_high_po w=0.69 l=10                                                 $ same type and width as xrdeg
+xrfb8    degb       vss        vss  sky130_fd_pr__res_high_po w=0.69 l=10                                                 $ same type and width as xrdeg
+xrfb9    degb       vss        vss  sky130_fd_pr__res_high_po w=0.69 l=10                                                 $ same type and width as xrdeg
+xrfb10   degb       vss        vss  sky130_fd_pr__res_high_po w=0.69 l=10                                                 $ same type and width as xrdeg
+xrfb11   degb       vss        vss  sky130_fd_pr__res_high_po w=0.69 l=10                                                 $ same type and width as xrdeg
+xrfb12   degb       vss        vss  sky130_fd_pr__res_high_po w=0.69 l=10                                                 $ same type and width as xrdeg
+xrfb13   degb       vss        vss  sky130_fd_pr__res_high_po w=0.69 l=10                                                 $ same type and width as xrdeg
+xrfb14   degb       vss        vss  sky130_fd_pr__res_high_po w=0.69 l=10                                                 $ same type and width as xrdeg
+xrfb15   degb       vss        vss  sky130_fd_pr__res_high_po w=0.69 l=10                                                 $ same type and width as xrdeg
+xrfb16   degb       vss        vss  sky130_fd_pr__res_high_po w=0.69 l=10                                                 $ same type and width as xrdeg
+xrfb17   degb       vss        vss  sky130_fd_pr__res_high_po w=0.69 l=10                                                 $ same type and width as xrdeg
+xrfb18   degb       vss        vss  sky130_fd_pr__res_high_po w=0.69 l=10                                                 $ same type and width as xrdeg
+xrfb19   degb       vss        vss  sky130_fd_pr__res_high_po w=0.69 l=10                                                 $ same type and width as xrdeg
+xrfb20   degb       vss        vss  sky130_fd_pr__res_high_po w=0.69 l=10                                                 $ same type and width as xrdeg
+xrfb21   degb       vss        vss  sky130_fd_pr__res_high_po w=0.69 l=10                                                 $ same type and width as xrdeg
+xrfb22   degb       vss        vss  sky130_fd_pr__res_high_po w=0.69 l=10                                                 $ same type and width as xrdeg
+xrfb23   degb       vss        vss  sky130_fd_pr__res_high_po w=0.69 l=10                                                 $ same type and width as xrdeg
+xrfb24   degb       vss        vss  sky130_fd_pr__res_high_po w=0.69 l=10                                                 $ same type and width as xrdeg
+
+* floor gate filter
+* The floor has 14.6 times the V-to-I stage's transconductance, so the bias generator's
+* noise on ibn_ring is low-passed near 20 kHz before it reaches the copies. The filter
+* settles over tens of microseconds, so xnbypass shorts its resistor while preset_en is
+* high, and the floor has settled before the first band count.
+xrfloor  ibn_ring   floor_gate vss  sky130_fd_pr__res_high_po w=0.35 l=199                                                $ 0.2 Mohm, res_xhigh_po is noiseless in .noise
+xcfloor  floor_gate vss        sky130_fd_pr__cap_mim_m3_1 w=70   l=70                                                      $ 9.8 pF, placed over xmcfloor
+xmcfloor vss        floor_gate vss        vss  sky130_fd_pr__nfet_01v8     w=600  l=8    as=174    ad=174    ps=1200.6 pd=1200.6  $ gate capacitor, about 20 pF at the floor's gate voltage
+xnbypass ibn_ring   preset_en  floor_gate vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 as=0.58   ad=0.58   ps=4.58   pd=4.58    $ small, its charge moves the floor little at the fall of preset_en
+
+* PMOS mirror
+xmpd     pd         pd         vdd        vdd  sky130_fd_pr__pfet_01v8     w=300  l=1    as=87     ad=87     ps=600.58 pd=600.58  $ 15 units of 20 um, long so vdd moves the copies little
 
 * ---------------------------------------------------------------- band current steps
 * Each band bit also turns off PMOS copies in proportion to its capacitor weight, so the
 * ring current falls by a fixed share a band. The current steps grow with the band while
 * the capacitor steps shrink, which keeps the frequency steps near even, and the share is
 * a ratio of like devices, so it holds at cap_low, where the MIM bands are small.
-xmpt   nt       pd       vdd  vdd sky130_fd_pr__pfet_01v8     w=75   l=1    as=21.75  ad=21.75  ps=150.6  pd=150.6   $ 15 units, always on
-xmpc0  pc0      pd       vdd  vdd sky130_fd_pr__pfet_01v8     w=5    l=1    as=1.45   ad=1.45   ps=10.58  pd=10.58   $ 1 unit
-xmps0  nt       band0    pc0  vdd sky130_fd_pr__pfet_01v8     w=0.5  l=0.15 as=0.145  ad=0.145  ps=1.58   pd=1.58    $ off with band0, drain side so its drop costs no current
-xmpc1  pc1      pd       vdd  vdd sky130_fd_pr__pfet_01v8     w=10   l=1    as=2.9    ad=2.9    ps=20.58  pd=20.58   $ 2 units
-xmps1  nt       band1    pc1  vdd sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58   pd=2.58    $ off with band1, drain side so its drop costs no current
-xmpc2  pc2      pd       vdd  vdd sky130_fd_pr__pfet_01v8     w=20   l=1    as=5.8    ad=5.8    ps=40.58  pd=40.58   $ 4 units
-xmps2  nt       band2    pc2  vdd sky130_fd_pr__pfet_01v8     w=2    l=0.15 as=0.58   ad=0.58   ps=4.58   pd=4.58    $ off with band2, drain side so its drop costs no current
-xmpc3  pc3      pd       vdd  vdd sky130_fd_pr__pfet_01v8     w=40   l=1    as=11.6   ad=11.6   ps=80.58  pd=80.58   $ 8 units
-xmps3  nt       band3    pc3  vdd sky130_fd_pr__pfet_01v8     w=4    l=0.15 as=1.16   ad=1.16   ps=8.58   pd=8.58    $ off with band3, drain side so its drop costs no current
-xmnt   nt       nt       vss  vss sky130_fd_pr__nfet_01v8     w=36   l=1    as=10.44  ad=10.44  ps=72.58  pd=72.58   $ sink reference
+xmpt     nt         pd         vdd        vdd  sky130_fd_pr__pfet_01v8     w=300  l=1    as=87     ad=87     ps=600.58 pd=600.58  $ 15 units, always on
+xmpc0    pc0        pd         vdd        vdd  sky130_fd_pr__pfet_01v8     w=20   l=1    as=5.8    ad=5.8    ps=40.58  pd=40.58   $ 1 unit
+xmps0    nt         band0      pc0        vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 as=0.58   ad=0.58   ps=4.58   pd=4.58    $ off with band0, drain side so its drop costs no current
+xmpc1    pc1        pd         vdd        vdd  sky130_fd_pr__pfet_01v8     w=40   l=1    as=11.6   ad=11.6   ps=80.58  pd=80.58   $ 2 units
+xmps1    nt         band1      pc1        vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 as=1.16   ad=1.16   ps=8.58   pd=8.58    $ off with band1, drain side so its drop costs no current
+xmpc2    pc2        pd         vdd        vdd  sky130_fd_pr__pfet_01v8     w=80   l=1    as=23.2   ad=23.2   ps=160.58 pd=160.58  $ 4 units
+xmps2    nt         band2      pc2        vdd  sky130_fd_pr__pfet_01v8     w=8    l=0.15 as=2.32   ad=2.32   ps=16.58  pd=16.58   $ off with band2, drain side so its drop costs no current
+xmpc3    pc3        pd         vdd        vdd  sky130_fd_pr__pfet_01v8     w=160  l=1    as=46.4   ad=46.4   ps=320.58 pd=320.58  $ 8 units
+xmps3    nt         band3      pc3        vdd  sky130_fd_pr__pfet_01v8     w=16   l=0.15 as=4.64   ad=4.64   ps=32.58  pd=32.58   $ off with band3, drain side so its drop costs no current
+xmnt     nt         nt         vss        vss  sky130_fd_pr__nfet_01v8     w=144  l=2.5  as=41.76  ad=41.76  ps=288.58 pd=288.58  $ sink reference, the six sink units copy it at 0.83
 
 * ---------------------------------------------------------------- ring current sink
-xmtu1  vbot     nt       vss  vss sky130_fd_pr__nfet_01v8     w=20   l=1    as=5.8    ad=5.8    ps=40.58  pd=40.58   $ one sixth of the sink, wide for a low Vdsat at vbot
-xmtu2  vbot     nt       vss  vss sky130_fd_pr__nfet_01v8     w=20   l=1    as=5.8    ad=5.8    ps=40.58  pd=40.58   $ one sixth of the sink, wide for a low Vdsat at vbot
-xmtu3  vbot     nt       vss  vss sky130_fd_pr__nfet_01v8     w=20   l=1    as=5.8    ad=5.8    ps=40.58  pd=40.58   $ one sixth of the sink, wide for a low Vdsat at vbot
-xmtu4  vbot     nt       vss  vss sky130_fd_pr__nfet_01v8     w=20   l=1    as=5.8    ad=5.8    ps=40.58  pd=40.58   $ one sixth of the sink, wide for a low Vdsat at vbot
-xmtu5  vbot     nt       vss  vss sky130_fd_pr__nfet_01v8     w=20   l=1    as=5.8    ad=5.8    ps=40.58  pd=40.58   $ one sixth of the sink, wide for a low Vdsat at vbot
-xmtu6  vbot     nt       vss  vss sky130_fd_pr__nfet_01v8     w=20   l=1    as=5.8    ad=5.8    ps=40.58  pd=40.58   $ one sixth of the sink, wide for a low Vdsat at vbot
-xcbot  vdd      vbot     sky130_fd_pr__cap_mim_m3_1 w=20    l=20                                                 $ 0.8 pF, holds the ring supply over a cycle
+xmtu1    vbot       nt         vss        vss  sky130_fd_pr__nfet_01v8     w=20   l=2.5  as=5.8    ad=5.8    ps=40.58  pd=40.58   $ one sixth of the sink, l = 2.5 for low flicker
+xmtu2    vbot       nt         vss        vss  sky130_fd_pr__nfet_01v8     w=20   l=2.5  as=5.8    ad=5.8    ps=40.58  pd=40.58   $ one sixth of the sink, l = 2.5 for low flicker
+xmtu3    vbot       nt         vss        vss  sky130_fd_pr__nfet_01v8     w=20   l=2.5  as=5.8    ad=5.8    ps=40.58  pd=40.58   $ one sixth of the sink, l = 2.5 for low flicker
+xmtu4    vbot       nt         vss        vss  sky130_fd_pr__nfet_01v8     w=20   l=2.5  as=5.8    ad=5.8    ps=40.58  pd=40.58   $ one sixth of the sink, l = 2.5 for low flicker
+xmtu5    vbot       nt         vss        vss  sky130_fd_pr__nfet_01v8     w=20   l=2.5  as=5.8    ad=5.8    ps=40.58  pd=40.58   $ one sixth of the sink, l = 2.5 for low flicker
+xmtu6    vbot       nt         vss        vss  sky130_fd_pr__nfet_01v8     w=20   l=2.5  as=5.8    ad=5.8    ps=40.58  pd=40.58   $ one sixth of the sink, l = 2.5 for low flicker
+xcbot    vdd        vbot       sky130_fd_pr__cap_mim_m3_1 w=20   l=20                                                      $ 0.8 pF, holds the ring supply over a cycle
+
+* ---------------------------------------------------------------- start-up kick
+* The two rings moved together see the coupling inverters as diode loads, with a stage
+* gain near 2.5, so they can sit balanced after power-up. Each rising edge of preset_en
+* pulls a1 up for the delay of three slow inverters, which leaves a1 high and b1 low when
+* it lets go. The sequencer raises preset_en after reset, once the bias has started.
+xpdly1   late1      preset_en  vdd        vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1    as=0.122  ad=0.122  ps=1.42   pd=1.42    $ long, sets the kick to 1 to 2 ns
+xndly1   late1      preset_en  vss        vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1    as=0.122  ad=0.122  ps=1.42   pd=1.42    $ long, sets the kick to 1 to 2 ns
+xpdly2   late2      late1      vdd        vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1    as=0.122  ad=0.122  ps=1.42   pd=1.42    $ long, sets the kick to 1 to 2 ns
+xndly2   late2      late1      vss        vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1    as=0.122  ad=0.122  ps=1.42   pd=1.42    $ long, sets the kick to 1 to 2 ns
+xpdly3   late_b     late2      vdd        vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1    as=0.122  ad=0.122  ps=1.42   pd=1.42    $ long, sets the kick to 1 to 2 ns
+xndly3   late_b     late2      vss        vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1    as=0.122  ad=0.122  ps=1.42   pd=1.42    $ long, sets the kick to 1 to 2 ns
+xpnand1  kick_b     preset_en  vdd        vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58   pd=2.58    $ low only while both inputs are high
+xpnand2  kick_b     late_b     vdd        vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58   pd=2.58    $ low only while both inputs are high
+xnnand1  kick_b     preset_en  kick_mid   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58   pd=2.58    $ stack, low only while both inputs are high
+xnnand2  kick_mid   late_b     vss        vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58   pd=2.58    $ stack, low only while both inputs are high
+xpkick   a1         kick_b     vdd        vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 as=0.58   ad=0.58   ps=4.58   pd=4.58    $ beats the starved NMOS that pull a1 down
+xpkickb  b1         vdd        vdd        vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 as=0.58   ad=0.58   ps=4.58   pd=4.58    $ always off, gives b1 the load that xpkick gives a1
 
 * ---------------------------------------------------------------- ring core
 xna1   a1       a3       vbot vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.3  as=0.58  ad=0.58  ps=4.58  pd=4.58   $ lvt at 2x Lmin for flicker
@@ -211,15 +263,22 @@ xpckb  ckb      x        vdd  vdd sky130_fd_pr__pfet_01v8     w=4    l=0.15 as=1
 
 * ---------------------------------------------------------------- wire estimates
 cw_pc0          pc0        vss 1f
-cw_pc1          pc1        vss 1f
-cw_pc2          pc2        vss 1.5f
-cw_pc3          pc3        vss 2f
+cw_pc1          pc1        vss 1.5f
+cw_pc2          pc2        vss 2f
+cw_pc3          pc3        vss 3f
 cw_vctrl        vctrl      vss 2f
 cw_ibn_ring     ibn_ring   vss 3f
-cw_pd           pd         vss 4f
-cw_nt           nt         vss 6f
-cw_deg          deg        vss 1f
-cw_degb         degb       vss 2f
+cw_pd           pd         vss 8f
+cw_nt           nt         vss 10f
+cw_deg          deg        vss 2f
+cw_degb         degb       vss 5f
+cw_floor_gate   floor_gate vss 10f
+cw_preset_en    preset_en  vss 3f
+cw_late1        late1      vss 0.5f
+cw_late2        late2      vss 0.5f
+cw_late_b       late_b     vss 1f
+cw_kick_b       kick_b     vss 1f
+cw_kick_mid     kick_mid   vss 0.5f
 cw_vbot         vbot       vss 10f
 cw_a1           a1         vss 3f
 cw_a2           a2         vss 3f

@@ -317,12 +317,46 @@ Drift bench refused its own tables
    the stop time and the truncation check failed the run. The bench sets numdgt to 9
    and accepts a table that ends within two time steps of the stop time.
 
-Power-up without a kick (open)
+Power-up without a kick
    From a vdd ramp the 0.8 pF decoupling capacitor pulls the ring's bottom rail toward
-   vdd, and the ring sits balanced for about 15 ns before it starts near 1.5 GHz with
-   ibn_ring not yet settled. Every bench starts from the operating point with one ring
-   node pulled low and its partner high. A start-up circuit for the ring is still to be
-   added.
+   vdd, and the first cut sat balanced for about 15 ns before it started near 1.5 GHz
+   with ibn_ring not yet settled. Moved together, the two rings see the coupling
+   inverters as diode loads with a stage gain near 2.5, so an in-phase mode is possible.
+   The ring now has a start-up kick on each rising edge of preset_en (section 7.2), and
+   the ramp bench checks the start from a supply ramp at every corner. The block benches
+   still start from one ring node pulled low, which saves their warm-up.
+
+Start-up kick of 16 ns
+   The first kick's delay chain used three inverters of w = 0.42, l = 4, and the kick
+   held a1 high for 16 ns at tt (ramp deck), while ring b ran on alone. A run of the
+   chain alone, driven by a kit buffer, gave 1.33 ns at tt, 1.98 ns at ss_hot and
+   0.97 ns at ff_cold with l = 1, which the ring now uses.
+
+Hold bench read a start transient on the wider V-to-I stage
+   The hold bench read 6.331 mV at tt against its 5 mV on the low-noise ring. The
+   snapshot's running run ends before the bias has started, so the run began with the
+   floor and the sink off (pd at 1.12 V, vbot at 1.61 V), and the chain's settling over
+   about 20 ns pulled vctrl down 9 mV through the gate of the V-to-I stage, now four
+   times wider. The hold bench now warms the ring up for 150 ns at 20 steps a cycle from
+   the snapshot, as the loop and power benches do, and read 4.092 mV at tt.
+
+Floor gate line unsettled in the transistor decks
+   The transistor decks start from a snapshot whose ring nodes come from a 20 ns
+   pseudo-transient operating point. It leaves a node behind 0.2 Mohm and 30 pF near
+   zero (3.3 mV of 1 V on an RC test deck), so every locked run would have started with
+   the floor off and settled over several microseconds. The snapshot now sets the floor
+   gate line to the quiet run's ibn_ring, its level at DC.
+
+Ramp bench too slow
+   The first ramp deck took 6.4 CPU-minutes at tt for 315,000 points, because its
+   print step of 10 ps also set the largest time step. The run now steps at up to
+   100 ps, and the ring's edges set the step, which took 1.65 CPU-minutes at tt.
+
+Ramp bench read no final floor
+   The operating point that gives the floor's final value ran with the supply at 0 V,
+   because a PWL source without a DC value starts the operating point from its value at
+   time zero. The supply source now has a DC value of vdd, which the uic transient
+   ignores.
 
 Output buffer bench hung at ss_hot on the wider ring
    The bench's first analysis was a plain op, which does not see the .ic that holds a
@@ -1065,6 +1099,15 @@ The power bench took its reference phase from the loop bench (mended)
    1.4 mV. The bench took 6.5 minutes of wall time and 9.8 minutes of CPU, of which the
    three charge runs took 1.9.
 
+No room for the reference on the low-noise ring
+   On the ring of section 7.1 the bench stopped at tt after its correction runs, because
+   the divider's first edge came 0.156 ns into the placement run and the reference edge
+   could not be placed ahead of it. Where the divider sits in its cycle at the end of
+   the 150 ns warm-up follows from the ring's start, and nothing held it away from the
+   run's start. When the placement leaves no room, the bench now warms up again half a
+   feedback cycle longer, which moves that edge by half a cycle, and repeats the
+   correction runs. The loop bench places its reference from its own curve runs with
+   the same limit.
 
 3. Loop gain after trim
 =======================
@@ -1671,20 +1714,25 @@ estimated as follows.
 - Every source is shaped by the linear narrow-gear loop and integrated from 100 kHz to
   25 MHz.
 
-The estimate was 39.5 ps rms at tt (noise bench, signoff sim, schematic blocks with the
-extracted pump) before the bandgap change of section 3.3 and is 39.3 ps in the CI run
-of this tree, against the specification's 12 ps. The table below gives each source's
-share in the first run.
+On the first cut of the ring the estimate was 39.5 ps rms at tt (noise bench, signoff
+sim, schematic blocks with the extracted pump) before the bandgap change of section 3.3,
+and 39.3 ps in the CI run of the tree that carried it, against the specification's
+12 ps. The ring now carries attempt 3 of section 7.1, on which the noise bench at tt
+(signoff sim, schematic blocks with the extracted pump) read 10.85 ps with band 5,
+code 3, a lock voltage of 0.893 V, K_vco of 260.1 MHz/V and a bandwidth of 1.05 MHz at
+64.1 degrees. The table below gives each source's share in both runs.
 
-================================ ===============
-Source                            jitter (ps rms)
-================================ ===============
-bias generator, through the ring  31.7
-ring and its own chain            23.5
-pump                              1.4
-filter resistor                   1.1
-reference path                    0.2
-================================ ===============
+================================ ============ ============
+Source                            first cut    attempt 3
+                                  (ps rms)     (ps rms)
+================================ ============ ============
+bias generator, through the ring  31.7         1.54
+ring and its own chain            23.5         10.60
+pump                              1.4          1.37
+filter resistor                   1.1          1.12
+reference path                    0.2          0.24
+total                             39.5         10.85
+================================ ============ ============
 
 The ring's phase noise is set by its current chain, not by its core. The core alone
 reaches -96.4 dBc/Hz at 1 MHz, with its flicker corner at 1.7 MHz, and the ring with its
@@ -1692,8 +1740,12 @@ chain -84.0 dBc/Hz, against the -93 dBc/Hz of the architecture's ring row. The b
 multiplier's noise reaches ibn_ring through the fourfold mirror and is copied into the
 floor by its six copies, 518 nV/rtHz referred to vctrl and mostly white. The ring's own
 mirrors add 334 nV/rtHz, about half of it flicker, most from the sink reference xmnt.
-The chain's white noise folding from the ring's harmonics, the band switches, the level
-restorer and the reference source off the chip are left out of the estimate.
+On attempt 3 the ring with its chain reaches -91.14 dBc/Hz at 1 MHz (-90.64 dBc/Hz
+scaled to 900 MHz), with the core at -96.31 dBc/Hz, its own chain at -92.71 dBc/Hz and
+the bias generator through the chain at -114.83 dBc/Hz, so the chain's mirrors still set
+the figure. The chain's white noise folding from the ring's harmonics, the band switches,
+the level restorer, the start-up kick (off in lock) and the reference source off the
+chip are left out of the estimate.
 
 7.1 Attempts on the estimate
 ----------------------------
@@ -1706,7 +1758,7 @@ the three sign-off corners after each of them.
 Attempt                                      total     bias share   ring at 1 MHz
                                              (ps rms)  (ps rms)     (dBc/Hz)
 =========================================== ========= ============ ================
-none (this tree)                             39.5      31.7         -84.0
+none (first cut)                             39.5      31.7         -84.0
 1, floor gate line low-passed                22.1      1.5          -84.7
 2, longer, lower-gm/I chain mirrors          15.6      1.4          -88.8
 3, chain at four times its current           10.8      1.5          -91.2
@@ -1730,11 +1782,123 @@ none (this tree)                             39.5      31.7         -84.0
    specification's 12 ps with 10.8 ps, and the model and drift benches met their rows
    at ss_hot. It adds about 1.15 mW and 0.07 pF on vctrl.
 
-Attempt 3 is not in this tree. After a supply ramp its filtered floor reaches 1% of its
-current only after 44.5 us (0.1% after 63.6 us), and the logic starts its first band
-count 2 us after the preset that follows reset, so calibration right after power-up
-would count the ring far from its current. It can be taken once the sequencer waits
-about 3,200 reference cycles after reset before its first count, or the filter resistor
-is bypassed while the sequencer presets, with the loop, power and hold benches run on
-the new ring at every corner. Note that res_xhigh_po is noiseless in ngspice's .noise,
-because its body is a behavioural resistor, so the filter uses res_high_po.
+Attempt 3 is in this tree. After a supply ramp its filtered floor reached 1% of its
+current only after 44.5 us (0.1% after 63.6 us), while the logic starts its first band
+count 2 us after the preset that follows reset. A switch therefore bypasses the filter
+resistor while the sequencer presets (section 7.2). The filter resistor is res_high_po
+of 0.2 Mohm, because res_xhigh_po is noiseless in ngspice's .noise, its body being a
+behavioural resistor. The filter capacitor is a 9.8 pF MIM placed over an nfet gate
+capacitor of w = 600, l = 8, about 30 pF together at the floor's gate voltage of 0.52 to
+0.60 V.
+
+The ring bench met every ring row on the new ring at the three corners (signoff sim,
+schematic), as given below. The start-up kick of section 7.2 is off in this bench.
+
+=============================== ========= ========= =========
+Figure                           tt        ss_hot    ff_cold
+=============================== ========= ========= =========
+f_low_ladder_mhz                 379.9     266.8     545.0
+f_high_ladder_mhz                1271.0    977.8     1652.4
+overlap_ladder_min_pct           51.1      36.2      56.2
+f_low_mhz                        369.3     261.9     524.6
+f_high_mhz                       1300.0    1010.8    1671.5
+overlap_min_pct                  61.8      52.8      65.1
+band_step_max_pct                8.15      8.98      8.01
+kvco_min_per_v                   0.226     0.200     0.231
+kvco_max_per_v                   0.368     0.363     0.383
+=============================== ========= ========= =========
+
+7.2 Floor bypass and start-up kick
+----------------------------------
+
+The sequencer holds preset_en high from the start of every calibration until the loop
+closes, and the ring takes it as a port after ibn_ring. Two parts of the ring use it.
+
+- The bypass switch xnbypass (nfet, w = 2, l = 0.15) shorts the floor filter's resistor
+  while preset_en is high. The gate line then follows the ibn_ring diode, whose 20 uA
+  charged the filter's capacitance from 0.13 V to its final value in about 0.6 us in
+  the ramp deck at tt (schematic), after which the line settles with the diode's
+  transconductance. When preset_en falls, the switch's channel charge steps the line
+  by about -35 uV, which the resistor drains back over the filter's time constant.
+- Each rising edge of preset_en starts a kick. A NAND of preset_en and its copy
+  delayed by three l = 1 inverters turns on xpkick (pfet, w = 2) for 1.0 to 2.0 ns,
+  which pulls a1 up against the ring's starved NMOS and leaves a1 high and b1 low when
+  it lets go. xpkickb, always off, gives b1 the same load. The sequencer raises
+  preset_en one reference cycle after reset, so reset must be held until the bias has
+  started, within its budget of 1 us.
+
+The ramp bench (benches/ramp.sp) runs the bias and the ring with the ring bench's
+loads: the divider's input buffer, the output buffer and the spine's first buffer. vdd
+rises from 0 in 100 ns through 1 ohm, band 8 and preset_en come through kit buffers,
+and vctrl sits at V_mid through about 1 kohm. preset_en rises at 1.1 us, the first band
+count is taken 2 us later, and preset_en falls 5 ns after that. No ring node is pulled
+and no .ic is set. The bench prints the figures below, and each one with a limit is a
+row of the project's configuration at the three corners with two mismatch samples. The
+table gives the range over the two samples (signoff sim, schematic).
+
+================================ ================= ================= =================
+Figure                            tt                ss_hot            ff_cold
+================================ ================= ================= =================
+floor_final (V)                   0.5688 to 0.5715  0.5192 to 0.5223  0.6022 to 0.6046
+floor_error_pct, at most 0.1      0.0002 to 0.0005  0.0019 to 0.0037  0.0000 to 0.0001
+floor_step_uv                     -35.6 to -32.1    -33.8 to -32.7    -39.0 to -36.7
+floor_step_pct, at most 0.01      0.0056 to 0.0062  0.0063 to 0.0065  0.0061 to 0.0065
+ab_correlation, at most -0.9      -0.992 to -0.989  -0.974 to -0.968  -0.997 to -0.995
+ck_correlation, at most -0.5      -0.718 to -0.717  -0.714 to -0.697  -0.683 to -0.664
+ck_swing_pct, at least 90         114.6 to 115.0    114.1 to 114.3    111.4 to 111.7
+f_count_mhz                       676.8 to 683.9    491.2 to 495.5    945.9 to 951.1
+cpu_min                           1.65 to 1.86      1.51 to 1.57      6.39 to 6.49
+================================ ================= ================= =================
+
+The correlations are taken over the 30 ns before the first count. A balanced ring reads
+near 0 and rings that move together read +1. The outputs read about -0.7 rather than -1,
+because the restorer holds ck and ckb both high for about 100 ps an edge and ck's duty
+is near 60%. ck overshoots both rails by about 7% into the output buffer's input.
+
+Two probes at tt on copies of the ring, with no mismatch, show what the bench catches.
+Without the kick, the rings started by themselves and read -0.991, because the divider's
+input buffer loads ck alone and breaks the symmetry. Without the kick and with each pair
+of ring nodes tied (a1 to b1, a2 to b2, a3 to b3), the rings ran in phase at 395 MHz and
+read ab_correlation +1.000 and ck_correlation -0.062, which fail ramp_ring_antiphase and
+ramp_output_antiphase.
+
+The rows cost about 19 CPU-minutes at two samples, the fewest that signoff takes. A
+sample takes 1.65 to 1.86, 1.51 to 1.57 and 6.39 to 6.49 CPU-minutes at tt, ss_hot
+and ff_cold. At ff_cold each time point needs about 7.5 Newton iterations against 4.2
+at tt, and neither a shorter largest step (25 or 50 ps), KLU, a looser trtol or chgtol,
+nor a supply decoupling capacitor cut that by more than 8% in a 1.5 us test run.
+
+7.3 Benches on the low-noise ring
+---------------------------------
+
+The benches below were run on the low-noise ring with its bypass and kick (signoff sim
+of each bench at each corner, schematic blocks with the extracted pump). The model
+bench's runs also wrote the parameter files of tests/cases (make model-cases), and the
+logic bench then ran on them. Every row was met. The pump bench ran at tt without its
+mismatch samples.
+
+=============================== ========== ========== ========== ============
+Figure                           tt         ss_hot     ff_cold    limit
+=============================== ========== ========== ========== ============
+drift.vlock_min_v                0.6392     0.6429     0.7059     at least 0.5
+drift.vlock_max_v                1.0525     1.0948     1.0835     at most 1.2
+model.bw_narrow_min_mhz          1.0835     1.1125     0.9508     at least 0.6
+model.bw_narrow_max_mhz          1.1398     1.2012     1.0242     at most 1.8
+model.pm_narrow_min_deg          63.30      62.60      61.02      at least 50
+model.pm_wide_min_deg            56.32      51.70      60.25      at least 45
+model.relock_max_us              1.18       1.38       1.28       at most 5
+model.gain_error_max_pct         7.88       10.76      12.71      at most 20
+hold.vctrl_drift_mv              4.092      2.996      3.078      at most 5
+power.total_mw                   4.185      not run    not run    at most 14
+pump.spur_dbc                    -69.98     not run    not run    at most -35
+pump.phase_error_ps              -70.85     not run    not run    -150 to 150
+obuf.duty_min_pct                48.89      not run    not run    no row
+obuf.duty_max_pct                49.86      not run    not run    no row
+obuf.ring_mw                     2.475      not run    not run    no row
+=============================== ========== ========== ========== ============
+
+The power bench read 4.185 mW at 900.04 MHz, locked in its window, against 3.011 mW
+for the first cut of the ring in the CI run of the tree that carried it, so the
+low-noise chain adds about 1.17 mW. The logic bench ran 28 cases with no failure and no
+unknown after reset.
+

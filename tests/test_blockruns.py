@@ -201,11 +201,12 @@ def test_missing_divider_fails():
         runs.divider_input(".subckt ring a b\n.ends ring\n")
 
 
-def test_ring_bench_copy_matches_the_divider():
-    """benches/ring.sp is a plain deck, so it holds its own copy of the
-    divider's input buffer; the copy must follow circuits/div.spice."""
+@pytest.mark.parametrize("bench", ["ring.sp", "ramp.sp"])
+def test_ring_bench_copy_matches_the_divider(bench):
+    """The ring and ramp benches are plain decks, so each holds its own copy
+    of the divider's input buffer; the copy must follow circuits/div.spice."""
     wanted = runs.divider_input((ROOT / "circuits" / "div.spice").read_text())
-    deck = (ROOT / "benches" / "ring.sp").read_text().splitlines()
+    deck = (ROOT / "benches" / bench).read_text().splitlines()
     start = deck.index(wanted[0])
     copy = [" ".join(line.split()) for line in deck[start:start + len(wanted)]]
 

@@ -7,7 +7,7 @@
 * A quadrature integrator pair carries the phase, with a weak amplitude loop
 * that holds the circle at radius 1.
 
-.subckt ring_standin vctrl band3 band2 band1 band0 ibn_ring ck ckb vdd vss
+.subckt ring_standin vctrl band3 band2 band1 band0 ibn_ring preset_en ck ckb vdd vss
 + f0=1150e6 step=0.935 kv=0.30 kq=0
 .func lvl(x) {min(max((x - 0.3*v(vdd,vss))/(0.4*v(vdd,vss)), 0), 1)}
 

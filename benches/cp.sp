@@ -1,4 +1,4 @@
-charge pump currents, mismatch, idle node, leakage and power
+charge pump currents, mismatch, idle node, net charge, leakage and power
 * ------------------------------------------------------------------------
 * cp.sp   pump currents over the control window
 * ------------------------------------------------------------------------
@@ -12,17 +12,25 @@ xlw   iwin  iwin  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 
 * ---------------------------------------------------------------- up and down drivers
 * Idle to 20 ns, up alone to 60 ns, idle to 80 ns, down alone to 120 ns. A branch
-* alone is entered from idle, as behind the tri-state PFD.
-vsu   up_src 0 pwl(0 0 20n 0 20.1n {vdd} 60n {vdd} 60.1n 0)
-vsd   dn_src 0 pwl(0 0 80n 0 80.1n {vdd} 120n {vdd} 120.1n 0)
-xiu1n upb up_src 0   0   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xiu1p upb up_src vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xiu2n up  upb    0   0   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xiu2p up  upb    vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xid1n dnb dn_src 0   0   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xid1p dnb dn_src vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xid2n dn  dnb    0   0   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xid2p dn  dnb    vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* alone is entered from idle, as behind the tri-state PFD. Each driver copies the
+* PFD's output stage, so upb and dnb lag up and dn by one stage as they do there.
+vsu   up_src 0 pulse(0 {vdd} 20n 0.1n 0.1n 39.9n 200n)
+vsd   dn_src 0 pulse(0 {vdd} 80n 0.1n 0.1n 39.9n 200n)
+xdrvu up_src up upb vdd driver
+xdrvd dn_src dn dnb vdd driver
+
+.subckt driver source out outb vdd
+xmidn mid   source 0   0   sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmidp mid   source vdd vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+xoutn out   mid    0   0   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xoutp out   mid    vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+xpasn pass  vdd    mid 0   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpasp pass  0      mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xinvn inv   pass   0   0   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xinvp inv   pass   vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xbarn outb  inv    0   0   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xbarp outb  inv    vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+.ends driver
 
 * ---------------------------------------------------------------- static controls
 vc2   code2   0 0
@@ -152,6 +160,69 @@ foreach gear 0 1
   end
 end
 
+* ---------------------------------------------------------------- net charge, narrow gear
+* One pair of equal UP and DN pulses at zero offset, 200 ps wide at half supply, as the
+* PFD's reset makes them, at code 4. The net charge is the holding source's charge
+* over the comparison. The pump's own gate and wire loads leave the pulses at its
+* inputs up to about 10 ps apart, which the check allows. The default charge tolerance
+* of 10 fC and a coarse reltol moved the charge by up to 0.4 fC, so both are tightened
+* for these runs alone.
+option chgtol=1e-16 reltol=1e-5
+alter vnar dc=$vs
+alter vc2 dc=$vs
+alter vc1 dc=0
+alter vc0 dc=0
+alter @vsu[pulse] = [ 0 $vs 5n 50p 50p 150p 200n ]
+alter @vsd[pulse] = [ 0 $vs 5n 50p 50p 150p 200n ]
+set net_worst = 0
+foreach level 0.5 0.85 1.2
+  alter vhold dc=$level
+  tran 1p 30n 0 10p
+  let fails = $failed
+  let half = $vs/2
+  let up_on = -1
+  let up_off = -1
+  let dn_on = -1
+  let dn_off = -1
+  let q = 1
+  meas tran up_on  when v(up)=half rise=1
+  meas tran up_off when v(up)=half fall=1
+  meas tran dn_on  when v(dn)=half rise=1
+  meas tran dn_off when v(dn)=half fall=1
+  meas tran q integ i(vhold) from=4n to=29n
+  let width_up = 1e12*(up_off - up_on)
+  let width_dn = 1e12*(dn_off - dn_on)
+  if up_on < 0 or up_off < 0 or dn_on < 0 or dn_off < 0 or q = 1
+    echo "error: no pulse or charge measure at vctrl = $level V"
+    let fails = fails + 1
+  else
+    if abs(width_up - width_dn) > 20 or abs(width_up - 200) > 50 or abs(width_dn - 200) > 50
+      echo "error: UP $&width_up ps and DN $&width_dn ps at vctrl = $level V are not equal 200 ps pulses"
+      let fails = fails + 1
+    end
+  end
+  let net_fc = 1e15*q
+  echo "vctrl $level V, narrow gear, code 4: UP $&width_up ps, DN $&width_dn ps, net charge $&net_fc fC"
+  if abs(net_fc) > $net_worst
+    set net_worst = "$&net_fc"
+    if net_fc < 0
+      let magnitude = -net_fc
+      set net_worst = "$&magnitude"
+    end
+  end
+  if $level = 0.5
+    set net_low = "$&net_fc"
+  end
+  if $level = 0.85
+    set net_mid = "$&net_fc"
+  end
+  if $level = 1.2
+    set net_high = "$&net_fc"
+  end
+  set failed = "$&fails"
+  destroy
+end
+
 * ---------------------------------------------------------------- figures
 if $failed > 0
   echo "error: $failed measures failed, no figures printed"
@@ -166,7 +237,12 @@ let i_code7_ua  = 1e6*$code7_mean
 let i_narrow_ua = 1e6*$narrow_mean
 let leak_na = 1e9*$leak
 let cp_mw = 1e3*abs($cp_supply)*$vs
+let net_charge_0v5_fc  = $net_low
+let net_charge_0v85_fc = $net_mid
+let net_charge_1v2_fc  = $net_high
+let net_charge_max_fc  = $net_worst
 print i_up_ua i_dn_ua mismatch_max_pct idle_error_max_mv i_code0_ua i_code7_ua i_narrow_ua leak_na cp_mw
+print net_charge_0v5_fc net_charge_0v85_fc net_charge_1v2_fc net_charge_max_fc
 
 * ---------------------------------------------------------------- CPU time
 * This ngspice build times rusage by the wall clock, so the CPU time is read

@@ -13,6 +13,8 @@ xicodeb1n codeb1 code1   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 xicodeb1p codeb1 code1   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x NMOS for balance
 xicodeb2n codeb2 code2   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static level
 xicodeb2p codeb2 code2   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x NMOS for balance
+xinbn   narrowb narrow  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static level
+xinbp   narrowb narrow  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x NMOS for balance
 
 * ---------------------------------------------------------------- unit reference
 * The narrow gear switches three more diode units in beside the first, so every copy
@@ -86,10 +88,60 @@ xps11   pd11   pg      vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.
 xsp11   ps     codeb2  pd11   vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ series switch, small drop
 
 * ---------------------------------------------------------------- steering
-xsup    vctrl  upb     ps     vdd  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ carries 137 uA, cascodes at low vctrl
-xsupi   vidle  up      ps     vdd  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ matches xsup
-xsdn    vctrl  dn      ns     vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ carries 137 uA, cascodes at high vctrl
-xsdni   vidle  dnb     ns     vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ matches xsdn
+* The full pair steers in the wide and middle gears, the quarter pair in the narrow
+* gear, where the full pair's channel charge would add up to 2.5 fC a comparison. The
+* pair out of use has both gates held off, so it neither conducts nor injects charge.
+xsup    vctrl  full_upb     ps  vdd  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ carries 137 uA, cascodes at low vctrl
+xsupi   vidle  full_up      ps  vdd  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ matches xsup
+xsdn    vctrl  full_dn      ns  vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ carries 137 uA, cascodes at high vctrl
+xsdni   vidle  full_dnb     ns  vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ matches xsdn
+xqup    vctrl  quarter_upb  ps  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of xsup, 34 uA at most
+xqupi   vidle  quarter_up   ps  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xqup
+xqdn    vctrl  quarter_dn   ns  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quarter of xsdn, 34 uA at most
+xqdni   vidle  quarter_dnb  ns  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches xqdn
+
+* ---------------------------------------------------------------- gear gating of the switch gates
+* Each switch gate is driven by its own NAND (PMOS switches) or NOR (NMOS switches),
+* whose second input holds the gate off while its pair is unused. The quarter pair's
+* output gates carry about 25 fF of drawn wiring and must swing fully from the PFD's
+* shortest pulse, which peaks near 1.4 V at tt, so their series pairs are wide. Pass
+* gates in their place left a dead zone of about 250 ps at ss_hot.
+
+* full pair, wide and middle gears
+xgfoa   full_upb     up       full_upb_stack   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, 30 fF of xsup gate
+xgfob   full_upb_stack narrowb  vss              vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, 30 fF of xsup gate
+xgfoc   full_upb     up       vdd              vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the xsup gate up
+xgfod   full_upb     narrowb  vdd              vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the xsup gate up
+xgfia   full_up      upb      full_up_stack    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, 30 fF of xsupi gate
+xgfib   full_up_stack narrowb  vss              vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, 30 fF of xsupi gate
+xgfic   full_up      upb      vdd              vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the xsupi gate up
+xgfid   full_up      narrowb  vdd              vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the xsupi gate up
+xgfda   full_dn      dnb      vss              vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the xsdn gate down
+xgfdb   full_dn      narrow   vss              vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the xsdn gate down
+xgfdc   full_dn      dnb      full_dn_stack    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, 2x NMOS for balance
+xgfdd   full_dn_stack narrow   vdd              vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, 2x NMOS for balance
+xgfea   full_dnb     dn       vss              vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the xsdni gate down
+xgfeb   full_dnb     narrow   vss              vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the xsdni gate down
+xgfec   full_dnb     dn       full_dnb_stack   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, 2x NMOS for balance
+xgfed   full_dnb_stack narrow   vdd              vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, 2x NMOS for balance
+
+* quarter pair, narrow gear
+xgqoa   quarter_upb  up       quarter_upb_stack vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, full swing from a runt UP
+xgqob   quarter_upb_stack narrow   vss              vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, full swing from a runt UP
+xgqoc   quarter_upb  up       vdd              vdd  sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ weaker, later UP turn-off
+xgqod   quarter_upb  narrow   vdd              vdd  sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ weaker, later UP turn-off
+xgqia   quarter_up   upb      quarter_up_stack vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair for the xqupi gate
+xgqib   quarter_up_stack narrow   vss              vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair for the xqupi gate
+xgqic   quarter_up   upb      vdd              vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the xqupi gate up
+xgqid   quarter_up   narrow   vdd              vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the xqupi gate up
+xgqda   quarter_dn   dnb      vss              vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the xqdn gate down
+xgqdb   quarter_dn   narrowb  vss              vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the xqdn gate down
+xgqdc   quarter_dn   dnb      quarter_dn_stack vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ series pair, full swing from a runt DN
+xgqdd   quarter_dn_stack narrowb  vdd              vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ series pair, full swing from a runt DN
+xgqea   quarter_dnb  dn       vss              vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pulls the xqdni gate down
+xgqeb   quarter_dnb  narrowb  vss              vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pulls the xqdni gate down
+xgqec   quarter_dnb  dn       quarter_dnb_stack vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, 2x NMOS for balance
+xgqed   quarter_dnb_stack narrowb  vdd              vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, 2x NMOS for balance
 
 * ---------------------------------------------------------------- replica amplifier
 * Two stages. The complementary input pairs drive the output gates gp and gn, which a

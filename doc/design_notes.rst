@@ -215,6 +215,57 @@ Replica amplifier could not absorb one branch alone
    power at code 4 rose from 0.275 to 0.515 mW at tt, inside the 0.6 mW that the
    architecture gives the pump, replica amplifier and filter.
 
+Static phase error sloped over the control window
+   With the PFD driving the pump at zero offset and vctrl held, the full-width steering
+   pair left a net charge of -2.01, -0.32 and +0.58 fC a comparison at 0.5, 0.85 and
+   1.2 V (short deck at tt, schematic, narrow gear, code 4), because the channel charge
+   of the switch in triode moves from the down switch at 0.5 V to the up switch at
+   1.2 V. The narrow gear now steers through its own pair of a quarter width (xqup and
+   xqupi at w = 4, xqdn and xqdni at w = 1.5), and the full pair serves the wide and
+   middle gears. Each of the eight switch gates is driven by its own NAND (PMOS
+   switches) or NOR (NMOS switches) with narrow or narrowb on its second input, so the
+   pair out of use has both gates held off, and a static inverter makes narrowb. The
+   pump bench on the extracted pump read +5.9, +17.1 and +10.2 ps at 0.5, 0.85 and
+   1.2 V at tt, against +55, -17 and -77 ps (means of attempt 2's samples) before.
+
+Dead zone behind pass gates
+   Passing up, upb, dn and dnb to the switch gates through transmission gates, with a
+   small device holding each gate off, left the quarter pair's gates at 0.41 and
+   1.05 V in a 0.2 ns pulse on the extracted pump (cp bench's net-charge deck at tt).
+   At ss_hot the pump bench's charge runs at 0.85 V read +0.18, +0.16, +0.08, +0.05 and
+   +0.03 fC from +2 to -146 ps of offset and -1.09 fC at -278 ps, a dead zone of about
+   250 ps, so the bench found no zero. NAND and NOR gates regenerate the edges.
+
+Runt PFD pulses behind the NAND and NOR gates
+   In the pump bench's deck at tt, with the window detector and the top's wire
+   estimates on the PFD's outputs, up peaked at 1.61 V and dn at 1.38 V at zero offset.
+   With a series pair of w = 1.5 in xqup's NAND and a series pull-up of w = 4 in xqdn's
+   NOR, each driving about 25 fF of drawn wiring, quarter_upb fell only to 0.32 V, xqup
+   stayed off, and the charge runs at 0.85 V read -0.20 to -0.004 fC from -20 to +8 ps,
+   so the bench found no zero. Those two series pairs are now w = 4 (NMOS) and w = 8
+   (PMOS), and the same deck takes quarter_upb to -0.07 V and quarter_dn to 1.89 V.
+
+Quarter pair's net charge of either sign
+   The PFD's upb and dnb come one driver stage after up and dn (about 70 ps at tt). Fed
+   through pass gates from upb and dn, the quarter pair left about +1.5 fC a comparison,
+   and fed through the NAND and NOR gates from up and dnb, -1.54, -1.37 and -1.56 fC
+   (cp bench's net-charge deck at tt, schematic). The drive strengths of the two output
+   gates set the balance, and the present sizes read -0.28, -0.31 and -0.90 fC at tt on
+   the extracted pump (section 4.3).
+
+Net charge rises with vctrl (open)
+   Split by switch in a short deck at tt (schematic, pass-gate version, series probes on
+   xqup and xqdn), the up switch delivered 3.98, 3.97 and 4.68 fC and the down switch
+   3.95, 3.62 and 3.70 fC at 0.5, 0.85 and 1.2 V, while the replica amplifier held vidle
+   0.23, 1.48 and 2.66 mV above vctrl. Where a switch is in triode its source node
+   follows the node it is steered to (ps at 1.2 V, ns at 0.5 and 0.85 V), so each
+   change from vidle to vctrl moves that node's charge, about 110 fF of ps and 50 fF of
+   ns in wiring alone, times the amplifier's offset, into vctrl. Halving the series
+   switches, which load ps and ns, raised the residual at 1.2 V from 0.98 to 1.12 fC. A
+   smaller systematic offset of the replica amplifier near 1.2 V should remove it, so
+   the net charge still misses the architecture's 0.5 fC at 1.2 V at tt and ss_hot and
+   at every level at ff_cold.
+
 2.3 Ring and output buffer
 --------------------------
 
@@ -1196,7 +1247,12 @@ met1. The NMOS devices form the lower row and the PMOS devices the upper row, tu
 Each terminal reaches its net by a met2 riser onto a fixed met1 track of that channel,
 or onto the guard ring when the net is vss or vdd. The unit gate lines (ng, ibn_cp
 below the sinks, pg, pref above the sources) run in two narrow channels outside the
-rows and join the middle channel through four met2 trunks at the left edge. The
+rows and join the middle channel through four met2 trunks at the left edge. Right of
+the arrays the upper row holds the steering switches and then the PMOS halves of the
+gear gating, over an empty stretch of the lower row, and the lower row holds the NMOS
+halves of the gating and then its steering switches, under an empty stretch of the
+upper row, so no riser of one row meets a riser of the other there. Rings facing each
+other across an empty stretch are joined along their outer sides in met1. The
 amplifier's PMOS groups face its NMOS group across the same channel, so they rise on
 met3 to tracks of met4. Its PMOS devices stand at the channel side of their row. The
 output gates gp and gn rise on met3 from both rows and have met4 tracks only. Every
@@ -1225,8 +1281,9 @@ sources ps1 ps8 ps6 ps10 ps3 pr ps5 ps4 ps11 ps7 ps9 ps2
 
 Every code group lies in mirror pairs. The wide-gear reference nr1 sits beside code0's
 unit ns5 at the centre, and the narrow-gear references with the source reference copy
-(nr2, nr3, nr4, np) have their centroid at the centre. The four steering switches are
-each split in two halves and placed ABBA with their idle-side twin, and so are the
+(nr2, nr3, nr4, np) have their centroid at the centre. The eight steering switches (the
+full pair and the narrow gear's quarter pair, each with its idle-side twin) are each
+split in two halves and placed ABBA with their twin, and so are the
 amplifier's two input pairs and two load mirrors. The NMOS tail is split in halves on
 either side of the bias devices. The two nulling resistors are res_high_po bodies of
 0.69 by 6 um drawn as the kit's generator draws them, one above the other.
@@ -1244,11 +1301,14 @@ covered inside by the low-threshold implant.
 4.3 Checks
 ----------
 
-The run below is signoff run signoff/cp.toml on this tree (extracted pump with its
-capacitance, bias block and filter from their schematics). It found no DRC violation in
-the kit's KLayout deck or in Magic's full rules, an LVS match of 104 devices and 14
-ports, 1286 fF of wiring capacitance and an area (cp.area_um2) of 9387 um2, 247.8 by
-37.9 um. The estimated wire capacitors that circuits/cp.spice carried for the loop
+With the narrow gear's steering pair and the gear gating (section 2.2), signoff run
+signoff/cp.toml -j 3 on this tree (extracted pump with its capacitance, bias block and
+filter from their schematics) found no DRC violation in the kit's KLayout deck or in
+Magic's full rules, an LVS match of 142 devices and an area (cp.area_um2) of 13549 um2,
+303.8 by 44.6 um. Its cp bench figures are in the table at the end of this section.
+The rest of this section up to that table describes the layout before the narrow
+gear's pair, which held 104 devices in 9387 um2, 247.8 by 37.9 um, with 1286 fF of
+wiring capacitance. The estimated wire capacitors that circuits/cp.spice carried for the loop
 benches were removed when the cp cell took its layout key in signoff/levelgear.toml,
 because LVS refuses them as ideal elements and every bench now simulates the extracted
 pump. The cp bench's figures on the extracted pump are shown below, with those of the
@@ -1289,6 +1349,38 @@ shortened, so they sit mostly in the output devices' own fingers. The planted la
 fault (tests/faults/gate_pad_missing.patch) leaves the met1 pad out of every gate
 contact, and the run's faults check catches it in DRC (m1.4, 117 places).
 
+The cp bench ends with a net-charge run at 0.5, 0.85 and 1.2 V in the narrow gear at
+code 4. Up and dn each come from a copy of the PFD's output stage, driven by equal
+200 ps pulses at zero offset, so upb and dnb lag by one stage as in the PFD. vctrl is
+held by the bench's source, whose charge from 1 ns before the pulses to 24 ns after
+them is the net charge of a comparison. These runs use chgtol = 1e-16 and
+reltol = 1e-5 with a 10 ps step ceiling, because at the default settings the figure at
+0.5 V moved by 0.4 fC with the step ceiling alone (short deck at tt, schematic). A run
+fails when a pulse or the charge is not measured, or when the pulses at the pump's
+inputs differ by more than 20 ps or lie more than 50 ps from 200 ps. The table below
+gives the cp bench's figures on the extracted pump from signoff run signoff/cp.toml
+-j 3, with the narrow gear's pair and without it (the same run on the layout before
+it). net_charge_max_fc is the largest magnitude of the three levels.
+
+===================================== ========= ========= =========
+Figure                                 tt        ss_hot    ff_cold
+===================================== ========= ========= =========
+mismatch_max_pct                       2.06      2.31      2.75
+idle_error_max_mv                      9.88      20.39     9.62
+net charge at 0.5 V (fC)               -0.28     +0.08     -1.33
+net charge at 0.85 V (fC)              -0.31     +0.14     -1.04
+net charge at 1.2 V (fC)               -0.90     +0.79     -1.67
+net_charge_max_fc                      0.90      0.79      1.67
+net_charge_max_fc, full pair only      3.31      2.74      3.48
+CPU time of the bench (min)            1.25      1.30      1.41
+===================================== ========= ========= =========
+
+Without the narrow gear's pair the net charge read -3.31, -1.02 and +0.03 fC at tt,
+-2.74, -0.34 and -0.07 fC at ss_hot and -3.48, -2.12 and +0.15 fC at ff_cold, with
+pump_mismatch at 2.31, 2.29 and 3.18%. The net-charge runs raised the bench's CPU time
+from about 0.3 minutes a corner. The idle node's error at ss_hot, 0.5 V and code 7
+now exceeds the 20 mV target by 0.39 mV, with 200 fF of drawn wiring on vidle.
+
 4.4 Layout failures
 -------------------
 
@@ -1324,6 +1416,24 @@ Idle node slow with the output gates' wiring
    by the PMOS row alone, lost their joins, the other joins start above the nulling
    resistors, and the gp Miller capacitor stands above the channel next to the PMOS row.
    gp and gn now carry 48.6 and 44.2 fF, and the error is 19.28 mV.
+
+Gating wired across the whole pump
+   The gear gating first stood at the left end of both rows, the PMOS halves left of
+   the trunks, so that no riser met another. Every gating net then ran about 150 um to
+   the steering groups and carried about 50 fF of wiring, and in the cp bench's
+   net-charge run at tt the quarter pair's gates reached only 0.80 and 0.67 V. The
+   arrangement of section 4 leaves 22 to 30 fF on each gate net.
+
+Islands of guard ring
+   Split by the empty stretches, the lower row's rings and the upper row's rings each
+   formed two pieces, and LVS reported a device that reached vss only through the
+   substrate. The pieces are joined along their outer sides in met1.
+
+gp shorted to czp
+   While the lower steering group was first moved right to clear the upper one, an NMOS
+   met3 riser of gp came to stand under the gp Miller capacitor's bottom plate, and LVS
+   found gp and czp merged. The arrangement of section 4 keeps the amplifier's groups
+   where they were against each other, and the plate with them.
 
 Via pads and short risers of the rerouted gates
    The first rerouting failed DRC. The 0.37 um square met2 pad under a met3 riser of the
@@ -1463,20 +1573,44 @@ Level       mean (ps)    deviation (ps)   3-sigma range (ps)
 worst       -33.1        80.9             -275.9 to 209.7
 ========== ============ ================ =====================
 
+With the narrow gear's quarter pair (section 2.2), signoff sim of the pump bench on the
+extracted pump (no samples) gave the figures below. The 20 mismatch samples at tt were
+not run on this pump.
+
+============================== ========= ========= =========
+Figure                          tt        ss_hot    ff_cold
+============================== ========= ========= =========
+phase error at 0.5 V (ps)       +5.95     -3.18     -2.21
+phase error at 0.85 V (ps)      +17.11    -4.92     +13.66
+phase error at 1.2 V (ps)       +10.25    -22.22    +9.56
+spur_dbc                        -66.76    -70.62    -62.70
+============================== ========= ========= =========
+
+The hold bench at tt (signoff sim, extracted pump) read vctrl_hold 4.222 mV against the
+limit of 5 mV.
+
 5.3 Planted fault
 -----------------
 
 The pump is drawn, so every bench simulates the pump extracted from layout/cp.py, and a
-slip in circuits/cp.spice alone changes nothing that the bench runs. The planted fault
-tests/faults/cp_idle_sink_on_dn.patch therefore puts dn in place of dnb on the gate of
-the idle branch's sink switch (xsdni) in the schematic and in the layout script alike,
-and the fault's build step draws the pump again. The sink's node then falls toward
-ground between comparisons and draws charge from vctrl when DN turns on. The slip
-leaves the dnb port without a device, and extraction refuses a port without a label,
-so the patch also gives such a port a bare met1 pad for its label. On a patched copy
-(signoff sim, extracted pump, no samples) the pump bench gave +1826.8, +1929.8 and
-+1695.6 ps at tt, ss_hot and ff_cold, so static_phase_error fails at every corner.
-The spur rose to -39.3 dBc at ff_cold, still inside the specification's -35 dBc.
+slip in circuits/cp.spice alone changes nothing that the bench runs. The narrow gear
+steers through its own quarter pair, so the planted fault
+tests/faults/cp_idle_sink_on_dn.patch puts quarter_dn in place of quarter_dnb on the
+gate of that pair's idle sink switch (xqdni), in the schematic and in the layout script
+alike, and the fault's build step draws the pump again. The sinks' node then falls
+toward ground between comparisons and draws charge from vctrl when DN turns on. On a
+patched copy (signoff sim, extracted pump, no samples) the pump bench gave +1590.7,
++1894.7 and +2049.7 ps at 0.5, 0.85 and 1.2 V at tt and +1447.3, +1791.8 and +1945.1 ps
+at ff_cold, so static_phase_error fails there, with the spur at -40.08 and -36.09 dBc.
+At ss_hot the bench stopped without a figure: its search at a large offset met a net
+charge that fell as the feedback lagged (-31.8 uA) and took it for swapped inputs. The
+faults check therefore still fails at ss_hot (open). The search must step to the far
+zero from the slope near zero offset, or the fault must be aimed at pump_mismatch.
+
+The same slip on the gate of the full pair's idle sink, the fault before the narrow
+gear had its own pair, no longer reaches the narrow gear. Behind the pass gates of the
+first gating (section 2.2) the slip on xqdni gave only +24.4, -31.1 and +28.8 ps at tt,
+ss_hot and ff_cold, because the dead zone hid the charge it adds.
 
 A fault that crossed the gates of both idle-side switches was tried first in the CI run
 of the tree with the drawn pump. The bench found no zero within 2 ns at tt and ss_hot

@@ -47,6 +47,7 @@ UPPER_PITCH = 680
 UPPER_RISER = 340     # met3
 NWELL_OVER_TAP = 180
 TRUNK_PITCH = 700
+GATE_GAP = 1000       # upper gating ring to the lower gating ring, in x
 JOIN_PITCH = 900      # met4 track down to met1, clear of the next join's met3 pad
 MINIMUM_LENGTH = {"met2": 0, "met3": 720}   # met3 riser length for its minimum area
 
@@ -320,19 +321,68 @@ def source_array():
 
 
 # ---------------------------------------------------------------- steering switches
-# Each switch is split in two halves, placed ABBA with its idle-side twin.
+# Each switch is split in two halves, placed ABBA with its idle-side twin, the full
+# pair first and the quarter pair of the narrow gear beside it.
 def steering_sinks():
     half = {"nf": 2, "wf": 1500, "l": 150, "outer": "ns", "outer_in": True}
-    out = dict(half, inner="vctrl", gate="dn")
-    idle = dict(half, inner="vidle", gate="dnb")
-    return [out, idle, idle, out]
+    quarter = {"nf": 1, "wf": 750, "l": 150, "outer": "ns", "outer_in": True}
+    out = dict(half, inner="vctrl", gate="full_dn")
+    idle = dict(half, inner="vidle", gate="full_dnb")
+    quarter_out = dict(quarter, inner="vctrl", gate="quarter_dn")
+    quarter_idle = dict(quarter, inner="vidle", gate="quarter_dnb")
+    return [quarter_out, quarter_idle, quarter_idle, quarter_out, out, idle, idle, out]
 
 
 def steering_sources():
     half = {"nf": 2, "wf": 4000, "l": 150, "outer": "ps", "outer_in": True}
-    out = dict(half, inner="vctrl", gate="upb")
-    idle = dict(half, inner="vidle", gate="up")
-    return [out, idle, idle, out]
+    quarter = {"nf": 1, "wf": 2000, "l": 150, "outer": "ps", "outer_in": True}
+    out = dict(half, inner="vctrl", gate="full_upb")
+    idle = dict(half, inner="vidle", gate="full_up")
+    quarter_out = dict(quarter, inner="vctrl", gate="quarter_upb")
+    quarter_idle = dict(quarter, inner="vidle", gate="quarter_up")
+    return [out, idle, idle, out, quarter_out, quarter_idle, quarter_idle, quarter_out]
+
+
+# ---------------------------------------------------------------- gear gating
+# The NAND and NOR gates that drive the eight switch gates, the UP side nearest the
+# upper steering group and the DN side nearest the lower one. A series pair shares
+# its middle node on one track.
+def nand_sinks(out, data, enable, wf):
+    pair = {"nf": 1, "wf": wf, "l": 150}
+    return [dict(pair, outer=out + "_stack", outer_in=True, inner=out, gate=data),
+            dict(pair, outer="vss", inner=out + "_stack", gate=enable)]
+
+
+def nor_sinks(out, data, disable, wf):
+    pair = {"nf": 1, "wf": wf, "l": 150, "outer": "vss"}
+    return [dict(pair, inner=out, gate=data), dict(pair, inner=out, gate=disable)]
+
+
+def nand_sources(out, data, enable, wf):
+    pair = {"nf": 1, "wf": wf, "l": 150, "outer": "vdd"}
+    return [dict(pair, inner=out, gate=data), dict(pair, inner=out, gate=enable)]
+
+
+def nor_sources(out, data, disable, wf):
+    pair = {"nf": 1, "wf": wf, "l": 150}
+    return [dict(pair, outer=out + "_stack", outer_in=True, inner=out, gate=data),
+            dict(pair, outer="vdd", inner=out + "_stack", gate=disable)]
+
+
+def gating_sinks():
+    return (nand_sinks("quarter_upb", "up", "narrow", 4000) + nand_sinks("quarter_up", "upb", "narrow", 1000)
+            + nand_sinks("full_upb", "up", "narrowb", 2000) + nand_sinks("full_up", "upb", "narrowb", 2000)
+            + [{"nf": 1, "wf": 420, "l": 150, "outer": "vss", "inner": "narrowb", "gate": "narrow"}]
+            + nor_sinks("full_dn", "dnb", "narrow", 1000) + nor_sinks("full_dnb", "dn", "narrow", 1000)
+            + nor_sinks("quarter_dn", "dnb", "narrowb", 1000) + nor_sinks("quarter_dnb", "dn", "narrowb", 500))
+
+
+def gating_sources():
+    return (nand_sources("quarter_upb", "up", "narrow", 1200) + nand_sources("quarter_up", "upb", "narrow", 1000)
+            + nand_sources("full_upb", "up", "narrowb", 2000) + nand_sources("full_up", "upb", "narrowb", 2000)
+            + [{"nf": 1, "wf": 840, "l": 150, "outer": "vdd", "inner": "narrowb", "gate": "narrow"}]
+            + nor_sources("full_dn", "dnb", "narrow", 4000) + nor_sources("full_dnb", "dn", "narrow", 4000)
+            + nor_sources("quarter_dn", "dnb", "narrowb", 8000) + nor_sources("quarter_dnb", "dn", "narrowb", 2000))
 
 
 # ---------------------------------------------------------------- control inverters and gate lines
@@ -404,10 +454,13 @@ def replica_amplifier():
 # Nets sharing a track lie in separate stretches of the channel.
 TRACKS = {
     "below": [["ng"], ["ibn_cp"]],
-    "middle": [["ns"], ["ps", "czn"], ["pref", "vctrl"], ["ibn_cp", "vidle"], ["ng", "up", "vbn"],
-               ["pg", "upb", "vbp"], ["narrow", "dn", "dn2"], ["code0", "dnb"], ["code1", "an"],
+    "middle": [["ns"], ["ps", "czn"], ["pref", "vctrl"], ["ibn_cp", "vidle"], ["ng", "vbn"],
+               ["pg", "vbp"], ["narrow"], ["code0", "dn2"], ["code1", "an"],
                ["code2", "ap"], ["codeb0", "nb"], ["codeb1", "tn"], ["codeb2"], ["enable", "ibp_amp"],
-               ["enb"], ["czp"]],
+               ["enb"], ["czp"], ["up"], ["upb"], ["dn"], ["dnb"], ["narrowb"], ["full_upb"], ["full_up"],
+               ["full_dn"], ["full_dnb"], ["quarter_upb"], ["quarter_up"], ["quarter_dn"], ["quarter_dnb"],
+               ["quarter_upb_stack", "quarter_up_stack", "full_upb_stack", "full_up_stack", "full_dn_stack",
+                "full_dnb_stack", "quarter_dn_stack", "quarter_dnb_stack"]],
     "upper": [["gn"], [], ["ibp_amp"], ["tp"], ["nb"], ["vbn"], ["ap"], ["an"], ["vidle"], ["vctrl"], ["vbp"],
               [], ["gp"], ["dp2"]],
     "above": [["pg"], ["pref"]],
@@ -467,12 +520,14 @@ def place_row(drawing, groups, x, base, turned):
 def draw(drawing):
     """The whole pump."""
     amp_sinks, nulling, amp_sources, low_threshold = replica_amplifier()
-    bottom_groups = [("control_n", control_sinks(), 400), ("sinks", sink_array(), 600),
-                     ("steer_n", steering_sinks(), 400), ("amp_n", amp_sinks, 400),
-                     ("amp_r", nulling, 400)]
-    top_groups = [("control_p", control_sources(), 400), ("sources", source_array(), 600),
-                  ("steer_p", steering_sources(), 400), ("amp_p", amp_sources, 400),
-                  ("amp_lvt", low_threshold, 400)]
+    bottom_left = [("control_n", control_sinks(), 400), ("sinks", sink_array(), 600)]
+    bottom_gating = [("gate_n", gating_sinks(), 400), ("steer_n", steering_sinks(), 400)]
+    bottom_amp = [("amp_n", amp_sinks, 400), ("amp_r", nulling, 400)]
+    top_left = [("control_p", control_sources(), 400), ("sources", source_array(), 600)]
+    top_gating = [("steer_p", steering_sources(), 400), ("gate_p", gating_sources(), 400)]
+    top_amp = [("amp_p", amp_sources, 400), ("amp_lvt", low_threshold, 400)]
+    bottom_groups = bottom_left + bottom_gating + bottom_amp
+    top_groups = top_left + top_gating + top_amp
     inside = {"amp_r": [], "amp_lvt": ["psdm", "lvtn"]}
 
     # ---------------------------------------------------------------- vertical plan
@@ -490,14 +545,22 @@ def draw(drawing):
     lanes["above"] = p_top + 600
 
     # ---------------------------------------------------------------- rows
-    # The source array sits over sink columns 2 to 15, its control group over columns
-    # 0 and 1 and its steering group over columns 16 and 17.
+    # The source array sits over sink columns 2 to 15 and its control group over
+    # columns 0 and 1. The upper row's steering and gating groups stand over an empty
+    # stretch of the lower row, and the lower row's over an empty stretch of the upper
+    # row, so no riser of one row meets a riser of the other there. The amplifier's
+    # groups keep the offset between the rows that the arrays give them.
     start = len(TRUNKS) * TRUNK_PITCH + 1000
     pitch = item_width(SINK_UNIT) + 600
-    sinks_left = start + group_width(*bottom_groups[0][1:]) - RING
-    n_rings = place_row(drawing, bottom_groups, start, n_base, False)
-    p_start = sinks_left + 2 * pitch - group_width(*top_groups[0][1:]) + RING
-    p_rings = place_row(drawing, top_groups, p_start, p_base, True)
+    sinks_left = start + group_width(*bottom_left[0][1:]) - RING
+    n_rings = place_row(drawing, bottom_left, start, n_base, False)
+    p_start = sinks_left + 2 * pitch - group_width(*top_left[0][1:]) + RING
+    p_rings = place_row(drawing, top_left, p_start, p_base, True)
+    offset = n_rings[-1][2] - p_rings[-1][2]
+    p_rings += place_row(drawing, top_gating, p_rings[-1][2] - RING, p_base, True)
+    n_rings += place_row(drawing, bottom_gating, p_rings[-1][2] + GATE_GAP, n_base, False)
+    n_rings += place_row(drawing, bottom_amp, n_rings[-1][2] - RING, n_base, False)
+    p_rings += place_row(drawing, top_amp, n_rings[-3][2] - RING - offset, p_base, True)
 
     for name, left, right in n_rings:
         ring(drawing, left, n_bottom, right, n_top, "n", inside.get(name, ["nsdm"]))
@@ -505,6 +568,10 @@ def draw(drawing):
         ring(drawing, left, p_bottom, right, p_top, "p", inside.get(name, ["psdm"]))
     well = NWELL_OVER_TAP
     drawing.box("nwell", p_rings[0][1] - well, p_bottom - well, p_rings[-1][2] + well, p_top + well)
+    # Rings facing each other across an empty stretch are joined along their outer
+    # sides in met1.
+    drawing.box("met1", p_rings[-3][2] - RING, p_top - RING, p_rings[-2][1] + RING, p_top)
+    drawing.box("met1", n_rings[1][2] - RING, n_bottom, n_rings[2][1] + RING, n_bottom + RING)
 
     # ---------------------------------------------------------------- risers to rings and tracks
     lane_of = {}

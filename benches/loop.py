@@ -349,6 +349,7 @@ def main():
     print(f"start_charge_fc = {start.charge * 1e15:.4f}")
     print(f"start_phase_ps = {start.errors[-1] * 1e12:.2f}")
     print(f"start_offset_mv = {start.offset * 1e3:.3f}")
+    print(f"start_offset_change_mv = {start.offset_change * 1e3:.3f}")
     print(f"start_residual_pct = {start.drift / deck.REF_PERIOD * 100:.6f}")
     print("start: the shot of the held closed deck nearest steady state, judged on its comparisons "
           f"{steadystart.JUDGED} and {steadystart.JUDGED + 1} (drift of the phase error a cycle, and net charge)")

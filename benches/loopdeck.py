@@ -463,6 +463,27 @@ write {folder / 'warm.raw'}
     return text, folder, "warm"
 
 
+def feedback_probe_job(deck_text, folder, stop):
+    """A run of the warm-up deck to stop that keeps fb alone and writes it
+    to fb.txt, from which the warm-up's end is chosen (see
+    loopparts.warm_end). The warm-up then repeats this run to that end."""
+    folder.mkdir(parents=True, exist_ok=True)
+    match = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", deck_text, flags=re.M)
+    if match is None:
+        raise BenchError("the warm-up deck has no tran line to change")
+    step = float(match.group(3))
+    text = re.sub(r"\.control.*\.endc", f""".control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(xtop.fb)
+tran {step:.4e} {stop:.6e} 0 {step:.4e}
+wrdata {folder / 'fb.txt'} v(xtop.fb)
+.endc""", deck_text, flags=re.S)
+    return text, folder, "fbprobe"
+
+
 def warm_state(folder):
     """Ring, divider, output buffer and spine nodes at the end of the warm-up."""
     point = read_raw_point(folder / "warm.raw", last=True)

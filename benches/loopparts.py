@@ -15,6 +15,8 @@ CURVE_TIME = 45e-9
 MEASURE_FROM = 15e-9
 PLACEMENT_DELAY = 5e-9
 WARM_TIME = 150e-9
+WARM_PROBE_LONGER = 25e-9   # over one 20 ns feedback cycle, so a falling edge follows warm_time
+WARM_END_MARGIN = 0.1e-9    # past fb's fall below vdd / 10
 
 
 # ---------------------------------------------------------------- pump current
@@ -166,11 +168,12 @@ def held_levels(operating, ratio):
 
 def start_states(corner, operating, ratio, folder, warm_steps=deck.STEPS_PER_CYCLE, warm_time=WARM_TIME):
     """Start states of the open and closed transistor decks, with the ring
-    warmed up for warm_time from the open deck's snapshot, at warm_steps
-    a VCO cycle.
+    warmed up from the open deck's snapshot, at warm_steps a VCO cycle.
 
-    Two processes at a time: the running and open quiet runs, then the
-    warm-up beside the closed deck's quiet run."""
+    The warm-up ends just after the first falling feedback edge past
+    warm_time (see warm_end). Three rounds of two processes: the running and
+    open quiet runs, then a probe of the warm-up that saves fb alone beside
+    the closed deck's quiet run, then the warm-up to its end."""
     step = 1 / (ratio * 50e6 * deck.STEPS_PER_CYCLE)
     levels = held_levels(operating, ratio)
     texts = [deck.held_deck(corner, "start state", level, operating.vctrl, operating.vctrl, PLACEMENT_DELAY,
@@ -178,15 +181,62 @@ def start_states(corner, operating, ratio, folder, warm_steps=deck.STEPS_PER_CYC
     jobs = deck.snapshot_jobs(texts, folder / "snapshot")
     deck.run_many(jobs[:2])
     opened = deck.load_snapshots(folder / "snapshot", 1)[0]
+    probe_stop = warm_time + WARM_PROBE_LONGER
     warm = deck.held_deck(corner, "ring warm-up", levels[0], operating.vctrl, operating.vctrl, PLACEMENT_DELAY,
-                          warm_time, step * deck.STEPS_PER_CYCLE / warm_steps, ["v(clk_out)"],
+                          probe_stop, step * deck.STEPS_PER_CYCLE / warm_steps, ["v(clk_out)"],
                           folder / "warm" / "run.txt", snapshot=opened)
-    deck.run_many([deck.warm_up_job(warm, folder / "warm", warm_time)] + jobs[2:])
+    deck.run_many([deck.feedback_probe_job(warm, folder / "warm", probe_stop)] + jobs[2:])
+    end = warm_end(measure.read_table(folder / "warm" / "fb.txt", ["v(xtop.fb)"], until=probe_stop * 0.9999),
+                   corner.vdd, warm_time)
+    print(f"warm-up: {end * 1e9:.3f} ns, just after a falling feedback edge")
+    deck.run_many([deck.warm_up_job(warm, folder / "warm", end)])
     running = deck.warm_state(folder / "warm")
     snapshots = [opened, deck.load_snapshots(folder / "snapshot", 1, first=1)[0]]
     for snapshot in snapshots:
         snapshot.update(running)
+        settle_floor(snapshot)
     return snapshots
+
+
+def settle_floor(snapshot):
+    """Put the ring's floor gate line back at its bias line after the warm-up.
+
+    The line sits behind 0.2 Mohm and about 30 pF (6 us), and carries no
+    current on average once settled, so its steady level is the bias line's.
+    The warm-up starts the ring's chain from the running snapshot, taken
+    before the bias has started, and the chain's first settling couples
+    into the line through the floor devices' gates: it ended the warm-up
+    0.47 mV high at tt and ss_hot. Relaxing over 6 us, that moved the ring
+    as a vctrl drift of about 19 uV a reference cycle through every shot
+    and locked run, which the jitter run read as a walk."""
+    if deck.FLOOR_NODE not in snapshot:
+        return
+    if deck.RING_BIAS_NODE not in snapshot:
+        raise BenchError(f"the start state has no {deck.RING_BIAS_NODE} to set {deck.FLOOR_NODE} from")
+    moved = snapshot[deck.FLOOR_NODE] - snapshot[deck.RING_BIAS_NODE]
+    snapshot[deck.FLOOR_NODE] = snapshot[deck.RING_BIAS_NODE]
+    print(f"start state: floor gate line set back to the ring's bias line, {moved * 1e3:+.3f} mV from the "
+          f"warm-up's end")
+
+
+def warm_end(table, vdd, after):
+    """End of the warm-up: the first time past after at which fb has fallen
+    below a tenth of vdd after a falling edge, and WARM_END_MARGIN more.
+
+    The closed deck's PFD nodes come from a quiet run with fb held low.
+    A warm-up that ended with fb high made the PFD take a feedback edge at
+    the start of every run: DN stayed on to the first reference edge and
+    vctrl fell 228 mV at tt on the low-noise ring. Ending just after a fall
+    also leaves the divider's short high pulse a whole low phase away, room
+    for the reference ahead of it."""
+    time, fb = table["time"], table["v(xtop.fb)"]
+    falls = [edge for edge in measure.edge_times(time, fb, vdd / 2, rising=False) if edge > after]
+    if not falls:
+        raise BenchError(f"no falling feedback edge in the warm-up probe after {after * 1e9:.1f} ns")
+    low = np.nonzero((time > falls[0]) & (fb < 0.1 * vdd))[0]
+    if not low.size:
+        raise BenchError(f"fb did not settle low after its edge at {falls[0] * 1e9:.3f} ns in the warm-up probe")
+    return time[low[0]] + WARM_END_MARGIN
 
 
 def frequency_of(table, vdd, start, stop, ratio=None):

@@ -231,27 +231,14 @@ def main():
     print(f"band search: band {operating.band} at {operating.curve[0.85] / 1e6:.2f} MHz at 0.85 V, "
           f"code {operating.code}")
     parts.done("band search")
+    open_snapshot, closed_snapshot = loopparts.start_states(corner, operating, RATIO, folder / "state",
+                                                            warm_steps=WARM_STEPS)
+    parts.done("start states")
+
     # lock voltage and placement
-    # The divider's phase at the end of the warm-up is set by the ring's start,
-    # and a first feedback edge too close to the run's start leaves no room for
-    # the reference ahead of it (0.156 ns at tt on the low-noise ring). The
-    # warm-up is then run half a feedback cycle longer, which moves that edge
-    # by half a cycle.
     open_levels, closed_levels = loopparts.held_levels(operating, RATIO)
-    for warm_time in (loopparts.WARM_TIME, loopparts.WARM_TIME + 0.5 * RATIO / TARGET_HZ):
-        open_snapshot, closed_snapshot = loopparts.start_states(corner, operating, RATIO, folder / "state",
-                                                                warm_steps=WARM_STEPS, warm_time=warm_time)
-        parts.done("start states")
-        vctrl, residual, placement = lock_voltage(corner, open_levels, operating.vctrl, open_snapshot,
-                                                  folder / "open", parts)
-        try:
-            reference_delay(placement, corner.vdd, CHARGE_GUESS - CHARGE_SPREAD, EARLIEST_REFERENCE, report=False)
-            break
-        except BenchError as error:
-            if warm_time > loopparts.WARM_TIME:
-                raise
-            print(f"placement after a warm-up of {warm_time * 1e9:.1f} ns: {error}; warming up half a "
-                  f"feedback cycle longer")
+    vctrl, residual, placement = lock_voltage(corner, open_levels, operating.vctrl, open_snapshot, folder / "open",
+                                              parts)
     print(f"lock_voltage_v = {vctrl:.5f}")
     print(f"correction_residual_pct = {residual * 100:.4f}")
 

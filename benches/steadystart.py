@@ -25,6 +25,7 @@ LEVEL_STEP = 1e-3
 DELAY_STEP = 15e-12
 DRIFT_LIMIT = 0.12e-12
 CHARGE_LIMIT = 0.06e-15
+OFFSET_LIMIT = 0.1e-3    # the start's offset against the one the shot ends at; C1 then starts within 4 uV
 MOST_SHOTS = 8
 
 
@@ -58,8 +59,17 @@ class Shot:
         return np.array([self.drift, self.charge])
 
     @property
+    def offset_change(self):
+        return self.end_offset - self.offset
+
+    @property
     def score(self):
-        return max(abs(self.drift) / DRIFT_LIMIT, abs(self.charge) / CHARGE_LIMIT)
+        """Largest of the residuals against their limits. A shot's offset
+        must also hold: at a fixed level a start offset 1.73 mV off the one
+        its shot ended at put C1 0.07 mV high, which the comparisons judged
+        do not see, and the jitter run at tt walked -7.3 ps on the slow mode."""
+        return max(abs(self.drift) / DRIFT_LIMIT, abs(self.charge) / CHARGE_LIMIT,
+                   abs(self.offset_change) / OFFSET_LIMIT)
 
     @property
     def end_offset(self):
@@ -149,7 +159,8 @@ def steady_start(corner, levels, snapshot, step, capacitors, level, offset, dela
     Three shots side by side about that level, one a step of level and one a
     step of delay away, give the slopes. Broyden's method then steps from
     shot to shot, each with the offset that the last ended at, until one is
-    within DRIFT_LIMIT and CHARGE_LIMIT or MOST_SHOTS have run. The offset is
+    within DRIFT_LIMIT and CHARGE_LIMIT, with an end offset within
+    OFFSET_LIMIT of its start, or MOST_SHOTS have run. The offset is
     carried because level and delay alone do not hold the filter's slow
     mode: with every shot at zero offset the tt shots met both limits with
     C1 0.35 mV high, and the jitter run walked 7.5 ps. capacitors returns

@@ -898,6 +898,59 @@ The locked runs started away from steady state (attempt 3)
    judged by a third residual such as the change of the quiet offset over the judged
    comparisons, and a restart without the 0.6 to 1.2 mV drop of vctrl.
 
+The warm-up ended with fb high (mended)
+   On the low-noise ring the loop bench at tt read locked = 0 with a walk of -1511.6 ps
+   and model_error_pct 28.79. A 45 ns probe of the first shot's deck, with the PFD
+   nodes printed, found the cause in the start state. The ring, divider and fb come
+   from the 150 ns warm-up, the PFD's nodes from the closed deck's quiet run, in which
+   fb is held low. The divider's output is high for about 2.5 ns of its 20 ns cycle,
+   and this warm-up happened to end inside that pulse, so the PFD took fb's level at
+   the start as a feedback edge: DN stayed on to the first reference edge at 19.1 ns
+   and vctrl fell from 0.865 to 0.634 V in every shot, and the search for a steady shot
+   stepped the level by 45 mV without converging. The power bench had met the same
+   hazard as a feedback edge 0.156 ns into its placement run. The warm-up now ends
+   just after a falling feedback edge: a first run of the warm-up deck 25 ns longer
+   keeps fb alone, and the warm-up then runs to 0.1 ns past the point where fb has
+   fallen below a tenth of vdd after its first falling edge past 150 ns. The first
+   feedback edge of every later run then comes a whole low phase after its start
+   (17.47 ns at tt), and the power bench no longer needs a second warm-up.
+
+The floor line relaxed through the locked runs (mended)
+   With the warm-up mended, the loop bench on the low-noise ring (signoff sim,
+   schematic with the extracted pump) locked at tt with a walk of -0.96 ps, but walked
+   -4.70 ps at ss_hot and +5.41 ps at ff_cold, and dj_pp_ps read 11.77, 20.35 and 5.98
+   ps, against 2.37 to 6.51 on the first ring. The jitter runs' mean vctrl per
+   reference cycle rose about 19 uV a cycle over the window's last ten cycles. A 120 ns
+   probe of the tt jitter deck with the floor's nodes printed (signoff's start-up
+   file) found the floor's gate line 0.527 mV above ibn_ring at the start, relaxing by
+   about 0.6 uV every 10 ns, the rate of a 0.5 mV offset behind the filter's 6 us. At
+   the floor's 14.6 times the V-to-I stage's gain that is the 19 uV a cycle. The line
+   starts at the quiet run's ibn_ring, which is its level at DC, but the warm-up starts
+   the ring's chain from the running snapshot, taken before the bias has started, and
+   the chain's first settling coupled into the line through the six floor devices'
+   gates: 0.47 mV by the warm-up's end at tt and at ss_hot. The start state now puts
+   the line back at ibn_ring after the warm-up, its steady level, since it carries no
+   current on average once settled.
+
+The restart kicks vctrl from the filter's and the pump's inner nodes (open)
+   On the low-noise ring and the narrow-gear pump, with the floor line mended, the
+   loop bench (signoff sim, schematic with the extracted pump) walked -7.33 ps at tt
+   and -7.76 ps at ss_hot and -0.72 ps at ff_cold, so it locked at ff_cold alone.
+   None of the three searches reached the shot limits in eight shots, and every shot's
+   first comparison carried -0.5 to -1.3 fC. A 120 ns probe of the tt jitter deck
+   (signoff's start-up file) found vctrl falling 3.0 mV below its start within 0.3 ns,
+   about 4 fC on C2, and recovering over the next 60 ns; a 0.5 ns run of the same
+   deck saving every node found the cause. The start state claims vctrl, C1 and the
+   replica's idle node at the shot's level (0.8640 V at tt), but every other node comes
+   from the closed deck's quiet run at the band search's level: the filter's midpoint
+   and its resistors' body nodes started at 0.8904 V and fell 24 to 30 mV in the first
+   0.5 ns, and the pump's Miller nulling nodes (czn, czp and their resistors' bodies)
+   15 to 17 mV, each pulling charge out of vctrl. The chosen tt shot had also started
+   1.73 mV off the offset it ended at; the shot search now counts that change as a
+   third residual (at most 0.1 mV) when it chooses the shot. The next step is to move
+   the nodes that follow vctrl in the quiet run (the filter's inner nodes between vctrl
+   and C1, and the pump's nodes that follow the idle node) with the claimed level.
+
 Six locked runs side by side ran the machine out of memory (mended)
    A deck without a save command keeps every vector, about 28 kB a point, so each
    jitter or step run grew to about 4 GB. With the loop's rows first, the three loop
@@ -1149,16 +1202,6 @@ The power bench took its reference phase from the loop bench (mended)
    run because the open-loop residual of +0.037% leaves the loop to pull vctrl down by
    1.4 mV. The bench took 6.5 minutes of wall time and 9.8 minutes of CPU, of which the
    three charge runs took 1.9.
-
-No room for the reference on the low-noise ring
-   On the ring of section 7.1 the bench stopped at tt after its correction runs, because
-   the divider's first edge came 0.156 ns into the placement run and the reference edge
-   could not be placed ahead of it. Where the divider sits in its cycle at the end of
-   the 150 ns warm-up follows from the ring's start, and nothing held it away from the
-   run's start. When the placement leaves no room, the bench now warms up again half a
-   feedback cycle longer, which moves that edge by half a cycle, and repeats the
-   correction runs. The loop bench places its reference from its own curve runs with
-   the same limit.
 
 3. Loop gain after trim
 =======================
@@ -1640,15 +1683,19 @@ slip in circuits/cp.spice alone changes nothing that the bench runs. The narrow 
 steers through its own quarter pair, so the planted fault
 tests/faults/cp_idle_sink_on_dn.patch puts quarter_dn in place of quarter_dnb on the
 gate of that pair's idle sink switch (xqdni), in the schematic and in the layout script
-alike, and the fault's build step draws the pump again. The sinks' node then falls
-toward ground between comparisons and draws charge from vctrl when DN turns on. On a
-patched copy (signoff sim, extracted pump, no samples) the pump bench gave +1590.7,
-+1894.7 and +2049.7 ps at 0.5, 0.85 and 1.2 V at tt and +1447.3, +1791.8 and +1945.1 ps
-at ff_cold, so static_phase_error fails there, with the spur at -40.08 and -36.09 dBc.
-At ss_hot the bench stopped without a figure: its search at a large offset met a net
-charge that fell as the feedback lagged (-31.8 uA) and took it for swapped inputs. The
-faults check therefore still fails at ss_hot (open). The search must step to the far
-zero from the slope near zero offset, or the fault must be aimed at pump_mismatch.
+alike, and the fault's build step draws the pump again. The switch is then off while
+the pump idles and on beside xqdn while DN is high, so the down current splits between
+vctrl and the idle node. The fault is judged by pump_mismatch in the pump's own
+configuration, whose bench measures the DC currents of every code in both gears. On a
+patched copy (signoff sim of the cp bench, extracted pump) it read 68.78% at tt,
+66.59% at ss_hot and 73.10% at ff_cold against 5%.
+
+It was first aimed at static_phase_error. The pump bench gave +1590.7, +1894.7 and
++2049.7 ps at 0.5, 0.85 and 1.2 V at tt and +1447.3, +1791.8 and +1945.1 ps at
+ff_cold, but stopped without a figure at ss_hot: its search at 0.85 V tried offsets of
+2.5, 1020, 1848, 1879, 1884 and 2873 ps and read -40.7, -18.3, -0.66, -0.090, -0.090
+and +20.2 fC, a flat stretch near 1.88 ns on which six runs did not reach 2 ps. A
+row without a figure at one corner fails the faults check.
 
 The same slip on the gate of the full pair's idle sink, the fault before the narrow
 gear had its own pair, no longer reaches the narrow gear. Behind the pass gates of the
@@ -1701,8 +1748,8 @@ PFD started with DN latched
    mismatch run (a 2.8 mV tone at 1.2 V) were not rerun, so their cause is not known to
    be the same.
 
-5.5 Narrow-gear steering pair (attempt 3, not in this tree)
-------------------------------------------------------------
+5.5 Narrow-gear steering pair (attempt 3)
+-----------------------------------------
 
 A third attempt on static_phase_error_mismatch gave the narrow gear its own steering
 pair of about a quarter width (up switches w = 4, down switches w = 1.5), with the
@@ -1728,18 +1775,22 @@ ss_hot      -3.2 / -4.9 / -22.2           +0.08 / +0.14 / +0.79        -70.62
 ff_cold     -2.2 / +13.7 / +9.6           -1.33 / -1.04 / -1.67        -62.70
 ========== ============================= ============================ ============
 
-The attempt is not in this tree for two reasons. The planted pump fault, re-made on
-the narrow pair's idle-side sink switch, moved static_phase_error to +2049.7 ps at tt
-and +1945.1 ps at ff_cold, but the pump bench gave no figure at ss_hot, because its
-search met a region where the net charge falls as the feedback lags (-31.8 uA of
-slope) and stopped as it does for swapped UP and DN. The faults check would fail on
-that corner. The 20 mismatch samples were not run on the new pump either. The residual
-net charge was traced in a short deck at tt: the replica amplifier holds vidle 0.23,
-1.48 and 2.66 mV above vctrl at 0.5, 0.85 and 1.2 V, and the source node of a switch in
-triode (ps at 1.2 V, ns at 0.5 V) follows the node it is steered to, so every change
-from vidle to vctrl moves that offset times about 110 fF (ps) or 50 fF (ns) into vctrl.
-The next step is a smaller systematic offset in the replica amplifier near 1.2 V. The
-current matching at the hot crossings (section 6.1) was not attempted.
+With 20 mismatch samples at tt (signoff sim of the pump bench, extracted pump, run
+two at a time) every sample's worst level lay within -26.8 to +55.0 ps, and
+static_phase_error_mismatch read +78.45 ps (the 3-sigma range about the mean,
+-51.83 to +78.45 ps) against 150 ps, so the row is met at its third attempt. The
+nominal run read +17.40 ps.
+
+The residual net charge, which misses the architecture's 0.5 fC at 1.2 V at tt and
+ss_hot and at every level at ff_cold, was traced in a short deck at tt: the replica
+amplifier holds vidle 0.23, 1.48 and 2.66 mV above vctrl at 0.5, 0.85 and 1.2 V, and
+the source node of a switch in triode (ps at 1.2 V, ns at 0.5 V) follows the node it
+is steered to, so every change from vidle to vctrl moves that offset times about
+110 fF (ps) or 50 fF (ns) into vctrl. The next step is a smaller systematic offset in
+the replica amplifier near 1.2 V (pending net_charge). The current matching at the hot
+crossings (section 6.1) was not attempted, and crossing_runs stays open.
+
+The planted pump fault moved to the pump's own configuration (section 5.3).
 
 Failures met on the way, each fixed in the attempt:
 

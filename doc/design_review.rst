@@ -115,9 +115,10 @@ DR-22  The drawn pump was never judged as drawn     serious  The pump's cell get
 
 The settled loop, the drawn pump, the flow and the noise budget were read side by side
 against the specification. The findings that concern the loop bench's measurements and
-CI's time are given below with their state in this design. The other findings of that
-review (DR-25 to DR-29, DR-31, DR-32, DR-34, DR-35 and DR-38) concern the ring, the
-pump's narrow-gear switches, the window inputs and the block rows, and are not built yet.
+CI's time, the low-noise ring and the pump's narrow-gear switches are given below with
+their state in this design. The other findings of that review (DR-25, DR-27, DR-28,
+DR-32, DR-34 and DR-35) concern the window inputs, the model's counts, the timers at the
+crossings and the block rows, and are not built yet.
 
 ====== ============================================ ======== ================================================ ===============================================
 ID     Failing case                                 Severity Fix                                              Cover
@@ -128,12 +129,25 @@ DR-23  A clock 0.0099% fast read 0.00 ps of         serious  Error against the i
 DR-24  model_error_pct used the loop bench's own    serious  The loop bench repeats the model bench's pump,   loop bench figure model_error_pct, with its
        K_vco, 1.5% off the model bench's                     filter and ring runs and derives the linear      parameters and their source printed
                                                              model's parameters as the model bench does
+DR-26  The pump's static phase error sloped with    serious  A steering pair of a quarter width for the       static_phase_error and
+       vctrl: -2.46 to +0.11 fC of net charge a              narrow gear, each switch gate driven by its own  static_phase_error_mismatch (pump bench, 20
+       comparison from 0.5 to 1.2 V, about 103 ps            NAND or NOR so that the pair not in use injects  samples at tt, extracted pump); the cp bench's
+                                                             nothing; the full pair kept for the wide and     net_charge figures at 0.5, 0.85 and 1.2 V,
+                                                             middle gears; a net-charge run in the cp bench   printed without a row (pending net_charge while
+                                                                                                              the architecture's 0.5 fC is missed)
+DR-29  The low-noise ring's filtered floor settled  serious  An nfet (w = 2, l = 0.15) shorts the floor       rows ramp_floor_settled and ramp_floor_release
+       in 45 to 64 us against a 2 us wait before             filter's resistor while preset_en is high        (ramp bench, every corner, two mismatch
+       the first band count                                                                                   samples)
 DR-30  CI ran the loop benches last and took 154    serious  Loop rows first in the locked limits, a pool     README run table with each bench's wall and CPU
        minutes on a slower host                              of nproc less two, bench minutes at three times  time; pending ci_time (attempt 3) while CI
                                                              their wall time, pump samples without the        takes over 60 minutes and its CPU is not halved
                                                              spur's ring run, shorter jitter runs, the
                                                              pump's levels side by side, block runs on
                                                              three workers
+DR-31  Nothing started the ring: two coupled rings  serious  A pulse of 1 to 2 ns on each rising edge of      rows ramp_ring_antiphase, ramp_output_antiphase
+       moving together have a stage gain near 2.5,           preset_en pulls ring node a1 up, with an off     and ramp_output_swing (ramp bench from a supply
+       so an in-phase mode was not ruled out                 twin on b1 for balance                           ramp, no node pulled, every corner, two
+                                                                                                              mismatch samples)
 DR-33  The power bench borrowed the loop bench's    serious  The power bench finds its own deck's             power bench figure settled_phase_ps
        settled phase                                         zero-charge phase by charge runs
 DR-36  A figure without a fitted slope measures     serious  Start from shots of the held closed deck with    loop bench figures start_drift_ps,
@@ -144,4 +158,7 @@ DR-36  A figure without a fitted slope measures     serious  Start from shots of
                                                              pending lock_corners (attempt 3) at ff_cold
 DR-37  The loop bench's budget did not add up       serious  45 minutes a loop bench with the block runs and  README run table (loop bench wall and CPU at
                                                              the tighter start inside it; 60 minutes for CI   each corner); pending ci_time (attempt 3)
+DR-38  The pump's planted fault would stop reaching serious  The fault is re-made on the narrow pair's idle   faults check of the pump's own configuration
+       a row once the narrow gear has its own pair           sink switch (xqdni) and judged by pump_mismatch, (tests/faults/cp_idle_sink_on_dn.patch fails
+                                                             which covers both gears and every code           spec:pump_mismatch)
 ====== ============================================ ======== ================================================ ===============================================

@@ -102,3 +102,16 @@ def test_a_short_shot_fails():
     cut = table["time"] < 3 * REF_PERIOD
     with pytest.raises(BenchError, match="comparisons"):
         steadystart.measure_shot({name: values[cut] for name, values in table.items()}, VDD, (C1, C2))
+
+
+def test_a_shot_whose_offset_moves_scores_worse_than_a_small_drift():
+    # shaped on the tt shots of the low-noise ring: one nearly flat at its judged
+    # comparisons but ending 1.77 mV from its start offset, one drifting 0.2 ps
+    # a cycle with its offset held within 0.07 mV; the second is nearer steady state
+    moved = steadystart.Shot(0.8656, -1.733e-3, 17.2e-9, np.array([4.7e-12, -9.9e-12, -15.46e-12, -15.75e-12]),
+                             np.array([-0.9e-15, -0.1e-15, 0.0, 0.1e-15]), np.array([0, 0, 0, 0, 0.035e-3]))
+    held = steadystart.Shot(0.8658, -0.312e-3, 17.2e-9, np.array([8.7e-12, -2.8e-12, -3.8e-12, -4.0e-12]),
+                            np.array([-1.2e-15, -0.5e-15, -0.3e-15, -0.05e-15]), np.array([0, 0, 0, 0, -0.241e-3]))
+    assert moved.offset_change == pytest.approx(1.768e-3)
+    assert moved.score > held.score
+    assert min([moved, held], key=lambda shot: shot.score) is held

@@ -109,6 +109,7 @@ signoff counts it as one job, and every bench but the loop bench runs at nice 5.
     python3 -m pip install numpy scipy matplotlib pytest && make check
 
 `make ring`, `make power`, `make pump`, `make noise` (the random jitter estimate at tt),
+`signoff sim signoff/levelgear.toml ramp --corner CORNER` (the ring's start from a supply ramp),
 `make flow` (the logic through the stock OpenROAD flow on sky130hd at its slow and fast
 corners), `make layout` (the drawn pump's GDS), `make model-cases` (the model parameters
 in tests/cases, from the model bench at each corner) and

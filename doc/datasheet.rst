@@ -153,44 +153,44 @@ that corner's block runs (schematic, extracted pump).
      - ff_cold
    * - wide
      - bandwidth (MHz)
-     - 4.07 to 4.27
-     - 4.00 to 4.49
-     - 3.58 to 3.80
+     - 4.05 to 4.25
+     - 4.11 to 4.41
+     - 3.55 to 3.83
    * - 
      - phase margin, lowest (deg)
-     - 56.2
-     - 51.0
-     - 60.3
+     - 55.8
+     - 50.9
+     - 59.9
    * - middle
      - bandwidth (MHz)
      - 2.15 to 2.26
-     - 2.15 to 2.44
-     - 1.89 to 2.01
+     - 2.22 to 2.40
+     - 1.88 to 2.02
    * - 
      - phase margin, lowest (deg)
-     - 59.3
-     - 57.9
-     - 57.7
+     - 59.0
+     - 57.8
+     - 57.5
    * - narrow
      - bandwidth (MHz)
-     - 1.09 to 1.15
-     - 1.09 to 1.24
-     - 0.96 to 1.02
+     - 1.10 to 1.15
+     - 1.14 to 1.23
+     - 0.96 to 1.03
    * - 
      - phase margin, lowest (deg)
-     - 63.3
-     - 62.3
-     - 61.1
+     - 63.0
+     - 62.1
+     - 60.9
    * - all
      - lock from reset release, calibration included, longest (us)
      - 162.55
-     - 162.65
+     - 162.59
      - 162.53
    * - all
      - relock after a one-step change of N (us)
-     - 1.26
-     - 1.24
-     - 1.28
+     - 1.18
+     - 1.34
+     - 1.30
 
 .. gear figures: end
 
@@ -211,32 +211,32 @@ the random jitter estimate are judged at tt alone.
      - ff_cold
      - Bench and source
    * - reference spur (dBc)
-     - -69.27
-     - -71.71
-     - -67.16
+     - -67.35
+     - -71.54
+     - -63.37
      - pump, schematic, extracted pump
    * - static phase error, worst over 0.5 to 1.2 V (ps)
-     - -73.935
-     - -129.276
-     - 65.15
+     - 17.402
+     - -21.85
+     - 13.963
      - pump, schematic, extracted pump
    * - deterministic jitter against the ideal grid, N = 17 (ps pp)
-     - 2.37
-     - 5.42
-     - 6.51
+     - 5.57
+     - 18.08
+     - 2.7
      - loop, schematic, extracted pump
    * - walk of that error's fitted slope over the window (ps)
-     - -0.2
-     - -0.7
-     - -4.54
+     - -0.76
+     - -6.48
+     - -0.72
      - loop, schematic, extracted pump
    * - supply power at 900 MHz (mW)
-     - 3.011
+     - 4.21
      - n/a
      - n/a
      - power, schematic, extracted pump
    * - random jitter estimate, 100 kHz to 25 MHz (ps rms)
-     - 39.338
+     - 10.882
      - n/a
      - n/a
      - noise, estimate from .noise and the ring's impulse sensitivity, schematic, extracted pump
@@ -259,34 +259,34 @@ area scaled by the drawn pump's ratio of cell area to transistor area.
      - Area (um2)
      - Source
    * - cp
-     - 9387
+     - 13549
      - drawn, from the cp configuration's sign-off run
    * - logic
      - 28814
      - cell area without tap cells, from the flow bench (sky130hd, routed)
    * - bias
-     - 9292
-     - estimate, transistor area times 4.04 plus resistors, PNPs and MIM
+     - 11168
+     - estimate, transistor area times 5.86 plus resistors, PNPs and MIM
    * - pfd
-     - 661
-     - estimate, transistor area times 4.04 plus resistors, PNPs and MIM
+     - 955
+     - estimate, transistor area times 5.86 plus resistors, PNPs and MIM
    * - window
-     - 880
-     - estimate, transistor area times 4.04 plus resistors, PNPs and MIM
+     - 1206
+     - estimate, transistor area times 5.86 plus resistors, PNPs and MIM
    * - lf
-     - 19771
-     - estimate, transistor area times 4.04 plus resistors, PNPs and MIM
+     - 20328
+     - estimate, transistor area times 5.86 plus resistors, PNPs and MIM
    * - ring
-     - 6225
-     - estimate, transistor area times 4.04 plus resistors, PNPs and MIM
+     - 61622
+     - estimate, transistor area times 5.86 plus resistors, PNPs and MIM
    * - div
-     - 996
-     - estimate, transistor area times 4.04 plus resistors, PNPs and MIM
+     - 1444
+     - estimate, transistor area times 5.86 plus resistors, PNPs and MIM
    * - obuf
-     - 192
-     - estimate, transistor area times 4.04 plus resistors, PNPs and MIM
+     - 278
+     - estimate, transistor area times 5.86 plus resistors, PNPs and MIM
    * - total
-     - 76218
+     - 139365
      - sum, estimates included
 
 .. area figures: end
@@ -353,19 +353,19 @@ The table below lists each bench's main figures at the three corners.
      - not run
      - cp
    * - static phase error, narrow gear, worst over 0.5 to 1.2 V (ps)
-     - -73.935
-     - -129.276
-     - 65.15
+     - 17.402
+     - -21.85
+     - 13.963
      - pump
    * - reference spur, narrow gear (dBc)
-     - -69.27
-     - -71.71
-     - -67.16
+     - -67.35
+     - -71.54
+     - -63.37
      - pump
    * - ring gain in the pump bench, band 0 (MHz/V)
-     - 361.4
-     - 276.4
-     - 462.5
+     - 357.1
+     - 267.5
+     - 455.1
      - pump
    * - series R, wide and middle gear (kohm)
      - not run
@@ -428,84 +428,84 @@ The table below lists each bench's main figures at the three corners.
      - not run
      - obuf
    * - ring, lowest frequency over 0.5 to 1.2 V (MHz)
-     - 371.735
-     - 263.447
-     - 529.102
+     - 369.32
+     - 261.878
+     - 524.607
      - ring
    * - ring, highest frequency over 0.5 to 1.2 V (MHz)
-     - 1319.5
-     - 1032.47
-     - 1693.84
+     - 1300.03
+     - 1010.82
+     - 1671.54
      - ring
    * - ring, lowest frequency between the taps (MHz)
-     - 382.608
-     - 268.475
-     - 549.855
+     - 379.938
+     - 266.844
+     - 544.991
      - ring
    * - ring, highest frequency between the taps (MHz)
-     - 1288.35
-     - 996.18
-     - 1674.75
+     - 1271.02
+     - 977.771
+     - 1652.37
      - ring
    * - ring, smallest band overlap between the taps (%)
-     - 48.4905
-     - 35.989
-     - 52.8708
+     - 51.0732
+     - 36.2343
+     - 56.2304
      - ring
    * - ring, largest band step (%)
-     - 8.9527
-     - 9.26684
-     - 8.71429
+     - 8.14949
+     - 8.97834
+     - 8.01153
      - ring
    * - ring, smallest K_vco/f (1/V)
-     - 0.227192
-     - 0.217108
-     - 0.226282
+     - 0.225646
+     - 0.199818
+     - 0.230616
      - ring
    * - ring, largest K_vco/f (1/V)
-     - 0.367126
-     - 0.359202
-     - 0.370431
+     - 0.368469
+     - 0.362853
+     - 0.382957
      - ring
    * - kept band, lowest lock voltage (V)
-     - 0.6194
-     - 0.5847
-     - 0.6535
+     - 0.6392
+     - 0.6429
+     - 0.7059
      - drift
    * - kept band, highest lock voltage (V)
-     - 1.0349
-     - 1.0334
-     - 1.0022
+     - 1.0525
+     - 1.0948
+     - 1.0835
      - drift
    * - narrow bandwidth after trim, lowest (MHz)
-     - 1.0895
-     - 1.0912
-     - 0.9586
+     - 1.097
+     - 1.1368
+     - 0.9596
      - model
    * - narrow bandwidth after trim, highest (MHz)
-     - 1.1463
-     - 1.2365
-     - 1.0158
+     - 1.1539
+     - 1.225
+     - 1.0338
      - model
    * - narrow phase margin, lowest (deg)
-     - 63.2824
-     - 62.3023
-     - 61.0825
+     - 62.9762
+     - 62.0564
+     - 60.9237
      - model
    * - wide phase margin, lowest (deg)
-     - 56.2148
-     - 51.0113
-     - 60.3328
+     - 55.7781
+     - 50.8942
+     - 59.8992
      - model
    * - relock after a one-step change of N (us)
-     - 1.26
-     - 1.24
-     - 1.28
+     - 1.18
+     - 1.34
+     - 1.3
      - model
    * - I K_vco / N off nominal after trim, worst (%)
-     - 8.5316
-     - 12.6006
-     - 11.6894
+     - 8.3793
+     - 9.4174
+     - 12.8898
      - model
    * - lock time from reset release, N = 17 (us)
      - not printed
@@ -518,17 +518,17 @@ The table below lists each bench's main figures at the three corners.
      - not printed
      - loop
    * - time-interval error against the ideal grid, last 20 cycles (ps pp)
-     - 2.37
-     - 5.42
-     - 6.51
+     - 5.57
+     - 18.08
+     - 2.7
      - loop
    * - supply power at N = 18 (mW)
-     - 3.011
+     - 4.21
      - not run
      - not run
      - power
    * - output frequency in the power window (MHz)
-     - 900.08
+     - 900.029
      - not run
      - not run
      - power
@@ -538,7 +538,7 @@ The table below lists each bench's main figures at the three corners.
      - not run
      - power
    * - drawn pump area (um2)
-     - 9387
+     - 13549
      - same
      - same
      - cp layout

@@ -947,7 +947,9 @@ The restart kicks vctrl from the filter's and the pump's inner nodes (open)
    0.5 ns, and the pump's Miller nulling nodes (czn, czp and their resistors' bodies)
    15 to 17 mV, each pulling charge out of vctrl. The chosen tt shot had also started
    1.73 mV off the offset it ended at; the shot search now counts that change as a
-   third residual (at most 0.1 mV) when it chooses the shot. The next step is to move
+   third residual (at most 0.1 mV) when it chooses the shot. With that choice the same
+   shots gave a walk of -0.76 ps at tt (locked, dj_pp_ps 5.57) and -6.48 ps at ss_hot
+   (dj_pp_ps 18.08), and ff_cold kept its shot. The next step is to move
    the nodes that follow vctrl in the quiet run (the filter's inner nodes between vctrl
    and C1, and the pump's nodes that follow the idle node) with the claimed level.
 
@@ -2146,4 +2148,33 @@ The power bench read 4.185 mW at 900.04 MHz, locked in its window, against 3.011
 for the first cut of the ring in the CI run of the tree that carried it, so the
 low-noise chain adds about 1.17 mW. The logic bench ran 28 cases with no failure and no
 unknown after reset.
+
+7.4 The closed loop on the low-noise ring and the narrow-gear pump
+------------------------------------------------------------------
+
+With the pump of section 5.5 and the loop bench's start mended (section 2.6: the
+warm-up ends after a falling feedback edge, the floor line starts at the ring's bias
+line, and the shot is chosen with its offset held), the benches below were run on
+this tree (signoff sim of each bench at each corner, schematic with the extracted
+pump; the pump's samples run two at a time).
+
+=============================== ========== ========== ========== ============
+Figure                           tt         ss_hot     ff_cold    limit
+=============================== ========== ========== ========== ============
+loop.locked                      1          0          1          at least 1
+loop.dj_walk_ps                  -0.76      -6.48      -0.72      2 for locked
+loop.dj_pp_ps                    5.57       18.08      2.70       at most 20
+loop.model_error_pct             13.74      14.98      10.75      at most 20
+loop.start_shots                 8          8          8          at most 8
+power.total_mw                   4.21       not run    not run    at most 14
+pump.phase_error_ps, nominal     17.40      not run    not run    -150 to 150
+pump, 3-sigma of 20 samples      78.45      not run    not run    -150 to 150
+=============================== ========== ========== ========== ============
+
+The loop figures of the first ring's tree were dj_pp_ps 2.37, 5.42 and 6.51 and
+model_error_pct 5.92, 6.48 and 4.88. On this ring the step run less the jitter run
+falls faster than the linear model over the first comparisons and settles nearer the
+step's end, which puts model_error_pct near 14%, still within the row's 20%; its cause
+was not probed. The power bench read 4.21 mW at 900.03 MHz, locked in its window, with
+the warm-up ending after a falling feedback edge at 152.4 ns and no second warm-up.
 

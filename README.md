@@ -32,49 +32,56 @@ and every bench that holds it simulates its extracted netlist, so its source rea
 not run stands in `signoff/pending` with its reason.
 
 The tables come from the CI run of this tree (fresh clone, copy of the shared folder,
-empty HOME, CI=true, 8 cores): 61.7 minutes of wall time and 426.6 CPU-minutes (user plus
+empty HOME, CI=true, 8 cores): 70.0 minutes of wall time and 484.2 CPU-minutes (user plus
 sys of `.ci/run`). It ended in SIGNOFF PASS for the drawn pump's configuration
-(signoff/cp.toml) and SIGNOFF OPEN for signoff/levelgear.toml, 29 of 33 rows met, with
-every failed row in the pending list and all five planted faults caught. After that run
-only documents, these tables and the wording of pending rows changed. A later CI run of the same design, with only the pending list and documents changed, took 44.2 minutes and 301.1 CPU-minutes, with the same verdicts and 29 of 33 rows met; its tables were not copied here. Only SIGNOFF PASS is signed off.
+(signoff/cp.toml) and SIGNOFF OPEN for signoff/levelgear.toml, 31 of 33 rows met
+(36 of 38 items), with every failed row in the pending list and every planted fault
+caught (three in signoff/levelgear.toml, two in signoff/cp.toml). After that run only
+documents, these tables, the plots and the wording of pending rows changed. Only
+SIGNOFF PASS is signed off.
 
 <!-- results: begin -->
 | Row | tt | ss_hot | ff_cold | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
 | lock_typical | 1 | n/a | n/a | at least 1 | loop | schematic, extracted pump |
-| lock_corners | 1 | 1 | 0 | at least 1 | loop | schematic, extracted pump |
-| deterministic_jitter | 2.37 | 5.42 | 6.51 | at most 20 ps | loop | schematic, extracted pump |
-| model_agreement | 5.92 | 6.48 | 4.88 | at most 20 % | loop | schematic, extracted pump |
-| power | 3.011 | n/a | n/a | at most 14 mW | power | schematic, extracted pump |
-| integrated_jitter | 39.338 | n/a | n/a | at most 12 ps | noise | schematic, extracted pump |
-| integrated_jitter_stretch (stretch) | 39.338 | n/a | n/a | at most 9 ps | noise | schematic, extracted pump |
+| lock_corners | 1 | 0 | 1 | at least 1 | loop | schematic, extracted pump |
+| deterministic_jitter | 5.57 | 18.08 | 2.7 | at most 20 ps | loop | schematic, extracted pump |
+| model_agreement | 13.74 | 14.98 | 10.75 | at most 20 % | loop | schematic, extracted pump |
+| power | 4.21 | n/a | n/a | at most 14 mW | power | schematic, extracted pump |
+| integrated_jitter | 10.882 | n/a | n/a | at most 12 ps | noise | schematic, extracted pump |
+| integrated_jitter_stretch (stretch) | 10.882 | n/a | n/a | at most 9 ps | noise | schematic, extracted pump |
 | route_violations | 0 | n/a | n/a | at most 0 | flow | routed layout |
 | setup_slack_slow | -0.244 | n/a | n/a | at least 0 ns | flow | routed layout |
 | hold_slack_slow | 0.257 | n/a | n/a | at least 0 ns | flow | routed layout |
 | setup_slack_fast | 0.648 | n/a | n/a | at least 0 ns | flow | routed layout |
 | hold_slack_fast | 0.107 | n/a | n/a | at least 0 ns | flow | routed layout |
-| range_low | 371.735 | 263.447 | 529.102 | at most 600 MHz | ring | schematic |
-| range_high | 1319.5 | 1032.47 | 1693.84 | at least 900 MHz | ring | schematic |
-| band_overlap | 60.098 | 53.7717 | 62.6696 | at least 10 % | ring | schematic |
-| bw_narrow_low | 1.0895 | 1.0912 | 0.9586 | at least 0.6 MHz | model | model |
-| bw_narrow_high | 1.1463 | 1.2365 | 1.0158 | at most 1.8 MHz | model | model |
-| pm_narrow | 63.2824 | 62.3023 | 61.0825 | at least 50 deg | model | model |
-| pm_wide | 56.2148 | 51.0113 | 60.3328 | at least 45 deg | model | model |
-| relock | 1.26 | 1.24 | 1.28 | at most 5 us | model | model |
-| ref_spur | -69.27 | -71.71 | -67.16 | at most -35 dBc | pump | schematic, extracted pump |
-| ref_spur_stretch (stretch) | -69.27 | -71.71 | -67.16 | at most -42 dBc | pump | schematic, extracted pump |
-| static_phase_error | -73.935 | -129.276 | 65.15 | -150 to 150 ps | pump | schematic, extracted pump |
-| static_phase_error_mismatch (3sigma of 20 samples) | -275.906 | n/a | n/a | -150 to 150 ps | pump | schematic, extracted pump |
+| range_low | 369.32 | 261.878 | 524.607 | at most 600 MHz | ring | schematic |
+| range_high | 1300.03 | 1010.82 | 1671.54 | at least 900 MHz | ring | schematic |
+| band_overlap | 61.8244 | 52.8364 | 65.1234 | at least 10 % | ring | schematic |
+| bw_narrow_low | 1.097 | 1.1368 | 0.9596 | at least 0.6 MHz | model | model |
+| bw_narrow_high | 1.1539 | 1.225 | 1.0338 | at most 1.8 MHz | model | model |
+| pm_narrow | 62.9762 | 62.0564 | 60.9237 | at least 50 deg | model | model |
+| pm_wide | 55.7781 | 50.8942 | 59.8992 | at least 45 deg | model | model |
+| relock | 1.18 | 1.34 | 1.3 | at most 5 us | model | model |
+| ref_spur | -67.35 | -71.54 | -63.37 | at most -35 dBc | pump | schematic, extracted pump |
+| ref_spur_stretch (stretch) | -67.35 | -71.54 | -63.37 | at most -42 dBc | pump | schematic, extracted pump |
+| static_phase_error | 17.402 | -21.85 | 13.963 | -150 to 150 ps | pump | schematic, extracted pump |
+| static_phase_error_mismatch (3sigma of 20 samples) | 78.4486 | n/a | n/a | -150 to 150 ps | pump | schematic, extracted pump |
 | logic_cases | 28 | n/a | n/a | at least 8 | logic | model |
 | logic_failures | 0 | n/a | n/a | at most 0 | logic | model |
 | logic_reset_unknowns | 0 | n/a | n/a | at most 0 | logic | model |
-| range_low_ladder | 382.608 | 268.475 | 549.855 | at most 600 MHz | ring | schematic |
-| range_high_ladder | 1288.35 | 996.18 | 1674.75 | at least 900 MHz | ring | schematic |
-| band_overlap_ladder | 48.4905 | 35.989 | 52.8708 | at least 10 % | ring | schematic |
-| drift_lock_low | 0.6194 | 0.5847 | 0.6535 | at least 0.5 V | drift | schematic |
-| drift_lock_high | 1.0349 | 1.0334 | 1.0022 | at most 1.2 V | drift | schematic |
-| gain_error | 8.5316 | 12.6006 | 11.6894 | at most 20 % | model | model |
-| vctrl_hold | 3.933 | 3.059 | 3.06 | at most 5 mV | hold | schematic, extracted pump |
+| range_low_ladder | 379.938 | 266.844 | 544.991 | at most 600 MHz | ring | schematic |
+| range_high_ladder | 1271.02 | 977.771 | 1652.37 | at least 900 MHz | ring | schematic |
+| band_overlap_ladder | 51.0732 | 36.2343 | 56.2304 | at least 10 % | ring | schematic |
+| drift_lock_low | 0.6392 | 0.6429 | 0.7059 | at least 0.5 V | drift | schematic |
+| drift_lock_high | 1.0525 | 1.0948 | 1.0835 | at most 1.2 V | drift | schematic |
+| ramp_floor_settled (every sample of 2 samples) | 0.000452139 | n/a | n/a | at most 0.1 % | ramp | schematic |
+| ramp_floor_release (every sample of 2 samples) | 0.00622934 | n/a | n/a | at most 0.01 % | ramp | schematic |
+| ramp_ring_antiphase (every sample of 2 samples) | -0.991892 | n/a | n/a | at most -0.9 | ramp | schematic |
+| ramp_output_antiphase (every sample of 2 samples) | -0.717777 | n/a | n/a | at most -0.5 | ramp | schematic |
+| ramp_output_swing (every sample of 2 samples) | 114.998 | n/a | n/a | at least 90 % | ramp | schematic |
+| gain_error | 8.3793 | 9.4174 | 12.8898 | at most 20 % | model | model |
+| vctrl_hold | 3.946 | 3.798 | 1.942 | at most 5 mV | hold | schematic, extracted pump |
 | bandgap_operating_point (every sample of 20 samples) | 0.999996 | n/a | 1 | 0.98 to 1.02 | bias | schematic |
 <!-- results: end -->
 
@@ -137,28 +144,28 @@ of this tree, in minutes. The wall time runs from the first to the last file tha
 run wrote, and the CPU time is the one each bench prints (user plus sys of the bench and
 its simulations). It is written by `doc/results.py` with the result table. Benches share
 the machine's eight cores, so the wall times include waiting for a core. The whole CI
-run took 61.7 minutes and 426.6 CPU-minutes, with the planted faults (8.5 minutes
-after the rows) and the pump's configuration included. The CI runs of the tree before
-the loop bench's repair took 69.5 and 79.4 minutes and 465 and 527 CPU-minutes on the
-same machine, so CI's CPU is not halved and its wall time is over 60 minutes (pending:
-ci_time).
+run took 70.0 minutes and 484.2 CPU-minutes, with the planted faults (6 minutes
+after the rows) and the pump's configuration included, over CI's 60 minutes (pending:
+ci_time). The ramp and bias benches run only mismatch samples, whose times the table
+leaves out.
 
 <!-- run times: begin -->
 | Bench | tt wall | tt CPU | ss_hot wall | ss_hot CPU | ff_cold wall | ff_cold CPU | no corner wall | no corner CPU |
 |---|---|---|---|---|---|---|---|---|
 | bias |  |  |  |  |  |  |  |  |
-| drift | 2.2 | 2.2 | 3.8 | 3.8 | 3.4 | 3.4 |  |  |
-| flow | 18.5 | 13.1 |  |  |  |  |  |  |
-| hold | 4.0 | 4.0 | 4.1 | 4.1 | 4.7 | 4.7 |  |  |
-| logic | 0.3 | 0.3 |  |  |  |  |  |  |
-| loop | 41.6 | 74.0 | 46.9 | 79.5 | 47.7 | 83.0 |  |  |
-| model | 7.1 | 8.0 | 6.8 | 7.7 | 7.7 | 8.3 |  |  |
-| noise | 10.8 | 5.3 |  |  |  |  |  |  |
-| power | 18.3 | 12.1 |  |  |  |  |  |  |
-| pump | 4.2 | 3.1 | 4.2 | 3.0 | 7.7 | 5.0 |  |  |
-| ring | 2.5 | 2.1 | 2.2 | 2.2 | 3.0 | 3.0 |  |  |
+| drift | 2.8 | 2.6 | 4.3 | 4.2 | 3.3 | 3.3 |  |  |
+| flow | 23.1 | 12.8 |  |  |  |  |  |  |
+| hold | 5.1 | 5.1 | 4.3 | 4.3 | 5.8 | 5.8 |  |  |
+| logic | 0.2 | 0.2 |  |  |  |  |  |  |
+| loop | 53.8 | 88.4 | 50.8 | 85.2 | 55.2 | 92.3 |  |  |
+| model | 5.6 | 8.1 | 3.2 | 6.3 | 3.5 | 6.8 |  |  |
+| noise | 7.6 | 5.5 |  |  |  |  |  |  |
+| power | 25.7 | 16.1 |  |  |  |  |  |  |
+| pump | 2.7 | 3.4 | 1.5 | 2.3 | 3.6 | 5.0 |  |  |
+| ramp |  |  |  |  |  |  |  |  |
+| ring | 2.6 | 2.3 | 3.9 | 2.4 | 4.4 | 3.1 |  |  |
 
-Total CPU time: 392.3 min over 82 runs, 60 of them mismatch samples.
+Total CPU time: 453.7 min over 84 runs, 62 of them mismatch samples.
 <!-- run times: end -->
 
 ## Layout of the tree

@@ -208,6 +208,11 @@ RUNNING_PREFIXES = ("xtop.xring.", "xtop.xdiv.", "xtop.xobuf.", "xspine.", "xtop
 RUNNING_NODES = {"xtop.ck", "xtop.ckb", "xtop.fb", "clk_out", "clk_fb_l", "xtop.ibn_ring"}
 RING_BIAS_NODE = "xtop.ibn_ring"
 FLOOR_NODE = "xtop.xring.floor_gate"
+VCTRL_NODE = "xtop.vctrl"
+# the closed deck's quiet run is repeated this far up to find the nodes that follow vctrl
+FOLLOW_STEP = 0.02
+# the filter's series path in the narrow gear, as a share of the way from vctrl to C1
+FILTER_PATH = {"xtop.xlf.xr1.rb": 0.0, "xtop.xlf.rmid": 0.5, "xtop.xlf.xr2.rb": 0.5}
 
 # The start state is printed from the first time point of every run.
 START_PRINT = """let start_v_lo = v(xtop.v_lo)[0]
@@ -272,7 +277,8 @@ def start_state(corner, vctrl, c1, levels, extra_ports=(), kick="", snapshot=Non
     stepping at a half-rail solution, with the preset switches half on and
     the ladder taps pulled together. With a snapshot (see
     operating_snapshot) every node starts from it instead, the filter's
-    two capacitors from the claimed voltages, and the run is started with
+    two capacitors from the claimed voltages and the nodes that follow
+    vctrl moved with them (see following), and the run is started with
     uic."""
     vdd = corner.vdd
     claimed = {probe("vctrl", extra_ports): vctrl}
@@ -287,6 +293,7 @@ def start_state(corner, vctrl, c1, levels, extra_ports=(), kick="", snapshot=Non
     if snapshot is not None:
         nodes = {name: value for name, value in snapshot.items() if name not in SNAPSHOT_SKIPPED}
         nodes.update(claimed)
+        nodes.update(following(snapshot, vctrl, c1))
         names = list(nodes)
         for first in range(0, len(names), 6):
             text.append(".ic " + " ".join(f"v({name})={nodes[name]:.6f}" for name in names[first:first + 6]))
@@ -311,6 +318,45 @@ def start_state(corner, vctrl, c1, levels, extra_ports=(), kick="", snapshot=Non
     for first in range(0, len(names), 6):
         text.append(".nodeset " + " ".join(f"v({name})={nodes[name]:.4f}" for name in names[first:first + 6]))
     return "\n".join(text) + "\n"
+
+
+class Snapshot(dict):
+    """Node voltages of a start state, with the slope of each quiet node
+    against vctrl where a second quiet run measured it (see following)."""
+
+    def __init__(self, values=(), slopes=None):
+        super().__init__(values)
+        self.slopes = dict(slopes or {})
+
+
+def follow_slopes(low, high):
+    """Volts per volt of vctrl of every quiet node, from quiet runs of one
+    deck at two levels."""
+    change = high[VCTRL_NODE] - low[VCTRL_NODE]
+    if abs(change) < FOLLOW_STEP / 2:
+        raise BenchError(f"the quiet runs' vctrl lies {change * 1e3:.2f} mV apart, "
+                         f"{FOLLOW_STEP * 1e3:.0f} mV were set")
+    return {name: (high[name] - low[name]) / change for name in low
+            if name in high and name not in SNAPSHOT_SKIPPED
+            and not (name.startswith(RUNNING_PREFIXES) or name in RUNNING_NODES)}
+
+
+def following(snapshot, vctrl, c1):
+    """Quiet nodes moved from the quiet run's vctrl to the claimed one.
+
+    Left at the quiet run's level, 15 to 30 mV from the claim, the pump's
+    idle, Miller nulling and switch nodes and the filter's midpoint pulled
+    vctrl 3 mV down within 0.3 ns of every restart (tt). Nodes with a
+    measured slope move by it, and the filter's series path is placed
+    between vctrl and C1, which the claim may set apart."""
+    slopes = getattr(snapshot, "slopes", {})
+    moved = {}
+    if slopes:
+        shift = vctrl - snapshot[VCTRL_NODE]
+        moved = {name: snapshot[name] + slope * shift for name, slope in slopes.items()
+                 if name in snapshot and name not in (VCTRL_NODE, C1_NODE)}
+    moved.update({name: vctrl + share * (c1 - vctrl) for name, share in FILTER_PATH.items() if name in snapshot})
+    return moved
 
 
 def operating_snapshot(deck_text, corner, folder, processes=2):
@@ -349,8 +395,8 @@ def operating_snapshots(deck_texts, corner, folder, processes=3):
 
 def snapshot_jobs(deck_texts, folder):
     """The running run of the first deck, then a quiet run of each deck."""
-    if not 1 <= len(deck_texts) <= 2:
-        raise BenchError("snapshots are made for one or two decks at a time")
+    if not 1 <= len(deck_texts) <= 3:
+        raise BenchError("snapshots are made for one to three decks at a time")
     folder.mkdir(parents=True, exist_ok=True)
     control = """.control
 set num_threads=1
@@ -404,7 +450,7 @@ def load_snapshots(folder, count, first=0):
     running = read_raw_point(folder / "running.raw")
     snapshots = []
     for index in range(first, first + count):
-        snapshot = read_raw_point(folder / f"quiet{index}.raw")
+        snapshot = Snapshot(read_raw_point(folder / f"quiet{index}.raw"))
         bias = snapshot.get(RING_BIAS_NODE)
         snapshot.update({name: value for name, value in running.items()
                          if name.startswith(RUNNING_PREFIXES) or name in RUNNING_NODES})

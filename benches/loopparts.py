@@ -171,13 +171,17 @@ def start_states(corner, operating, ratio, folder, warm_steps=deck.STEPS_PER_CYC
     warmed up from the open deck's snapshot, at warm_steps a VCO cycle.
 
     The warm-up ends just after the first falling feedback edge past
-    warm_time (see warm_end). Three rounds of two processes: the running and
-    open quiet runs, then a probe of the warm-up that saves fb alone beside
-    the closed deck's quiet run, then the warm-up to its end."""
+    warm_time (see warm_end). Three rounds: the running and open quiet
+    runs, then a probe of the warm-up that saves fb alone beside the closed
+    deck's quiet runs at the start level and FOLLOW_STEP above it, which
+    give the closed state's slopes against vctrl, then the warm-up to its
+    end."""
     step = 1 / (ratio * 50e6 * deck.STEPS_PER_CYCLE)
     levels = held_levels(operating, ratio)
-    texts = [deck.held_deck(corner, "start state", level, operating.vctrl, operating.vctrl, PLACEMENT_DELAY,
-                            WARM_TIME, step, ["v(clk_out)"], folder / "snapshot" / "run.txt") for level in levels]
+    starts = [(levels[0], operating.vctrl), (levels[1], operating.vctrl),
+              (levels[1], operating.vctrl + deck.FOLLOW_STEP)]
+    texts = [deck.held_deck(corner, "start state", level, vctrl, vctrl, PLACEMENT_DELAY, WARM_TIME, step,
+                            ["v(clk_out)"], folder / "snapshot" / "run.txt") for level, vctrl in starts]
     jobs = deck.snapshot_jobs(texts, folder / "snapshot")
     deck.run_many(jobs[:2])
     opened = deck.load_snapshots(folder / "snapshot", 1)[0]
@@ -191,7 +195,9 @@ def start_states(corner, operating, ratio, folder, warm_steps=deck.STEPS_PER_CYC
     print(f"warm-up: {end * 1e9:.3f} ns, just after a falling feedback edge")
     deck.run_many([deck.warm_up_job(warm, folder / "warm", end)])
     running = deck.warm_state(folder / "warm")
-    snapshots = [opened, deck.load_snapshots(folder / "snapshot", 1, first=1)[0]]
+    closed, raised = deck.load_snapshots(folder / "snapshot", 2, first=1)
+    closed.slopes = deck.follow_slopes(closed, raised)
+    snapshots = [opened, closed]
     for snapshot in snapshots:
         snapshot.update(running)
         settle_floor(snapshot)

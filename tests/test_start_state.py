@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# test_start_state.py   the loop decks' warm-up end and the floor line in their start state
+# test_start_state.py   warm-up end, floor line and nodes that follow vctrl
 # ------------------------------------------------------------------------
 
 import sys
@@ -79,3 +79,54 @@ def test_a_ring_without_a_floor_line_is_left_alone():
     snapshot = {loopdeck.RING_BIAS_NODE: 0.57}
     loopparts.settle_floor(snapshot)
     assert snapshot == {loopdeck.RING_BIAS_NODE: 0.57}
+
+
+# ---------------------------------------------------------------- nodes that follow vctrl
+def quiet_pair():
+    """Two quiet runs 20 mV apart: the idle node follows vctrl with its
+    offset, a bias node barely moves, and a ring node is left out."""
+    low = {"xtop.vctrl": 0.815, "xtop.xlf.c1top": 0.815, "xtop.xlf.rmid": 0.815,
+           "xtop.xcp.vidle": 0.8161, "xtop.xcp.ps": 0.950, "xtop.vbg": 1.2000, "xtop.xring.n1": 0.9}
+    high = dict(low, **{"xtop.vctrl": 0.835, "xtop.xlf.c1top": 0.835, "xtop.xlf.rmid": 0.835,
+                        "xtop.xcp.vidle": 0.8361, "xtop.xcp.ps": 0.969, "xtop.vbg": 1.2002,
+                        "xtop.xring.n1": 1.4})
+    return low, high
+
+
+def test_slopes_come_from_the_two_quiet_runs():
+    slopes = loopdeck.follow_slopes(*quiet_pair())
+    assert slopes["xtop.xcp.vidle"] == pytest.approx(1.0)
+    assert slopes["xtop.xcp.ps"] == pytest.approx(0.95)
+    assert slopes["xtop.vbg"] == pytest.approx(0.01)
+    assert "xtop.xring.n1" not in slopes
+
+
+def test_quiet_runs_at_one_level_fail():
+    low, _ = quiet_pair()
+    with pytest.raises(BenchError, match="apart"):
+        loopdeck.follow_slopes(low, dict(low))
+
+
+def test_claimed_level_moves_the_following_nodes():
+    low, high = quiet_pair()
+    snapshot = loopdeck.Snapshot(low, loopdeck.follow_slopes(low, high))
+    moved = loopdeck.following(snapshot, 0.845, 0.841)
+    assert moved["xtop.xcp.vidle"] == pytest.approx(0.8461)
+    assert moved["xtop.xcp.ps"] == pytest.approx(0.950 + 0.95 * 0.030)
+    assert moved["xtop.xlf.rmid"] == pytest.approx(0.843)
+    assert "xtop.vctrl" not in moved and "xtop.xlf.c1top" not in moved
+
+
+def test_start_state_keeps_the_idle_offset_of_the_quiet_run():
+    low, high = quiet_pair()
+    snapshot = loopdeck.Snapshot(low, loopdeck.follow_slopes(low, high))
+    corner = loopdeck.Corner("tt", VDD, Path("header"), Path("netlist"), Path("folder"))
+    text = loopdeck.start_state(corner, 0.845, 0.841, {}, snapshot=snapshot)
+    assert "v(xtop.vctrl)=0.845000" in text and "v(xtop.xlf.c1top)=0.841000" in text
+    assert "v(xtop.xcp.vidle)=0.846100" in text
+
+
+def test_a_snapshot_without_slopes_moves_only_the_filter_path():
+    low, _ = quiet_pair()
+    moved = loopdeck.following(low, 0.845, 0.841)
+    assert moved == {"xtop.xlf.rmid": pytest.approx(0.843)}

@@ -487,6 +487,14 @@ def read_raw_point(path, last=False):
     return point
 
 
+def warm_step(deck_text):
+    """Largest time step of the warm-up deck's tran line."""
+    match = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", deck_text, flags=re.M)
+    if match is None:
+        raise BenchError("the warm-up deck has no tran line to change")
+    return float(match.group(3))
+
+
 def warm_up_job(deck_text, folder, stop):
     """A run of the deck to stop that writes its last points (see warm_state).
 
@@ -496,10 +504,7 @@ def warm_up_job(deck_text, folder, stop):
     over 65 ns (seen at tt). A run of the deck from the snapshot leaves the
     ring and its bias line near their steady state."""
     folder.mkdir(parents=True, exist_ok=True)
-    match = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", deck_text, flags=re.M)
-    if match is None:
-        raise BenchError("the warm-up deck has no tran line to change")
-    step = float(match.group(3))
+    step = warm_step(deck_text)
     text = re.sub(r"\.control.*\.endc", f""".control
 set num_threads=1
 tran {step:.4e} {stop:.6e} {stop - 4 * step:.6e} {step:.4e}
@@ -514,10 +519,7 @@ def feedback_probe_job(deck_text, folder, stop):
     to fb.txt, from which the warm-up's end is chosen (see
     loopparts.warm_end). The warm-up then repeats this run to that end."""
     folder.mkdir(parents=True, exist_ok=True)
-    match = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", deck_text, flags=re.M)
-    if match is None:
-        raise BenchError("the warm-up deck has no tran line to change")
-    step = float(match.group(3))
+    step = warm_step(deck_text)
     text = re.sub(r"\.control.*\.endc", f""".control
 set num_threads=1
 set wr_singlescale

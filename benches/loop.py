@@ -320,8 +320,9 @@ def main():
                                      processes=len(loopparts.CURVE_LEVELS))
     parts.done("ring curve")
 
-    # The steady start needs only the ring curve, so its shots run beside the
-    # model parameter runs and the settling run, in a thread of their own.
+    # The steady start needs only the ring curve, so the second warm-up and the
+    # shots run beside the model parameter runs and the settling run, in a
+    # thread of their own.
     step = 1 / (TARGET_HZ * STEPS_PER_CYCLE)
     delay = first_delay(corner, folder / "curve", operating.vctrl)
     notes, found, ready = [], {}, threading.Event()
@@ -330,10 +331,14 @@ def main():
         ready.wait()
         return found["model"].c1, found["model"].c2
 
+    def search_start():
+        loopparts.warm_again(corner, operating, RATIO, snapshots, folder / "locked" / "rewarm")
+        return steadystart.steady_start(corner, loopparts.held_levels(operating, RATIO)[1], snapshots[1], step,
+                                        capacitors, operating.vctrl, 0.0, delay, operating.kvco / TARGET_HZ,
+                                        folder / "locked" / "start", notes)
+
     with ThreadPoolExecutor(max_workers=1) as pool:
-        search = pool.submit(steadystart.steady_start, corner, loopparts.held_levels(operating, RATIO)[1],
-                             snapshots[1], step, capacitors, operating.vctrl, 0.0, delay,
-                             operating.kvco / TARGET_HZ, folder / "locked" / "start", notes)
+        search = pool.submit(search_start)
         try:
             found["model"] = model = model_parameters(corner, operating.band, operating.code, folder / "blocks")
         finally:

@@ -15,6 +15,7 @@ CURVE_TIME = 45e-9
 MEASURE_FROM = 15e-9
 PLACEMENT_DELAY = 5e-9
 WARM_TIME = 150e-9
+REWARM_TIME = 60e-9         # from a warm ring, three feedback cycles
 WARM_PROBE_LONGER = 25e-9   # over one 20 ns feedback cycle, so a falling edge follows warm_time
 WARM_END_MARGIN = 0.1e-9    # past fb's fall below vdd / 10
 
@@ -190,11 +191,7 @@ def start_states(corner, operating, ratio, folder, warm_steps=deck.STEPS_PER_CYC
                           probe_stop, step * deck.STEPS_PER_CYCLE / warm_steps, ["v(clk_out)"],
                           folder / "warm" / "run.txt", snapshot=opened)
     deck.run_many([deck.feedback_probe_job(warm, folder / "warm", probe_stop)] + jobs[2:])
-    end = warm_end(measure.read_table(folder / "warm" / "fb.txt", ["v(xtop.fb)"], until=probe_stop * 0.9999),
-                   corner.vdd, warm_time)
-    print(f"warm-up: {end * 1e9:.3f} ns, just after a falling feedback edge")
-    deck.run_many([deck.warm_up_job(warm, folder / "warm", end)])
-    running = deck.warm_state(folder / "warm")
+    running = warm_to_fall(corner, warm, folder / "warm", warm_time, probe_stop)
     closed, raised = deck.load_snapshots(folder / "snapshot", 2, first=1)
     closed.slopes = deck.follow_slopes(closed, raised)
     snapshots = [opened, closed]
@@ -202,6 +199,36 @@ def start_states(corner, operating, ratio, folder, warm_steps=deck.STEPS_PER_CYC
         snapshot.update(running)
         settle_floor(snapshot)
     return snapshots
+
+
+def warm_to_fall(corner, warm, folder, warm_time, probe_stop):
+    """Run the warm-up deck to just after its first falling feedback edge
+    past warm_time, from its probe's fb.txt, and return its running nodes."""
+    end = warm_end(measure.read_table(folder / "fb.txt", ["v(xtop.fb)"], until=probe_stop * 0.9999),
+                   corner.vdd, warm_time)
+    print(f"warm-up: {end * 1e9:.3f} ns, just after a falling feedback edge")
+    deck.run_many([deck.warm_up_job(warm, folder, end)])
+    return deck.warm_state(folder)
+
+
+def warm_again(corner, operating, ratio, snapshots, folder, warm_time=REWARM_TIME):
+    """Warm the ring again from the open state at the ring curve's lock
+    voltage, and put its running nodes into both start states.
+
+    The first warm-up runs at the band search's level, 35 mV above the ring
+    curve's lock voltage at ss_hot. Started from it at the lock voltage, the
+    V-to-I stage's source node fell 31 mV within 0.5 ns and took vctrl 3 mV
+    down through the gate's capacitance at every shot and locked run."""
+    step = 1 / (ratio * 50e6 * deck.STEPS_PER_CYCLE)
+    probe_stop = warm_time + WARM_PROBE_LONGER
+    warm = deck.held_deck(corner, "ring warm-up at the lock voltage", held_levels(operating, ratio)[0],
+                          operating.vctrl, operating.vctrl, PLACEMENT_DELAY, probe_stop, step, ["v(clk_out)"],
+                          folder / "run.txt", snapshot=snapshots[0])
+    deck.run_many([deck.feedback_probe_job(warm, folder, probe_stop)])
+    running = warm_to_fall(corner, warm, folder, warm_time, probe_stop)
+    for snapshot in snapshots:
+        snapshot.update(running)
+        settle_floor(snapshot)
 
 
 def settle_floor(snapshot):

@@ -27,7 +27,7 @@ REF_PERIOD = 20e-9
 UNIT_CURRENT = 12.5e-6
 KVCO_NOMINAL = 200e6
 N_NOMINAL = 15
-CURRENT_NOMINAL = 100e-6
+CURRENT_NOMINAL = 112.5e-6
 
 # blocks whose stand-in lives in the logic's d_cosim instance
 COSIM_STANDINS = ("pfd", "window", "div")

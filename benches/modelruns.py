@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RATIOS = range(12, 19)
 STEPS = [(n, n + 1) for n in range(12, 18)] + [(n + 1, n) for n in range(12, 18)]
 
-CURRENT_NOMINAL = 100e-6
+CURRENT_NOMINAL = 112.5e-6
 KVCO_NOMINAL = 200e6
 N_NOMINAL = 15
 # printed for a relock that never came, so the relock row fails

@@ -67,9 +67,9 @@ The gears are defined below. The bandwidth targets are nominal at N = 15.
 ====== ===================== ====================== =========== ============ ========= =========
 Gear   PFD edges             Divider ratio          Comparisons Pump current Series R  Bandwidth
 ====== ===================== ====================== =========== ============ ========= =========
-wide   rising and falling    N/2 from MASH 1-1      100 MHz     I_cp         10 kohm   3.9 MHz
-middle rising                N                      50 MHz      I_cp         10 kohm   2.0 MHz
-narrow rising                N                      50 MHz      I_cp/4       20 kohm   1.0 MHz
+wide   rising and falling    N/2 from MASH 1-1      100 MHz     I_cp         10 kohm   4.4 MHz
+middle rising                N                      50 MHz      I_cp         10 kohm   2.3 MHz
+narrow rising                N                      50 MHz      I_cp/4       20 kohm   1.15 MHz
 ====== ===================== ====================== =========== ============ ========= =========
 
 A comparison is in the window when its two edges are less than 2.5 ns apart. Sixteen
@@ -90,7 +90,7 @@ band. Every count is of the feedback clock at ratio 16 over 1024 reference cycle
 preset. The search is binary over four steps, and the other band that brackets the
 target is then counted and the nearer one kept. Counts at V_lo and V_hi follow, and a
 quadratic through the three counts gives the lock count's slope, from which 4 + code is
-set for I·K_vco/N of 100 uA × 200 MHz/V / 15, rounded in the log domain. A lock voltage
+set for I·K_vco/N of 112.5 uA × 200 MHz/V / 15, rounded in the log domain. A lock voltage
 outside the taps steps the band and repeats the counts. The loop then closes in the wide
 gear.
 

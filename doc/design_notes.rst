@@ -1210,10 +1210,10 @@ The power bench took its reference phase from the loop bench (mended)
 
 The trim sets 4 + code from the slope of a quadratic fit through the counts at V_lo,
 V_mid and V_hi, taken at the predicted lock count, and rounds in the log domain. The
-ideal 4 + code is 8T/(15S) for a target count T = 64N and a slope S in counts per tap
-step, and its rounding error is +11.8% and -10.6% at the boundary of codes 4 and 5,
-falling to +-4.9% at 10 and 11. Count resolution adds +-1.3% at V_mid and up to +-9% at
-the taps where K_vco/f is 0.2 per volt.
+ideal 4 + code is 9T/(15S) (8T/(15S) before section 3.4) for a target count T = 64N
+and a slope S in counts per tap step, and its rounding error is +11.8% and -10.6% at
+the boundary of codes 4 and 5, falling to +-4.9% at 10 and 11. Count resolution
+adds +-1.3% at V_mid and up to +-9% at the taps where K_vco/f is 0.2 per volt.
 
 Attempt 1 took the pump's unit current from a ladder tap forced across a res_high_po
 resistor matched to the filter's R, so I_cp·R was vdd times a resistor ratio and the
@@ -1324,6 +1324,86 @@ figures (model bench, schematic block runs). The parameter files of tests/cases 
 written again by make model-cases with the bandgap unit current before that run, and
 the logic bench's two cold starts at N = 12 at ss_hot and ff_cold, listed as misses
 before, passed in it.
+
+3.4 Trim target
+---------------
+
+The trim now sets 4 + code for I·K_vco/N of 112.5 uA × 200 MHz/V / 15, which is nine
+unit currents at the nominal ring, in place of eight. The ring's current chain sets the
+random jitter estimate (section 7), so the narrow bandwidth is placed as high as the
+other rows allow. Its own window of 0.6 to 1.8 MHz is not the limit. Every gear takes
+the same code, and the wide gear's phase margin at ss_hot, where R and C are high,
+falls by about 2 degrees for each 10% of loop gain.
+
+The target was chosen by running the model's trim (the logic in Icarus with the model)
+with scaled thresholds on the parameter files of the model bench runs made before the
+change, and taking the loop figures from the model bench's linear model. The table
+below gives the worst figures over the three corners and N = 12 to 18 for each target,
+as a multiple of the old one.
+
+======== ================ ================== ================
+Target    pm_wide_min_deg  bw_narrow (MHz)    gain_error (%)
+======== ================ ================== ================
+1.000     50.89            0.960 to 1.225     12.89
+1.100     48.24            1.034 to 1.361     16.57
+1.125     48.24            1.102 to 1.361     17.06
+1.150     46.69            1.102 to 1.444     14.51
+1.200     46.69            1.120 to 1.444     16.93
+1.250     45.72            1.159 to 1.494     15.70
+1.300     44.11            1.243 to 1.583     15.78
+======== ================ ================== ================
+
+At 1.125 every code at ss_hot can still round one step higher and keep the wide gear's
+phase margin above 45 degrees, as the row for 1.25 shows. At 1.15 the code at N = 12 at
+ss_hot rises to 5, which leaves 1.7 degrees, and at 1.3 the margin is below the limit.
+The gain error of 17.06% is at ff_cold, N = 12, where the pump current is above nominal
+and the code is rounded up.
+
+The quotient thresholds of rtl/levelgear_trim.sv are now 3600 m (m + 1) × 64/81, rounded.
+The model's monitor, the model bench and the code choice of the transistor benches
+(pump_code in benches/loopdeck.py) hold I·K_vco/N against the new nominal. Three test
+rings of the logic testbench (band step, band override and the one-step writes of N)
+were moved clear of the new rounding thresholds. The parameter files of tests/cases
+hold block results only and did not change.
+
+The model bench gave the figures below before and after the change (model bench,
+signoff sim, block runs on the schematic with the extracted pump, run folders
+build/signoff/bw_model_before_CORNER and build/signoff/bw_model_CORNER). The figures
+before are those of the last CI run.
+
+=========================== ================ ================ ================
+Figure                       tt               ss_hot           ff_cold
+=========================== ================ ================ ================
+code at N = 12               3 to 3           3 to 4           2 to 3
+code at N = 15               3 to 4           4 to 5           2 to 3
+code at N = 17               3 to 4           4 to 5           2 to 3
+code at N = 18               3 to 4           4 to 5           2 to 3
+bw_narrow_min_mhz            1.097 to 1.154   1.137 to 1.281   0.960 to 1.102
+bw_narrow_max_mhz            1.154 to 1.290   1.225 to 1.361   1.034 to 1.188
+pm_narrow_min_deg            62.98 to 62.42   62.06 to 60.78   60.92 to 61.68
+pm_wide_min_deg              55.78 to 53.48   50.89 to 48.24   59.90 to 58.12
+middle gear, lowest (deg)    59.00 to 57.97   57.84 to 56.06   57.48 to 57.73
+relock_max_us                1.18 to 1.18     1.34 to 1.30     1.30 to 1.26
+gain_error_max_pct           8.38 to 8.89     9.42 to 7.97     12.89 to 17.06
+=========================== ================ ================ ================
+
+Every calibration and relock passed with no assertion failure. The noise bench at tt
+(signoff sim, run folder build/signoff/bw_noise, an estimate from .noise and the ring's
+impulse sensitivity on the schematic blocks with the extracted pump) took code 4 at
+N = 17 in place of 3, for a narrow bandwidth of 1.189 MHz at 63.7 degrees, and read
+10.10 ps rms (ring 9.85 ps) against 10.882 ps in the last CI run. This meets the
+specification's 12 ps and misses its 9 ps stretch. The same run's free-running ring
+profile, shaped by the loop at other pump currents with the other sources held, gives
+9.49 ps at nine units (1.33 MHz) and 8.99 ps at ten (1.46 MHz). The stretch therefore
+needs about 10/7 of the old target at N = 17, where the wide gear's phase margin at
+ss_hot is below 45 degrees. A wide-gear code below that of the middle and narrow gears
+would remove that limit, but it changes the architecture's gear table and the timing of
+the gear shifts, and it was not made.
+
+The loop and power benches take K_vco as 0.30 per volt times the band's frequency at
+0.85 V, within half a band step of the target, so their codes do not depend on the
+corner. The loop bench's code at N = 17 moves from 3 to 4 at every corner, and the power
+bench's at N = 18 from 3 to 4. Neither bench was run on this change.
 
 4. Charge pump layout
 =====================

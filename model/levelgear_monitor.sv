@@ -19,7 +19,7 @@ module levelgear_monitor (
     localparam logic [1:0] MIDDLE = 2'd1;
     localparam logic [1:0] NARROW = 2'd2;
 
-    localparam real GAIN_NOMINAL   = 100.0e-6 * 200.0e6 / 15.0;
+    localparam real GAIN_NOMINAL   = 112.5e-6 * 200.0e6 / 15.0;
     localparam real GAIN_TOLERANCE = 0.2;
 
     int failures = 0;

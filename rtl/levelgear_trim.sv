@@ -31,16 +31,18 @@ module levelgear_trim #(
 
     localparam logic [SQUARE_WIDTH-1:0] SQUARE_LIMIT = '1;
 
-    // 225 x 16 q, where q = (4 + code)^2
-    localparam logic [19:0] Q_LOW    = 20'd40000;   // (4 / 1.2)^2
-    localparam logic [19:0] Q_HIGH   = 20'd680625;  // (11 / 0.8)^2
-    localparam logic [19:0] Q_STEP_5 = 20'd72000;   // 4 x 5
-    localparam logic [19:0] Q_STEP_6 = 20'd108000;
-    localparam logic [19:0] Q_STEP_7 = 20'd151200;
-    localparam logic [19:0] Q_STEP_8 = 20'd201600;
-    localparam logic [19:0] Q_STEP_9 = 20'd259200;
-    localparam logic [19:0] Q_STEP_A = 20'd324000;
-    localparam logic [19:0] Q_STEP_B = 20'd396000;  // 10 x 11
+    // Quotient thresholds of the code choice. The target 4 + code is
+    // 9 T / (15 S), which puts I K_vco / N at 112.5 uA x 200 MHz/V / 15, so
+    // each threshold is 3600 m (m + 1) x 64 / 81, rounded.
+    localparam logic [19:0] Q_LOW    = 20'd31605;   // (4 / 1.2)^2
+    localparam logic [19:0] Q_HIGH   = 20'd537778;  // (11 / 0.8)^2
+    localparam logic [19:0] Q_STEP_5 = 20'd56889;   // 4 x 5
+    localparam logic [19:0] Q_STEP_6 = 20'd85333;
+    localparam logic [19:0] Q_STEP_7 = 20'd119467;
+    localparam logic [19:0] Q_STEP_8 = 20'd159289;
+    localparam logic [19:0] Q_STEP_9 = 20'd204800;
+    localparam logic [19:0] Q_STEP_A = 20'd256000;
+    localparam logic [19:0] Q_STEP_B = 20'd312889;  // 10 x 11
 
     localparam logic [2:0] OP_SQUARE = 3'd0;
     localparam logic [2:0] OP_CURVE  = 3'd1;
@@ -144,10 +146,9 @@ module levelgear_trim #(
     // ---------------------------------------------------------------- code choice
     // With f(u) = c_mid + B u + A u^2 through the counts at u = -1, 0, +1,
     // the slope at the lock count T is S = sqrt(B^2 + 4 A (T - c_mid)), so
-    // no root is needed. The gain is nominal for 4 + code = 8 T / (15 S),
-    // whose square is q = 256 T^2 / (225 E) with E = 4 S^2. The divider
-    // gives 3600 q = 4096 N^2 SCALE^2 / E, and comparing it with 3600 m (m + 1)
-    // rounds 4 + code to the nearest code in the log domain.
+    // no root is needed. The divider gives 3600 q = 4096 N^2 SCALE^2 / E with
+    // E = 4 S^2, where q = (8 T / (15 S))^2, and comparing it with the
+    // thresholds above rounds 4 + code to the nearest code in the log domain.
     logic [QUOTIENT_WIDTH-1:0] quotient;
     logic [2:0]                code_next;
 

@@ -111,14 +111,14 @@ def nearest_band(frequency):
     return int(round(np.log(frequency / 1e9) / np.log(0.93)))
 
 
-def cal(ratio, code=4, lock_us=150.0, band_error=0):
+def cal(ratio, code=5, lock_us=150.0, band_error=0):
     return {"n": ratio, "band": 3, "code": code, "vlock": 0.85, "kvco": 2e8, "gain_ratio": 1.0,
             "lock_us": lock_us, "band_error": band_error, "trim_error": 0}
 
 
 def runs(relock_us=None, cal_changes=None):
     relock_us = relock_us or {}
-    cals = {n: (cal(n, code=4), None, 0) for n in modelruns.RATIOS}
+    cals = {n: (cal(n), None, 0) for n in modelruns.RATIOS}
     for n, changes in (cal_changes or {}).items():
         cals[n] = (dict(cals[n][0], **changes), None, 0)
     # each step locked in the band that reaches both ends of it
@@ -208,7 +208,7 @@ def test_nominal_figures():
     result, per_ratio, _ = modelruns.figures(blocks(), *runs())
 
     assert per_ratio[15]["kvco"] == pytest.approx(200e6, rel=1e-9)
-    assert per_ratio[15]["bw_narrow"] == pytest.approx(1.03e6, rel=0.02)
+    assert per_ratio[15]["bw_narrow"] == pytest.approx(1.16e6, rel=0.02)
     assert result["bw_narrow_max_mhz"] == pytest.approx(per_ratio[12]["bw_narrow"] / 1e6)
     assert result["bw_narrow_min_mhz"] == pytest.approx(per_ratio[18]["bw_narrow"] / 1e6)
     assert result["gain_error_max_pct"] == pytest.approx(100 * (15 / 12 - 1))

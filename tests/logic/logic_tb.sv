@@ -865,7 +865,7 @@ module logic_tb;
 
     // 4 + code for nominal I_cp K_vco / N, from a gain in Hz/V
     function automatic real ideal_multiple(input real gain, input int n);
-        return (100.0e-6 * 200.0e6 / 15.0) / (12.5e-6 * gain / n);
+        return (112.5e-6 * 200.0e6 / 15.0) / (12.5e-6 * gain / n);
     endfunction
 
     function automatic int log_code(input real multiple);
@@ -981,7 +981,7 @@ module logic_tb;
         int counts;
         int nearer;
         begin_case("lock voltage above V_hi steps to the faster band");
-        set_ring(1400.0e6, 1.10, 0.2, -0.4, 1'b0);
+        set_ring(1400.0e6, 1.10, 0.18, -0.4, 1'b0);
         nearer = search_only_band(15);
         if (15 * 50.0e6 - ring_frequency(nearer + 1, V_MIDDLE) < ring_frequency(nearer, V_MIDDLE) - 15 * 50.0e6)
             nearer++;
@@ -1002,7 +1002,7 @@ module logic_tb;
         real voltage;
         bit  band_moved;
         begin_case("band override: three counts in that band and a slope code");
-        set_ring(1580.0e6, 1.12, 0.25, -0.4, 1'b0);
+        set_ring(1580.0e6, 1.12, 0.235, -0.4, 1'b0);
         counts = count_starts;
         restart_device(8'd15, 8'h16, 8'd4);
         band_moved = 1'b0;
@@ -1082,7 +1082,7 @@ module logic_tb;
     task automatic case_keep_high();
         int expected_code;
         begin_case("a one-step write of N keeps the band, lock near 1.1 V");
-        set_ring(1290.0e6, 1.08, 0.3, -0.1, 1'b0);
+        set_ring(1290.0e6, 1.08, 0.3, -0.05, 1'b0);
         calibrate(15, 8'd8, 8'd4, waited);
         check_calibration(15, expected_code);
         wait_lock(400, reached);
@@ -1279,7 +1279,7 @@ module logic_tb;
             half_curve   = curve / 2.0;
             discriminant = half_slope * half_slope + 4.0 * half_curve * (target - middle);
             if (discriminant <= 0.0) continue;
-            multiple = 8.0 * target / (15.0 * $sqrt(discriminant));
+            multiple = 9.0 * target / (15.0 * $sqrt(discriminant));
             if (half_curve == 0.0)
                 root = (target - middle) / half_slope;
             else
@@ -1313,9 +1313,9 @@ module logic_tb;
         // a ring that peaks below the target has no root in the band
         run_trim(15, 900, 940, 950);
         check(trim_band_error, "target above the peak of the fit");
-        // nominal ring, 200 MHz/V at N = 15, gives the middle code
+        // nominal ring, 200 MHz/V at N = 15, gives nine units
         run_trim(15, 896, 960, 1024);
-        check(trim_code == 3'd4 && !trim_code_error && !trim_band_error,
+        check(trim_code == 3'd5 && !trim_code_error && !trim_band_error,
               $sformatf("nominal ring gives code %0d", trim_code));
         end_case();
     endtask

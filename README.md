@@ -36,9 +36,12 @@ empty HOME, CI=true, 8 cores): 70.0 minutes of wall time and 484.2 CPU-minutes (
 sys of `.ci/run`). It ended in SIGNOFF PASS for the drawn pump's configuration
 (signoff/cp.toml) and SIGNOFF OPEN for signoff/levelgear.toml, 31 of 33 rows met
 (36 of 38 items), with every failed row in the pending list and every planted fault
-caught (three in signoff/levelgear.toml, two in signoff/cp.toml). After that run only
-documents, these tables, the plots and the wording of pending rows changed. Only
-SIGNOFF PASS is signed off.
+caught (three in signoff/levelgear.toml, two in signoff/cp.toml). After that run the
+documents, these tables, the plots and the wording of pending rows changed, and the
+trim's target was raised from 100 to 112.5 uA × 200 MHz/V / 15 (design notes, section
+3.4). That change moves the model rows and the pump code that the transistor benches
+choose, so the tables below are the CI run's figures for the earlier target until CI
+runs again. Only SIGNOFF PASS is signed off.
 
 <!-- results: begin -->
 | Row | tt | ss_hot | ff_cold | Limit | Bench | Source |

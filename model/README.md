@@ -55,7 +55,7 @@ The run prints the lines below, then `assert_failures = K`. A run that does not 
 
 | line | fields |
 |---|---|
-| cal | n, band, code, vlock (C1 voltage 100 cycles after lock), kvco (ring slope at vlock, Hz/V), gain_ratio (I·K_vco/N over 100 µA × 200 MHz/V / 15, with I the mean of the middle gear's up and down currents at the code), lock_us (from the release of reset), band_error, trim_error |
+| cal | n, band, code, vlock (C1 voltage 100 cycles after lock), kvco (ring slope at vlock, Hz/V), gain_ratio (I·K_vco/N over 112.5 µA × 200 MHz/V / 15, with I the mean of the middle gear's up and down currents at the code), lock_us (from the release of reset), band_error, trim_error |
 | relock | from, to, us (from the register write to the lock flag, -1 when it does not return) |
 | relock_band | from and to (band before and after the relock), calibrated (1 when the sequence preset vctrl again, so the relock was not inside a band) |
 | step | k (comparison from the first delayed reference edge), error_ps (reference edge less feedback edge, so a late reference reads positive, less its mean over 16 comparisons before the step) |

@@ -1405,6 +1405,14 @@ The loop and power benches take K_vco as 0.30 per volt times the band's frequenc
 corner. The loop bench's code at N = 17 moves from 3 to 4 at every corner, and the power
 bench's at N = 18 from 3 to 4. Neither bench was run on this change.
 
+The planted fault of a filter that keeps R in the narrow gear is still caught, now at
+ff_cold alone. With the patch applied to a copy of the tree, the model bench read a
+narrow phase margin of 42.94 degrees at ff_cold and 50.13 degrees at tt (signoff sim,
+run folders build/signoff/bw_fault_ff_cold and build/signoff/bw_fault_tt, block runs on
+the schematic with the extracted pump). The linear model on the parameter files of the
+runs before the change gives 40.49 and 49.28 degrees for the same fault, so tt caught it
+before and no longer does. ss_hot was not run with the fault.
+
 4. Charge pump layout
 =====================
 

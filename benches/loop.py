@@ -41,7 +41,7 @@ SETTLED_DRIFT = 1e-3
 # vctrl is read this long before each reference edge, clear of the pump pulse
 QUIET_LEAD = 2e-9
 
-STEPS_PER_CYCLE = 200
+STEPS_PER_CYCLE = 100
 PLACEMENT_DELAY = loopparts.PLACEMENT_DELAY
 # the reference source's 0.5 ns ramp crosses half the supply about 0.25 ns after it starts
 REFERENCE_LAG = 0.25e-9

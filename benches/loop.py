@@ -41,6 +41,8 @@ SETTLED_DRIFT = 1e-3
 # vctrl is read this long before each reference edge, clear of the pump pulse
 QUIET_LEAD = 2e-9
 
+# The shots and both locked runs keep this one step from their start. From the
+# same start at ss_hot, 100 and 200 steps read alike (design notes, section 2.9).
 STEPS_PER_CYCLE = 100
 PLACEMENT_DELAY = loopparts.PLACEMENT_DELAY
 # the reference source's 0.5 ns ramp crosses half the supply about 0.25 ns after it starts

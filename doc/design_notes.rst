@@ -932,7 +932,7 @@ The floor line relaxed through the locked runs (mended)
    the line back at ibn_ring after the warm-up, its steady level, since it carries no
    current on average once settled.
 
-The restart kicks vctrl from the filter's and the pump's inner nodes (open)
+The restart kicks vctrl from the filter's and the pump's inner nodes (mended)
    On the low-noise ring and the narrow-gear pump, with the floor line mended, the
    loop bench (signoff sim, schematic with the extracted pump) walked -7.33 ps at tt
    and -7.76 ps at ss_hot and -0.72 ps at ff_cold, so it locked at ff_cold alone.
@@ -949,9 +949,29 @@ The restart kicks vctrl from the filter's and the pump's inner nodes (open)
    1.73 mV off the offset it ended at; the shot search now counts that change as a
    third residual (at most 0.1 mV) when it chooses the shot. With that choice the same
    shots gave a walk of -0.76 ps at tt (locked, dj_pp_ps 5.57) and -6.48 ps at ss_hot
-   (dj_pp_ps 18.08), and ff_cold kept its shot. The next step is to move
-   the nodes that follow vctrl in the quiet run (the filter's inner nodes between vctrl
-   and C1, and the pump's nodes that follow the idle node) with the claimed level.
+   (dj_pp_ps 18.08), and ff_cold kept its shot. The closed deck's quiet run is now
+   repeated 20 mV higher beside the first, and every quiet node moves from the quiet
+   run's level to the claimed one by its slope between the two runs. The idle node
+   keeps the replica amplifier's offset that way (0.8 mV at ss_hot) instead of starting
+   at vctrl. The filter's midpoint and its resistors' body nodes are placed along the
+   series path between the claimed vctrl and C1. With that alone the loop bench at
+   ss_hot (signoff sim, schematic with the extracted pump) still walked -7.05 ps.
+
+The ring's V-to-I source node kicked vctrl at every restart (mended)
+   A 16 ns run of that ss_hot jitter deck saving every node (signoff's start-up file)
+   still found vctrl 3.0 mV below its start within 0.3 ns. The pump's and the filter's
+   nodes now moved by less than 3.3 mV with vctrl itself, but the ring's V-to-I source
+   node (deg) fell from 290 to 258 mV within 0.5 ns and pulled vctrl down through the
+   gate's capacitance. The ring's nodes come from the warm-up, which runs at the band
+   search's level, and the ring curve then put the lock voltage 35 mV lower (0.815
+   against 0.781 V at ss_hot). The ring is now warmed a second time from the first
+   warm-up's state at the ring curve's lock voltage, for 60 ns and to just after a
+   falling feedback edge, in the shots' thread beside the model parameter runs and the
+   settling run. The loop bench at ss_hot (signoff sim, schematic with the extracted
+   pump, at 100 steps a VCO cycle, section 2.9) then locked: dj_walk_ps 1.23, dj_pp_ps
+   3.13 and model_error_pct 15.66, against -4.72, 13.06 and 15.25 from the same shots
+   without the second warm-up. Its eight shots still did not reach their limits, and
+   the best ended at -0.41 ps a cycle and -0.21 fC.
 
 Six locked runs side by side ran the machine out of memory (mended)
    A deck without a save command keeps every vector, about 28 kB a point, so each
@@ -1136,6 +1156,17 @@ CI over 60 minutes, CPU not halved (attempt 3, out of reach)
    in 52.8 minutes on 8 cores), so the wall time follows the CPU, and 60 minutes is met
    or missed by a few minutes from run to run (54.4 and 61.7 minutes in the two CI runs
    above).
+
+CI over 60 minutes (attempt 4)
+   The shots and the locked runs now take 100 steps a VCO cycle instead of 200. From
+   the same start (first fix of the restart kick above, ss_hot, signoff sim, schematic
+   with the extracted pump) the two step counts read dj_walk_ps -7.05 and -4.72,
+   dj_pp_ps 14.51 and 13.06, and model_error_pct 15.72 and 15.25 at 200 and 100 steps.
+   The ring's frequency moves with the step, but the shots, the jitter run and the step
+   run share one step from their start, which is what the architecture's fault on the
+   jitter run's start asks for, and the shots find the level at that step. The bench
+   took 96.7 CPU-minutes at 200 steps and 72.8 at 100 (the second run with the second
+   warm-up), of which the jitter and step runs took 42.9 and 24.8.
 
 2.10 Power bench
 ----------------

@@ -22,11 +22,12 @@ COMPARISONS = 4
 JUDGED = 2
 
 LEVEL_STEP = 1e-3
+OFFSET_STEP = 0.5e-3
 DELAY_STEP = 15e-12
 DRIFT_LIMIT = 0.12e-12
 CHARGE_LIMIT = 0.06e-15
 OFFSET_LIMIT = 0.1e-3    # the start's offset against the one the shot ends at; C1 then starts within 4 uV
-MOST_SHOTS = 8
+MOST_SHOTS = 9
 
 
 @dataclass
@@ -55,8 +56,12 @@ class Shot:
         return float(self.charges[JUDGED + 1])
 
     @property
+    def start(self):
+        return np.array([self.level, self.offset, self.delay])
+
+    @property
     def residual(self):
-        return np.array([self.drift, self.charge])
+        return np.array([self.drift, self.charge, self.offset_change])
 
     @property
     def offset_change(self):
@@ -111,40 +116,41 @@ def measure_shot(table, vdd, capacitors):
 
 
 # ---------------------------------------------------------------- next start
-# Broyden's steps are taken in millivolts and picoseconds, so that a step of
-# level and one of delay weigh alike.
-SCALE = np.array([1e3, 1e12])
+# Broyden's steps are taken in millivolts and picoseconds, so that steps of
+# level, offset and delay weigh alike.
+SCALE = np.array([1e3, 1e3, 1e12])
 
 
 def jacobian(shots):
-    """Drift and charge against level and delay (per mV and per ps), from
-    three shots: the base, one step of level and one of delay."""
-    base, raised, later = shots
-    columns = [(raised.residual - base.residual) / ((raised.level - base.level) * SCALE[0]),
-               (later.residual - base.residual) / ((later.delay - base.delay) * SCALE[1])]
+    """Drift, charge and offset change against level, offset and delay (per
+    mV, mV and ps), from four shots: the base and one step of each."""
+    base, *stepped = shots
+    columns = []
+    for index, shot in enumerate(stepped):
+        columns.append((shot.residual - base.residual) / ((shot.start[index] - base.start[index]) * SCALE[index]))
     matrix = np.column_stack(columns)
     if not matrix[0, 0] > 0:
         raise BenchError(f"the ring does not run faster at a higher level "
                          f"({matrix[0, 0] * 1e12:+.3g} ps a cycle per mV)")
-    if not matrix[1, 1] < 0:
+    if not matrix[1, 2] < 0:
         raise BenchError(f"the net charge does not fall as the reference comes later "
-                         f"({matrix[1, 1] * 1e15:+.3g} fC per ps): UP and DN, "
+                         f"({matrix[1, 2] * 1e15:+.3g} fC per ps): UP and DN, "
                          f"or the reference and the feedback, are swapped")
     if abs(np.linalg.det(matrix)) == 0:
-        raise BenchError("the shots' drift and charge do not separate level from delay")
+        raise BenchError("the shots' residuals do not separate level, offset and delay")
     return matrix
 
 
 def next_start(matrix, shot):
-    """Newton step from a shot on the current slopes: the level and delay
-    that zero its drift and charge."""
+    """Newton step from a shot on the current slopes: the level, offset and
+    delay that zero its drift, charge and offset change."""
     move = np.linalg.solve(matrix, -shot.residual) / SCALE
-    return shot.level + float(move[0]), shot.delay + float(move[1])
+    return tuple(float(value) for value in shot.start + move)
 
 
 def broyden(matrix, before, after):
     """The slopes updated by the step from one shot to the next."""
-    step = np.array([after.level - before.level, after.delay - before.delay]) * SCALE
+    step = (after.start - before.start) * SCALE
     change = after.residual - before.residual
     return matrix + np.outer(change - matrix @ step, step) / float(step @ step)
 
@@ -156,16 +162,17 @@ def steady_start(corner, levels, snapshot, step, capacitors, level, offset, dela
 
     A first shot at the guess gives the level that removes its drift at the
     ring curve's gain (K_vco / f, per volt), and the offset that it ends at.
-    Three shots side by side about that level, one a step of level and one a
-    step of delay away, give the slopes. Broyden's method then steps from
-    shot to shot, each with the offset that the last ended at, until one is
-    within DRIFT_LIMIT and CHARGE_LIMIT, with an end offset within
-    OFFSET_LIMIT of its start, or MOST_SHOTS have run. The offset is
-    carried because level and delay alone do not hold the filter's slow
-    mode: with every shot at zero offset the tt shots met both limits with
-    C1 0.35 mV high, and the jitter run walked 7.5 ps. capacitors returns
-    (C1, C2). Returns the best shot, whether it was within both limits and
-    the number of shots."""
+    Four shots side by side about that start, the base and one step each of
+    level, offset and delay, give the slopes. Broyden's method then steps
+    from shot to shot until one is within DRIFT_LIMIT and CHARGE_LIMIT, with
+    an end offset within OFFSET_LIMIT of its start, or MOST_SHOTS have run.
+    The offset is solved for because level and delay alone do not hold the
+    filter's slow mode: with every shot at zero offset the tt shots met both
+    limits with C1 0.35 mV high, and the jitter run walked 7.5 ps. Carried
+    from each shot's end instead, it moved by up to 1.7 mV between shots
+    that the slopes did not see, and the ff_cold search swung about the
+    solution. capacitors returns (C1, C2). Returns the best shot, whether it
+    was within the limits and the number of shots."""
     shots = []
 
     def fire(starts):
@@ -201,17 +208,17 @@ def steady_start(corner, levels, snapshot, step, capacitors, level, offset, dela
         raise BenchError(f"a ring gain of {gain:.3g} per volt cannot aim the first shot")
     (first,) = fire([(level, offset, delay)])
     level -= first.drift / (deck.REF_PERIOD * gain)
-    base, raised, later = fire([(level, first.end_offset, delay),
-                                (level + LEVEL_STEP, first.end_offset, delay),
-                                (level, first.end_offset, delay + DELAY_STEP)])
-    matrix = jacobian((base, raised, later))
-    notes.append(f"slopes: {matrix[0, 0] * 1e12:+.3f} ps a cycle per mV, {matrix[0, 1] * 1e12:+.4f} ps a cycle "
-                 f"per ps of delay, {matrix[1, 0] * 1e15:+.4f} fC per mV, {matrix[1, 1] * 1e15:+.4f} fC per ps "
-                 f"of delay")
-    last = base
+    offset = first.end_offset
+    fired = fire([(level, offset, delay), (level + LEVEL_STEP, offset, delay),
+                  (level, offset + OFFSET_STEP, delay), (level, offset, delay + DELAY_STEP)])
+    matrix = jacobian(fired)
+    notes.append(f"slopes: drift {matrix[0, 0] * 1e12:+.3f}, {matrix[0, 1] * 1e12:+.3f} ps a cycle per mV of "
+                 f"level and of offset, {matrix[0, 2] * 1e12:+.4f} per ps of delay; charge "
+                 f"{matrix[1, 0] * 1e15:+.4f}, {matrix[1, 1] * 1e15:+.4f} fC per mV, {matrix[1, 2] * 1e15:+.4f} "
+                 f"fC per ps")
+    last = fired[0]
     while min(shot.score for shot in shots) > 1 and len(shots) < MOST_SHOTS:
-        start_level, start_delay = next_start(matrix, last)
-        (shot,) = fire([(start_level, last.end_offset, start_delay)])
+        (shot,) = fire([next_start(matrix, last)])
         matrix = broyden(matrix, last, shot)
         last = shot
 

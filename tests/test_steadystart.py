@@ -17,51 +17,62 @@ from loopdeck import REF_PERIOD, BenchError
 VDD          = 1.8
 C1, C2       = 33e-12, 1.37e-12
 LEVEL_ZERO   = 0.8397
+OFFSET_ZERO  = -0.3e-3
 DELAY_ZERO   = 2.62e-9
 # drift in s a cycle per V, charge in C per s of delay, and the cross terms
 DRIFT_GAIN   = 5.0e-12 / 1e-3
+DRIFT_OFFSET = 2.0e-12 / 1e-3
 DRIFT_CROSS  = -0.15
 CHARGE_CROSS = -0.05e-15 / 1e-3
+CHARGE_OFFSET = -0.8e-15 / 1e-3
 CHARGE_GAIN  = -45e-6
+# offset change against the start's offset, and against level
+HOLD_GAIN    = -0.6
+HOLD_CROSS   = 0.2
 
 
-def linear_shot(level, delay, swapped=False):
-    """A shot of a deck whose drift and charge are linear in level and delay."""
-    drift = DRIFT_GAIN * (level - LEVEL_ZERO) + DRIFT_CROSS * (delay - DELAY_ZERO)
-    charge = CHARGE_CROSS * (level - LEVEL_ZERO) + CHARGE_GAIN * (delay - DELAY_ZERO)
+def linear_shot(level, offset, delay, swapped=False):
+    """A shot of a deck whose drift, charge and offset change are linear in
+    level, offset and delay."""
+    drift = (DRIFT_GAIN * (level - LEVEL_ZERO) + DRIFT_OFFSET * (offset - OFFSET_ZERO)
+             + DRIFT_CROSS * (delay - DELAY_ZERO))
+    charge = (CHARGE_CROSS * (level - LEVEL_ZERO) + CHARGE_OFFSET * (offset - OFFSET_ZERO)
+              + CHARGE_GAIN * (delay - DELAY_ZERO))
+    change = HOLD_GAIN * (offset - OFFSET_ZERO) + HOLD_CROSS * (level - LEVEL_ZERO)
     if swapped:
         charge = -charge
     errors = np.array([0.0, 0.0, 10e-12, 10e-12 + drift])
     charges = np.array([0.0, 0.0, 0.0, charge])
-    return steadystart.Shot(level, 0.0, delay, errors, charges, np.zeros(5))
+    return steadystart.Shot(level, offset, delay, errors, charges, np.array([0, 0, 0, 0, offset + change]))
 
 
-def first_three(**options):
-    return (linear_shot(0.84, 2.6e-9, **options),
-            linear_shot(0.84 + steadystart.LEVEL_STEP, 2.6e-9, **options),
-            linear_shot(0.84, 2.6e-9 + steadystart.DELAY_STEP, **options))
+def first_four(**options):
+    start = (0.84, 0.2e-3, 2.6e-9)
+    steps = np.diag([steadystart.LEVEL_STEP, steadystart.OFFSET_STEP, steadystart.DELAY_STEP])
+    return [linear_shot(*start, **options)] + [linear_shot(*(np.array(start) + step), **options) for step in steps]
 
 
 def test_a_linear_deck_is_solved_in_one_step():
-    shots = first_three()
+    shots = first_four()
     matrix = steadystart.jacobian(shots)
-    level, delay = steadystart.next_start(matrix, shots[0])
+    level, offset, delay = steadystart.next_start(matrix, shots[0])
 
     assert level == pytest.approx(LEVEL_ZERO, abs=1e-7)
+    assert offset == pytest.approx(OFFSET_ZERO, abs=1e-8)
     assert delay == pytest.approx(DELAY_ZERO, abs=1e-15)
-    assert linear_shot(level, delay).score < 1e-3
+    assert linear_shot(level, offset, delay).score < 1e-3
 
 
 def test_swapped_pump_is_refused():
     with pytest.raises(BenchError, match="swapped"):
-        steadystart.jacobian(first_three(swapped=True))
+        steadystart.jacobian(first_four(swapped=True))
 
 
 def test_broyden_update_meets_the_secant_condition():
-    matrix = np.array([[4e-12, -0.1e-12], [-0.5e-15, -0.02e-15]])
-    before, after = linear_shot(0.84, 2.6e-9), linear_shot(0.8407, 2.63e-9)
+    matrix = np.array([[4e-12, 1.5e-12, -0.1e-12], [-0.5e-15, -0.7e-15, -0.02e-15], [0.2, -0.5, 0.0]])
+    before, after = linear_shot(0.84, 0.2e-3, 2.6e-9), linear_shot(0.8407, -0.1e-3, 2.63e-9)
     updated = steadystart.broyden(matrix, before, after)
-    step = np.array([after.level - before.level, after.delay - before.delay]) * steadystart.SCALE
+    step = (after.start - before.start) * steadystart.SCALE
 
     assert updated @ step == pytest.approx(after.residual - before.residual, rel=1e-9, abs=1e-30)
 

@@ -34,11 +34,36 @@ xtep    ng     enb     ibn_cp vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as
 xngoff  ng     enb     vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges the gate line
 xnp     npd    ibn_cp  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, off the gate line so sink kicks stay out
 xsnp    pref   vdd     npd    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the output switches
-xspr    pref   vss     prd    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matches the output switches
+xspr    pref   vss     prd    vdd  sky130_fd_pr__pfet_01v8 w=10.7 l=0.2 ad=3.1 as=3.1 pd=22 ps=22 $ matches the output switches
 xpr     prd    pref    vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 12.5 uA at 0.2 V overdrive
 xtpp    pg     enb     pref   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes a static gate level
 xtpn    pg     enable  pref   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes a static gate level
 xpgoff  pg     enable  vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the gate line to vdd
+
+* ---------------------------------------------------------------- replica stack and trim
+* xnp sets pref with its drain at pref, up to 0.4 V above the drains of the units it
+* copies, which near weak inversion at 125 C lifts the up current by up to 12%. A
+* replica of one unit pair with its steering switches meets at node replica, and the
+* trim pair compares that node with vctrl and pulls or pushes the difference into the
+* pref diode, so the up current equals the down current at the present vctrl.
+xprr    replica_pd pref vdd   vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ copies a source unit
+xsprr   replica_ps vss  replica_pd vdd sky130_fd_pr__pfet_01v8 w=10.7 l=0.2 ad=3.1 as=3.1 pd=22 ps=22 $ matches the series switches
+xrup    replica vss     replica_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of xqup, its density at code 0
+xrdn    replica vdd     replica_ns vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ near a quarter of xqdn
+xsnr    replica_ns vdd  replica_nd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the series switches
+xnrr    replica_nd ibn_cp vss vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies a sink unit, on while disabled
+xcrep   vss    replica vss    vss  sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ about 1.4 pF, the trim loop's dominant pole
+
+* trim pair, 1.25 uA, low-threshold for headroom at vctrl = 1.2 V
+xmt     trim_tail ibp_amp vdd vdd  sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ an eighth of xpab
+xma     trim_a replica trim_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ weak inversion, range over gain near 90 mV
+xmb     trim_b vctrl  trim_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matches xma
+xmla    trim_a trim_a vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load diode
+xmlb    trim_b trim_b vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmla
+xmoa    pref   trim_a vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls xma's current from pref
+xmob    trim_push trim_b vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies xmb's current
+xmpd    trim_push trim_push vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ push mirror diode
+xmpo    pref   trim_push vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pushes xmb's current into pref
 
 * ---------------------------------------------------------------- current units
 * Units 1 to 4 are always on, unit 5 follows code0, 6 and 7 code1, 8 to 11 code2.
@@ -65,27 +90,27 @@ xss10   ns     code2   nd10   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as
 xns11   nd11   ng      vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink unit 11, 12.5 uA
 xss11   ns     code2   nd11   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, small drop
 xps1    pd1    pg      vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ source unit 1, 12.5 uA
-xsp1    ps     vss     pd1    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ series switch, small drop
+xsp1    ps     vss     pd1    vdd  sky130_fd_pr__pfet_01v8 w=10.7 l=0.2 ad=3.1 as=3.1 pd=22 ps=22 $ series switch, l = 0.2 holds it off at 125 C
 xps2    pd2    pg      vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ source unit 2, 12.5 uA
-xsp2    ps     vss     pd2    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ series switch, small drop
+xsp2    ps     vss     pd2    vdd  sky130_fd_pr__pfet_01v8 w=10.7 l=0.2 ad=3.1 as=3.1 pd=22 ps=22 $ series switch, l = 0.2 holds it off at 125 C
 xps3    pd3    pg      vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ source unit 3, 12.5 uA
-xsp3    ps     vss     pd3    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ series switch, small drop
+xsp3    ps     vss     pd3    vdd  sky130_fd_pr__pfet_01v8 w=10.7 l=0.2 ad=3.1 as=3.1 pd=22 ps=22 $ series switch, l = 0.2 holds it off at 125 C
 xps4    pd4    pg      vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ source unit 4, 12.5 uA
-xsp4    ps     vss     pd4    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ series switch, small drop
+xsp4    ps     vss     pd4    vdd  sky130_fd_pr__pfet_01v8 w=10.7 l=0.2 ad=3.1 as=3.1 pd=22 ps=22 $ series switch, l = 0.2 holds it off at 125 C
 xps5    pd5    pg      vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ source unit 5, 12.5 uA
-xsp5    ps     codeb0  pd5    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ series switch, small drop
+xsp5    ps     codeb0  pd5    vdd  sky130_fd_pr__pfet_01v8 w=10.7 l=0.2 ad=3.1 as=3.1 pd=22 ps=22 $ series switch, l = 0.2 holds it off at 125 C
 xps6    pd6    pg      vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ source unit 6, 12.5 uA
-xsp6    ps     codeb1  pd6    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ series switch, small drop
+xsp6    ps     codeb1  pd6    vdd  sky130_fd_pr__pfet_01v8 w=10.7 l=0.2 ad=3.1 as=3.1 pd=22 ps=22 $ series switch, l = 0.2 holds it off at 125 C
 xps7    pd7    pg      vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ source unit 7, 12.5 uA
-xsp7    ps     codeb1  pd7    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ series switch, small drop
+xsp7    ps     codeb1  pd7    vdd  sky130_fd_pr__pfet_01v8 w=10.7 l=0.2 ad=3.1 as=3.1 pd=22 ps=22 $ series switch, l = 0.2 holds it off at 125 C
 xps8    pd8    pg      vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ source unit 8, 12.5 uA
-xsp8    ps     codeb2  pd8    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ series switch, small drop
+xsp8    ps     codeb2  pd8    vdd  sky130_fd_pr__pfet_01v8 w=10.7 l=0.2 ad=3.1 as=3.1 pd=22 ps=22 $ series switch, l = 0.2 holds it off at 125 C
 xps9    pd9    pg      vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ source unit 9, 12.5 uA
-xsp9    ps     codeb2  pd9    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ series switch, small drop
+xsp9    ps     codeb2  pd9    vdd  sky130_fd_pr__pfet_01v8 w=10.7 l=0.2 ad=3.1 as=3.1 pd=22 ps=22 $ series switch, l = 0.2 holds it off at 125 C
 xps10   pd10   pg      vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ source unit 10, 12.5 uA
-xsp10   ps     codeb2  pd10   vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ series switch, small drop
+xsp10   ps     codeb2  pd10   vdd  sky130_fd_pr__pfet_01v8 w=10.7 l=0.2 ad=3.1 as=3.1 pd=22 ps=22 $ series switch, l = 0.2 holds it off at 125 C
 xps11   pd11   pg      vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ source unit 11, 12.5 uA
-xsp11   ps     codeb2  pd11   vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ series switch, small drop
+xsp11   ps     codeb2  pd11   vdd  sky130_fd_pr__pfet_01v8 w=10.7 l=0.2 ad=3.1 as=3.1 pd=22 ps=22 $ series switch, l = 0.2 holds it off at 125 C
 
 * ---------------------------------------------------------------- steering
 * The full pair steers in the wide and middle gears, the quarter pair in the narrow

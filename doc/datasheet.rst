@@ -251,7 +251,6 @@ bench. Every other block's area is an estimate from its netlist, with the transi
 area scaled by the drawn pump's ratio of cell area to transistor area.
 
 .. area figures: begin
-
 .. list-table::
    :header-rows: 1
 
@@ -259,36 +258,35 @@ area scaled by the drawn pump's ratio of cell area to transistor area.
      - Area (um2)
      - Source
    * - cp
-     - 13549
+     - 18048
      - drawn, from the cp configuration's sign-off run
    * - logic
      - 28814
      - cell area without tap cells, from the flow bench (sky130hd, routed)
    * - bias
-     - 11168
-     - estimate, transistor area times 5.86 plus resistors, PNPs and MIM
+     - 12072
+     - estimate, transistor area times 6.74 plus resistors, PNPs and MIM
    * - pfd
-     - 955
-     - estimate, transistor area times 5.86 plus resistors, PNPs and MIM
+     - 1097
+     - estimate, transistor area times 6.74 plus resistors, PNPs and MIM
    * - window
-     - 1206
-     - estimate, transistor area times 5.86 plus resistors, PNPs and MIM
+     - 1363
+     - estimate, transistor area times 6.74 plus resistors, PNPs and MIM
    * - lf
-     - 20328
-     - estimate, transistor area times 5.86 plus resistors, PNPs and MIM
+     - 20596
+     - estimate, transistor area times 6.74 plus resistors, PNPs and MIM
    * - ring
-     - 61622
-     - estimate, transistor area times 5.86 plus resistors, PNPs and MIM
+     - 69870
+     - estimate, transistor area times 6.74 plus resistors, PNPs and MIM
    * - div
-     - 1444
-     - estimate, transistor area times 5.86 plus resistors, PNPs and MIM
+     - 1660
+     - estimate, transistor area times 6.74 plus resistors, PNPs and MIM
    * - obuf
-     - 278
-     - estimate, transistor area times 5.86 plus resistors, PNPs and MIM
+     - 319
+     - estimate, transistor area times 6.74 plus resistors, PNPs and MIM
    * - total
-     - 139365
+     - 153840
      - sum, estimates included
-
 .. area figures: end
 
 6.4 Bench figures

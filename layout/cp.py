@@ -55,6 +55,7 @@ MINIMUM_LENGTH = {"met2": 0, "met3": 720}   # met3 riser length for its minimum 
 HEAD = 2100           # res_high_po contact head beyond the body, as the kit's generator draws it
 IDLE_SIDE = 31500     # cap_mim_m3_1 w = l = 31.5
 MILLER_SIDE = 12000   # cap_mim_m3_1 w = l = 12
+CAPACITOR = {"nf": 5, "wf": 4000, "l": 8000}   # nfet gate capacitor of the replica node
 PLATE_GAP = 1200      # between bottom plates, and from a bottom plate to other met3
 
 
@@ -272,15 +273,15 @@ def ring(drawing, x1, y1, x2, y2, kind, inside):
 # Both orders are mirror symmetric about the array's middle, with the code groups in
 # pairs and the wide-gear reference nr1 beside code0's unit at the centre. The
 # narrow-gear references and the source reference copy are spread over both halves.
-SINK_ORDER = ["ns8", "ns1", "nr2", "ns6", "ns3", "ns10", "nr4", "nr1",
+SINK_ORDER = ["ns8", "ns1", "nr2", "ns6", "ns3", "ns10", "nr4", "nr1", "nq",
               "ns5", "np", "ns11", "ns4", "ns7", "nr3", "ns2", "ns9"]
-SOURCE_ORDER = ["ps1", "ps8", "ps6", "ps10", "ps3", "pr",
+SOURCE_ORDER = ["ps1", "ps8", "ps6", "ps10", "ps3", "pr", "pq",
                 "ps5", "ps4", "ps11", "ps7", "ps9", "ps2"]
 
 SINK_UNIT = {"nf": 2, "wf": 2000, "l": 2000}
 SINK_SWITCH = {"nf": 2, "wf": 1000, "l": 150}
 SOURCE_UNIT = {"nf": 2, "wf": 10000, "l": 2000}
-SOURCE_SWITCH = {"nf": 2, "wf": 4000, "l": 150}
+SOURCE_SWITCH = {"nf": 2, "wf": 5350, "l": 200}
 CODE_OF_UNIT = {1: "vdd", 2: "vdd", 3: "vdd", 4: "vdd", 5: "code0", 6: "code1", 7: "code1",
                 8: "code2", 9: "code2", 10: "code2", 11: "code2"}
 
@@ -290,6 +291,8 @@ def sink_stack(name):
         gate, drain, switch_gate = "ibn_cp", "ibn_cp", "vdd" if name == "nr1" else "narrow"
     elif name == "np":
         gate, drain, switch_gate = "ibn_cp", "pref", "vdd"
+    elif name == "nq":
+        gate, drain, switch_gate = "ibn_cp", "replica_ns", "vdd"
     else:
         gate, drain, switch_gate = "ng", "ns", CODE_OF_UNIT[int(name[2:])]
     return {"unit": dict(SINK_UNIT, gate=gate), "switch": dict(SINK_SWITCH, gate=switch_gate),
@@ -299,6 +302,8 @@ def sink_stack(name):
 def source_stack(name):
     if name == "pr":
         gate, drain, switch_gate = "pref", "pref", "vss"
+    elif name == "pq":
+        gate, drain, switch_gate = "pref", "replica_ps", "vss"
     else:
         code = CODE_OF_UNIT[int(name[2:])]
         gate, drain, switch_gate = "pg", "ps", "vss" if code == "vdd" else "codeb" + code[-1]
@@ -322,7 +327,9 @@ def source_array():
 
 # ---------------------------------------------------------------- steering switches
 # Each switch is split in two halves, placed ABBA with its idle-side twin, the full
-# pair first and the quarter pair of the narrow gear beside it.
+# pair first and the quarter pair of the narrow gear beside it. The replica stack's
+# switch stands at the end where its gate rail lies across the channel, the sink's
+# under the amplifier's PMOS group and the source's over the sink array.
 def steering_sinks():
     half = {"nf": 2, "wf": 1500, "l": 150, "outer": "ns", "outer_in": True}
     quarter = {"nf": 1, "wf": 750, "l": 150, "outer": "ns", "outer_in": True}
@@ -330,7 +337,9 @@ def steering_sinks():
     idle = dict(half, inner="vidle", gate="full_dnb")
     quarter_out = dict(quarter, inner="vctrl", gate="quarter_dn")
     quarter_idle = dict(quarter, inner="vidle", gate="quarter_dnb")
-    return [quarter_out, quarter_idle, quarter_idle, quarter_out, out, idle, idle, out]
+    replica = {"nf": 1, "wf": 420, "l": 150, "outer": "replica_ns", "outer_in": True, "inner": "replica",
+               "gate": "vdd"}
+    return [quarter_out, quarter_idle, quarter_idle, quarter_out, out, idle, idle, out, replica]
 
 
 def steering_sources():
@@ -340,7 +349,9 @@ def steering_sources():
     idle = dict(half, inner="vidle", gate="full_up")
     quarter_out = dict(quarter, inner="vctrl", gate="quarter_upb")
     quarter_idle = dict(quarter, inner="vidle", gate="quarter_up")
-    return [out, idle, idle, out, quarter_out, quarter_idle, quarter_idle, quarter_out]
+    replica = {"nf": 1, "wf": 1000, "l": 150, "outer": "replica_ps", "outer_in": True, "inner": "replica",
+               "gate": "vss"}
+    return [replica, out, idle, idle, out, quarter_out, quarter_idle, quarter_idle, quarter_out]
 
 
 # ---------------------------------------------------------------- gear gating
@@ -431,12 +442,20 @@ def replica_amplifier():
              dict(stack, wf=4000, outer_in=False, outer="vss", inner="dn2", gate="dn2"),
              {"nf": 10, "wf": 4000, "l": 500, "outer": "vss", "inner": "vidle", "gate": "gn"}]
 
+    # trim pair's mirrors and the replica node's gate capacitor
+    trim = {"nf": 1, "wf": 2000, "l": 2000, "outer": "vss"}
+    sinks += [dict(trim, inner="trim_a", gate="trim_a"), dict(trim, inner="pref", gate="trim_a"),
+              dict(trim, inner="trim_push", gate="trim_b"), dict(trim, inner="trim_b", gate="trim_b"),
+              dict(CAPACITOR, inner="vss", outer="vss", gate="replica")]
+
     nulling = [{"bodies": [("czp", "vidle"), ("czn", "vidle")], "l": 6000, "w": 690,
                 "pitch": 2400, "margin": 300, "width": 6000 + 2 * HEAD + 600}]
 
     mirror = {"nf": 1, "wf": 16000, "l": 2000, "outer": "vdd", "gate": "ibp_amp"}
     sources = [dict(mirror, nf=2, inner="tp"), dict(mirror, inner="nb"), dict(mirror, inner="ibp_amp"),
                dict(mirror, nf=2, inner="tp"), dict(mirror, wf=8000, inner="vbn"), dict(mirror, inner="gp")]
+    push = {"nf": 1, "wf": 4000, "l": 2000, "outer": "vdd", "gate": "trim_push"}
+    trim_sources = [dict(mirror, wf=2000, inner="trim_tail"), dict(push, inner="trim_push"), dict(push, inner="pref")]
 
     load = {"nf": 2, "wf": 4000, "l": 500, "outer": "vdd", "gate": "ap"}
     pair = {"nf": 2, "wf": 4000, "l": 1000, "outer": "tp", "outer_in": True, "extension": WIDE_EXTENSION}
@@ -447,22 +466,26 @@ def replica_amplifier():
                      dict(stack, outer="gp", inner="gn", gate="vbp"), dict(stack, outer="dp2", inner="vbp", gate="vbp"),
                      dict(stack, nf=2, outer_in=False, outer="vdd", inner="dp2", gate="dp2"),
                      {"nf": 8, "wf": 10000, "l": 500, "outer": "vdd", "inner": "vidle", "gate": "gp"}]
-    return sinks, nulling, sources, low_threshold
+    trim = {"nf": 1, "wf": 4000, "l": 1000, "outer": "trim_tail", "outer_in": True, "extension": WIDE_EXTENSION}
+    low_threshold += [dict(trim, inner="trim_a", gate="replica"), dict(trim, inner="trim_b", gate="vctrl"),
+                      dict(trim, inner="trim_b", gate="vctrl"), dict(trim, inner="trim_a", gate="replica")]
+    return sinks, nulling, sources, low_threshold, trim_sources
 
 
 # ---------------------------------------------------------------- channel tracks
 # Nets sharing a track lie in separate stretches of the channel.
 TRACKS = {
     "below": [["ng"], ["ibn_cp"]],
-    "middle": [["ns"], ["ps", "czn"], ["pref", "vctrl"], ["ibn_cp", "vidle"], ["ng", "vbn"],
+    "middle": [["ns"], ["ps", "czn"], ["pref"], ["ibn_cp", "vidle"], ["ng", "vbn"],
                ["pg", "vbp"], ["narrow"], ["code0", "dn2"], ["code1", "an"],
                ["code2", "ap"], ["codeb0", "nb"], ["codeb1", "tn"], ["codeb2"], ["enable", "ibp_amp"],
                ["enb"], ["czp"], ["up"], ["upb"], ["dn"], ["dnb"], ["narrowb"], ["full_upb"], ["full_up"],
                ["full_dn"], ["full_dnb"], ["quarter_upb"], ["quarter_up"], ["quarter_dn"], ["quarter_dnb"],
                ["quarter_upb_stack", "quarter_up_stack", "full_upb_stack", "full_up_stack", "full_dn_stack",
-                "full_dnb_stack", "quarter_dn_stack", "quarter_dnb_stack"]],
+                "full_dnb_stack", "quarter_dn_stack", "quarter_dnb_stack"],
+               ["vctrl"], ["replica"], ["replica_ps"], ["replica_ns"], ["trim_a"], ["trim_b"], ["trim_push"]],
     "upper": [["gn"], [], ["ibp_amp"], ["tp"], ["nb"], ["vbn"], ["ap"], ["an"], ["vidle"], ["vctrl"], ["vbp"],
-              [], ["gp"], ["dp2"]],
+              [], ["gp"], ["dp2"], ["trim_tail"], ["replica"], ["trim_a"], ["trim_b"], ["trim_push"], ["pref"]],
     "above": [["pg"], ["pref"]],
 }
 TRUNKS = [("ng", "below"), ("ibn_cp", "below"), ("pg", "above"), ("pref", "above")]
@@ -470,7 +493,7 @@ TRUNKS = [("ng", "below"), ("ibn_cp", "below"), ("pg", "above"), ("pref", "above
 # The amplifier's PMOS groups rise on met3 to met4 tracks, so their risers cross those
 # of the amplifier's NMOS group freely. The output gates gp and gn rise on met3 from the
 # NMOS group too and have no met1 track, which keeps their wiring short.
-UPPER_GROUPS = {"amp_p", "amp_lvt"}
+UPPER_GROUPS = {"amp_p", "amp_lvt", "trim_p"}
 UPPER_NETS = {"gp", "gn"}
 PORTS = ["up", "upb", "dn", "dnb", "code2", "code1", "code0", "narrow", "enable", "ibn_cp",
          "ibp_amp", "vctrl"]
@@ -519,13 +542,13 @@ def place_row(drawing, groups, x, base, turned):
 
 def draw(drawing):
     """The whole pump."""
-    amp_sinks, nulling, amp_sources, low_threshold = replica_amplifier()
+    amp_sinks, nulling, amp_sources, low_threshold, trim_sources = replica_amplifier()
     bottom_left = [("control_n", control_sinks(), 400), ("sinks", sink_array(), 600)]
     bottom_gating = [("gate_n", gating_sinks(), 400), ("steer_n", steering_sinks(), 400)]
     bottom_amp = [("amp_n", amp_sinks, 400), ("amp_r", nulling, 400)]
     top_left = [("control_p", control_sources(), 400), ("sources", source_array(), 600)]
     top_gating = [("steer_p", steering_sources(), 400), ("gate_p", gating_sources(), 400)]
-    top_amp = [("amp_p", amp_sources, 400), ("amp_lvt", low_threshold, 400)]
+    top_amp = [("amp_p", amp_sources, 400), ("amp_lvt", low_threshold, 400), ("trim_p", trim_sources, 400)]
     bottom_groups = bottom_left + bottom_gating + bottom_amp
     top_groups = top_left + top_gating + top_amp
     inside = {"amp_r": [], "amp_lvt": ["psdm", "lvtn"]}
@@ -570,7 +593,8 @@ def draw(drawing):
     drawing.box("nwell", p_rings[0][1] - well, p_bottom - well, p_rings[-1][2] + well, p_top + well)
     # Rings facing each other across an empty stretch are joined along their outer
     # sides in met1.
-    drawing.box("met1", p_rings[-3][2] - RING, p_top - RING, p_rings[-2][1] + RING, p_top)
+    p_edges = {name: (left, right) for name, left, right in p_rings}
+    drawing.box("met1", p_edges["gate_p"][1] - RING, p_top - RING, p_edges["amp_p"][0] + RING, p_top)
     drawing.box("met1", n_rings[1][2] - RING, n_bottom, n_rings[2][1] + RING, n_bottom + RING)
 
     # ---------------------------------------------------------------- risers to rings and tracks
@@ -649,8 +673,10 @@ def draw(drawing):
         x += JOIN_PITCH
 
     # ---------------------------------------------------------------- capacitors
-    miller_x = max(x + 2000, n_rings[-1][2] + 1500)
-    gp_x = p_rings[-1][2] + NWELL_OVER_TAP + PLATE_GAP + 140
+    # The gp plate stands right of the joins, because the trim nets' tracks above gp
+    # join below it, and the gn plate clears the gp plate's tab down to czp.
+    gp_x = max(p_rings[-1][2] + NWELL_OVER_TAP, x) + PLATE_GAP + 140
+    miller_x = max(x + 2000, n_rings[-1][2] + 1500, gp_x + 900 + PLATE_GAP + 280)
     capacitors(drawing, miller_x, n_bottom + 600, gp_x, n_rings[-1][2], n_bottom, lane_of, points)
 
     # ---------------------------------------------------------------- risers and tracks drawn, with their checks

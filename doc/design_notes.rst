@@ -1354,17 +1354,18 @@ under the gn Miller capacitor in met1.
 --------------------------
 
 Each current unit is drawn with its series switch stacked on its drain, so the unit's
-drain and the switch's source are one short bar. The sink array holds the 16 units of
-w = 4 and l = 2 (nr1 to nr4, np and ns1 to ns11) with a dummy at each end. The source
-array holds the 12 units of w = 20 and l = 2 (pr and ps1 to ps11) with a dummy at each
-end, over sink columns 2 to 15. Both orders are mirror symmetric about the array's middle
-except for the odd groups, as listed below (left to right).
+drain and the switch's source are one short bar. The sink array holds the 17 units of
+w = 4 and l = 2 (nr1 to nr4, np, the replica sink nq and ns1 to ns11) with a dummy at
+each end. The source array holds the 13 units of w = 20 and l = 2 (pr, the replica
+source pq and ps1 to ps11) with a dummy at each end, over sink columns 2 to 16. Both
+orders are mirror symmetric about the array's middle except for the odd groups, as
+listed below (left to right).
 
 ======= ==========================================================================
 Array   Order
 ======= ==========================================================================
-sinks   ns8 ns1 nr2 ns6 ns3 ns10 nr4 nr1 ns5 np ns11 ns4 ns7 nr3 ns2 ns9
-sources ps1 ps8 ps6 ps10 ps3 pr ps5 ps4 ps11 ps7 ps9 ps2
+sinks   ns8 ns1 nr2 ns6 ns3 ns10 nr4 nr1 nq ns5 np ns11 ns4 ns7 nr3 ns2 ns9
+sources ps1 ps8 ps6 ps10 ps3 pr pq ps5 ps4 ps11 ps7 ps9 ps2
 ======= ==========================================================================
 
 Every code group lies in mirror pairs. The wide-gear reference nr1 sits beside code0's
@@ -1375,6 +1376,15 @@ split in two halves and placed ABBA with their twin, and so are the
 amplifier's two input pairs and two load mirrors. The NMOS tail is split in halves on
 either side of the bias devices. The two nulling resistors are res_high_po bodies of
 0.69 by 6 um drawn as the kit's generator draws them, one above the other.
+
+The replica stack's units sit at the centre of each array. Its steering switches stand
+at the ends of the steering groups where their gate rail lies across the channel (xrup
+first in the upper group, over the sink array, and xrdn last in the lower group, under
+the amplifier's PMOS group). The trim pair is split ABBA at the right end of the
+low-threshold group, its tail and push mirror have a PMOS group of their own right of
+it, and its NMOS mirrors and the replica node's gate capacitor (five fingers of
+4 by 8 um) end the amplifier's NMOS group. The trim nets' met4 tracks lie below the gp
+track, because the gp Miller capacitor's plate stands over the tracks above it.
 
 4.2 Guard rings and wells
 -------------------------
@@ -1865,7 +1875,7 @@ band_step_max_pct                8.71 to 9.27    7.51 to 10.78
 6.1 Misses
 ----------
 
-Pump mismatch in the narrow gear at 125 C in ff (open)
+Pump mismatch in the narrow gear at 125 C in ff (closed)
    pump_mismatch read 9.74% at ff_hot_low_supply and 18.03% at ff_high_rc_hot, against
    3.19% at ff_cold. The worst case is the narrow gear at code 0 and vctrl = 0.5 V (up
    13.05 uA, down 10.89 uA at ff_high_rc_hot), and the error falls with the code. DC
@@ -1882,11 +1892,86 @@ Pump mismatch in the narrow gear at 125 C in ff (open)
    difference moves the current exponentially, so xnp carries about 12% too much. The PMOS
    copies at a source-gate voltage of 0.92 V add the slope across the window. At
    ff_hot_low_supply (1.71 V, low R) pref sits 0.15 V above ibn_cp and the up current
-   is 7% high. The fix, not yet tried, is a circuit change: hold xnp's drain at the
-   reference diodes' level (a cascode on xnp and on the reference units, or a replica
-   stage that sets npd to ibn_cp), and lengthen the PMOS source units and xpr to cut
-   their output conductance at 125 C. The cp bench at ff_high_rc_hot and
-   ff_hot_low_supply, and at the sign-off corners, must then be run again.
+   is 7% high.
+
+   The pump now sets the PMOS gate line from a replica of one unit pair. A source unit
+   (xprr, gate pref) and a sink unit (xnrr, gate ibn_cp), each with its series switch
+   and a steering switch at the quarter pair's density at code 0 (xrup, w = 1, and
+   xrdn, w = 0.42), meet at node replica. A low-threshold PMOS pair of 1.25 uA (xma,
+   xmb) compares that node with vctrl, and NMOS and PMOS mirrors pull xma's current out
+   of the pref diode and push xmb's into it, so the diode's current is xnp's plus the
+   difference. The loop settles where the source unit and the sink unit carry the same
+   current with their drains at vctrl. The trim reaches 1.25 uA either way, about 40%
+   of a narrow-gear unit. An nfet gate capacitor of w = 20 and l = 8 on node replica
+   makes that node the loop's dominant pole. A 50 mV step of vctrl in the narrow gear
+   (probe deck of the pump and bias block, schematic) overshot by 11% at ff_high_rc_hot
+   and 8% at ff_cold and settled within about 400 ns. With w = 12 the overshoot was 22%.
+   The replica sink stays on while the pump is disabled, so the loop holds its state.
+
+   The source units' series switches are now l = 0.2 and w = 10.7 (xsp1 to xsp11,
+   xspr, xsprr). With the replica alone, the cp bench at ff_high_rc_hot (signoff sim,
+   schematic) still read 13.97% in the narrow gear at code 0 and 0.5 V and 0.03% at
+   code 7. The up current exceeded the down current by about 0.23 uA for every unit that
+   the code turns off, in both gears. A DC probe at ff, 125 C and 1.89 V gave 0.15 uA of
+   leakage through a pfet of w = 8 and l = 0.15 at zero source-gate voltage and 0.9 V
+   across it, and 0.3 nA at l = 0.2. A unit that the code turns off keeps its drain near
+   vdd, so its switch leaked into ps. Switches of l = 0.35 read 0.44% at the same
+   corner, but moved the narrow gear's net charge at 0.5 V from -0.38 to -0.77 fC
+   (schematic), so the switches are l = 0.2 with their width raised from 8 to 10.7 to
+   keep their resistance. At tt (schematic) the net charge then read -0.90, -1.14 and
+   -1.85 fC at 0.5, 0.85 and 1.2 V against -0.98, -1.21 and -1.91 fC at w = 8 and
+   -0.81, -1.22 and -2.03 fC before the change.
+
+   signoff run signoff/cp.toml -j 2 on this tree (extracted pump) passed DRC and LVS
+   (172 devices), caught both planted faults (the missing gate pads in DRC at 177
+   places, the idle sink on DN at 64.78 to 71.48%) and read pump_mismatch of 0.44, 0.68
+   and 0.39% at tt, ss_hot and ff_cold. The cp
+   bench at the six crossings (signoff sim of benches/crossings_cp.toml, one crossing at
+   a time, extracted) read 0.41 to 0.89%, the largest at ss_low_rc_hot (Block benches
+   at the crossing corners, section 3.4), against 9.74% at ff_hot_low_supply and
+   18.03% at ff_high_rc_hot before. The table below compares the cp bench on the
+   extracted pump before the change (signoff sim on the previous tree) and after it
+   (the sign-off run above).
+
+   ========================== ================ ================ ================
+   Figure (before / after)     tt               ss_hot           ff_cold
+   ========================== ================ ================ ================
+   mismatch_max_pct            2.06 / 0.44      2.31 / 0.68      2.75 / 0.39
+   net charge at 0.5 V (fC)    -0.28 / -0.47    +0.08 / -0.33    -1.33 / -1.85
+   net charge at 0.85 V (fC)   -0.31 / -0.15    +0.14 / +0.20    -1.04 / -0.92
+   net charge at 1.2 V (fC)    -0.90 / -0.45    +0.79 / +1.17    -1.67 / -1.23
+   idle_error_max_mv           9.88 / 12.48     20.39 / 23.65    9.62 / 11.44
+   cp_mw                       0.507 / 0.537    0.465 / 0.490    0.571 / 0.607
+   ========================== ================ ================ ================
+
+   The replica stack and the trim add about 17 uA of supply current at tt (cp_mw
+   from 0.507 to 0.537 mW at code 4 in the wide gear), of which 12.5 uA flow in the
+   replica and about 2 uA in the trim pair and its push mirror. At ff_cold cp_mw
+   exceeds the 0.6 mW that the architecture gives the pump, replica amplifier and
+   filter together. The pump grew from 13,549 to 18,048 um2
+   (371.1 by 48.6 um).
+
+   Two figures got worse and stay open. The net charge at zero offset fell in magnitude
+   at tt (largest 0.90 to 0.47 fC) but grew by up to 0.52 fC at the other corners, to
+   +1.17 fC at 1.2 V at ss_hot and -1.85 fC at 0.5 V at ff_cold, against the
+   architecture's 0.5 fC. About 0.1 fC of the shift at 0.5 V is the up current's
+   former excess (0.42 to 0.52 uA at code 4 in the narrow gear) over a 208 ps pulse, and
+   the rest was not traced. The idle node's error at ss_hot rose to 23.65 mV against the
+   20 mV target, and to 26.17 mV at ff_high_rc_hot (20.99 mV before). The schematic's
+   error did not change (7.25 and 7.29 mV at tt), so the cause lies in the drawn pump,
+   and returning gp's track to its earlier place did not restore it.
+
+   Layout failures on the way
+      The trim nets' met4 tracks first lay above gp, and their joins stood under the
+      gp Miller capacitor, which shorted them to its plate (LVS) and broke met4.5 and
+      capm.8 (DRC). Below gp they raised gp's own track by five pitches. They now lie
+      above it again, the gp plate stands right of the joins, and the gn plate right of
+      the gp plate's tab. The vctrl track, split
+      from pref's, first pushed czp's track above the gp plate's edge (capm.8), so it
+      now lies at the top of the middle channel. A new group of standard PMOS after the
+      amplifier's PMOS group had shifted the low-threshold group and brought met3 risers
+      of gp and gn together, so the trim's standard PMOS devices form a group of their
+      own at the right end.
 
 Window detector timers follow the beta-multiplier current (open)
    The window and update timers discharge MIM capacitors with copies of ibn_win, which

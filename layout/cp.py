@@ -423,8 +423,10 @@ def control_sources():
 
 # ---------------------------------------------------------------- replica amplifier
 def replica_amplifier():
-    """Devices of the class-AB replica amplifier by group: NMOS, the two nulling
-    resistors, standard PMOS mirrors and low-threshold PMOS. Matched pairs are split in
+    """Devices of the class-AB replica amplifier and the trim by group: NMOS, the two
+    nulling resistors, standard PMOS mirrors, low-threshold PMOS and the trim's standard
+    PMOS, which stand in a group of their own so that the others keep their places against
+    the NMOS group. Matched pairs are split in
     halves and placed ABBA, the NMOS tail halves either side of the bias diode. The NMOS
     input pairs and xnbot are moved right by their space, so that their met3 risers to gp
     and gn clear the PMOS groups' risers."""

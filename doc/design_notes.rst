@@ -1951,6 +1951,17 @@ Pump mismatch in the narrow gear at 125 C in ff (closed)
    filter together. The pump grew from 13,549 to 18,048 um2
    (371.1 by 48.6 um).
 
+   The pump bench (signoff sim, extracted pump) read static phase errors of +18.41,
+   +19.17 and +8.67 ps at 0.5, 0.85 and 1.2 V at tt and a spur of -72.40 dBc, against
+   +5.77, +17.40 and +10.61 ps and -67.35 dBc before the change. Before the change it
+   read -2.79, -5.16 and -21.85 ps at ss_hot and -1.68, +13.96 and +9.71 ps at ff_cold.
+   After it, those two corners were not run for lack of time. The run with 20 mismatch
+   samples at tt (signoff sim of the pump bench, fixed seeds, extracted pump) did not
+   finish in the time available and was stopped after 9 samples, which lay within -20.0
+   to +24.2 ps with a mean of +11.1 ps and a deviation of 12.8 ps, a 3-sigma range of
+   -27.2 to +49.3 ps against 150 ps. static_phase_error_mismatch with 20 samples
+   therefore has no figure on this pump yet.
+
    Two figures got worse and stay open. The net charge at zero offset fell in magnitude
    at tt (largest 0.90 to 0.47 fC) but grew by up to 0.52 fC at the other corners, to
    +1.17 fC at 1.2 V at ss_hot and -1.85 fC at 0.5 V at ff_cold, against the

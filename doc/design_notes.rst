@@ -973,6 +973,26 @@ The ring's V-to-I source node kicked vctrl at every restart (mended)
    without the second warm-up. Its eight shots still did not reach their limits, and
    the best ended at -0.41 ps a cycle and -0.21 fC.
 
+The shots swung about the steady start (mended)
+   With the trim target of section 3.4 (code 4 at N = 17) the loop bench (signoff sim,
+   schematic with the extracted pump) locked at tt and ss_hot but walked -5.95 ps at
+   ff_cold (dj_pp_ps 9.76). Its eight shots did not reach their limits, and the last
+   four swung about the solution (drift -2.50, -2.82, -2.94 and +1.79 ps a cycle). Each
+   shot started at the offset that the one before ended at, which moved by up to
+   1.7 mV from shot to shot, and the slopes of drift and charge against level and delay
+   did not see that change. The search now solves for level, offset and delay
+   together: four shots side by side about the first shot's correction (the base and a
+   step of 1 mV of level, 0.5 mV of offset and 15 ps of delay) give a three by three
+   slope matrix against drift, net charge and offset change, and Broyden's method then
+   steps from it, to at most nine shots. The round of four runs takes the wall time of
+   the round of three before.
+   On this tree, with the pump's replica stack of section 6.1, the loop bench (signoff
+   sim, schematic with the extracted pump) locked at every corner. The ss_hot search
+   reached its limits in seven shots, tt and ff_cold ended after nine at -0.52 and
+   -0.69 ps a cycle and -0.10 and -0.16 fC. dj_walk_ps read -0.39, 0.85 and 1.18,
+   dj_pp_ps 1.32, 1.99 and 1.77, and model_error_pct 15.14, 16.01 and 12.76 at tt, ss_hot
+   and ff_cold, in 73.9, 67.3 and 74.6 CPU-minutes.
+
 Six locked runs side by side ran the machine out of memory (mended)
    A deck without a save command keeps every vector, about 28 kB a point, so each
    jitter or step run grew to about 4 GB. With the loop's rows first, the three loop

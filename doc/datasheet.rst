@@ -153,44 +153,44 @@ that corner's block runs (schematic, extracted pump).
      - ff_cold
    * - wide
      - bandwidth (MHz)
-     - 4.05 to 4.25
-     - 4.11 to 4.41
-     - 3.55 to 3.83
+     - 4.26 to 4.75
+     - 4.61 to 4.87
+     - 4.11 to 4.43
    * - 
      - phase margin, lowest (deg)
-     - 55.8
-     - 50.9
-     - 59.9
+     - 52.7
+     - 47.4
+     - 57.4
    * - middle
      - bandwidth (MHz)
-     - 2.15 to 2.26
-     - 2.22 to 2.40
-     - 1.88 to 2.02
+     - 2.27 to 2.54
+     - 2.53 to 2.69
+     - 2.17 to 2.34
    * - 
      - phase margin, lowest (deg)
-     - 59.0
-     - 57.8
      - 57.5
+     - 55.4
+     - 57.4
    * - narrow
      - bandwidth (MHz)
-     - 1.10 to 1.15
-     - 1.14 to 1.23
-     - 0.96 to 1.03
+     - 1.16 to 1.30
+     - 1.28 to 1.36
+     - 1.11 to 1.20
    * - 
      - phase margin, lowest (deg)
-     - 63.0
-     - 62.1
-     - 60.9
+     - 62.0
+     - 60.2
+     - 61.4
    * - all
      - lock from reset release, calibration included, longest (us)
      - 162.55
-     - 162.59
+     - 162.57
      - 162.53
    * - all
      - relock after a one-step change of N (us)
      - 1.18
      - 1.34
-     - 1.30
+     - 1.26
 
 .. gear figures: end
 
@@ -211,32 +211,32 @@ the random jitter estimate are judged at tt alone.
      - ff_cold
      - Bench and source
    * - reference spur (dBc)
-     - -67.35
-     - -71.54
-     - -63.37
+     - -72.4
+     - -76.77
+     - -66.56
      - pump, schematic, extracted pump
    * - static phase error, worst over 0.5 to 1.2 V (ps)
-     - 17.402
-     - -21.85
-     - 13.963
+     - 19.174
+     - -18.763
+     - 15.53
      - pump, schematic, extracted pump
    * - deterministic jitter against the ideal grid, N = 17 (ps pp)
-     - 5.57
-     - 18.08
-     - 2.7
+     - 1.32
+     - 1.99
+     - 1.77
      - loop, schematic, extracted pump
    * - walk of that error's fitted slope over the window (ps)
-     - -0.76
-     - -6.48
-     - -0.72
+     - -0.39
+     - 0.85
+     - 1.18
      - loop, schematic, extracted pump
    * - supply power at 900 MHz (mW)
-     - 4.21
+     - 4.228
      - n/a
      - n/a
      - power, schematic, extracted pump
    * - random jitter estimate, 100 kHz to 25 MHz (ps rms)
-     - 10.882
+     - 10.237
      - n/a
      - n/a
      - noise, estimate from .noise and the ring's impulse sensitivity, schematic, extracted pump
@@ -251,6 +251,7 @@ bench. Every other block's area is an estimate from its netlist, with the transi
 area scaled by the drawn pump's ratio of cell area to transistor area.
 
 .. area figures: begin
+
 .. list-table::
    :header-rows: 1
 
@@ -261,7 +262,7 @@ area scaled by the drawn pump's ratio of cell area to transistor area.
      - 18048
      - drawn, from the cp configuration's sign-off run
    * - logic
-     - 28814
+     - 28959
      - cell area without tap cells, from the flow bench (sky130hd, routed)
    * - bias
      - 12072
@@ -276,7 +277,7 @@ area scaled by the drawn pump's ratio of cell area to transistor area.
      - 20596
      - estimate, transistor area times 6.74 plus resistors, PNPs and MIM
    * - ring
-     - 69870
+     - 69869
      - estimate, transistor area times 6.74 plus resistors, PNPs and MIM
    * - div
      - 1660
@@ -285,8 +286,9 @@ area scaled by the drawn pump's ratio of cell area to transistor area.
      - 319
      - estimate, transistor area times 6.74 plus resistors, PNPs and MIM
    * - total
-     - 153840
+     - 153983
      - sum, estimates included
+
 .. area figures: end
 
 6.4 Bench figures
@@ -351,14 +353,14 @@ The table below lists each bench's main figures at the three corners.
      - not run
      - cp
    * - static phase error, narrow gear, worst over 0.5 to 1.2 V (ps)
-     - 17.402
-     - -21.85
-     - 13.963
+     - 19.174
+     - -18.763
+     - 15.53
      - pump
    * - reference spur, narrow gear (dBc)
-     - -67.35
-     - -71.54
-     - -63.37
+     - -72.4
+     - -76.77
+     - -66.56
      - pump
    * - ring gain in the pump bench, band 0 (MHz/V)
      - 357.1
@@ -476,34 +478,34 @@ The table below lists each bench's main figures at the three corners.
      - 1.0835
      - drift
    * - narrow bandwidth after trim, lowest (MHz)
-     - 1.097
-     - 1.1368
-     - 0.9596
+     - 1.1607
+     - 1.284
+     - 1.1102
      - model
    * - narrow bandwidth after trim, highest (MHz)
-     - 1.1539
-     - 1.225
-     - 1.0338
+     - 1.2977
+     - 1.3637
+     - 1.1973
      - model
    * - narrow phase margin, lowest (deg)
-     - 62.9762
-     - 62.0564
-     - 60.9237
+     - 61.9574
+     - 60.2429
+     - 61.3799
      - model
    * - wide phase margin, lowest (deg)
-     - 55.7781
-     - 50.8942
-     - 59.8992
+     - 52.7079
+     - 47.4054
+     - 57.3773
      - model
    * - relock after a one-step change of N (us)
      - 1.18
      - 1.34
-     - 1.3
+     - 1.26
      - model
    * - I K_vco / N off nominal after trim, worst (%)
-     - 8.3793
-     - 9.4174
-     - 12.8898
+     - 9.8378
+     - 6.981
+     - 18.0515
      - model
    * - lock time from reset release, N = 17 (us)
      - not printed
@@ -516,17 +518,17 @@ The table below lists each bench's main figures at the three corners.
      - not printed
      - loop
    * - time-interval error against the ideal grid, last 20 cycles (ps pp)
-     - 5.57
-     - 18.08
-     - 2.7
+     - 1.32
+     - 1.99
+     - 1.77
      - loop
    * - supply power at N = 18 (mW)
-     - 4.21
+     - 4.228
      - not run
      - not run
      - power
    * - output frequency in the power window (MHz)
-     - 900.029
+     - 900.014
      - not run
      - not run
      - power
@@ -536,7 +538,7 @@ The table below lists each bench's main figures at the three corners.
      - not run
      - power
    * - drawn pump area (um2)
-     - 13549
+     - 18048
      - same
      - same
      - cp layout

@@ -1186,7 +1186,12 @@ CI over 60 minutes (attempt 4)
    run share one step from their start, which is what the architecture's fault on the
    jitter run's start asks for, and the shots find the level at that step. The bench
    took 96.7 CPU-minutes at 200 steps and 72.8 at 100 (the second run with the second
-   warm-up), of which the jitter and step runs took 42.9 and 24.8.
+   warm-up), of which the jitter and step runs took 42.9 and 24.8. The CI run of this
+   tree took 69.6 minutes and 483.6 CPU-minutes, against 70.0 and 484.2 before. Its loop
+   benches took 75.5, 73.7 and 76.7 CPU-minutes at tt, ss_hot and ff_cold and locked at
+   every corner, but the second quiet run and warm-up, the shot search's round of four
+   and ninth shot (section 2.6) and the pump's replica stack took the gain back, so the
+   60 minutes are still missed.
 
 2.10 Power bench
 ----------------

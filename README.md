@@ -32,44 +32,41 @@ and every bench that holds it simulates its extracted netlist, so its source rea
 not run stands in `signoff/pending` with its reason.
 
 The tables come from the CI run of this tree (fresh clone, copy of the shared folder,
-empty HOME, CI=true, 8 cores): 70.0 minutes of wall time and 484.2 CPU-minutes (user plus
+empty HOME, CI=true, 8 cores): 69.6 minutes of wall time and 483.6 CPU-minutes (user plus
 sys of `.ci/run`). It ended in SIGNOFF PASS for the drawn pump's configuration
-(signoff/cp.toml) and SIGNOFF OPEN for signoff/levelgear.toml, 31 of 33 rows met
-(36 of 38 items), with every failed row in the pending list and every planted fault
-caught (three in signoff/levelgear.toml, two in signoff/cp.toml). After that run the
-documents, these tables, the plots and the wording of pending rows changed, and the
-trim's target was raised from 100 to 112.5 uA × 200 MHz/V / 15 (design notes, section
-3.4). That change moves the model rows and the pump code that the transistor benches
-choose, so the tables below are the CI run's figures for the earlier target until CI
-runs again. Only SIGNOFF PASS is signed off.
+(signoff/cp.toml) and SIGNOFF OPEN for signoff/levelgear.toml, 32 of 33 rows met
+(37 of 38 items), with the one failed row (setup_slack_slow) in the pending list and
+every planted fault caught (three in signoff/levelgear.toml, two in signoff/cp.toml).
+After that run only documents, these tables, the plots and the wording of pending rows
+changed. Only SIGNOFF PASS is signed off.
 
 <!-- results: begin -->
 | Row | tt | ss_hot | ff_cold | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
 | lock_typical | 1 | n/a | n/a | at least 1 | loop | schematic, extracted pump |
-| lock_corners | 1 | 0 | 1 | at least 1 | loop | schematic, extracted pump |
-| deterministic_jitter | 5.57 | 18.08 | 2.7 | at most 20 ps | loop | schematic, extracted pump |
-| model_agreement | 13.74 | 14.98 | 10.75 | at most 20 % | loop | schematic, extracted pump |
-| power | 4.21 | n/a | n/a | at most 14 mW | power | schematic, extracted pump |
-| integrated_jitter | 10.882 | n/a | n/a | at most 12 ps | noise | schematic, extracted pump |
-| integrated_jitter_stretch (stretch) | 10.882 | n/a | n/a | at most 9 ps | noise | schematic, extracted pump |
+| lock_corners | 1 | 1 | 1 | at least 1 | loop | schematic, extracted pump |
+| deterministic_jitter | 1.32 | 1.99 | 1.77 | at most 20 ps | loop | schematic, extracted pump |
+| model_agreement | 15.14 | 16.01 | 12.76 | at most 20 % | loop | schematic, extracted pump |
+| power | 4.228 | n/a | n/a | at most 14 mW | power | schematic, extracted pump |
+| integrated_jitter | 10.237 | n/a | n/a | at most 12 ps | noise | schematic, extracted pump |
+| integrated_jitter_stretch (stretch) | 10.237 | n/a | n/a | at most 9 ps | noise | schematic, extracted pump |
 | route_violations | 0 | n/a | n/a | at most 0 | flow | routed layout |
-| setup_slack_slow | -0.244 | n/a | n/a | at least 0 ns | flow | routed layout |
-| hold_slack_slow | 0.257 | n/a | n/a | at least 0 ns | flow | routed layout |
-| setup_slack_fast | 0.648 | n/a | n/a | at least 0 ns | flow | routed layout |
-| hold_slack_fast | 0.107 | n/a | n/a | at least 0 ns | flow | routed layout |
+| setup_slack_slow | -0.282 | n/a | n/a | at least 0 ns | flow | routed layout |
+| hold_slack_slow | 0.183 | n/a | n/a | at least 0 ns | flow | routed layout |
+| setup_slack_fast | 0.621 | n/a | n/a | at least 0 ns | flow | routed layout |
+| hold_slack_fast | 0.098 | n/a | n/a | at least 0 ns | flow | routed layout |
 | range_low | 369.32 | 261.878 | 524.607 | at most 600 MHz | ring | schematic |
 | range_high | 1300.03 | 1010.82 | 1671.54 | at least 900 MHz | ring | schematic |
 | band_overlap | 61.8244 | 52.8364 | 65.1234 | at least 10 % | ring | schematic |
-| bw_narrow_low | 1.097 | 1.1368 | 0.9596 | at least 0.6 MHz | model | model |
-| bw_narrow_high | 1.1539 | 1.225 | 1.0338 | at most 1.8 MHz | model | model |
-| pm_narrow | 62.9762 | 62.0564 | 60.9237 | at least 50 deg | model | model |
-| pm_wide | 55.7781 | 50.8942 | 59.8992 | at least 45 deg | model | model |
-| relock | 1.18 | 1.34 | 1.3 | at most 5 us | model | model |
-| ref_spur | -67.35 | -71.54 | -63.37 | at most -35 dBc | pump | schematic, extracted pump |
-| ref_spur_stretch (stretch) | -67.35 | -71.54 | -63.37 | at most -42 dBc | pump | schematic, extracted pump |
-| static_phase_error | 17.402 | -21.85 | 13.963 | -150 to 150 ps | pump | schematic, extracted pump |
-| static_phase_error_mismatch (3sigma of 20 samples) | 78.4486 | n/a | n/a | -150 to 150 ps | pump | schematic, extracted pump |
+| bw_narrow_low | 1.1607 | 1.284 | 1.1102 | at least 0.6 MHz | model | model |
+| bw_narrow_high | 1.2977 | 1.3637 | 1.1973 | at most 1.8 MHz | model | model |
+| pm_narrow | 61.9574 | 60.2429 | 61.3799 | at least 50 deg | model | model |
+| pm_wide | 52.7079 | 47.4054 | 57.3773 | at least 45 deg | model | model |
+| relock | 1.18 | 1.34 | 1.26 | at most 5 us | model | model |
+| ref_spur | -72.4 | -76.77 | -66.56 | at most -35 dBc | pump | schematic, extracted pump |
+| ref_spur_stretch (stretch) | -72.4 | -76.77 | -66.56 | at most -42 dBc | pump | schematic, extracted pump |
+| static_phase_error | 19.174 | -18.763 | 15.53 | -150 to 150 ps | pump | schematic, extracted pump |
+| static_phase_error_mismatch (3sigma of 20 samples) | 68.4829 | n/a | n/a | -150 to 150 ps | pump | schematic, extracted pump |
 | logic_cases | 28 | n/a | n/a | at least 8 | logic | model |
 | logic_failures | 0 | n/a | n/a | at most 0 | logic | model |
 | logic_reset_unknowns | 0 | n/a | n/a | at most 0 | logic | model |
@@ -83,8 +80,8 @@ runs again. Only SIGNOFF PASS is signed off.
 | ramp_ring_antiphase (every sample of 2 samples) | -0.991892 | n/a | n/a | at most -0.9 | ramp | schematic |
 | ramp_output_antiphase (every sample of 2 samples) | -0.717777 | n/a | n/a | at most -0.5 | ramp | schematic |
 | ramp_output_swing (every sample of 2 samples) | 114.998 | n/a | n/a | at least 90 % | ramp | schematic |
-| gain_error | 8.3793 | 9.4174 | 12.8898 | at most 20 % | model | model |
-| vctrl_hold | 3.946 | 3.798 | 1.942 | at most 5 mV | hold | schematic, extracted pump |
+| gain_error | 9.8378 | 6.981 | 18.0515 | at most 20 % | model | model |
+| vctrl_hold | 3.627 | 3.898 | 1.998 | at most 5 mV | hold | schematic, extracted pump |
 | bandgap_operating_point (every sample of 20 samples) | 0.999996 | n/a | 1 | 0.98 to 1.02 | bias | schematic |
 <!-- results: end -->
 
@@ -147,7 +144,7 @@ of this tree, in minutes. The wall time runs from the first to the last file tha
 run wrote, and the CPU time is the one each bench prints (user plus sys of the bench and
 its simulations). It is written by `doc/results.py` with the result table. Benches share
 the machine's eight cores, so the wall times include waiting for a core. The whole CI
-run took 70.0 minutes and 484.2 CPU-minutes, with the planted faults (6 minutes
+run took 69.6 minutes and 483.6 CPU-minutes, with the planted faults (6 minutes
 after the rows) and the pump's configuration included, over CI's 60 minutes (pending:
 ci_time). The ramp and bias benches run only mismatch samples, whose times the table
 leaves out.
@@ -156,19 +153,19 @@ leaves out.
 | Bench | tt wall | tt CPU | ss_hot wall | ss_hot CPU | ff_cold wall | ff_cold CPU | no corner wall | no corner CPU |
 |---|---|---|---|---|---|---|---|---|
 | bias |  |  |  |  |  |  |  |  |
-| drift | 2.8 | 2.6 | 4.3 | 4.2 | 3.3 | 3.3 |  |  |
-| flow | 23.1 | 12.8 |  |  |  |  |  |  |
-| hold | 5.1 | 5.1 | 4.3 | 4.3 | 5.8 | 5.8 |  |  |
-| logic | 0.2 | 0.2 |  |  |  |  |  |  |
-| loop | 53.8 | 88.4 | 50.8 | 85.2 | 55.2 | 92.3 |  |  |
-| model | 5.6 | 8.1 | 3.2 | 6.3 | 3.5 | 6.8 |  |  |
-| noise | 7.6 | 5.5 |  |  |  |  |  |  |
-| power | 25.7 | 16.1 |  |  |  |  |  |  |
-| pump | 2.7 | 3.4 | 1.5 | 2.3 | 3.6 | 5.0 |  |  |
+| drift | 3.0 | 2.9 | 4.7 | 4.6 | 3.9 | 3.7 |  |  |
+| flow | 27.7 | 14.7 |  |  |  |  |  |  |
+| hold | 5.0 | 5.0 | 4.6 | 4.6 | 5.8 | 5.8 |  |  |
+| logic | 0.3 | 0.3 |  |  |  |  |  |  |
+| loop | 43.1 | 75.5 | 40.0 | 73.7 | 44.5 | 76.7 |  |  |
+| model | 9.6 | 10.0 | 9.5 | 10.0 | 8.0 | 9.5 |  |  |
+| noise | 10.9 | 7.2 |  |  |  |  |  |  |
+| power | 38.6 | 25.6 |  |  |  |  |  |  |
+| pump | 4.3 | 4.5 | 2.2 | 2.7 | 4.3 | 5.1 |  |  |
 | ramp |  |  |  |  |  |  |  |  |
-| ring | 2.6 | 2.3 | 3.9 | 2.4 | 4.4 | 3.1 |  |  |
+| ring | 3.0 | 2.5 | 5.4 | 2.6 | 3.5 | 3.0 |  |  |
 
-Total CPU time: 453.7 min over 84 runs, 62 of them mismatch samples.
+Total CPU time: 446.3 min over 84 runs, 62 of them mismatch samples.
 <!-- run times: end -->
 
 ## Layout of the tree

@@ -144,7 +144,7 @@ of this tree, in minutes. The wall time runs from the first to the last file tha
 run wrote, and the CPU time is the one each bench prints (user plus sys of the bench and
 its simulations). It is written by `doc/results.py` with the result table. Benches share
 the machine's eight cores, so the wall times include waiting for a core. The whole CI
-run took 69.6 minutes and 483.6 CPU-minutes, with the planted faults (6 minutes
+run took 69.6 minutes and 483.6 CPU-minutes, with the planted faults (about 7 minutes
 after the rows) and the pump's configuration included, over CI's 60 minutes (pending:
 ci_time). The ramp and bias benches run only mismatch samples, whose times the table
 leaves out.

@@ -187,7 +187,7 @@ that corner's block runs (schematic, extracted pump).
      - 162.57
      - 162.53
    * - all
-     - relock after a one-step change of N (us)
+     - relock after a one-step change of N that keeps the band, datasheet section 5 (us)
      - 1.18
      - 1.34
      - 1.26
@@ -198,7 +198,10 @@ that corner's block runs (schematic, extracted pump).
 ---------------------------
 
 The narrow gear's figures on transistors are given below, from the same CI run. Power and
-the random jitter estimate are judged at tt alone.
+the random jitter estimate are judged at tt alone. The pump bench drives the reference
+with 0.5 ns edges through 50 ohm and fb from a copy of the divider's output stage, at
+pump code 4. The static phase error moves by tens of picoseconds with the code that the
+trim picks and with the reference's edge rate, so its figure holds for those conditions.
 
 .. narrow figures: begin
 
@@ -215,7 +218,7 @@ the random jitter estimate are judged at tt alone.
      - -76.77
      - -66.56
      - pump, schematic, extracted pump
-   * - static phase error, worst over 0.5 to 1.2 V (ps)
+   * - static phase error, code 4, 0.5 ns reference edges, worst over 0.5 to 1.2 V (ps)
      - 19.174
      - -18.763
      - 15.53
@@ -352,7 +355,7 @@ The table below lists each bench's main figures at the three corners.
      - not run
      - not run
      - cp
-   * - static phase error, narrow gear, worst over 0.5 to 1.2 V (ps)
+   * - static phase error, narrow gear, code 4, 0.5 ns reference edges, worst over 0.5 to 1.2 V (ps)
      - 19.174
      - -18.763
      - 15.53
@@ -497,7 +500,7 @@ The table below lists each bench's main figures at the three corners.
      - 47.4054
      - 57.3773
      - model
-   * - relock after a one-step change of N (us)
+   * - relock after a one-step change of N that keeps the band, datasheet section 5 (us)
      - 1.18
      - 1.34
      - 1.26

@@ -30,10 +30,17 @@ RATIOS = range(12, 19)
 GEARS = ("wide", "middle", "narrow")
 UNDRAWN = ("bias", "pfd", "window", "lf", "ring", "div", "obuf")
 
+# conditions a row holds under, beside its name in the README
+RELOCK_LABEL = "relock after a one-step change of N that keeps the band, datasheet section 5 (us)"
+ROW_CONDITIONS = {
+    "relock": "one-step change of N that keeps the band, datasheet section 5",
+    "static_phase_error": "code 4, 0.5 ns reference edges, worst over 0.5 to 1.2 V",
+}
+
 # narrow gear in the loop: bench, printed name, label, corners judged
 NARROW_FIGURES = [
     ("pump",  "spur_dbc",       "reference spur (dBc)",                           CORNERS),
-    ("pump",  "phase_error_ps", "static phase error, worst over 0.5 to 1.2 V (ps)", CORNERS),
+    ("pump",  "phase_error_ps", "static phase error, code 4, 0.5 ns reference edges, worst over 0.5 to 1.2 V (ps)", CORNERS),
     ("loop",  "dj_pp_ps",       "deterministic jitter against the ideal grid, N = 17 (ps pp)", CORNERS),
     ("loop",  "dj_walk_ps",     "walk of that error's fitted slope over the window (ps)", CORNERS),
     ("power", "total_mw",       "supply power at 900 MHz (mW)",                   ("tt",)),
@@ -52,7 +59,7 @@ SHEET_FIGURES = [
     ("cp",     "mismatch_max_pct",       "up/down mismatch over 0.5 to 1.2 V, every code and gear (%)"),
     ("cp",     "idle_error_max_mv",      "idle node off vctrl, one branch on alone (mV)"),
     ("cp",     "leak_na",                "vctrl leakage, pump idle (nA)"),
-    ("pump",   "phase_error_ps",         "static phase error, narrow gear, worst over 0.5 to 1.2 V (ps)"),
+    ("pump",   "phase_error_ps",         "static phase error, narrow gear, code 4, 0.5 ns reference edges, worst over 0.5 to 1.2 V (ps)"),
     ("pump",   "spur_dbc",               "reference spur, narrow gear (dBc)"),
     ("pump",   "kvco_mhz_per_v",         "ring gain in the pump bench, band 0 (MHz/V)"),
     ("lf",     "r_wide_kohm",            "series R, wide and middle gear (kohm)"),
@@ -81,7 +88,7 @@ SHEET_FIGURES = [
     ("model",  "bw_narrow_max_mhz",      "narrow bandwidth after trim, highest (MHz)"),
     ("model",  "pm_narrow_min_deg",      "narrow phase margin, lowest (deg)"),
     ("model",  "pm_wide_min_deg",        "wide phase margin, lowest (deg)"),
-    ("model",  "relock_max_us",          "relock after a one-step change of N (us)"),
+    ("model",  "relock_max_us",          RELOCK_LABEL),
     ("model",  "gain_error_max_pct",     "I K_vco / N off nominal after trim, worst (%)"),
     ("loop",   "lock_time_us",           "lock time from reset release, N = 17 (us)"),
     ("loop",   "f_out_mhz",              "output frequency, last 20 cycles (MHz)"),
@@ -220,6 +227,8 @@ def result_table(rows, values):
         sources = sorted({source for _, source in found.values()}) or ["none"]
         bench = row["figure"].split(".")[0]
         stretch = " (stretch)" if row.get("stretch") else ""
+        if row["name"] in ROW_CONDITIONS:
+            stretch += f" ({ROW_CONDITIONS[row['name']]})"
         if "samples" in row:
             stretch += f" ({row.get('statistic', 'every sample')} of {row['samples']} samples)"
         lines.append(f"| {row['name']}{stretch} | " + " | ".join(cells)
@@ -323,7 +332,7 @@ def gear_table(spec_folder):
     locks = [f"{max(value(corner, f'n{ratio}_lock_us') for ratio in RATIOS):.2f}" for corner in CORNERS]
     relocks = [f"{value(corner, 'relock_max_us'):.2f}" for corner in CORNERS]
     lines += ["   * - all", "     - lock from reset release, calibration included, longest (us)"] + [f"     - {cell}" for cell in locks]
-    lines += ["   * - all", "     - relock after a one-step change of N (us)"] + [f"     - {cell}" for cell in relocks]
+    lines += ["   * - all", f"     - {RELOCK_LABEL}"] + [f"     - {cell}" for cell in relocks]
     return "\n".join(lines)
 
 

@@ -28,7 +28,8 @@ def test_table_places_each_value_under_its_corner(tmp_path):
     values = results.read_values(tmp_path, ROWS)
     table = results.result_table(ROWS, values).splitlines()
     assert table[2] == "| power | 2.9 | n/a | n/a | at most 14 mW | power | schematic, extracted pump |"
-    assert table[3] == "| relock | not run | 1.24 | not run | at most 5 us | model | model |"
+    assert table[3] == ("| relock (one-step change of N that keeps the band, datasheet section 5) | not run | 1.24"
+                        " | not run | at most 5 us | model | model |")
 
 
 def test_limits_read_both_ways():

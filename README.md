@@ -62,10 +62,10 @@ changed. Only SIGNOFF PASS is signed off.
 | bw_narrow_high | 1.2977 | 1.3637 | 1.1973 | at most 1.8 MHz | model | model |
 | pm_narrow | 61.9574 | 60.2429 | 61.3799 | at least 50 deg | model | model |
 | pm_wide | 52.7079 | 47.4054 | 57.3773 | at least 45 deg | model | model |
-| relock | 1.18 | 1.34 | 1.26 | at most 5 us | model | model |
+| relock (one-step change of N that keeps the band, datasheet section 5) | 1.18 | 1.34 | 1.26 | at most 5 us | model | model |
 | ref_spur | -72.4 | -76.77 | -66.56 | at most -35 dBc | pump | schematic, extracted pump |
 | ref_spur_stretch (stretch) | -72.4 | -76.77 | -66.56 | at most -42 dBc | pump | schematic, extracted pump |
-| static_phase_error | 19.174 | -18.763 | 15.53 | -150 to 150 ps | pump | schematic, extracted pump |
+| static_phase_error (code 4, 0.5 ns reference edges, worst over 0.5 to 1.2 V) | 19.174 | -18.763 | 15.53 | -150 to 150 ps | pump | schematic, extracted pump |
 | static_phase_error_mismatch (3sigma of 20 samples) | 68.4829 | n/a | n/a | -150 to 150 ps | pump | schematic, extracted pump |
 | logic_cases | 28 | n/a | n/a | at least 8 | logic | model |
 | logic_failures | 0 | n/a | n/a | at most 0 | logic | model |

@@ -11,6 +11,7 @@ import numpy as np
 import loopdeck as deck
 import measure
 from loopdeck import BenchError
+from measure.lag import frequency_lag, input_capacitance
 
 # ---------------------------------------------------------------- settings
 CODES = range(8)
@@ -45,6 +46,21 @@ DETECTOR_OFFSETS = (0.0, 0.0) + WINDOW_OFFSETS + tuple(-x for x in WINDOW_OFFSET
 RESULT_DELAY = 6e-9
 
 FILTER_FREQUENCIES = (10e3, 100e3, 1e6, 10e6, 100e6)
+# the ring's load on vctrl in the runs without the ring; the model takes the
+# lag run's measured load in its place
+RING_VCTRL_STANDIN = 1.04e-12
+
+# Ring lag: the sine starts after the ring has started, and the fit waits
+# out the control path's response to the sine's start, about five of its
+# time constants at ss_hot. 30 steps a ring cycle read the lag of ss_hot,
+# N = 17, within 0.02 deg of 50 steps (0.684 against 0.672) in three
+# quarters of the CPU time.
+LAG_AMPLITUDE = 10e-3
+LAG_LEAD = 15e-9
+LAG_SETTLE = 30e-9
+LAG_PERIODS = 1
+LAG_SOURCE_OHM = 1e3
+LAG_STEPS_PER_CYCLE = 30
 
 
 # ---------------------------------------------------------------- results
@@ -149,8 +165,8 @@ def pump_deck(corner):
         "vpreset0 preset0 0 0",
         "xcp up upb dn dnb code2 code1 code0 narrow enable ibn_cp ibp_amp vctrl vdd 0 cp",
         "xlf vctrl narrow preset1 preset0 preset_en v_lo v_mid v_hi vdd 0 lf",
-        "* the ring's V-to-I gate with its wire",
-        "cring vctrl 0 0.15p",
+        "* the ring's load on vctrl",
+        f"cring vctrl 0 {RING_VCTRL_STANDIN:.4g}",
         "vhold vctrl 0 0.85",
     ]
     lines += control_head()
@@ -229,10 +245,9 @@ def filter_deck(corner):
         "vpreset0 preset0 0 0",
         "xcp up upb dn dnb code2 code1 code0 narrow enable ibn_cp ibp_amp vctrl vdd 0 cp",
         "xlf vctrl narrow preset1 preset0 preset_en v_lo v_mid v_hi vdd 0 lf",
-        "* The ring's V-to-I gate with its wire is the estimate of the filter's own",
-        "* bench, because an operating point with the ring itself found no solution",
-        "* at ff_cold.",
-        "cring vctrl 0 0.15p",
+        "* The ring's load on vctrl is a stand-in, because an operating point with",
+        "* the ring itself found no solution at ff_cold.",
+        f"cring vctrl 0 {RING_VCTRL_STANDIN:.4g}",
         "vhold vctrl 0 dc 0.85 ac 1",
     ]
     lines += control_head()
@@ -299,7 +314,7 @@ def detector_deck(corner):
         f"venable enable 0 {vdd}",
         "xcp up upb dn dnb code2 zero zero zero enable ibn_cp ibp_amp vctrl vdd 0 cp",
         "xlf vctrl zero zero zero zero v_lo v_mid v_hi vdd 0 lf",
-        "cring vctrl 0 0.15p",
+        f"cring vctrl 0 {RING_VCTRL_STANDIN:.4g}",
         "* logic inputs",
         "xbw win 0 0 vdd vdd win_l sky130_fd_sc_hd__buf_2",
         "xbr rise 0 0 vdd vdd rise_l sky130_fd_sc_hd__buf_2",
@@ -422,19 +437,31 @@ def ring_deck(corner, band, period_slow, levels=RING_LEVELS, whole_divider=True)
     for k, level in enumerate(levels):
         points += [(lead + k * plateau + 0.1e-9, level), (lead + (k + 1) * plateau, level)]
     stop = float(f"{lead + len(levels) * plateau:.4e}")
-    ratio_bits = [vdd * ((RING_RATIO >> bit) & 1) for bit in range(5)]
     load = "the divider" if whole_divider else "the divider's input"
     lines = deck_head(corner, f"ring tuning of band {band} with {load} and the output buffer as load")
     lines += [f"vsweep vsweep 0 {pwl(points)}", "rvctrl vsweep vctrl 1k"]
-    lines += [f"vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(4)]
+    lines += ring_with_loads(corner, band, whole_divider)
+    probes = "v(ck) v(fb)" if whole_divider else "v(ck)"
+    lines += control_head()
+    step = timing["step"]
+    lines += [f"tran {step / 2:.4e} {stop:.4e} 0 {step:.4e}",
+              f"wrdata ring_{band}.txt {probes}",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", stop
+
+
+def ring_with_loads(corner, band, whole_divider=True):
+    """The ring in one band from the bias block, loaded by the divider (or
+    a copy of its input buffer), the output buffer and the spine's buffer."""
+    vdd = corner.vdd
+    ratio_bits = [vdd * ((RING_RATIO >> bit) & 1) for bit in range(5)]
+    lines = [f"vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(4)]
     if whole_divider:
         lines += [f"vp{bit} p{bit} 0 {ratio_bits[bit]}" for bit in range(5)]
         lines += ["xdiv ck p4 p3 p2 p1 p0 fb vdd 0 div"]
-        probes = "v(ck) v(fb)"
     else:
         lines += divider_input(corner.netlist.read_text())
         lines += ["xdivin ck vdd 0 div_input"]
-        probes = "v(ck)"
     lines += [
         "xbias ibn_cp ibn_ring ibn_win ibp_amp v_lo v_mid v_hi vdd 0 bias",
         "vpreset preset_l 0 0",
@@ -453,12 +480,30 @@ def ring_deck(corner, band, period_slow, levels=RING_LEVELS, whole_divider=True)
         "* rail does not converge at ss_hot.",
         f".ic v(xring.a1)=0 v(ck)=0 v(ckb)=1.7",
     ]
+    return lines
+
+
+def ring_lag_deck(corner, band, level, frequency, tone, name, sign=1):
+    """The ring held at level in one band, where it runs near frequency,
+    with a small sine on vctrl from LAG_LEAD on, inverted for sign -1."""
+    step = 1 / (frequency * LAG_STEPS_PER_CYCLE)
+    stop = float(f"{lag_span(tone)[1] + 2e-9:.4e}")
+    lines = deck_head(corner, f"ring lag behind a {tone / 1e6:.2f} MHz sine on vctrl, band {band} at {level:.3f} V")
+    lines += [f"vsine vsine 0 sin({level:.4f} {sign * LAG_AMPLITUDE:.4f} {tone:.6e} {LAG_LEAD:.4e})",
+              f"rvctrl vsine vctrl {LAG_SOURCE_OHM:g}"]
+    lines += ring_with_loads(corner, band, whole_divider=True)
     lines += control_head()
-    step = timing["step"]
     lines += [f"tran {step / 2:.4e} {stop:.4e} 0 {step:.4e}",
-              f"wrdata ring_{band}.txt {probes}",
+              f"wrdata {name}.txt v(ck) v(vctrl) v(vsine)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
+
+
+def lag_span(tone):
+    """Start and end of the fitted span: one whole period of the tone after
+    the control path's start-up has died away."""
+    start = LAG_LEAD + LAG_SETTLE
+    return start, start + LAG_PERIODS / tone
 
 
 def plateau_frequencies(ck_edges, period_slow, levels=RING_LEVELS):
@@ -490,6 +535,27 @@ def divider_delay(ck_edges, fb_edges, ratio):
         raise BenchError(f"the divider counted {sorted(set(counts.tolist()))}, not {ratio}")
     before = np.searchsorted(ck_edges, fb[1:]) - 1
     return float(np.median(fb[1:] - ck_edges[before]))
+
+
+def run_ring_lag(corner, folder, band, level, frequency, tone, name):
+    """Lag (degrees) of the ring's frequency behind vctrl at the tone, the
+    tone's gain (Hz/V), the ring's capacitance on vctrl (F) and the two
+    runs' CPU seconds."""
+    jobs, stop = [], None
+    for sign, suffix in ((1, "plus"), (-1, "minus")):
+        text, stop = ring_lag_deck(corner, band, level, frequency, tone, f"{name}_{suffix}", sign)
+        jobs.append((text, folder, f"{name}_{suffix}"))
+    seconds = sum(cpu for _, cpu in deck.run_many(jobs))
+    tables = {suffix: measure.read_table(folder / f"{name}_{suffix}.txt", ["v(ck)", "v(vctrl)", "v(vsine)"],
+                                         until=stop)
+              for suffix in ("plus", "minus")}
+    edges = {suffix: measure.edge_times(table["time"], table["v(ck)"], corner.vdd / 2)
+             for suffix, table in tables.items()}
+    plus = tables["plus"]
+    start, end = lag_span(tone)
+    lag, gain = frequency_lag(edges["plus"], edges["minus"], plus["time"], plus["v(vctrl)"], tone, start, end)
+    load = input_capacitance(plus["time"], plus["v(vsine)"], plus["v(vctrl)"], LAG_SOURCE_OHM, tone, start, end)
+    return {"lag_deg": lag, "gain": gain, "c_vctrl": load, "cpu_s": seconds}
 
 
 # ---------------------------------------------------------------- ngspice output

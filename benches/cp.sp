@@ -45,7 +45,7 @@ vp0   preset0 0 0
 * ---------------------------------------------------------------- pump, filter and load
 xcp   up upb dn dnb code2 code1 code0 narrow enable icp iamp vctrl vddcp 0 cp
 xlf   vctrl narrow preset1 preset0 preset_en v_lo v_mid v_hi vdd 0 lf
-cring vctrl 0 0.15p
+cring vctrl 0 1.04p
 vhold vctrl 0 0.85
 
 .control

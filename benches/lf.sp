@@ -21,8 +21,8 @@ vc0   code0 0 0
 ven   enable 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)
 xcp   up upb dn dnb code2 code1 code0 narrow enable icp iamp vctrl vdd 0 cp
 
-* ring V-to-I gate and wire, estimated
-cring vctrl 0 0.15p
+* the ring's load on vctrl, V-to-I gate and feedforward capacitor
+cring vctrl 0 1.04p
 
 * ---------------------------------------------------------------- filter
 vnarrow narrow 0 0

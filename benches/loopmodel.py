@@ -46,31 +46,50 @@ def filter_impedance(f_hz, r, c1, c2):
     return branch / (1 + s * c2 * branch)
 
 
-def open_loop_gain(f_hz, i_cp, r, c1, c2, kvco_hz_per_v, ratio, t_compare):
-    """Loop gain I Z(s) K_vco / (N s) with the sampling delay exp(-s T/2).
+def open_loop_gain(f_hz, i_cp, r, c1, c2, kvco_hz_per_v, ratio, t_compare, ring_delay=0.0):
+    """Loop gain I Z(s) K_vco / (N s) with the sampling delay exp(-s T/2)
+    and the ring's lag from vctrl to frequency as a delay exp(-s t_ring).
 
     The pump's mean current is I times the error over T, and the feedback
     edge moves by T K_vco / N seconds for each volt-second of vctrl, so T
     cancels from the gain and stays only in the delay."""
     _check(i_cp, r, c1, c2, kvco_hz_per_v, ratio, t_compare)
+    _check_delay(ring_delay)
     s = 2j * np.pi * np.asarray(f_hz, dtype=float)
-    delay = np.exp(-s * t_compare / 2)
+    delay = np.exp(-s * (t_compare / 2 + ring_delay))
     return i_cp * filter_impedance(f_hz, r, c1, c2) * kvco_hz_per_v / (ratio * s) * delay
 
 
-def open_loop_phase(f_hz, r, c1, c2, t_compare):
+def open_loop_phase(f_hz, r, c1, c2, t_compare, ring_delay=0.0):
     """Unwrapped phase of the loop gain in radians."""
+    _check_delay(ring_delay)
     w = 2 * np.pi * np.asarray(f_hz, dtype=float)
     series = c1 * c2 / (c1 + c2)
-    return -np.pi + np.arctan(w * r * c1) - np.arctan(w * r * series) - w * t_compare / 2
+    return (-np.pi + np.arctan(w * r * c1) - np.arctan(w * r * series)
+            - w * (t_compare / 2 + ring_delay))
 
 
-def bandwidth_phase_margin(i_cp, r, c1, c2, kvco_hz_per_v, ratio, t_compare):
+def ring_delay_from_lag(lag_deg, tone_hz):
+    """The delay that lags a tone by lag_deg, which stands for the ring's
+    control path near that tone."""
+    if not (math.isfinite(lag_deg) and math.isfinite(tone_hz) and tone_hz > 0):
+        raise ValueError(f"lag {lag_deg!r} deg at {tone_hz!r} Hz is not a measurement")
+    return math.radians(lag_deg) / (2 * math.pi * tone_hz)
+
+
+def _check_delay(ring_delay):
+    if not isinstance(ring_delay, (int, float, np.floating)) or not math.isfinite(ring_delay):
+        raise ValueError(f"ring_delay must be a finite number, not {ring_delay!r}")
+
+
+def bandwidth_phase_margin(i_cp, r, c1, c2, kvco_hz_per_v, ratio, t_compare, ring_delay=0.0):
     """Unity-gain frequency (Hz) and phase margin (degrees)."""
     _check(i_cp, r, c1, c2, kvco_hz_per_v, ratio, t_compare)
+    _check_delay(ring_delay)
 
     def excess(f_hz):
-        return math.log(abs(open_loop_gain(f_hz, i_cp, r, c1, c2, kvco_hz_per_v, ratio, t_compare)))
+        return math.log(abs(open_loop_gain(f_hz, i_cp, r, c1, c2, kvco_hz_per_v, ratio, t_compare,
+                                           ring_delay)))
 
     # the magnitude falls monotonically, so bisect in log frequency
     low, high = 1.0, 1e12
@@ -85,7 +104,7 @@ def bandwidth_phase_margin(i_cp, r, c1, c2, kvco_hz_per_v, ratio, t_compare):
         if high / low < 1 + 1e-12:
             break
     f_unity = math.sqrt(low * high)
-    margin = 180 + math.degrees(open_loop_phase(f_unity, r, c1, c2, t_compare))
+    margin = 180 + math.degrees(open_loop_phase(f_unity, r, c1, c2, t_compare, ring_delay))
     return f_unity, margin
 
 

@@ -35,6 +35,16 @@ def report_blocks(blocks):
         print(f"band{band}_f_high_mhz = {high / 1e6:.2f}")
 
 
+def report_rings(rings):
+    for ratio, ring in rings.items():
+        print(f"n{ratio}_ring_tone_mhz = {ring['tone'] / 1e6:.4f}")
+        print(f"n{ratio}_ring_lag_deg = {ring['lag_deg']:.3f}")
+        print(f"n{ratio}_ring_gain_mhz_per_v = {ring['gain'] / 1e6:.2f}")
+        print(f"n{ratio}_ring_c_vctrl_pf = {ring['c_vctrl'] * 1e12:.4f}")
+    print(f"ring_lag_max_deg = {max(ring['lag_deg'] for ring in rings.values()):.3f}")
+    print(f"ring_lag_cpu_min = {sum(ring['cpu_s'] for ring in rings.values()) / 60:.2f}")
+
+
 def report_loop(cals, per_ratio, relocks, result):
     for ratio, (cal, _, failures) in cals.items():
         loop = per_ratio[ratio]
@@ -50,6 +60,7 @@ def report_loop(cals, per_ratio, relocks, result):
         print(f"n{ratio}_bw_middle_mhz = {loop['bw_middle'] / 1e6:.4f}")
         print(f"n{ratio}_pm_middle_deg = {loop['pm_middle']:.2f}")
         print(f"n{ratio}_gain_error_pct = {loop['gain_error']:.2f}")
+        print(f"n{ratio}_c2_pf = {loop['c2'] * 1e12:.4f}")
         print(f"n{ratio}_assert_failures = {failures}")
     for (first, second), step in relocks.items():
         print(f"relock_{first}_to_{second}_us = {step['us']:.3f}")
@@ -77,8 +88,12 @@ def main():
     program = modelruns.build_model(folder / "model")
     cals, steps = modelruns.model_runs(program, params, folder / "model")
 
+    # ---------------------------------------------------------------- ring lag
+    rings = modelruns.ring_lags(corner, folder / "lag", blocks, cals)
+    report_rings(rings)
+
     # ---------------------------------------------------------------- loop model
-    result, per_ratio, relocks = modelruns.figures(blocks, cals, steps)
+    result, per_ratio, relocks = modelruns.figures(blocks, cals, steps, rings)
     report_loop(cals, per_ratio, relocks, result)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -9,8 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
+import blockruns
 import loopmodel
-from blockruns import BANDS, CODES, GEARS, BlockResults
+from blockruns import BANDS, CODES, GEARS, RING_VCTRL_STANDIN, BlockResults
 from loopdeck import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,6 +21,7 @@ STEPS = [(n, n + 1) for n in range(12, 18)] + [(n + 1, n) for n in range(12, 18)
 CURRENT_NOMINAL = 112.5e-6
 KVCO_NOMINAL = 200e6
 N_NOMINAL = 15
+REFERENCE_HZ = 50e6
 # printed for a relock that never came, so the relock row fails
 RELOCK_FAILED_US = 1000.0
 GAIN_TOLERANCE = 0.2
@@ -224,31 +226,57 @@ def mean_current(blocks, gear, code):
     return (blocks.currents[(gear, "up", code)] + blocks.currents[(gear, "dn", code)]) / 2
 
 
-def loop_at(blocks, ratio, cal):
-    """Figures of each gear at a trimmed band and code."""
+def loop_at(blocks, ratio, cal, ring=None):
+    """Figures of each gear at a trimmed band and code. ring holds the
+    ring's lag as a delay and its own capacitance on vctrl, from the lag
+    run at that band and lock voltage; without it the ring follows vctrl
+    at once and loads it with the filter run's stand-in."""
     band, code = cal["band"], cal["code"]
     if band not in BANDS or code not in CODES:
         raise BenchError(f"N = {ratio}: band {band} or code {code} out of range")
     kvco = local_slope(blocks.levels, blocks.frequencies[band], cal["vlock"])
     if kvco <= 0:
         raise BenchError(f"N = {ratio}: the ring gain at {cal['vlock']} V in band {band} is not positive")
+    delay, c2 = 0.0, blocks.c2
+    if ring is not None:
+        delay = ring["delay"]
+        c2 = blocks.c2 - RING_VCTRL_STANDIN + ring["c_vctrl"]
+        if c2 <= 0:
+            raise BenchError(f"N = {ratio}: C2 of {c2:.3g} F with the ring's own load")
     bw_narrow, pm_narrow = loopmodel.bandwidth_phase_margin(
-        mean_current(blocks, "narrow", code), blocks.r_narrow, blocks.c1, blocks.c2, kvco, ratio,
-        loopmodel.NARROW_COMPARE)
+        mean_current(blocks, "narrow", code), blocks.r_narrow, blocks.c1, c2, kvco, ratio,
+        loopmodel.NARROW_COMPARE, delay)
     bw_wide, pm_wide = loopmodel.bandwidth_phase_margin(
-        mean_current(blocks, "wide", code), blocks.r_wide, blocks.c1, blocks.c2, kvco, ratio / 2,
-        loopmodel.WIDE_COMPARE)
+        mean_current(blocks, "wide", code), blocks.r_wide, blocks.c1, c2, kvco, ratio / 2,
+        loopmodel.WIDE_COMPARE, delay)
     bw_middle, pm_middle = loopmodel.bandwidth_phase_margin(
-        mean_current(blocks, "wide", code), blocks.r_wide, blocks.c1, blocks.c2, kvco, ratio,
-        loopmodel.NARROW_COMPARE)
+        mean_current(blocks, "wide", code), blocks.r_wide, blocks.c1, c2, kvco, ratio,
+        loopmodel.NARROW_COMPARE, delay)
     nominal = CURRENT_NOMINAL * KVCO_NOMINAL / N_NOMINAL
     gain_error = abs(mean_current(blocks, "wide", code) * kvco / ratio / nominal - 1) * 100
     return {"kvco": kvco, "bw_narrow": bw_narrow, "pm_narrow": pm_narrow, "bw_wide": bw_wide,
-            "pm_wide": pm_wide, "bw_middle": bw_middle, "pm_middle": pm_middle, "gain_error": gain_error}
+            "pm_wide": pm_wide, "bw_middle": bw_middle, "pm_middle": pm_middle, "gain_error": gain_error,
+            "c2": c2}
 
 
-def figures(blocks, cals, steps):
-    """The bench's figures. A failed calibration sets the narrow bandwidth
+def ring_lags(corner, folder, blocks, cals, workers=2):
+    """The ring's lag behind vctrl and its load on vctrl at each N's band
+    and lock voltage, taken at that N's wide-gear crossing without the lag,
+    where the lag costs the wide gear its margin."""
+    def one(ratio):
+        cal = cals[ratio][0]
+        tone = loop_at(blocks, ratio, cal)["bw_wide"]
+        run = blockruns.run_ring_lag(corner, folder, cal["band"], cal["vlock"], ratio * REFERENCE_HZ, tone,
+                                     f"lag_n{ratio}")
+        return dict(run, tone=tone, delay=loopmodel.ring_delay_from_lag(run["lag_deg"], tone))
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return dict(zip(RATIOS, pool.map(one, RATIOS)))
+
+
+def figures(blocks, cals, steps, rings=None):
+    """The bench's figures, with the ring's lag and load at each N where
+    rings holds them. A failed calibration sets the narrow bandwidth
     to zero, and a failed relock sets the relock time to RELOCK_FAILED_US,
     so either fails its row.
 
@@ -256,7 +284,8 @@ def figures(blocks, cals, steps):
     frequency lies clearly outside the band's reach between V_lo and V_hi
     restarts the calibration, and is printed apart; a step near either
     edge is held to the row."""
-    per_ratio = {ratio: loop_at(blocks, ratio, cals[ratio][0]) for ratio in RATIOS}
+    rings = rings or {}
+    per_ratio = {ratio: loop_at(blocks, ratio, cals[ratio][0], rings.get(ratio)) for ratio in RATIOS}
     cal_failures = [ratio for ratio in RATIOS if cal_failed(cals[ratio][0], cals[ratio][2])]
     relocks = {}
     for (first, second), (cal, relock, failures) in steps.items():

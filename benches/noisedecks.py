@@ -269,7 +269,7 @@ xbias ibn_cp ibn_ring ibn_win ibp_amp v_lo v_mid v_hi vdd 0 bias
 xlr   ibn_ring ibn_ring 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlw   ibn_win  ibn_win  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcp   up upb dn dnb code2 code1 code0 narrow enable ibn_cp ibp_amp vctrl vdd 0 cp
-cring vctrl 0 0.15p
+cring vctrl 0 1.04p
 
 * vctrl held at the lock voltage, its current copied into the summing node
 vhold hold 0 dc {vlock:.5f} ac 1
@@ -357,7 +357,7 @@ xpfd    ref_in fb both_edges up upb dn dnb vdd 0 pfd
 xwindow up dn ref_in fb ibn_win win rise seq vdd 0 window
 xcp     up upb dn dnb code2 code1 code0 narrow enable ibn_cp ibp_amp vctrl vdd 0 cp
 xlf     vctrl narrow preset1 preset0 preset_en v_lo v_mid v_hi vdd 0 lf
-cring   vctrl 0 0.15p
+cring   vctrl 0 1.04p
 xb_fb   fb   0 0 vdd vdd clk_fb_l sky130_fd_sc_hd__buf_2
 xb_win  win  0 0 vdd vdd win_l    sky130_fd_sc_hd__buf_2
 xb_rise rise 0 0 vdd vdd rise_l   sky130_fd_sc_hd__buf_2

@@ -13,10 +13,10 @@ xc1_3    c1top   vss     sky130_fd_pr__cap_mim_m3_1 w=63.6 l=63.6 $ quarter of C
 xc1_4    c1top   vss     sky130_fd_pr__cap_mim_m3_1 w=63.6 l=63.6 $ quarter of C1, 8.13 pF
 
 * ---------------------------------------------------------------- C2
-* The MIM is 1.3 pF less the estimated load on vctrl, taken as 0.08 pF for the pump
-* output and replica inputs, 0.05 pF for the switches and resistor, and 0.15 pF for
-* the ring's V-to-I gate with its wire.
-xc2      vctrl   vss     sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 $ trimmed for 1.3 pF on vctrl
+* The MIM is 1.3 pF less the load on vctrl, taken as 0.08 pF for the pump output and
+* replica inputs, 0.05 pF for the switches and resistor, and 1.04 pF for the ring,
+* whose V-to-I gate takes 0.09 pF and its feedforward capacitor the rest.
+xc2      vctrl   vss     sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9 $ trimmed for 1.3 pF on vctrl
 
 * ---------------------------------------------------------------- gear switch
 xin1n    narrowb narrow  vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static level

@@ -76,6 +76,13 @@ xmpc3    pc3        pd         vdd        vdd  sky130_fd_pr__pfet_01v8     w=160
 xmps3    nt         band3      pc3        vdd  sky130_fd_pr__pfet_01v8     w=16   l=0.15 as=4.64   ad=4.64   ps=32.58  pd=32.58   $ off with band3, drain side so its drop costs no current
 xmnt     nt         nt         vss        vss  sky130_fd_pr__nfet_01v8     w=144  l=2.5  as=41.76  ad=41.76  ps=288.58 pd=288.58  $ sink reference, the six sink units copy it at 0.83
 
+* feedforward
+* The two mirrors from vctrl to the sink gate, pd and nt, lag the frequency by 5 to 8
+* degrees at the wide gear's crossing near 4.7 MHz, which is most of that gear's margin.
+* xcff carries the fast part of a vctrl change straight onto nt, and its zero cancels that
+* lag. Its 0.95 pF on vctrl is counted in the filter's C2.
+xcff     nt         vctrl      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                                   $ 1.0 pF, bottom plate on vctrl, lag within 1 degree at each corner
+
 * ---------------------------------------------------------------- ring current sink
 xmtu1    vbot       nt         vss        vss  sky130_fd_pr__nfet_01v8     w=20   l=2.5  as=5.8    ad=5.8    ps=40.58  pd=40.58   $ one sixth of the sink, l = 2.5 for low flicker
 xmtu2    vbot       nt         vss        vss  sky130_fd_pr__nfet_01v8     w=20   l=2.5  as=5.8    ad=5.8    ps=40.58  pd=40.58   $ one sixth of the sink, l = 2.5 for low flicker
@@ -266,7 +273,7 @@ cw_pc0          pc0        vss 1f
 cw_pc1          pc1        vss 1.5f
 cw_pc2          pc2        vss 2f
 cw_pc3          pc3        vss 3f
-cw_vctrl        vctrl      vss 2f
+cw_vctrl        vctrl      vss 3f
 cw_ibn_ring     ibn_ring   vss 3f
 cw_pd           pd         vss 8f
 cw_nt           nt         vss 10f

@@ -138,8 +138,12 @@ it. The loop bench reads locked = 0 when that walk exceeds 2 ps.
 The table below gives each gear's bandwidth over N = 12 to 18 at the trimmed band and
 code, its lowest phase margin, and the lock and relock times, from the model bench of the
 same CI run. The bandwidth is the open-loop unity-gain frequency of the linear model, and
-the phase margin includes the sampling delay. All figures are model figures, fitted to
-that corner's block runs (schematic, extracted pump).
+the phase margin includes the sampling delay and the ring's lag from vctrl to frequency.
+The lag and the ring's load on vctrl are measured on the transistor ring, loaded by the
+divider and the output buffer, with a 10 mV sine on vctrl at each N's wide-gear
+crossing in its band and at its lock voltage. The lag enters the model as a delay. All
+figures are model figures, fitted to that corner's block runs (schematic, extracted
+pump).
 
 .. gear figures: begin
 

@@ -416,6 +416,33 @@ Output buffer bench hung at ss_hot on the wider ring
    The slowest band of the wider ring then gave no ninth edge in the 36 ns probe run at
    ss_hot, and the probe runs for 60 ns.
 
+The wide gear's margin left out the ring's control path
+   The linear model took K_vco from the static tuning curve, so pm_wide had no term for
+   the time the ring takes to follow vctrl. Between vctrl and the sink gate lie two
+   mirrors: the PMOS diode pd with its copies, 900 um of gate at L = 1, and the sink
+   reference nt with the six sink units, 264 um at L = 2.5. An AC probe at ss_hot
+   (band 1, 0.85 V) put their poles near 87 and 124 MHz, 3.2 and 2.7 degrees at
+   4.7 MHz, and the ring's supply node vbot adds about 1.5. The model bench now
+   measures that lag on the transistor ring at each N, with a 10 mV sine on vctrl at
+   the wide gear's crossing, and adds it to the loop gain as a delay. On the ring
+   without the fix it read 5.3 to 5.9 degrees at tt, 6.9 to 7.4 at ss_hot and 4.0 to
+   4.8 at ff_cold, and pm_wide fell to 46.81, 39.60 and 52.82 degrees against 45
+   (model bench at the three corners, lag runs on the schematic ring).
+
+   Narrower or shorter mirror devices would speed the poles but cost either headroom
+   at pd, where the V-to-I device already leaves saturation near 1.2 V at 1.71 V, or
+   about 6 dB of the chain's flicker noise, which sets the integrated jitter. A
+   feedforward capacitor xcff from vctrl to nt carries the fast part of a vctrl change
+   straight to the sink gate instead, and its zero cancels the mirrors' poles. At
+   ss_hot, N = 17, a probe of the lag run read 8.2 degrees without it, and 3.5, 1.2
+   and -0.9 degrees with 0.6, 0.9 and 1.2 pF. At 1.0 pF the lag reads -1.4 to +0.3
+   degrees at tt, -0.6 to +0.7 at ss_hot and -2.2 to -0.3 at ff_cold, and pm_wide
+   53.47, 47.16 and 58.92 degrees (model bench at the three corners, schematic).
+   xcff adds 0.93 to 1.05 pF to vctrl, so the filter's C2 MIM shrank from 22.5 to
+   7.9 um a side and the total on vctrl stays near 1.3 pF at tt. The stand-in for the
+   ring's load in the benches without the ring is now 1.04 pF, and the model takes the
+   load that the lag run measures in its place.
+
 2.4 Divider
 -----------
 
@@ -1055,8 +1082,8 @@ A relock wait was shorter than a calibration
 
 The filter run did not converge at ff_cold
    With the ring instance loading vctrl, the operating point of the admittance run
-   failed every method. The run loads vctrl with the filter's own 0.15 pF estimate of
-   the ring's gate instead.
+   failed every method. The run loads vctrl with a 1.04 pF stand-in for the ring, and
+   the model replaces it with the load that the lag runs measure on the ring.
 
 Pump runs stopped on a small time step
    With a 20 ps step ceiling the pump runs failed at their stop time. A 50 ps ceiling

@@ -161,4 +161,7 @@ DR-37  The loop bench's budget did not add up       serious  45 minutes a loop b
 DR-38  The pump's planted fault would stop reaching serious  The fault is re-made on the narrow pair's idle   faults check of the pump's own configuration
        a row once the narrow gear has its own pair           sink switch (xqdni) and judged by pump_mismatch, (tests/faults/cp_idle_sink_on_dn.patch fails
                                                              which covers both gears and every code           spec:pump_mismatch)
+BR-1   The ring's mirrors lag 7.4 deg at the wide   serious  MIM from vctrl to the sink gate; the model       rows ring_lag and pm_wide
+       crossing, which the static K_vco missed;              adds the measured lag
+       pm_wide 39.6 deg at ss_hot
 ====== ============================================ ======== ================================================ ===============================================

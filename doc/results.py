@@ -90,6 +90,7 @@ SHEET_FIGURES = [
     ("model",  "pm_wide_min_deg",        "wide phase margin, lowest (deg)"),
     ("model",  "relock_max_us",          RELOCK_LABEL),
     ("model",  "gain_error_max_pct",     "I K_vco / N off nominal after trim, worst (%)"),
+    ("model",  "ring_lag_max_deg",       "ring's lag behind vctrl at the wide gear's crossing, largest (deg)"),
     ("loop",   "lock_time_us",           "lock time from reset release, N = 17 (us)"),
     ("loop",   "f_out_mhz",              "output frequency, last 20 cycles (MHz)"),
     ("loop",   "dj_pp_ps",               "time-interval error against the ideal grid, last 20 cycles (ps pp)"),
@@ -329,6 +330,9 @@ def gear_table(spec_folder):
             margins.append(f"{min(value(corner, f'n{ratio}_pm_{gear}_deg') for ratio in RATIOS):.1f}")
         lines += [f"   * - {gear}", "     - bandwidth (MHz)"] + [f"     - {cell}" for cell in bandwidths]
         lines += ["   * - ", "     - phase margin, lowest (deg)"] + [f"     - {cell}" for cell in margins]
+    lags = [f"{min(value(corner, f'n{ratio}_ring_lag_deg') for ratio in RATIOS):.1f} to "
+            f"{max(value(corner, f'n{ratio}_ring_lag_deg') for ratio in RATIOS):.1f}" for corner in CORNERS]
+    lines += ["   * - all", "     - ring's lag behind vctrl at the wide gear's crossing (deg)"] + [f"     - {cell}" for cell in lags]
     locks = [f"{max(value(corner, f'n{ratio}_lock_us') for ratio in RATIOS):.2f}" for corner in CORNERS]
     relocks = [f"{value(corner, 'relock_max_us'):.2f}" for corner in CORNERS]
     lines += ["   * - all", "     - lock from reset release, calibration included, longest (us)"] + [f"     - {cell}" for cell in locks]

@@ -143,3 +143,21 @@ def test_step_response_refuses_no_c2_and_no_comparisons():
 def _gear(gear):
     current, r, ratio, period = gear(I_CP, R, N)
     return current, r, C1, C2, KVCO, ratio, period
+
+
+def test_ring_delay_takes_its_phase_at_the_crossing():
+    f_plain, pm_plain = model.bandwidth_phase_margin(I_CP, R, C1, C2, KVCO, N / 2, 10e-9)
+    delay = model.ring_delay_from_lag(7.4, f_plain)
+    f_lagged, pm_lagged = model.bandwidth_phase_margin(I_CP, R, C1, C2, KVCO, N / 2, 10e-9, ring_delay=delay)
+    assert f_lagged == pytest.approx(f_plain, rel=1e-9)
+    assert pm_plain - pm_lagged == pytest.approx(7.4, abs=1e-6)
+
+
+def test_ring_delay_from_lag():
+    assert model.ring_delay_from_lag(7.4, 4.7e6) == pytest.approx(7.4 / 360 / 4.7e6, rel=1e-12)
+    assert model.ring_delay_from_lag(-2.0, 4.7e6) < 0
+    for lag, tone in ((float("nan"), 4.7e6), (3.0, 0.0), (3.0, float("inf"))):
+        with pytest.raises(ValueError):
+            model.ring_delay_from_lag(lag, tone)
+    with pytest.raises(ValueError):
+        model.bandwidth_phase_margin(I_CP, R, C1, C2, KVCO, N, 10e-9, ring_delay=float("nan"))

@@ -11,6 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import blockruns
+import loopmodel
 import modelruns
 from loopdeck import BenchError
 
@@ -280,3 +281,24 @@ def test_trim_assertion_is_left_to_the_gain_row(ratio, failures, failed):
     text = CAL.replace("gain_ratio=0.9847", f"gain_ratio={ratio}")
     cal, _, _ = modelruns.parse_run(run_text(cal=text))
     assert modelruns.cal_failed(cal, failures) is failed
+
+
+def test_ring_lag_and_load_enter_the_margins():
+    plain_result, plain, _ = modelruns.figures(blocks(), *runs())
+    same_load = {ratio: {"delay": 0.0, "c_vctrl": modelruns.RING_VCTRL_STANDIN} for ratio in modelruns.RATIOS}
+    _, unchanged, _ = modelruns.figures(blocks(), *runs(), same_load)
+    assert unchanged[15]["pm_wide"] == pytest.approx(plain[15]["pm_wide"], abs=1e-9)
+
+    lag = 7.4
+    rings = {ratio: {"delay": loopmodel.ring_delay_from_lag(lag, plain[ratio]["bw_wide"]),
+                     "c_vctrl": modelruns.RING_VCTRL_STANDIN} for ratio in modelruns.RATIOS}
+    lagged_result, lagged, _ = modelruns.figures(blocks(), *runs(), rings)
+    for ratio in modelruns.RATIOS:
+        assert plain[ratio]["pm_wide"] - lagged[ratio]["pm_wide"] == pytest.approx(lag, abs=1e-6)
+        assert 0 < plain[ratio]["pm_narrow"] - lagged[ratio]["pm_narrow"] < lag / 2
+    assert lagged_result["pm_wide_min_deg"] == pytest.approx(plain_result["pm_wide_min_deg"] - lag, abs=1e-6)
+
+    heavier = {ratio: {"delay": 0.0, "c_vctrl": modelruns.RING_VCTRL_STANDIN + 0.5e-12} for ratio in modelruns.RATIOS}
+    _, loaded, _ = modelruns.figures(blocks(), *runs(), heavier)
+    assert loaded[15]["c2"] == pytest.approx(plain[15]["c2"] + 0.5e-12)
+    assert loaded[15]["pm_wide"] < plain[15]["pm_wide"]

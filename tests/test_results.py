@@ -101,8 +101,11 @@ def test_gear_table_fails_without_a_model_figure(tmp_path):
         lines = [f"n{ratio}_{kind}_{gear}_{unit} = 1.0" for ratio in results.RATIOS for gear in results.GEARS
                  for kind, unit in (("bw", "mhz"), ("pm", "deg"))]
         lines += [f"n{ratio}_lock_us = 2.0" for ratio in results.RATIOS]
+        lines += [f"n{ratio}_ring_lag_deg = {0.1 * ratio:.1f}" for ratio in results.RATIOS]
         (folder / "command.log").write_text("\n".join(lines + ["relock_max_us = 1.2"]) + "\n")
-    assert "relock after" in results.gear_table(tmp_path)
+    table = results.gear_table(tmp_path)
+    assert "relock after" in table
+    assert "     - 1.2 to 1.8" in table
     text = (tmp_path / "model" / "ss_hot" / "command.log").read_text()
     (tmp_path / "model" / "ss_hot" / "command.log").write_text(text.replace("n15_pm_middle_deg = 1.0\n", ""))
     with pytest.raises(results.ResultError, match="n15_pm_middle_deg"):

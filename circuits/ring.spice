@@ -81,7 +81,7 @@ xmnt     nt         nt         vss        vss  sky130_fd_pr__nfet_01v8     w=144
 * degrees at the wide gear's crossing near 4.7 MHz, which is most of that gear's margin.
 * xcff carries the fast part of a vctrl change straight onto nt, and its zero cancels that
 * lag. Its 0.95 pF on vctrl is counted in the filter's C2.
-xcff     nt         vctrl      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                                   $ 1.0 pF, bottom plate on vctrl, lag within 1 degree at each corner
+xcff     nt         vctrl      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                                   $ 1.0 pF, bottom plate on vctrl; leaves -2.2 to +0.7 degrees
 
 * ---------------------------------------------------------------- ring current sink
 xmtu1    vbot       nt         vss        vss  sky130_fd_pr__nfet_01v8     w=20   l=2.5  as=5.8    ad=5.8    ps=40.58  pd=40.58   $ one sixth of the sink, l = 2.5 for low flicker

@@ -52,15 +52,15 @@ RING_VCTRL_STANDIN = 1.04e-12
 
 # Ring lag: the sine starts after the ring has started, and the fit waits
 # out the control path's response to the sine's start, about five of its
-# time constants at ss_hot. 30 steps a ring cycle read the lag of ss_hot,
-# N = 17, within 0.02 deg of 50 steps (0.684 against 0.672) in three
-# quarters of the CPU time.
+# time constants at ss_hot. At 30 steps a ring cycle the lag scattered by
+# up to 2.5 deg from N to N at tt and ss_hot, against a smooth trend within
+# 1.4 deg at 50 steps, so the runs take 50.
 LAG_AMPLITUDE = 10e-3
 LAG_LEAD = 15e-9
 LAG_SETTLE = 30e-9
 LAG_PERIODS = 1
 LAG_SOURCE_OHM = 1e3
-LAG_STEPS_PER_CYCLE = 30
+LAG_STEPS_PER_CYCLE = 50
 
 
 # ---------------------------------------------------------------- results

@@ -39,8 +39,12 @@ def report_rings(rings):
     for ratio, ring in rings.items():
         print(f"n{ratio}_ring_tone_mhz = {ring['tone'] / 1e6:.4f}")
         print(f"n{ratio}_ring_lag_deg = {ring['lag_deg']:.3f}")
-        print(f"n{ratio}_ring_gain_mhz_per_v = {ring['gain'] / 1e6:.2f}")
+        print(f"n{ratio}_ring_lag_measured = {ring['measured']}")
+        if ring["measured"]:
+            print(f"n{ratio}_ring_gain_mhz_per_v = {ring['gain'] / 1e6:.2f}")
         print(f"n{ratio}_ring_c_vctrl_pf = {ring['c_vctrl'] * 1e12:.4f}")
+    print("ring lag: measured where n<N>_ring_lag_measured = 1, and elsewhere the delay and load "
+          "interpolated linearly in N, the lag taken at that N's own crossing")
     print(f"ring_lag_max_deg = {max(ring['lag_deg'] for ring in rings.values()):.3f}")
     print(f"ring_lag_cpu_min = {sum(ring['cpu_s'] for ring in rings.values()) / 60:.2f}")
 

@@ -22,6 +22,11 @@ CURRENT_NOMINAL = 112.5e-6
 KVCO_NOMINAL = 200e6
 N_NOMINAL = 15
 REFERENCE_HZ = 50e6
+# Lag runs at both ends of N and in the middle. Measured at every N at 50
+# steps a ring cycle, the lag of the N between lay within 0.74 deg of this
+# interpolation and at most 0.25 deg above it (model bench at the three
+# corners, ring with xcff).
+LAG_RATIOS = (12, 15, 18)
 # printed for a relock that never came, so the relock row fails
 RELOCK_FAILED_US = 1000.0
 GAIN_TOLERANCE = 0.2
@@ -259,19 +264,42 @@ def loop_at(blocks, ratio, cal, ring=None):
             "c2": c2}
 
 
-def ring_lags(corner, folder, blocks, cals, workers=2):
-    """The ring's lag behind vctrl and its load on vctrl at each N's band
-    and lock voltage, taken at that N's wide-gear crossing without the lag,
-    where the lag costs the wide gear its margin."""
+def ring_lags(corner, folder, blocks, cals, workers=1):
+    """The ring's lag behind vctrl and its load on vctrl at each N, taken
+    at that N's wide-gear crossing without the lag, where the lag costs the
+    wide gear its margin. The runs are made at LAG_RATIOS, in each one's
+    band and at its lock voltage, and the delay and load of the N between
+    them are interpolated linearly in N."""
     def one(ratio):
         cal = cals[ratio][0]
         tone = loop_at(blocks, ratio, cal)["bw_wide"]
         run = blockruns.run_ring_lag(corner, folder, cal["band"], cal["vlock"], ratio * REFERENCE_HZ, tone,
                                      f"lag_n{ratio}")
-        return dict(run, tone=tone, delay=loopmodel.ring_delay_from_lag(run["lag_deg"], tone))
+        return dict(run, tone=tone, delay=loopmodel.ring_delay_from_lag(run["lag_deg"], tone), measured=1)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return dict(zip(RATIOS, pool.map(one, RATIOS)))
+        measured = dict(zip(LAG_RATIOS, pool.map(one, LAG_RATIOS)))
+    return interpolated_rings(blocks, cals, measured)
+
+
+def interpolated_rings(blocks, cals, measured):
+    """Every N's ring entry, the measured ones as they are and the others
+    with delay and load interpolated linearly in N, their lag taken at their
+    own crossing."""
+    known = sorted(measured)
+    if len(known) < 2 or known[0] > RATIOS[0] or known[-1] < RATIOS[-1]:
+        raise BenchError(f"lag runs at N = {known} do not span N = {RATIOS[0]} to {RATIOS[-1]}")
+    rings = {}
+    for ratio in RATIOS:
+        if ratio in measured:
+            rings[ratio] = measured[ratio]
+            continue
+        delay = float(np.interp(ratio, known, [measured[n]["delay"] for n in known]))
+        load = float(np.interp(ratio, known, [measured[n]["c_vctrl"] for n in known]))
+        tone = loop_at(blocks, ratio, cals[ratio][0])["bw_wide"]
+        rings[ratio] = {"delay": delay, "c_vctrl": load, "tone": tone, "lag_deg": 360 * tone * delay,
+                        "gain": float("nan"), "cpu_s": 0.0, "measured": 0}
+    return rings
 
 
 def figures(blocks, cals, steps, rings=None):

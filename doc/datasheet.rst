@@ -140,8 +140,9 @@ code, its lowest phase margin, and the lock and relock times, from the model ben
 same CI run. The bandwidth is the open-loop unity-gain frequency of the linear model, and
 the phase margin includes the sampling delay and the ring's lag from vctrl to frequency.
 The lag and the ring's load on vctrl are measured on the transistor ring, loaded by the
-divider and the output buffer, with a 10 mV sine on vctrl at each N's wide-gear
-crossing in its band and at its lock voltage. The lag enters the model as a delay. All
+divider and the output buffer, with a 10 mV sine on vctrl at the wide-gear crossing of
+N = 12, 15 and 18, each in its band and at its lock voltage, and interpolated linearly
+in N between them. The lag enters the model as a delay. All
 figures are model figures, fitted to that corner's block runs (schematic, extracted
 pump).
 

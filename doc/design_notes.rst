@@ -423,11 +423,11 @@ The wide gear's margin left out the ring's control path
    reference nt with the six sink units, 264 um at L = 2.5. An AC probe at ss_hot
    (band 1, 0.85 V) put their poles near 87 and 124 MHz, 3.2 and 2.7 degrees at
    4.7 MHz, and the ring's supply node vbot adds about 1.5. The model bench now
-   measures that lag on the transistor ring at each N, with a 10 mV sine on vctrl at
-   the wide gear's crossing, and adds it to the loop gain as a delay. On the ring
-   without the fix it read 5.3 to 5.9 degrees at tt, 6.9 to 7.4 at ss_hot and 4.0 to
-   4.8 at ff_cold, and pm_wide fell to 46.81, 39.60 and 52.82 degrees against 45
-   (model bench at the three corners, lag runs on the schematic ring).
+   measures that lag on the transistor ring with a 10 mV sine on vctrl at the wide
+   gear's crossing, and adds it to the loop gain as a delay. On the ring without the
+   fix, measured at every N, it read 5.3 to 5.9 degrees at tt, 6.9 to 7.4 at ss_hot
+   and 4.0 to 4.8 at ff_cold, and pm_wide fell to 46.81, 39.60 and 52.82 degrees
+   against 45 (signoff sim of the model bench at the three corners, schematic ring).
 
    Narrower or shorter mirror devices would speed the poles but cost either headroom
    at pd, where the V-to-I device already leaves saturation near 1.2 V at 1.71 V, or
@@ -437,7 +437,7 @@ The wide gear's margin left out the ring's control path
    ss_hot, N = 17, a probe of the lag run read 8.2 degrees without it, and 3.5, 1.2
    and -0.9 degrees with 0.6, 0.9 and 1.2 pF. At 1.0 pF the lag reads -1.4 to +0.3
    degrees at tt, -0.6 to +0.7 at ss_hot and -2.2 to -0.3 at ff_cold, and pm_wide
-   53.47, 47.16 and 58.92 degrees (model bench at the three corners, schematic).
+   53.47, 47.16 and 58.92 degrees (the same runs, measured at every N).
    xcff adds 0.93 to 1.05 pF to vctrl, so the filter's C2 MIM shrank from 22.5 to
    7.9 um a side and the total on vctrl stays near 1.3 pF at tt. The stand-in for the
    ring's load in the benches without the ring is now 1.04 pF, and the model takes the
@@ -1084,6 +1084,24 @@ The filter run did not converge at ff_cold
    With the ring instance loading vctrl, the operating point of the admittance run
    failed every method. The run loads vctrl with a 1.04 pF stand-in for the ring, and
    the model replaces it with the load that the lag runs measure on the ring.
+
+The ring's lag read its own start
+   A single run with the sine on vctrl read 7.1 to 9.7 degrees at ss_hot, depending on
+   where the fit began, because the ring's frequency still drifted by 2 MHz over 500 ns
+   after it started, as much as the sine moved it. Each lag is now the difference of
+   two runs with the sine and the sine inverted, which read 7.6 to 7.9 degrees over the
+   same fits. At 30 steps a ring cycle the lag then scattered by up to 2.5 degrees from
+   one N to the next (CI run of the first tree with the lag runs), so the runs take 50.
+
+The lag runs made CI too long
+   With a pair of runs at every N on two workers, the model bench took 22 to 29
+   minutes and 26 to 34 CPU-minutes a corner beside the loop benches, which it slowed
+   to 94 to 103 CPU-minutes a corner. That CI run was stopped after 75 minutes in
+   the pump's mismatch samples, with the hold, drift, bias and ramp rows and the
+   faults check still to run. The pairs now run at N = 12, 15 and 18 on one
+   worker, and the delay and load of the N between are interpolated. Measured at
+   every N, the lag lay within 0.74 degree of that interpolation and at most 0.25
+   degree above it.
 
 Pump runs stopped on a small time step
    With a 20 ps step ceiling the pump runs failed at their stop time. A 50 ps ceiling

@@ -302,3 +302,21 @@ def test_ring_lag_and_load_enter_the_margins():
     _, loaded, _ = modelruns.figures(blocks(), *runs(), heavier)
     assert loaded[15]["c2"] == pytest.approx(plain[15]["c2"] + 0.5e-12)
     assert loaded[15]["pm_wide"] < plain[15]["pm_wide"]
+
+
+def test_ring_entries_between_the_lag_runs_are_interpolated():
+    _, plain, _ = modelruns.figures(blocks(), *runs())
+    cals = runs()[0]
+    measured = {ratio: {"delay": delay, "c_vctrl": load, "tone": plain[ratio]["bw_wide"], "lag_deg": 0.0,
+                        "gain": 2e8, "cpu_s": 60.0, "measured": 1}
+                for ratio, delay, load in ((12, 1e-9, 1.0e-12), (15, 2e-9, 1.1e-12), (18, -1e-9, 0.9e-12))}
+    rings = modelruns.interpolated_rings(blocks(), cals, measured)
+    assert sorted(rings) == list(modelruns.RATIOS)
+    assert rings[13]["delay"] == pytest.approx(1e-9 + 1e-9 / 3)
+    assert rings[17]["delay"] == pytest.approx(0.0, abs=1e-18)
+    assert rings[16]["c_vctrl"] == pytest.approx(1.1e-12 - 0.2e-12 / 3)
+    assert rings[13]["measured"] == 0 and rings[15] is measured[15]
+    assert rings[14]["lag_deg"] == pytest.approx(360 * plain[14]["bw_wide"] * rings[14]["delay"])
+
+    with pytest.raises(BenchError):
+        modelruns.interpolated_rings(blocks(), cals, {15: measured[15], 18: measured[18]})

@@ -126,7 +126,7 @@ block runs. The loop bench's settling run has
 the ring and divider behavioural and the logic co-simulated; its jitter and step runs
 and the power run have every block on transistors with the logic's outputs held at
 their narrow-gear levels (loop at N = 17, power at N = 18 at tt).
-The CI run behind the table took 61.7 minutes and 426.6 CPU-minutes (fresh clone, 8 cores). Every failed row of
+The CI run behind the table took 92.1 minutes and 621.2 CPU-minutes (fresh clone, 8 cores). Every failed row of
 signoff/levelgear.toml stood on the pending list, and the drawn pump's own configuration
 passed. The deterministic jitter is the error of clk_out against the ideal grid
 1/(N f_ref) with only its mean removed, and the walk of its fitted slope is given beside
@@ -158,39 +158,44 @@ pump).
      - ff_cold
    * - wide
      - bandwidth (MHz)
-     - 4.26 to 4.75
-     - 4.61 to 4.87
-     - 4.11 to 4.43
+     - 4.32 to 4.75
+     - 4.57 to 4.87
+     - 4.10 to 4.41
    * - 
      - phase margin, lowest (deg)
-     - 52.7
-     - 47.4
-     - 57.4
+     - 53.5
+     - 47.2
+     - 58.9
    * - middle
      - bandwidth (MHz)
-     - 2.27 to 2.54
-     - 2.53 to 2.69
-     - 2.17 to 2.34
+     - 2.30 to 2.54
+     - 2.50 to 2.69
+     - 2.17 to 2.33
    * - 
      - phase margin, lowest (deg)
-     - 57.5
+     - 57.9
      - 55.4
-     - 57.4
+     - 57.7
    * - narrow
      - bandwidth (MHz)
-     - 1.16 to 1.30
-     - 1.28 to 1.36
-     - 1.11 to 1.20
+     - 1.17 to 1.30
+     - 1.27 to 1.36
+     - 1.11 to 1.19
    * - 
      - phase margin, lowest (deg)
-     - 62.0
-     - 60.2
-     - 61.4
+     - 62.3
+     - 60.4
+     - 61.5
+   * - all
+     - ring's lag behind vctrl at the wide gear's crossing (deg)
+     - -1.4 to 0.3
+     - 0.1 to 0.7
+     - -2.2 to -0.3
    * - all
      - lock from reset release, calibration included, longest (us)
      - 162.55
      - 162.57
-     - 162.53
+     - 162.63
    * - all
      - relock after a one-step change of N that keeps the band, datasheet section 5 (us)
      - 1.18
@@ -219,32 +224,32 @@ trim picks and with the reference's edge rate, so its figure holds for those con
      - ff_cold
      - Bench and source
    * - reference spur (dBc)
-     - -72.4
-     - -76.77
-     - -66.56
+     - -71.51
+     - -73.48
+     - -66.39
      - pump, schematic, extracted pump
    * - static phase error, code 4, 0.5 ns reference edges, worst over 0.5 to 1.2 V (ps)
-     - 19.174
-     - -18.763
-     - 15.53
+     - 20.63
+     - -15.095
+     - 17.009
      - pump, schematic, extracted pump
    * - deterministic jitter against the ideal grid, N = 17 (ps pp)
-     - 1.32
-     - 1.99
-     - 1.77
+     - 3.25
+     - 3.58
+     - 2.16
      - loop, schematic, extracted pump
    * - walk of that error's fitted slope over the window (ps)
-     - -0.39
-     - 0.85
-     - 1.18
+     - -0.92
+     - 0.16
+     - -0.29
      - loop, schematic, extracted pump
    * - supply power at 900 MHz (mW)
-     - 4.228
+     - 4.229
      - n/a
      - n/a
      - power, schematic, extracted pump
    * - random jitter estimate, 100 kHz to 25 MHz (ps rms)
-     - 10.237
+     - 10.273
      - n/a
      - n/a
      - noise, estimate from .noise and the ring's impulse sensitivity, schematic, extracted pump
@@ -282,10 +287,10 @@ area scaled by the drawn pump's ratio of cell area to transistor area.
      - 1363
      - estimate, transistor area times 6.74 plus resistors, PNPs and MIM
    * - lf
-     - 20596
+     - 20108
      - estimate, transistor area times 6.74 plus resistors, PNPs and MIM
    * - ring
-     - 69869
+     - 70411
      - estimate, transistor area times 6.74 plus resistors, PNPs and MIM
    * - div
      - 1660
@@ -294,7 +299,7 @@ area scaled by the drawn pump's ratio of cell area to transistor area.
      - 319
      - estimate, transistor area times 6.74 plus resistors, PNPs and MIM
    * - total
-     - 153983
+     - 154036
      - sum, estimates included
 
 .. area figures: end
@@ -361,19 +366,19 @@ The table below lists each bench's main figures at the three corners.
      - not run
      - cp
    * - static phase error, narrow gear, code 4, 0.5 ns reference edges, worst over 0.5 to 1.2 V (ps)
-     - 19.174
-     - -18.763
-     - 15.53
+     - 20.63
+     - -15.095
+     - 17.009
      - pump
    * - reference spur, narrow gear (dBc)
-     - -72.4
-     - -76.77
-     - -66.56
+     - -71.51
+     - -73.48
+     - -66.39
      - pump
    * - ring gain in the pump bench, band 0 (MHz/V)
-     - 357.1
-     - 267.5
-     - 455.1
+     - 355.8
+     - 263.2
+     - 459.9
      - pump
    * - series R, wide and middle gear (kohm)
      - not run
@@ -436,74 +441,74 @@ The table below lists each bench's main figures at the three corners.
      - not run
      - obuf
    * - ring, lowest frequency over 0.5 to 1.2 V (MHz)
-     - 369.32
-     - 261.878
-     - 524.607
+     - 369.338
+     - 261.901
+     - 524.69
      - ring
    * - ring, highest frequency over 0.5 to 1.2 V (MHz)
-     - 1300.03
-     - 1010.82
-     - 1671.54
+     - 1303.21
+     - 1014.28
+     - 1670.39
      - ring
    * - ring, lowest frequency between the taps (MHz)
-     - 379.938
-     - 266.844
-     - 544.991
+     - 381.992
+     - 268.501
+     - 546.467
      - ring
    * - ring, highest frequency between the taps (MHz)
-     - 1271.02
-     - 977.771
-     - 1652.37
+     - 1273.68
+     - 981.107
+     - 1652.56
      - ring
    * - ring, smallest band overlap between the taps (%)
-     - 51.0732
-     - 36.2343
-     - 56.2304
+     - 50.6418
+     - 37.0868
+     - 56.9672
      - ring
    * - ring, largest band step (%)
-     - 8.14949
-     - 8.97834
-     - 8.01153
+     - 8.1801
+     - 8.78293
+     - 7.87704
      - ring
    * - ring, smallest K_vco/f (1/V)
-     - 0.225646
-     - 0.199818
-     - 0.230616
+     - 0.229168
+     - 0.202819
+     - 0.243958
      - ring
    * - ring, largest K_vco/f (1/V)
-     - 0.368469
-     - 0.362853
-     - 0.382957
+     - 0.356831
+     - 0.364646
+     - 0.363198
      - ring
    * - kept band, lowest lock voltage (V)
-     - 0.6392
-     - 0.6429
-     - 0.7059
+     - 0.6348
+     - 0.6112
+     - 0.6859
      - drift
    * - kept band, highest lock voltage (V)
-     - 1.0525
-     - 1.0948
-     - 1.0835
+     - 1.0238
+     - 1.035
+     - 1.0579
      - drift
    * - narrow bandwidth after trim, lowest (MHz)
-     - 1.1607
-     - 1.284
-     - 1.1102
+     - 1.1747
+     - 1.27
+     - 1.1073
      - model
    * - narrow bandwidth after trim, highest (MHz)
-     - 1.2977
-     - 1.3637
-     - 1.1973
+     - 1.2974
+     - 1.3606
+     - 1.1904
      - model
    * - narrow phase margin, lowest (deg)
-     - 61.9574
-     - 60.2429
-     - 61.3799
+     - 62.2815
+     - 60.3697
+     - 61.544
      - model
    * - wide phase margin, lowest (deg)
-     - 52.7079
-     - 47.4054
-     - 57.3773
+     - 53.4531
+     - 47.2037
+     - 58.9238
      - model
    * - relock after a one-step change of N that keeps the band, datasheet section 5 (us)
      - 1.18
@@ -511,9 +516,14 @@ The table below lists each bench's main figures at the three corners.
      - 1.26
      - model
    * - I K_vco / N off nominal after trim, worst (%)
-     - 9.8378
-     - 6.981
-     - 18.0515
+     - 9.7055
+     - 8.2421
+     - 17.264
+     - model
+   * - ring's lag behind vctrl at the wide gear's crossing, largest (deg)
+     - 0.315
+     - 0.741
+     - -0.267
      - model
    * - lock time from reset release, N = 17 (us)
      - not printed
@@ -526,17 +536,17 @@ The table below lists each bench's main figures at the three corners.
      - not printed
      - loop
    * - time-interval error against the ideal grid, last 20 cycles (ps pp)
-     - 1.32
-     - 1.99
-     - 1.77
+     - 3.25
+     - 3.58
+     - 2.16
      - loop
    * - supply power at N = 18 (mW)
-     - 4.228
+     - 4.229
      - not run
      - not run
      - power
    * - output frequency in the power window (MHz)
-     - 900.014
+     - 900.003
      - not run
      - not run
      - power

@@ -443,6 +443,14 @@ The wide gear's margin left out the ring's control path
    ring's load in the benches without the ring is now 1.04 pF, and the model takes the
    load that the lag run measures in its place.
 
+   In the CI run of this tree (92.1 minutes, 621.2 CPU-minutes) the loop locked at
+   every corner with 3.25, 3.58 and 2.16 ps of deterministic jitter against 1.32, 1.99
+   and 1.77 before, and model_error_pct read 13.96, 15.20 and 12.64% against 15.14,
+   16.01 and 12.76. vctrl_hold rose from 3.63 to 4.82 mV at tt against 5 mV, with
+   4.07 and 1.89 mV at ss_hot and ff_cold. xcff ties vctrl to nt, whose settling in the
+   hold deck may now reach vctrl, but that path was not probed, and the row's margin
+   at tt is 0.18 mV.
+
 2.4 Divider
 -----------
 

@@ -32,10 +32,10 @@ and every bench that holds it simulates its extracted netlist, so its source rea
 not run stands in `signoff/pending` with its reason.
 
 The tables come from the CI run of this tree (fresh clone, copy of the shared folder,
-empty HOME, CI=true, 8 cores): 69.6 minutes of wall time and 483.6 CPU-minutes (user plus
+empty HOME, CI=true, 8 cores): 92.1 minutes of wall time and 621.2 CPU-minutes (user plus
 sys of `.ci/run`). It ended in SIGNOFF PASS for the drawn pump's configuration
-(signoff/cp.toml) and SIGNOFF OPEN for signoff/levelgear.toml, 32 of 33 rows met
-(37 of 38 items), with the one failed row (setup_slack_slow) in the pending list and
+(signoff/cp.toml) and SIGNOFF OPEN for signoff/levelgear.toml, 33 of 34 rows met
+(38 of 39 items), with the one failed row (setup_slack_slow) in the pending list and
 every planted fault caught (three in signoff/levelgear.toml, two in signoff/cp.toml).
 After that run only documents, these tables, the plots and the wording of pending rows
 changed. Only SIGNOFF PASS is signed off.
@@ -45,43 +45,44 @@ changed. Only SIGNOFF PASS is signed off.
 |---|---|---|---|---|---|---|
 | lock_typical | 1 | n/a | n/a | at least 1 | loop | schematic, extracted pump |
 | lock_corners | 1 | 1 | 1 | at least 1 | loop | schematic, extracted pump |
-| deterministic_jitter | 1.32 | 1.99 | 1.77 | at most 20 ps | loop | schematic, extracted pump |
-| model_agreement | 15.14 | 16.01 | 12.76 | at most 20 % | loop | schematic, extracted pump |
-| power | 4.228 | n/a | n/a | at most 14 mW | power | schematic, extracted pump |
-| integrated_jitter | 10.237 | n/a | n/a | at most 12 ps | noise | schematic, extracted pump |
-| integrated_jitter_stretch (stretch) | 10.237 | n/a | n/a | at most 9 ps | noise | schematic, extracted pump |
+| deterministic_jitter | 3.25 | 3.58 | 2.16 | at most 20 ps | loop | schematic, extracted pump |
+| model_agreement | 13.96 | 15.2 | 12.64 | at most 20 % | loop | schematic, extracted pump |
+| power | 4.229 | n/a | n/a | at most 14 mW | power | schematic, extracted pump |
+| integrated_jitter | 10.273 | n/a | n/a | at most 12 ps | noise | schematic, extracted pump |
+| integrated_jitter_stretch (stretch) | 10.273 | n/a | n/a | at most 9 ps | noise | schematic, extracted pump |
 | route_violations | 0 | n/a | n/a | at most 0 | flow | routed layout |
 | setup_slack_slow | -0.282 | n/a | n/a | at least 0 ns | flow | routed layout |
 | hold_slack_slow | 0.183 | n/a | n/a | at least 0 ns | flow | routed layout |
 | setup_slack_fast | 0.621 | n/a | n/a | at least 0 ns | flow | routed layout |
 | hold_slack_fast | 0.098 | n/a | n/a | at least 0 ns | flow | routed layout |
-| range_low | 369.32 | 261.878 | 524.607 | at most 600 MHz | ring | schematic |
-| range_high | 1300.03 | 1010.82 | 1671.54 | at least 900 MHz | ring | schematic |
-| band_overlap | 61.8244 | 52.8364 | 65.1234 | at least 10 % | ring | schematic |
-| bw_narrow_low | 1.1607 | 1.284 | 1.1102 | at least 0.6 MHz | model | model |
-| bw_narrow_high | 1.2977 | 1.3637 | 1.1973 | at most 1.8 MHz | model | model |
-| pm_narrow | 61.9574 | 60.2429 | 61.3799 | at least 50 deg | model | model |
-| pm_wide | 52.7079 | 47.4054 | 57.3773 | at least 45 deg | model | model |
+| range_low | 369.338 | 261.901 | 524.69 | at most 600 MHz | ring | schematic |
+| range_high | 1303.21 | 1014.28 | 1670.39 | at least 900 MHz | ring | schematic |
+| band_overlap | 62.3796 | 54.5687 | 66.04 | at least 10 % | ring | schematic |
+| bw_narrow_low | 1.1747 | 1.27 | 1.1073 | at least 0.6 MHz | model | model |
+| bw_narrow_high | 1.2974 | 1.3606 | 1.1904 | at most 1.8 MHz | model | model |
+| pm_narrow | 62.2815 | 60.3697 | 61.544 | at least 50 deg | model | model |
+| pm_wide | 53.4531 | 47.2037 | 58.9238 | at least 45 deg | model | model |
 | relock (one-step change of N that keeps the band, datasheet section 5) | 1.18 | 1.34 | 1.26 | at most 5 us | model | model |
-| ref_spur | -72.4 | -76.77 | -66.56 | at most -35 dBc | pump | schematic, extracted pump |
-| ref_spur_stretch (stretch) | -72.4 | -76.77 | -66.56 | at most -42 dBc | pump | schematic, extracted pump |
-| static_phase_error (code 4, 0.5 ns reference edges, worst over 0.5 to 1.2 V) | 19.174 | -18.763 | 15.53 | -150 to 150 ps | pump | schematic, extracted pump |
-| static_phase_error_mismatch (3sigma of 20 samples) | 68.4829 | n/a | n/a | -150 to 150 ps | pump | schematic, extracted pump |
+| ref_spur | -71.51 | -73.48 | -66.39 | at most -35 dBc | pump | schematic, extracted pump |
+| ref_spur_stretch (stretch) | -71.51 | -73.48 | -66.39 | at most -42 dBc | pump | schematic, extracted pump |
+| static_phase_error (code 4, 0.5 ns reference edges, worst over 0.5 to 1.2 V) | 20.63 | -15.095 | 17.009 | -150 to 150 ps | pump | schematic, extracted pump |
+| static_phase_error_mismatch (3sigma of 20 samples) | 70.9091 | n/a | n/a | -150 to 150 ps | pump | schematic, extracted pump |
 | logic_cases | 28 | n/a | n/a | at least 8 | logic | model |
 | logic_failures | 0 | n/a | n/a | at most 0 | logic | model |
 | logic_reset_unknowns | 0 | n/a | n/a | at most 0 | logic | model |
-| range_low_ladder | 379.938 | 266.844 | 544.991 | at most 600 MHz | ring | schematic |
-| range_high_ladder | 1271.02 | 977.771 | 1652.37 | at least 900 MHz | ring | schematic |
-| band_overlap_ladder | 51.0732 | 36.2343 | 56.2304 | at least 10 % | ring | schematic |
-| drift_lock_low | 0.6392 | 0.6429 | 0.7059 | at least 0.5 V | drift | schematic |
-| drift_lock_high | 1.0525 | 1.0948 | 1.0835 | at most 1.2 V | drift | schematic |
-| ramp_floor_settled (every sample of 2 samples) | 0.000452139 | n/a | n/a | at most 0.1 % | ramp | schematic |
-| ramp_floor_release (every sample of 2 samples) | 0.00622934 | n/a | n/a | at most 0.01 % | ramp | schematic |
-| ramp_ring_antiphase (every sample of 2 samples) | -0.991892 | n/a | n/a | at most -0.9 | ramp | schematic |
-| ramp_output_antiphase (every sample of 2 samples) | -0.717777 | n/a | n/a | at most -0.5 | ramp | schematic |
-| ramp_output_swing (every sample of 2 samples) | 114.998 | n/a | n/a | at least 90 % | ramp | schematic |
-| gain_error | 9.8378 | 6.981 | 18.0515 | at most 20 % | model | model |
-| vctrl_hold | 3.627 | 3.898 | 1.998 | at most 5 mV | hold | schematic, extracted pump |
+| range_low_ladder | 381.992 | 268.501 | 546.467 | at most 600 MHz | ring | schematic |
+| range_high_ladder | 1273.68 | 981.107 | 1652.56 | at least 900 MHz | ring | schematic |
+| band_overlap_ladder | 50.6418 | 37.0868 | 56.9672 | at least 10 % | ring | schematic |
+| drift_lock_low | 0.6348 | 0.6112 | 0.6859 | at least 0.5 V | drift | schematic |
+| drift_lock_high | 1.0238 | 1.035 | 1.0579 | at most 1.2 V | drift | schematic |
+| ramp_floor_settled (every sample of 2 samples) | 0.000618909 | n/a | n/a | at most 0.1 % | ramp | schematic |
+| ramp_floor_release (every sample of 2 samples) | 0.00608935 | n/a | n/a | at most 0.01 % | ramp | schematic |
+| ramp_ring_antiphase (every sample of 2 samples) | -0.991761 | n/a | n/a | at most -0.9 | ramp | schematic |
+| ramp_output_antiphase (every sample of 2 samples) | -0.743379 | n/a | n/a | at most -0.5 | ramp | schematic |
+| ramp_output_swing (every sample of 2 samples) | 115.373 | n/a | n/a | at least 90 % | ramp | schematic |
+| gain_error | 9.7055 | 8.2421 | 17.264 | at most 20 % | model | model |
+| ring_lag | 0.315 | 0.741 | -0.267 | at most 4 deg | model | model |
+| vctrl_hold | 4.822 | 4.068 | 1.887 | at most 5 mV | hold | schematic, extracted pump |
 | bandgap_operating_point (every sample of 20 samples) | 0.999996 | n/a | 1 | 0.98 to 1.02 | bias | schematic |
 <!-- results: end -->
 
@@ -144,7 +145,7 @@ of this tree, in minutes. The wall time runs from the first to the last file tha
 run wrote, and the CPU time is the one each bench prints (user plus sys of the bench and
 its simulations). It is written by `doc/results.py` with the result table. Benches share
 the machine's eight cores, so the wall times include waiting for a core. The whole CI
-run took 69.6 minutes and 483.6 CPU-minutes, with the planted faults (about 7 minutes
+run took 92.1 minutes and 621.2 CPU-minutes, with the planted faults (about 14 minutes
 after the rows) and the pump's configuration included, over CI's 60 minutes (pending:
 ci_time). The ramp and bias benches run only mismatch samples, whose times the table
 leaves out.
@@ -153,19 +154,19 @@ leaves out.
 | Bench | tt wall | tt CPU | ss_hot wall | ss_hot CPU | ff_cold wall | ff_cold CPU | no corner wall | no corner CPU |
 |---|---|---|---|---|---|---|---|---|
 | bias |  |  |  |  |  |  |  |  |
-| drift | 3.0 | 2.9 | 4.7 | 4.6 | 3.9 | 3.7 |  |  |
-| flow | 27.7 | 14.7 |  |  |  |  |  |  |
-| hold | 5.0 | 5.0 | 4.6 | 4.6 | 5.8 | 5.8 |  |  |
+| drift | 2.9 | 2.8 | 3.8 | 3.7 | 3.7 | 3.6 |  |  |
+| flow | 31.6 | 16.5 |  |  |  |  |  |  |
+| hold | 6.0 | 6.0 | 5.4 | 5.4 | 6.6 | 6.6 |  |  |
 | logic | 0.3 | 0.3 |  |  |  |  |  |  |
-| loop | 43.1 | 75.5 | 40.0 | 73.7 | 44.5 | 76.7 |  |  |
-| model | 9.6 | 10.0 | 9.5 | 10.0 | 8.0 | 9.5 |  |  |
-| noise | 10.9 | 7.2 |  |  |  |  |  |  |
-| power | 38.6 | 25.6 |  |  |  |  |  |  |
-| pump | 4.3 | 4.5 | 2.2 | 2.7 | 4.3 | 5.1 |  |  |
+| loop | 53.9 | 96.2 | 50.8 | 90.1 | 56.0 | 97.4 |  |  |
+| model | 19.1 | 19.7 | 18.3 | 18.6 | 13.8 | 19.4 |  |  |
+| noise | 12.0 | 7.3 |  |  |  |  |  |  |
+| power | 42.3 | 27.9 |  |  |  |  |  |  |
+| pump | 7.1 | 6.0 | 2.0 | 3.0 | 5.7 | 7.2 |  |  |
 | ramp |  |  |  |  |  |  |  |  |
-| ring | 3.0 | 2.5 | 5.4 | 2.6 | 3.5 | 3.0 |  |  |
+| ring | 3.8 | 3.3 | 5.9 | 2.9 | 4.7 | 3.9 |  |  |
 
-Total CPU time: 446.3 min over 84 runs, 62 of them mismatch samples.
+Total CPU time: 560.5 min over 84 runs, 62 of them mismatch samples.
 <!-- run times: end -->
 
 ## Layout of the tree
